@@ -1,0 +1,53 @@
+# EBERING build
+
+PDK ?= ihp-sg13g2
+export PDK
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := ref_buffer bias dco tap_buffer tdc counter
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all deps netlists test test-python test-rtl lint-rtl loop dco signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf with its private children; xschem writes the top as a comment, so uncomment it
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p build/netlist build/xschem "$(HOME)/.xschem"
+	@echo "netlist $*"
+	@cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem \
+		--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' $*.sch
+	@if grep -q 'IS MISSING' build/xschem/$*.spice; then grep 'IS MISSING' build/xschem/$*.spice; exit 1; fi
+	@sed -e '/^\*\*\.subckt /{s/^\*\*//;s/,/ /g}' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.spice > $@
+
+# Python packages that the benches and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy control matplotlib pytest
+
+test: deps netlists test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	bash tests/rtl/run.sh
+
+lint-rtl:
+	verilator --lint-only -Wall --top-module ebering_ctrl rtl/*.sv
+
+# Closed loop at the typical corner, then its plot
+loop: deps netlists
+	signoff sim signoff/ebering.toml loop --corner typ
+	$(PYTHON) benches/plot_lock.py build/signoff/ebering.sim.loop/spec/loop/typ doc/lock_transient.png
+
+dco: netlists
+	signoff sim signoff/ebering.toml dco --corner typ
+
+signoff: netlists
+	signoff run signoff/ebering.toml
+
+clean:
+	rm -rf build

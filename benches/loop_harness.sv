@@ -1,0 +1,68 @@
+// Closed-loop co-simulation harness
+`timescale 1ns/1ps
+
+module ebering_loop_harness (
+    input  logic [31:0] din,
+    output logic [18:0] dout
+);
+
+  logic        clk_sys, rst_n;
+  logic [5:0]  count;
+  logic [3:0]  coarse;
+  logic [19:0] fine;
+  logic [3:0]  reg_addr;
+  logic [15:0] reg_wdata, reg_rdata;
+  logic        reg_we;
+  logic [6:0]  acq_seg;
+  logic [2:0]  acq_bin;
+  logic [7:0]  trk;
+  logic        lock;
+
+  // Unpack the input vector; ngspice lists vector bits from the top down
+  assign {clk_sys, rst_n, count, coarse, fine} = din;
+  assign dout = {lock, acq_seg, acq_bin, trk};
+
+  ebering_ctrl u_ctrl (
+      .clk_sys, .rst_n, .coarse, .fine, .count,
+      .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+      .acq_seg, .acq_bin, .trk, .lock
+  );
+
+  // Write one register a cycle, set up on the falling clk_sys edge
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk_sys);
+    reg_addr  <= address;
+    reg_wdata <= data;
+    reg_we    <= 1'b1;
+  endtask
+
+  // Preset the loop from the values that the bench script measured
+  initial begin
+    reg_addr  = '0;
+    reg_wdata = '0;
+    reg_we    = 1'b0;
+    // Wait out the logic's own reset synchroniser
+    wait (rst_n === 1'b1);
+    repeat (2) @(negedge clk_sys);
+`include "loop_preset.svh"
+    @(negedge clk_sys);
+    reg_we <= 1'b0;
+  end
+
+  // Decode the live acquisition code for the log
+  function automatic int acquisition_code(input logic [6:0] segments, input logic [2:0] binary);
+    int code = binary;
+    for (int i = 0; i < 7; i++) code += segments[i] ? 8 : 0;
+    return code;
+  endfunction
+
+  // Log one line per logic cycle
+  integer log_file;
+  initial log_file = $fopen("loop_logic.csv", "w");
+  always @(posedge clk_sys) begin
+    $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
+            $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n);
+    $fflush(log_file);
+  end
+
+endmodule

@@ -1,0 +1,155 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They
+worked concrete cases through the plan and reported the faults below, each with its
+failing case. The plan was fixed as stated, and no requirement was eased. The last
+column says which test or run covers each fix and whether it has run yet.
+
+A second reading of the plan found five more cases (R1 to R5). They are listed after
+the first thirteen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - 1
+     - E passes two XOR levels that the coarse samplers do not see, so coarse and
+       fine disagree by one to two taps (up to 1.7 taps at slow, 600 MHz). Parity
+       corrects only one, so the phase can read 0.25 cycle off.
+     - high
+     - The coarse samplers see taps 0 to 3 through a replica of E's path, and E is a
+       balanced XOR from both tap polarities. Row ``tdc_decode``.
+     - The replica is in the ``tdc`` schematic and in the closed loop at the typical
+       corner. The ``tdc`` bench and ``tdc_decode`` come next (pending).
+   * - 2
+     - E's eight intervals are unequal, and an integer-FCW lock only ever sees one,
+       so a running normalisation gives a TDC gain of 0.7 to 1.9.
+     - high
+     - Balanced XOR. The logic learns each interval by code density during band
+       search and calibration, and rescales in lock.
+     - Not built yet: the first loop uses one normalisation preset from register
+       NORM. The ``tdc`` bench (interval widths) and the ``model`` bench (bandwidth
+       at each lock tap) come next.
+   * - 3
+     - At ff, 1.26 V, -40 C a 16-stage vernier spans 313 ps against 312.5 ps.
+     - high
+     - 20 vernier stages of about 28 ps.
+     - Built with 20 stages. Rows ``tdc_step`` and ``tdc_span`` come with the
+       ``tdc`` bench (pending).
+   * - 4
+     - An extracted ring runs at 0.45 to 0.8 of its schematic, so 700 MHz at slow
+       gives 560 MHz after extraction.
+     - high
+     - At most 330 MHz with codes zero and at least 760 MHz with codes full, at the
+       worst temperature of every corner, on the schematic with wire loads.
+     - ``dco`` bench, rows ``range_low`` and ``range_high`` at -40 and 125 C; see
+       the README for what has run. The extracted rerun comes with the layout.
+   * - 5
+     - The constant-gm bias moves the ring by at least 0.32 %/K, and the named
+       corners are not its extremes.
+     - high
+     - Range rows at -40 and 125 C at every corner; the model's code tables at
+       three temperatures.
+     - ``dco`` bench at both temperatures (run at typical). Crossings run once
+       outside CI later.
+   * - 6
+     - Gains set once at calibration drift out of the bandwidth row with
+       temperature (1.19 to 2.72 MHz).
+     - high
+     - Continuous rescaling of alpha and beta from the equivalent total code.
+     - Not built yet (logic and ``model`` bench come next).
+   * - 7
+     - The code reaches the DCO 1.5 reference cycles after the sampling edge, not
+       half a cycle, which would give 2.66 MHz.
+     - high
+     - Latency fixed at 1.5 cycles, every path a full period, gains of 0.15 and
+       0.003.
+     - Built. An RTL test counts clk_sys edges from a TDC step to the code change
+       (``make test-rtl``); the closed loop runs with it.
+   * - 8
+     - The 0.5 % tracking step peaks at 0.29 cycle, above a 1/4-cycle loss-of-lock
+       threshold.
+     - medium
+     - Loss of lock at 3/8 cycle for 8 cycles; harmonic false lock caught by the
+       count check.
+     - Not built yet (loss of lock comes with the sequencer).
+   * - 9
+     - At a rail the fail threshold exceeds the tracking reach, the preload
+       overflows and recentring can wrap the acquisition code.
+     - high
+     - Fail at a rail above 3/8 of the tracking span; codes saturate with a status
+       bit and never wrap.
+     - Saturation without wrap is built and tested in ``make test-rtl``. The rail
+       cases of calibration come with the sequencer.
+   * - 10
+     - A binary carry in the acquisition bank gives a 3.8 MHz step error at 3 sigma.
+     - medium
+     - Upper three acquisition bits as seven unary segments; units sized for the
+       step error; ratio re-measured after each recentring.
+     - Segments built in the ``dco`` schematic. Row ``track_span_mismatch`` runs in
+       the ``dco`` bench; the ramp case comes with the logic bench.
+   * - 11
+     - Recentring ping-pongs when the span is under 1.33 steps.
+     - medium
+     - Recentre at mid-scale plus or minus (R/2 + 16).
+     - Not built yet (recentring).
+   * - 12
+     - A loop bench that refits the model and runs 200 cycles of 1,600 MOSFETs takes
+       over two hours a corner.
+     - high
+     - Separate ``loop`` and ``step`` benches started near their point, lean custom
+       sampling flops, a phase-domain model.
+     - Built for ``loop``: preset codes and integrator, lean flops. The CPU time is
+       in the README.
+   * - 13
+     - Tracking quantisation was under-budgeted (1.45 ps, not 0.3 ps).
+     - low
+     - Budget corrected.
+     - Not built yet (noise budget).
+   * - R1
+     - With the 1.5-cycle latency, a 1 MHz step peaks at 0.119 cycle, so a 2 MHz
+       recentring residue gives 0.237 cycle, over the 0.2-cycle row. A model with
+       smooth code tables cannot show it.
+     - high
+     - Size the acquisition units for a residue of at most 1.5 MHz at 3 sigma, glitch
+       included. The model's ramp applies that worst step error at recentrings whose
+       ratio has not been measured yet.
+     - The unit sizing rule is in the ``dco`` schematic. The model's ramp comes
+       next (pending).
+   * - R2
+     - No transistor run starts the bias or the ring from a dead supply, so a slow
+       start or a latched bias would go unseen by every row.
+     - high
+     - A transistor bench ramps supply and enable from zero at every corner and
+       measures the time until the DCO settles; the model's cold start uses it.
+     - A start-up run at three corners is recorded in ``doc/failures.rst``; the
+       bench comes with the sequencer (pending).
+   * - R3
+     - After an FCW change the integer error stays zero, so the DCO stays at the old
+       frequency, and loss of lock has no exit.
+     - high
+     - An accepted FCW change, or a loss of lock by count, clears lock and re-enters
+       band search.
+     - Not built yet (sequencer, pending).
+   * - R4
+     - A zero-phase restart starts every preset run with zero error, so the lock rows
+       pass without the loop having corrected anything.
+     - high
+     - A programmable offset (register PHASE_OFFSET) is added to the loaded phase,
+       and ``loop.locked`` also requires a first tracking error of at least 0.2
+       cycle.
+     - Built: the ``loop`` bench starts at 0.25 cycle and checks the first error,
+       and also measures the correction on the waveforms.
+   * - R5
+     - In integer lock the phase wanders across a whole TDC bin, so quantisation is
+       not white: about bin/sqrt(12), 17 ps in a 61 ps bin at slow.
+     - high
+     - Also integrate the DCO phase from a seeded-noise RTL loop locked in the
+       widest permitted bin, and judge the larger figure.
+     - Not built yet (noise budget, pending).

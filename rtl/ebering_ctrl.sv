@@ -1,0 +1,218 @@
+`timescale 1ns/1ps
+
+// EBERING loop logic
+
+module ebering_ctrl (
+    input  logic        clk_sys,
+    input  logic        rst_n,
+    input  logic [3:0]  coarse,
+    input  logic [19:0] fine,
+    input  logic [5:0]  count,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_we,
+    output logic [15:0] reg_rdata,
+    output logic [6:0]  acq_seg,
+    output logic [2:0]  acq_bin,
+    output logic [7:0]  trk,
+    output logic        lock
+);
+
+    localparam logic [2:0] STATE_IDLE  = 3'd0;
+    localparam logic [2:0] STATE_TRACK = 3'd1;
+
+    logic [1:0]         reset_sync;
+    logic               reset_n;
+
+    logic [3:0]         coarse_q;
+    logic [19:0]        fine_q;
+    logic [5:0]         count_q;
+    logic [5:0]         count_prev;
+
+    logic               enable;
+    logic               manual;
+    logic               open_loop;
+    logic               restart;
+    logic [3:0]         fcw_int;
+    logic [15:0]        fcw_frac;
+    logic [15:0]        alpha;
+    logic [15:0]        beta;
+    logic [13:0]        lock_cfg;
+    logic [5:0]         code_acq;
+    logic [7:0]         code_trk;
+    logic [15:0]        trk_offset;
+    logic [15:0]        gain;
+    logic [15:0]        norm;
+    logic [15:0]        phase_offset;
+
+    logic [15:0]        theta;
+    logic               bubble;
+    logic               saturated;
+    logic signed [15:0] phi;
+    logic signed [15:0] phase_error;
+    // Read by name from the transistor bench's log
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [27:0]        integrator;
+    /* verilator lint_on UNUSEDSIGNAL */
+    logic [7:0]         trk_next;
+    logic               rail;
+
+    logic               tracking;
+    logic               start;
+    logic [5:0]         acq_code;
+    logic [5:0]         acq_next;
+    logic [6:0]         seg_next;
+    logic [2:0]         bin_next;
+    logic [2:0]         state;
+
+    // Release reset on the clock
+    always_ff @(posedge clk_sys or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Register the TDC words and count
+    always_ff @(posedge clk_sys or negedge reset_n) begin
+        if (!reset_n) begin
+            coarse_q   <= 4'd0;
+            fine_q     <= 20'd0;
+            count_q    <= 6'd0;
+            count_prev <= 6'd0;
+        end else begin
+            coarse_q   <= coarse;
+            fine_q     <= fine;
+            count_q    <= count;
+            count_prev <= count_q;
+        end
+    end
+
+    // Hold the registers
+    ebering_registers registers (
+        .clk             (clk_sys),
+        .rst_n           (reset_n),
+        .reg_addr        (reg_addr),
+        .reg_wdata       (reg_wdata),
+        .reg_we          (reg_we),
+        .reg_rdata       (reg_rdata),
+        .live_acq        (acq_code),
+        .live_trk        (trk),
+        .phase_error     (phase_error),
+        .state           (state),
+        .lock            (lock),
+        .rail_event      (tracking && rail),
+        .bubble_event    (enable && bubble),
+        .saturated_event (enable && saturated),
+        .enable          (enable),
+        .manual          (manual),
+        .open_loop       (open_loop),
+        .restart         (restart),
+        .fcw_int         (fcw_int),
+        .fcw_frac        (fcw_frac),
+        .alpha           (alpha),
+        .beta            (beta),
+        .lock_cfg        (lock_cfg),
+        .code_acq        (code_acq),
+        .code_trk        (code_trk),
+        .trk_offset      (trk_offset),
+        .gain            (gain),
+        .norm            (norm),
+        .phase_offset    (phase_offset)
+    );
+
+    // Select the mode
+    // The sequencer, band search, calibration and recentring take over the
+    // start and the acquisition code here.
+    assign start    = enable && restart;
+    assign tracking = enable && !manual;
+    assign state    = enable ? STATE_TRACK : STATE_IDLE;
+
+    // Decode the TDC
+    ebering_tdc_decode tdc_decode (
+        .coarse       (coarse_q),
+        .fine         (fine_q),
+        .norm         (norm),
+        .theta        (theta),
+        .bubble       (bubble),
+        .saturated    (saturated)
+    );
+
+    // Detect the phase
+    ebering_phase_detector phase_detector (
+        .clk          (clk_sys),
+        .rst_n        (reset_n),
+        .run          (enable),
+        .restart      (start),
+        .theta        (theta),
+        .fcw_frac     (fcw_frac),
+        .phase_offset (phase_offset),
+        .phi          (phi)
+    );
+
+    always_ff @(posedge clk_sys or negedge reset_n) begin
+        if (!reset_n)
+            phase_error <= 16'sd0;
+        else if (enable)
+            phase_error <= phi;
+    end
+
+    // Filter the error
+    ebering_loop_filter loop_filter (
+        .clk          (clk_sys),
+        .rst_n        (reset_n),
+        .alpha        (alpha),
+        .beta         (beta),
+        .gain         (gain),
+        .trk_offset   (trk_offset),
+        .hold         (!tracking || open_loop),
+        .open_loop    (open_loop),
+        .preload      (start),
+        .preload_code (code_trk),
+        .phi          (phi),
+        .trk_next     (trk_next),
+        .rail         (rail),
+        .integrator   (integrator)
+    );
+
+    // Detect lock
+    ebering_lock_detect lock_detect (
+        .clk       (clk_sys),
+        .rst_n     (reset_n),
+        .run       (tracking && !open_loop),
+        .clear     (start || !enable),
+        .phi       (phi),
+        .increment (count_q - count_prev),
+        .fcw_int   (fcw_int),
+        .fcw_frac  (fcw_frac),
+        .lock_cfg  (lock_cfg),
+        .lock      (lock)
+    );
+
+    // Choose and decode the codes
+    assign acq_next = (!tracking || start) ? code_acq : acq_code;
+
+    ebering_acq_decode acq_decode (
+        .code     (acq_next),
+        .segments (seg_next),
+        .binary   (bin_next)
+    );
+
+    // Register the codes
+    always_ff @(posedge clk_sys or negedge reset_n) begin
+        if (!reset_n) begin
+            acq_code <= 6'd32;
+            acq_seg  <= 7'b0001111;
+            acq_bin  <= 3'd0;
+            trk      <= 8'd128;
+        end else begin
+            acq_code <= acq_next;
+            acq_seg  <= seg_next;
+            acq_bin  <= bin_next;
+            trk      <= tracking ? trk_next : code_trk;
+        end
+    end
+
+endmodule

@@ -1,0 +1,69 @@
+`timescale 1ns/1ps
+
+// Lock detector
+
+module ebering_lock_detect (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               run,
+    input  logic               clear,
+    input  logic signed [15:0] phi,
+    input  logic [5:0]         increment,
+    input  logic [3:0]         fcw_int,
+    input  logic [15:0]        fcw_frac,
+    input  logic [13:0]        lock_cfg,
+    output logic               lock
+);
+
+    logic [7:0]         window;
+    logic [15:0]        threshold;
+    logic signed [31:0] tolerance;
+    logic [15:0]        magnitude;
+    logic               phase_good;
+    logic [7:0]         cycles;
+    logic signed [31:0] balance;
+    logic signed [31:0] balance_next;
+    logic               window_done;
+    logic               count_good;
+
+    // Unpack the settings
+    assign window    = (lock_cfg[7:0] == 8'd0) ? 8'd1 : lock_cfg[7:0];
+    assign threshold = {2'b00, lock_cfg[11:8], 10'd0};
+    assign tolerance = $signed({14'd0, lock_cfg[13:12], 16'h8000});
+
+    // Check the phase
+    assign magnitude  = phi[15] ? 16'(-phi) : phi;
+    assign phase_good = magnitude < threshold;
+
+    // Balance DCO edges against FCW, LSB 2^-16 edge
+    // Each cycle adds its count increment and removes FCW, so the window's
+    // sum needs no multiplier. Half an edge is added to the tolerance for the
+    // rounding of window times FCW.
+    assign balance_next = balance + $signed({10'd0, increment, 16'd0})
+                                  - $signed({12'd0, fcw_int, fcw_frac});
+    assign count_good   = balance_next <= tolerance && balance_next >= -tolerance;
+    assign window_done  = cycles + 8'd1 == window;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cycles  <= 8'd0;
+            balance <= 32'sd0;
+            lock    <= 1'b0;
+        end else if (clear) begin
+            cycles  <= 8'd0;
+            balance <= 32'sd0;
+            lock    <= 1'b0;
+        end else if (run) begin
+            if (!phase_good || window_done) begin
+                cycles  <= 8'd0;
+                balance <= 32'sd0;
+            end else begin
+                cycles  <= cycles + 8'd1;
+                balance <= balance_next;
+            end
+            if (phase_good && window_done && count_good)
+                lock <= 1'b1;
+        end
+    end
+
+endmodule

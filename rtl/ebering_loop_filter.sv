@@ -1,0 +1,97 @@
+`timescale 1ns/1ps
+
+// Loop filter
+
+module ebering_loop_filter (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic [15:0]        alpha,
+    input  logic [15:0]        beta,
+    input  logic [15:0]        gain,
+    input  logic signed [15:0] trk_offset,
+    input  logic               hold,
+    input  logic               open_loop,
+    input  logic               preload,
+    input  logic [7:0]         preload_code,
+    input  logic signed [15:0] phi,
+    output logic [7:0]         trk_next,
+    output logic               rail,
+    output logic [27:0]        integrator
+);
+
+    localparam logic [27:0] INTEGRATOR_MAX = 28'hfffffff;
+
+    logic [31:0]        alpha_product;
+    logic [31:0]        beta_product;
+    logic [17:0]        alpha_scaled;
+    logic [19:0]        beta_scaled;
+    logic [27:0]        base;
+    logic signed [34:0] proportional;
+    logic signed [36:0] increment;
+    logic signed [41:0] code_sum;
+    logic signed [41:0] code_whole;
+    logic signed [41:0] integrator_sum;
+    logic               code_low;
+    logic               code_high;
+    logic               integrator_low;
+    logic               integrator_high;
+
+    // Scale the gains to tracking LSBs
+    // The products are registered, so a write to ALPHA, BETA or GAIN takes
+    // effect one cycle later. Continuous gain rescaling will replace GAIN here.
+    // The proportional gain keeps 8 fraction bits because ABC takes minutes
+    // on a 17 by 16 bit signed product in the stock synth script.
+    assign alpha_product = alpha * gain;
+    assign beta_product  = beta * gain;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            alpha_scaled <= 18'd0;
+            beta_scaled  <= 20'd0;
+        end else begin
+            alpha_scaled <= 18'(alpha_product >> 14);
+            beta_scaled  <= 20'(beta_product >> 12);
+        end
+    end
+
+    // Select the integrator start
+    assign base = preload ? {preload_code, 20'd0} : integrator;
+
+    // Form both paths, LSB 2^-24 and 2^-26 of a code
+    assign proportional = $signed({1'b0, alpha_scaled}) * phi;
+    assign increment    = $signed({1'b0, beta_scaled}) * phi;
+
+    // Sum and round the tracking code
+    assign code_sum = $signed({14'd0, base})
+                    + (open_loop ? 42'sd0 : 42'(proportional >>> 4))
+                    + (42'(trk_offset) <<< 20)
+                    + 42'sd524288;
+    assign code_whole = code_sum >>> 20;
+    assign code_low   = code_whole < 0;
+    assign code_high  = code_whole > 42'sd255;
+
+    assign trk_next = code_low  ? 8'd0
+                    : code_high ? 8'd255
+                    : 8'(code_whole);
+
+    // Integrate with clamping at the rails
+    assign integrator_sum  = $signed({14'd0, base}) + 42'(increment >>> 6);
+    assign integrator_low  = integrator_sum < 0;
+    assign integrator_high = integrator_sum > $signed({14'd0, INTEGRATOR_MAX});
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            integrator <= 28'h8000000;
+        else if (hold)
+            integrator <= base;
+        else if (integrator_low)
+            integrator <= 28'd0;
+        else if (integrator_high)
+            integrator <= INTEGRATOR_MAX;
+        else
+            integrator <= integrator_sum[27:0];
+    end
+
+    assign rail = code_low || code_high || (!hold && (integrator_low || integrator_high));
+
+endmodule

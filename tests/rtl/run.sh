@@ -1,0 +1,84 @@
+#!/usr/bin/env bash
+# Logic testbenches, lint and synthesis check
+
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+work=$(mktemp -d "${TMPDIR:-/tmp}/ebering_rtl.XXXXXX")
+trap 'rm -rf "$work"' EXIT
+
+passed=0
+failed=0
+sources=("$root"/rtl/*.sv)
+
+pass() {
+    echo "PASS $1"
+    passed=$((passed + 1))
+}
+
+fail() {
+    echo "FAIL $1${2:+ ($2)}"
+    failed=$((failed + 1))
+}
+
+# Lint with Verilator
+echo "CASE rtl_lint"
+if verilator --lint-only -Wall --top-module ebering_ctrl "${sources[@]}" > "$work/lint.log" 2>&1; then
+    pass rtl_lint
+else
+    sed -n '1,40p' "$work/lint.log"
+    fail rtl_lint "Verilator warnings"
+fi
+
+# Compile with Icarus, which must print nothing
+echo "CASE rtl_icarus_compile"
+if iverilog -g2012 -Wall -o "$work/rtl.vvp" "${sources[@]}" > "$work/compile.log" 2>&1 \
+        && [ ! -s "$work/compile.log" ]; then
+    pass rtl_icarus_compile
+else
+    cat "$work/compile.log"
+    fail rtl_icarus_compile "Icarus messages"
+fi
+
+# Synthesise with Yosys: no latches and no initial blocks
+echo "CASE rtl_synthesis"
+if grep -nwE 'initial|\$display|#[0-9]' "${sources[@]}" > "$work/initial.log"; then
+    cat "$work/initial.log"
+    fail rtl_synthesis "simulation-only constructs in the RTL"
+elif ! (cd "$root" && yosys -q -p 'read_slang rtl/*.sv --top ebering_ctrl; synth -top ebering_ctrl; check -assert; select -assert-none t:$*latch* t:$_DLATCH*; tee -o '"$work"'/stat.log stat') \
+        > "$work/yosys.log" 2>&1; then
+    tail -n 20 "$work/yosys.log"
+    fail rtl_synthesis "Yosys"
+else
+    cells=$(awk '/ cells$/ { print $1 }' "$work/stat.log" | tail -n 1)
+    echo "  $cells cells, no latches"
+    pass rtl_synthesis
+fi
+
+# Run each testbench
+for bench in "$here"/tb_*.sv; do
+    name=$(basename "$bench" .sv)
+    echo "BENCH $name"
+    if ! iverilog -g2012 -Wall -o "$work/$name.vvp" "${sources[@]}" "$bench" > "$work/$name.compile" 2>&1; then
+        cat "$work/$name.compile"
+        fail "$name" "does not compile"
+        continue
+    fi
+    finished=0
+    while IFS= read -r line; do
+        case "$line" in
+            "PASS "*) echo "$line"; passed=$((passed + 1)) ;;
+            "FAIL "*) echo "$line"; failed=$((failed + 1)) ;;
+            END) finished=1 ;;
+            *'$finish called'*) ;;
+            *) echo "$line" ;;
+        esac
+    done < <(vvp -n "$work/$name.vvp" 2>&1)
+    if [ "$finished" -ne 1 ]; then
+        fail "$name" "stopped before its end"
+    fi
+done
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,439 @@
+`timescale 1ns/1ps
+
+// Loop logic testbench
+
+module tb_ctrl;
+
+    logic        fref = 1'b0;
+    logic        clk_sys;
+    logic        rst_n = 1'b0;
+    logic [3:0]  coarse = 4'bx;
+    logic [19:0] fine = 20'bx;
+    logic [5:0]  count = 6'bx;
+    logic [3:0]  reg_addr = 4'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    logic        reg_we = 1'b0;
+    logic [15:0] reg_rdata;
+    logic [6:0]  acq_seg;
+    logic [2:0]  acq_bin;
+    logic [7:0]  trk;
+    logic        lock;
+
+    // TDC source: a fixed phase and a count that advances each reference edge
+    logic        source_on = 1'b0;
+    logic [3:0]  source_coarse = 4'b0011;
+    logic [19:0] source_fine = 20'hffff8;
+    logic [5:0]  source_increment = 6'd10;
+    logic [5:0]  source_count = 6'd0;
+
+    string case_name;
+    int    case_errors;
+    int    total_unknowns = 0;
+
+    localparam logic [3:0] CTRL         = 4'd0;
+    localparam logic [3:0] FCW_INT      = 4'd1;
+    localparam logic [3:0] FCW_FRAC     = 4'd2;
+    localparam logic [3:0] ALPHA        = 4'd3;
+    localparam logic [3:0] BETA         = 4'd4;
+    localparam logic [3:0] BIAS_WAIT    = 4'd5;
+    localparam logic [3:0] LOCK_CFG     = 4'd6;
+    localparam logic [3:0] CODES        = 4'd7;
+    localparam logic [3:0] TRK_OFFSET   = 4'd8;
+    localparam logic [3:0] STATUS       = 4'd9;
+    localparam logic [3:0] GAIN         = 4'd10;
+    localparam logic [3:0] RATIO        = 4'd11;
+    localparam logic [3:0] NORM         = 4'd12;
+    localparam logic [3:0] PHASE_ERROR  = 4'd13;
+    localparam logic [3:0] PHASE_OFFSET = 4'd14;
+
+    assign clk_sys = ~fref;
+
+    ebering_ctrl dut (
+        .clk_sys   (clk_sys),
+        .rst_n     (rst_n),
+        .coarse    (coarse),
+        .fine      (fine),
+        .count     (count),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_rdata (reg_rdata),
+        .acq_seg   (acq_seg),
+        .acq_bin   (acq_bin),
+        .trk       (trk),
+        .lock      (lock)
+    );
+
+    always #10 fref = ~fref;
+
+    // Sample the source on the rising reference edge
+    always @(posedge fref) begin
+        if (source_on) begin
+            source_count <= source_count + source_increment;
+            coarse       <= #1 source_coarse;
+            fine         <= #1 source_fine;
+            count        <= #1 source_count + source_increment;
+        end
+    end
+
+    task automatic begin_case(input string name);
+        case_name   = name;
+        case_errors = 0;
+        $display("CASE %s", name);
+    endtask
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            case_errors++;
+            $display("  mismatch: %s", what);
+        end
+    endtask
+
+    task automatic end_case();
+        if (case_errors == 0)
+            $display("PASS %s", case_name);
+        else
+            $display("FAIL %s (%0d mismatches)", case_name, case_errors);
+    endtask
+
+    // Access the registers just after a clk_sys edge
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_we    = 1'b1;
+        @(posedge clk_sys);
+        #1 reg_we = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+        reg_addr = address;
+        #1 data = reg_rdata;
+    endtask
+
+    task automatic expect_register(input logic [3:0] address, input logic [15:0] expected,
+                                   input string name);
+        logic [15:0] data;
+        read_register(address, data);
+        check(data === expected, $sformatf("%s reads 0x%04h, expected 0x%04h", name, data, expected));
+    endtask
+
+    // Count unknown output bits, register port included
+    function automatic int unknown_bits();
+        int bits;
+        bits = 0;
+        for (int i = 0; i < 7; i++) bits += $isunknown(acq_seg[i]);
+        for (int i = 0; i < 3; i++) bits += $isunknown(acq_bin[i]);
+        for (int i = 0; i < 8; i++) bits += $isunknown(trk[i]);
+        bits += $isunknown(lock);
+        for (int i = 0; i < 16; i++) bits += $isunknown(reg_rdata[i]);
+        return bits;
+    endfunction
+
+    task automatic check_known(input string when);
+        int bits;
+        for (int address = 0; address < 16; address++) begin
+            reg_addr = 4'(address);
+            #0.1;
+            bits = unknown_bits();
+            total_unknowns += bits;
+            check(bits == 0, $sformatf("%0d unknown output bits %s, address %0d", bits, when, address));
+        end
+        reg_addr = 4'd0;
+    endtask
+
+    task automatic start_tracking(input logic [15:0] offset);
+        write_register(PHASE_OFFSET, offset);
+        write_register(CTRL, 16'h0009);
+    endtask
+
+    task automatic reset_dut();
+        #1 rst_n = 1'b0;
+        #5 rst_n = 1'b1;
+        repeat (3) @(posedge clk_sys);
+        #1;
+    endtask
+
+    // Count the acquisition code from the decoded outputs
+    function automatic int acquisition_code();
+        int segments;
+        segments = 0;
+        for (int i = 0; i < 7; i++) segments += acq_seg[i];
+        return 8 * segments + acq_bin;
+    endfunction
+
+    // Check that the phase error moves one edge after the capture
+    function automatic bit phase_before_change();
+        return dut.phase_error == 16'sd0;
+    endfunction
+
+    initial begin
+        logic [15:0] data;
+
+        // Check the outputs after reset with unknown TDC inputs
+        begin_case("reset_outputs_known");
+        repeat (3) @(posedge clk_sys);
+        #1 check_known("in reset");
+        rst_n = 1'b1;
+        repeat (6) @(posedge clk_sys);
+        #1 check_known("after reset release");
+        check(trk == 8'd128 && acq_seg == 7'b0001111 && acq_bin == 3'd0 && !lock,
+              $sformatf("reset codes seg %b bin %0d trk %0d lock %b", acq_seg, acq_bin, trk, lock));
+        end_case();
+
+        // Read the reset values
+        begin_case("register_reset_values");
+        expect_register(CTRL,         16'h0000, "CTRL");
+        expect_register(FCW_INT,      16'd10,   "FCW_INT");
+        expect_register(FCW_FRAC,     16'h0000, "FCW_FRAC");
+        expect_register(ALPHA,        16'd9830, "ALPHA");
+        expect_register(BETA,         16'd197,  "BETA");
+        expect_register(BIAS_WAIT,    16'd64,   "BIAS_WAIT");
+        expect_register(LOCK_CFG,     16'h1420, "LOCK_CFG");
+        expect_register(CODES,        16'h2080, "CODES");
+        expect_register(TRK_OFFSET,   16'h0000, "TRK_OFFSET");
+        expect_register(STATUS,       16'h0000, "STATUS");
+        expect_register(GAIN,         16'd40000, "GAIN");
+        expect_register(RATIO,        16'h0000, "RATIO");
+        expect_register(NORM,         16'd7340, "NORM");
+        expect_register(PHASE_ERROR,  16'h0000, "PHASE_ERROR");
+        expect_register(PHASE_OFFSET, 16'h0000, "PHASE_OFFSET");
+        expect_register(4'd15,        16'h0000, "address 15");
+        end_case();
+
+        // Write and read back
+        begin_case("register_write_read");
+        @(posedge clk_sys);
+        #1 write_register(FCW_FRAC, 16'ha5c3);
+        expect_register(FCW_FRAC, 16'ha5c3, "FCW_FRAC");
+        write_register(ALPHA, 16'h1234);
+        expect_register(ALPHA, 16'h1234, "ALPHA");
+        write_register(BETA, 16'h0042);
+        expect_register(BETA, 16'h0042, "BETA");
+        write_register(BIAS_WAIT, 16'd100);
+        expect_register(BIAS_WAIT, 16'd100, "BIAS_WAIT");
+        write_register(LOCK_CFG, 16'hf318);
+        expect_register(LOCK_CFG, 16'h3318, "LOCK_CFG");
+        write_register(TRK_OFFSET, 16'hfff0);
+        expect_register(TRK_OFFSET, 16'hfff0, "TRK_OFFSET");
+        write_register(GAIN, 16'd12345);
+        expect_register(GAIN, 16'd12345, "GAIN");
+        write_register(RATIO, 16'd200);
+        expect_register(RATIO, 16'h0000, "RATIO");
+        write_register(NORM, 16'd8000);
+        expect_register(NORM, 16'd8000, "NORM");
+        write_register(PHASE_OFFSET, 16'hc000);
+        expect_register(PHASE_OFFSET, 16'hc000, "PHASE_OFFSET");
+        write_register(CODES, 16'h3a5c);
+        @(posedge clk_sys);
+        #1 expect_register(CODES, 16'h3a5c, "CODES live");
+        write_register(CTRL, 16'h0008);
+        expect_register(CTRL, 16'h0008, "CTRL just after a restart");
+        @(posedge clk_sys);
+        #1 expect_register(CTRL, 16'h0000, "CTRL one cycle after a restart");
+        check(trk == 8'h5c, $sformatf("restart while disabled moved trk to %0d", trk));
+        reset_dut();
+        expect_register(FCW_FRAC, 16'h0000, "FCW_FRAC after reset");
+        end_case();
+
+        // Refuse FCW outside 8 to 12
+        begin_case("register_fcw_refused");
+        for (int value = 0; value < 20; value++) begin
+            write_register(FCW_INT, 16'(value));
+            read_register(FCW_INT, data);
+            if (value >= 8 && value <= 12)
+                check(data == 16'(value), $sformatf("FCW %0d not accepted", value));
+            else
+                check(data == 16'd12 || (value < 8 && data == 16'd10),
+                      $sformatf("FCW %0d changed the register to %0d", value, data));
+            read_register(STATUS, data);
+            check(data[5] == (value < 8 || value > 12),
+                  $sformatf("FCW %0d gives refusal flag %b", value, data[5]));
+            write_register(STATUS, 16'h0020);
+            read_register(STATUS, data);
+            check(!data[5], "refusal flag not cleared by a write of one");
+        end
+        write_register(FCW_INT, 16'h100a);
+        expect_register(FCW_INT, 16'd12, "FCW_INT after 0x100a");
+        read_register(STATUS, data);
+        check(data[5], "FCW 0x100a not flagged");
+        write_register(FCW_INT, 16'd10);
+        write_register(STATUS, 16'hffff);
+        end_case();
+
+        // Decode every acquisition code through manual codes
+        begin_case("acquisition_decode");
+        for (int code = 0; code < 64; code++) begin
+            write_register(CODES, 16'(code << 8) | 16'h0033);
+            @(posedge clk_sys);
+            #1 check(acq_seg == 7'((1 << (code >> 3)) - 1) && acq_bin == 3'(code)
+                     && acquisition_code() == code && trk == 8'h33,
+                     $sformatf("code %0d gives seg %b bin %0d", code, acq_seg, acq_bin));
+        end
+        write_register(CODES, 16'h2080);
+        end_case();
+
+        // Lock through the top level, 32 samples after the restart sample
+        begin_case("lock_through_top");
+        source_on = 1'b1;
+        repeat (4) @(posedge clk_sys);
+        #1 start_tracking(16'h0000);
+        for (int n = 1; n <= 33; n++) begin
+            @(posedge clk_sys);
+            #1 check(lock == (n == 33), $sformatf("lock %b %0d edges after the restart write", lock, n));
+        end
+        read_register(STATUS, data);
+        check(data[3] && data[2:0] == 3'd1, $sformatf("STATUS 0x%04h in lock", data));
+        end_case();
+
+        // Keep lock off with the count two edges high
+        begin_case("lock_count_off_by_two_through_top");
+        write_register(CTRL, 16'h0000);
+        @(posedge clk_sys);
+        #1 check(!lock, "lock held after disable");
+        source_increment = 6'd10;
+        start_tracking(16'h0000);
+        fork
+            begin
+                // Add two extra edges in every 32 cycles
+                for (int n = 0; n < 96; n++) begin
+                    @(posedge fref);
+                    #5 source_increment = (n % 16 == 5) ? 6'd11 : 6'd10;
+                end
+                source_increment = 6'd10;
+            end
+            begin
+                bit locked;
+                locked = 1'b0;
+                for (int n = 0; n < 96; n++) begin
+                    @(posedge clk_sys);
+                    #1 if (lock) locked = 1'b1;
+                end
+                check(!locked, "lock set with 322 edges against 320");
+            end
+        join
+        end_case();
+
+        // Time a phase step from its sampling edge to the code
+        begin_case("latency_one_and_a_half_cycles");
+        write_register(CTRL, 16'h0000);
+        start_tracking(16'h0000);
+        repeat (8) @(posedge clk_sys);
+        begin
+            logic [7:0] code_before;
+            real        sampled;
+            real        changed;
+            int         edges;
+            code_before = trk;
+            @(posedge fref);
+            sampled = $realtime;
+            source_coarse = 4'b1111;
+            edges = 0;
+            changed = 0;
+            for (int n = 0; n < 4 && changed == 0; n++) begin
+                @(posedge clk_sys);
+                edges++;
+                #0.5 if (trk != code_before) changed = $realtime - 0.5;
+                if (n == 0) check(phase_before_change(), "phase error moved at the capture edge");
+            end
+            check(edges == 2, $sformatf("code changed after %0d clk_sys edges, expected 2", edges));
+            check($abs(changed - sampled - 30.0) < 0.01,
+                  $sformatf("code changed %0.2f ns after the sampling edge, expected 30", changed - sampled));
+            check(trk < code_before, $sformatf("code %0d -> %0d for a DCO that leads", code_before, trk));
+            check(dut.phase_error == -16'sh4000,
+                  $sformatf("phase_error %0d, expected -16384", dut.phase_error));
+        end
+        source_coarse = 4'b0011;
+        end_case();
+
+        // Restart from CODES with PHASE_OFFSET as the first error
+        begin_case("restart_preload");
+        write_register(CTRL, 16'h0000);
+        write_register(CODES, 16'h2564);
+        start_tracking(16'h4000);
+        @(posedge clk_sys);
+        #1 check(dut.phase_error == 16'sh4000,
+                 $sformatf("first error %0d, expected 16384", dut.phase_error));
+        check(acquisition_code() == 37 && acq_seg == 7'b0001111 && acq_bin == 3'd5,
+              $sformatf("acquisition %0d after restart, expected 37", acquisition_code()));
+        check(trk == 8'd123, $sformatf("trk %0d after restart, expected 123 (100 + 93.7 x 0.25)", trk));
+        check(dut.integrator > 28'(100 << 20) && dut.integrator < 28'(101 << 20),
+              $sformatf("integrator %0d not preloaded near 100", dut.integrator >> 20));
+        expect_register(PHASE_ERROR, 16'h4000, "PHASE_ERROR");
+        end_case();
+
+        // Drive manual codes while the phase detector runs
+        begin_case("manual_codes_while_enabled");
+        write_register(CODES, 16'h1111);
+        write_register(CTRL, 16'h0003);
+        @(posedge clk_sys);
+        #1 check(trk == 8'h11 && acquisition_code() == 17,
+                 $sformatf("manual codes trk %0d acq %0d", trk, acquisition_code()));
+        read_register(STATUS, data);
+        check(data[2:0] == 3'd1, "state not tracking with manual codes");
+        end_case();
+
+        // Hold the integrator in open loop and add TRK_OFFSET
+        begin_case("open_loop_offset");
+        write_register(CTRL, 16'h0000);
+        write_register(CODES, 16'h2050);
+        write_register(TRK_OFFSET, 16'd6);
+        write_register(PHASE_OFFSET, 16'h3000);
+        write_register(CTRL, 16'h000d);
+        repeat (10) @(posedge clk_sys);
+        #1 check(trk == 8'd86, $sformatf("open-loop trk %0d, expected 86", trk));
+        check(dut.integrator == 28'(80 << 20), "integrator moved in open loop");
+        write_register(TRK_OFFSET, 16'd0);
+        end_case();
+
+        // Set and clear the sticky status flags
+        begin_case("status_flags");
+        write_register(CTRL, 16'h0000);
+        write_register(STATUS, 16'hffff);
+        write_register(CODES, 16'h20fa);
+        write_register(TRK_OFFSET, 16'd20);
+        start_tracking(16'h0000);
+        repeat (2) @(posedge clk_sys);
+        #1 check(trk == 8'd255, $sformatf("trk %0d with offset 20 from 250", trk));
+        read_register(STATUS, data);
+        check(data[6], "rail flag not set");
+        write_register(TRK_OFFSET, 16'd0);
+        write_register(STATUS, 16'h0040);
+        read_register(STATUS, data);
+        check(!data[6], "rail flag not cleared");
+        source_coarse = 4'b0101;
+        repeat (3) @(posedge clk_sys);
+        source_coarse = 4'b0011;
+        repeat (3) @(posedge clk_sys);
+        #1 read_register(STATUS, data);
+        check(data[7] && !data[8], $sformatf("bubble flags 0x%04h", data));
+        source_fine = 20'h00000;
+        repeat (3) @(posedge clk_sys);
+        source_fine = 20'hffff8;
+        repeat (3) @(posedge clk_sys);
+        #1 read_register(STATUS, data);
+        check(data[8], $sformatf("saturation flag 0x%04h", data));
+        write_register(STATUS, 16'h0180);
+        read_register(STATUS, data);
+        check(data[8:7] == 2'b00, $sformatf("TDC flags not cleared 0x%04h", data));
+        end_case();
+
+        // Reset asynchronously during tracking
+        begin_case("reset_during_tracking");
+        write_register(CODES, 16'h2064);
+        start_tracking(16'h2000);
+        repeat (5) @(posedge clk_sys);
+        #3 rst_n = 1'b0;
+        #1 check(trk == 8'd128 && acq_seg == 7'b0001111 && acq_bin == 3'd0 && !lock,
+                 $sformatf("codes during reset seg %b bin %0d trk %0d", acq_seg, acq_bin, trk));
+        check_known("in reset during tracking");
+        #20 rst_n = 1'b1;
+        repeat (3) @(posedge clk_sys);
+        #1 check_known("after a second reset");
+        end_case();
+
+        $display("reset unknowns %0d", total_unknowns);
+        $display("END");
+        $finish;
+    end
+
+endmodule
