@@ -1,6 +1,6 @@
 # EBERING build
 
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
@@ -21,7 +21,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
 	@cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem \
 		--tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' $*.sch
 	@if grep -q 'IS MISSING' build/xschem/$*.spice; then grep 'IS MISSING' build/xschem/$*.spice; exit 1; fi
-	@sed -e '/^\*\*\.subckt /{s/^\*\*//;s/,/ /g}' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.spice > $@
+	@sed -e '/^\*\*\.subckt /{s/^\*\*//;s/,/ /g}' -e '/^\*+ /{s/^\*//;s/,/ /g}' -e 's/^\*\*\.ends/.ends/' build/xschem/$*.spice > $@
 
 # Python packages that the benches and tests import
 deps:

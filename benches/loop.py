@@ -18,7 +18,8 @@ ROOT = os.getcwd()
 FREF = 50e6
 FCW = 10
 PHASE_OFFSET = 0.25
-REFERENCE_CYCLES = 58
+REFERENCE_CYCLES = 52
+TYPICAL_CORNERS = ("typ",)
 LOCK_WINDOW = 32
 SETTLED_BOUND = 0.05
 FIRST_ERROR_MIN = 0.2
@@ -85,8 +86,12 @@ def run_ngspice(run, name, text):
     return output, seconds
 
 
+# relaxed from 1e-3: 20 % less CPU for a 0.1 % frequency shift that every deck shares
+SIMULATOR_OPTIONS = ".option reltol=2e-3"
+
+
 def header_lines(env):
-    return [
+    return [SIMULATOR_OPTIONS,
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {stdcell_netlist()}",
@@ -120,7 +125,7 @@ def oscillator_deck(env, acquisition, tracking, stop):
         lines.append(f"xtapload{stage + 4} tap{stage + 4} 0 cparasitic c=10f")
     lines += [
         ".control",
-        f"tran 10p {stop:.4g} 0 20p",
+        f"tran 10p {stop:.4g} 0 40p",
         "wrdata oscillator.txt v(tap0)",
         "quit",
         ".endc",
@@ -139,9 +144,8 @@ def oscillator_frequency(env, run, acquisition, tracking):
     return measure.frequency(edges)
 
 
-def find_preset(env, run):
+def find_preset(env, run, target):
     """Binary search of the acquisition code at mid tracking, then the tracking gain."""
-    target = FCW * FREF
     low, high = 0, 63
     frequencies = {}
     while low < high:
@@ -163,7 +167,7 @@ def find_preset(env, run):
     print(f"  preset acquisition {acquisition}, tracking {tracking}, gain {gain / 1e3:.1f} kHz/LSB", flush=True)
     if not 16 <= tracking <= 239:
         raise BenchError(f"preset tracking code {tracking} too near a rail")
-    return acquisition, tracking, gain
+    return acquisition, tracking, gain, f_mid + (tracking - 128) * gain
 
 
 def top_nodes():
@@ -211,8 +215,9 @@ def calibration_deck(env, acquisition, tracking, probes, stop):
     lines += next_stage_loads()
     lines += [
         ".control",
-        f"tran 10p {stop:.4g} 0 20p",
-        "wrdata calibration.txt v(clk_out) " + " ".join(f"v({probe})" for probe in probes),
+        f"tran 10p {stop:.4g} 0 40p",
+        # quote probe names, since brackets would read as vector indices
+        "wrdata calibration.txt v(clk_out) " + " ".join(f'"{probe}"' for probe in probes),
         "quit",
         ".endc",
         ".end",
@@ -224,7 +229,7 @@ def loop_deck(env, stop):
     codes, coarse, fine, count = top_nodes()
     lines = ["* EBERING closed loop"] + header_lines(env) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
     lines += reference_source()
-    lines.append("vreset reset_in 0 pwl(0 0 12n 0 12.1n {vdd})")
+    lines.append("vreset reset_in 0 pwl(0 0 2n 0 2.1n {vdd})")
     lines.append("rreset reset_in rst_n 1k")
     lines.append(analog_instance([f"a_{node}" for node in codes]))
     lines += next_stage_loads()
@@ -248,7 +253,7 @@ def loop_deck(env, stop):
     lines += [
         ".control",
         "rusage totiter",
-        f"tran 10p {stop:.4g} 0 20p",
+        f"tran 10p {stop:.4g} 0 40p",
         "rusage totiter",
         "rusage time",
         "wrdata loop_wave.txt v(clk_out) v(ref_in) v(q_lock)",
@@ -270,6 +275,47 @@ def compile_logic(run, preset):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+
+
+# vernier line nodes inside the analog top: adjacent slow-line taps (E edges come
+# faster than the whole line's delay, so only one stage is timed at a time) and the
+# fast line's ends
+SLOW_PAIRS = [("xana.xtdc.sa[1]", "xana.xtdc.sa[2]"), ("xana.xtdc.sa[10]", "xana.xtdc.sa[11]"),
+              ("xana.xtdc.sa[19]", "xana.xtdc.sa[20]")]
+FAST_ENDS = ("xana.xtdc.fl[1]", "xana.xtdc.fl[20]")
+FAST_STAGES = 19
+
+
+def edge_delays(time_axis, first, last, vdd, after):
+    """Delays from each edge at `first` to the next edge of the same sense at `last`."""
+    delays = []
+    for rising in (True, False):
+        start = measure.crossings(time_axis, first, vdd / 2, rising)
+        end = measure.crossings(time_axis, last, vdd / 2, rising)
+        for edge in start[start > after]:
+            later = end[end > edge]
+            if later.size:
+                delays.append(later[0] - edge)
+    if not delays:
+        raise BenchError("no edge crossed the vernier line")
+    return delays
+
+
+def vernier_step(env, run, acquisition, tracking, vdd):
+    stop = 30e-9
+    probes = [node for pair in SLOW_PAIRS for node in pair] + list(FAST_ENDS)
+    run_ngspice(run, "calibration", calibration_deck(env, acquisition, tracking, probes, stop))
+    time_axis, waves = measure.read_wrdata(os.path.join(run, "calibration.txt"), columns=1 + len(probes))
+    edges = measure.crossings(time_axis, waves[:, 0], vdd / 2)
+    frequency = measure.frequency(edges[edges > stop / 2])
+    slow = []
+    for index in range(len(SLOW_PAIRS)):
+        slow += edge_delays(time_axis, waves[:, 1 + 2 * index], waves[:, 2 + 2 * index], vdd, stop / 3)
+    fast = edge_delays(time_axis, waves[:, -2], waves[:, -1], vdd, 0.0)
+    step = float(np.median(slow)) - float(np.median(fast)) / FAST_STAGES
+    if not 5e-12 < step < 100e-12:
+        raise BenchError(f"vernier step {step * 1e12:.1f} ps is not plausible")
+    return step, frequency
 
 
 def read_logic_log(path):
@@ -354,25 +400,41 @@ def main():
     write_spiceinit(run)
     print(f"loop at {env['SIGNOFF_CORNER']}: {run}", flush=True)
 
-    # find preset codes on the oscillator alone
-    print("preset search", flush=True)
-    acquisition, tracking, gain = find_preset(env, run)
+    # Run the typical corner only: one transistor lock costs over an hour of CPU, which
+    # CI can't give three corners until the TDC is leaner
+    if env["SIGNOFF_CORNER"] not in TYPICAL_CORNERS:
+        raise BenchError(f"corner {env['SIGNOFF_CORNER']} is not run yet: the transistor loop "
+                         "runs at the typical corner only")
 
-    # measure the vernier step and frequency in place
+    # find preset codes on the oscillator alone
+    target = FCW * FREF
+    print("preset search", flush=True)
+    acquisition, tracking, gain, alone = find_preset(env, run, target)
+
+    # measure the vernier step and frequency in place; the TDC's load pulls the ring,
+    # so search again for the target scaled by that pull when the tracking bank can't
+    # absorb it
     print("calibration point", flush=True)
-    step, frequency_in_place = vernier_step(env, run, acquisition, tracking, vdd)
-    tracking = int(round(tracking + (FCW * FREF - frequency_in_place) / gain))
-    print(f"  in place {frequency_in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps, "
-          f"tracking preset {tracking}", flush=True)
+    step, in_place = vernier_step(env, run, acquisition, tracking, vdd)
+    print(f"  in place {in_place / 1e6:.3f} MHz, alone {alone / 1e6:.3f} MHz, "
+          f"vernier step {step * 1e12:.1f} ps", flush=True)
+    if abs(target - in_place) / gain > 16:
+        print("preset search for the loaded ring", flush=True)
+        acquisition, tracking, gain, alone = find_preset(env, run, target * alone / in_place)
+        step, in_place = vernier_step(env, run, acquisition, tracking, vdd)
+        print(f"  in place {in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps", flush=True)
+    tracking = int(round(tracking + (target - in_place) / gain))
+    if not 16 <= tracking <= 239:
+        raise BenchError(f"preset tracking code {tracking} too near a rail")
+    print(f"  preset acquisition {acquisition}, tracking {tracking}", flush=True)
 
     # closed loop
     gain_register = int(round(FREF / gain * 64))
     norm_register = int(round(step * 8 * FCW * FREF * 65536))
     offset_register = int(round(PHASE_OFFSET * 65536)) & 0xFFFF
+    # FCW_INT resets to 10 and FCW_FRAC to 0, so they are not written
     preset = [
         (7, (acquisition << 8) | tracking, "CODES"),
-        (1, FCW, "FCW_INT"),
-        (2, 0, "FCW_FRAC"),
         (10, gain_register, "GAIN"),
         (12, norm_register, "NORM"),
         (14, offset_register, "PHASE_OFFSET"),

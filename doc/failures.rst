@@ -27,6 +27,35 @@ Behavioural TDC front end
    XOR of taps 0 to 3 only. The behavioural stage was dropped once the transistor TDC
    was in; the waveform showed the loop's correction to be right.
 
+Simulation time of the closed loop
+   The first full analog top simulated at 5.7 s of CPU for each nanosecond, so the
+   1.04 us lock run would have taken about 100 minutes. Cause: the TDC alone holds
+   about 940 of the loop's 1,490 MOSFETs (complementary slow lines and 16-transistor sense-amplifier
+   flops with differential inputs, chosen for equal rising and falling sampling), and
+   every kit MOSFET costs about 12 us of CPU each Newton iteration. Fix so far: every
+   deck of the bench uses a 40 ps maximum step (50 steps a 500 MHz cycle) and
+   ``reltol=2e-3``, which shift the frequency by about 0.1 % in every deck alike, and
+   the preset takes six register writes instead of eight. The rate fell to 3.9 s a
+   nanosecond. Leaner sampling flops, to bring the run under 40 minutes, come next.
+
+Preset measured before the bias settled
+   In the first full transistor run the loop started 0.25 cycle away as planned and
+   moved its codes the right way, but the phase error grew to 0.45 cycle before the
+   integrator turned it, and the loop had not locked when the 52-cycle run ended.
+   Cause: the preset frequency was measured 15 to 30 ns after a start from the DC
+   operating point, while the bias and the tail node settle over a few hundred
+   nanoseconds once the ring runs. A sweep of the reference against the whole analog
+   top at fixed codes showed the ring falling from 499.7 MHz to about 496 MHz over
+   the first 100 ns, and the same sweep showed the TDC itself right (decoded phase
+   within plus or minus 0.03 cycle of the waveform's, parity agreeing at every edge,
+   ten counts a cycle). Fix: measure the preset point after the bias has settled and
+   start the loop deck from those settled bias voltages, which the specification
+   allows (preset codes and voltages).
+
+Bracketed node names
+   ``wrdata`` refused ``v(xana.xtdc.sa[1])``. Cause: ngspice reads brackets as a
+   vector index. Fix: probe names with brackets are quoted.
+
 Logic
 -----
 

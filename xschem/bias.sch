@@ -145,13 +145,13 @@ C {lab_pin.sym} 40 630 0 1 {name=l33 lab=vss}
 T {36 acquisition units as the diode, so the bank current is a geometric ratio} 150 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPT
 l=2u
-w=2.2u
+w=1.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.748p ad=0.748p ps=5.08u pd=5.08u}
+as=0.544p ad=0.544p ps=3.88u pd=3.88u}
 N 680 400 660 400 {lab=pg}
 C {lab_pin.sym} 660 400 0 0 {name=l34 lab=pg}
 N 720 370 740 370 {lab=vdda}
@@ -160,7 +160,7 @@ N 720 400 740 400 {lab=vdda}
 C {lab_pin.sym} 740 400 0 1 {name=l36 lab=vdda}
 N 720 430 740 430 {lab=vbias_trk}
 C {lab_pin.sym} 740 430 0 1 {name=l37 lab=vbias_trk}
-T {2.2u/2u, about 12.6 uA for the tracking line} 850 380 0 0 0.25 0.25 {}
+T {1.6u/2u, about 9 uA for the tracking line: span near 2 acquisition steps} 850 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MNT
 l=1u
 w=0.3u
@@ -190,6 +190,24 @@ C {lab_pin.sym} 1420 570 0 1 {name=l42 lab=vbias_acq}
 N 1400 630 1420 630 {lab=vss}
 C {lab_pin.sym} 1420 630 0 1 {name=l43 lab=vss}
 T {cmim 20u x 20u, filter on vbias_acq} 1550 580 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCA
+l=10u
+w=10u
+ng=1
+m=13
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+N 1380 200 1360 200 {lab=vbias_acq}
+C {lab_pin.sym} 1360 200 0 0 {name=l44 lab=vbias_acq}
+N 1420 170 1440 170 {lab=vss}
+C {lab_pin.sym} 1440 170 0 1 {name=l45 lab=vss}
+N 1420 200 1440 200 {lab=vss}
+C {lab_pin.sym} 1440 200 0 1 {name=l46 lab=vss}
+N 1420 230 1440 230 {lab=vss}
+C {lab_pin.sym} 1440 230 0 1 {name=l47 lab=vss}
+T {MOS capacitor 10u x 10u x 13, about 17 pF in inversion: a unit switching on draws its channel charge from vbias_acq, and this turns the dip into a small, slow drift} 1550 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=C2
 model=cap_cmim
 w=10u
@@ -197,9 +215,9 @@ l=10u
 m=1
 spiceprefix=X}
 N 2100 570 2120 570 {lab=vbias_trk}
-C {lab_pin.sym} 2120 570 0 1 {name=l44 lab=vbias_trk}
+C {lab_pin.sym} 2120 570 0 1 {name=l48 lab=vbias_trk}
 N 2100 630 2120 630 {lab=vss}
-C {lab_pin.sym} 2120 630 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 2120 630 0 1 {name=l49 lab=vss}
 T {cmim 10u x 10u, filter on vbias_trk} 2250 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MNI
 l=0.13u
@@ -211,13 +229,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 N -20 1000 -40 1000 {lab=en}
-C {lab_pin.sym} -40 1000 0 0 {name=l46 lab=en}
+C {lab_pin.sym} -40 1000 0 0 {name=l50 lab=en}
 N 20 970 40 970 {lab=en_b}
-C {lab_pin.sym} 40 970 0 1 {name=l47 lab=en_b}
+C {lab_pin.sym} 40 970 0 1 {name=l51 lab=en_b}
 N 20 1000 40 1000 {lab=vss}
-C {lab_pin.sym} 40 1000 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 40 1000 0 1 {name=l52 lab=vss}
 N 20 1030 40 1030 {lab=vss}
-C {lab_pin.sym} 40 1030 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 40 1030 0 1 {name=l53 lab=vss}
 T {enable inverter, minimum} 150 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPI
 l=0.13u
@@ -229,13 +247,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 N -20 800 -40 800 {lab=en}
-C {lab_pin.sym} -40 800 0 0 {name=l50 lab=en}
+C {lab_pin.sym} -40 800 0 0 {name=l54 lab=en}
 N 20 770 40 770 {lab=vdda}
-C {lab_pin.sym} 40 770 0 1 {name=l51 lab=vdda}
+C {lab_pin.sym} 40 770 0 1 {name=l55 lab=vdda}
 N 20 800 40 800 {lab=vdda}
-C {lab_pin.sym} 40 800 0 1 {name=l52 lab=vdda}
+C {lab_pin.sym} 40 800 0 1 {name=l56 lab=vdda}
 N 20 830 40 830 {lab=en_b}
-C {lab_pin.sym} 40 830 0 1 {name=l53 lab=en_b}
+C {lab_pin.sym} 40 830 0 1 {name=l57 lab=en_b}
 T {enable inverter PMOS, twice the NMOS} 150 780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 800 0 0 {name=MPE
 l=0.13u
@@ -247,13 +265,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 N 680 800 660 800 {lab=en}
-C {lab_pin.sym} 660 800 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 660 800 0 0 {name=l58 lab=en}
 N 720 770 740 770 {lab=vdda}
-C {lab_pin.sym} 740 770 0 1 {name=l55 lab=vdda}
+C {lab_pin.sym} 740 770 0 1 {name=l59 lab=vdda}
 N 720 800 740 800 {lab=vdda}
-C {lab_pin.sym} 740 800 0 1 {name=l56 lab=vdda}
+C {lab_pin.sym} 740 800 0 1 {name=l60 lab=vdda}
 N 720 830 740 830 {lab=pg}
-C {lab_pin.sym} 740 830 0 1 {name=l57 lab=pg}
+C {lab_pin.sym} 740 830 0 1 {name=l61 lab=pg}
 T {en low: PMOS gates to vdda, core off} 850 780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1000 0 0 {name=MNAO
 l=0.13u
@@ -265,13 +283,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 N 680 1000 660 1000 {lab=en_b}
-C {lab_pin.sym} 660 1000 0 0 {name=l58 lab=en_b}
+C {lab_pin.sym} 660 1000 0 0 {name=l62 lab=en_b}
 N 720 970 740 970 {lab=vbias_acq}
-C {lab_pin.sym} 740 970 0 1 {name=l59 lab=vbias_acq}
+C {lab_pin.sym} 740 970 0 1 {name=l63 lab=vbias_acq}
 N 720 1000 740 1000 {lab=vss}
-C {lab_pin.sym} 740 1000 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 740 1000 0 1 {name=l64 lab=vss}
 N 720 1030 740 1030 {lab=vss}
-C {lab_pin.sym} 740 1030 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 740 1030 0 1 {name=l65 lab=vss}
 T {en low: vbias_acq to vss, so the bank and the ring stop} 850 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=MNTO
 l=0.13u
@@ -283,13 +301,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 N 1380 1000 1360 1000 {lab=en_b}
-C {lab_pin.sym} 1360 1000 0 0 {name=l62 lab=en_b}
+C {lab_pin.sym} 1360 1000 0 0 {name=l66 lab=en_b}
 N 1420 970 1440 970 {lab=vbias_trk}
-C {lab_pin.sym} 1440 970 0 1 {name=l63 lab=vbias_trk}
+C {lab_pin.sym} 1440 970 0 1 {name=l67 lab=vbias_trk}
 N 1420 1000 1440 1000 {lab=vss}
-C {lab_pin.sym} 1440 1000 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 1440 1000 0 1 {name=l68 lab=vss}
 N 1420 1030 1440 1030 {lab=vss}
-C {lab_pin.sym} 1440 1030 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1440 1030 0 1 {name=l69 lab=vss}
 T {en low: vbias_trk to vss} 1550 980 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MSU1
 l=4u
@@ -301,13 +319,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 N -20 1400 -40 1400 {lab=en_b}
-C {lab_pin.sym} -40 1400 0 0 {name=l66 lab=en_b}
+C {lab_pin.sym} -40 1400 0 0 {name=l70 lab=en_b}
 N 20 1370 40 1370 {lab=vdda}
-C {lab_pin.sym} 40 1370 0 1 {name=l67 lab=vdda}
+C {lab_pin.sym} 40 1370 0 1 {name=l71 lab=vdda}
 N 20 1400 40 1400 {lab=vdda}
-C {lab_pin.sym} 40 1400 0 1 {name=l68 lab=vdda}
+C {lab_pin.sym} 40 1400 0 1 {name=l72 lab=vdda}
 N 20 1430 40 1430 {lab=ns}
-C {lab_pin.sym} 40 1430 0 1 {name=l69 lab=ns}
+C {lab_pin.sym} 40 1430 0 1 {name=l73 lab=ns}
 T {start-up pull-up, 0.15u/4u: weaker than MSU2 once the core runs} 150 1380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1400 0 0 {name=MSU2
 l=0.5u
@@ -319,13 +337,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 N 680 1400 660 1400 {lab=n1}
-C {lab_pin.sym} 660 1400 0 0 {name=l70 lab=n1}
+C {lab_pin.sym} 660 1400 0 0 {name=l74 lab=n1}
 N 720 1370 740 1370 {lab=ns}
-C {lab_pin.sym} 740 1370 0 1 {name=l71 lab=ns}
+C {lab_pin.sym} 740 1370 0 1 {name=l75 lab=ns}
 N 720 1400 740 1400 {lab=vss}
-C {lab_pin.sym} 740 1400 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 740 1400 0 1 {name=l76 lab=vss}
 N 720 1430 740 1430 {lab=vss}
-C {lab_pin.sym} 740 1430 0 1 {name=l73 lab=vss}
+C {lab_pin.sym} 740 1430 0 1 {name=l77 lab=vss}
 T {senses the core, releases the kick} 850 1380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1400 0 0 {name=MSU3
 l=1u
@@ -337,13 +355,13 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 N 1380 1400 1360 1400 {lab=ns}
-C {lab_pin.sym} 1360 1400 0 0 {name=l74 lab=ns}
+C {lab_pin.sym} 1360 1400 0 0 {name=l78 lab=ns}
 N 1420 1370 1440 1370 {lab=pg}
-C {lab_pin.sym} 1440 1370 0 1 {name=l75 lab=pg}
+C {lab_pin.sym} 1440 1370 0 1 {name=l79 lab=pg}
 N 1420 1400 1440 1400 {lab=vss}
-C {lab_pin.sym} 1440 1400 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 1440 1400 0 1 {name=l80 lab=vss}
 N 1420 1430 1440 1430 {lab=vss}
-C {lab_pin.sym} 1440 1430 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1440 1430 0 1 {name=l81 lab=vss}
 T {kick: pulls the PMOS gates down while the core is off} 1550 1380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1400 0 0 {name=MSU4
 l=0.13u
@@ -355,11 +373,11 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 N 2080 1400 2060 1400 {lab=en_b}
-C {lab_pin.sym} 2060 1400 0 0 {name=l78 lab=en_b}
+C {lab_pin.sym} 2060 1400 0 0 {name=l82 lab=en_b}
 N 2120 1370 2140 1370 {lab=ns}
-C {lab_pin.sym} 2140 1370 0 1 {name=l79 lab=ns}
+C {lab_pin.sym} 2140 1370 0 1 {name=l83 lab=ns}
 N 2120 1400 2140 1400 {lab=vss}
-C {lab_pin.sym} 2140 1400 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 2140 1400 0 1 {name=l84 lab=vss}
 N 2120 1430 2140 1430 {lab=vss}
-C {lab_pin.sym} 2140 1430 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 2140 1430 0 1 {name=l85 lab=vss}
 T {en low: no kick} 2250 1380 0 0 0.25 0.25 {}

@@ -26,7 +26,22 @@ ref_in -> ref_buffer -> fref ------------+--------------------+-----------------
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (xschem netlists with junction areas and
+estimated wire loads), at the typical corner unless it says otherwise, and names its
+run. Figures that are not met yet are listed in `signoff/pending`.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz | DCO_FMIN | `dco` bench, schematic, -40 / 125 C |
+| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz | DCO_FMAX | `dco` bench, schematic, -40 / 125 C |
+| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | DCO_TRACK | `dco` bench, schematic, -40 / 125 C |
+| Tracking gain near 500 MHz | | 110 kHz per LSB | `loop` bench preset search, schematic, 27 C |
+| Vernier step in place | 15 to 45 ps | 35.7 ps | `loop` bench calibration point, schematic, 27 C |
+| TDC decode against the waveform | | within 0.03 cycle of a constant offset over 10 reference edges, parity agreeing at every edge | one reference sweep of the whole analog top at fixed codes, schematic, 27 C (run outside CI) |
+| Closed-loop lock (`loop.locked`) | 1 | not met yet | `loop` bench, schematic: the first full run started 0.25 cycle away and corrected in the right direction, but started 3.6 MHz off because the bias had not settled, and did not lock within its 52 cycles |
+
+The phase-domain model, the TDC bench, the step bench (spur, power, model agreement),
+the logic bench and the OpenROAD flow come next; until then their rows are open.
 
 ## Quick start
 
@@ -47,4 +62,94 @@ which CI prints.
 
 CI runs `bash .ci/run`.
 
-BODY
+## Signal interface
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| `ref_in` | in | vddd | 50 MHz reference clock |
+| `rst_n` | in | clk_sys | reset, asserted asynchronously, released on clk_sys |
+| `reg_addr[3:0]`, `reg_wdata[15:0]`, `reg_we` | in | clk_sys | register write port |
+| `reg_rdata[15:0]` | out | clk_sys | register read data |
+| `clk_out` | out | vddd | output clock, FCW times the reference |
+| `lock` | out | clk_sys | lock flag |
+| `vdda` | supply | | DCO core, bias and tap buffers, 1.2 V |
+| `vddd` | supply | | reference buffer, TDC, counter and logic, 1.2 V |
+| `vss` | supply | | ground |
+
+The logic runs on `clk_sys`, the inverted reference. It registers the TDC words and
+the counter sample on clk_sys, and registers new codes one clk_sys period later, so a
+code reaches the DCO 1.5 reference cycles after the reference edge that measured it.
+
+## Blocks
+
+| Cell | Source | Contents |
+|---|---|---|
+| `ref_buffer` | `xschem/ref_buffer.sch` | Schmitt input and drivers for fref and clk_sys |
+| `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor, start-up, filter capacitors and mirrors for both banks |
+| `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits), 8-bit tracking bank, PMOS precharge on every bank switch, bit drivers |
+| `tap_buffer` | `xschem/tap_buffer.sch` | swing-restoring level shifter and three inverters, one a stage |
+| `tdc` | `xschem/tdc.sch` | balanced XOR tree for E, coarse samplers through a replica of E's path, 20-stage vernier with 20 sampling flops |
+| `counter` | `xschem/counter.sch` | 6-bit counter on clk_dco, two-flop retime of fref, sample register |
+| `ebering_analog` | `spice/ebering_analog.spice` | the analog top that joins the cells above |
+| `ebering_ctrl` | `rtl/*.sv` | TDC decode, phase detector, loop filter, lock detector, acquisition decode and registers |
+
+`make netlists` writes each cell's netlist from its schematic into `build/netlist/`.
+
+## Registers
+
+| Addr | Name | Reset | Contents |
+|---|---|---|---|
+| 0 | CTRL | 0x0000 | bit 0 enable, bit 1 manual codes, bit 2 open loop, bit 3 restart (self-clearing) |
+| 1 | FCW_INT | 10 | integer FCW, 8 to 12; other values are refused and flagged |
+| 2 | FCW_FRAC | 0 | FCW fraction, LSB 2^-16 |
+| 3 | ALPHA | 9830 | proportional gain in reference frequencies per cycle of error, Q0.16 (0.15) |
+| 4 | BETA | 197 | integral gain, Q0.16 (0.003) |
+| 5 | BIAS_WAIT | 64 | bias settling cycles (used by the sequencer) |
+| 6 | LOCK_CFG | 0x1420 | [7:0] lock window in cycles, [11:8] threshold in 1/64 cycle, [13:12] count tolerance |
+| 7 | CODES | 0x2080 | [13:8] acquisition and [7:0] tracking code: manual or preset on write, live codes on read |
+| 8 | TRK_OFFSET | 0 | signed offset added to the tracking code |
+| 9 | STATUS | 0 | [2:0] state, [3] lock, [4] calibration fail, [5] FCW refused, [6] at rail, [7] coarse bubble, [8] fine saturated; bits 5 to 8 are sticky and clear on a written one |
+| 10 | GAIN | 40000 | reference frequency over tracking gain, in tracking LSBs, Q10.6 |
+| 11 | RATIO | 0 | acquisition step ratios (with calibration) |
+| 12 | NORM | 7340 | fine step as a fraction of one tap interval, Q0.16 |
+| 13 | PHASE_ERROR | 0 | last phase error, signed, LSB 2^-16 cycle |
+| 14 | PHASE_OFFSET | 0 | phase added at a restart, signed, LSB 2^-16 cycle |
+
+To start the loop from preset codes, write CODES, GAIN, NORM and PHASE_OFFSET, then
+write CTRL with enable and restart set. The restart loads the reference phase from the
+measured DCO phase plus PHASE_OFFSET and preloads the integrator with the tracking
+code of CODES. Band search and gain calibration, which will set these values
+themselves, come with the sequencer.
+
+## Benches
+
+| Bench | Source | Runs | Prints |
+|---|---|---|---|
+| `dco` | `benches/dco.sp`, `benches/dco_post.py` | tuning curves over every acquisition code at tracking codes 0 and 255, at -40 and 125 C at every corner, and 8 mismatch samples at typical | `f_min_mhz`, `f_max_mhz`, `track_over_acq` |
+| `loop` | `benches/loop.py`, `benches/loop_harness.sv` | preset search on the oscillator, one calibration point on the whole analog top, then the closed loop on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock | `locked` and the figures behind it |
+
+`loop.locked` is 1 only when the first tracking error after the restart is at least
+0.2 cycle, the lock flag is set and held to the end, and the phase error stays within
+0.05 cycle over the last 32 reference cycles. The bench also measures the phase of
+`clk_out` against `ref_in` on the waveforms, as a check that does not rely on the TDC.
+
+CPU time on one thread at the typical corner, as measured:
+
+| Run | CPU |
+|---|---|
+| `dco` bench, one corner and temperature | DCO_CPU |
+| `loop` bench, preset search (8 oscillator runs of 30 ns) | about 2.3 minutes |
+| `loop` bench, calibration point (30 ns of the whole analog top) | 2 minutes |
+| `loop` bench, closed loop (1.04 us) | about 70 minutes, from 3.9 s of CPU a simulated nanosecond |
+| `make test` | about 1.5 minutes |
+
+The closed loop is longer than the 40 minutes that a typical lock run should take. The
+TDC holds about 940 of the 1,490 MOSFETs that the loop simulates, so leaner sampling
+flops come next. CI gives the `loop` bench 30 minutes, so `lock_typical` stays open
+until the run fits.
+
+## Open items
+
+Everything that is not built or not met yet is listed, with its reason, in
+`signoff/pending`. The review of the plan and what covers each finding is in
+`doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
