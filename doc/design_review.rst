@@ -48,16 +48,18 @@ the first thirteen.
      - high
      - At most 330 MHz with codes zero and at least 760 MHz with codes full, at the
        worst temperature of every corner, on the schematic with wire loads.
-     - ``dco`` bench, rows ``range_low`` and ``range_high`` at -40 and 125 C; see
-       the README for what has run. The extracted rerun comes with the layout.
+     - ``dco`` bench, rows ``range_low`` and ``range_high`` at -40 and 125 C. Run by
+       hand at typical (met, 210.5 to 904.8 MHz); at ss the 760 MHz budget is missed
+       (645.4 MHz at -40 C, static run) and at ff 125 C the 330 MHz budget is missed
+       (365.4 MHz). The extracted rerun comes with the layout.
    * - 5
      - The constant-gm bias moves the ring by at least 0.32 %/K, and the named
        corners are not its extremes.
      - high
      - Range rows at -40 and 125 C at every corner; the model's code tables at
        three temperatures.
-     - ``dco`` bench at both temperatures (run at typical). Crossings run once
-       outside CI later.
+     - ``dco`` bench at both temperatures, run by hand at typical. Crossings are not
+       run yet.
    * - 6
      - Gains set once at calibration drift out of the bandwidth row with
        temperature (1.19 to 2.72 MHz).
@@ -92,8 +94,9 @@ the first thirteen.
      - medium
      - Upper three acquisition bits as seven unary segments; units sized for the
        step error; ratio re-measured after each recentring.
-     - Segments built in the ``dco`` schematic. Row ``track_span_mismatch`` runs in
-       the ``dco`` bench; the ramp case comes with the logic bench.
+     - Segments built in the ``dco`` schematic. Row ``track_span_mismatch`` has not
+       run yet (the bench overruns its CI time); the ramp case comes with the logic
+       bench.
    * - 11
      - Recentring ping-pongs when the span is under 1.33 steps.
      - medium
@@ -105,8 +108,9 @@ the first thirteen.
      - high
      - Separate ``loop`` and ``step`` benches started near their point, lean custom
        sampling flops, a phase-domain model.
-     - Built for ``loop``: preset codes and integrator, lean flops. The CPU time is
-       in the README.
+     - Built for ``loop``: preset codes and integrator, and a separate bench. The
+       TDC's flops are not lean yet, so the closed loop takes about 70 minutes of CPU;
+       the measured times are in the README and the row stays open.
    * - 13
      - Tracking quantisation was under-budgeted (1.45 ps, not 0.3 ps).
      - low
@@ -120,23 +124,27 @@ the first thirteen.
      - Size the acquisition units for a residue of at most 1.5 MHz at 3 sigma, glitch
        included. The model's ramp applies that worst step error at recentrings whose
        ratio has not been measured yet.
-     - The unit sizing rule is in the ``dco`` schematic. The model's ramp comes
-       next (pending).
+     - Not met yet: the Pelgrom estimate beside the acquisition units in the ``dco``
+       schematic gives 1.4 to 1.8 MHz at 3 sigma before the glitch, and the measured
+       carry glitch is 108 mUI. The model's ramp case is on the pending list
+       (``model-ramp-step-error``).
    * - R2
      - No transistor run starts the bias or the ring from a dead supply, so a slow
        start or a latched bias would go unseen by every row.
      - high
      - A transistor bench ramps supply and enable from zero at every corner and
        measures the time until the DCO settles; the model's cold start uses it.
-     - A start-up run at three corners is recorded in ``doc/failures.rst``; the
-       bench comes with the sequencer (pending).
+     - Not built yet: the bench is on the pending list (``bench-startup``). The
+       first closed-loop run met a related fault, a preset measured before the bias
+       had settled (``doc/failures.rst``).
    * - R3
      - After an FCW change the integer error stays zero, so the DCO stays at the old
        frequency, and loss of lock has no exit.
      - high
      - An accepted FCW change, or a loss of lock by count, clears lock and re-enters
        band search.
-     - Not built yet (sequencer, pending).
+     - Not built yet: the sequencer's FCW 8 to 12 and neighbouring-harmonic cases
+       are on the pending list (``logic-fcw-change``).
    * - R4
      - A zero-phase restart starts every preset run with zero error, so the lock rows
        pass without the loop having corrected anything.
@@ -152,4 +160,4 @@ the first thirteen.
      - high
      - Also integrate the DCO phase from a seeded-noise RTL loop locked in the
        widest permitted bin, and judge the larger figure.
-     - Not built yet (noise budget, pending).
+     - Not built yet: on the pending list (``noise-integer-lock``).

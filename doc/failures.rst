@@ -41,7 +41,8 @@ Simulation time of the closed loop
 Preset measured before the bias settled
    In the first full transistor run the loop started 0.25 cycle away as planned and
    moved its codes the right way, but the phase error grew to 0.45 cycle before the
-   integrator turned it, and the loop had not locked when the 52-cycle run ended.
+   integrator turned it, and it was still at 0.39 cycle when the run was stopped after
+   475 of its 1,040 ns. That run used an earlier tracking-bias mirror (2.2 um, now 1.6 um).
    Cause: the preset frequency was measured 15 to 30 ns after a start from the DC
    operating point, while the bias and the tail node settle over a few hundred
    nanoseconds once the ring runs. A sweep of the reference against the whole analog
@@ -55,6 +56,64 @@ Preset measured before the bias settled
 Bracketed node names
    ``wrdata`` refused ``v(xana.xtdc.sa[1])``. Cause: ngspice reads brackets as a
    vector index. Fix: probe names with brackets are quoted.
+
+DCO and bias
+------------
+
+Ring at twice the minimum length
+   At L = 0.26 um the tail fell to about 0.2 V at 760 MHz and left the banks no
+   headroom. Fix: L = 0.18 um, with stronger pull-ups and keepers.
+
+Fixed source too large
+   With 30 units the ring ran at 423 MHz at code zero. Fix: 12 units (260 MHz at
+   27 C, 365 MHz at ff and 125 C).
+
+Slow tracking bias line
+   Tracking units of 0.15/10 um on a 1.6 uA diode let ``vbias_trk`` recover with a
+   time constant of about 140 ns. Fix: 0.3/1 um units and a 256-unit diode.
+
+Tracking switches scaled with weight
+   Switch and precharge widths that followed the bit weight (38 um at bit 7) dipped
+   the ring by 60 MHz on a tracking step. A single small switch on bit 7 instead
+   dropped 13 mV across a weak-inversion source, so 127 to 128 stepped down by 2 MHz.
+   Fix: one switch finger for every eight units (the 127 to 128 step is now
+   -0.07 MHz).
+
+Precharge body on vdda
+   Off units kept conducting for 10 to 30 ns. Fix: precharge body on the tail node and
+   1.2 um a unit.
+
+Tap duty cycle
+   A 1 um shifter input against a 0.3 um latch gave a 20/80 duty cycle at ff and
+   125 C. Fix: 0.4 um input and 0.4 um latch.
+
+Acquisition bias dip
+   ``vbias_acq`` dipped about 2 mV for each unit switched and took 5 to 10 ns to
+   recover. Fix: a 17 pF MOS capacitor on the line.
+
+Tuning bench read the span low
+   Interleaved tracking ends with 3 ns of settling read ``track_over_acq`` as 1.02
+   against 2.2 from static runs. Fix: a monotonic sweep whose settling grows with the
+   units switched off. The descending half still reads the tracking-255 end up to
+   3.5 MHz high, so longer settling there is still to come.
+
+Code-change glitches over budget (open)
+   A carry of the acquisition code kicks the phase by up to 108 mUI and a tracking
+   step 127 to 128 by 54 mUI, against plan budgets of 20 and 2 mUI. Cause: each unit
+   that switches off takes its inner node's charge from the tail into the ring through
+   the precharge device. Not fixed yet.
+
+Bus pins in xschem
+   xschem netlists a bus pin as comma-joined tokens on the ``.subckt`` line. Fix: one
+   pin a bit on the DCO, and the Makefile turns commas into spaces on the header.
+
+Folded subcircuit header
+   xschem folds a long ``.subckt`` line into ``*+`` continuations that stayed
+   commented. Fix: the Makefile uncomments them too.
+
+Kit taken from the environment
+   ``PDK ?=`` in the Makefile kept this machine's other kit from the environment, so
+   xschem read the wrong rc file. Fix: the Makefile sets ``PDK`` outright.
 
 Logic
 -----

@@ -59,7 +59,7 @@ N 1400 -30 1420 -30 {lab=nr}
 C {lab_pin.sym} 1420 -30 0 1 {name=l14 lab=nr}
 N 1400 30 1420 30 {lab=vss}
 C {lab_pin.sym} 1420 30 0 1 {name=l15 lab=vss}
-T {rppd 1u x 20u, about 5.4 kOhm: core current near 22 uA, moderate inversion, where the current varies least with temperature} 1550 -20 0 0 0.25 0.25 {}
+T {rppd 1u x 20u, about 5.4 kOhm: core current near 22 uA with the core in moderate inversion} 1550 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MP1
 l=2u
 w=2u
@@ -178,7 +178,7 @@ N 720 600 740 600 {lab=vss}
 C {lab_pin.sym} 740 600 0 1 {name=l40 lab=vss}
 N 720 630 740 630 {lab=vss}
 C {lab_pin.sym} 740 630 0 1 {name=l41 lab=vss}
-T {256 tracking units as the diode: 49 nA a unit, 1/128 of an acquisition unit} 850 580 0 0 0.25 0.25 {}
+T {256 tracking units as the diode, same unit as the bank} 850 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=C1
 model=cap_cmim
 w=20u

@@ -32,13 +32,19 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz | DCO_FMIN | `dco` bench, schematic, -40 / 125 C |
-| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz | DCO_FMAX | `dco` bench, schematic, -40 / 125 C |
-| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | DCO_TRACK | `dco` bench, schematic, -40 / 125 C |
-| Tracking gain near 500 MHz | | 110 kHz per LSB | `loop` bench preset search, schematic, 27 C |
-| Vernier step in place | 15 to 45 ps | 35.7 ps | `loop` bench calibration point, schematic, 27 C |
-| TDC decode against the waveform | | within 0.03 cycle of a constant offset over 10 reference edges, parity agreeing at every edge | one reference sweep of the whole analog top at fixed codes, schematic, 27 C (run outside CI) |
-| Closed-loop lock (`loop.locked`) | 1 | not met yet | `loop` bench, schematic: the first full run started 0.25 cycle away and corrected in the right direction, but started 3.6 MHz off because the bias had not settled, and did not lock within its 52 cycles |
+| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz | 210.5 / 259.8 / 289.7 MHz at -40 / 27 / 125 C | `dco` deck and post script run by hand with the kit's typical models (not yet through `signoff`, whose 15 minutes it overruns) |
+| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz | 787.3 / 913.4 / 904.8 MHz at -40 / 27 / 125 C | as above |
+| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | 1.79 / 1.87 / 2.13 at -40 / 27 / 125 C | as above; the tracking-255 readings run up to 3.5 MHz high from short settling, so the ratio is up to 25 % high (static check at code 55: 1.81) |
+| Codes zero and full at ss, 1.14 V | at most 400, at least 600 MHz | 168.0 / 645.4 MHz at -40 C, 225.9 / 711.4 MHz at 125 C | static single-code runs by hand (the bench has not run at ss) |
+| Codes zero and full at ff, 1.26 V | at most 400, at least 600 MHz | 263.4 / 956.1 MHz at -40 C, 365.4 / 1117.6 MHz at 125 C | static single-code runs by hand (the bench has not run at ff) |
+| Acquisition step near 500 MHz | about 10 MHz | 11.1 MHz | static runs by hand, 27 C |
+| Code-change glitch, acquisition carry 32 to 31 / tracking 127 to 128 | 20 / 2 mUI (plan budget) | 108 / 54 mUI | one transient each by hand, 27 C: over budget, see `doc/failures.rst` |
+| DCO plus tap buffers supply, 500 MHz | 22 mW for the IP | 0.49 mW (bias 0.34 mW more) | static run by hand, 27 C |
+| Tracking span and gain near 500 MHz | about 2 steps, about 80 kHz | 22.9 MHz, 89.8 kHz per LSB | static runs by hand, 27 C |
+| Vernier step in place | 15 to 45 ps | 35.1 ps | `loop` bench calibration point in the clean-clone CI run, schematic, 27 C |
+| Tracking gain at acquisition code 17 | | 85.4 kHz per LSB | `loop` bench preset search in the same CI run |
+| TDC decode against the waveform | | within 0.03 cycle of a constant offset over 10 reference edges, parity agreeing at every edge | one reference sweep of the whole analog top at fixed codes, schematic, 27 C, run by hand with the same earlier bias mirror |
+| Closed-loop lock (`loop.locked`) | 1 | not met yet | `loop` bench, schematic: the first full run started 0.25 cycle away and corrected in the right direction, but started 3.6 MHz off because the bias had not settled, and had not locked when it was stopped after 475 of its 1,040 ns, with the phase error back down to 0.39 cycle; run by hand with the earlier bias mirror |
 
 The phase-domain model, the TDC bench, the step bench (spur, power, model agreement),
 the logic bench and the OpenROAD flow come next; until then their rows are open.
@@ -51,7 +57,7 @@ commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics, runs the closed loop on transistors at the typical corner (prints `locked = 1` when it locks) and writes `doc/lock_transient.png` |
+| `make loop` | installs the Python packages, netlists the schematics, runs the closed loop on transistors at the typical corner (prints `locked = 1` when it locks) and writes `doc/lock_transient.png`; the run does not lock yet and overruns its 30 minutes, see Results |
 | `make test` | installs the Python packages, netlists the schematics and runs the measurement and RTL tests |
 
 `signoff` is the project's sign-off tool, and the project needs it: `make signoff` (or
@@ -137,16 +143,18 @@ CPU time on one thread at the typical corner, as measured:
 
 | Run | CPU |
 |---|---|
-| `dco` bench, one corner and temperature | DCO_CPU |
+| `dco` bench, one corner and temperature | 22 minutes (1303 to 1326 s by hand at typical) |
 | `loop` bench, preset search (8 oscillator runs of 30 ns) | about 2.3 minutes |
 | `loop` bench, calibration point (30 ns of the whole analog top) | 2 minutes |
 | `loop` bench, closed loop (1.04 us) | about 70 minutes, from 3.9 s of CPU a simulated nanosecond |
 | `make test` | about 1.5 minutes |
 
-The closed loop is longer than the 40 minutes that a typical lock run should take. The
+Both benches are longer than planned (5 minutes for `dco`, 40 for a typical lock). The
+`dco` bench sweeps 128 code windows of several periods each at 0.7 s of CPU a
+simulated nanosecond. The closed loop is longer than the 40 minutes that a typical lock run should take. The
 TDC holds about 940 of the 1,490 MOSFETs that the loop simulates, so leaner sampling
-flops come next. CI gives the `loop` bench 30 minutes, so `lock_typical` stays open
-until the run fits.
+flops come next. CI gives the `dco` bench 15 minutes and the `loop` bench 30, so
+their rows stay open until the runs fit.
 
 ## Open items
 
