@@ -8,12 +8,11 @@ T {Retime flop with asynchronous reset, sense-amplifier front end} -200 -400 0 0
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=d}
 C {ipin.sym} -400 -270 0 0 {name=p2 lab=db}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=clk}
-C {ipin.sym} -400 -210 0 0 {name=p4 lab=rst}
-C {ipin.sym} -400 -180 0 0 {name=p5 lab=rst_n}
-C {opin.sym} -400 -150 0 0 {name=p6 lab=q}
-C {opin.sym} -400 -120 0 0 {name=p7 lab=qb}
-C {iopin.sym} -400 -90 0 0 {name=p8 lab=vddd}
-C {iopin.sym} -400 -60 0 0 {name=p9 lab=vss}
+C {ipin.sym} -400 -210 0 0 {name=p4 lab=rst_n}
+C {opin.sym} -400 -180 0 0 {name=p5 lab=q}
+C {opin.sym} -400 -150 0 0 {name=p6 lab=qb}
+C {iopin.sym} -400 -120 0 0 {name=p7 lab=vddd}
+C {iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
 T {The regenerative front end resolves an FREF edge that meets the clock within a fraction of the DCO period.} -200 -360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 -30 20 -50 {lab=tail}
@@ -155,16 +154,6 @@ C {lab_pin.sym} 240 450 3 0 {name=l55 sig_type=std_logic lab=vss}
 N 240 400 260 400 {lab=vss}
 C {lab_pin.sym} 260 400 2 0 {name=l56 sig_type=std_logic lab=vss}
 T {weak long hold n} 180 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 400 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 460 370 460 350 {lab=q}
-C {lab_pin.sym} 460 350 1 0 {name=l57 sig_type=std_logic lab=q}
-N 420 400 400 400 {lab=rst}
-C {lab_pin.sym} 400 400 0 0 {name=l58 sig_type=std_logic lab=rst}
-N 460 430 460 450 {lab=vss}
-C {lab_pin.sym} 460 450 3 0 {name=l59 sig_type=std_logic lab=vss}
-N 460 400 480 400 {lab=vss}
-C {lab_pin.sym} 480 400 2 0 {name=l60 sig_type=std_logic lab=vss}
-T {asynchronous clear of q} 400 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 400 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 680 430 680 450 {lab=qb}
 C {lab_pin.sym} 680 450 3 0 {name=l61 sig_type=std_logic lab=qb}
@@ -174,4 +163,4 @@ N 680 370 680 350 {lab=vddd}
 C {lab_pin.sym} 680 350 1 0 {name=l63 sig_type=std_logic lab=vddd}
 N 680 400 700 400 {lab=vddd}
 C {lab_pin.sym} 700 400 2 0 {name=l64 sig_type=std_logic lab=vddd}
-T {asynchronous set of qb} 620 470 0 0 0.2 0.2 {}
+T {reset sets qb, the weak hold n then clears q} 620 470 0 0 0.2 0.2 {}

@@ -7,33 +7,30 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -60.0 60 60.0 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=d dir=in}
-L 4 -80 -40.0 -60 -40.0 {}
-T {d} -55 -46.0 0 0 0.15 0.15 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=db dir=in}
-L 4 -80 -20.0 -60 -20.0 {}
-T {db} -55 -26.0 0 0 0.15 0.15 {}
-B 5 -82.5 -2.5 -77.5 2.5 {name=clk dir=in}
-L 4 -80 0.0 -60 0.0 {}
-T {clk} -55 -6.0 0 0 0.15 0.15 {}
-B 5 -82.5 17.5 -77.5 22.5 {name=rst dir=in}
-L 4 -80 20.0 -60 20.0 {}
-T {rst} -55 14.0 0 0 0.15 0.15 {}
-B 5 -82.5 37.5 -77.5 42.5 {name=rst_n dir=in}
-L 4 -80 40.0 -60 40.0 {}
-T {rst_n} -55 34.0 0 0 0.15 0.15 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=q dir=out}
-L 4 60 -40.0 80 -40.0 {}
-T {q} 55 -46.0 0 1 0.15 0.15 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=qb dir=out}
-L 4 60 -20.0 80 -20.0 {}
-T {qb} 55 -26.0 0 1 0.15 0.15 {}
-B 5 77.5 -2.5 82.5 2.5 {name=vddd dir=inout}
-L 4 60 0.0 80 0.0 {}
-T {vddd} 55 -6.0 0 1 0.15 0.15 {}
-B 5 77.5 17.5 82.5 22.5 {name=vss dir=inout}
-L 4 60 20.0 80 20.0 {}
-T {vss} 55 14.0 0 1 0.15 0.15 {}
-T {@symname} -50 -90.0 0 0 0.2 0.2 {}
-T {@name} -50 65.0 0 0 0.2 0.2 {}
+B 4 -60 -50.0 60 50.0 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=d dir=in}
+L 4 -80 -30.0 -60 -30.0 {}
+T {d} -55 -36.0 0 0 0.15 0.15 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=db dir=in}
+L 4 -80 -10.0 -60 -10.0 {}
+T {db} -55 -16.0 0 0 0.15 0.15 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=clk dir=in}
+L 4 -80 10.0 -60 10.0 {}
+T {clk} -55 4.0 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=rst_n dir=in}
+L 4 -80 30.0 -60 30.0 {}
+T {rst_n} -55 24.0 0 0 0.15 0.15 {}
+B 5 77.5 -32.5 82.5 -27.5 {name=q dir=out}
+L 4 60 -30.0 80 -30.0 {}
+T {q} 55 -36.0 0 1 0.15 0.15 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=qb dir=out}
+L 4 60 -10.0 80 -10.0 {}
+T {qb} 55 -16.0 0 1 0.15 0.15 {}
+B 5 77.5 7.5 82.5 12.5 {name=vddd dir=inout}
+L 4 60 10.0 80 10.0 {}
+T {vddd} 55 4.0 0 1 0.15 0.15 {}
+B 5 77.5 27.5 82.5 32.5 {name=vss dir=inout}
+L 4 60 30.0 80 30.0 {}
+T {vss} 55 24.0 0 1 0.15 0.15 {}
+T {@symname} -50 -80.0 0 0 0.2 0.2 {}
+T {@name} -50 55.0 0 0 0.2 0.2 {}
