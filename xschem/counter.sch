@@ -17,7 +17,7 @@ C {opin.sym} -600 -60 0 0 {name=p9 lab=count[4]}
 C {opin.sym} -600 -30 0 0 {name=p10 lab=count[5]}
 C {iopin.sym} -600 0 0 0 {name=p11 lab=vddd}
 C {iopin.sym} -600 30 0 0 {name=p12 lab=vss}
-T {Ripple count of the rising clk_dco edges, sampled once a reference cycle in a window that closes after the falling edge picked by the retime.} -200 -360 0 0 0.25 0.25 {}
+T {Ripple count of the rising clk_dco edges. The sampler in each bit follows the count for one DCO period and holds it as ckr rises, half a period after the last count edge.} -200 -360 0 0 0.25 0.25 {}
 T {Clock} -200 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=MCKN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 50 20 30 {lab=ckn}
@@ -283,7 +283,7 @@ N 0 1620 0 1640 {lab=vss}
 C {lab_pin.sym} 0 1640 3 0 {name=l108 sig_type=std_logic lab=vss}
 T {ckr wire, 20 um} -40 1660 0 0 0.2 0.2 {}
 T {Sample window} -200 1950 0 0 0.25 0.25 {}
-T {w is high from r1 to ckr, one DCO period, and the samplers hold when it falls. The close trails the falling clk_dco edge through three inverters, so it comes after the slowest ripple and before the next bit 0 change.} -200 1990 0 0 0.25 0.25 {}
+T {w is high from r1 to ckr. The close trails the falling clk_dco edge through three inverters, so it comes after the slowest ripple and before the next bit 0 change: at ss, 1.14 V, -40 C and 819 MHz (counter alone, driven by kit inverters) the sample nodes settle 1.15 ns after the rising edge, the window closes at 1.21 to 1.31 ns and bit 0 next changes at 1.47 ns.} -200 1990 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MWAP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 2070 20 2050 {lab=vddd}
 C {lab_pin.sym} 20 2050 1 0 {name=l109 sig_type=std_logic lab=vddd}

@@ -13,7 +13,7 @@ C {ipin.sym} -400 -180 0 0 {name=p5 lab=wb}
 C {opin.sym} -400 -150 0 0 {name=p6 lab=count}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=vddd}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
-T {x toggles on the falling clk edge, and b pulses high while clk is low after x falls, which clocks the next bit. a, b and x are dynamic for at most 8 DCO periods (47 ns at 170 MHz).} -200 -360 0 0 0.25 0.25 {}
+T {x toggles on the falling clk edge, and b pulses high while clk is low after x falls, which clocks the next bit. a, b and x are dynamic for at most 8 DCO periods (47 ns at 170 MHz). MK1 and MK2 hold b low while x is high, so the next bit never sees a floating clock, which also lets the operating point converge.} -200 -360 0 0 0.25 0.25 {}
 T {Toggle} -200 0 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 50 20 30 {lab=n1}
