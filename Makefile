@@ -8,14 +8,21 @@ PYTHON ?= python3
 LEAVES := ref_buffer bias dco tap_buffer tdc counter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all deps netlists test test-python test-rtl lint-rtl loop dco signoff clean
+LOOP_RUN := build/signoff/ebering.sim.loop/spec/loop/typ
+
+.PHONY: all deps pdk netlists test test-python test-rtl lint-rtl loop dco signoff clean
 
 all: netlists
 
 netlists: $(NETLISTS)
 
+# Stop early, with the reason, when the kit is not where the flow expects it
+pdk:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must name the folder that holds $(PDK)" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "$(PDK_ROOT)/$(PDK) does not exist: PDK_ROOT must name the folder that holds $(PDK)" >&2; exit 1; }
+
 # Netlist one leaf with its private children; xschem writes the top as a comment, so uncomment it
-build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | pdk
 	@mkdir -p build/netlist build/xschem "$(HOME)/.xschem"
 	@echo "netlist $*"
 	@cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem \
@@ -39,9 +46,14 @@ lint-rtl:
 	verilator --lint-only -Wall --top-module ebering_ctrl rtl/*.sv
 
 # Closed loop at the typical corner, then its plot
+# signoff keeps the bench's output in its log until the end, so the log is followed here.
 loop: deps netlists
-	signoff sim signoff/ebering.toml loop --corner typ
-	$(PYTHON) benches/plot_lock.py build/signoff/ebering.sim.loop/spec/loop/typ doc/lock_transient.png
+	@rm -rf build/signoff/ebering.sim.loop
+	@signoff sim signoff/ebering.toml loop --corner typ > build/loop_signoff.log 2>&1 & pid=$$!; \
+	while [ ! -f $(LOOP_RUN)/command.log ] && kill -0 $$pid 2>/dev/null; do sleep 2; done; \
+	tail --pid=$$pid -n +1 -f $(LOOP_RUN)/command.log 2>/dev/null; \
+	wait $$pid; status=$$?; echo "signoff:"; tail -n 5 build/loop_signoff.log; exit $$status
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/lock_transient.png
 
 dco: netlists
 	signoff sim signoff/ebering.toml dco --corner typ

@@ -18,7 +18,9 @@ ROOT = os.getcwd()
 FREF = 50e6
 FCW = 10
 PHASE_OFFSET = 0.25
-REFERENCE_CYCLES = 52
+# the reset synchroniser and four register writes put the restart's first error
+# about eight reference cycles after time zero
+RESTART_CYCLE = 8
 TYPICAL_CORNERS = ("typ",)
 LOCK_WINDOW = 32
 SETTLED_BOUND = 0.05
@@ -78,16 +80,44 @@ def run_ngspice(run, name, text):
         output = handle.read()
     if result.returncode != 0:
         raise BenchError(f"ngspice {name} exited {result.returncode}; see {log}")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "singular matrix" in lowered:
-            raise BenchError(f"ngspice {name}: {line.strip()}")
+    check_log(name, output)
     print(f"  {name}: {seconds:.1f} s CPU", flush=True)
     return output, seconds
 
 
-# relaxed from 1e-3: 20 % less CPU for a 0.1 % frequency shift that every deck shares
-SIMULATOR_OPTIONS = ".option reltol=2e-3"
+def check_log(name, output):
+    """Refuse a run whose log reports an error, a fatal condition or a singular matrix.
+
+    KLU can find the first Newton matrix of the operating point singular (a node whose
+    devices are all off at zero volts); ngspice then steps gmin and converges. Such a
+    warning is accepted only before the operating point is printed, never after.
+    """
+    solved = False
+    for line in output.splitlines():
+        lowered = line.lower()
+        if "initial transient solution" in lowered:
+            solved = True
+        if lowered.startswith("error") or "fatal" in lowered:
+            raise BenchError(f"ngspice {name}: {line.strip()}")
+        if "singular matrix" in lowered and (solved or "initial transient solution" not in output.lower()):
+            raise BenchError(f"ngspice {name}: {line.strip()}")
+
+
+# reltol relaxed from 1e-3: 20 % less CPU for a 0.1 % frequency shift that every deck shares
+SIMULATOR_OPTIONS = ".option reltol=2e-3 klu"
+
+# ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE A device, which doubled
+# the time points of the co-simulated loop; xtrtol keeps every deck at the default
+KEEP_TRTOL = "set xtrtol=7"
+
+# nodes that settle slowly after a start from the operating point: the bias lines
+# and the ring's common tail, whose jump at start-up kicks vbias_acq through the
+# bank sources' overlap capacitance
+SLOW_NODES = ("vbias_acq", "vbias_trk", "xdco.tail")
+
+
+# the logic's output stage for every code bit, from the kit's library
+CODE_DRIVER = "sg13g2_inv_1"
 
 
 def header_lines(env):
@@ -106,14 +136,21 @@ def supplies():
     ]
 
 
-def oscillator_deck(env, acquisition, tracking, stop):
+def initial_conditions(start, prefix=""):
+    """.ic line that starts the slow nodes from settled values."""
+    if not start:
+        return []
+    return [".ic " + " ".join(f"v({prefix}{node})={start[node]:.5f}" for node in SLOW_NODES)]
+
+
+def oscillator_deck(env, acquisition, tracking, stop, start=None):
     """DCO with its bias and tap buffers, codes held by kit buffers."""
     lines = ["* EBERING oscillator point"] + header_lines(env) + supplies()
     nodes = []
     for index, (bit, level) in enumerate(zip(CODE_BITS, code_levels(acquisition, tracking))):
         node = f"code{index}"
-        lines.append(f"vcode{index} code{index}_in 0 {{{level}*vdd}}")
-        lines.append(f"xdrive{index} {node} code{index}_in vddd 0 sg13g2_buf_1")
+        lines.append(f"vcode{index} code{index}_in 0 {{{1 - level}*vdd}}")
+        lines.append(f"xdrive{index} {node} code{index}_in vddd 0 {CODE_DRIVER}")
         nodes.append(node)
     lines += [
         "xbias vddd vbias_acq vbias_trk vdda 0 bias",
@@ -123,10 +160,11 @@ def oscillator_deck(env, acquisition, tracking, stop):
         lines.append(f"xtap{stage} s{stage} sb{stage} tap{stage} tap{stage + 4} vdda 0 tap_buffer")
         lines.append(f"xtapload{stage} tap{stage} 0 cparasitic c=10f")
         lines.append(f"xtapload{stage + 4} tap{stage + 4} 0 cparasitic c=10f")
+    lines += initial_conditions(start)
     lines += [
         ".control",
         f"tran 10p {stop:.4g} 0 40p",
-        "wrdata oscillator.txt v(tap0)",
+        "wrdata oscillator.txt v(tap0) " + " ".join(f"v({node})" for node in SLOW_NODES),
         "quit",
         ".endc",
         ".end",
@@ -134,40 +172,80 @@ def oscillator_deck(env, acquisition, tracking, stop):
     return "\n".join(lines) + "\n"
 
 
-def oscillator_frequency(env, run, acquisition, tracking):
-    stop = 30e-9
-    run_ngspice(run, f"osc_a{acquisition}_t{tracking}", oscillator_deck(env, acquisition, tracking, stop))
-    time_axis, value = measure.read_wrdata(os.path.join(run, "oscillator.txt"))
-    vdd = float(env["SIGNOFF_VDD"])
-    edges = measure.crossings(time_axis, value, vdd / 2)
-    edges = edges[edges > stop / 2]
-    return measure.frequency(edges)
+def settled_point(time_axis, waves, vdd, after):
+    """Frequency of the first column and mean of the others, from `after` to the end."""
+    edges = measure.crossings(time_axis, waves[:, 0], vdd / 2)
+    frequency = measure.frequency(edges[edges > after])
+    keep = time_axis > after
+    values = {node: float(np.mean(waves[keep, 1 + index])) for index, node in enumerate(SLOW_NODES)}
+    return frequency, values
+
+
+# a start from settled slow nodes is within 0.1 MHz after 20 ns; the first point of a
+# search has nothing to start from, so it runs longer
+POINT_NS = 40
+FIRST_POINT_NS = 80
+
+
+def oscillator_point(env, run, acquisition, tracking, start):
+    stop = (POINT_NS if start else FIRST_POINT_NS) * 1e-9
+    run_ngspice(run, f"osc_a{acquisition}_t{tracking}", oscillator_deck(env, acquisition, tracking, stop, start))
+    time_axis, waves = measure.read_wrdata(os.path.join(run, "oscillator.txt"), columns=1 + len(SLOW_NODES))
+    return settled_point(time_axis, waves, float(env["SIGNOFF_VDD"]), stop / 2)
+
+
+def bracket(frequencies, target):
+    """Nearest measured codes below and above the target, or None where none is."""
+    below = [code for code, frequency in frequencies.items() if frequency <= target]
+    above = [code for code, frequency in frequencies.items() if frequency > target]
+    return (max(below) if below else None), (min(above) if above else None)
+
+
+def next_code(frequencies, target):
+    """Code to measure next, interpolated between the bracketing codes, or None when done."""
+    below, above = bracket(frequencies, target)
+    if below is None:
+        if 0 in frequencies:
+            raise BenchError(f"{target / 1e6:.1f} MHz is below the lowest acquisition code")
+        return 0
+    if above is None:
+        if 63 in frequencies:
+            raise BenchError(f"{target / 1e6:.1f} MHz is above the highest acquisition code")
+        return 63
+    if above - below == 1:
+        return None
+    share = (target - frequencies[below]) / (frequencies[above] - frequencies[below])
+    return min(max(below + int(round(share * (above - below))), below + 1), above - 1)
 
 
 def find_preset(env, run, target):
-    """Binary search of the acquisition code at mid tracking, then the tracking gain."""
-    low, high = 0, 63
+    """Interpolating search of the acquisition code at mid tracking, then the tracking gain.
+
+    Each point starts its slow nodes from the last point's settled values.
+    """
     frequencies = {}
-    while low < high:
-        middle = (low + high + 1) // 2
-        frequencies[middle] = oscillator_frequency(env, run, middle, 128)
-        print(f"  acquisition {middle}: {frequencies[middle] / 1e6:.2f} MHz", flush=True)
-        if frequencies[middle] <= target:
-            low = middle
-        else:
-            high = middle - 1
-    acquisition = low
-    f_low = oscillator_frequency(env, run, acquisition, 64)
-    f_high = oscillator_frequency(env, run, acquisition, 192)
+    settled = {}
+    code = 16
+    while code is not None:
+        # start from the nearest code measured so far, whose tail sits closest
+        nearest = min(settled, key=lambda other: abs(other - code), default=None)
+        frequencies[code], settled[code] = oscillator_point(env, run, code, 128, settled.get(nearest))
+        print(f"  acquisition {code}: {frequencies[code] / 1e6:.2f} MHz", flush=True)
+        code = next_code(frequencies, target)
+
+    # take the nearer of the two codes around the target, so tracking starts near mid-scale
+    acquisition = min(bracket(frequencies, target), key=lambda code: abs(frequencies[code] - target))
+    start = settled[acquisition]
+    f_low, _ = oscillator_point(env, run, acquisition, 64, start)
+    f_high, _ = oscillator_point(env, run, acquisition, 192, start)
     gain = (f_high - f_low) / 128
     if gain <= 0:
         raise BenchError("tracking gain not positive")
-    f_mid = frequencies.get(acquisition) or oscillator_frequency(env, run, acquisition, 128)
-    tracking = int(round(128 + (target - f_mid) / gain))
+    tracking = int(round(128 + (target - frequencies[acquisition]) / gain))
     print(f"  preset acquisition {acquisition}, tracking {tracking}, gain {gain / 1e3:.1f} kHz/LSB", flush=True)
     if not 16 <= tracking <= 239:
         raise BenchError(f"preset tracking code {tracking} too near a rail")
-    return acquisition, tracking, gain, f_mid + (tracking - 128) * gain
+    return acquisition, tracking, gain, start
 
 
 def top_nodes():
@@ -201,23 +279,25 @@ def next_stage_loads():
     return lines
 
 
-def calibration_deck(env, acquisition, tracking, probes, stop):
+def calibration_deck(env, acquisition, tracking, probes, stop, start):
     """Whole analog top at fixed codes: frequency in place and the vernier step."""
     lines = ["* EBERING calibration point"] + header_lines(env) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
     lines += reference_source()
     lines.append("vreset rst_n 0 pwl(0 0 2n 0 2.1n {vdd})")
     driven = []
     for index, level in enumerate(code_levels(acquisition, tracking)):
-        lines.append(f"vcode{index} code{index}_in 0 {{{level}*vdd}}")
-        lines.append(f"xdrive{index} code{index} code{index}_in vddd 0 sg13g2_buf_1")
+        lines.append(f"vcode{index} code{index}_in 0 {{{1 - level}*vdd}}")
+        lines.append(f"xdrive{index} code{index} code{index}_in vddd 0 {CODE_DRIVER}")
         driven.append(f"code{index}")
     lines.append(analog_instance(driven))
     lines += next_stage_loads()
+    lines += initial_conditions(start, "xana.")
     lines += [
         ".control",
         f"tran 10p {stop:.4g} 0 40p",
         # quote probe names, since brackets would read as vector indices
-        "wrdata calibration.txt v(clk_out) " + " ".join(f'"{probe}"' for probe in probes),
+        "wrdata calibration.txt v(clk_out) " + " ".join(f"v(xana.{node})" for node in SLOW_NODES)
+        + " " + " ".join(f'"{probe}"' for probe in probes),
         "quit",
         ".endc",
         ".end",
@@ -225,7 +305,7 @@ def calibration_deck(env, acquisition, tracking, probes, stop):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(env, stop):
+def loop_deck(env, acquisition, tracking, stop, start):
     codes, coarse, fine, count = top_nodes()
     lines = ["* EBERING closed loop"] + header_lines(env) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
     lines += reference_source()
@@ -243,15 +323,24 @@ def loop_deck(env, stop):
         "alogic [" + " ".join("d_" + node for node in inputs) + "] [" + " ".join("d_" + node for node in outputs) + "] logic",
         ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"loop.vvp\"] delay=150p",
         "abridge_out [" + " ".join("d_" + node for node in outputs) + "] [" + " ".join("q_" + node for node in outputs) + "] logic_out",
-        ".model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
+        # the bridge gives the complement of each output, which the code driver inverts
+        ".model logic_out dac_bridge out_low={vdd} out_high=0 t_rise=60p t_fall=60p",
         "xload_lock q_lock 0 cparasitic c=2f",
     ]
 
     # code drivers: the logic's output buffers
     for node in codes:
-        lines.append(f"xdrive_{node} a_{node} q_{node} vddd 0 sg13g2_buf_1")
+        lines.append(f"xdrive_{node} a_{node} q_{node} vddd 0 {CODE_DRIVER}")
+    lines += initial_conditions(start, "xana.")
+
+    # The bridges hold every code at zero in the operating point, so the code lines
+    # start at their power-up levels instead; a jump at time zero would kick the bias.
+    vdd = float(env["SIGNOFF_VDD"])
+    levels = code_levels(acquisition, tracking)
+    lines.append(".ic " + " ".join(f"v(a_{node})={level * vdd:g}" for node, level in zip(codes, levels)))
     lines += [
         ".control",
+        KEEP_TRTOL,
         "rusage totiter",
         f"tran 10p {stop:.4g} 0 40p",
         "rusage totiter",
@@ -264,26 +353,31 @@ def loop_deck(env, stop):
     return "\n".join(lines) + "\n"
 
 
-def compile_logic(run, preset):
+def compile_logic(run, acquisition, tracking, preset):
+    """Compile the logic with its power-up codes at the preset and its register writes."""
     with open(os.path.join(run, "loop_preset.svh"), "w") as handle:
         handle.write("// Generated by benches/loop.py for this run\n")
         for address, value, label in preset:
             handle.write(f"    write_register(4'd{address}, 16'h{value & 0xffff:04x});  // {label}\n")
     sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl")) if name.endswith(".sv"))
     command = ["iverilog", "-g2012", "-o", os.path.join(run, "loop.vvp"), "-I", run,
-               "-s", "ebering_loop_harness"] + sources + [os.path.join(ROOT, "benches", "loop_harness.sv")]
+               "-s", "ebering_loop_harness",
+               f"-Pebering_loop_harness.PRESET_ACQ={acquisition}",
+               f"-Pebering_loop_harness.PRESET_TRK={tracking}"] + sources + [os.path.join(ROOT, "benches", "loop_harness.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
 
 
-# vernier line nodes inside the analog top: adjacent slow-line taps (E edges come
-# faster than the whole line's delay, so only one stage is timed at a time) and the
-# fast line's ends
-SLOW_PAIRS = [("xana.xtdc.sa[1]", "xana.xtdc.sa[2]"), ("xana.xtdc.sa[10]", "xana.xtdc.sa[11]"),
-              ("xana.xtdc.sa[19]", "xana.xtdc.sa[20]")]
-FAST_ENDS = ("xana.xtdc.fl[1]", "xana.xtdc.fl[20]")
-FAST_STAGES = 19
+# vernier line nodes inside the analog top. Each line is a twisted true/complement
+# pair, so sa[k] and sa[k+2] lie on the same inverter chain two steps apart, while
+# sa[k+1] lies on the other one and would add the pair's skew. E edges come faster
+# than the whole slow line's delay, so the slow line is timed two steps at a time.
+SLOW_PAIRS = [("xana.xtdc.sa[1]", "xana.xtdc.sa[3]"), ("xana.xtdc.sa[9]", "xana.xtdc.sa[11]"),
+              ("xana.xtdc.sa[17]", "xana.xtdc.sa[19]")]
+SLOW_STAGES = 2
+FAST_ENDS = ("xana.xtdc.fl[1]", "xana.xtdc.fl[19]")
+FAST_STAGES = 18
 
 
 def edge_delays(time_axis, first, last, vdd, after):
@@ -301,21 +395,23 @@ def edge_delays(time_axis, first, last, vdd, after):
     return delays
 
 
-def vernier_step(env, run, acquisition, tracking, vdd):
-    stop = 30e-9
+def calibration_point(env, run, acquisition, tracking, start, name="calibration"):
+    """Frequency, settled slow nodes and vernier step of the whole top at fixed codes."""
+    vdd = float(env["SIGNOFF_VDD"])
+    stop = POINT_NS * 1e-9
     probes = [node for pair in SLOW_PAIRS for node in pair] + list(FAST_ENDS)
-    run_ngspice(run, "calibration", calibration_deck(env, acquisition, tracking, probes, stop))
-    time_axis, waves = measure.read_wrdata(os.path.join(run, "calibration.txt"), columns=1 + len(probes))
-    edges = measure.crossings(time_axis, waves[:, 0], vdd / 2)
-    frequency = measure.frequency(edges[edges > stop / 2])
+    run_ngspice(run, f"{name}_a{acquisition}_t{tracking}", calibration_deck(env, acquisition, tracking, probes, stop, start))
+    time_axis, waves = measure.read_wrdata(os.path.join(run, "calibration.txt"), columns=1 + len(SLOW_NODES) + len(probes))
+    frequency, settled = settled_point(time_axis, waves[:, :1 + len(SLOW_NODES)], vdd, stop / 2)
+    lines = waves[:, 1 + len(SLOW_NODES):]
     slow = []
     for index in range(len(SLOW_PAIRS)):
-        slow += edge_delays(time_axis, waves[:, 1 + 2 * index], waves[:, 2 + 2 * index], vdd, stop / 3)
-    fast = edge_delays(time_axis, waves[:, -2], waves[:, -1], vdd, 0.0)
-    step = float(np.median(slow)) - float(np.median(fast)) / FAST_STAGES
+        slow += edge_delays(time_axis, lines[:, 2 * index], lines[:, 2 * index + 1], vdd, stop / 3)
+    fast = edge_delays(time_axis, lines[:, -2], lines[:, -1], vdd, 0.0)
+    step = float(np.median(slow)) / SLOW_STAGES - float(np.median(fast)) / FAST_STAGES
     if not 5e-12 < step < 100e-12:
         raise BenchError(f"vernier step {step * 1e12:.1f} ps is not plausible")
-    return step, frequency
+    return frequency, settled, step
 
 
 def read_logic_log(path):
@@ -392,6 +488,64 @@ def analog_check(time_axis, waves, vdd, fcw, restart_time, window=LOCK_WINDOW):
     }
 
 
+def preset_frequency(time_axis, waves, vdd, restart_time):
+    """Frequency of clk_out over the settled span before the restart."""
+    edges = measure.crossings(time_axis, waves[:, 0], vdd / 2)
+    return measure.frequency(edges[(edges > PRESET_SETTLED_NS * 1e-9) & (edges < restart_time)])
+
+
+# a correction of a few LSB is applied without a second point: the gain is known to a
+# few percent, so it lands within a small fraction of an LSB
+SMALL_CORRECTION = 8
+
+# the slow nodes start settled, so the ring is on its preset frequency from here on
+PRESET_SETTLED_NS = 30
+
+# cycles from the restart to the end: the error falls under 1/16 cycle about seven
+# cycles after the restart, the lock flag needs 32 more, and then must be seen held
+CYCLES_AFTER_RESTART = 43
+
+
+def follow(process, log_path, every=4):
+    """Print every few lines of the logic's log while the co-simulation runs."""
+    shown = 0
+    while process.poll() is None:
+        time.sleep(20)
+        if not os.path.isfile(log_path):
+            continue
+        with open(log_path) as handle:
+            rows = [line.strip().split(",") for line in handle if line.count(",") == 6]
+        for index in range(shown, len(rows)):
+            if index % every == 0:
+                row = rows[index]
+                try:
+                    error = f"{int(row[1]) / 65536:+.4f}"
+                except ValueError:
+                    error = row[1]
+                print(f"  {row[0]} ns  phase error {error} cycle  tracking {row[2]}  lock {row[5]}", flush=True)
+        shown = len(rows)
+
+
+def run_loop(run, text):
+    deck = os.path.join(run, "loop.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = os.path.join(run, "loop.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=run, stdout=output, stderr=subprocess.STDOUT)
+        follow(process, os.path.join(run, "loop_logic.csv"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    with open(log) as handle:
+        output = handle.read()
+    if process.returncode != 0:
+        raise BenchError(f"ngspice loop exited {process.returncode}; see {log}")
+    check_log("loop", output)
+    print(f"  loop: {seconds:.1f} s CPU", flush=True)
+    return seconds
+
+
 def main():
     started = time.time()
     env = environment()
@@ -400,50 +554,50 @@ def main():
     write_spiceinit(run)
     print(f"loop at {env['SIGNOFF_CORNER']}: {run}", flush=True)
 
-    # Run the typical corner only: one transistor lock costs over an hour of CPU, which
-    # CI can't give three corners until the TDC is leaner
+    # Run the typical corner only: the slow and fast corners come with the two-run form
     if env["SIGNOFF_CORNER"] not in TYPICAL_CORNERS:
         raise BenchError(f"corner {env['SIGNOFF_CORNER']} is not run yet: the transistor loop "
                          "runs at the typical corner only")
 
-    # find preset codes on the oscillator alone
+    # Find preset codes on the oscillator alone
     target = FCW * FREF
     print("preset search", flush=True)
-    acquisition, tracking, gain, alone = find_preset(env, run, target)
+    acquisition, tracking, gain, start = find_preset(env, run, target)
 
-    # measure the vernier step and frequency in place; the TDC's load pulls the ring,
-    # so search again for the target scaled by that pull when the tracking bank can't
-    # absorb it
+    # Measure frequency and vernier step in place, then move the tracking code by the
+    # difference; the TDC's load pulls the ring, and a large move is measured again
     print("calibration point", flush=True)
-    step, in_place = vernier_step(env, run, acquisition, tracking, vdd)
-    print(f"  in place {in_place / 1e6:.3f} MHz, alone {alone / 1e6:.3f} MHz, "
-          f"vernier step {step * 1e12:.1f} ps", flush=True)
-    if abs(target - in_place) / gain > 16:
-        print("preset search for the loaded ring", flush=True)
-        acquisition, tracking, gain, alone = find_preset(env, run, target * alone / in_place)
-        step, in_place = vernier_step(env, run, acquisition, tracking, vdd)
-        print(f"  in place {in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps", flush=True)
-    tracking = int(round(tracking + (target - in_place) / gain))
-    if not 16 <= tracking <= 239:
-        raise BenchError(f"preset tracking code {tracking} too near a rail")
+    for attempt in range(3):
+        in_place, start, step = calibration_point(env, run, acquisition, tracking, start)
+        correction = int(round((target - in_place) / gain))
+        print(f"  tracking {tracking}: in place {in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps, "
+              f"correction {correction:+d}", flush=True)
+        tracking += correction
+        if not 16 <= tracking <= 239:
+            raise BenchError(f"preset tracking code {tracking} too near a rail")
+        if abs(correction) <= SMALL_CORRECTION:
+            break
+    else:
+        raise BenchError("the in-place tracking code did not stand after three calibration points")
     print(f"  preset acquisition {acquisition}, tracking {tracking}", flush=True)
 
-    # closed loop
+    # Close the loop: power-up codes at the preset, restart once the ring has settled
     gain_register = int(round(FREF / gain * 64))
     norm_register = int(round(step * 8 * FCW * FREF * 65536))
     offset_register = int(round(PHASE_OFFSET * 65536)) & 0xFFFF
-    # FCW_INT resets to 10 and FCW_FRAC to 0, so they are not written
+    if not 0 < gain_register < 0x10000:
+        raise BenchError(f"tracking gain {gain / 1e3:.1f} kHz/LSB does not fit GAIN")
+    # FCW_INT resets to 10, FCW_FRAC to 0 and CODES to the power-up codes, so they are not written
     preset = [
-        (7, (acquisition << 8) | tracking, "CODES"),
         (10, gain_register, "GAIN"),
         (12, norm_register, "NORM"),
         (14, offset_register, "PHASE_OFFSET"),
         (0, 0x9, "CTRL enable and restart"),
     ]
-    compile_logic(run, preset)
-    stop = REFERENCE_CYCLES / FREF
+    compile_logic(run, acquisition, tracking, preset)
+    stop = (RESTART_CYCLE + CYCLES_AFTER_RESTART) / FREF
     print(f"closed loop, {stop * 1e9:.0f} ns", flush=True)
-    output, seconds = run_ngspice(run, "loop", loop_deck(env, stop))
+    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start))
 
     log = read_logic_log(os.path.join(run, "loop_logic.csv"))
     decision = lock_decision(log, PHASE_OFFSET)
@@ -454,12 +608,16 @@ def main():
                np.column_stack([analog["reference"], analog["error"]]), delimiter=",",
                header="reference_edge_s,error_cycles")
 
+    measure.print_figure("preset_error_mhz", (preset_frequency(time_axis, waves, vdd, restart_time) - target) / 1e6)
+    measure.print_figure("vernier_step_ps", step * 1e12)
+    measure.print_figure("tracking_gain_khz", gain / 1e3)
     for name in ("first_error_cycles", "settled_error_cycles"):
         measure.print_figure(name, decision[name])
     print(f"lock_cycle = {decision['lock_cycle']}")
     for name in ("analog_start_error_cycles", "analog_settled_pp_cycles", "analog_frequency_ppm"):
         measure.print_figure(name, analog[name])
     measure.print_figure("loop_cpu_minutes", seconds / 60)
+    measure.print_figure("loop_cpu_s_per_ns", seconds / (stop * 1e9))
     measure.print_figure("bench_minutes", (time.time() - started) / 60)
     print(f"locked = {decision['locked']}")
 

@@ -1,7 +1,10 @@
 // Closed-loop co-simulation harness
 `timescale 1ns/1ps
 
-module ebering_loop_harness (
+module ebering_loop_harness #(
+    parameter logic [5:0] PRESET_ACQ = 6'd32,
+    parameter logic [7:0] PRESET_TRK = 8'd128
+) (
     input  logic [31:0] din,
     output logic [18:0] dout
 );
@@ -22,7 +25,10 @@ module ebering_loop_harness (
   assign {clk_sys, rst_n, count, coarse, fine} = din;
   assign dout = {lock, acq_seg, acq_bin, trk};
 
-  ebering_ctrl u_ctrl (
+  ebering_ctrl #(
+      .RESET_ACQ (PRESET_ACQ),
+      .RESET_TRK (PRESET_TRK)
+  ) u_ctrl (
       .clk_sys, .rst_n, .coarse, .fine, .count,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
       .acq_seg, .acq_bin, .trk, .lock
@@ -56,10 +62,10 @@ module ebering_loop_harness (
     return code;
   endfunction
 
-  // Log one line per logic cycle
+  // Log one line per logic cycle once reset is released
   integer log_file;
   initial log_file = $fopen("loop_logic.csv", "w");
-  always @(posedge clk_sys) begin
+  always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
             $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n);
     $fflush(log_file);

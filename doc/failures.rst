@@ -30,13 +30,60 @@ Behavioural TDC front end
 Simulation time of the closed loop
    The first full analog top simulated at 5.7 s of CPU for each nanosecond, so the
    1.04 us lock run would have taken about 100 minutes. Cause: the TDC alone holds
-   about 940 of the loop's 1,490 MOSFETs (complementary slow lines and 16-transistor sense-amplifier
-   flops with differential inputs, chosen for equal rising and falling sampling), and
-   every kit MOSFET costs about 12 us of CPU each Newton iteration. Fix so far: every
-   deck of the bench uses a 40 ps maximum step (50 steps a 500 MHz cycle) and
-   ``reltol=2e-3``, which shift the frequency by about 0.1 % in every deck alike, and
-   the preset takes six register writes instead of eight. The rate fell to 3.9 s a
-   nanosecond. Leaner sampling flops, to bring the run under 40 minutes, come next.
+   about 940 of the loop's 1,490 MOSFETs (complementary slow lines and 16-transistor
+   sense-amplifier flops with differential inputs, chosen for equal rising and falling
+   sampling), and every kit MOSFET costs about 12 us of CPU each Newton iteration.
+   First fix: every deck of the bench uses a 40 ps maximum step (50 steps a 500 MHz
+   cycle) and ``reltol=2e-3``, which shift the frequency by about 0.1 % in every deck
+   alike, and the preset takes fewer register writes. The rate fell to 3.9 s a
+   nanosecond. The fixes below and leaner TDC and counter cells took it further.
+
+Co-simulation at twice the time points
+   The loop deck took 991 time points and 4,620 Newton iterations for 20 ns of the
+   typical top, against 539 and 3,077 for the same top at fixed codes, with about a
+   fifth of its steps rejected. Cause: ngspice cuts ``trtol`` from 7 to 1 as soon as
+   a deck holds an XSPICE A device (its log says "Reducing trtol to 1 for xspice 'A'
+   devices") and ignores ``.option trtol`` after that. An A device alone on a grounded
+   node gave the same count, so neither the bridges nor the logic were at fault. Fix:
+   the loop deck sets ``xtrtol=7``, which gives 539 time points and 3,163 iterations.
+
+KLU and the first operating-point matrix
+   KLU cut the top at fixed codes from 1.9 to 1.6 s of CPU a simulated nanosecond
+   (60 ns, typical). With it, a few decks reported a singular matrix at a node whose
+   devices are all off at zero volts (a bit-driver output, a model's internal noise
+   node) before ngspice stepped gmin and found the operating point. Fix: the bench
+   accepts that warning only before the operating point is printed, and fails a run
+   that reports one during the transient.
+
+Ring fast for 60 ns after a start
+   Started from the operating point, the oscillator at acquisition 17, tracking 189
+   read 498.7 MHz over 20 to 40 ns, 496.7 MHz over 40 to 60 ns and 496.2 MHz from
+   then on. Cause: the common tail rises by about 50 mV when the ring starts to
+   oscillate, and that step reaches ``vbias_acq`` through the overlap capacitance of
+   every acquisition source, which lifts it by about 4 mV; the line then recovers with
+   a time constant near 25 ns. Starting the bias lines alone from their settled values
+   did not help, since the kick still came. Fix: every oscillator and top deck starts
+   ``vbias_acq``, ``vbias_trk`` and the tail from the values of the last settled run
+   (``.ic``), which puts the ring within 0.1 MHz of its settled frequency after 20 ns.
+
+Codes at their reset values before the preset
+   The loop's codes sat at their reset values (acquisition 32, about 650 MHz) for
+   eight reference cycles until the preset writes came, then jumped to the preset, and
+   the jump disturbed the bias for tens of nanoseconds. Fix: the power-up codes are
+   parameters of the logic (``RESET_ACQ``, ``RESET_TRK``), and the bench builds the
+   logic with its preset as power-up codes, so the codes stand from the first instant.
+
+Unknowns in the logic log
+   The harness logged a line on every clk_sys edge from time zero, and its first line
+   held unknowns that the bench's reader refused, so a finished run failed on its own
+   log. Fix: the harness logs only once the logic's reset is released.
+
+Preset near a rail
+   The preset search took the highest acquisition code below the target, which can
+   leave the target almost a whole step above it: acquisition 17 gave 491.0 MHz at
+   mid tracking and a preset tracking code of 237, 18 codes from the rail. Fix: the
+   search takes the nearer of the two codes around the target (acquisition 18,
+   502.2 MHz, tracking 101).
 
 Preset measured before the bias settled
    In the first full transistor run the loop started 0.25 cycle away as planned and
@@ -56,6 +103,92 @@ Preset measured before the bias settled
 Bracketed node names
    ``wrdata`` refused ``v(xana.xtdc.sa[1])``. Cause: ngspice reads brackets as a
    vector index. Fix: probe names with brackets are quoted.
+
+TDC and counter
+---------------
+
+Decode far off with the first vernier
+   A reference sweep of the whole top over two DCO periods (acquisition 17, tracking
+   189, typical, 400 edges 10 ps apart) decoded up to 13.6 fine steps from the
+   waveform's phase with the step that the loop bench measured, and parity disagreed
+   at 90 of the 400 edges. The first vernier's step also came to 56.5 ps at ss,
+   1.14 V, 125 C, above the 45 ps limit. Cause: the bench timed one slow stage
+   between adjacent nodes and read 38.6 ps against a code spacing of 23.7 ps, and the
+   two-inverter stages were slow at ss. Fix: the lean TDC below, and a step measured
+   over two stages of one chain (22 to 23 ps in place at typical).
+
+Single slow line against its own mid node
+   Rising and falling E were sampled 40 to 50 ps apart. Cause: the mid node leads the
+   stage output by one inverter, so the pair crossed near 0.2 V for a rising E and
+   near 1.05 V for a falling one, and the NMOS-input flop decided late at the low
+   crossing. A local inverter on the output failed the same way, and a fixed
+   mid-supply reference gave 9 to 10 ps with 25 ps more for each 50 mV of reference
+   error. Fix: a complement slow line, so the flop compares two nodes that switch
+   together and cross at mid supply.
+
+Precharge shared along the vernier
+   With one precharge for every flop, the flops returned stale or wrong bits. Cause:
+   between the reference edge and its own clock a flop floated, and every E edge
+   coupled charge into its input nodes. Fix: each flop precharges on its own clock and
+   keeps its set-reset output.
+
+Twisted fast lines out of step
+   Odd and even fast steps alternated by 28 ps. Cause: a twisted pair keeps any skew
+   between its heads and alternates it, and the clocked line's rising edges are slower
+   because it carries the flop tails. Fix: a dummy tail on every complement node and
+   a splitter (``tdc_split``) whose single inverter leads the two-inverter output by
+   half that difference. About 6 ps of alternation is left at typical and 10 ps at
+   ff, -40 C. The splitter moves the timing by about 185 ps per um of that inverter.
+
+Slow single inverters swallowed E pulses
+   Slow steps of about 105 ps behind two-inverter fast stages swallowed 200 to 300 ps
+   E pulses at ss in a 20-stage test. Fix: single-inverter steps on both lines.
+
+Calibration deck stopped at reset release
+   With the splitter inverter at 0.51 um the top at fixed codes stopped at 2.06 ns
+   with "timestep too small" on ``vdda``. 0.52 and 0.53 um run, as did the first TDC.
+   The cause was not found. The 0.52 um size runs in the 60 ns top with KLU and in
+   30 ns with the default solver.
+
+Ripple slower than the sample window
+   The first ripple counter, whose sample window closed just after the falling
+   clk_dco edge, gave 6 wrong samples in 70 at ss, 1.14 V, 819 MHz, at -40 and at
+   125 C. Cause: the last bit settled 0.91 to 0.96 ns after the rising edge and the
+   window closed 0.96 to 0.99 ns after it. Fix: the window closes through three more
+   inverters and a weak ckr pull-up, 1.21 to 1.31 ns after the edge at -40 C, and
+   the samplers of the rising-edge bits got 0.3 um pull-downs.
+
+Counter check blind to long ripples
+   A first check at 16 + 1/40 DCO periods a reference cycle passed a counter whose
+   ripple outlasted the sample. Cause: the count advanced by 16 each cycle, so the
+   sample met only four count values and never the 31 to 32 or 63 to 0 carry. Fix:
+   16.382 periods a cycle over 70 cycles, so every count value meets the sample.
+
+Partly charged b at ff and 125 C
+   The counter miscounted 50 and 65 of 70 samples at ff, 1.26 V, 125 C (1,119 and
+   369 MHz). Cause: in the falling-edge bit, node a rose as soon as x fell and turned
+   M5 off before b had charged, and the next bit, clocked by b, leaked through its
+   half-on clocked PMOS until it toggled. Fix: a weak M3 (0.15/0.26 um), so b charges
+   fully first.
+
+Operating point of the ripple chain
+   The analog top found no operating point at the typical corner. Cause: with
+   clk_dco high and reset asserted, node b of each falling-edge bit floats while x is
+   high and clocks the next bit. Fix: MK1 and MK2 hold b low while x is high.
+   A single x-gated hold device instead left b at 0.6 to 0.7 V at ss, -40 C, because
+   it fought the PMOS stack, so MK1 is in series with MK2 (gate a).
+
+Long-channel window delay
+   A window NAND and inverter with L = 0.5 um gave 38 wrong samples in 70 at ss,
+   125 C, 819 MHz. Cause: the long devices slow down when hot while the ripple is
+   slowest cold, so at 125 C the window closed past the next bit 0 change. Fix:
+   short-channel delay inverters (L = 0.2 um) and a NOR window.
+
+Late count read at the slow corner's low end
+   The first counter's sample register was clocked by ckr, which at ss, 125 C,
+   169 MHz came after clk_sys, so the logic read 26 of 71 samples one cycle late and
+   2 wrong. The windowed samplers of the ripple counter settle before clk_sys there
+   (71 of 71 read right), with outputs quiet 0.74 ns before the read.
 
 DCO and bias
 ------------

@@ -2,7 +2,10 @@
 
 // EBERING loop logic
 
-module ebering_ctrl (
+module ebering_ctrl #(
+    parameter logic [5:0] RESET_ACQ = 6'd32,
+    parameter logic [7:0] RESET_TRK = 8'd128
+) (
     input  logic        clk_sys,
     input  logic        rst_n,
     input  logic [3:0]  coarse,
@@ -63,6 +66,8 @@ module ebering_ctrl (
     logic [5:0]         acq_next;
     logic [6:0]         seg_next;
     logic [2:0]         bin_next;
+    logic [6:0]         reset_seg;
+    logic [2:0]         reset_bin;
     logic [2:0]         state;
 
     // Release reset on the clock
@@ -91,7 +96,10 @@ module ebering_ctrl (
     end
 
     // Hold the registers
-    ebering_registers registers (
+    ebering_registers #(
+        .RESET_ACQ (RESET_ACQ),
+        .RESET_TRK (RESET_TRK)
+    ) registers (
         .clk             (clk_sys),
         .rst_n           (reset_n),
         .reg_addr        (reg_addr),
@@ -200,13 +208,22 @@ module ebering_ctrl (
         .binary   (bin_next)
     );
 
+    // Decode the power-up codes
+    ebering_acq_decode reset_decode (
+        .code     (RESET_ACQ),
+        .segments (reset_seg),
+        .binary   (reset_bin)
+    );
+
     // Register the codes
+    // Reset holds the power-up codes, so the DCO starts in its chosen band
+    // and makes no jump when CODES is written with the same value.
     always_ff @(posedge clk_sys or negedge reset_n) begin
         if (!reset_n) begin
-            acq_code <= 6'd32;
-            acq_seg  <= 7'b0001111;
-            acq_bin  <= 3'd0;
-            trk      <= 8'd128;
+            acq_code <= RESET_ACQ;
+            acq_seg  <= reset_seg;
+            acq_bin  <= reset_bin;
+            trk      <= RESET_TRK;
         end else begin
             acq_code <= acq_next;
             acq_seg  <= seg_next;

@@ -2,7 +2,10 @@
 
 // Register block
 
-module ebering_registers (
+module ebering_registers #(
+    parameter logic [5:0] RESET_ACQ = 6'd32,
+    parameter logic [7:0] RESET_TRK = 8'd128
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  reg_addr,
@@ -75,8 +78,8 @@ module ebering_registers (
             beta         <= 16'd197;
             bias_wait    <= 16'd64;
             lock_cfg     <= 14'h1420;
-            code_acq     <= 6'd32;
-            code_trk     <= 8'd128;
+            code_acq     <= RESET_ACQ;
+            code_trk     <= RESET_TRK;
             trk_offset   <= 16'd0;
             gain         <= 16'd40000;
             norm         <= 16'd7340;

@@ -110,3 +110,93 @@ def test_waveform_frequency_error_is_seen():
     reference = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * (50e6 * time_axis - 0.25)))
     result = loop.analog_check(time_axis, np.column_stack([clock, reference, reference]), 1.2, 10, 100e-9)
     assert result["analog_frequency_ppm"] == pytest.approx(4000, rel=0.01)
+
+
+SOLVED = "Initial Transient Solution\n"
+SINGULAR = "Warning: singular matrix:  check node xdco.trk7_on\n"
+
+
+def test_singular_first_matrix_before_the_operating_point_is_allowed():
+    loop.check_log("deck", SINGULAR + "Note: Dynamic gmin stepping completed\n" + SOLVED + "done\n")
+
+
+@pytest.mark.parametrize("log", [
+    SINGULAR + "Error: Transient op failed, timestep too small\n",
+    SINGULAR,
+    SOLVED + SINGULAR,
+    SOLVED + "Error: Transient op failed, timestep too small\n",
+    SOLVED + "doAnalyses: fatal error in tran\n",
+])
+def test_log_faults_fail(log):
+    with pytest.raises(loop.BenchError):
+        loop.check_log("deck", "Circuit: x\n" + log)
+
+
+def ring_and_nodes(frequency, levels, duration=40e-9, step=5e-12):
+    time_axis = np.arange(0.0, duration, step)
+    clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * frequency * time_axis))
+    columns = [clock] + [np.full_like(time_axis, first) + (second - first) * (time_axis > duration / 2)
+                         for first, second in levels]
+    return time_axis, np.column_stack(columns)
+
+
+def test_settled_point_reads_the_late_window():
+    levels = [(0.61, 0.60), (0.21, 0.22), (0.40, 0.47)]
+    time_axis, waves = ring_and_nodes(496e6, levels)
+    frequency, values = loop.settled_point(time_axis, waves, 1.2, 20e-9)
+    assert frequency == pytest.approx(496e6, rel=1e-3)
+    assert values == {node: pytest.approx(second, abs=1e-3) for node, (_, second) in zip(loop.SLOW_NODES, levels)}
+
+
+def test_initial_conditions_name_every_slow_node():
+    start = {"vbias_acq": 0.6025, "vbias_trk": 0.2119, "xdco.tail": 0.4672}
+    line = loop.initial_conditions(start, "xana.")[0]
+    assert line == ".ic v(xana.vbias_acq)=0.60250 v(xana.vbias_trk)=0.21190 v(xana.xdco.tail)=0.46720"
+    assert loop.initial_conditions(None) == []
+
+
+def test_preset_frequency_ignores_start_and_restart():
+    time_axis = np.arange(0.0, 200e-9, 5e-12)
+    frequency = np.where(time_axis < 30e-9, 520e6, np.where(time_axis < 120e-9, 500.2e6, 480e6))
+    phase = np.cumsum(frequency) * 5e-12
+    clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * phase))
+    waves = np.column_stack([clock, clock, clock])
+    assert loop.preset_frequency(time_axis, waves, 1.2, 120e-9) == pytest.approx(500.2e6, rel=2e-4)
+
+
+def search(curve, target, first=16):
+    """Codes that the preset search measures on a known tuning curve, and its choice."""
+    frequencies = {}
+    code = first
+    while code is not None:
+        frequencies[code] = curve(code)
+        code = loop.next_code(frequencies, target)
+    below, above = loop.bracket(frequencies, target)
+    return list(frequencies), min((below, above), key=lambda code: abs(frequencies[code] - target))
+
+
+def test_search_brackets_the_target_on_a_straight_curve():
+    visited, choice = search(lambda code: 260e6 + 11e6 * code, 500e6)
+    assert choice == 22
+    assert len(visited) <= 5
+    assert 21 in visited and 22 in visited
+
+
+def test_search_takes_the_nearer_neighbour():
+    assert search(lambda code: 260e6 + 11e6 * code, 507.5e6 - 1e5)[1] == 22
+    assert search(lambda code: 260e6 + 11e6 * code, 507.5e6 + 1e5)[1] == 23
+
+
+def test_search_on_a_bent_curve_from_either_side():
+    curve = lambda code: 200e6 * (1 + code / 20.0) ** 0.8
+    for first in (0, 16, 63):
+        visited, choice = search(curve, 500e6, first)
+        target_code = min(range(64), key=lambda code: abs(curve(code) - 500e6))
+        assert choice == target_code
+        assert len(visited) <= 7
+
+
+@pytest.mark.parametrize("target", [150e6, 1200e6])
+def test_search_outside_the_range_fails(target):
+    with pytest.raises(loop.BenchError):
+        search(lambda code: 260e6 + 11e6 * code, target)

@@ -64,6 +64,32 @@ module tb_ctrl;
         .lock      (lock)
     );
 
+    // Second instance with power-up codes away from the defaults
+    logic [15:0] preset_rdata;
+    logic [6:0]  preset_seg;
+    logic [2:0]  preset_bin;
+    logic [7:0]  preset_trk;
+    logic        preset_lock;
+
+    ebering_ctrl #(
+        .RESET_ACQ (6'd17),
+        .RESET_TRK (8'd189)
+    ) dut_preset (
+        .clk_sys   (clk_sys),
+        .rst_n     (rst_n),
+        .coarse    (coarse),
+        .fine      (fine),
+        .count     (count),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_we    (reg_we),
+        .reg_rdata (preset_rdata),
+        .acq_seg   (preset_seg),
+        .acq_bin   (preset_bin),
+        .trk       (preset_trk),
+        .lock      (preset_lock)
+    );
+
     always #10 fref = ~fref;
 
     // Sample the source on the rising reference edge
@@ -178,6 +204,21 @@ module tb_ctrl;
         #1 check_known("after reset release");
         check(trk == 8'd128 && acq_seg == 7'b0001111 && acq_bin == 3'd0 && !lock,
               $sformatf("reset codes seg %b bin %0d trk %0d lock %b", acq_seg, acq_bin, trk, lock));
+        end_case();
+
+        // Check power-up codes set by parameter, in reset and after release
+        begin_case("power_up_codes");
+        rst_n = 1'b0;
+        #1;
+        check(preset_trk == 8'd189 && preset_seg == 7'b0000011 && preset_bin == 3'd1,
+              $sformatf("in reset: seg %b bin %0d trk %0d", preset_seg, preset_bin, preset_trk));
+        reset_dut();
+        reg_addr = CODES;
+        #1;
+        check(preset_rdata === 16'h11bd, $sformatf("CODES reads 0x%04h, expected 0x11bd", preset_rdata));
+        check(preset_trk == 8'd189 && preset_seg == 7'b0000011 && preset_bin == 3'd1 && !preset_lock,
+              $sformatf("after release: seg %b bin %0d trk %0d", preset_seg, preset_bin, preset_trk));
+        check(trk == 8'd128 && acq_seg == 7'b0001111, "default instance left its own reset codes");
         end_case();
 
         // Read the reset values
