@@ -7,7 +7,8 @@ failing case. The plan was fixed as stated, and no requirement was eased. The la
 column says which test or run covers each fix and whether it has run yet.
 
 A second reading of the plan found five more cases (R1 to R5). They are listed after
-the first thirteen.
+the first thirteen. The first loop on transistors was then reviewed by rerunning its
+benches and reading its netlists, which gave findings 14 to 30 at the end of the table.
 
 .. list-table::
    :header-rows: 1
@@ -108,9 +109,9 @@ the first thirteen.
      - high
      - Separate ``loop`` and ``step`` benches started near their point, lean custom
        sampling flops, a phase-domain model.
-     - Built for ``loop``: preset codes and integrator, and a separate bench. The
-       TDC's flops are not lean yet, so the closed loop takes about 70 minutes of CPU;
-       the measured times are in the README and the row stays open.
+     - Built for ``loop``: preset codes and integrator, a separate bench, lean TDC
+       flops and a ripple counter. The typical lock takes 28.4 minutes of CPU (README),
+       over the 15 minutes now planned, so the rate work goes on.
    * - 13
      - Tracking quantisation was under-budgeted (1.45 ps, not 0.3 ps).
      - low
@@ -161,3 +162,129 @@ the first thirteen.
      - Also integrate the DCO phase from a seeded-noise RTL loop locked in the
        widest permitted bin, and judge the larger figure.
      - Not built yet: on the pending list (``noise-integer-lock``).
+   * - 14
+     - A tracking step 127 to 128 kicks the ring's phase by about 70 mUI (tt, 27 C,
+       acquisition 17) against a 2 mUI budget, and an acquisition carry by about
+       108 mUI against 20. In lock the tracking code dithers across that carry.
+     - high
+     - Precharge sources and wells on ``vpre``, held at the tail's average by a
+       buffer on vdda from a filtered copy of the tail; ``vbias_trk`` decoupled;
+       equal bit-driver delays.
+     - Not built yet. The ``dco`` bench is to print both glitches at every corner,
+       and the ``step`` bench locks across 127 to 128 (comes with the model).
+   * - 15
+     - The ring settles over 60 to 100 ns after a start or a large code change
+       (about 2 MHz at acquisition 17), while the first preset search measured over
+       15 to 30 ns.
+     - medium
+     - Presets measured on a settled ring. The DCO model carries the measured step
+       response. The DCO settles within 0.1 % 20 ns after any code change.
+     - Built in the ``loop`` bench: every deck starts the bias lines and the tail
+       from the last settled run, and the preset is measured in place on the whole
+       top (run at typical, see the README). The 20 ns settling target and the
+       model's step response are not met or built yet.
+   * - 16
+     - Tail headroom caps the top frequency at ss: 645.3 MHz at -40 C with codes
+       full against the 760 MHz budget. At ff, 125 C, codes zero give 365.4 MHz
+       against 330 MHz.
+     - high
+     - Wider ring inputs, acquisition units with a lower saturation voltage, more
+       units at the top and fewer in the fixed source.
+     - Not built yet. Rows ``range_low`` and ``range_high`` at every corner stay
+       open.
+   * - 17
+     - The first transistor loop sat at its reset codes for eight cycles, jumped to
+       the preset, started about 4 MHz off and ended unlocked at 0.27 cycle after
+       1,040 ns.
+     - high
+     - Codes at their preset from the first instant, the preset frequency measured
+       in place on a settled ring, the restart after settling, and the integrator
+       preload corrected from measured phase advance.
+     - Built in the ``loop`` bench and the logic's power-up codes. The in-place
+       correction is made by the bench's calibration point until the sequencer's
+       acquire state comes. ``loop.locked`` at typical is 1 in the run named in the README. The
+       logic-bench case that starts 5 MHz off comes with the sequencer.
+   * - 18
+     - GAIN in Q10.6 wraps at the low end of calibration's range, and FCW 12 with a
+       fraction is accepted.
+     - medium
+     - GAIN holds 40 to 160 kHz per LSB, and the FCW check includes the fraction.
+     - Not built yet (logic repairs).
+   * - 19
+     - With unequal intervals the parity choice against a fixed half tap picks the
+       wrong tap for some phases, an error of 0.26 cycle.
+     - high
+     - Compare with half the learnt width of the interval before the coarse tap.
+     - Not built yet (comes with the interval table).
+   * - 20
+     - The ``dco`` bench took 22 minutes a run and the co-simulated loop 3.7 s of
+       CPU a simulated nanosecond, so CI spent about 250 CPU-minutes.
+     - high
+     - A ``dco`` bench that measures the carries, lean TDC flops, KLU, and the cause
+       of the co-simulation's factor of two removed.
+     - Partly built: KLU, ``xtrtol`` (the factor of two), lean TDC flops and a
+       ripple counter; the rates are in ``doc/failures.rst`` and the CPU table in
+       the README. The short ``dco`` bench is not in yet.
+   * - 21
+     - The ``dco`` post script reads the working folder, so under ``signoff`` it
+       never finds its waveforms.
+     - high
+     - Read ``$SIGNOFF_DIR``.
+     - Not in yet (comes with the short ``dco`` bench).
+   * - 22
+     - The logic log's first line holds unknowns, so the bench's reader fails a
+       finished run.
+     - high
+     - Log only after reset is released.
+     - Built; the ``loop`` bench's reader refuses unknowns in a test
+       (``tests/test_loop.py``) and the typical run reads its whole log.
+   * - 23
+     - Lock never drops after an FCW change, in open loop or under manual codes.
+     - medium
+     - Lock clears whenever tracking stops; loss of lock comes with the sequencer.
+     - Not built yet (logic repairs).
+   * - 24
+     - ``make loop`` printed nothing for its whole run.
+     - low
+     - Stream the bench's progress.
+     - Built: ``make loop`` prints each simulation and the closed loop's progress.
+   * - 25
+     - The closed-loop RTL test passes at half the loop gain.
+     - medium
+     - Measure something that catches a factor of two (settling or bandwidth).
+     - Not built yet (logic repairs).
+   * - 26
+     - A missing ``PDK_ROOT`` stopped ``make`` with no reason, and a stray empty file
+       sat at the root.
+     - low
+     - Say what is missing; remove the file.
+     - Built: ``make`` names the missing or wrong ``PDK_ROOT``.
+   * - 27
+     - The per-run budgets already made 241 CPU-minutes before faults, and the loop
+       alone 62 minutes a corner at 3.7 s a nanosecond.
+     - high
+     - Budgets as runs times minutes (about 245 CPU-minutes with faults), and rate
+       targets of 0.8 s a nanosecond for the top and 1.0 s for the co-simulated loop.
+     - Partly met: the CPU table in the README is from the CI log. The rate targets
+       are missed (see the README).
+   * - 28
+     - A short ``dco`` bench reads unsettled windows 16 to 20 % of a step high, and a
+       carries-only mismatch run misses the worst step in most sample sets.
+     - high
+     - Settling within 0.1 % 20 ns after a code change; temperature runs measure the
+       range ends and a few codes; mismatch runs the carries and the steps 0 to 1,
+       1 to 2 and 3 to 4.
+     - Not built yet (short ``dco`` bench and DCO repairs).
+   * - 29
+     - At ss with codes full the tail is 0.26 V, below the precharge PMOS's
+       threshold, so ``vpre`` alone does not remove the glitch there.
+     - high
+     - A tail floor of about 0.5 V at every corner with codes full, from wider ring
+       inputs.
+     - Not built yet. The ``dco`` bench is to print the tail voltage at ss, -40 C.
+   * - 30
+     - A short ``step`` run sees only the start transient.
+     - high
+     - The bench starts from its own settled oscillator run, takes spur and power
+       over at least 16 locked cycles and follows the step for at least 30.
+     - Not built yet (comes with the model).

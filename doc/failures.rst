@@ -55,6 +55,16 @@ KLU and the first operating-point matrix
    accepts that warning only before the operating point is printed, and fails a run
    that reports one during the transient.
 
+Loop still over its time after the lean cells (open)
+   With the lean TDC flops (938 to 792 MOSFETs in the TDC) and the ripple counter
+   (230 to 131), the top holds 1,242 MOSFETs, and the closed loop of the ``make loop``
+   run at typical took 1,541 s of CPU for 1,020 ns, 1.51 s a simulated nanosecond,
+   with two other simulations on the machine. The whole bench took 28.4 minutes
+   against the plan's 15 and the rate targets of 0.8 s a nanosecond (top at fixed
+   codes) and 1.0 s (co-simulated loop). Cause: the kit's MOSFET model costs the same
+   for every device, and the TDC with its vernier lines is still the largest block.
+   Not fixed yet. The bench has 40 minutes in CI meanwhile.
+
 Ring fast for 60 ns after a start
    Started from the operating point, the oscillator at acquisition 17, tracking 189
    read 498.7 MHz over 20 to 40 ns, 496.7 MHz over 40 to 60 ns and 496.2 MHz from

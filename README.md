@@ -41,10 +41,11 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 | Code-change glitch, acquisition carry 32 to 31 / tracking 127 to 128 | 20 / 2 mUI (plan budget) | 108 / 54 mUI | one transient each by hand, 27 C: over budget, see `doc/failures.rst` |
 | DCO plus tap buffers supply, 500 MHz | 22 mW for the IP | 0.49 mW (bias 0.34 mW more) | static run by hand, 27 C |
 | Tracking span and gain near 500 MHz | about 2 steps, about 80 kHz | 22.9 MHz, 89.8 kHz per LSB | static runs by hand, 27 C |
-| Vernier step in place | 15 to 45 ps | 35.1 ps | `loop` bench calibration point in the clean-clone CI run, schematic, 27 C |
-| Tracking gain at acquisition code 17 | | 85.4 kHz per LSB | `loop` bench preset search in the same CI run |
-| TDC decode against the waveform | | within 0.03 cycle of a constant offset over 10 reference edges, parity agreeing at every edge | one reference sweep of the whole analog top at fixed codes, schematic, 27 C, run by hand with the same earlier bias mirror |
-| Closed-loop lock (`loop.locked`) | 1 | not met yet | `loop` bench, schematic: the first full run started 0.25 cycle away and corrected in the right direction, but started 3.6 MHz off because the bias had not settled, and had not locked when it was stopped after 475 of its 1,040 ns, with the phase error back down to 0.39 cycle; run by hand with the earlier bias mirror |
+| Vernier step in place | 15 to 45 ps | 23.0 ps | `loop` bench calibration point (`make loop`, schematic, 27 C) |
+| Tracking gain at acquisition code 18 | | 83.6 kHz per LSB | `loop` bench preset search in the same run |
+| Preset frequency error, measured in place | within about 0.35 MHz | 0.068 MHz (acquisition 18, tracking 103) | `loop` bench calibration point in the same run |
+| TDC decode against the waveform | | within 0.03 cycle of a constant offset over 10 reference edges, parity agreeing at every edge | one reference sweep of the whole analog top at fixed codes, schematic, 27 C, run by hand with an earlier TDC and bias mirror |
+| Closed-loop lock (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 38 after the restart, last 32 cycles within 0.034 cycle (TDC) and 0.015 cycle peak to peak on the waveform | `loop` bench in the same run, schematic, 27 C (`doc/lock_transient.png`) |
 
 The phase-domain model, the TDC bench, the step bench (spur, power, model agreement),
 the logic bench and the OpenROAD flow come next; until then their rows are open.
@@ -57,7 +58,7 @@ commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics, runs the closed loop on transistors at the typical corner (prints `locked = 1` when it locks) and writes `doc/lock_transient.png`; the run does not lock yet and overruns its 30 minutes, see Results |
+| `make loop` | installs the Python packages, netlists the schematics, runs the closed loop on transistors at the typical corner (prints `locked = 1` when it locks) and writes `doc/lock_transient.png`, in about 30 minutes |
 | `make test` | installs the Python packages, netlists the schematics and runs the measurement and RTL tests |
 
 `signoff` is the project's sign-off tool, and the project needs it: `make signoff` (or
@@ -94,8 +95,8 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor, start-up, filter capacitors and mirrors for both banks |
 | `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits), 8-bit tracking bank, PMOS precharge on every bank switch, bit drivers |
 | `tap_buffer` | `xschem/tap_buffer.sch` | swing-restoring level shifter and three inverters, one a stage |
-| `tdc` | `xschem/tdc.sch` | balanced XOR tree for E, coarse samplers through a replica of E's path, 20-stage vernier with 20 sampling flops |
-| `counter` | `xschem/counter.sch` | 6-bit counter on clk_dco, two-flop retime of fref, sample register |
+| `tdc` | `xschem/tdc.sch` | balanced XOR tree for E, coarse samplers through a replica of E's path, 20-stage vernier of twisted true and complement lines, one inverter a step, with 20 two-input sense-amplifier flops |
+| `counter` | `xschem/counter.sch` | 6-bit ripple counter on clk_dco with a windowed sampler on every bit, two-flop retime of fref |
 | `ebering_analog` | `spice/ebering_analog.spice` | the analog top that joins the cells above |
 | `ebering_ctrl` | `rtl/*.sv` | TDC decode, phase detector, loop filter, lock detector, acquisition decode and registers |
 
@@ -112,7 +113,7 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | 4 | BETA | 197 | integral gain, Q0.16 (0.003) |
 | 5 | BIAS_WAIT | 64 | bias settling cycles (used by the sequencer) |
 | 6 | LOCK_CFG | 0x1420 | [7:0] lock window in cycles, [11:8] threshold in 1/64 cycle, [13:12] count tolerance |
-| 7 | CODES | 0x2080 | [13:8] acquisition and [7:0] tracking code: manual or preset on write, live codes on read |
+| 7 | CODES | 0x2080 | [13:8] acquisition and [7:0] tracking code: manual or preset on write, live codes on read; the reset value is the power-up code |
 | 8 | TRK_OFFSET | 0 | signed offset added to the tracking code |
 | 9 | STATUS | 0 | [2:0] state, [3] lock, [4] calibration fail, [5] FCW refused, [6] at rail, [7] coarse bubble, [8] fine saturated; bits 5 to 8 are sticky and clear on a written one |
 | 10 | GAIN | 40000 | reference frequency over tracking gain, in tracking LSBs, Q10.6 |
@@ -121,11 +122,16 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | 13 | PHASE_ERROR | 0 | last phase error, signed, LSB 2^-16 cycle |
 | 14 | PHASE_OFFSET | 0 | phase added at a restart, signed, LSB 2^-16 cycle |
 
-To start the loop from preset codes, write CODES, GAIN, NORM and PHASE_OFFSET, then
-write CTRL with enable and restart set. The restart loads the reference phase from the
-measured DCO phase plus PHASE_OFFSET and preloads the integrator with the tracking
-code of CODES. Band search and gain calibration, which will set these values
-themselves, come with the sequencer.
+The power-up codes are parameters of `ebering_ctrl` (`RESET_ACQ`, 32 by default, and
+`RESET_TRK`, 128 by default). They are the codes in reset and the reset value of
+CODES, so the DCO starts in the band that you choose and makes no jump when CODES is
+written with the same value.
+
+To start the loop from preset codes, write CODES (unless the power-up codes are the
+preset), GAIN, NORM and PHASE_OFFSET, then write CTRL with enable and restart set. The
+restart loads the reference phase from the measured DCO phase plus PHASE_OFFSET and
+preloads the integrator with the tracking code of CODES. Band search and gain
+calibration, which will set these values themselves, come with the sequencer.
 
 ## Benches
 
@@ -144,17 +150,18 @@ CPU time on one thread at the typical corner, as measured:
 | Run | CPU |
 |---|---|
 | `dco` bench, one corner and temperature | 22 minutes (1303 to 1326 s by hand at typical) |
-| `loop` bench, preset search (8 oscillator runs of 30 ns) | about 2.3 minutes |
-| `loop` bench, calibration point (30 ns of the whole analog top) | 2 minutes |
-| `loop` bench, closed loop (1.04 us) | about 70 minutes, from 3.9 s of CPU a simulated nanosecond |
+| `loop` bench, preset search (6 oscillator runs of 40 to 80 ns) | 1.3 minutes |
+| `loop` bench, calibration point (40 ns of the whole analog top) | 1.1 minutes |
+| `loop` bench, closed loop (1.02 us) | 25.7 minutes, 1.51 s of CPU a simulated nanosecond |
+| `loop` bench, whole | 28.4 minutes |
 | `make test` | about 1.5 minutes |
 
-Both benches are longer than planned (5 minutes for `dco`, 40 for a typical lock). The
-`dco` bench sweeps 128 code windows of several periods each at 0.7 s of CPU a
-simulated nanosecond. The closed loop is longer than the 40 minutes that a typical lock run should take. The
-TDC holds about 940 of the 1,490 MOSFETs that the loop simulates, so leaner sampling
-flops come next. CI gives the `dco` bench 15 minutes and the `loop` bench 30, so
-their rows stay open until the runs fit.
+The `loop` figures are from the `make loop` run of the Results, with two other
+simulations running on the machine. Both benches are longer than planned (3 minutes
+for `dco`, 15 for the typical lock, and 1.0 s a nanosecond for the co-simulated loop).
+The `dco` bench sweeps 128 code windows of several periods each at 0.7 s of CPU a
+simulated nanosecond, so it overruns the 15 minutes that CI gives it and its rows
+stay open. The `loop` bench has 40 minutes in CI.
 
 ## Open items
 
