@@ -21,7 +21,10 @@ PHASE_OFFSET = 0.25
 # the reset synchroniser and four register writes put the restart's first error
 # about eight reference cycles after time zero
 RESTART_CYCLE = 8
+# the whole lock on transistors runs at these corners; elsewhere it would take over
+# 15 minutes, so the two runs of the specification stand in
 TYPICAL_CORNERS = ("typ",)
+SHORT_CYCLES = 10
 LOCK_WINDOW = 32
 SETTLED_BOUND = 0.05
 FIRST_ERROR_MIN = 0.2
@@ -103,8 +106,10 @@ def check_log(name, output):
             raise BenchError(f"ngspice {name}: {line.strip()}")
 
 
-# reltol relaxed from 1e-3: 20 % less CPU for a 0.1 % frequency shift that every deck shares
-SIMULATOR_OPTIONS = ".option reltol=2e-3 klu"
+# reltol relaxed from 1e-3: 20 % less CPU for a 0.1 % frequency shift that every deck shares.
+# At the slow and fast corners the whole top finds no operating point without a shunt
+# on every node; 1 Tohm leaks about 1 pA, far below any bias current of the blocks.
+SIMULATOR_OPTIONS = ".option reltol=2e-3 klu rshunt=1e12"
 
 # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE A device, which doubled
 # the time points of the co-simulated loop; xtrtol keeps every deck at the default
@@ -414,6 +419,10 @@ def calibration_point(env, run, acquisition, tracking, start, name="calibration"
     return frequency, settled, step
 
 
+# time, phase error, tracking, integrator, acquisition, lock, reset released, counter sample
+LOG_FIELDS = 8
+
+
 def read_logic_log(path):
     if not os.path.isfile(path):
         raise BenchError(f"{path}: the logic wrote no log")
@@ -421,8 +430,8 @@ def read_logic_log(path):
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.strip().split(",")
-            if len(fields) != 7:
-                raise BenchError(f"{path}:{number}: expected 7 fields, got {line.strip()[:60]}")
+            if len(fields) != LOG_FIELDS:
+                raise BenchError(f"{path}:{number}: expected {LOG_FIELDS} fields, got {line.strip()[:60]}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
@@ -438,6 +447,7 @@ def read_logic_log(path):
         "acquisition": data[:, 4],
         "lock": data[:, 5],
         "reset_released": data[:, 6],
+        "count": data[:, 7],
     }
 
 
@@ -506,6 +516,71 @@ PRESET_SETTLED_NS = 30
 CYCLES_AFTER_RESTART = 43
 
 
+def compile_settle(run, acquisition, tracking, frequency, gain, step, cycles):
+    """Compile the logic around the behavioural oscillator, TDC and counter."""
+    sources = sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl")) if name.endswith(".sv"))
+    command = ["iverilog", "-g2012", "-o", os.path.join(run, "settle.vvp"), "-I", run,
+               "-s", "ebering_settle_harness",
+               f"-Pebering_settle_harness.PRESET_ACQ={acquisition}",
+               f"-Pebering_settle_harness.PRESET_TRK={tracking}",
+               f"-Pebering_settle_harness.F_PRESET={frequency / 1e9:.9f}",
+               f"-Pebering_settle_harness.TRK_GAIN={gain / 1e9:.6e}",
+               f"-Pebering_settle_harness.FINE_STEP={step * 1e9:.6f}",
+               f"-Pebering_settle_harness.CYCLES={cycles}"] + sources + [os.path.join(ROOT, "benches", "loop_settle.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
+
+
+def run_settle(run):
+    """Settling run: the logic closes the loop around the behavioural blocks."""
+    result = subprocess.run(["vvp", "-n", "settle.vvp"], cwd=run, capture_output=True, text=True)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        raise BenchError("settling run failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+    return read_logic_log(os.path.join(run, "settle_logic.csv"))
+
+
+def count_check(log, start, fcw, cycles):
+    """Counter samples over `cycles` reference cycles from the restart.
+
+    Each cycle must add FCW within one edge, since the phase moves by less than a
+    cycle while it is corrected, and the whole run must add FCW x cycles within one.
+    """
+    count = log["count"][start:start + cycles + 1]
+    if count.size < cycles + 1:
+        raise BenchError(f"{count.size - 1} counter samples after the restart, need {cycles}")
+    steps = np.mod(np.diff(count), 64)
+    return {
+        "count_min": int(np.min(steps)),
+        "count_max": int(np.max(steps)),
+        "count_ok": int(np.all(np.abs(steps - fcw) <= 1) and abs(int(np.sum(steps)) - fcw * cycles) <= 1),
+    }
+
+
+# the code reaches the DCO 1.5 cycles after the error that set it
+FIRST_MOVE = 2
+
+
+def correction_check(log, start, preset_tracking, cycles):
+    """Sign of the loop's first correction and the error left after `cycles`.
+
+    A positive error means the DCO lags, so the tracking code must rise, and the error
+    must have fallen to less than half its first value.
+    """
+    phase = log["phase_error"]
+    if phase.size < start + cycles + 1:
+        raise BenchError(f"{phase.size - start - 1} cycles after the restart, need {cycles}")
+    first = float(phase[start])
+    move = float(log["tracking"][start + FIRST_MOVE] - preset_tracking)
+    last = float(phase[start + cycles])
+    return {
+        "first_error_cycles": first,
+        "end_error_cycles": last,
+        "tracking_move": move,
+        "sign_ok": int(first != 0 and move * first > 0 and abs(last) < abs(first) / 2),
+    }
+
+
 def follow(process, log_path, every=4):
     """Print every few lines of the logic's log while the co-simulation runs."""
     shown = 0
@@ -514,7 +589,7 @@ def follow(process, log_path, every=4):
         if not os.path.isfile(log_path):
             continue
         with open(log_path) as handle:
-            rows = [line.strip().split(",") for line in handle if line.count(",") == 6]
+            rows = [line.strip().split(",") for line in handle if line.count(",") == LOG_FIELDS - 1]
         for index in range(shown, len(rows)):
             if index % every == 0:
                 row = rows[index]
@@ -546,18 +621,107 @@ def run_loop(run, text):
     return seconds
 
 
+def preset_registers(gain, step, offset):
+    gain_register = int(round(FREF / gain * 64))
+    norm_register = int(round(step * 8 * FCW * FREF * 65536))
+    offset_register = int(round(offset * 65536)) & 0xFFFF
+    if not 0 < gain_register < 0x10000:
+        raise BenchError(f"tracking gain {gain / 1e3:.1f} kHz/LSB does not fit GAIN")
+    # FCW_INT resets to 10, FCW_FRAC to 0 and CODES to the power-up codes, so they are not written
+    return [
+        (10, gain_register, "GAIN"),
+        (12, norm_register, "NORM"),
+        (14, offset_register, "PHASE_OFFSET"),
+        (0, 0x9, "CTRL enable and restart"),
+    ]
+
+
+def settling_run(run, acquisition, tracking, frequency, gain, step):
+    """The loop around behavioural blocks fitted at this corner, as far as the whole lock runs."""
+    print("settling run, behavioural oscillator, TDC and counter", flush=True)
+    compile_settle(run, acquisition, tracking, frequency, gain, step, RESTART_CYCLE + CYCLES_AFTER_RESTART)
+    log = run_settle(run)
+    decision = lock_decision(log, PHASE_OFFSET)
+    print(f"  lock flag from cycle {decision['lock_cycle']} after the restart, last {LOCK_WINDOW} cycles "
+          f"within {decision['settled_error_cycles']:.4f} cycle", flush=True)
+    measure.print_figure("settle_settled_error_cycles", decision["settled_error_cycles"])
+    print(f"settle_lock_cycle = {decision['lock_cycle']}")
+    print(f"settle_locked = {decision['locked']}")
+    return decision
+
+
+def whole_lock(env, run, acquisition, tracking, start, gain, step, target):
+    """Lock on transistors from a 0.25-cycle error, run until it has settled."""
+    vdd = float(env["SIGNOFF_VDD"])
+    compile_logic(run, acquisition, tracking, preset_registers(gain, step, PHASE_OFFSET))
+    stop = (RESTART_CYCLE + CYCLES_AFTER_RESTART) / FREF
+    print(f"closed loop on transistors, {stop * 1e9:.0f} ns", flush=True)
+    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start))
+
+    log = read_logic_log(os.path.join(run, "loop_logic.csv"))
+    decision = lock_decision(log, PHASE_OFFSET)
+    time_axis, waves = measure.read_wrdata(os.path.join(run, "loop_wave.txt"), columns=3)
+    restart_time = log["time_ns"][decision["restart_cycle"]] * 1e-9 - 10e-9
+    analog = analog_check(time_axis, waves, vdd, FCW, restart_time)
+    np.savetxt(os.path.join(run, "loop_analog.csv"),
+               np.column_stack([analog["reference"], analog["error"]]), delimiter=",",
+               header="reference_edge_s,error_cycles")
+
+    measure.print_figure("preset_error_mhz", (preset_frequency(time_axis, waves, vdd, restart_time) - target) / 1e6)
+    for name in ("first_error_cycles", "settled_error_cycles"):
+        measure.print_figure(name, decision[name])
+    print(f"lock_cycle = {decision['lock_cycle']}")
+    for name in ("analog_start_error_cycles", "analog_settled_pp_cycles", "analog_frequency_ppm"):
+        measure.print_figure(name, analog[name])
+    measure.print_figure("loop_cpu_minutes", seconds / 60)
+    measure.print_figure("loop_cpu_s_per_ns", seconds / (stop * 1e9))
+    return decision["locked"]
+
+
+def short_run(env, run, acquisition, tracking, start, gain, step, target):
+    """Ten reference cycles on transistors from the preset codes and a 0.25-cycle error:
+    the counter must count FCW and the first correction must have the right sign."""
+    vdd = float(env["SIGNOFF_VDD"])
+    compile_logic(run, acquisition, tracking, preset_registers(gain, step, PHASE_OFFSET))
+    stop = (RESTART_CYCLE + SHORT_CYCLES + 1) / FREF
+    print(f"{SHORT_CYCLES} cycles on transistors, {stop * 1e9:.0f} ns", flush=True)
+    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start))
+
+    log = read_logic_log(os.path.join(run, "loop_logic.csv"))
+    candidates = np.nonzero(np.abs(log["phase_error"] - PHASE_OFFSET) < 2.0 / 65536)[0]
+    if candidates.size == 0:
+        raise BenchError("no restart: the phase error never equals the programmed offset")
+    restart = int(candidates[0])
+    counted = count_check(log, restart, FCW, SHORT_CYCLES)
+    corrected = correction_check(log, restart, tracking, SHORT_CYCLES)
+    time_axis, waves = measure.read_wrdata(os.path.join(run, "loop_wave.txt"), columns=3)
+    restart_time = log["time_ns"][restart] * 1e-9 - 10e-9
+    analog = analog_check(time_axis, waves, vdd, FCW, restart_time, window=2)
+    # on the waveform the error is counted the other way, so a correction of a positive
+    # logic error shows as a negative move
+    analog_ok = analog["analog_start_error_cycles"] * corrected["first_error_cycles"] < 0
+
+    measure.print_figure("preset_error_mhz", (preset_frequency(time_axis, waves, vdd, restart_time) - target) / 1e6)
+    measure.print_figure("first_error_cycles", corrected["first_error_cycles"])
+    measure.print_figure("short_end_error_cycles", corrected["end_error_cycles"])
+    measure.print_figure("short_tracking_move", corrected["tracking_move"])
+    measure.print_figure("analog_start_error_cycles", analog["analog_start_error_cycles"])
+    print(f"short_count_min = {counted['count_min']}")
+    print(f"short_count_max = {counted['count_max']}")
+    print(f"short_count_ok = {counted['count_ok']}")
+    print(f"short_sign_ok = {int(corrected['sign_ok'] and analog_ok)}")
+    measure.print_figure("loop_cpu_minutes", seconds / 60)
+    measure.print_figure("loop_cpu_s_per_ns", seconds / (stop * 1e9))
+    return int(counted["count_ok"] and corrected["sign_ok"] and analog_ok)
+
+
 def main():
     started = time.time()
     env = environment()
     run = env["SIGNOFF_DIR"]
-    vdd = float(env["SIGNOFF_VDD"])
     write_spiceinit(run)
-    print(f"loop at {env['SIGNOFF_CORNER']}: {run}", flush=True)
-
-    # Run the typical corner only: the slow and fast corners come with the two-run form
-    if env["SIGNOFF_CORNER"] not in TYPICAL_CORNERS:
-        raise BenchError(f"corner {env['SIGNOFF_CORNER']} is not run yet: the transistor loop "
-                         "runs at the typical corner only")
+    corner = env["SIGNOFF_CORNER"]
+    print(f"loop at {corner}: {run}", flush=True)
 
     # Find preset codes on the oscillator alone
     target = FCW * FREF
@@ -580,46 +744,21 @@ def main():
     else:
         raise BenchError("the in-place tracking code did not stand after three calibration points")
     print(f"  preset acquisition {acquisition}, tracking {tracking}", flush=True)
-
-    # Close the loop: power-up codes at the preset, restart once the ring has settled
-    gain_register = int(round(FREF / gain * 64))
-    norm_register = int(round(step * 8 * FCW * FREF * 65536))
-    offset_register = int(round(PHASE_OFFSET * 65536)) & 0xFFFF
-    if not 0 < gain_register < 0x10000:
-        raise BenchError(f"tracking gain {gain / 1e3:.1f} kHz/LSB does not fit GAIN")
-    # FCW_INT resets to 10, FCW_FRAC to 0 and CODES to the power-up codes, so they are not written
-    preset = [
-        (10, gain_register, "GAIN"),
-        (12, norm_register, "NORM"),
-        (14, offset_register, "PHASE_OFFSET"),
-        (0, 0x9, "CTRL enable and restart"),
-    ]
-    compile_logic(run, acquisition, tracking, preset)
-    stop = (RESTART_CYCLE + CYCLES_AFTER_RESTART) / FREF
-    print(f"closed loop, {stop * 1e9:.0f} ns", flush=True)
-    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start))
-
-    log = read_logic_log(os.path.join(run, "loop_logic.csv"))
-    decision = lock_decision(log, PHASE_OFFSET)
-    time_axis, waves = measure.read_wrdata(os.path.join(run, "loop_wave.txt"), columns=3)
-    restart_time = log["time_ns"][decision["restart_cycle"]] * 1e-9 - 10e-9
-    analog = analog_check(time_axis, waves, vdd, FCW, restart_time)
-    np.savetxt(os.path.join(run, "loop_analog.csv"),
-               np.column_stack([analog["reference"], analog["error"]]), delimiter=",",
-               header="reference_edge_s,error_cycles")
-
-    measure.print_figure("preset_error_mhz", (preset_frequency(time_axis, waves, vdd, restart_time) - target) / 1e6)
     measure.print_figure("vernier_step_ps", step * 1e12)
     measure.print_figure("tracking_gain_khz", gain / 1e3)
-    for name in ("first_error_cycles", "settled_error_cycles"):
-        measure.print_figure(name, decision[name])
-    print(f"lock_cycle = {decision['lock_cycle']}")
-    for name in ("analog_start_error_cycles", "analog_settled_pp_cycles", "analog_frequency_ppm"):
-        measure.print_figure(name, analog[name])
-    measure.print_figure("loop_cpu_minutes", seconds / 60)
-    measure.print_figure("loop_cpu_s_per_ns", seconds / (stop * 1e9))
+
+    # Settle the loop around blocks fitted here, then run the transistors: the whole
+    # lock at typical, ten cycles elsewhere
+    preset = in_place + gain * correction
+    settle = settling_run(run, acquisition, tracking, preset, gain, step)
+    if corner in TYPICAL_CORNERS:
+        transistors = whole_lock(env, run, acquisition, tracking, start, gain, step, target)
+        locked = transistors
+    else:
+        transistors = short_run(env, run, acquisition, tracking, start, gain, step, target)
+        locked = int(transistors and settle["locked"])
     measure.print_figure("bench_minutes", (time.time() - started) / 60)
-    print(f"locked = {decision['locked']}")
+    print(f"locked = {locked}")
 
 
 if __name__ == "__main__":

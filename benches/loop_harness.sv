@@ -66,8 +66,9 @@ module ebering_loop_harness #(
   integer log_file;
   initial log_file = $fopen("loop_logic.csv", "w");
   always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
-    $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
-            $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n);
+    $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
+            $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
+            count);
     $fflush(log_file);
   end
 

@@ -200,3 +200,75 @@ def test_search_on_a_bent_curve_from_either_side():
 def test_search_outside_the_range_fails(target):
     with pytest.raises(loop.BenchError):
         search(lambda code: 260e6 + 11e6 * code, target)
+
+
+def counter_log(steps, start_count=60):
+    count = np.mod(start_count + np.concatenate([[0], np.cumsum(steps)]), 64)
+    return {"count": count.astype(float)}
+
+
+def test_count_of_fcw_every_cycle_passes_across_the_wrap():
+    result = loop.count_check(counter_log([10] * 10), 0, 10, 10)
+    assert result == {"count_min": 10, "count_max": 10, "count_ok": 1}
+
+
+def test_half_count_fails():
+    assert loop.count_check(counter_log([5] * 10), 0, 10, 10)["count_ok"] == 0
+
+
+@pytest.mark.parametrize("steps", [[11, 9] + [10] * 8, [9, 11] + [10] * 8])
+def test_one_edge_moved_between_cycles_passes(steps):
+    assert loop.count_check(counter_log(steps), 0, 10, 10)["count_ok"] == 1
+
+
+def test_one_extra_edge_every_cycle_fails():
+    assert loop.count_check(counter_log([11] * 10), 0, 10, 10)["count_ok"] == 0
+
+
+def test_too_few_counter_samples_fail():
+    with pytest.raises(loop.BenchError):
+        loop.count_check(counter_log([10] * 5), 0, 10, 10)
+
+
+def correction_log(first, move, last, cycles=12):
+    phase = np.linspace(first, last, cycles)
+    tracking = np.full(cycles, 100.0)
+    tracking[loop.FIRST_MOVE:] += move
+    return {"phase_error": phase, "tracking": tracking}
+
+
+@pytest.mark.parametrize("first, move, last", [(0.25, 20, 0.02), (-0.25, -20, -0.02)])
+def test_correction_of_the_right_sign_passes(first, move, last):
+    result = loop.correction_check(correction_log(first, move, last, 11), 0, 100, 10)
+    assert result["sign_ok"] == 1
+    assert result["first_error_cycles"] == pytest.approx(first)
+    assert result["tracking_move"] == move
+
+
+@pytest.mark.parametrize("first, move", [(0.25, -20), (-0.25, 20)])
+def test_correction_of_the_wrong_sign_fails(first, move):
+    assert loop.correction_check(correction_log(first, move, first / 4, 11), 0, 100, 10)["sign_ok"] == 0
+
+
+def test_error_left_above_half_fails():
+    assert loop.correction_check(correction_log(0.25, 20, 0.15, 11), 0, 100, 10)["sign_ok"] == 0
+
+
+def test_too_few_cycles_for_the_correction_fail():
+    with pytest.raises(loop.BenchError):
+        loop.correction_check(correction_log(0.25, 20, 0.02, 6), 0, 100, 10)
+
+
+def test_settling_run_locks_at_the_typical_fit(tmp_path):
+    gain, step = 83.6e3, 23.0e-12
+    loop.compile_logic(str(tmp_path), 18, 103, loop.preset_registers(gain, step, loop.PHASE_OFFSET))
+    decision = loop.settling_run(str(tmp_path), 18, 103, 500.0e6, gain, step)
+    assert decision["locked"] == 1
+    assert decision["first_error_cycles"] == pytest.approx(0.25)
+
+
+def test_settling_run_far_off_does_not_lock(tmp_path):
+    gain, step = 83.6e3, 23.0e-12
+    loop.compile_logic(str(tmp_path), 18, 103, loop.preset_registers(gain, step, loop.PHASE_OFFSET))
+    decision = loop.settling_run(str(tmp_path), 18, 103, 512.0e6, gain, step)
+    assert decision["locked"] == 0

@@ -1,0 +1,147 @@
+// Closed loop with a behavioural oscillator, TDC and counter
+`timescale 1ns/1ps
+
+module ebering_settle_harness #(
+    parameter logic [5:0] PRESET_ACQ = 6'd32,
+    parameter logic [7:0] PRESET_TRK = 8'd128,
+    // frequency at the preset codes and per tracking LSB, in GHz
+    parameter real        F_PRESET   = 0.5,
+    parameter real        TRK_GAIN   = 80.0e-6,
+    // vernier step, ns
+    parameter real        FINE_STEP  = 0.023,
+    parameter int         CYCLES     = 51
+);
+
+  localparam real REF_PERIOD = 20.0;
+
+  logic        fref = 1'b0;
+  logic        clk_sys;
+  logic        rst_n;
+  logic [5:0]  count = '0;
+  logic [3:0]  coarse = '0;
+  logic [19:0] fine = '0;
+  logic [3:0]  reg_addr;
+  logic [15:0] reg_wdata, reg_rdata;
+  logic        reg_we;
+  logic [6:0]  acq_seg;
+  logic [2:0]  acq_bin;
+  logic [7:0]  trk;
+  logic        lock;
+
+  // oscillator phase in cycles at last_time (ns)
+  real dco_phase = 0.0;
+  real last_time = 0.0;
+  real frequency = F_PRESET;
+
+  assign clk_sys = ~fref;
+
+  ebering_ctrl #(
+      .RESET_ACQ (PRESET_ACQ),
+      .RESET_TRK (PRESET_TRK)
+  ) u_ctrl (
+      .clk_sys, .rst_n, .coarse, .fine, .count,
+      .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+      .acq_seg, .acq_bin, .trk, .lock
+  );
+
+  // Reference as the transistor bench gives it: first rising edge at 5 ns
+  initial begin
+    #5.0;
+    forever begin
+      fref = 1'b1;
+      #(REF_PERIOD / 2.0);
+      fref = 1'b0;
+      #(REF_PERIOD / 2.0);
+    end
+  end
+
+  // Assert reset from time zero and release it at 2 ns, as the transistor bench does
+  initial begin
+    rst_n = 1'b0;
+    #2.0 rst_n = 1'b1;
+  end
+
+  // Move the oscillator with the tracking code; the acquisition code stays at the preset
+  task automatic advance_phase();
+    dco_phase = dco_phase + frequency * ($realtime - last_time);
+    last_time = $realtime;
+  endtask
+
+  always @(trk) begin
+    advance_phase();
+    frequency = F_PRESET + TRK_GAIN * (real'(trk) - real'(PRESET_TRK));
+  end
+
+  // Give the Johnson state of a tap, coarse[0] first
+  function automatic logic [3:0] johnson(input int tap);
+    case (tap)
+      0: return 4'b0000;
+      1: return 4'b0001;
+      2: return 4'b0011;
+      3: return 4'b0111;
+      4: return 4'b1111;
+      5: return 4'b1110;
+      6: return 4'b1100;
+      default: return 4'b1000;
+    endcase
+  endfunction
+
+  // Sample the TDC and counter on the rising reference edge
+  // E toggles at every tap transition, so its level is the parity of the tap count,
+  // and fine[j] sees it j vernier steps earlier.
+  always @(posedge fref) begin
+    real taps;
+    real earlier;
+    advance_phase();
+    taps = 8.0 * (dco_phase - $floor(dco_phase));
+    coarse <= #1 johnson($rtoi($floor(taps)));
+    for (int j = 0; j < 20; j++) begin
+      earlier = 8.0 * dco_phase - 8.0 * frequency * FINE_STEP * j;
+      fine[j] <= #1 1'($rtoi($floor(earlier - 2.0 * $floor(earlier / 2.0))));
+    end
+    count <= #1 6'($rtoi($floor(dco_phase - 64.0 * $floor(dco_phase / 64.0))));
+  end
+
+  // Write one register a cycle, set up on the falling clk_sys edge
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge clk_sys);
+    reg_addr  <= address;
+    reg_wdata <= data;
+    reg_we    <= 1'b1;
+  endtask
+
+  // Preset the loop with the writes of the transistor run
+  initial begin
+    reg_addr  = '0;
+    reg_wdata = '0;
+    reg_we    = 1'b0;
+    wait (rst_n === 1'b1);
+    repeat (2) @(negedge clk_sys);
+`include "loop_preset.svh"
+    @(negedge clk_sys);
+    reg_we <= 1'b0;
+  end
+
+  // Decode the live acquisition code for the log
+  function automatic int acquisition_code(input logic [6:0] segments, input logic [2:0] binary);
+    int code = binary;
+    for (int i = 0; i < 7; i++) code += segments[i] ? 8 : 0;
+    return code;
+  endfunction
+
+  // Log as the transistor harness does, then stop after the run's cycles
+  integer log_file;
+  int     cycles = 0;
+  initial log_file = $fopen("settle_logic.csv", "w");
+  always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
+    $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
+            $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
+            count);
+    cycles++;
+    if (cycles >= CYCLES) begin
+      $fclose(log_file);
+      $finish;
+    end
+  end
+
+endmodule
