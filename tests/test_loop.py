@@ -261,7 +261,6 @@ def test_too_few_cycles_for_the_correction_fail():
 
 def test_settling_run_locks_at_the_typical_fit(tmp_path):
     gain, step = 83.6e3, 23.0e-12
-    loop.compile_logic(str(tmp_path), 18, 103, loop.preset_registers(gain, step, loop.PHASE_OFFSET))
     decision = loop.settling_run(str(tmp_path), 18, 103, 500.0e6, gain, step)
     assert decision["locked"] == 1
     assert decision["first_error_cycles"] == pytest.approx(0.25)
@@ -269,6 +268,5 @@ def test_settling_run_locks_at_the_typical_fit(tmp_path):
 
 def test_settling_run_far_off_does_not_lock(tmp_path):
     gain, step = 83.6e3, 23.0e-12
-    loop.compile_logic(str(tmp_path), 18, 103, loop.preset_registers(gain, step, loop.PHASE_OFFSET))
     decision = loop.settling_run(str(tmp_path), 18, 103, 512.0e6, gain, step)
     assert decision["locked"] == 0
