@@ -25,6 +25,8 @@ TYPICAL_CORNERS = ("typ",)
 LOCK_WINDOW = 32
 SETTLED_BOUND = 0.05
 FIRST_ERROR_MIN = 0.2
+# GAIN holds FREF over the tracking gain as Q11.5, over calibration's range
+GAIN_RANGE = (40e3, 160e3)
 
 CODE_BITS = (
     [f"acq_seg[{i}]" for i in range(6, -1, -1)]
@@ -43,6 +45,13 @@ def environment():
     if missing:
         raise BenchError("missing environment: " + ", ".join(missing))
     return {name: os.environ[name] for name in names}
+
+
+def gain_register(gain):
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise BenchError(f"tracking gain {gain / 1e3:.1f} kHz/LSB is outside GAIN's "
+                         f"{GAIN_RANGE[0] / 1e3:.0f} to {GAIN_RANGE[1] / 1e3:.0f} kHz/LSB")
+    return int(round(FREF / gain * 32))
 
 
 def acquisition_bits(code):
@@ -582,14 +591,12 @@ def main():
     print(f"  preset acquisition {acquisition}, tracking {tracking}", flush=True)
 
     # Close the loop: power-up codes at the preset, restart once the ring has settled
-    gain_register = int(round(FREF / gain * 64))
+    gain_value = gain_register(gain)
     norm_register = int(round(step * 8 * FCW * FREF * 65536))
     offset_register = int(round(PHASE_OFFSET * 65536)) & 0xFFFF
-    if not 0 < gain_register < 0x10000:
-        raise BenchError(f"tracking gain {gain / 1e3:.1f} kHz/LSB does not fit GAIN")
     # FCW_INT resets to 10, FCW_FRAC to 0 and CODES to the power-up codes, so they are not written
     preset = [
-        (10, gain_register, "GAIN"),
+        (10, gain_value, "GAIN"),
         (12, norm_register, "NORM"),
         (14, offset_register, "PHASE_OFFSET"),
         (0, 0x9, "CTRL enable and restart"),

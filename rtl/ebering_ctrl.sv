@@ -61,6 +61,8 @@ module ebering_ctrl #(
     logic               rail;
 
     logic               tracking;
+    logic               closed;
+    logic               fcw_change;
     logic               start;
     logic [5:0]         acq_code;
     logic [5:0]         acq_next;
@@ -128,7 +130,8 @@ module ebering_ctrl #(
         .trk_offset      (trk_offset),
         .gain            (gain),
         .norm            (norm),
-        .phase_offset    (phase_offset)
+        .phase_offset    (phase_offset),
+        .fcw_change      (fcw_change)
     );
 
     // Select the mode
@@ -136,6 +139,7 @@ module ebering_ctrl #(
     // start and the acquisition code here.
     assign start    = enable && restart;
     assign tracking = enable && !manual;
+    assign closed   = tracking && !open_loop;
     assign state    = enable ? STATE_TRACK : STATE_IDLE;
 
     // Decode the TDC
@@ -175,7 +179,7 @@ module ebering_ctrl #(
         .beta         (beta),
         .gain         (gain),
         .trk_offset   (trk_offset),
-        .hold         (!tracking || open_loop),
+        .hold         (!closed),
         .open_loop    (open_loop),
         .preload      (start),
         .preload_code (code_trk),
@@ -186,11 +190,13 @@ module ebering_ctrl #(
     );
 
     // Detect lock
+    // Lock and its window clear whenever the loop stops tracking, at a restart
+    // and when FCW changes, since the last window no longer applies.
     ebering_lock_detect lock_detect (
         .clk       (clk_sys),
         .rst_n     (reset_n),
-        .run       (tracking && !open_loop),
-        .clear     (start || !enable),
+        .run       (closed),
+        .clear     (start || fcw_change || !closed),
         .phi       (phi),
         .increment (count_q - count_prev),
         .fcw_int   (fcw_int),

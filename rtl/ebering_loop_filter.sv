@@ -23,11 +23,11 @@ module ebering_loop_filter (
 
     logic [31:0]        alpha_product;
     logic [31:0]        beta_product;
-    logic [17:0]        alpha_scaled;
-    logic [19:0]        beta_scaled;
+    logic [18:0]        alpha_scaled;
+    logic [20:0]        beta_scaled;
     logic [27:0]        base;
-    logic signed [34:0] proportional;
-    logic signed [36:0] increment;
+    logic signed [35:0] proportional;
+    logic signed [37:0] increment;
     logic signed [41:0] code_sum;
     logic signed [41:0] code_whole;
     logic signed [41:0] integrator_sum;
@@ -39,18 +39,19 @@ module ebering_loop_filter (
     // Scale the gains to tracking LSBs
     // The products are registered, so a write to ALPHA, BETA or GAIN takes
     // effect one cycle later. Continuous gain rescaling will replace GAIN here.
-    // The proportional gain keeps 8 fraction bits because ABC takes minutes
-    // on a 17 by 16 bit signed product in the stock synth script.
+    // GAIN is Q11.5, so the scaled gains are Q11.8 and Q11.10. The proportional
+    // gain keeps 8 fraction bits because ABC takes minutes on wider signed
+    // products in the stock synth script.
     assign alpha_product = alpha * gain;
     assign beta_product  = beta * gain;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            alpha_scaled <= 18'd0;
-            beta_scaled  <= 20'd0;
+            alpha_scaled <= 19'd0;
+            beta_scaled  <= 21'd0;
         end else begin
-            alpha_scaled <= 18'(alpha_product >> 14);
-            beta_scaled  <= 20'(beta_product >> 12);
+            alpha_scaled <= 19'(alpha_product >> 13);
+            beta_scaled  <= 21'(beta_product >> 11);
         end
     end
 

@@ -36,7 +36,8 @@ module ebering_registers #(
     output logic [15:0] trk_offset,
     output logic [15:0] gain,
     output logic [15:0] norm,
-    output logic [15:0] phase_offset
+    output logic [15:0] phase_offset,
+    output logic        fcw_change
 );
 
     localparam logic [3:0] CTRL         = 4'd0;
@@ -59,10 +60,20 @@ module ebering_registers #(
     logic        rail_seen;
     logic        bubble_seen;
     logic        saturated_seen;
-    logic        fcw_valid;
+    logic        int_write;
+    logic        frac_write;
+    logic        int_valid;
+    logic        frac_valid;
+    logic        fcw_refusal;
     logic        status_write;
 
-    assign fcw_valid    = reg_wdata >= 16'd8 && reg_wdata <= 16'd12;
+    // Check the whole FCW, fraction included, against 8 to 12
+    assign int_write    = reg_we && reg_addr == FCW_INT;
+    assign frac_write   = reg_we && reg_addr == FCW_FRAC;
+    assign int_valid    = reg_wdata >= 16'd8
+                       && (reg_wdata < 16'd12 || (reg_wdata == 16'd12 && fcw_frac == 16'd0));
+    assign frac_valid   = fcw_int < 4'd12 || reg_wdata == 16'd0;
+    assign fcw_refusal  = (int_write && !int_valid) || (frac_write && !frac_valid);
     assign status_write = reg_we && reg_addr == STATUS;
 
     // Write the settings
@@ -81,7 +92,7 @@ module ebering_registers #(
             code_acq     <= RESET_ACQ;
             code_trk     <= RESET_TRK;
             trk_offset   <= 16'd0;
-            gain         <= 16'd40000;
+            gain         <= 16'd20000;
             norm         <= 16'd7340;
             phase_offset <= 16'd0;
         end else begin
@@ -94,8 +105,8 @@ module ebering_registers #(
                         open_loop <= reg_wdata[2];
                         restart   <= reg_wdata[3];
                     end
-                    FCW_INT:      if (fcw_valid) fcw_int <= reg_wdata[3:0];
-                    FCW_FRAC:     fcw_frac <= reg_wdata;
+                    FCW_INT:      if (int_valid) fcw_int <= reg_wdata[3:0];
+                    FCW_FRAC:     if (frac_valid) fcw_frac <= reg_wdata;
                     ALPHA:        alpha <= reg_wdata;
                     BETA:         beta <= reg_wdata;
                     BIAS_WAIT:    bias_wait <= reg_wdata;
@@ -114,6 +125,17 @@ module ebering_registers #(
         end
     end
 
+    // Flag an accepted change of FCW
+    // The flag is registered, so it comes in the first cycle that runs on the
+    // new FCW.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            fcw_change <= 1'b0;
+        else
+            fcw_change <= (int_write && int_valid && reg_wdata[3:0] != fcw_int)
+                       || (frac_write && frac_valid && reg_wdata != fcw_frac);
+    end
+
     // Hold the sticky flags until written with a one
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -122,8 +144,7 @@ module ebering_registers #(
             bubble_seen    <= 1'b0;
             saturated_seen <= 1'b0;
         end else begin
-            fcw_refused    <= (fcw_refused && !(status_write && reg_wdata[5]))
-                           || (reg_we && reg_addr == FCW_INT && !fcw_valid);
+            fcw_refused    <= (fcw_refused && !(status_write && reg_wdata[5])) || fcw_refusal;
             rail_seen      <= (rail_seen && !(status_write && reg_wdata[6])) || rail_event;
             bubble_seen    <= (bubble_seen && !(status_write && reg_wdata[7])) || bubble_event;
             saturated_seen <= (saturated_seen && !(status_write && reg_wdata[8])) || saturated_event;

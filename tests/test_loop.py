@@ -200,3 +200,21 @@ def test_search_on_a_bent_curve_from_either_side():
 def test_search_outside_the_range_fails(target):
     with pytest.raises(loop.BenchError):
         search(lambda code: 260e6 + 11e6 * code, target)
+
+
+@pytest.mark.parametrize("gain, register", [(40e3, 40000), (80e3, 20000), (83.6e3, 19139), (160e3, 10000)])
+def test_gain_register_is_q11_5(gain, register):
+    assert loop.gain_register(gain) == register
+
+
+def test_gain_register_step_is_fine_at_both_ends():
+    for gain in loop.GAIN_RANGE:
+        register = loop.gain_register(gain)
+        assert register < 0x10000
+        assert 1 / register < 1e-3
+
+
+@pytest.mark.parametrize("gain", [39.9e3, 160.1e3, 0.0, -80e3])
+def test_gain_outside_the_range_is_refused(gain):
+    with pytest.raises(loop.BenchError):
+        loop.gain_register(gain)

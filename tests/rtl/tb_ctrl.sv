@@ -233,7 +233,7 @@ module tb_ctrl;
         expect_register(CODES,        16'h2080, "CODES");
         expect_register(TRK_OFFSET,   16'h0000, "TRK_OFFSET");
         expect_register(STATUS,       16'h0000, "STATUS");
-        expect_register(GAIN,         16'd40000, "GAIN");
+        expect_register(GAIN,         16'd20000, "GAIN");
         expect_register(RATIO,        16'h0000, "RATIO");
         expect_register(NORM,         16'd7340, "NORM");
         expect_register(PHASE_ERROR,  16'h0000, "PHASE_ERROR");

@@ -77,6 +77,39 @@ module tb_loop_filter;
         return real'(integrator) / 1048576.0;
     endfunction
 
+    // Check both paths against the design gains for a tracking gain in kHz per LSB
+    // The proportional code is checked to its rounding and the integral slope
+    // over 1000 cycles to 0.2 %.
+    task automatic check_loop_gain(input real khz);
+        real ratio;
+        real proportional;
+        real integral;
+        real ideal;
+        real slope;
+        int  jump;
+        ratio        = 50.0e6 / (khz * 1.0e3);
+        proportional = 9830.0 / 65536.0 * ratio;
+        integral     = 197.0 / 65536.0 * ratio;
+        alpha = 16'd9830;
+        beta  = 16'd197;
+        gain  = 16'($rtoi(ratio * 32.0 + 0.5));
+        $display("  %0.0f kHz per LSB: GAIN %0d, %0.3f and %0.4f LSB a cycle of error",
+                 khz, gain, proportional, integral);
+        @(posedge clk);
+        #1 start(8'd64, 16'sd29491);
+        ideal = 64.0 + proportional * 29491.0 / 65536.0;
+        jump  = int'(trk) - 64;
+        check($abs(real'(trk) - ideal) <= 0.5,
+              $sformatf("%0.0f kHz: jump to %0d, expected %0.2f", khz, trk, ideal));
+        phi = 16'sd131;
+        repeat (1000) @(posedge clk);
+        #1 slope = (integrator_code() - 64.0 - integral * 29491.0 / 65536.0) / 1000.0;
+        ideal = integral * 131.0 / 65536.0;
+        check($abs(slope / ideal - 1.0) < 0.002,
+              $sformatf("%0.0f kHz: slope %g LSB a cycle, expected %g", khz, slope, ideal));
+        $display("  jump %0d LSB for 0.45 cycle, integral slope %0.4f of the design", jump, slope / ideal);
+    endtask
+
     // Preload the integrator and run closed loop from the next edge
     task automatic start(input logic [7:0] code, input logic signed [15:0] error);
         preload_code = code;
@@ -91,7 +124,7 @@ module tb_loop_filter;
         // Use exact gains (alpha 1/4, beta 1/64, GAIN 64, so 16 and 1 LSB a cycle)
         alpha = 16'd16384;
         beta  = 16'd1024;
-        gain  = 16'd4096;
+        gain  = 16'd2048;
         #25 rst_n = 1'b1;
         repeat (2) @(posedge clk);
         #1;
@@ -129,7 +162,7 @@ module tb_loop_filter;
         begin_case("filter_default_gains");
         alpha = 16'd9830;
         beta  = 16'd197;
-        gain  = 16'd40000;
+        gain  = 16'd20000;
         @(posedge clk);
         #1 start(8'd100, 16'sd2048);
         check(trk == 8'd103, $sformatf("jump to %0d, expected 103 (100 + 0.15 x 625 / 32)", trk));
@@ -143,6 +176,15 @@ module tb_loop_filter;
             check(slope > 0.995 * ideal && slope < 1.005 * ideal,
                   $sformatf("slope %g LSB per cycle for 0.002 cycle, expected %g", slope, ideal));
         end
+        end_case();
+
+        // Scale by GAIN at both ends of the calibration range
+        begin_case("filter_gain_40_khz");
+        check_loop_gain(40.0);
+        end_case();
+
+        begin_case("filter_gain_160_khz");
+        check_loop_gain(160.0);
         end_case();
 
         // Saturate at the upper rail without wrap
@@ -203,7 +245,7 @@ module tb_loop_filter;
         begin_case("filter_open_loop");
         alpha = 16'd16384;
         beta  = 16'd1024;
-        gain  = 16'd4096;
+        gain  = 16'd2048;
         @(posedge clk);
         #1 trk_offset = 16'sd10;
         open_loop    = 1'b1;
