@@ -172,6 +172,44 @@ module tb_ctrl;
         write_register(CTRL, 16'h0009);
     endtask
 
+    // Start tracking on the source and wait for lock
+    task automatic lock_up();
+        write_register(CTRL, 16'h0000);
+        start_tracking(16'h0000);
+        repeat (34) @(posedge clk_sys);
+        #1 check(lock, "no lock 34 edges after the restart");
+    endtask
+
+    // Count the edges after a change until lock comes back, up to a limit
+    task automatic edges_to_lock(input int limit, output int edges);
+        edges = 0;
+        while (!lock && edges < limit) begin
+            @(posedge clk_sys);
+            #1 edges++;
+        end
+    endtask
+
+    // Write FCW_INT or FCW_FRAC and check the result and the refusal flag
+    task automatic write_fcw(input logic [3:0] address, input logic [15:0] value,
+                             input bit accepted);
+        logic [15:0] old_value;
+        logic [15:0] new_value;
+        logic [15:0] status;
+        read_register(address, old_value);
+        write_register(address, value);
+        read_register(address, new_value);
+        read_register(STATUS, status);
+        if (accepted)
+            check(new_value == value && !status[5],
+                  $sformatf("write of 0x%04h to %0d refused: reads 0x%04h, flag %b",
+                            value, address, new_value, status[5]));
+        else
+            check(new_value == old_value && status[5],
+                  $sformatf("write of 0x%04h to %0d accepted: reads 0x%04h, flag %b",
+                            value, address, new_value, status[5]));
+        write_register(STATUS, 16'h0020);
+    endtask
+
     task automatic reset_dut();
         #1 rst_n = 1'b0;
         #5 rst_n = 1'b1;
@@ -456,6 +494,138 @@ module tb_ctrl;
         write_register(STATUS, 16'h0180);
         read_register(STATUS, data);
         check(data[8:7] == 2'b00, $sformatf("TDC flags not cleared 0x%04h", data));
+        end_case();
+
+        // Check the loop gain at both ends of GAIN's range through the registers
+        // The restart jump is 0.25 cycle times alpha 0.15 times GAIN / 32.
+        begin_case("gain_range_ends_through_top");
+        write_register(CTRL, 16'h0000);
+        write_register(STATUS, 16'hffff);
+        write_register(TRK_OFFSET, 16'd0);
+        write_register(CODES, 16'h2064);
+        write_register(GAIN, 16'd40000);
+        expect_register(GAIN, 16'd40000, "GAIN for 40 kHz per LSB");
+        start_tracking(16'h4000);
+        @(posedge clk_sys);
+        #1 check(trk == 8'd147, $sformatf("40 kHz per LSB: trk %0d, expected 147 (100 + 46.87)", trk));
+        write_register(CTRL, 16'h0000);
+        write_register(GAIN, 16'd10000);
+        expect_register(GAIN, 16'd10000, "GAIN for 160 kHz per LSB");
+        start_tracking(16'h4000);
+        @(posedge clk_sys);
+        #1 check(trk == 8'd112, $sformatf("160 kHz per LSB: trk %0d, expected 112 (100 + 11.72)", trk));
+        write_register(CTRL, 16'h0000);
+        write_register(GAIN, 16'd20000);
+        write_register(CODES, 16'h2080);
+        end_case();
+
+        // Refuse an FCW whose fraction takes it past 12
+        begin_case("fcw_twelve_with_fraction_refused");
+        write_register(STATUS, 16'hffff);
+        write_fcw(FCW_INT, 16'd11, 1'b1);
+        write_fcw(FCW_FRAC, 16'h8000, 1'b1);
+        write_fcw(FCW_INT, 16'd12, 1'b0);
+        expect_register(FCW_FRAC, 16'h8000, "FCW_FRAC after the refusal");
+        write_fcw(FCW_FRAC, 16'h0001, 1'b1);
+        write_fcw(FCW_INT, 16'd12, 1'b0);
+        end_case();
+
+        begin_case("fcw_eleven_with_fraction_accepted");
+        write_fcw(FCW_INT, 16'd11, 1'b1);
+        write_fcw(FCW_FRAC, 16'hffff, 1'b1);
+        write_fcw(FCW_FRAC, 16'h8000, 1'b1);
+        write_fcw(FCW_INT, 16'd8, 1'b1);
+        write_fcw(FCW_INT, 16'd7, 1'b0);
+        write_fcw(FCW_INT, 16'd11, 1'b1);
+        expect_register(FCW_FRAC, 16'h8000, "FCW_FRAC after the integer writes");
+        end_case();
+
+        begin_case("fcw_fraction_at_twelve_refused");
+        write_fcw(FCW_FRAC, 16'h0000, 1'b1);
+        write_fcw(FCW_INT, 16'd12, 1'b1);
+        write_fcw(FCW_FRAC, 16'h0001, 1'b0);
+        write_fcw(FCW_FRAC, 16'h8000, 1'b0);
+        write_fcw(FCW_FRAC, 16'h0000, 1'b1);
+        expect_register(FCW_INT, 16'd12, "FCW_INT after the refusals");
+        write_fcw(FCW_INT, 16'd10, 1'b1);
+        end_case();
+
+        // Clear lock whenever tracking stops, and start its window again
+        begin_case("lock_clears_when_disabled");
+        write_register(CODES, 16'h2080);
+        lock_up();
+        write_register(CTRL, 16'h0000);
+        @(posedge clk_sys);
+        #1 check(!lock, "lock held after the loop was disabled");
+        repeat (40) @(posedge clk_sys);
+        #1 check(!lock, "lock set while disabled");
+        end_case();
+
+        begin_case("lock_clears_under_manual_codes");
+        lock_up();
+        write_register(CTRL, 16'h0003);
+        @(posedge clk_sys);
+        #1 check(!lock, "lock held under manual codes");
+        repeat (40) @(posedge clk_sys);
+        #1 check(!lock, "lock set under manual codes");
+        end_case();
+
+        begin_case("lock_clears_in_open_loop");
+        lock_up();
+        write_register(TRK_OFFSET, 16'd100);
+        write_register(CTRL, 16'h0005);
+        @(posedge clk_sys);
+        #1 check(!lock, "lock held in open loop with TRK_OFFSET 100");
+        repeat (40) @(posedge clk_sys);
+        #1 check(!lock, "lock set in open loop");
+        write_register(TRK_OFFSET, 16'd0);
+        end_case();
+
+        begin_case("lock_clears_at_restart");
+        begin
+            int edges;
+            lock_up();
+            write_register(CTRL, 16'h0009);
+            @(posedge clk_sys);
+            #1 check(!lock, "lock held through a restart");
+            edges_to_lock(60, edges);
+            check(edges == 32, $sformatf("lock back %0d edges after the restart, expected 33", edges + 1));
+        end
+        end_case();
+
+        begin_case("lock_clears_on_fcw_change");
+        begin
+            int edges;
+            lock_up();
+            write_register(FCW_INT, 16'd10);
+            write_register(FCW_FRAC, 16'h0000);
+            #1 check(lock, "lock dropped on a write of the same FCW");
+            write_register(FCW_INT, 16'd13);
+            #1 check(lock, "lock dropped on a refused FCW");
+            write_register(STATUS, 16'h0020);
+            write_register(FCW_INT, 16'd11);
+            source_increment = 6'd11;
+            @(posedge clk_sys);
+            #1 check(!lock, "lock held after FCW 10 to 11");
+            edges_to_lock(60, edges);
+            $display("  lock back %0d edges after FCW 10 to 11", edges + 1);
+            check(edges == 32, $sformatf("lock back %0d edges after FCW 10 to 11, expected 33", edges + 1));
+            write_register(FCW_FRAC, 16'h0100);
+            @(posedge clk_sys);
+            #1 check(!lock, "lock held after an FCW_FRAC change");
+            write_register(FCW_FRAC, 16'h0000);
+            write_register(FCW_INT, 16'd10);
+            source_increment = 6'd10;
+        end
+        end_case();
+
+        begin_case("lock_clears_at_reset");
+        lock_up();
+        #3 rst_n = 1'b0;
+        #1 check(!lock, "lock held in reset");
+        #20 rst_n = 1'b1;
+        repeat (40) @(posedge clk_sys);
+        #1 check(!lock, "lock set after reset without a restart");
         end_case();
 
         // Reset asynchronously during tracking

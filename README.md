@@ -107,8 +107,8 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | Addr | Name | Reset | Contents |
 |---|---|---|---|
 | 0 | CTRL | 0x0000 | bit 0 enable, bit 1 manual codes, bit 2 open loop, bit 3 restart (self-clearing) |
-| 1 | FCW_INT | 10 | integer FCW, 8 to 12; other values are refused and flagged |
-| 2 | FCW_FRAC | 0 | FCW fraction, LSB 2^-16 |
+| 1 | FCW_INT | 10 | integer FCW; the whole FCW, fraction included, must stay within 8 to 12 |
+| 2 | FCW_FRAC | 0 | FCW fraction, LSB 2^-16; only zero is accepted while FCW_INT is 12 |
 | 3 | ALPHA | 9830 | proportional gain in reference frequencies per cycle of error, Q0.16 (0.15) |
 | 4 | BETA | 197 | integral gain, Q0.16 (0.003) |
 | 5 | BIAS_WAIT | 64 | bias settling cycles (used by the sequencer) |
@@ -121,6 +121,20 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | 12 | NORM | 7340 | fine step as a fraction of one tap interval, Q0.16 |
 | 13 | PHASE_ERROR | 0 | last phase error, signed, LSB 2^-16 cycle |
 | 14 | PHASE_OFFSET | 0 | phase added at a restart, signed, LSB 2^-16 cycle |
+
+A write to FCW_INT or FCW_FRAC that would take the whole FCW outside 8 to 12 is
+refused: the register keeps its value and STATUS bit 5 is set. To go from 11.5 to 12,
+you write FCW_FRAC with zero first, and to go from 12 to 11.5 you write FCW_INT first.
+
+GAIN is the reference frequency over the tracking gain, in tracking LSBs (625, or
+20000 in the register, at 80 kHz per LSB). Q11.5 holds the whole calibration range of
+0.5 to 2 times the design gain, 40 to 160 kHz per LSB (40000 to 10000), and one step
+of the register changes the loop gain by at most 0.01 %.
+
+The lock flag (STATUS bit 3 and `lock`) clears, and its window starts again from zero,
+whenever the loop stops tracking (enable cleared, manual codes, open loop or reset),
+at every restart and at every accepted change of FCW. Loss of lock on the phase error
+or the count comes with the sequencer.
 
 The power-up codes are parameters of `ebering_ctrl` (`RESET_ACQ`, 32 by default, and
 `RESET_TRK`, 128 by default). They are the codes in reset and the reset value of
