@@ -80,5 +80,36 @@ for bench in "$here"/tb_*.sv; do
     fi
 done
 
+# Plant each loop-gain bug in a copy of the RTL: the closed-loop bench must fail
+for planted in "$root"/tests/cases/*.patch; do
+    name=planted_$(basename "$planted" .patch)
+    copy="$work/$name"
+    echo "CASE $name"
+    mkdir -p "$copy"
+    cp -r "$root/rtl" "$copy/"
+    if ! patch -s -p1 -d "$copy" < "$planted" > "$copy/patch.log" 2>&1; then
+        cat "$copy/patch.log"
+        fail "$name" "the patch does not apply"
+        continue
+    fi
+    if ! iverilog -g2012 -Wall -o "$copy/closed_loop.vvp" "$copy"/rtl/*.sv "$here/tb_closed_loop.sv" \
+            > "$copy/compile.log" 2>&1; then
+        cat "$copy/compile.log"
+        fail "$name" "does not compile"
+        continue
+    fi
+    vvp -n "$copy/closed_loop.vvp" > "$copy/run.log" 2>&1
+    cases=$(awk '/^FAIL / { printf "%s%s", separator, $2; separator = ", " }' "$copy/run.log")
+    if ! grep -qx END "$copy/run.log"; then
+        fail "$name" "the closed-loop bench stopped before its end"
+    elif [ -z "$cases" ]; then
+        fail "$name" "the closed-loop bench passed with the planted bug"
+    else
+        grep 'departs' "$copy/run.log" | sed 's/^ *mismatch: /  /'
+        echo "  failed as expected: $cases"
+        pass "$name"
+    fi
+done
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -10,6 +10,14 @@ module tb_closed_loop;
     localparam real FINE_STEP  = 0.028;
     localparam real LOCK_BOUND = 1.0 / 16.0;
     localparam real SETTLED    = 0.05;
+    localparam real ALPHA      = 9830.0 / 65536.0;
+    localparam real BETA       = 197.0 / 65536.0;
+    // The RTL must follow the design's loop within about two steps of the
+    // behavioural TDC (0.014 cycle at FCW 10). A factor of two in alpha, beta or
+    // GAIN's scaling moves the frequency steps by more than twice that, which
+    // the planted bugs in tests/cases show.
+    localparam real FOLLOWED   = 0.03;
+    localparam int  MAX_CYCLES = 200;
 
     logic        fref = 1'b0;
     logic        clk_sys;
@@ -34,6 +42,8 @@ module tb_closed_loop;
 
     string case_name;
     int    case_errors;
+    real   model [MAX_CYCLES];
+    real   measured [MAX_CYCLES];
 
     assign clk_sys = ~fref;
 
@@ -137,13 +147,68 @@ module tb_closed_loop;
         #1 reg_we = 1'b0;
     endtask
 
+    // Run the design's loop in real arithmetic, phase error in cycles
+    // A code made from the sample at reference edge n reaches the DCO 1.5
+    // periods later, so the phase gained from edge n to n + 1 comes half from
+    // code n - 2 and half from code n - 1. The codes start at the preset, which
+    // is error_lsb below the locked code, and the first error is the offset.
+    task automatic run_model(input real error_lsb, input real offset, input int cycles);
+        real lsb_cycles;
+        real proportional;
+        real integral;
+        real integrator;
+        real error;
+        real code;
+        real last;
+        real before_last;
+        lsb_cycles   = TRK_STEP * REF_PERIOD;
+        proportional = ALPHA / lsb_cycles;
+        integral     = BETA / lsb_cycles;
+        integrator   = 128.0;
+        error        = offset;
+        last         = -error_lsb * lsb_cycles;
+        before_last  = last;
+        for (int n = 0; n < cycles; n++) begin
+            model[n]    = error;
+            code        = integrator + proportional * error;
+            integrator  = integrator + integral * error;
+            error       = error - 0.5 * (last + before_last);
+            before_last = last;
+            last        = (code - 128.0 - error_lsb) * lsb_cycles;
+        end
+    endtask
+
+    // Give the first cycle from which a trace stays within SETTLED
+    function automatic int settling_cycle(input bit of_model, input int cycles);
+        int settled;
+        settled = 0;
+        for (int n = 0; n < cycles; n++)
+            if ($abs(of_model ? model[n] : measured[n]) >= SETTLED) settled = n + 1;
+        return settled;
+    endfunction
+
+    // Give the cycle of a trace's largest error
+    function automatic int peak_cycle(input bit of_model, input int cycles);
+        int peak;
+        peak = 0;
+        for (int n = 0; n < cycles; n++)
+            if (of_model ? $abs(model[n]) > $abs(model[peak])
+                         : $abs(measured[n]) > $abs(measured[peak]))
+                peak = n;
+        return peak;
+    endfunction
+
     // Start from preset codes with a phase offset and follow the error
-    // The DCO sits error_lsb tracking LSBs away from FCW x fref at the preset codes.
+    // The DCO sits error_lsb tracking LSBs below FCW x fref at the preset codes,
+    // and NORM matches the behavioural vernier at every FCW.
     task automatic run_loop(input int fcw, input real error_lsb, input logic [15:0] offset,
                             input int cycles, input bit show);
-        real phase_error;
         real worst_tail;
+        real worst_difference;
         int  lock_cycle;
+        int  peak;
+        int  model_peak;
+        run_model(error_lsb, real'($signed(offset)) / 65536.0, cycles);
         rst_n = 1'b0;
         base_frequency = fcw * 0.05 - error_lsb * TRK_STEP;
         #(3.0 * REF_PERIOD);
@@ -151,26 +216,38 @@ module tb_closed_loop;
         repeat (4) @(posedge clk_sys);
         #1 write_register(4'd1, 16'(fcw));
         write_register(4'd7, 16'h2080);
+        write_register(4'd12, 16'($rtoi(FINE_STEP * 8.0 * fcw * 0.05 * 65536.0 + 0.5)));
         write_register(4'd14, offset);
         write_register(4'd0, 16'h0009);
-        lock_cycle = 0;
-        worst_tail = 0.0;
+        lock_cycle       = 0;
+        worst_tail       = 0.0;
+        worst_difference = 0.0;
         for (int n = 0; n < cycles; n++) begin
             @(posedge clk_sys);
             #2;
-            phase_error = real'(dut.phase_error) / 65536.0;
+            measured[n] = real'(dut.phase_error) / 65536.0;
             if (show)
-                $display("  cycle %2d  phi %8.4f  trk %3d  lock %b", n, phase_error, trk, lock);
+                $display("  cycle %3d  phi %8.4f  model %8.4f  trk %3d  lock %b",
+                         n, measured[n], model[n], trk, lock);
             if (lock && lock_cycle == 0)
                 lock_cycle = n;
-            if (n >= cycles - 20 && $abs(phase_error) > worst_tail)
-                worst_tail = $abs(phase_error);
+            if (n >= cycles - 20 && $abs(measured[n]) > worst_tail)
+                worst_tail = $abs(measured[n]);
+            if ($abs(measured[n] - model[n]) > worst_difference)
+                worst_difference = $abs(measured[n] - model[n]);
         end
         check(lock, $sformatf("no lock within %0d cycles", cycles));
         check(worst_tail < SETTLED,
               $sformatf("error up to %0.4f cycle over the last 20 cycles", worst_tail));
+        check(worst_difference < FOLLOWED,
+              $sformatf("error departs from the design's loop by %0.4f cycle", worst_difference));
+        peak       = peak_cycle(1'b0, cycles);
+        model_peak = peak_cycle(1'b1, cycles);
         $display("  FCW %0d, start %0.3f cycle, %0.1f LSB off: lock at cycle %0d, last 20 cycles within %0.4f",
                  fcw, real'($signed(offset)) / 65536.0, error_lsb, lock_cycle, worst_tail);
+        $display("  peak %0.4f at cycle %0d (model %0.4f at %0d), within %0.2f from cycle %0d (model %0d), largest difference %0.4f",
+                 measured[peak], peak, model[model_peak], model_peak, SETTLED,
+                 settling_cycle(1'b0, cycles), settling_cycle(1'b1, cycles), worst_difference);
     endtask
 
     initial begin
@@ -192,6 +269,15 @@ module tb_closed_loop;
 
         begin_case("closed_loop_fcw10_frequency_offset");
         run_loop(10, 3.0, 16'h4000, 120, 1'b0);
+        end_case();
+
+        // Start 1.6 MHz off and in phase, so the integral path sets the recovery
+        begin_case("closed_loop_fcw10_frequency_step_slow");
+        run_loop(10, 20.0, 16'h0000, 160, 1'b1);
+        end_case();
+
+        begin_case("closed_loop_fcw10_frequency_step_fast");
+        run_loop(10, -20.0, 16'h0000, 160, 1'b0);
         end_case();
 
         $display("END");
