@@ -290,3 +290,33 @@ Testbench reset
 Unsigned tracking offset
    The testbench DCO model computed ``trk - 128`` in unsigned arithmetic and sent the
    frequency to about 1 GHz. Fix: a signed cast.
+
+GAIN wrapped at the low end of calibration
+   A tracking gain of 45 kHz per LSB needs 1,111 reference frequencies per LSB, which
+   Q10.6 cannot hold in 16 bits: it wrapped to 5,575 and cut the loop gain 12.8
+   times. Cause: the format was sized for the design gain alone. Fix: GAIN is Q11.5,
+   which holds 40 to 160 kHz per LSB (40000 to 10000), and the loop filter shifts
+   its products one bit less. The loop bench refuses a gain outside that range.
+
+FCW past 12 through its fraction
+   FCW_INT 12 with FCW_FRAC 0x8000 was accepted as 625 MHz. Cause: the range check
+   looked at FCW_INT alone. Fix: both registers check the whole FCW, and a write that
+   would leave 8 to 12 is refused and flagged.
+
+Lock that never dropped
+   After FCW 10 to 11, in open loop with TRK_OFFSET 100 and under manual codes, the
+   lock flag stayed set. Cause: the lock detector cleared only at a restart and when
+   the loop was disabled, and otherwise just stopped. Fix: lock and its window clear
+   whenever the loop is not tracking in closed loop, at a restart and on every
+   accepted change of FCW.
+
+Closed-loop test blind to the loop gain
+   The closed-loop RTL test passed with half the loop gain, since it checked only
+   lock and the last 20 errors. Fix: each case follows a real-valued model of the
+   design's H(z) with the 1.5-cycle latency within 0.03 cycle, two cases start
+   1.6 MHz off, and six planted gain bugs in ``tests/cases`` must make it fail.
+
+Icarus limits in the closed-loop test
+   Icarus refused ``before`` as a variable name, unpacked arrays as task arguments
+   and unpacked structs. Fix: other names, and the traces are module arrays that
+   the functions select by a flag.

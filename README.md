@@ -116,7 +116,7 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | 7 | CODES | 0x2080 | [13:8] acquisition and [7:0] tracking code: manual or preset on write, live codes on read; the reset value is the power-up code |
 | 8 | TRK_OFFSET | 0 | signed offset added to the tracking code |
 | 9 | STATUS | 0 | [2:0] state, [3] lock, [4] calibration fail, [5] FCW refused, [6] at rail, [7] coarse bubble, [8] fine saturated; bits 5 to 8 are sticky and clear on a written one |
-| 10 | GAIN | 20000 | reference frequency over tracking gain, in tracking LSBs, Q11.5 (10000 to 40000 for 160 to 40 kHz per LSB) |
+| 10 | GAIN | 20000 | reference frequency over tracking gain, in tracking LSBs, Q11.5 |
 | 11 | RATIO | 0 | acquisition step ratios (with calibration) |
 | 12 | NORM | 7340 | fine step as a fraction of one tap interval, Q0.16 |
 | 13 | PHASE_ERROR | 0 | last phase error, signed, LSB 2^-16 cycle |
