@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic testbenches, lint and synthesis check
+# Logic testbenches, lint, synthesis check and planted loop-gain bugs
 
 set -u
 
@@ -99,14 +99,15 @@ for planted in "$root"/tests/cases/*.patch; do
         continue
     fi
     vvp -n "$copy/closed_loop.vvp" > "$copy/run.log" 2>&1
-    cases=$(awk '/^FAIL / { printf "%s%s", separator, $2; separator = ", " }' "$copy/run.log")
+    failures=$(grep -c '^FAIL ' "$copy/run.log")
+    cases=$(grep -c '^CASE ' "$copy/run.log")
     if ! grep -qx END "$copy/run.log"; then
         fail "$name" "the closed-loop bench stopped before its end"
-    elif [ -z "$cases" ]; then
+    elif [ "$failures" -eq 0 ]; then
         fail "$name" "the closed-loop bench passed with the planted bug"
     else
-        grep 'departs' "$copy/run.log" | sed 's/^ *mismatch: /  /'
-        echo "  failed as expected: $cases"
+        awk '/^CASE / { name = $2 } /departs/ { print "  " name ": departs by " $(NF - 1) " cycle" }' "$copy/run.log"
+        echo "  $failures of $cases closed-loop cases failed, as expected"
         pass "$name"
     fi
 done
