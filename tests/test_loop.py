@@ -270,3 +270,21 @@ def test_settling_run_far_off_does_not_lock(tmp_path):
     gain, step = 83.6e3, 23.0e-12
     decision = loop.settling_run(str(tmp_path), 18, 103, 512.0e6, gain, step)
     assert decision["locked"] == 0
+
+
+@pytest.mark.parametrize("gain, register", [(40e3, 40000), (80e3, 20000), (83.6e3, 19139), (160e3, 10000)])
+def test_gain_register_is_q11_5(gain, register):
+    assert loop.gain_register(gain) == register
+
+
+def test_gain_register_step_is_fine_at_both_ends():
+    for gain in loop.GAIN_RANGE:
+        register = loop.gain_register(gain)
+        assert register < 0x10000
+        assert 1 / register < 1e-3
+
+
+@pytest.mark.parametrize("gain", [39.9e3, 160.1e3, 0.0, -80e3])
+def test_gain_outside_the_range_is_refused(gain):
+    with pytest.raises(loop.BenchError):
+        loop.gain_register(gain)

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic testbenches, lint and synthesis check
+# Logic testbenches, lint, synthesis check and planted loop-gain bugs
 
 set -u
 
@@ -77,6 +77,38 @@ for bench in "$here"/tb_*.sv; do
     done < <(vvp -n "$work/$name.vvp" 2>&1)
     if [ "$finished" -ne 1 ]; then
         fail "$name" "stopped before its end"
+    fi
+done
+
+# Plant each loop-gain bug in a copy of the RTL: the closed-loop bench must fail
+for planted in "$root"/tests/cases/*.patch; do
+    name=planted_$(basename "$planted" .patch)
+    copy="$work/$name"
+    echo "CASE $name"
+    mkdir -p "$copy"
+    cp -r "$root/rtl" "$copy/"
+    if ! patch -s -p1 -d "$copy" < "$planted" > "$copy/patch.log" 2>&1; then
+        cat "$copy/patch.log"
+        fail "$name" "the patch does not apply"
+        continue
+    fi
+    if ! iverilog -g2012 -Wall -o "$copy/closed_loop.vvp" "$copy"/rtl/*.sv "$here/tb_closed_loop.sv" \
+            > "$copy/compile.log" 2>&1; then
+        cat "$copy/compile.log"
+        fail "$name" "does not compile"
+        continue
+    fi
+    vvp -n "$copy/closed_loop.vvp" > "$copy/run.log" 2>&1
+    failures=$(grep -c '^FAIL ' "$copy/run.log")
+    cases=$(grep -c '^CASE ' "$copy/run.log")
+    if ! grep -qx END "$copy/run.log"; then
+        fail "$name" "the closed-loop bench stopped before its end"
+    elif [ "$failures" -eq 0 ]; then
+        fail "$name" "the closed-loop bench passed with the planted bug"
+    else
+        awk '/^CASE / { name = $2 } /departs/ { print "  " name ": departs by " $(NF - 1) " cycle" }' "$copy/run.log"
+        echo "  $failures of $cases closed-loop cases failed, as expected"
+        pass "$name"
     fi
 done
 
