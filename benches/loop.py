@@ -120,6 +120,10 @@ def check_log(name, output):
 # on every node; 1 Tohm leaks about 1 pA, far below any bias current of the blocks.
 SIMULATOR_OPTIONS = ".option reltol=2e-3 klu rshunt=1e12"
 
+# The ten-cycle run at fast stopped on a time step too small 46 ns in (ff, -40 C) and
+# runs through with reltol 1e-3; it is short, so it takes the tighter setting
+SHORT_RUN_OPTIONS = SIMULATOR_OPTIONS.replace("reltol=2e-3", "reltol=1e-3")
+
 # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE A device, which doubled
 # the time points of the co-simulated loop; xtrtol keeps every deck at the default
 KEEP_TRTOL = "set xtrtol=7"
@@ -134,8 +138,8 @@ SLOW_NODES = ("vbias_acq", "vbias_trk", "xdco.tail")
 CODE_DRIVER = "sg13g2_inv_1"
 
 
-def header_lines(env):
-    return [SIMULATOR_OPTIONS,
+def header_lines(env, options=SIMULATOR_OPTIONS):
+    return [options,
         f".include {env['SIGNOFF_HEADER']}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {stdcell_netlist()}",
@@ -319,9 +323,9 @@ def calibration_deck(env, acquisition, tracking, probes, stop, start):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(env, acquisition, tracking, stop, start):
+def loop_deck(env, acquisition, tracking, stop, start, options=SIMULATOR_OPTIONS):
     codes, coarse, fine, count = top_nodes()
-    lines = ["* EBERING closed loop"] + header_lines(env) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
+    lines = ["* EBERING closed loop"] + header_lines(env, options) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
     lines += reference_source()
     lines.append("vreset reset_in 0 pwl(0 0 2n 0 2.1n {vdd})")
     lines.append("rreset reset_in rst_n 1k")
@@ -697,7 +701,7 @@ def short_run(env, run, acquisition, tracking, start, gain, step, target):
     compile_logic(run, acquisition, tracking, preset_registers(gain, step, PHASE_OFFSET))
     stop = (RESTART_CYCLE + SHORT_CYCLES + 1) / FREF
     print(f"{SHORT_CYCLES} cycles on transistors, {stop * 1e9:.0f} ns", flush=True)
-    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start))
+    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, SHORT_RUN_OPTIONS))
 
     log = read_logic_log(os.path.join(run, "loop_logic.csv"))
     candidates = np.nonzero(np.abs(log["phase_error"] - PHASE_OFFSET) < 2.0 / 65536)[0]

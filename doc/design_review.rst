@@ -209,7 +209,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        fraction is accepted.
      - medium
      - GAIN holds 40 to 160 kHz per LSB, and the FCW check includes the fraction.
-     - Not built yet (logic repairs).
+     - Built: GAIN is Q11.5, and the ``loop`` bench refuses a gain outside 40 to
+       160 kHz per LSB. RTL cases at both ends of the range and for FCW 12 plus a
+       fraction pass in ``make test-rtl``. The logic bench's cases come with the
+       sequencer.
    * - 19
      - With unequal intervals the parity choice against a fixed half tap picks the
        wrong tap for some phases, an error of 0.26 cycle.
@@ -242,7 +245,9 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Lock never drops after an FCW change, in open loop or under manual codes.
      - medium
      - Lock clears whenever tracking stops; loss of lock comes with the sequencer.
-     - Not built yet (logic repairs).
+     - Built: lock clears when the loop is disabled, under manual codes, in open
+       loop, at reset, at a restart and on an accepted FCW change, each an RTL case
+       in ``make test-rtl``. Loss of lock by error and by count is not built yet.
    * - 24
      - ``make loop`` printed nothing for its whole run.
      - low
@@ -252,7 +257,11 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - The closed-loop RTL test passes at half the loop gain.
      - medium
      - Measure something that catches a factor of two (settling or bandwidth).
-     - Not built yet (logic repairs).
+     - Built: the closed-loop test follows a real-valued model of H(z) with the
+       1.5-cycle latency within 0.03 cycle, and ``make test-rtl`` applies six planted
+       patches (alpha, beta and GAIN halved and doubled) to a copy of the logic; the
+       test fails on each. Halving beta is caught only by the two frequency-step
+       cases.
    * - 26
      - A missing ``PDK_ROOT`` stopped ``make`` with no reason, and a stray empty file
        sat at the root.

@@ -152,12 +152,24 @@ calibration, which will set these values themselves, come with the sequencer.
 | Bench | Source | Runs | Prints |
 |---|---|---|---|
 | `dco` | `benches/dco.sp`, `benches/dco_post.py` | tuning curves over every acquisition code at tracking codes 0 and 255, at -40 and 125 C at every corner, and 8 mismatch samples at typical | `f_min_mhz`, `f_max_mhz`, `track_over_acq` |
-| `loop` | `benches/loop.py`, `benches/loop_harness.sv` | preset search on the oscillator, one calibration point on the whole analog top, then the closed loop on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock | `locked` and the figures behind it |
+| `loop` | `benches/loop.py`, `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then, at typical, the closed loop on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock; at slow and fast, a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors | `locked` and the figures behind it |
 
-`loop.locked` is 1 only when the first tracking error after the restart is at least
-0.2 cycle, the lock flag is set and held to the end, and the phase error stays within
-0.05 cycle over the last 32 reference cycles. The bench also measures the phase of
-`clk_out` against `ref_in` on the waveforms, as a check that does not rely on the TDC.
+At typical, `loop.locked` is 1 only when the first tracking error after the restart is
+at least 0.2 cycle, the lock flag is set and held to the end, and the phase error stays
+within 0.05 cycle over the last 32 reference cycles. The bench also measures the phase
+of `clk_out` against `ref_in` on the waveforms, as a check that does not rely on the TDC.
+
+At slow and fast the whole lock would take over 15 minutes, so two runs stand in. The
+settling run closes the same logic, with the same register writes, around a behavioural
+oscillator, TDC and counter in Icarus. The oscillator is fitted to the frequency at the
+preset codes and the tracking gain that the bench measured at the corner, and the TDC
+to the vernier step measured in place. It is judged as the whole lock is (`settle_locked`).
+The second run starts the transistors at the preset codes with the same 0.25-cycle error
+and runs ten reference cycles. Every counter sample must add FCW within one edge
+(`short_count_ok`), the tracking code must move the way that corrects the error, the
+error must fall below half its first value, and the waveform must show the phase move
+the same way (`short_sign_ok`). `loop.locked` is 1 when both runs pass. The settling run
+is made at typical too, where it can be compared with the whole lock.
 
 CPU time on one thread at the typical corner, as measured:
 
