@@ -110,6 +110,30 @@ Preset measured before the bias settled
    start the loop deck from those settled bias voltages, which the specification
    allows (preset codes and voltages).
 
+No operating point at slow and fast
+   The whole analog top found no DC operating point at slow (ss, 1.14 V, 125 C) or
+   fast (ff, 1.26 V, -40 C): dynamic and true gmin stepping and source stepping all
+   failed, with singular matrices at nodes whose devices are all off (an input of a
+   counter flop, a bank driver, a tap buffer). The oscillator alone solved. Without
+   KLU it failed the same way. Fix: ``.option rshunt=1e12`` in every deck of the loop
+   bench, a leak of about 1 pA a node; the top then solves at both corners.
+
+Time step too small at fast
+   The ten-cycle transistor run at fast stopped 46 ns in with "Timestep too small"
+   and a singular matrix at an acquisition bank driver, before any code had changed,
+   both with KLU and without. The same deck ran through at reltol 1e-3 or with a
+   20 ps maximum step. Fix: the ten-cycle run uses reltol 1e-3, which costs about
+   20 % more on a run of 380 ns.
+
+TDC misread in the ten-cycle run at slow (open)
+   At slow (acquisition 26, tracking 188, vernier step 29.9 ps) the ten-cycle run
+   corrected the 0.25-cycle start as the behavioural settling run did, within
+   0.015 cycle a cycle, until the decoded error jumped from +0.065 to -0.144 cycle in
+   one reference cycle at 335 ns. The waveform shows no such jump (0.156 of the
+   0.25 cycle corrected at the end), so the decode was about two taps wrong, and the
+   loop pulled the tracking code from 200 to 174. The run fails ``short_sign_ok``.
+   Cause not found yet; the ``tdc`` bench's decode row at slow is the test for it.
+
 Bracketed node names
    ``wrdata`` refused ``v(xana.xtdc.sa[1])``. Cause: ngspice reads brackets as a
    vector index. Fix: probe names with brackets are quoted.
