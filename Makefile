@@ -46,6 +46,25 @@ loop: deps netlists
 dco: netlists
 	signoff sim signoff/ebering.toml dco --corner typ
 
+# Tuning curves over every acquisition code at both tracking ends, typical corner, 27 C,
+# from the dco deck run by hand with the kit's own start-up file
+.PHONY: dco-sweep
+DCO_SWEEP := build/dco_sweep
+KIT_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+dco-sweep: deps netlists
+	@mkdir -p $(DCO_SWEEP)
+	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(DCO_SWEEP)/
+	@{ echo "* dco sweep at typ, 1.2 V, 27 C"; \
+	  for part in "MOSlv mos_tt" "MOShv mos_tt" "RES res_typ" "CAP cap_typ" "HBT hbt_typ" "DIO dio_tt"; do \
+	    set -- $$part; echo ".lib $(KIT_MODELS)/corner$$1.lib $$2"; done; \
+	  echo ".temp 27"; echo ".param vdd=1.2"; \
+	  sed '/^\.end$$/d' build/netlist/bias.spice build/netlist/dco.spice build/netlist/tap_buffer.spice; \
+	  echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
+	  tail -n +2 benches/dco.sp; } > $(DCO_SWEEP)/run.sp
+	@echo "dco sweep: 128 windows, several minutes of CPU"
+	cd $(DCO_SWEEP) && ngspice -b -D dco_sweep=1 run.sp > run.log
+	$(PYTHON) benches/dco_post.py --sweep $(DCO_SWEEP)
+
 signoff: netlists
 	signoff run signoff/ebering.toml
 

@@ -1,4 +1,4 @@
-"""DCO tuning post-processing"""
+"""DCO bench post-processing"""
 
 import csv
 import os
@@ -13,40 +13,122 @@ sys.path.insert(0, BENCHES)
 import dco_post  # noqa: E402
 import measure  # noqa: E402
 
-SETTLE = 2e-9
-STEP = 20e-12
+VDD = 1.2
+SWING = 0.7
+STEP = 10e-12
+EDGE = 150e-12
+TEMPERATURE = dco_post.TEMPERATURE_STEPS
+MISMATCH = dco_post.MISMATCH_STEPS
 
 
-def tuning(step_mhz=10.0, span_steps=None):
-    """Known frequencies: a linear acquisition curve and a tracking span in steps for each code."""
-    span_steps = np.full(dco_post.CODES, 2.0) if span_steps is None else np.asarray(span_steps)
-    known = {}
-    for code in range(dco_post.CODES):
-        low = (300.0 + step_mhz * code) * 1e6
-        known[code, 0] = low
-        known[code, 255] = low + span_steps[code] * step_mhz * 1e6
-    return known
+def square(rising, falling, end, step=STEP):
+    """Ring output s[0] - s_b[0] with linear edges crossing zero exactly at the given
+    times, starting low."""
+    points = [(0.0, -SWING)]
+    for when, low, high in sorted([(t, -SWING, SWING) for t in rising] + [(t, SWING, -SWING) for t in falling]):
+        points += [(when - EDGE / 2, low), (when + EDGE / 2, high)]
+    points.append((end, points[-1][1]))
+    time = np.arange(0.0, end, step)
+    return time, np.interp(time, *zip(*points))
 
 
-def write_run(folder, known, periods=4.0, order=None):
-    """Sine at each window's frequency, phase continuous, with the window marker beside it."""
-    order = dco_post.WINDOWS if order is None else order
-    frequency = np.array([known[key] for key in order])
-    length = SETTLE + periods / frequency
-    starts = np.concatenate(([0.0], np.cumsum(length)))
-    phase_at_start = np.concatenate(([0.0], np.cumsum(frequency * length)))
-    time = np.arange(0.0, starts[-1], STEP)
-    window = np.searchsorted(starts, time, side="right") - 1
-    phase = phase_at_start[window] + frequency[window] * (time - starts[window])
-    index = np.array([dco_post.WINDOWS.index(key) for key in order], dtype=float)
-    marker = np.where(time - starts[window] >= SETTLE, index[window], -1.0)
-    tap = 0.6 + 0.6 * np.sin(2 * np.pi * phase)
-    np.savetxt(os.path.join(folder, dco_post.TAP_FILE), np.column_stack([time, tap]))
-    np.savetxt(os.path.join(folder, dco_post.WINDOW_FILE), np.column_stack([time, marker]))
+def edges_of(phase_at, end):
+    """Times where a rising phase function passes each whole cycle."""
+    grid = np.linspace(0.0, end, 200001)
+    phase = phase_at(grid)
+    cycles = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    return np.interp(cycles, phase, grid)
 
 
-def run_post(folder):
-    return subprocess.run([sys.executable, os.path.join(BENCHES, "dco_post.py")], cwd=folder,
+def ring(phase_at, end, duty=(0.5,), step=STEP):
+    """Ring output whose rising edges follow the phase; the high time cycles through duty."""
+    rising = edges_of(phase_at, end)
+    periods = np.diff(rising)
+    falling = rising[:-1] + periods * np.resize(duty, periods.size)
+    return square(rising, falling, end, step)
+
+
+def window_phase(frequency, start_frequency):
+    """Phase of a window: the ring runs its first period at start_frequency, then settles."""
+    settled = 1.3 / start_frequency
+    return lambda t: np.where(t < settled, -0.3 + start_frequency * t, 1.0 + frequency * (t - settled))
+
+
+def write_columns(path, time, *columns):
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def write_window(folder, acq, track, frequency, tail=0.45, periods=3.6, step=None):
+    end = periods / frequency
+    step = step or 1 / (80 * frequency)
+    time, output = ring(window_phase(frequency, 0.98 * frequency), end, step=step)
+    ripple = tail + 0.01 * np.sin(2 * np.pi * 4 * frequency * time)
+    write_columns(os.path.join(folder, dco_post.window_file(acq, track)), time, output, ripple)
+
+
+def step_phase(before, after, change, kick, settle, start=0.97):
+    """Ring phase through a code change: a first period at start times the frequency before,
+    then the new frequency from the change plus a kick that dies away with settle."""
+    settled = 1.3 / (start * before)
+
+    def phase(t):
+        late = np.maximum(t - change, 0.0)
+        running = 1.0 + before * (np.minimum(t, change) - settled) + after * late
+        running += kick * (1 - np.exp(-late / settle))
+        return np.where(t < settled, -0.3 + start * before * t, running)
+    return phase
+
+
+def bit(time, change, rising=True):
+    level = np.clip((time - change) / 100e-12 + 0.5, 0.0, 1.0) * VDD
+    return level if rising else VDD - level
+
+
+def write_step(folder, start, end_code, before, after, kick, settle=2e-9, length=30e-9):
+    change = 3.2 / before
+    phase = step_phase(before, after, change, kick, settle)
+    time, output = ring(phase, change + length, step=1 / (80 * after))
+    write_columns(os.path.join(folder, dco_post.step_file(start, end_code)), time, output,
+                  np.full_like(time, 0.4), bit(time, change, rising=start > end_code))
+
+
+def write_track(folder, before, lsb, kick, settle=1e-9):
+    change = 4.0 / before
+    phase = step_phase(before, before + lsb, change, kick, settle)
+    time, output = ring(phase, change + 15e-9, step=1 / (80 * before))
+    write_columns(os.path.join(folder, dco_post.track_file()), time, output,
+                  np.full_like(time, 0.45), bit(time, change, rising=False))
+
+
+def tuning(code, track, extra=None, span_steps=2.0):
+    """Known tuning: 10 MHz a code plus the extra MHz of each step below the code; tracking
+    full adds span_steps nominal steps."""
+    extra = extra or {}
+    low = 300.0 + 10.0 * code + sum(value for below, value in extra.items() if below < code)
+    return (low + (span_steps * 10.0 if track else 0.0)) * 1e6
+
+
+def write_run(folder, steps, spans=None, extra=None, carry=None, kicks=(0.03, -0.05),
+              settles=(2e-9, 2e-9), track_kick=0.07, top_tail=0.31):
+    """A whole run: the windows that the steps need, both steps across a carry and the
+    tracking step. Every code has a span of 2 nominal steps unless spans says otherwise."""
+    spans = spans or {}
+    for acq, track in dco_post.windows_for(steps):
+        tail = top_tail if (acq, track) == dco_post.TOP else 0.5 - 0.003 * acq
+        write_window(folder, acq, track, tuning(acq, track, extra, spans.get(acq, 2.0)), tail=tail)
+    carry = dco_post.carries(steps)[0] if carry is None else carry
+    low, high = tuning(carry, 0, extra), tuning(carry + 1, 0, extra)
+    write_step(folder, carry, carry + 1, low, high, kicks[0], settle=settles[0])
+    write_step(folder, carry + 1, carry, high, low, kicks[1], settle=settles[1])
+    track_low = tuning(dco_post.TRACK_ACQ, 0, extra)
+    track_high = tuning(dco_post.TRACK_ACQ, 255, extra, spans.get(dco_post.TRACK_ACQ, 2.0))
+    write_track(folder, 0.5 * (track_low + track_high), (track_high - track_low) / 255, track_kick)
+
+
+def run_post(folder, seed="", cwd=None, extra=()):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_SEED=seed)
+    return subprocess.run([sys.executable, os.path.join(BENCHES, "dco_post.py"), *extra],
+                          cwd=cwd or os.path.dirname(__file__), env=environment,
                           capture_output=True, text=True)
 
 
@@ -58,87 +140,345 @@ def printed(output):
     return values
 
 
-def test_known_tuning_gives_its_figures(tmp_path):
-    known = tuning()
-    write_run(tmp_path, known)
+def settled_after(frequency, kick, settle):
+    """When the excess frequency of a decaying kick, averaged over the two periods before,
+    meets 0.1 % of the frequency; the measured time lies up to one period later."""
+    span = 2 / frequency
+    return span + settle * np.log(abs(kick) * (1 - np.exp(-span / settle)) / (span * 1e-3 * frequency))
+
+
+# One window
+
+def test_window_frequency_skips_the_start(tmp_path):
+    write_window(tmp_path, 5, 0, 500e6, tail=0.42)
+    time, columns = measure.read_wrdata(str(tmp_path / dco_post.window_file(5, 0)), columns=2)
+    frequency, tail, points = dco_post.window(time, columns[:, 0], columns[:, 1])
+    assert frequency == pytest.approx(500e6, rel=1e-4)
+    assert tail == pytest.approx(0.42, abs=2e-3)
+    assert points == pytest.approx(80, rel=0.01)
+
+
+def test_window_frequency_uses_rising_edges():
+    frequency = 400e6
+    time, output = ring(window_phase(frequency, frequency), 4.3 / frequency, duty=(0.3, 0.7))
+    measured, _, _ = dco_post.window(time, output, np.zeros_like(time))
+    assert measured == pytest.approx(frequency, rel=1e-4)
+
+
+def test_window_ignores_falling_edges_that_drift():
+    frequency = 400e6
+    rising = edges_of(window_phase(frequency, frequency), 4.3 / frequency)
+    falling = rising[:-1] + np.linspace(0.3, 0.6, rising.size - 1) / frequency
+    time, output = square(rising, falling, 4.3 / frequency)
+    measured, _, _ = dco_post.window(time, output, np.zeros_like(time))
+    assert measured == pytest.approx(frequency, rel=1e-4)
+
+
+def test_window_needs_three_rising_edges():
+    frequency = 400e6
+    time, output = ring(window_phase(frequency, frequency), 1.5 / frequency)
+    with pytest.raises(measure.MeasureError, match="rising edges"):
+        dco_post.window(time, output, np.zeros_like(time))
+
+
+def test_flat_ring_fails():
+    time = np.arange(0.0, 10e-9, STEP)
+    with pytest.raises(measure.MeasureError, match="does not swing"):
+        dco_post.window(time, np.full_like(time, 0.3), np.zeros_like(time))
+
+
+
+def test_coarse_time_step_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE)
+    write_window(tmp_path, 0, 0, tuning(0, 0), step=1 / (40 * tuning(0, 0)))
+    with pytest.raises(measure.MeasureError, match="time steps a period"):
+        dco_post.read_windows(str(tmp_path), dco_post.windows_for(TEMPERATURE))
+
+
+# Span over step
+
+def test_carries_of_each_kind_of_run():
+    assert dco_post.carries(TEMPERATURE) == (15, 31, 55)
+    assert dco_post.carries(MISMATCH) == (7, 15, 23, 31, 39, 47, 55)
+
+
+def test_mismatch_steps_hold_every_carry_and_the_low_steps():
+    assert set(MISMATCH) == {0, 1, 3} | set(range(7, 63, 8))
+
+
+def test_ratio_of_known_tuning():
+    frequencies = {(code, track): tuning(code, track, span_steps=1.5) for code in range(3) for track in (0, 255)}
+    assert dco_post.ratios(frequencies, (0, 1))[1] == pytest.approx(1.5, rel=1e-9)
+
+
+def test_ratio_divides_span_by_step():
+    frequencies = {(7, 0): 400e6, (8, 0): 410e6, (7, 255): 430e6}
+    assert dco_post.ratios(frequencies, (7,))[7] == pytest.approx(3.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("spans, worst", [({0: 1.3, 31: 1.9}, 0), ({0: 1.9, 31: 1.3}, 31)])
+def test_worst_ratio_is_found_in_either_order(tmp_path, spans, worst):
+    write_run(tmp_path, TEMPERATURE, spans=spans)
+    values = printed(run_post(tmp_path).stdout)
+    assert values["track_over_acq"] == pytest.approx(1.3, rel=2e-3)
+    assert values["track_worst_code"] == worst
+
+
+def test_tracking_span_of_wrong_sign_is_reported():
+    frequencies = {(code, track): tuning(code, track, span_steps=-0.8) for code in range(3) for track in (0, 255)}
+    assert dco_post.ratios(frequencies, (0,))[0] == pytest.approx(-0.8, rel=1e-9)
+
+
+def test_falling_acquisition_step_fails():
+    frequencies = {(0, 0): 300e6, (1, 0): 299e6, (0, 255): 320e6}
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        dco_post.ratios(frequencies, (0,))
+
+
+# Code changes
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_code_change_instant(rising):
+    time = np.arange(0.0, 10e-9, STEP)
+    assert dco_post.code_change(time, bit(time, 4.2e-9, rising)) == pytest.approx(4.2e-9, abs=1e-12)
+
+
+def test_code_bit_that_never_moves_fails():
+    time = np.arange(0.0, 10e-9, STEP)
+    with pytest.raises(measure.MeasureError, match="does not switch"):
+        dco_post.code_change(time, np.zeros_like(time))
+
+
+def test_code_bit_that_moves_twice_fails():
+    time = np.arange(0.0, 10e-9, STEP)
+    with pytest.raises(measure.MeasureError, match="2 times"):
+        dco_post.code_change(time, bit(time, 3e-9) * (1 - bit(time, 6e-9) / VDD))
+
+
+@pytest.mark.parametrize("kick", [0.04, -0.025])
+def test_kick_has_its_size_and_sign(kick):
+    before, after, change = 400e6, 410e6, 4.25e-9
+    edges = edges_of(step_phase(before, after, change, kick, 2e-9), 40e-9)
+    assert dco_post.kick(edges, change, before, after) == pytest.approx(kick, abs=2e-4)
+
+
+def test_kick_is_zero_for_a_clean_switch():
+    before, after, change = 400e6, 440e6, 4.25e-9
+    edges = edges_of(step_phase(before, after, change, 0.0, 1e-9), 30e-9)
+    assert dco_post.kick(edges, change, before, after) == pytest.approx(0.0, abs=1e-5)
+
+
+def test_kick_uses_frequency_before_and_after_in_their_places():
+    before, after, change = 400e6, 440e6, 4.25e-9
+    edges = edges_of(step_phase(before, after, change, 0.0, 1e-9), 30e-9)
+    assert abs(dco_post.kick(edges, change, after, before)) > 0.5
+
+
+def test_kick_needs_edges_after_the_change():
+    before, after, change = 400e6, 410e6, 4.25e-9
+    edges = edges_of(step_phase(before, after, change, 0.02, 1e-9), 7e-9)
+    with pytest.raises(measure.MeasureError, match="after the code change"):
+        dco_post.kick(edges, change, before, after)
+
+
+def test_settling_time_of_known_decay():
+    before, after, change, settle, kick = 400e6, 410e6, 4.25e-9, 3e-9, 0.05
+    edges = edges_of(step_phase(before, after, change, kick, settle), 60e-9)
+    expected = settled_after(after, kick, settle) + 0.5 / after
+    time, settled = dco_post.settling(edges, change, after)
+    assert settled
+    assert time == pytest.approx(expected, abs=0.5 / after)
+
+
+def test_settling_that_never_ends_gives_the_run_length():
+    before, after, change = 400e6, 410e6, 4.25e-9
+    edges = edges_of(step_phase(before, after, change, 0.2, 20e-9), 30e-9)
+    time, settled = dco_post.settling(edges, change, after)
+    assert not settled
+    assert time == pytest.approx(edges[-1] - change)
+
+
+# Whole runs
+
+def test_temperature_run_gives_every_figure(tmp_path):
+    write_run(tmp_path, TEMPERATURE, kicks=(0.03, -0.05), settles=(3e-9, 1e-9), track_kick=0.07)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert list(values) == ["f_min_mhz", "f_max_mhz", "track_over_acq"]
-    assert values["f_min_mhz"] == pytest.approx(300.0, rel=1e-3)
-    assert values["f_max_mhz"] == pytest.approx(300.0 + 630.0 + 20.0, rel=1e-3)
-    assert values["track_over_acq"] == pytest.approx(2.0, rel=1e-3)
+    assert list(values) == ["f_min_mhz", "f_max_mhz", "track_over_acq", "track_worst_code", "glitch_track_mui",
+                            "glitch_acq_mui", "glitch_acq_code", "tail_v", "settle_ns"]
+    assert values["f_min_mhz"] == pytest.approx(300.0, rel=1e-4)
+    assert values["f_max_mhz"] == pytest.approx(300.0 + 630.0 + 20.0, rel=1e-4)
+    assert values["track_over_acq"] == pytest.approx(2.0, rel=2e-3)
+    assert values["glitch_track_mui"] == pytest.approx(70.0, abs=0.5)
+    assert values["glitch_acq_mui"] == pytest.approx(50.0, abs=0.5)
+    assert values["glitch_acq_code"] == 15
+    assert values["tail_v"] == pytest.approx(0.31, abs=2e-3)
+    after = tuning(16, 0)
+    expected = settled_after(after, 0.03, 3e-9) + 0.5 / after
+    assert values["settle_ns"] == pytest.approx(1e9 * expected, abs=0.5e9 / after)
 
 
-def test_tuning_table_is_written(tmp_path):
-    known = tuning()
-    write_run(tmp_path, known)
-    assert run_post(tmp_path).returncode == 0
-    with open(tmp_path / dco_post.TUNING_FILE) as handle:
-        rows = list(csv.DictReader(handle))
-    assert len(rows) == dco_post.CODES
-    assert float(rows[10]["f_trk0_mhz"]) == pytest.approx(400.0, rel=1e-3)
-    assert float(rows[10]["f_trk255_mhz"]) == pytest.approx(420.0, rel=1e-3)
-
-
-@pytest.mark.parametrize("worst", [0, dco_post.CODES - 2])
-def test_worst_code_is_found_first_or_last(tmp_path, worst):
-    spans = np.linspace(2.4, 1.6, dco_post.CODES) if worst == dco_post.CODES - 2 else \
-        np.linspace(1.6, 2.4, dco_post.CODES)
-    spans[-1] = 3.0
-    write_run(tmp_path, tuning(span_steps=spans))
+@pytest.mark.parametrize("kicks, larger", [((-0.06, 0.02), 60.0), ((0.02, -0.045), 45.0)])
+def test_larger_acquisition_kick_is_reported_in_either_direction(tmp_path, kicks, larger):
+    write_run(tmp_path, TEMPERATURE, kicks=kicks)
     values = printed(run_post(tmp_path).stdout)
-    assert values["track_over_acq"] == pytest.approx(spans[worst], rel=1e-3)
+    assert values["glitch_acq_mui"] == pytest.approx(larger, abs=0.5)
 
 
-def test_swapped_tracking_ends_are_not_hidden(tmp_path):
-    spans = np.full(dco_post.CODES, 2.0)
-    spans[30] = -1.5
-    write_run(tmp_path, tuning(span_steps=spans))
+@pytest.mark.parametrize("settles, slow", [((4e-9, 1e-9), 0), ((1e-9, 4e-9), 1)])
+def test_longer_settling_is_reported_in_either_direction(tmp_path, settles, slow):
+    write_run(tmp_path, TEMPERATURE, kicks=(0.05, 0.05), settles=settles)
     values = printed(run_post(tmp_path).stdout)
-    assert values["track_over_acq"] == pytest.approx(-1.5, rel=1e-3)
+    after = tuning(16 - slow, 0)
+    expected = settled_after(after, 0.05, 4e-9) + 0.5 / after
+    assert values["settle_ns"] == pytest.approx(1e9 * expected, abs=0.5e9 / after)
 
 
-def test_measured_in_window_not_in_settling(tmp_path):
-    known = tuning()
-    order = list(dco_post.WINDOWS)
-    write_run(tmp_path, known, order=order)
-    time, tap = measure.read_wrdata(str(tmp_path / dco_post.TAP_FILE))
-    marker_time, marker = measure.read_wrdata(str(tmp_path / dco_post.WINDOW_FILE))
-    frequencies = dco_post.window_frequencies(time, tap, marker_time, marker)
-    assert frequencies[5, 255] == pytest.approx(known[5, 255], rel=1e-4)
-    assert frequencies[6, 0] == pytest.approx(known[6, 0], rel=1e-4)
+def test_carry_that_never_settles_still_gives_its_figures(tmp_path):
+    write_run(tmp_path, TEMPERATURE, kicks=(0.3, 0.02), settles=(40e-9, 1e-9))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "lower bound" in result.stderr
+    time, columns = measure.read_wrdata(str(tmp_path / dco_post.step_file(15, 16)), columns=3)
+    edges = dco_post.rising_edges(time, columns[:, 0])
+    last = edges[-1] - dco_post.code_change(time, columns[:, 2])
+    assert printed(result.stdout)["settle_ns"] == pytest.approx(1e9 * last, abs=1e-3)
 
 
-def test_too_few_edges_fail(tmp_path):
-    write_run(tmp_path, tuning(), periods=1.5)
+def test_tracking_kick_takes_the_frequency_before_from_its_own_run(tmp_path):
+    write_run(tmp_path, TEMPERATURE, track_kick=-0.04)
+    low, high = tuning(dco_post.TRACK_ACQ, 0), tuning(dco_post.TRACK_ACQ, 255)
+    write_track(tmp_path, 0.5 * (low + high) + 3e6, (high - low) / 255, -0.04)
+    frequencies = {(dco_post.TRACK_ACQ, 0): low, (dco_post.TRACK_ACQ, 255): high}
+    assert dco_post.track_run(str(tmp_path), frequencies) == pytest.approx(-0.04, abs=2e-4)
+
+
+@pytest.mark.parametrize("carry, extra", [(15, {15: 2.0, 55: 1.0}), (55, {15: 1.0, 55: 2.0})])
+def test_largest_carry_is_found_in_either_order(tmp_path, carry, extra):
+    write_run(tmp_path, TEMPERATURE, extra=extra, carry=carry)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["glitch_acq_code"] == carry
+
+
+def test_carry_that_is_not_the_largest_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE, extra={31: 2.0}, carry=15)
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "rising edges" in result.stderr
-    assert "f_min_mhz" not in result.stdout
+    assert "not the largest" in result.stderr
 
 
-def test_missing_file_fails(tmp_path):
-    write_run(tmp_path, tuning())
-    os.remove(tmp_path / dco_post.TAP_FILE)
+def test_step_that_is_not_a_carry_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE, extra={0: 5.0}, carry=0)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "not a carry" in result.stderr
+
+
+def test_mismatch_run_reads_every_carry(tmp_path):
+    write_run(tmp_path, MISMATCH, spans={39: 1.25}, extra={7: 1.0}, carry=7)
+    result = run_post(tmp_path, seed="3")
+    assert result.returncode == 0, result.stderr
+    values = printed(result.stdout)
+    assert values["track_over_acq"] == pytest.approx(1.25, rel=2e-3)
+    assert values["track_worst_code"] == 39
+    assert values["glitch_acq_code"] == 7
+
+
+def test_mismatch_run_finds_the_low_steps(tmp_path):
+    write_run(tmp_path, MISMATCH, extra={3: 4.0})
+    values = printed(run_post(tmp_path, seed="3").stdout)
+    assert values["track_over_acq"] == pytest.approx(20.0 / 14.0, rel=2e-3)
+    assert values["track_worst_code"] == 3
+
+
+def test_mismatch_run_without_its_carries_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE)
+    result = run_post(tmp_path, seed="3")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_windows_of_another_kind_of_run_fail(tmp_path):
+    write_run(tmp_path, MISMATCH)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "not expected" in result.stderr
+
+
+def test_missing_step_down_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE)
+    os.remove(tmp_path / dco_post.step_file(16, 15))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "one acquisition step up and down" in result.stderr
+
+
+def test_missing_tracking_step_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE)
+    os.remove(tmp_path / dco_post.track_file())
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+
+
+def test_missing_window_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE)
+    os.remove(tmp_path / dco_post.window_file(31, 255))
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "no such file" in result.stderr
     assert result.stdout == ""
 
 
-def test_garbled_file_fails(tmp_path):
-    write_run(tmp_path, tuning())
-    with open(tmp_path / dco_post.TAP_FILE, "a") as handle:
-        handle.write("1.0e-06 nan-ish\n")
+def test_garbled_window_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE)
+    with open(tmp_path / dco_post.window_file(55, 0), "a") as handle:
+        handle.write("1.0e-06 nan-ish 1.0e-06 0.4\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
+    assert "not a number" in result.stderr
     assert result.stdout == ""
 
 
-def test_missing_window_fails(tmp_path):
-    order = [key for key in dco_post.WINDOWS if key != (40, 255)]
-    write_run(tmp_path, tuning(), order=order)
+def test_garbled_step_fails(tmp_path):
+    write_run(tmp_path, TEMPERATURE)
+    with open(tmp_path / dco_post.step_file(15, 16), "a") as handle:
+        handle.write("1.0e-06 0.4\n")
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert f"window {dco_post.WINDOWS.index((40, 255))}" in result.stderr
+    assert "unequal or odd width" in result.stderr
+
+
+def test_files_are_read_through_signoff_dir(tmp_path):
+    write_run(tmp_path, TEMPERATURE)
+    elsewhere = tmp_path / "elsewhere"
+    elsewhere.mkdir()
+    result = run_post(tmp_path, cwd=elsewhere)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / dco_post.WINDOW_TABLE).exists()
+
+
+def test_run_folder_must_be_known(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "dco_post.py")], cwd=tmp_path,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_sweep_writes_the_tuning_curves(tmp_path):
+    for acq, track in dco_post.sweep_windows():
+        write_window(tmp_path, acq, track, tuning(acq, track, span_steps=1.8 if acq == 40 else 2.0))
+    result = run_post(tmp_path, extra=("--sweep",))
+    assert result.returncode == 0, result.stderr
+    values = printed(result.stdout)
+    assert values["track_over_acq"] == pytest.approx(1.8, rel=2e-3)
+    assert values["track_worst_code"] == 40
+    with open(tmp_path / dco_post.TUNING_FILE) as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == dco_post.CODES
+    assert float(rows[10]["f_trk0_mhz"]) == pytest.approx(400.0, rel=1e-4)
+    assert float(rows[10]["f_trk255_mhz"]) == pytest.approx(420.0, rel=1e-4)
