@@ -152,6 +152,9 @@ set tstep = 12p
 set f_last = 0
 set x_last = 0
 set tail_last = 0
+set f_ref = 0
+set x_ref = 0
+set tail_ref = 0
 set tail_scale = 0.2
 set f_slope = 0
 set tail_guess = 0.45
@@ -273,13 +276,19 @@ foreach window $windows
   end
   wrdata dco_a{$acq}_t{$trk}.txt ring v(xdco.tail)
 
-* Fit the slopes for the next prediction
-  let dx = $x - $x_last
-  if abs(dx) > 0.5 and $f_last > 0
-    let scale = ($tail_last - tail_mean)/ln((26 + $x)/(26 + $x_last))
-    let f_slope = (freq - $f_last)/dx
+* Fit the slopes over at least four codes for the next prediction
+* Slopes over a single code scatter, and the step to the next group of windows is eight.
+  let dx = $x - $x_ref
+  if abs(dx) > 4 and $f_ref > 0
+    let scale = ($tail_ref - tail_mean)/ln((26 + $x)/(26 + $x_ref))
+    let f_slope = (freq - $f_ref)/dx
     set tail_scale = "$&scale"
     set f_slope = "$&f_slope"
+  end
+  if abs(dx) > 4 or $f_ref = 0
+    set f_ref = "$&freq"
+    set tail_ref = "$&tail_mean"
+    set x_ref = $x
   end
   set f_last = "$&freq"
   set tail_last = "$&tail_mean"
