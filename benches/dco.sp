@@ -221,9 +221,10 @@ foreach window $windows
 * two periods
   set edges = 3
 
-* Run the window, and again with the measured tail if the tail began 5 mV off its
-* mean, since a wrong start kicks the bias lines; with a finer step if the ring ran
-* faster than foreseen; and longer if the edges fell short
+* Run the window, and again with the measured tail if the tail began 1.5 mV off its
+* mean; with a finer step if the ring ran faster than foreseen; and longer if the edges
+* fell short. A wrong start kicks both bias lines through the bank sources, and at ff,
+* 125 C every millivolt moves the first periods by 0.04 %.
   set tries = 0
   set again = 1
   while $again = 1
@@ -253,7 +254,7 @@ foreach window $windows
         set f_guess = "$&f_guess"
         set again = 1
       end
-      if abs(tail_mean - $tail_guess) > 5m
+      if abs(tail_mean - $tail_guess) > 1.5m
         set tail_guess = "$&tail_mean"
         set again = 1
       end
@@ -346,7 +347,7 @@ end
 
 * Step tracking 127 to 128 at acquisition 15
 * The largest tracking carry, which the locked loop dithers across. The tail starts
-* between its values at tracking 0 and 255, and the run is repeated if it was 5 mV off.
+* between its values at tracking 0 and 255, and the run is repeated if it was 1.5 mV off.
 * Two periods after the first give the frequency before the change, and the ring is
 * followed for seven periods after it, long after its kick of one or two periods.
 let tail_mid = const.tail_low[15] + (const.tail_high[15] - const.tail_low[15])*127/255
@@ -376,7 +377,7 @@ while $again = 1
   let tries = $tries + 1
   set tries = "$&tries"
   set again = 0
-  if abs(tail_mean - $tail_guess) > 5m and $tries < 3
+  if abs(tail_mean - $tail_guess) > 1.5m and $tries < 3
     set tail_guess = "$&tail_mean"
     set again = 1
   end
