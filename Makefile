@@ -62,7 +62,7 @@ dco-sweep: deps netlists
 	  echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
 	  tail -n +2 benches/dco.sp; } > $(DCO_SWEEP)/run.sp
 	@echo "dco sweep: 128 windows, several minutes of CPU"
-	cd $(DCO_SWEEP) && ngspice -b -D dco_sweep=1 run.sp > run.log
+	cd $(DCO_SWEEP) && ngspice -b -D dco_sweep=1 run.sp > run.log 2>&1
 	$(PYTHON) benches/dco_post.py --sweep $(DCO_SWEEP)
 
 signoff: netlists

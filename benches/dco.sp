@@ -217,8 +217,9 @@ foreach window $windows
     destroy all
   end
 
-* Take the period after the first, which reads the span over the step within 2 % of
-* two periods
+* Take the period after the first
+* Weak: one period reads the span over the step within 2 % of two periods, and reruns
+* at ff, 125 C scatter by 5 %, where a step is under 1 % of the frequency.
   set edges = 3
 
 * Run the window, and again with the measured tail if the tail began 1.5 mV off its
