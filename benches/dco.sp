@@ -177,8 +177,8 @@ foreach window $windows
 
 * Predict frequency, tail and time step from the windows before
 * The frequency is taken as linear and the tail as falling with log(x + 26), x being
-* the acquisition code plus 1.9 for tracking full, each with the slope of the last two
-* windows. The time step gives 55 points a period and is at most 80 ps, which reads the
+* the acquisition code plus 1.9 for tracking full, each with its slope over the last
+* four codes or more. The time step gives 55 points a period and is at most 80 ps, which reads the
 * span over the step within 1 % on the ring's own outputs. Read on the sharp tap edges,
 * such steps put the span over the step up to 5 % off, so every frequency is read on
 * s[0] - s_b[0]. The first window takes its tail and frequency from a short run.
