@@ -270,6 +270,38 @@ Code-change glitches over budget (open)
    that switches off takes its inner node's charge from the tail into the ring through
    the precharge device. Not fixed yet.
 
+Frequencies read on the taps
+   With 55 to 70 points a period and no cap on the step, a window at 260 MHz read the
+   acquisition step on taps[0] 4 % off. Cause: the tap buffers' edges are far sharper
+   than the ring's own, so a step sized to the period beats with them. Fix: the
+   ``dco`` bench reads every frequency on s[0] - s_b[0], with the step at most 80 ps.
+
+Bias line missing from the saved vectors
+   A ``dco`` deck whose ``.save`` left out ``vbias_acq`` read nothing after ``op``, so
+   ``alterparam`` was skipped with only an error line and every window started
+   2.5 mV low, 0.6 % slow. Cause: ``.save`` also limits what the operating point
+   keeps. Fix: the deck saves both bias lines.
+
+``dco`` bench over its CPU budget
+   The first short-window deck took 111 s of CPU a temperature run and up to 158 s a
+   mismatch sample. Cause: 35 transients, each with a new parse and a gmin-stepped
+   operating point, on about 10,000 time points. Fix: 55 points a period read on the
+   ring, one period a window, and a tracking follow of seven periods.
+
+Tracking step followed too briefly
+   With 10 ns after tracking 127 to 128, the run at 390 MHz (typical, -40 C) saw four
+   edges after the change, too few to fit. Fix: the ring is followed for seven
+   periods after the change.
+
+Window start error at ff, 125 C
+   Two runs gave ``track_over_acq`` 2.10 and 2.31 at code 31. Cause: a tail started
+   4.4 mV off its mean kicks both bias lines and moves the first periods by 0.16 %.
+   Fix: a window is repeated until its tail starts within 1.5 mV of its mean.
+
+Glitch measured on a step that is not a carry
+   The first deck stepped the largest acquisition step it measured, which was 0 to 1.
+   Fix: the deck steps the carry with the largest measured step, in both directions.
+
 Bus pins in xschem
    xschem netlists a bus pin as comma-joined tokens on the ``.subckt`` line. Fix: one
    pin a bit on the DCO, and the Makefile turns commas into spaces on the header.
