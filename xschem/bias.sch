@@ -126,14 +126,14 @@ N 20 430 40 430 {lab=vbias_acq}
 C {lab_pin.sym} 40 430 0 1 {name=l29 lab=vbias_acq}
 T {10 x core current, 225 uA: the diode conductance sets how fast vbias_acq recovers from the bank's gate charge} 150 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNA
-l=4u
-w=1u
+l=3u
+w=3u
 ng=1
-m=36
+m=10
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=1.02p ad=1.02p ps=6.68u pd=6.68u}
 N -20 600 -40 600 {lab=vbias_acq}
 C {lab_pin.sym} -40 600 0 0 {name=l30 lab=vbias_acq}
 N 20 570 40 570 {lab=vbias_acq}
@@ -142,7 +142,7 @@ N 20 600 40 600 {lab=vss}
 C {lab_pin.sym} 40 600 0 1 {name=l32 lab=vss}
 N 20 630 40 630 {lab=vss}
 C {lab_pin.sym} 40 630 0 1 {name=l33 lab=vss}
-T {36 acquisition units as the diode, so the bank current is a geometric ratio} 150 580 0 0 0.25 0.25 {}
+T {10 acquisition units (3u/3u) as the diode, so the bank current is a geometric ratio} 150 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPT
 l=2u
 w=1.6u
@@ -165,7 +165,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=MNT
 l=1u
 w=0.3u
 ng=1
-m=256
+m=72
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -178,7 +178,7 @@ N 720 600 740 600 {lab=vss}
 C {lab_pin.sym} 740 600 0 1 {name=l40 lab=vss}
 N 720 630 740 630 {lab=vss}
 C {lab_pin.sym} 740 630 0 1 {name=l41 lab=vss}
-T {256 tracking units as the diode, same unit as the bank} 850 580 0 0 0.25 0.25 {}
+T {72 tracking units as the diode, same unit as the bank: tracking span near 1.8 acquisition steps} 850 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 600 0 0 {name=C1
 model=cap_cmim
 w=20u
