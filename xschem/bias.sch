@@ -381,3 +381,21 @@ C {lab_pin.sym} 2140 1400 0 1 {name=l84 lab=vss}
 N 2120 1430 2140 1430 {lab=vss}
 C {lab_pin.sym} 2140 1430 0 1 {name=l85 lab=vss}
 T {en low: no kick} 2250 1380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 200 0 0 {name=MCT
+l=10u
+w=10u
+ng=1
+m=4
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=3.4p ad=3.4p ps=20.68u pd=20.68u}
+N 2080 200 2060 200 {lab=vbias_trk}
+C {lab_pin.sym} 2060 200 0 0 {name=l901 lab=vbias_trk}
+N 2120 170 2140 170 {lab=vss}
+C {lab_pin.sym} 2140 170 0 1 {name=l902 lab=vss}
+N 2120 200 2140 200 {lab=vss}
+C {lab_pin.sym} 2140 200 0 1 {name=l903 lab=vss}
+N 2120 230 2140 230 {lab=vss}
+C {lab_pin.sym} 2140 230 0 1 {name=l904 lab=vss}
+T {MOS capacitor 10u x 10u x 4 on vbias_trk: a tracking unit switching draws its channel charge from this line rather than from the mirror} 2250 180 0 0 0.25 0.25 {}
