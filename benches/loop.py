@@ -113,7 +113,7 @@ KEEP_TRTOL = "set xtrtol=7"
 # nodes that settle slowly after a start from the operating point: the bias lines
 # and the ring's common tail, whose jump at start-up kicks vbias_acq through the
 # bank sources' overlap capacitance
-SLOW_NODES = ("vbias_acq", "vbias_trk", "xdco.tail")
+SLOW_NODES = ("vbias_acq", "vbias_trk", "xdco.tail", "xdco.vpre", "xdco.tail_f")
 
 
 # the logic's output stage for every code bit, from the kit's library

@@ -208,8 +208,16 @@ Ring at twice the minimum length
    headroom. Fix: L = 0.18 um, with stronger pull-ups and keepers.
 
 Fixed source too large
-   With 30 units the ring ran at 423 MHz at code zero. Fix: 12 units (260 MHz at
-   27 C, 365 MHz at ff and 125 C).
+   With 30 units the ring ran at 423 MHz at code zero. A later cut of 12 units still
+   gave 365.4 MHz at ff, 125 C against the 330 MHz budget. Fix: 6 units of the wider
+   acquisition unit (309 MHz at ff, 125 C).
+
+Top frequency capped at ss
+   Codes full gave 645.3 MHz at ss, -40 C against 760 MHz, with the acquisition units
+   out of saturation on a 0.26 V tail. Fix: ring inputs 20u/0.18u with 12u pull-ups
+   and 10u keepers, acquisition units 3u/3u from a 10-unit diode and 1.2u switches a
+   unit (821 MHz at ss, -40 C). Keepers as wide as the inputs cost 18 % of the top
+   frequency.
 
 Slow tracking bias line
    Tracking units of 0.15/10 um on a 1.6 uA diode let ``vbias_trk`` recover with a
@@ -241,10 +249,33 @@ Tuning bench read the span low
    3.5 MHz high, so longer settling there is still to come.
 
 Code-change glitches over budget (open)
-   A carry of the acquisition code kicks the phase by up to 108 mUI and a tracking
-   step 127 to 128 by 54 mUI, against plan budgets of 20 and 2 mUI. Cause: each unit
-   that switches off takes its inner node's charge from the tail into the ring through
-   the precharge device. Not fixed yet.
+   The first cut kicked the phase by up to 108 mUI on an acquisition carry and by
+   54 mUI on a tracking step 127 to 128, against plan budgets of 20 and 2 mUI. Cause:
+   each unit that switched off took its inner node's charge from the tail into the
+   ring through the precharge device. Fix: every precharge PMOS has its source and
+   well on ``vpre``, which a PMOS-input follower on vdda holds at the tail filtered by
+   a 7 ns RC, with an NMOS precharge beside each PMOS for the low tail of ss with
+   codes full. ``vbias_trk`` carries a MOS capacitor, and each switch finger has its
+   own driver chain, so every bit has the same delay. Against a run without the code
+   change, from settled slow nodes, the kicks are now -3.5 mUI on tracking 127 to 128
+   (tt, 27 C, acquisition 14), -1.5 mUI on the same step at ss, -40 C with codes
+   full, and 34 mUI on the acquisition carry 32 to 31 (tt, 27 C). The carry and the
+   typical tracking step are still over budget.
+
+Tail below the PMOS threshold at ss (open)
+   With codes full at ss, -40 C the tail sits near 0.30 V against the plan's floor of
+   the PMOS threshold plus 0.1 V. Inputs four times as wide raised it by only 15 mV,
+   and at any useful current it cannot pass about 0.45 V there, because the input
+   threshold with its source on the tail is near 0.6 V at ss, -40 C and 1.14 V. The
+   NMOS precharge beside each PMOS keeps the off units precharged at that tail. The
+   floor is not met.
+
+Follower offset and slow start of vpre
+   The five-transistor follower sits 12 to 15 mV below the filtered tail, and started
+   from the operating point ``vpre`` needs over 50 ns to settle, which read as a false
+   -1 MHz step in the first glitch runs. Fix: ``vpre`` and the filter node are in the
+   loop bench's slow nodes, and glitch runs start from a 120 ns settled run and are
+   compared with a run that keeps its codes.
 
 Bus pins in xschem
    xschem netlists a bus pin as comma-joined tokens on the ``.subckt`` line. Fix: one

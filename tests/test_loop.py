@@ -141,7 +141,7 @@ def ring_and_nodes(frequency, levels, duration=40e-9, step=5e-12):
 
 
 def test_settled_point_reads_the_late_window():
-    levels = [(0.61, 0.60), (0.21, 0.22), (0.40, 0.47)]
+    levels = [(0.61, 0.60), (0.21, 0.22), (0.40, 0.47), (0.45, 0.46), (0.41, 0.47)]
     time_axis, waves = ring_and_nodes(496e6, levels)
     frequency, values = loop.settled_point(time_axis, waves, 1.2, 20e-9)
     assert frequency == pytest.approx(496e6, rel=1e-3)
@@ -149,9 +149,10 @@ def test_settled_point_reads_the_late_window():
 
 
 def test_initial_conditions_name_every_slow_node():
-    start = {"vbias_acq": 0.6025, "vbias_trk": 0.2119, "xdco.tail": 0.4672}
+    start = {"vbias_acq": 0.6025, "vbias_trk": 0.2119, "xdco.tail": 0.4672, "xdco.vpre": 0.4551, "xdco.tail_f": 0.4670}
     line = loop.initial_conditions(start, "xana.")[0]
-    assert line == ".ic v(xana.vbias_acq)=0.60250 v(xana.vbias_trk)=0.21190 v(xana.xdco.tail)=0.46720"
+    assert line == (".ic v(xana.vbias_acq)=0.60250 v(xana.vbias_trk)=0.21190 v(xana.xdco.tail)=0.46720"
+                    " v(xana.xdco.vpre)=0.45510 v(xana.xdco.tail_f)=0.46700")
     assert loop.initial_conditions(None) == []
 
 
