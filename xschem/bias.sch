@@ -111,7 +111,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPA
 l=2u
 w=2u
 ng=1
-m=20
+m=40
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -124,12 +124,12 @@ N 20 400 40 400 {lab=vdda}
 C {lab_pin.sym} 40 400 0 1 {name=l28 lab=vdda}
 N 20 430 40 430 {lab=vbias_acq}
 C {lab_pin.sym} 40 430 0 1 {name=l29 lab=vbias_acq}
-T {10 x core current, 225 uA: the diode conductance sets how fast vbias_acq recovers from the bank's gate charge} 150 380 0 0 0.25 0.25 {}
+T {20 x core current, about 450 uA: the diode conductance sets how fast vbias_acq recovers from the bank's gate charge, and at 225 uA a jump of 10 acquisition codes was still 0.8 % off 20 ns later} 150 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNA
 l=3u
 w=3u
 ng=1
-m=10
+m=20
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -142,7 +142,7 @@ N 20 600 40 600 {lab=vss}
 C {lab_pin.sym} 40 600 0 1 {name=l32 lab=vss}
 N 20 630 40 630 {lab=vss}
 C {lab_pin.sym} 40 630 0 1 {name=l33 lab=vss}
-T {10 acquisition units (3u/3u) as the diode, so the bank current is a geometric ratio} 150 580 0 0 0.25 0.25 {}
+T {20 acquisition units (3u/3u) as the diode, so the bank current is a geometric ratio} 150 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPT
 l=2u
 w=1.6u
@@ -194,7 +194,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MCA
 l=10u
 w=10u
 ng=1
-m=13
+m=3
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -207,7 +207,7 @@ N 1420 200 1440 200 {lab=vss}
 C {lab_pin.sym} 1440 200 0 1 {name=l46 lab=vss}
 N 1420 230 1440 230 {lab=vss}
 C {lab_pin.sym} 1440 230 0 1 {name=l47 lab=vss}
-T {MOS capacitor 10u x 10u x 13, about 17 pF in inversion: a unit switching on draws its channel charge from vbias_acq, and this turns the dip into a small, slow drift} 1550 180 0 0 0.25 0.25 {}
+T {MOS capacitor 10u x 10u x 3, about 4 pF: with the doubled diode current vbias_acq recovers from a unit's channel charge within a few ns. The 17 pF of the first cut turned each dip into a 20 ns drift} 1550 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=C2
 model=cap_cmim
 w=10u
