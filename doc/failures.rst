@@ -215,8 +215,8 @@ Fixed source too large
 Top frequency capped at ss
    Codes full gave 645.3 MHz at ss, -40 C against 760 MHz, with the acquisition units
    out of saturation on a 0.26 V tail. Fix: ring inputs 20u/0.18u with 12u pull-ups
-   and 10u keepers, acquisition units 3u/3u from a 10-unit diode and 1.2u switches a
-   unit (821 MHz at ss, -40 C). Keepers as wide as the inputs cost 18 % of the top
+   and 10u keepers, acquisition units 3u/3u at about 22 uA and 1.2u switches a unit
+   (814 MHz at ss, -40 C). Keepers as wide as the inputs cost 18 % of the top
    frequency.
 
 Slow tracking bias line
@@ -232,7 +232,7 @@ Tracking switches scaled with weight
 
 Precharge body on vdda
    Off units kept conducting for 10 to 30 ns. Fix: precharge body on the tail node and
-   1.2 um a unit.
+   1.2 um a unit (body and source on ``vpre`` since).
 
 Tap duty cycle
    A 1 um shifter input against a 0.3 um latch gave a 20/80 duty cycle at ff and
@@ -240,7 +240,8 @@ Tap duty cycle
 
 Acquisition bias dip
    ``vbias_acq`` dipped about 2 mV for each unit switched and took 5 to 10 ns to
-   recover. Fix: a 17 pF MOS capacitor on the line.
+   recover. Fix: a 17 pF MOS capacitor on the line. It later made the line slow, see
+   "Slow recovery of vbias_acq".
 
 Tuning bench read the span low
    Interleaved tracking ends with 3 ns of settling read ``track_over_acq`` as 1.02
@@ -256,11 +257,22 @@ Code-change glitches over budget (open)
    well on ``vpre``, which a PMOS-input follower on vdda holds at the tail filtered by
    a 7 ns RC, with an NMOS precharge beside each PMOS for the low tail of ss with
    codes full. ``vbias_trk`` carries a MOS capacitor, and each switch finger has its
-   own driver chain, so every bit has the same delay. Against a run without the code
-   change, from settled slow nodes, the kicks are now -3.5 mUI on tracking 127 to 128
-   (tt, 27 C, acquisition 14), -1.5 mUI on the same step at ss, -40 C with codes
-   full, and 34 mUI on the acquisition carry 32 to 31 (tt, 27 C). The carry and the
-   typical tracking step are still over budget.
+   own driver chain, so every bit has the same delay. Measured against a run that
+   keeps its codes, both started from settled slow nodes, the kicks are now:
+
+   ========================= ============ ============= ==========
+   Change                    tt, 27 C     ss, -40 C     ff, 125 C
+   ========================= ============ ============= ==========
+   Tracking 127 to 128       -2.6 mUI     -1.3 mUI (1)  -2.6 mUI
+   Acquisition 32 to 31      32 mUI       23 mUI        56 mUI
+   ========================= ============ ============= ==========
+
+   Tracking steps are at acquisition 14, except (1), which is at acquisition 63 with
+   the tail at 0.30 V. The carry at every corner and the tracking step at tt and ff
+   are still over budget. With the earlier 3 pF follower, an ideal ``vbias_acq`` took
+   the carry at ff, 125 C from 73 to 57 mUI and an ideal ``vpre`` to 39 mUI, so the
+   gate charge of the switching units and the off units' leakage into ``vpre`` are
+   most of what is left.
 
 Tail below the PMOS threshold at ss (open)
    With codes full at ss, -40 C the tail sits near 0.30 V against the plan's floor of
@@ -271,11 +283,28 @@ Tail below the PMOS threshold at ss (open)
    floor is not met.
 
 Follower offset and slow start of vpre
-   The five-transistor follower sits 12 to 15 mV below the filtered tail, and started
-   from the operating point ``vpre`` needs over 50 ns to settle, which read as a false
-   -1 MHz step in the first glitch runs. Fix: ``vpre`` and the filter node are in the
-   loop bench's slow nodes, and glitch runs start from a 120 ns settled run and are
-   compared with a run that keeps its codes.
+   Started from the operating point, ``vpre`` needs over 50 ns to settle, which read
+   as a false -1 MHz step in the first glitch runs. Fix: ``vpre`` and the filter node
+   are in the loop bench's slow nodes, and glitch runs start from a 120 ns settled run
+   and are compared with a run that keeps its codes. Settled, the follower sits
+   0.2 to 8 mV below the tail (ss, -40 C to ff, 125 C).
+
+Droop of vpre after a carry
+   With a 3 pF capacitor and about 22 uA in the follower, ``vpre`` fell by 21 mV when
+   a segment of 8 units switched off and took over 30 ns to recover. The carry 32 to
+   31 at ff, 125 C kicked 73 mUI and was still 0.13 % fast 20 ns later, against 39 mUI
+   and 0.015 % with an ideal ``vpre``. Cause: an off unit's source has the tail on its
+   drain and ``vpre`` on its source, and at ff, 125 C it conducts in weak inversion
+   in proportion to the difference. Fix: four times the follower current and about
+   9 pF on ``vpre`` (56 mUI, 0.082 %).
+
+Slow recovery of vbias_acq
+   A jump of 10 acquisition codes (14 to 24, tt, 27 C) was still 0.81 % slow 20 ns
+   later, against the 0.1 % budget, and 0.04 % with ``vbias_acq`` held by an ideal
+   source. Cause: the units that switch draw their channel charge from ``vbias_acq``,
+   and the 17 pF MOS capacitor on the diode's conductance made a time constant near
+   20 ns. Fix: twice the diode current on twice the diode units and about 4 pF on the
+   line (-0.090 % at 20 ns), for about 0.27 mW more in the bias block.
 
 Bus pins in xschem
    xschem netlists a bus pin as comma-joined tokens on the ``.subckt`` line. Fix: one
