@@ -241,7 +241,14 @@ Tap duty cycle
 Acquisition bias dip
    ``vbias_acq`` dipped about 2 mV for each unit switched and took 5 to 10 ns to
    recover. Fix: a 17 pF MOS capacitor on the line. It later made the line slow, see
-   "Slow recovery of vbias_acq".
+   "Code inputs loaded by weight
+   With one driver chain a switch finger, tracking bit 7 loaded its code input with
+   sixteen driver inputs and bit 0 with one, so the logic's driver switched bit 7
+   late and tracking 127 to 128 kicked -2.6 mUI at tt, 27 C. Fix: dummy driver inputs
+   on every smaller bit up to the largest bit's finger count of its bank (-1.75 mUI,
+   and 28 mUI instead of 32 on the carry 32 to 31).
+
+Slow recovery of vbias_acq".
 
 Tuning bench read the span low
    Interleaved tracking ends with 3 ns of settling read ``track_over_acq`` as 1.02
@@ -257,19 +264,20 @@ Code-change glitches over budget (open)
    well on ``vpre``, which a PMOS-input follower on vdda holds at the tail filtered by
    a 7 ns RC, with an NMOS precharge beside each PMOS for the low tail of ss with
    codes full. ``vbias_trk`` carries a MOS capacitor, and each switch finger has its
-   own driver chain, so every bit has the same delay. Measured against a run that
+   own driver chain, with dummy driver inputs so that every code input of a bank
+   carries the same load and every bit has the same delay. Measured against a run that
    keeps its codes, both started from settled slow nodes, the kicks are now:
 
    ========================= ============ ============= ==========
    Change                    tt, 27 C     ss, -40 C     ff, 125 C
    ========================= ============ ============= ==========
-   Tracking 127 to 128       -2.6 mUI     -1.3 mUI (1)  -2.6 mUI
-   Acquisition 32 to 31      32 mUI       23 mUI        56 mUI
+   Tracking 127 to 128       -1.75 mUI    -0.84 mUI (1) -1.67 mUI
+   Acquisition 32 to 31      28 mUI       17.6 mUI      53 mUI
    ========================= ============ ============= ==========
 
    Tracking steps are at acquisition 14, except (1), which is at acquisition 63 with
-   the tail at 0.30 V. The carry at every corner and the tracking step at tt and ff
-   are still over budget. With the earlier 3 pF follower, an ideal ``vbias_acq`` took
+   the tail at 0.30 V. The tracking step is within its 2 mUI at all three, while the
+   carry is still over its 20 mUI at tt and ff. With the earlier 3 pF follower, an ideal ``vbias_acq`` took
    the carry at ff, 125 C from 73 to 57 mUI and an ideal ``vpre`` to 39 mUI, so the
    gate charge of the switching units and the off units' leakage into ``vpre`` are
    most of what is left.
