@@ -277,10 +277,10 @@ Code-change glitches over budget (open)
 
    Tracking steps are at acquisition 14, except (1), which is at acquisition 63 with
    the tail at 0.30 V. The tracking step is within its 2 mUI at all three, while the
-   carry is still over its 20 mUI at tt and ff. With the earlier 3 pF follower, an ideal ``vbias_acq`` took
-   the carry at ff, 125 C from 73 to 57 mUI and an ideal ``vpre`` to 39 mUI, so the
-   gate charge of the switching units and the off units' leakage into ``vpre`` are
-   most of what is left.
+   carry is still over its 20 mUI at tt and ff. With the earlier 3 pF follower, an
+   ideal ``vbias_acq`` took the carry at ff, 125 C from 73 to 57 mUI and an ideal
+   ``vpre`` to 39 mUI, so the gate charge of the switching units and the off units'
+   leakage into ``vpre`` are most of what is left.
 
 Tail below the PMOS threshold at ss (open)
    With codes full at ss, -40 C the tail sits near 0.30 V against the plan's floor of
