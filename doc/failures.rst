@@ -232,8 +232,16 @@ Ring at twice the minimum length
    headroom. Fix: L = 0.18 um, with stronger pull-ups and keepers.
 
 Fixed source too large
-   With 30 units the ring ran at 423 MHz at code zero. Fix: 12 units (260 MHz at
-   27 C, 365 MHz at ff and 125 C).
+   With 30 units the ring ran at 423 MHz at code zero. A later cut of 12 units still
+   gave 365.4 MHz at ff, 125 C against the 330 MHz budget. Fix: 6 units of the wider
+   acquisition unit (309 MHz at ff, 125 C).
+
+Top frequency capped at ss
+   Codes full gave 645.3 MHz at ss, -40 C against 760 MHz, with the acquisition units
+   out of saturation on a 0.26 V tail. Fix: ring inputs 20u/0.18u with 12u pull-ups
+   and 10u keepers, acquisition units 3u/3u at about 22 uA and 1.2u switches a unit
+   (814 MHz at ss, -40 C). Keepers as wide as the inputs cost 18 % of the top
+   frequency.
 
 Slow tracking bias line
    Tracking units of 0.15/10 um on a 1.6 uA diode let ``vbias_trk`` recover with a
@@ -248,7 +256,7 @@ Tracking switches scaled with weight
 
 Precharge body on vdda
    Off units kept conducting for 10 to 30 ns. Fix: precharge body on the tail node and
-   1.2 um a unit.
+   1.2 um a unit (body and source on ``vpre`` since).
 
 Tap duty cycle
    A 1 um shifter input against a 0.3 um latch gave a 20/80 duty cycle at ff and
@@ -256,7 +264,15 @@ Tap duty cycle
 
 Acquisition bias dip
    ``vbias_acq`` dipped about 2 mV for each unit switched and took 5 to 10 ns to
-   recover. Fix: a 17 pF MOS capacitor on the line.
+   recover. Fix: a 17 pF MOS capacitor on the line. It later made the line slow, see
+   "Code inputs loaded by weight
+   With one driver chain a switch finger, tracking bit 7 loaded its code input with
+   sixteen driver inputs and bit 0 with one, so the logic's driver switched bit 7
+   late and tracking 127 to 128 kicked -2.6 mUI at tt, 27 C. Fix: dummy driver inputs
+   on every smaller bit up to the largest bit's finger count of its bank (-1.75 mUI,
+   and 28 mUI instead of 32 on the carry 32 to 31).
+
+Slow recovery of vbias_acq".
 
 Tuning bench read the span low
    Interleaved tracking ends with 3 ns of settling read ``track_over_acq`` as 1.02
@@ -265,10 +281,62 @@ Tuning bench read the span low
    3.5 MHz high, so longer settling there is still to come.
 
 Code-change glitches over budget (open)
-   A carry of the acquisition code kicks the phase by up to 108 mUI and a tracking
-   step 127 to 128 by 54 mUI, against plan budgets of 20 and 2 mUI. Cause: each unit
-   that switches off takes its inner node's charge from the tail into the ring through
-   the precharge device. Not fixed yet.
+   The first cut kicked the phase by up to 108 mUI on an acquisition carry and by
+   54 mUI on a tracking step 127 to 128, against plan budgets of 20 and 2 mUI. Cause:
+   each unit that switched off took its inner node's charge from the tail into the
+   ring through the precharge device. Fix: every precharge PMOS has its source and
+   well on ``vpre``, which a PMOS-input follower on vdda holds at the tail filtered by
+   a 7 ns RC, with an NMOS precharge beside each PMOS for the low tail of ss with
+   codes full. ``vbias_trk`` carries a MOS capacitor, and each switch finger has its
+   own driver chain, with dummy driver inputs so that every code input of a bank
+   carries the same load and every bit has the same delay. Measured against a run that
+   keeps its codes, both started from settled slow nodes, the kicks are now:
+
+   ========================= ============ ============= ==========
+   Change                    tt, 27 C     ss, -40 C     ff, 125 C
+   ========================= ============ ============= ==========
+   Tracking 127 to 128       -1.75 mUI    -0.84 mUI (1) -1.67 mUI
+   Acquisition 32 to 31      28 mUI       17.6 mUI      53 mUI
+   ========================= ============ ============= ==========
+
+   Tracking steps are at acquisition 14, except (1), which is at acquisition 63 with
+   the tail at 0.30 V. The tracking step is within its 2 mUI at all three, while the
+   carry is still over its 20 mUI at tt and ff. With the earlier 3 pF follower, an
+   ideal ``vbias_acq`` took the carry at ff, 125 C from 73 to 57 mUI and an ideal
+   ``vpre`` to 39 mUI, so the gate charge of the switching units and the off units'
+   leakage into ``vpre`` are most of what is left.
+
+Tail below the PMOS threshold at ss (open)
+   With codes full at ss, -40 C the tail sits near 0.30 V against the plan's floor of
+   the PMOS threshold plus 0.1 V. Inputs four times as wide raised it by only 15 mV,
+   and at any useful current it cannot pass about 0.45 V there, because the input
+   threshold with its source on the tail is near 0.6 V at ss, -40 C and 1.14 V. The
+   NMOS precharge beside each PMOS keeps the off units precharged at that tail. The
+   floor is not met.
+
+Follower offset and slow start of vpre
+   Started from the operating point, ``vpre`` needs over 50 ns to settle, which read
+   as a false -1 MHz step in the first glitch runs. Fix: ``vpre`` and the filter node
+   are in the loop bench's slow nodes, and glitch runs start from a 120 ns settled run
+   and are compared with a run that keeps its codes. Settled, the follower sits
+   0.2 to 8 mV below the tail (ss, -40 C to ff, 125 C).
+
+Droop of vpre after a carry
+   With a 3 pF capacitor and about 22 uA in the follower, ``vpre`` fell by 21 mV when
+   a segment of 8 units switched off and took over 30 ns to recover. The carry 32 to
+   31 at ff, 125 C kicked 73 mUI and was still 0.13 % fast 20 ns later, against 39 mUI
+   and 0.015 % with an ideal ``vpre``. Cause: an off unit's source has the tail on its
+   drain and ``vpre`` on its source, and at ff, 125 C it conducts in weak inversion
+   in proportion to the difference. Fix: four times the follower current and about
+   9 pF on ``vpre`` (56 mUI, 0.082 %).
+
+Slow recovery of vbias_acq
+   A jump of 10 acquisition codes (14 to 24, tt, 27 C) was still 0.81 % slow 20 ns
+   later, against the 0.1 % budget, and 0.04 % with ``vbias_acq`` held by an ideal
+   source. Cause: the units that switch draw their channel charge from ``vbias_acq``,
+   and the 17 pF MOS capacitor on the diode's conductance made a time constant near
+   20 ns. Fix: twice the diode current on twice the diode units and about 4 pF on the
+   line (-0.090 % at 20 ns), for about 0.27 mW more in the bias block.
 
 Frequencies read on the taps
    With 55 to 70 points a period and no cap on the step, a window at 260 MHz read the
