@@ -1,0 +1,68 @@
+EBERING start-up bench
+
+* Parameters
+* Supply ramp from zero
+.param tramp=100n
+
+* Supplies
+* vdda and vddd ramp together from zero through 1 ohm each. The bias enable is tied to
+* vddd as in the analog top, so it rises with the supply.
+vsupply supply 0 pwl(0 0 {tramp} {vdd})
+rvdda supply vdda 1
+rvddd supply vddd 1
+
+* Bias
+xbias vddd vbias_acq vbias_trk vdda 0 bias
+
+* Oscillator and one tap buffer a stage
+* Port order: acq_seg[6:0], acq_bin[2:0], trk[7:0]
+xdco code_clear code_clear code_clear code_set code_set code_set code_set code_clear code_clear code_clear
++ code_set code_clear code_clear code_clear code_clear code_clear code_clear code_clear vbias_acq vbias_trk
++ s0 s1 s2 s3 sb0 sb1 sb2 sb3 vdda 0 dco
+xtap0 s0 sb0 tap0 tap4 vdda 0 tap_buffer
+xtap1 s1 sb1 tap1 tap5 vdda 0 tap_buffer
+xtap2 s2 sb2 tap2 tap6 vdda 0 tap_buffer
+xtap3 s3 sb3 tap3 tap7 vdda 0 tap_buffer
+
+* Tap loads
+* TDC pin capacitance and wire on every tap; tap0 also clocks the counter and drives the
+* clk_out buffer with its output wire
+xload0 tap0 0 cparasitic c=50f
+xclkout clk_out tap0 vddd 0 sg13g2_buf_4
+xloadout clk_out 0 cparasitic c=50f
+xload1 tap1 0 cparasitic c=16f
+xload2 tap2 0 cparasitic c=16f
+xload3 tap3 0 cparasitic c=16f
+xload4 tap4 0 cparasitic c=11f
+xload5 tap5 0 cparasitic c=11f
+xload6 tap6 0 cparasitic c=11f
+xload7 tap7 0 cparasitic c=11f
+
+* Power-up codes through kit buffers on vddd
+* Acquisition 32 (segments 0 to 3 on) and tracking 128 (bit 7 on), the logic's reset codes.
+* One buffer holds the set bits and one the clear bits; the set buffer's input is vddd, so
+* the code lines follow the supply.
+xbuf_set code_set vddd vddd 0 sg13g2_buf_1
+xbuf_clear code_clear 0 vddd 0 sg13g2_buf_1
+
+* Bias current probes
+* One long NMOS on each bias line, its drain on its own copy of the supply ramp, stands
+* for a bank unit: its current follows the current that the line sets in the banks.
+vprobe_acq probe_acq 0 pwl(0 0 {tramp} {vdd})
+xprobe_acq probe_acq vbias_acq 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+vprobe_trk probe_trk 0 pwl(0 0 {tramp} {vdd})
+xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Analysis
+* No .ic and no uic: every source is zero at time zero, so the operating point is the
+* dead circuit, and the transient starts from it.
+.option klu reltol=2e-3
+.save v(vdda) v(tap0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail)
+.control
+set num_threads=1
+rusage totiter
+tran 10p 1u 0 40p
+rusage everything
+wrdata startup_wave.txt v(vdda) v(tap0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail)
+.endc
+.end

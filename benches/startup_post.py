@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Start-up figures"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+WAVE_FILE = "startup_wave.txt"
+LOG_FILE = "run.log"
+COLUMNS = ("vdda", "tap0", "i_probe_acq", "i_probe_trk", "vbias_acq", "vbias_trk", "tail")
+
+BIAS_WAIT_NS = 64 * 20.0
+SUPPLY_SHARE = 0.9
+BIAS_SHARE = 0.9
+BAND = 1e-3
+
+# the logic sees the DCO frequency over one reference period, so the settling check does too
+WINDOW_NS = 20.0
+# the final frequency and currents are averages over the end of the run, which must lie
+# wholly after the settling instant
+FINAL_NS = 100.0
+MIN_FINAL_EDGES = 20
+
+
+def final_mean(time, value, final_ns=FINAL_NS):
+    keep = time >= time[-1] - final_ns * 1e-9
+    return float(np.mean(value[keep]))
+
+
+def first_reaching(time, value, level):
+    """First time the value reaches the level, rising, interpolated."""
+    above = np.flatnonzero(value >= level)
+    if above.size == 0:
+        raise measure.MeasureError(f"never reaches {level:.4g}")
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    share = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def supply_instant(time, supply):
+    final = final_mean(time, supply)
+    if final < 0.5:
+        raise measure.MeasureError(f"the supply ends at {final:.3f} V")
+    return first_reaching(time, supply, SUPPLY_SHARE * final)
+
+
+def window_frequencies(edges, window_ns=WINDOW_NS):
+    """Frequency over the whole periods that span at least one window before each edge."""
+    window = window_ns * 1e-9
+    ends, values = [], []
+    for index, end in enumerate(edges):
+        first = np.searchsorted(edges, end - window, side="right") - 1
+        if first < 0:
+            continue
+        ends.append(end)
+        values.append((index - first) / (end - edges[first]))
+    return np.array(ends), np.array(values)
+
+
+def settling(time, tap, vdd, band=BAND, final_ns=FINAL_NS):
+    """Final frequency and the instant after which every window stays within the band."""
+    edges = measure.crossings(time, tap, vdd / 2, rising=True)
+    final_start = time[-1] - final_ns * 1e-9
+    final_edges = edges[edges >= final_start]
+    if final_edges.size < MIN_FINAL_EDGES:
+        raise measure.MeasureError(f"{final_edges.size} rising edges in the last {final_ns:g} ns: the ring does not run")
+    final = measure.frequency(final_edges)
+    ends, values = window_frequencies(edges)
+    outside = np.flatnonzero(np.abs(values / final - 1) > band)
+    if outside.size == 0:
+        raise measure.MeasureError("the first window is already settled: the run does not show the start")
+    settled_at = ends[outside[-1]]
+    if settled_at >= final_start:
+        raise measure.MeasureError(f"still {values[outside[-1]] / final - 1:+.2%} off at {settled_at * 1e9:.0f} ns: "
+                                   "the ring does not settle within the run")
+    return final, settled_at
+
+
+def moving_average(time, value, span_ns=WINDOW_NS):
+    """Average over the span centred on each sample, from the trapezoidal integral."""
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    half = span_ns * 1e-9 / 2
+    low = np.maximum(time - half, time[0])
+    high = np.minimum(time + half, time[-1])
+    return (np.interp(high, time, integral) - np.interp(low, time, integral)) / (high - low)
+
+
+def bias_instant(time, current):
+    """First time the averaged current reaches 90 % of its final value."""
+    average = moving_average(time, current)
+    final = final_mean(time, average)
+    if not final > 0:
+        raise measure.MeasureError("a bias probe carries no current at the end")
+    return first_reaching(time, average, BIAS_SHARE * final)
+
+
+def simulation_seconds(text):
+    """CPU seconds that ngspice counted for parsing and the analysis."""
+    parts = []
+    for label in ("Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time",
+                  "Total analysis time \\(seconds\\)"):
+        found = re.findall(rf"(?m)^{label} = ([0-9.eE+-]+)", text)
+        if not found:
+            raise measure.MeasureError(f"the log has no line '{label.replace(chr(92), '')}'")
+        parts.append(float(found[-1]))
+    return sum(parts)
+
+
+def figures(time, waves):
+    if waves.shape[1] != len(COLUMNS):
+        raise measure.MeasureError(f"{waves.shape[1]} signals, expected {len(COLUMNS)}")
+    signal = dict(zip(COLUMNS, waves.T))
+    supply_at = supply_instant(time, signal["vdda"])
+    vdd = final_mean(time, signal["vdda"])
+    final, settled_at = settling(time, signal["tap0"], vdd)
+    settle_ns = (settled_at - supply_at) * 1e9
+    if settle_ns <= 0:
+        raise measure.MeasureError("the ring settled before the supply reached 90 %")
+
+    # the probes' sources deliver the current, so it is negative in ngspice's sign
+    bias_acq_ns = (bias_instant(time, -signal["i_probe_acq"]) - supply_at) * 1e9
+    bias_trk_ns = (bias_instant(time, -signal["i_probe_trk"]) - supply_at) * 1e9
+    return {
+        "settle_ns": settle_ns,
+        "bias_ns": max(bias_acq_ns, bias_trk_ns),
+        "bias_acq_ns": bias_acq_ns,
+        "bias_trk_ns": bias_trk_ns,
+        "f_final_mhz": final / 1e6,
+        "bias_wait_margin": BIAS_WAIT_NS / settle_ns,
+        "supply_90_ns": supply_at * 1e9,
+    }
+
+
+def main(folder):
+    print(f"reading {WAVE_FILE} and {LOG_FILE} in {folder}", file=sys.stderr)
+    time, waves = measure.read_wrdata(os.path.join(folder, WAVE_FILE), columns=len(COLUMNS))
+    results = figures(time, waves)
+    log = os.path.join(folder, LOG_FILE)
+    if not os.path.isfile(log):
+        raise measure.MeasureError(f"{log}: no such file")
+    with open(log) as handle:
+        results["cpu_s"] = simulation_seconds(handle.read())
+    for name, value in results.items():
+        measure.print_figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    except measure.MeasureError as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        sys.exit(1)
