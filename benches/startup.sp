@@ -61,7 +61,7 @@ xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p 
 .control
 set num_threads=1
 rusage totiter
-tran 10p 1u 0 40p
+tran 10p 600n 0 40p
 rusage everything
 wrdata startup_wave.txt v(vdda) v(tap0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail)
 .endc
