@@ -26,7 +26,8 @@ xtap3 s3 sb3 tap3 tap7 vdda 0 tap_buffer
 
 * Tap loads
 * TDC pin capacitance and wire on every tap; tap0 also clocks the counter and drives the
-* clk_out buffer with its output wire
+* clk_out buffer with its output wire. These are lumped estimates, and the TDC and
+* counter themselves are left out, so their supply current does not load the ramp.
 xload0 tap0 0 cparasitic c=50f
 xclkout clk_out tap0 vddd 0 sg13g2_buf_4
 xloadout clk_out 0 cparasitic c=50f
@@ -56,7 +57,11 @@ xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p 
 * Analysis
 * No .ic and no uic: every source is zero at time zero, so the operating point is the
 * dead circuit, and the transient starts from it.
-.option klu reltol=2e-3
+* reltol stays at its default: with the loop bench's 2e-3 the ring's frequency wandered by
+* 0.2 % over hundreds of nanoseconds at ff, 27 C, with every bias node still, which the
+* 0.1 % band cannot tell from settling. The stop is fixed at 600 ns, and the last 100 ns
+* give the final values.
+.option klu
 .save v(vdda) v(tap0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail)
 .control
 set num_threads=1
