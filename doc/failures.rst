@@ -114,6 +114,59 @@ Bracketed node names
    ``wrdata`` refused ``v(xana.xtdc.sa[1])``. Cause: ngspice reads brackets as a
    vector index. Fix: probe names with brackets are quoted.
 
+Start-up
+--------
+
+Start-up run over its CPU
+   The first start-up deck (200 ns ramp, 1.5 us at a 25 ps maximum step, one kit
+   buffer for each code bit) took 502 s of CPU at typical against 3 minutes. Cause: the
+   step limit set all 60,000 time points, and the code buffers held 72 of the deck's
+   311 MOSFETs. Fix: a 100 ns ramp, a 40 ps step, one buffer for the set code bits and
+   one for the clear bits, and a fixed stop at 600 ns.
+
+Frequency wander read as settling
+   With the loop bench's ``reltol=2e-3`` the start-up run at ff, 27 C gave a settling
+   time of 315 ns, and the same deck run to 1 us never settled. Its 20 ns windows
+   wandered between 784.2 and 786.0 MHz from 400 ns on, while both bias lines and the
+   tail stayed within 10 uV. Cause: the relaxed tolerance, whose frequency error drifts
+   over hundreds of nanoseconds by more than the 0.1 % band. Fix: the default reltol,
+   with which the windows stay within 0.04 % and the run settles 218 ns after the ramp.
+   It costs 175 s of CPU there instead of 101 s.
+
+Tracking bias probe read the ring's ripple
+   A 1/4 um probe on ``vbias_trk``, which sits near 0.2 V, carried 0.06 to 0.17 uA
+   that followed the ring rather than the bias. Cause: in weak inversion its channel
+   current was smaller than the current that the ripple on the line couples through
+   its gate overlap. Fix: a probe of sixteen 0.3/1 um units, and probe currents
+   averaged over 20 ns centred on each sample before the 90 % point is taken.
+
+Analog top without an operating point at slow and fast
+   The whole analog top at fixed codes (acquisition 18, tracking 103) found no DC
+   operating point at ss, 1.14 V, 125 C. Dynamic gmin stepping, true gmin stepping,
+   source stepping and the transient fallback all failed after 9 minutes of CPU, with
+   every node at NaN. Earlier runs found the same at ff, 1.26 V, -40 C. Cause: a ring
+   has no stable DC state, and its balanced point (every ``s`` and ``s_b`` at 0.68 V at
+   ss, 0.79 V at ff) leaves both outputs of every tap buffer high, so clk_dco stands
+   still, high. The counter's ripple bits are TSPC toggle cells whose reset reaches
+   only the retime path. With the clock stopped, their dynamic nodes (``a`` and ``b``
+   in each bit, and the next bit's clock) can be left with no DC path to either rail,
+   so only leakage sets them. The counter alone, with clk_dco high, reset asserted and
+   fref low, failed the same way at ss, 125 C and converged at ff, -40 C only by source
+   stepping, with ``count[5]`` high under reset. The TDC alone with every tap high
+   converged at both corners, and so did the bias, ring and tap buffers alone. Fix,
+   shown on the calibration deck and not yet in ``benches/loop.py``: vddd is held at
+   zero in the operating point and ramps over 20 ns, while the ring already runs on
+   vdda from its settled bias (``.ic`` as before). The bias enable and the code drivers
+   are fed from vdda for this, and the reference and the reset release come after the
+   ramp. The digital blocks then start from a dead supply with their clock running, so
+   no dynamic node is set by leakage alone. The top then ran 60 ns at every corner with
+   no convergence failure: 499.9 MHz at typical (106 s of CPU), 427.7 MHz at ss, 125 C
+   (76 s) and 512.8 MHz at ff, -40 C (122 s), each over 30 to 60 ns. Ramping vdda and
+   vddd together from zero over 100 ns, as the start-up bench does, also ran (ss, 125
+   C: 290 ns, 288 s; ff, -40 C: 250 ns, 361 s), but the bias then settles within the
+   run, which adds 200 to 300 ns to every top deck. A reset that reaches every ripple
+   bit would also give the counter a DC state.
+
 TDC and counter
 ---------------
 
