@@ -47,8 +47,10 @@ xbuf_set code_set vddd vddd 0 sg13g2_buf_1
 xbuf_clear code_clear 0 vddd 0 sg13g2_buf_1
 
 * Bias current probes
-* One long NMOS on each bias line, its drain on its own copy of the supply ramp, stands
-* for a bank unit: its current follows the current that the line sets in the banks.
+* A kit NMOS on each bias line (1/4 um on the acquisition line, sixteen 0.3/1 um units on
+* the tracking line), its drain on its own copy of the supply ramp, stands for bank units,
+* so its current follows what the line sets in the banks. Its gate load is small beside
+* the lines' filter capacitors.
 vprobe_acq probe_acq 0 pwl(0 0 {tramp} {vdd})
 xprobe_acq probe_acq vbias_acq 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vprobe_trk probe_trk 0 pwl(0 0 {tramp} {vdd})

@@ -103,14 +103,14 @@ def bias_instant(time, current):
 
 def simulation_seconds(text):
     """CPU seconds that ngspice counted for parsing and the analysis."""
-    parts = []
+    seconds = 0.0
     for label in ("Netlist loading time", "Subckt and Param expansion time", "Netlist parsing time",
-                  "Total analysis time \\(seconds\\)"):
-        found = re.findall(rf"(?m)^{label} = ([0-9.eE+-]+)", text)
+                  "Total analysis time (seconds)"):
+        found = re.findall(rf"(?m)^{re.escape(label)} = ([0-9.eE+-]+)", text)
         if not found:
-            raise measure.MeasureError(f"the log has no line '{label.replace(chr(92), '')}'")
-        parts.append(float(found[-1]))
-    return sum(parts)
+            raise measure.MeasureError(f"the log has no line '{label}'")
+        seconds += float(found[-1])
+    return seconds
 
 
 def figures(time, waves):
