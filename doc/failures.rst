@@ -122,7 +122,8 @@ Start-up run over its CPU
    buffer for each code bit) took 502 s of CPU at typical against 3 minutes. Cause: the
    step limit set all 60,000 time points, and the code buffers held 72 of the deck's
    311 MOSFETs. Fix: a 100 ns ramp, a 40 ps step, one buffer for the set code bits and
-   one for the clear bits, and a fixed stop at 600 ns.
+   one for the clear bits, and a fixed stop at 600 ns. With the default reltol (below)
+   a run takes 89 to 180 s of CPU over the three corners at -40, 27 and 125 C.
 
 Frequency wander read as settling
    With the loop bench's ``reltol=2e-3`` the start-up run at ff, 27 C gave a settling
