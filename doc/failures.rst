@@ -115,8 +115,12 @@ No operating point at slow and fast
    fast (ff, 1.26 V, -40 C): dynamic and true gmin stepping and source stepping all
    failed, with singular matrices at nodes whose devices are all off (an input of a
    counter flop, a bank driver, a tap buffer). The oscillator alone solved. Without
-   KLU it failed the same way. Fix: ``.option rshunt=1e12`` in every deck of the loop
-   bench, a leak of about 1 pA a node; the top then solves at both corners.
+   KLU it failed the same way. Cause: at the ring's DC balance every tap buffer's
+   outputs sit high, so ``clk_dco`` stands still, and the internal nodes of the
+   counter's ripple bits, which reset does not reach, have no DC path to a rail; the
+   counter alone failed the same way at slow. Fix: ``.option rshunt=1e12`` in every
+   deck of the loop bench, a leak of about 1 pA a node, and the top then solves at
+   both corners. A reset that reaches every ripple bit would remove the cause.
 
 Time step too small at fast
    The ten-cycle transistor run at fast stopped 46 ns in with "Timestep too small"
@@ -277,6 +281,78 @@ Late count read at the slow corner's low end
    169 MHz came after clk_sys, so the logic read 26 of 71 samples one cycle late and
    2 wrong. The windowed samplers of the ripple counter settle before clk_sys there
    (71 of 71 read right), with outputs quiet 0.74 ns before the read.
+
+Fine step alternates and late stages misread (open)
+   Code density from one period at 600 MHz gave bin widths that alternate between
+   adjacent stages: 2.5 to 33 ps about a mean of 13.1 ps at ff (first ``tdc`` run at
+   fast, 1.0 ns high time, 97 % of a period covered), and 5.7 to 50.2 ps about
+   21.6 ps at typical (by-hand run with Gear and direct feeds, 1.55 ns high time,
+   largest phase gap 25.5 ps). DNL was 1.53 and 1.32 LSB, and the RTL decoder was off
+   by up to 9.0 and 6.0 fine steps. At typical the first change in a word came at the
+   same stage for E transitions up to 270 ps apart, so stages decide out of order.
+   The 18.3 ps step at ff came from the free-running delays of the two lines;
+   the sampling step found here is 13.1 ps, so the 19 bins span 248 ps, which matches
+   the 249 ps found by hand, under the 312.5 ps row.
+
+Top without an operating point at ss and ff
+   The ``tdc`` bench's deck, the whole top at fixed codes, found no operating point at
+   ss, 1.14 V, 125 C (gmin and source stepping failed near ``xtdc.fl[13]`` and a coarse
+   flop's ``sb``), and in most runs none at ff, 1.26 V, -40 C, where the transient
+   operating point also stopped with "timestep too small" at ``vdda``. Cause: at the
+   ring's DC balance every tap, E and both vernier lines sit near mid supply, where
+   the long inverter chains leave the Newton matrix nearly singular. A Johnson state
+   on the ring's nodes (``.ic``, every ``s`` low and every ``s_b`` high) finds the
+   point at ss but loses it at typical, where the counter's ripple chain then fails.
+   At ff, ``.option rshunt=1e9`` (1 nS from every node to ground) found it when
+   nothing else did. Fix: the bench tries a plain start, then the Johnson state, then
+   the Johnson state with the shunt, and keeps the first that converges.
+
+Runs stopped on a timestep (open)
+   Sweep runs stopped on "timestep too small" at ``vdda`` after 20 to 360 ns, at ff
+   and at typical, with trapezoidal and with Gear integration, with and without the
+   shunt, and at reltol 2e-3 and 1e-3, while runs of the same decks at every corner
+   also finished. With ``vdda`` and ``vddd`` straight from their own sources and Gear
+   integration a run at ff stopped at 285 ns on ``xtdc.sa[20]`` instead. Not fixed yet.
+
+Sweep stalled with Gear and direct feeds
+   A sweep at ff integrated by Gear, with ``vdda`` and ``vddd`` straight from their
+   sources, ran the ring at 601.5 MHz against 604.3 MHz in its oscillator run
+   (trapezoidal, 1 ohm feeds), so the phase advanced by under 1 ps a reference edge
+   instead of 8 ps and 162 edges covered 0.04 of a period. The two changes were not
+   tried apart. Fix: the sweep deck keeps the oscillator run's integration and feeds.
+
+Ring stalled after a start from zero
+   With the operating point skipped (``uic``) and the bias lines and tail started from
+   settled values, the ring ran two cycles and stopped for 23 ns at ff, and crept from
+   105 to 400 MHz over 50 ns at typical. The bench does not start that way.
+
+Sweep short of a whole period
+   The first ``tdc`` runs at ss and ff failed their own coverage check, with gaps of
+   12.1 and 50.2 ps in the swept phase. Cause: the reference period was set from the
+   oscillator run, and in place the ring ran 0.14 MHz slower at ff and drifted by
+   0.4 MHz over the sweep at ss, so the phase fell short of a whole period. Fix: an
+   8 ps grid, and enough edges to cover the period at a 1 ps slower advance a DCO
+   period (2 ps for a reference of an odd number of half periods). The ring's phase
+   at successive edges also wanders by a few ps (4 to 15 ps for an 8.5 ps advance at
+   typical), so the bench prints the largest gap and refuses only gaps over 20 ps.
+
+Words read before the last stages decided
+   At typical, with the reference high for 1.2 ns, 81 bits of 261 words were read
+   within a quarter of the supply from mid rail, and the last stages showed tails such
+   as ``0101`` that no E waveform gives. Cause: the words are read on the falling
+   reference edge, and the reference reaches the last flop about 1.0 ns after its
+   rising edge at typical (1.4 ns at ss), which left the flop too little time to
+   decide. Fix: a high time of 1.55 ns at typical, 1.85 ns at ss and 1.2 ns at ff.
+
+Vernier dead past its third stage at ss and 600 MHz (open)
+   In the first ``tdc`` run at ss, 1.14 V, 125 C (acquisition 41, 597.9 MHz in place,
+   201 reference edges over one period), ``fine[3]`` to ``fine[19]`` never rose, while
+   E switched rail to rail with intervals of 184 to 229 ps and ``fine[0]`` to
+   ``fine[2]`` followed it. The code density gave a span of 160 ps. The slow line has
+   not been probed yet. Its single-inverter stages, loaded by the 2.4 um flop inputs,
+   are the first suspect: a slow stage takes about 107 ps there (a fast stage of
+   63 ps, measured at ss, plus the 43.8 ps step), and the shortest E interval is only
+   1.7 times that.
 
 DCO and bias
 ------------
