@@ -93,7 +93,7 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 |---|---|---|
 | `ref_buffer` | `xschem/ref_buffer.sch` | Schmitt input and drivers for fref and clk_sys |
 | `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor, start-up, filter capacitors and mirrors for both banks |
-| `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits), 8-bit tracking bank, PMOS precharge on every bank switch, bit drivers |
+| `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits), 8-bit tracking bank, a PMOS and an NMOS precharge on every bank switch fed from `vpre`, a follower that holds `vpre` at the filtered tail, bit drivers of equal delay |
 | `tap_buffer` | `xschem/tap_buffer.sch` | swing-restoring level shifter and three inverters, one a stage |
 | `tdc` | `xschem/tdc.sch` | balanced XOR tree for E, coarse samplers through a replica of E's path, 20-stage vernier of twisted true and complement lines, one inverter a step, with 20 two-input sense-amplifier flops |
 | `counter` | `xschem/counter.sch` | 6-bit ripple counter on clk_dco with a windowed sampler on every bit, two-flop retime of fref |
