@@ -26,8 +26,9 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - high
      - The coarse samplers see taps 0 to 3 through a replica of E's path, and E is a
        balanced XOR from both tap polarities. Row ``tdc_decode``.
-     - The replica is in the ``tdc`` schematic and in the closed loop at the typical
-       corner. The ``tdc`` bench and ``tdc_decode`` come next (pending).
+     - The replica is in the ``tdc`` schematic and in the closed loop. At slow the
+       loop's ten-cycle run saw the decode about two taps off once, which the
+       ``tdc`` bench's decode row is meant to catch; ``tdc_decode`` is open.
    * - 2
      - E's eight intervals are unequal, and an integer-FCW lock only ever sees one,
        so a running normalisation gives a TDC gain of 0.7 to 1.9.
@@ -41,26 +42,28 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - At ff, 1.26 V, -40 C a 16-stage vernier spans 313 ps against 312.5 ps.
      - high
      - 20 vernier stages of about 28 ps.
-     - Built with 20 stages. Rows ``tdc_step`` and ``tdc_span`` come with the
-       ``tdc`` bench (pending).
+     - Built with 20 stages. First sweeps of one period at 600 MHz (not yet a CI
+       bench) found the vernier faulty at the corners: at ff the sampled bins
+       alternate 2.5 to 33 ps and span 248 ps, and at ss only three stages resolve.
+       Rows ``tdc_step`` and ``tdc_span`` stay open.
    * - 4
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so 700 MHz at slow
        gives 560 MHz after extraction.
      - high
      - At most 330 MHz with codes zero and at least 760 MHz with codes full, at the
        worst temperature of every corner, on the schematic with wire loads.
-     - ``dco`` bench, rows ``range_low`` and ``range_high`` at -40 and 125 C. Run by
-       hand at typical (met, 210.5 to 904.8 MHz); at ss the 760 MHz budget is missed
-       (645.4 MHz at -40 C, static run) and at ff 125 C the 330 MHz budget is missed
-       (365.4 MHz). The extracted rerun comes with the layout.
+     - ``dco`` bench, rows ``range_low`` and ``range_high`` at -40 and 125 C at every
+       corner: met, and the schematic budgets hold too (126.6 to 308.6 MHz with codes
+       zero, 813.5 to 1457.4 MHz with codes full, ``signoff sim`` at each corner). The
+       extracted rerun comes with the layout.
    * - 5
      - The constant-gm bias moves the ring by at least 0.32 %/K, and the named
        corners are not its extremes.
      - high
      - Range rows at -40 and 125 C at every corner; the model's code tables at
        three temperatures.
-     - ``dco`` bench at both temperatures, run by hand at typical. Crossings are not
-       run yet.
+     - ``dco`` and ``startup`` benches at -40 and 125 C at every corner, run through
+       ``signoff sim``. Crossings are not run yet.
    * - 6
      - Gains set once at calibration drift out of the bandwidth row with
        temperature (1.19 to 2.72 MHz).
@@ -95,9 +98,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - medium
      - Upper three acquisition bits as seven unary segments; units sized for the
        step error; ratio re-measured after each recentring.
-     - Segments built in the ``dco`` schematic. Row ``track_span_mismatch`` has not
-       run yet (the bench overruns its CI time); the ramp case comes with the logic
-       bench.
+     - Segments built in the ``dco`` schematic. Row ``track_span_mismatch`` is met
+       (worst of 8 samples 1.54); the ramp case comes with the logic bench.
    * - 11
      - Recentring ping-pongs when the span is under 1.33 steps.
      - medium
@@ -126,8 +128,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        included. The model's ramp applies that worst step error at recentrings whose
        ratio has not been measured yet.
      - Not met yet: the Pelgrom estimate beside the acquisition units in the ``dco``
-       schematic gives 1.4 to 1.8 MHz at 3 sigma before the glitch, and the measured
-       carry glitch is 108 mUI. The model's ramp case is on the pending list
+       schematic gives 1.5 MHz at 3 sigma before the glitch, and the ``dco`` bench
+       measures a carry glitch of 32 to 53 mUI. The model's ramp case is on the pending list
        (``model-ramp-step-error``).
    * - R2
      - No transistor run starts the bias or the ring from a dead supply, so a slow
@@ -135,9 +137,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - high
      - A transistor bench ramps supply and enable from zero at every corner and
        measures the time until the DCO settles; the model's cold start uses it.
-     - Not built yet: the bench is on the pending list (``bench-startup``). The
-       first closed-loop run met a related fault, a preset measured before the bias
-       had settled (``doc/failures.rst``).
+     - Built: the ``startup`` bench ramps both supplies and the enable from zero at
+       -40, 27 and 125 C at every corner, and row ``startup_settling`` holds BIAS_WAIT's
+       default against the settling time (margin 3.8 to 5.0 at typical). The model's
+       cold start comes with the model.
    * - R3
      - After an FCW change the integer error stays zero, so the DCO stays at the old
        frequency, and loss of lock has no exit.
@@ -170,8 +173,11 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Precharge sources and wells on ``vpre``, held at the tail's average by a
        buffer on vdda from a filtered copy of the tail; ``vbias_trk`` decoupled;
        equal bit-driver delays.
-     - Not built yet. The ``dco`` bench is to print both glitches at every corner,
-       and the ``step`` bench locks across 127 to 128 (comes with the model).
+     - Built: ``vpre`` from a follower on the filtered tail, an NMOS precharge beside
+       each PMOS, ``vbias_trk`` decoupled, equal bit drivers. The ``dco`` bench prints
+       both glitches at every corner: tracking 0.1 to 2.0 mUI (2.2 to 5.6 under
+       mismatch) and the worst carry 32 to 53 mUI, so the carry budget is still missed
+       (pending). The ``step`` bench comes with the model.
    * - 15
      - The ring settles over 60 to 100 ns after a start or a large code change
        (about 2 MHz at acquisition 17), while the first preset search measured over
@@ -181,8 +187,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        response. The DCO settles within 0.1 % 20 ns after any code change.
      - Built in the ``loop`` bench: every deck starts the bias lines and the tail
        from the last settled run, and the preset is measured in place on the whole
-       top (run at typical, see the README). The 20 ns settling target and the
-       model's step response are not met or built yet.
+       top. A lower impedance on ``vbias_acq`` brought the settling after the worst
+       carry to 11 to 14 ns at -40 C, but 25 to 29 ns at 125 C (``dco`` bench, every
+       corner), over the 20 ns target (pending). The model's step response is not
+       built yet.
    * - 16
      - Tail headroom caps the top frequency at ss: 645.3 MHz at -40 C with codes
        full against the 760 MHz budget. At ff, 125 C, codes zero give 365.4 MHz
@@ -190,8 +198,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - high
      - Wider ring inputs, acquisition units with a lower saturation voltage, more
        units at the top and fewer in the fixed source.
-     - Not built yet. Rows ``range_low`` and ``range_high`` at every corner stay
-       open.
+     - Built: wider ring and units, more units at the top. Both budgets hold at every
+       corner (see finding 4).
    * - 17
      - The first transistor loop sat at its reset codes for eight cycles, jumped to
        the preset, started about 4 MHz off and ended unlocked at 0.27 cycle after
@@ -227,13 +235,14 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        of the co-simulation's factor of two removed.
      - Partly built: KLU, ``xtrtol`` (the factor of two), lean TDC flops and a
        ripple counter; the rates are in ``doc/failures.rst`` and the CPU table in
-       the README. The short ``dco`` bench is not in yet.
+       the README. The ``dco`` bench takes 1.3 to 2.3 minutes a run. The co-simulated
+       loop still runs at about 1.5 s a nanosecond (pending).
    * - 21
      - The ``dco`` post script reads the working folder, so under ``signoff`` it
        never finds its waveforms.
      - high
      - Read ``$SIGNOFF_DIR``.
-     - Not in yet (comes with the short ``dco`` bench).
+     - Built: the post script reads ``$SIGNOFF_DIR`` and runs under ``signoff``.
    * - 22
      - The logic log's first line holds unknowns, so the bench's reader fails a
        finished run.
@@ -283,14 +292,19 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Settling within 0.1 % 20 ns after a code change; temperature runs measure the
        range ends and a few codes; mismatch runs the carries and the steps 0 to 1,
        1 to 2 and 3 to 4.
-     - Not built yet (short ``dco`` bench and DCO repairs).
+     - Built: temperature runs read the range ends and the steps from four codes,
+       mismatch runs every carry and the steps 0 to 1, 1 to 2 and 3 to 4, on windows
+       started from the tail's settled mean. Settling is still over 20 ns at 125 C.
    * - 29
      - At ss with codes full the tail is 0.26 V, below the precharge PMOS's
        threshold, so ``vpre`` alone does not remove the glitch there.
      - high
      - A tail floor of about 0.5 V at every corner with codes full, from wider ring
        inputs.
-     - Not built yet. The ``dco`` bench is to print the tail voltage at ss, -40 C.
+     - Not met: the ``dco`` bench prints the tail with codes full at every corner,
+       0.27 V at ss, 125 C, to 0.44 V at ff, -40 C. Wider ring inputs raised it little,
+       so an NMOS precharge beside each PMOS carries the precharge where the PMOS
+       cannot (pending).
    * - 30
      - A short ``step`` run sees only the start transient.
      - high

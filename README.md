@@ -32,15 +32,16 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz | 210.5 / 259.8 / 289.7 MHz at -40 / 27 / 125 C | `dco` deck and post script run by hand with the kit's typical models (not yet through `signoff`, whose 15 minutes it overruns) |
-| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz | 787.3 / 913.4 / 904.8 MHz at -40 / 27 / 125 C | as above |
-| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | 1.79 / 1.87 / 2.13 at -40 / 27 / 125 C | as above; the tracking-255 readings run up to 3.5 MHz high from short settling, so the ratio is up to 25 % high (static check at code 55: 1.81) |
-| Codes zero and full at ss, 1.14 V | at most 400, at least 600 MHz | 168.0 / 645.4 MHz at -40 C, 225.9 / 711.4 MHz at 125 C | static single-code runs by hand (the bench has not run at ss) |
-| Codes zero and full at ff, 1.26 V | at most 400, at least 600 MHz | 263.4 / 956.1 MHz at -40 C, 365.4 / 1117.6 MHz at 125 C | static single-code runs by hand (the bench has not run at ff) |
-| Acquisition step near 500 MHz | about 10 MHz | 11.1 MHz | static runs by hand, 27 C |
-| Code-change glitch, acquisition carry 32 to 31 / tracking 127 to 128 | 20 / 2 mUI (plan budget) | 108 / 54 mUI | one transient each by hand, 27 C: over budget, see `doc/failures.rst` |
-| DCO plus tap buffers supply, 500 MHz | 22 mW for the IP | 0.49 mW (bias 0.34 mW more) | static run by hand, 27 C |
-| Tracking span and gain near 500 MHz | about 2 steps, about 80 kHz | 22.9 MHz, 89.8 kHz per LSB | static runs by hand, 27 C |
+| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (plan budget 330) | 161.3 / 241.0 MHz at typical, 126.6 / 184.6 at slow, 204.8 / 308.6 at fast, at -40 / 125 C | `signoff sim signoff/ebering.toml dco` at each corner |
+| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (plan budget 760) | 989.4 / 1185.9 MHz at typical, 813.5 / 941.5 at slow, 1199.7 / 1457.4 at fast | the same runs |
+| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.63 at typical, 1.50 at slow, 1.71 at fast; 1.54 in the worst of 8 mismatch samples | the same runs |
+| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (plan budget) | 0.1 to 2.0 mUI over corners and temperatures, 2.2 to 5.6 under mismatch | the same runs |
+| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (plan budget) | 32 to 53 mUI, over budget | the same runs |
+| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (plan budget) | 0.27 V at slow, 125 C, to 0.44 V at fast, -40 C, under the floor | the same runs |
+| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (plan budget) | 11 to 14 ns at -40 C, 25 to 29 ns at 125 C | the same runs |
+| Tuning curves over all 128 windows | | 205.2 to 1160.5 MHz, worst span ratio 1.59 at acquisition 60 (`doc/tuning_typ.png`, written by the target) | `make dco-sweep`, typical, 27 C |
+| Settling from a supply ramp (`startup.bias_wait_margin`) | BIAS_WAIT (1.28 us) over the settling time, at least 1 | 3.80 to 5.02 at typical (settled 255 to 337 ns after the supply) | `signoff sim signoff/ebering.toml startup --corner typ` |
+| DCO, tap buffers and bias supply, 510 MHz | 22 mW for the IP | DCO 0.70 mW (with the `vpre` follower), tap buffers 0.29 mW, bias 0.61 mW | static run by hand, 27 C |
 | Vernier step in place | 15 to 45 ps | 23.0 ps | `loop` bench calibration point (`make loop`, schematic, 27 C) |
 | Tracking gain at acquisition code 18 | | 83.6 kHz per LSB | `loop` bench preset search in the same run |
 | Preset frequency error, measured in place | within about 0.35 MHz | 0.068 MHz (acquisition 18, tracking 103) | `loop` bench calibration point in the same run |
@@ -151,7 +152,8 @@ calibration, which will set these values themselves, come with the sequencer.
 
 | Bench | Source | Runs | Prints |
 |---|---|---|---|
-| `dco` | `benches/dco.sp`, `benches/dco_post.py` | tuning curves over every acquisition code at tracking codes 0 and 255, at -40 and 125 C at every corner, and 8 mismatch samples at typical | `f_min_mhz`, `f_max_mhz`, `track_over_acq` |
+| `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time. `make dco-sweep` runs all 128 windows at typical | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns` |
+| `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `bias_wait_margin` |
 | `loop` | `benches/loop.py`, `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then, at typical, the closed loop on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock; at slow and fast, a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors | `locked` and the figures behind it |
 
 At typical, `loop.locked` is 1 only when the first tracking error after the restart is
