@@ -579,6 +579,21 @@ def count_check(log, start, fcw, cycles):
 FIRST_MOVE = 2
 
 
+# the decoded phase must follow the waveform's within half a tap
+AGREEMENT_BOUND = 1 / 16
+
+
+def agreement_check(log, start, wave_error, wave_start, cycles):
+    """Largest gap between the phase change that the logic decoded and the change on the
+    waveform, cycle by cycle from the restart."""
+    if wave_start + cycles >= len(wave_error) or start + cycles >= len(log["phase_error"]):
+        raise BenchError(f"fewer than {cycles} cycles after the restart to compare")
+    logic = log["phase_error"][start:start + cycles + 1] - log["phase_error"][start]
+    wave = np.asarray(wave_error[wave_start:wave_start + cycles + 1]) - wave_error[wave_start]
+    gap = float(np.max(np.abs(logic - wave)))
+    return {"decode_gap_cycles": gap, "agree_ok": int(gap <= AGREEMENT_BOUND)}
+
+
 def correction_check(log, start, preset_tracking, cycles):
     """Sign of the loop's first correction and the error left after `cycles`.
 
@@ -689,6 +704,8 @@ def whole_lock(env, run, acquisition, tracking, start, gain, step, target):
     print(f"lock_cycle = {decision['lock_cycle']}")
     for name in ("analog_start_error_cycles", "analog_settled_pp_cycles", "analog_frequency_ppm"):
         measure.print_figure(name, analog[name])
+    agreed = agreement_check(log, decision["restart_cycle"], analog["error"], analog["start"], SHORT_CYCLES)
+    measure.print_figure("decode_gap_cycles", agreed["decode_gap_cycles"])
     measure.print_figure("loop_cpu_minutes", seconds / 60)
     measure.print_figure("loop_cpu_s_per_ns", seconds / (stop * 1e9))
     return decision["locked"]
@@ -716,6 +733,7 @@ def short_run(env, run, acquisition, tracking, start, gain, step, target):
     # on the waveform the error is counted the other way, so a correction of a positive
     # logic error shows as a negative move
     analog_ok = analog["analog_start_error_cycles"] * corrected["first_error_cycles"] < 0
+    agreed = agreement_check(log, restart, analog["error"], analog["start"], SHORT_CYCLES)
 
     measure.print_figure("preset_error_mhz", (preset_frequency(time_axis, waves, vdd, restart_time) - target) / 1e6)
     measure.print_figure("first_error_cycles", corrected["first_error_cycles"])
@@ -726,9 +744,11 @@ def short_run(env, run, acquisition, tracking, start, gain, step, target):
     print(f"short_count_max = {counted['count_max']}")
     print(f"short_count_ok = {counted['count_ok']}")
     print(f"short_sign_ok = {int(corrected['sign_ok'] and analog_ok)}")
+    measure.print_figure("short_decode_gap_cycles", agreed["decode_gap_cycles"])
+    print(f"short_agree_ok = {agreed['agree_ok']}")
     measure.print_figure("loop_cpu_minutes", seconds / 60)
     measure.print_figure("loop_cpu_s_per_ns", seconds / (stop * 1e9))
-    return int(counted["count_ok"] and corrected["sign_ok"] and analog_ok)
+    return int(counted["count_ok"] and corrected["sign_ok"] and analog_ok and agreed["agree_ok"])
 
 
 def main():

@@ -289,3 +289,38 @@ def test_gain_register_step_is_fine_at_both_ends():
 def test_gain_outside_the_range_is_refused(gain):
     with pytest.raises(loop.BenchError):
         loop.gain_register(gain)
+
+
+def agreement_case(gap_at=None, gap=0.0, cycles=12):
+    phase = 0.25 - 0.02 * np.arange(cycles)
+    wave = 0.1 - 0.02 * np.arange(cycles + 3)
+    if gap_at is not None:
+        phase[gap_at] += gap
+    return {"phase_error": phase}, wave
+
+
+def test_decode_that_follows_the_waveform_agrees():
+    log, wave = agreement_case()
+    result = loop.agreement_check(log, 0, wave, 0, 10)
+    assert result["decode_gap_cycles"] == pytest.approx(0.0, abs=1e-12)
+    assert result["agree_ok"] == 1
+
+
+@pytest.mark.parametrize("gap", [0.2, -0.2])
+def test_a_two_tap_misread_fails_either_way(gap):
+    log, wave = agreement_case(gap_at=10, gap=gap)
+    result = loop.agreement_check(log, 0, wave, 0, 10)
+    assert result["decode_gap_cycles"] == pytest.approx(0.2)
+    assert result["agree_ok"] == 0
+
+
+def test_half_rate_correction_fails():
+    log, wave = agreement_case()
+    log["phase_error"] = 0.25 - 0.01 * np.arange(12)
+    assert loop.agreement_check(log, 0, wave, 0, 10)["agree_ok"] == 0
+
+
+def test_too_short_a_waveform_fails():
+    log, wave = agreement_case()
+    with pytest.raises(loop.BenchError):
+        loop.agreement_check(log, 0, wave[:5], 0, 10)

@@ -170,7 +170,9 @@ The second run starts the transistors at the preset codes with the same 0.25-cyc
 and runs ten reference cycles. Every counter sample must add FCW within one edge
 (`short_count_ok`), the tracking code must move the way that corrects the error, the
 error must fall below half its first value, and the waveform must show the phase move
-the same way (`short_sign_ok`). `loop.locked` is 1 when both runs pass. The settling run
+the same way (`short_sign_ok`). The phase change that the logic decoded must follow the
+change on the waveform within 1/16 cycle, half a tap, at every cycle
+(`short_agree_ok`). `loop.locked` is 1 when both runs pass. The settling run
 is made at typical too, where it can be compared with the whole lock.
 
 CPU time on one thread at the typical corner, as measured:
