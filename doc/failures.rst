@@ -138,6 +138,18 @@ TDC misread in the ten-cycle run at slow (open)
    loop pulled the tracking code from 200 to 174. The run fails ``short_sign_ok``.
    Cause not found yet; the ``tdc`` bench's decode row at slow is the test for it.
 
+Preset off at slow after the DCO repair (open)
+   With the repaired DCO, the ten-cycle run at slow (acquisition 18, tracking 62) ran
+   1.06 MHz under the frequency that the calibration point had measured in place
+   (500.24 MHz at tracking 65, 40 ns of the top). The follower's filter and ``vpre``
+   are new slow nodes, and a 40 ns point may not see them settle at slow. Not fixed
+   yet; the loop corrects it, but the ten-cycle run starts with a growing error.
+
+Time step too small at fast after the DCO repair (open)
+   With the repaired DCO the ten-cycle run at fast stopped on "Timestep too small" at
+   226 ns, at reltol 1e-3. The ``tdc`` sweep runs met the same at random times at ff.
+   Not fixed yet.
+
 Bracketed node names
    ``wrdata`` refused ``v(xana.xtdc.sa[1])``. Cause: ngspice reads brackets as a
    vector index. Fix: probe names with brackets are quoted.
