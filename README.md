@@ -42,11 +42,12 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 | Tuning curves over all 128 windows | | 205.2 to 1160.5 MHz, worst span ratio 1.59 at acquisition 60 (`doc/tuning_typ.png`, written by the target) | `make dco-sweep`, typical, 27 C |
 | Settling from a supply ramp (`startup.bias_wait_margin`) | BIAS_WAIT (1.28 us) over the settling time, at least 1 | 3.80 to 5.02 at typical (settled 255 to 337 ns after the supply) | `signoff sim signoff/ebering.toml startup --corner typ` |
 | DCO, tap buffers and bias supply, 510 MHz | 22 mW for the IP | DCO 0.70 mW (with the `vpre` follower), tap buffers 0.29 mW, bias 0.61 mW | static run by hand, 27 C |
-| Vernier step in place | 15 to 45 ps | 23.0 ps | `loop` bench calibration point (`make loop`, schematic, 27 C) |
-| Tracking gain at acquisition code 18 | | 83.6 kHz per LSB | `loop` bench preset search in the same run |
-| Preset frequency error, measured in place | within about 0.35 MHz | 0.068 MHz (acquisition 18, tracking 103) | `loop` bench calibration point in the same run |
-| TDC decode against the waveform | | within 0.03 cycle of a constant offset over 10 reference edges, parity agreeing at every edge | one reference sweep of the whole analog top at fixed codes, schematic, 27 C, run by hand with an earlier TDC and bias mirror |
-| Closed-loop lock (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 38 after the restart, last 32 cycles within 0.034 cycle (TDC) and 0.015 cycle peak to peak on the waveform | `loop` bench in the same run, schematic, 27 C (`doc/lock_transient.png`) |
+| Vernier step in place | 15 to 45 ps | 22.7 ps | `loop` bench calibration point (`make loop`, schematic, 27 C) |
+| Tracking gain at acquisition code 14 | 40 to 160 kHz per LSB (GAIN) | 118.0 kHz per LSB | `loop` bench preset search in the same run |
+| Preset frequency error, measured in place | within about 0.35 MHz | -0.0001 MHz (acquisition 14, tracking 71) | `loop` bench in the same run |
+| Closed-loop lock (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 40 after the restart, last 32 cycles within 0.023 cycle (TDC) and 0.016 cycle peak to peak on the waveform | `loop` bench in the same run, schematic, 27 C (`doc/lock_transient.png`) |
+| Settling run around behavioural blocks fitted at typical | | lock flag from cycle 39, last 32 cycles within 0.023 cycle | `loop` bench in the same run |
+| Two runs at slow and fast (`loop.locked`) | 1 | both settling runs lock (cycle 39); the ten transistor cycles fail at slow (decoded phase 0.186 cycle off the waveform's) and stop on a time step at fast | `signoff sim signoff/ebering.toml loop --corner slow` and `--corner fast` |
 
 The phase-domain model, the TDC bench, the step bench (spur, power, model agreement),
 the logic bench and the OpenROAD flow come next; until then their rows are open.
