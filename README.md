@@ -45,7 +45,7 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 | Vernier step in place | 15 to 45 ps | 22.7 ps | `loop` bench calibration point (`make loop`, schematic, 27 C) |
 | Tracking gain at acquisition code 14 | 40 to 160 kHz per LSB (GAIN) | 118.0 kHz per LSB | `loop` bench preset search in the same run |
 | Preset frequency error, measured in place | within about 0.35 MHz | -0.0001 MHz (acquisition 14, tracking 71) | `loop` bench in the same run |
-| Closed-loop lock (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 40 after the restart, last 32 cycles within 0.023 cycle (TDC) and 0.016 cycle peak to peak on the waveform | `loop` bench in the same run, schematic, 27 C (`doc/lock_transient.png`) |
+| Closed-loop lock (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 40 after the restart, last 32 cycles within 0.023 cycle (TDC) and 0.016 cycle peak to peak on the waveform | `loop` bench in the same run, schematic, 27 C (`doc/lock_transient.png`); the clean-clone CI run gave the same figures |
 | Settling run around behavioural blocks fitted at typical | | lock flag from cycle 39, last 32 cycles within 0.023 cycle | `loop` bench in the same run |
 | Two runs at slow and fast (`loop.locked`) | 1 | both settling runs lock (cycle 39); the ten transistor cycles fail at slow (decoded phase 0.186 cycle off the waveform's) and stop on a time step at fast | `signoff sim signoff/ebering.toml loop --corner slow` and `--corner fast` |
 
@@ -176,23 +176,26 @@ change on the waveform within 1/16 cycle, half a tap, at every cycle
 (`short_agree_ok`). `loop.locked` is 1 when both runs pass. The settling run
 is made at typical too, where it can be compared with the whole lock.
 
-CPU time on one thread at the typical corner, as measured:
+CPU time on one thread, from the clean-clone CI run of `bash .ci/run` (each run's
+time from its first to its last file; every run is one ngspice thread, and `signoff`
+ran eight at a time on eight cores):
 
-| Run | CPU |
-|---|---|
-| `dco` bench, one corner and temperature | 22 minutes (1303 to 1326 s by hand at typical) |
-| `loop` bench, preset search (6 oscillator runs of 40 to 80 ns) | 1.3 minutes |
-| `loop` bench, calibration point (40 ns of the whole analog top) | 1.1 minutes |
-| `loop` bench, closed loop (1.02 us) | 25.7 minutes, 1.51 s of CPU a simulated nanosecond |
-| `loop` bench, whole | 28.4 minutes |
-| `make test` | about 1.5 minutes |
+| Bench | Runs | Each | Total | `minutes` |
+|---|---|---|---|---|
+| `dco`, temperature runs | 6 | 1.6 to 2.0 min | 10.8 min | 5 |
+| `dco`, mismatch samples | 8 | 2.6 to 3.0 min | 21.9 min | 5 |
+| `startup` | 9 | 2.0 to 3.9 min | 25.4 min | 10 |
+| `loop`, typical (whole lock) | 1 | 29.6 min (closed loop 26.7 min at 1.57 s a simulated ns) | 29.6 min | 40 |
+| `loop`, slow and fast (two runs) | 2 | 10.0 and 9.1 min | 19.1 min | 40 |
+| all of `signoff run` | 26 | | 107 CPU-minutes, 32 minutes of wall time | |
+| `make test` | | | about 1.5 min | |
 
-The `loop` figures are from the `make loop` run of the Results, with two other
-simulations running on the machine. Both benches are longer than planned (3 minutes
-for `dco`, 15 for the typical lock, and 1.0 s a nanosecond for the co-simulated loop).
-The `dco` bench sweeps 128 code windows of several periods each at 0.7 s of CPU a
-simulated nanosecond, so it overruns the 15 minutes that CI gives it and its rows
-stay open. The `loop` bench has 40 minutes in CI.
+Counted as the plan counts the budget (runs times `minutes`), the benches hold 280
+CPU-minutes against the plan's 245, and the `loop` bench's 40 minutes is over the
+plan's 25 for any run. The typical lock's CPU is over the plan's 15 minutes, and the
+co-simulated loop runs at about 1.5 s a nanosecond against the plan's 1.0, so the rate
+work goes on (`signoff/pending`, `loop-cpu`). `make dco-sweep` (all 128 windows at
+typical) took about 9 minutes of wall time on a loaded machine.
 
 ## Open items
 
