@@ -65,6 +65,14 @@ Loop still over its time after the lean cells (open)
    for every device, and the TDC with its vernier lines is still the largest block.
    Not fixed yet. The bench has 40 minutes in CI meanwhile.
 
+Looser voltage and current tolerances gave nothing
+   To cut the Newton iterations of the top (about 5.7 a time point at fixed codes),
+   40 ns of the calibration deck ran at vntol 1e-4 and abstol 1e-10, and at vntol
+   1e-5 and abstol 1e-11. The iterations went from 6,120 to 5,932 and 6,062 on the
+   same 1,060 time points, and the CPU from 56.6 s to 60.3 s and 66.8 s, so the
+   defaults stay. The time points are set by the 40 ps maximum step, not by the
+   truncation error.
+
 Ring fast for 60 ns after a start
    Started from the operating point, the oscillator at acquisition 17, tracking 189
    read 498.7 MHz over 20 to 40 ns, 496.7 MHz over 40 to 60 ns and 496.2 MHz from
