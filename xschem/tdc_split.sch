@@ -20,7 +20,7 @@ N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 3 0 {name=l3 sig_type=std_logic lab=vss}
 N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {0.52u sets the lead of c over t. Retune it with any change of the fast step or its load} -40 70 0 0 0.2 0.2 {}
+T {0.52u: c leads t by half the fall-rise difference of a fast step, so odd and even steps match within 10 ps} -40 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=MCP l=0.13u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3536p ad=0.3536p ps=2.76u pd=2.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 240 -30 240 -50 {lab=vddd}
 C {lab_pin.sym} 240 -50 1 0 {name=l5 sig_type=std_logic lab=vddd}
