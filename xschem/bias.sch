@@ -111,7 +111,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPA
 l=2u
 w=2u
 ng=1
-m=40
+m=16
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -124,12 +124,12 @@ N 20 400 40 400 {lab=vdda}
 C {lab_pin.sym} 40 400 0 1 {name=l28 lab=vdda}
 N 20 430 40 430 {lab=vbias_acq}
 C {lab_pin.sym} 40 430 0 1 {name=l29 lab=vbias_acq}
-T {20 x core current, about 450 uA: the diode conductance sets how fast vbias_acq recovers from the bank's gate charge, and at 225 uA a jump of 10 acquisition codes was still 0.8 % off 20 ns later} 150 380 0 0 0.25 0.25 {}
+T {8 x core current, about 180 uA: the bank's charge dummies keep switching units off vbias_acq, so the diode no longer needs the 450 uA that once sped its recovery} 150 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNA
 l=3u
 w=3u
 ng=1
-m=20
+m=8
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -142,7 +142,7 @@ N 20 600 40 600 {lab=vss}
 C {lab_pin.sym} 40 600 0 1 {name=l32 lab=vss}
 N 20 630 40 630 {lab=vss}
 C {lab_pin.sym} 40 630 0 1 {name=l33 lab=vss}
-T {20 acquisition units (3u/3u) as the diode, so the bank current is a geometric ratio} 150 580 0 0 0.25 0.25 {}
+T {8 acquisition units (3u/3u) as the diode, so the bank current is a geometric ratio} 150 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 400 0 0 {name=MPT
 l=2u
 w=1.6u
