@@ -217,10 +217,12 @@ foreach window $windows
     destroy all
   end
 
-* Take the period after the first
+* Take the third period
+* The second period still reads up to 0.09 % slow at 125 C, as the ring's swing and the
+* precharge supply find their level, which a settling band of 0.1 % cannot bear.
 * Weak: one period reads the span over the step within 2 % of two periods, and reruns
 * at ff, 125 C scatter by 5 %, where a step is under 1 % of the frequency.
-  set edges = 3
+  set edges = 4
 
 * Run the window, and again with the measured tail if the tail began 1.5 mV off its
 * mean; with a finer step if the ring ran faster than foreseen; and longer if the edges
@@ -243,8 +245,8 @@ foreach window $windows
     let tail_mean = (it[n-1] - vecmax(it*early))/(time[n-1] - vecmax(time*early))
     let freq = 0
     if rises >= $edges
-      meas tran span trig ring val=0 rise=2 targ ring val=0 rise=$edges > /dev/null
-      let freq = ($edges - 2)/span
+      meas tran span trig ring val=0 rise=3 targ ring val=0 rise=$edges > /dev/null
+      let freq = ($edges - 3)/span
     end
     let tries = $tries + 1
     set tries = "$&tries"

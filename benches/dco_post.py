@@ -65,12 +65,12 @@ def rising_edges(time, ring):
 def window(time, ring, tail):
     """Frequency, mean tail and time steps a period of one window.
 
-    The first rising edge ends the ring's start and is dropped; the frequency comes
-    from the first and last of the edges after it, as the deck measures it.
+    The first two rising edges end the ring's start and are dropped; the frequency
+    comes from the first and last of the edges after them, as the deck measures it.
     """
-    edges = rising_edges(time, ring)[1:]
+    edges = rising_edges(time, ring)[2:]
     if edges.size < 2:
-        raise measure.MeasureError(f"{edges.size + 1} rising edges, need 3")
+        raise measure.MeasureError(f"{edges.size + 2} rising edges, need 4")
     frequency = (edges.size - 1) / (edges[-1] - edges[0])
     inside = (time >= edges[0]) & (time <= edges[-1])
     span = time[inside]

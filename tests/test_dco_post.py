@@ -58,7 +58,7 @@ def write_columns(path, time, *columns):
     np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
 
 
-def write_window(folder, acq, track, frequency, tail=0.45, periods=3.6, step=None):
+def write_window(folder, acq, track, frequency, tail=0.45, periods=4.6, step=None):
     end = periods / frequency
     step = step or 1 / (80 * frequency)
     time, output = ring(window_phase(frequency, 0.98 * frequency), end, step=step)
@@ -174,9 +174,9 @@ def test_window_ignores_falling_edges_that_drift():
     assert measured == pytest.approx(frequency, rel=1e-4)
 
 
-def test_window_needs_three_rising_edges():
+def test_window_needs_four_rising_edges():
     frequency = 400e6
-    time, output = ring(window_phase(frequency, frequency), 1.5 / frequency)
+    time, output = ring(window_phase(frequency, frequency), 2.5 / frequency)
     with pytest.raises(measure.MeasureError, match="rising edges"):
         dco_post.window(time, output, np.zeros_like(time))
 
