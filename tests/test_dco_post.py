@@ -158,6 +158,15 @@ def test_window_frequency_skips_the_start(tmp_path):
     assert points == pytest.approx(80, rel=0.01)
 
 
+def test_window_frequency_skips_the_second_period():
+    frequency = 500e6
+    settled = 2.3 / (0.999 * frequency)
+    phase = lambda t: np.where(t < settled, -0.3 + 0.999 * frequency * t, 2.0 + frequency * (t - settled))
+    time, output = ring(phase, 4.6 / frequency)
+    measured, _, _ = dco_post.window(time, output, np.zeros_like(time))
+    assert measured == pytest.approx(frequency, rel=1e-4)
+
+
 def test_window_frequency_uses_rising_edges():
     frequency = 400e6
     time, output = ring(window_phase(frequency, frequency), 4.3 / frequency, duty=(0.3, 0.7))

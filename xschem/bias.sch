@@ -124,7 +124,7 @@ N 20 400 40 400 {lab=vdda}
 C {lab_pin.sym} 40 400 0 1 {name=l28 lab=vdda}
 N 20 430 40 430 {lab=vbias_acq}
 C {lab_pin.sym} 40 430 0 1 {name=l29 lab=vbias_acq}
-T {8 x core current, about 180 uA: the bank's charge dummies keep switching units off vbias_acq, so the diode no longer needs the 450 uA that once sped its recovery} 150 380 0 0 0.25 0.25 {}
+T {8 x core current, about 180 uA: with the bank's charge dummies a switching unit moves almost no charge on vbias_acq, so the diode no longer needs the 450 uA that once sped the line's recovery} 150 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MNA
 l=3u
 w=3u
@@ -207,7 +207,7 @@ N 1420 200 1440 200 {lab=vss}
 C {lab_pin.sym} 1440 200 0 1 {name=l46 lab=vss}
 N 1420 230 1440 230 {lab=vss}
 C {lab_pin.sym} 1440 230 0 1 {name=l47 lab=vss}
-T {MOS capacitor 10u x 10u x 3, about 4 pF: with the doubled diode current vbias_acq recovers from a unit's channel charge within a few ns. The 17 pF of the first cut turned each dip into a 20 ns drift} 1550 180 0 0 0.25 0.25 {}
+T {MOS capacitor 10u x 10u x 3, about 4 pF on vbias_acq. The 17 pF of the first cut turned each dip into a 20 ns drift} 1550 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 600 0 0 {name=C2
 model=cap_cmim
 w=10u
