@@ -414,15 +414,16 @@ Tap duty cycle
 
 Acquisition bias dip
    ``vbias_acq`` dipped about 2 mV for each unit switched and took 5 to 10 ns to
-   recover. Fix: a 17 pF MOS capacitor on the line. It later made the line slow, see
-   "Code inputs loaded by weight
+   recover. Fix: a 17 pF MOS capacitor on the line. It later made the line slow (see
+   "Slow recovery of vbias_acq"), and the charge dummies of "Gate charge on
+   vbias_acq" took the dip away at its source.
+
+Code inputs loaded by weight
    With one driver chain a switch finger, tracking bit 7 loaded its code input with
    sixteen driver inputs and bit 0 with one, so the logic's driver switched bit 7
    late and tracking 127 to 128 kicked -2.6 mUI at tt, 27 C. Fix: dummy driver inputs
    on every smaller bit up to the largest bit's finger count of its bank (-1.75 mUI,
    and 28 mUI instead of 32 on the carry 32 to 31).
-
-Slow recovery of vbias_acq".
 
 Tuning bench read the span low
    Interleaved tracking ends with 3 ns of settling read ``track_over_acq`` as 1.02
@@ -430,46 +431,156 @@ Tuning bench read the span low
    units switched off. The descending half still reads the tracking-255 end up to
    3.5 MHz high, so longer settling there is still to come.
 
-Code-change glitches over budget (open)
+Code-change glitches over budget
    The first cut kicked the phase by up to 108 mUI on an acquisition carry and by
    54 mUI on a tracking step 127 to 128, against plan budgets of 20 and 2 mUI. Cause:
    each unit that switched off took its inner node's charge from the tail into the
    ring through the precharge device. Fix: every precharge PMOS has its source and
-   well on ``vpre``, which a PMOS-input follower on vdda holds at the tail filtered by
-   a 7 ns RC, with an NMOS precharge beside each PMOS for the low tail of ss with
-   codes full. ``vbias_trk`` carries a MOS capacitor, and each switch finger has its
-   own driver chain, with dummy driver inputs so that every code input of a bank
-   carries the same load and every bit has the same delay. Measured against a run that
-   keeps its codes, both started from settled slow nodes, the kicks are now:
+   well on ``vpre``, which a PMOS-input follower on vdda holds near the filtered tail,
+   with an NMOS precharge beside each PMOS for the low tail of ss with codes full.
+   ``vbias_trk`` carries a MOS capacitor, and each switch finger has its own driver
+   chain, with dummy driver inputs so that every code input of a bank carries the
+   same load and every bit has the same delay. The worst carry still kicked 32 to
+   53 mUI in the ``dco`` bench and settled 25 to 29 ns after it at 125 C. Short decks
+   of the bias and the DCO alone (carry 16 to 15, tt, 125 C, 86 ns) split the rest:
+   with ``vbias_acq`` and ``vpre`` both held by ideal sources the carry kicked 5.5 mUI
+   and settled in 4.3 ns, and with either one ideal it still kicked about 25 mUI. The
+   two causes and their fixes are the next two notes. With both, the ``dco`` bench
+   gives:
 
-   ========================= ============ ============= ==========
-   Change                    tt, 27 C     ss, -40 C     ff, 125 C
-   ========================= ============ ============= ==========
-   Tracking 127 to 128       -1.75 mUI    -0.84 mUI (1) -1.67 mUI
-   Acquisition 32 to 31      28 mUI       17.6 mUI      53 mUI
-   ========================= ============ ============= ==========
+   ========== ===================== ===================== ==========================
+   Corner     Worst carry           Tracking 127 to 128   Within 0.1 % after the carry
+   ========== ===================== ===================== ==========================
+   typ        7.9 / 15.9 mUI        0.00 / 1.15 mUI       11.6 / 4.9 ns
+   slow       12.6 / 17.8 mUI       1.50 / 1.59 mUI       14.4 / 8.4 ns
+   fast       12.3 / 18.4 mUI       1.18 / 1.24 mUI       11.3 / 3.9 ns
+   ========== ===================== ===================== ==========================
 
-   Tracking steps are at acquisition 14, except (1), which is at acquisition 63 with
-   the tail at 0.30 V. The tracking step is within its 2 mUI at all three, while the
-   carry is still over its 20 mUI at tt and ff. With the earlier 3 pF follower, an
-   ideal ``vbias_acq`` took the carry at ff, 125 C from 73 to 57 mUI and an ideal
-   ``vpre`` to 39 mUI, so the gate charge of the switching units and the off units'
-   leakage into ``vpre`` are most of what is left.
+   Each pair is -40 / 125 C, from ``signoff sim signoff/ebering.toml dco`` at the
+   corner, and every worst carry is 15 to 16. The mismatch samples are in the README
+   and in "Carry 7 to 8 under mismatch".
+
+Gate charge on vbias_acq
+   A unit that switches off loses its channel, and the gate charge goes onto
+   ``vbias_acq``. One unit off (acquisition 17 to 16, tt, 125 C) lifted the line by
+   2.9 mV, which took about 5 ns to recover through the diode and kicked the ring by
+   36 mUI, as much as the carry 16 to 15, which lifted it by 2.7 mV. The area of the
+   excursion is the charge over the diode's conductance, so more capacitance cannot
+   help and more diode current costs bias power. Fix: a charge dummy beside every
+   unit, an NMOS of two thirds of the unit's gate area (3u/2u) with its gate on
+   ``vbias_acq`` and its source and drain on the complement of the switch gate, so its
+   channel forms as the unit's vanishes and the other way round. The single-unit step
+   then moved the line by 0.4 mV and kicked 17 mUI, with the dummies still on the
+   switch gate (next note).
+
+Dummies on the switch driver
+   The first charge dummies hung on the switch gate itself, whose second inverter
+   (0.15u and 0.3u a finger) then edged so slowly that a carry's units turning on
+   lagged those turning off, and the carry 16 to 15 at tt, 125 C kicked -64 mUI. Fix:
+   each dummy has its own inverter from the inverted bit, and the acquisition bank's
+   second inverters are twice as wide (0.3u and 0.6u), which moved the carry at ss,
+   125 C by about 4 mUI.
+
+Off units led by a drooping vpre
+   An off unit's inner node sits at ``vpre``, with the tail on the drain of its source
+   device, which conducts in weak inversion in proportion to the tail minus ``vpre``.
+   A carry's units that switch off take their inner nodes' charge from ``vpre``, which
+   then follows the 7 ns tail filter and the follower's own lag back. At tt, 125 C the
+   carry 16 to 15 pulled ``vpre`` down by 11 mV, which was still 1 mV low 55 ns later,
+   and left the ring 0.1 % fast 18 ns after the carry. Four times the follower
+   current, a 1.5 ns filter and a third of the capacitance on ``vpre`` still left
+   24 mUI at ss, 125 C, where an ideal ``vpre`` gave 7.6 mUI. Fix: the follower's
+   feedback input is four times as wide as its other input, so ``vpre`` sits about
+   0.1 V above the filtered tail (offsets of 58 and 66 mV gave 11.6 and 9.8 mUI).
+   An off unit's source device then has its source on the tail side, its leak
+   saturates at a few times kT/q of drain voltage and no longer follows ``vpre``, and
+   the same carry kicked 7.9 mUI and settled in 6.1 ns. The leak now runs from
+   ``vpre`` into the tail and slows the ring by up to 0.8 % at low codes at ss, 125 C
+   (acquisition 15: 446.2 MHz against 449.6 MHz), which the tuning tables carry. The
+   follower's tail runs at about 360 uA, four times its former current, with 5 pF on
+   ``vpre`` instead of 15 pF and a 1.5 ns tail filter. With the offset, a quarter of
+   that current would cost the carry at ss, 125 C 2.4 mUI (14.1 against 11.7 mUI).
+
+Series switch on the tail side
+   A second switch between the tail and each unit, so that an off unit leaves the
+   tail altogether, made the carry 16 to 15 at tt, 125 C kick -63 mUI, and -77 mUI
+   with an ideal ``vbias_acq``. Its source sits near the tail, so it turned on late
+   in the rising gate edge and off early in the falling one, and the ring lost current
+   at every carry. It was not kept.
+
+Bias supply power
+   The bias block drew 0.61 mW at 27 C, 450 uA of it in the acquisition diode that had
+   been doubled to speed ``vbias_acq``'s recovery. With the charge dummies the line no
+   longer needs that conductance, so the diode is 8 units at about 180 uA and the block
+   draws 0.28 mW (0.31 mW with 9 units). The follower current that ``vpre`` needs is
+   in the DCO, which draws 0.98 mW at acquisition 14, tracking 71 (500.3 MHz, tt,
+   27 C) against 0.73 mW before. The follower's tail mirrors a quarter-size bias
+   diode, since a diode as large as the tail source cost 0.32 mW more for the same
+   carry.
+
+Window read on its second period
+   The ``dco`` bench read each window's frequency on the ring's second period after the
+   start. At 125 C that period ran up to 0.09 % slow against the end of the 30 ns
+   carry run that lands on the same code (tt, acquisition 15: 569.52 against
+   570.01 MHz), so a carry that had
+   settled read as 0.1 % off its window, ``settle_ns`` reached the end of the run and
+   the offset, integrated over 30 ns, added about 15 mUI to the kick. Fix: the deck
+   reads the third period, one more period a window. At ff, 125 C the third period
+   still reads 0.07 % under the end of the carry runs, because every window starts
+   ``vbias_acq`` from its operating point with codes full, and in oscillation at
+   acquisition 15 the line creeps 0.3 mV higher over 30 ns through the 8-unit diode
+   (the window read 706.25 MHz, and the same code held for 60 ns from the same start
+   ended at 706.58 MHz). Integrated over the carry run, that offset accounts for about 10 mUI of the
+   +18.4 mUI that the bench gives the carry 16 to 15 there. Starting each window's
+   bias lines from their own oscillating level would remove it.
 
 Tail below the PMOS threshold at ss (open)
    With codes full at ss, -40 C the tail sits near 0.30 V against the plan's floor of
    the PMOS threshold plus 0.1 V. Inputs four times as wide raised it by only 15 mV,
    and at any useful current it cannot pass about 0.45 V there, because the input
    threshold with its source on the tail is near 0.6 V at ss, -40 C and 1.14 V. The
-   NMOS precharge beside each PMOS keeps the off units precharged at that tail. The
-   floor is not met.
+   NMOS precharge beside each PMOS keeps the off units precharged at that tail, and
+   ``vpre`` now sits about 0.1 V above the tail, which is the precharge PMOS's drive.
+   The floor is not met. Three more tries, each with codes full at ss, 125 C and
+   ss, -40 C (the lowest tail and the lowest top frequency), against 0.269 V and
+   0.296 V with 940 and 814 MHz:
+
+   ======================================== ================= =================
+   Try                                      ss, 125 C         ss, -40 C
+   ======================================== ================= =================
+   Ring inputs 40u instead of 20u           0.306 V, 731 MHz  0.328 V, 591 MHz
+   Inputs in an isolbox, body on the tail   0.278 V, 952 MHz  0.306 V, 821 MHz
+   Inputs at L = 0.13u instead of 0.18u     0.264 V, 978 MHz  0.282 V, 834 MHz
+   ======================================== ================= =================
+
+   Wider inputs lift the tail by 30 to 40 mV and take the top frequency under the
+   760 MHz budget (and under 600 MHz at ss, -40 C), the isolated well removes the body
+   effect and gains only 9 mV, and shorter inputs speed the ring and lower the tail.
+   At codes full the acquisition units run out of saturation, so the tail settles
+   where the ring's inputs and the bank in its linear region pass the same current,
+   and the inputs cannot pass that current with 0.5 V on their sources at 1.14 V.
+
+Carry 7 to 8 under mismatch (open)
+   The 8 mismatch samples at tt, 27 C take their worst carry at 7 to 8, where the step
+   is 5.4 % of the frequency, and kick 20.6 to 23.4 mUI against 20, always on the step
+   up (-20.6 to -23.4 mUI, against +1.9 to +5.4 mUI down). The nominal circuit gives
+   -22.7 and +8.9 mUI on the same carry. With ``vpre`` and ``vbias_acq`` both ideal it
+   still gave -28.0 mUI, so the ring itself takes about 0.4 cycle to pass from the old
+   frequency to the new one, and the kick goes with the step over the frequency. Tries
+   on the nominal carry: a second inverter with a 0.15u NMOS, so units turn off after
+   the others turn on (-24.3 and +7.6 mUI), ``vpre`` 58 mV instead of 0.1 V above the
+   tail (-22.5 mUI), and the 7 ns tail filter back (-21.8 and +7.6 mUI). A 3u by 3u
+   MIM capacitor from each unit's dummy node to the tail, to hand the tail its change
+   of charge, made the carry 15 to 16 at ss, 125 C worse (-42.6 instead of -27.9 mUI),
+   since the 8 units turning on and the 7 turning off never edge at the same instant.
 
 Follower offset and slow start of vpre
    Started from the operating point, ``vpre`` needs over 50 ns to settle, which read
    as a false -1 MHz step in the first glitch runs. Fix: ``vpre`` and the filter node
    are in the loop bench's slow nodes, and glitch runs start from a 120 ns settled run
-   and are compared with a run that keeps its codes. Settled, the follower sits
-   0.2 to 8 mV below the tail (ss, -40 C to ff, 125 C).
+   and are compared with a run that keeps its codes. The follower then sat 0.2 to 8 mV
+   below the tail (ss, -40 C to ff, 125 C). It now sits about 0.1 V above it by design
+   and settles within a few nanoseconds (see "Off units led by a drooping vpre").
 
 Droop of vpre after a carry
    With a 3 pF capacitor and about 22 uA in the follower, ``vpre`` fell by 21 mV when
@@ -478,7 +589,9 @@ Droop of vpre after a carry
    and 0.015 % with an ideal ``vpre``. Cause: an off unit's source has the tail on its
    drain and ``vpre`` on its source, and at ff, 125 C it conducts in weak inversion
    in proportion to the difference. Fix: four times the follower current and about
-   9 pF on ``vpre`` (56 mUI, 0.082 %).
+   9 pF on ``vpre`` (56 mUI, 0.082 %). The large capacitor made ``vpre`` slow in turn,
+   and holding ``vpre`` above the tail replaced it (see "Off units led by a drooping
+   vpre").
 
 Slow recovery of vbias_acq
    A jump of 10 acquisition codes (14 to 24, tt, 27 C) was still 0.81 % slow 20 ns
@@ -487,6 +600,17 @@ Slow recovery of vbias_acq
    and the 17 pF MOS capacitor on the diode's conductance made a time constant near
    20 ns. Fix: twice the diode current on twice the diode units and about 4 pF on the
    line (-0.090 % at 20 ns), for about 0.27 mW more in the bias block.
+
+Jump of 10 codes with the 8-unit diode (open)
+   With the charge dummies and the diode back at 8 units, the jump 14 to 24 (tt, 27 C,
+   70 ns deck of the bias and the DCO) lifted ``vbias_acq`` by about 10 mV for a moment
+   and left it 2.2 mV high 2 ns later, and the ring was 0.28 % fast 14 ns after the
+   change and 0.15 % fast 20 ns after it, against the 0.1 % budget. Sixteen units turn on and six off, and the dummies of two thirds of
+   the unit's gate hand back more charge than the units take. Dummies of half the
+   unit's gate (3u/1.5u) turned it into an undershoot of 0.27 % and 0.16 %, so the
+   right size lies between, and the line's slower recovery on the smaller diode
+   (about 8 ns) is the rest. The ``dco`` bench steps single carries only and does not
+   see this.
 
 Frequencies read on the taps
    With 55 to 70 points a period and no cap on the step, a window at 260 MHz read the

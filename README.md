@@ -32,22 +32,25 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (plan budget 330) | 161.3 / 241.0 MHz at typical, 126.6 / 184.6 at slow, 204.8 / 308.6 at fast, at -40 / 125 C | `signoff sim signoff/ebering.toml dco` at each corner |
-| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (plan budget 760) | 989.4 / 1185.9 MHz at typical, 813.5 / 941.5 at slow, 1199.7 / 1457.4 at fast | the same runs |
-| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.63 at typical, 1.50 at slow, 1.71 at fast; 1.54 in the worst of 8 mismatch samples | the same runs |
-| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (plan budget) | 0.1 to 2.0 mUI over corners and temperatures, 2.2 to 5.6 under mismatch | the same runs |
-| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (plan budget) | 32 to 53 mUI, over budget | the same runs |
-| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (plan budget) | 0.27 V at slow, 125 C, to 0.44 V at fast, -40 C, under the floor | the same runs |
-| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (plan budget) | 11 to 14 ns at -40 C, 25 to 29 ns at 125 C | the same runs |
+| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (plan budget 330) | 161.4 / 241.0 MHz at typical, 126.7 / 184.5 at slow, 204.9 / 308.5 at fast, at -40 / 125 C; 201.1 to 210.3 in 8 mismatch samples at typical, 27 C | `signoff sim signoff/ebering.toml dco` at each corner |
+| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (plan budget 760) | 989.4 / 1185.7 MHz at typical, 813.1 / 941.6 at slow, 1199.7 / 1457.2 at fast; 1140.5 to 1180.1 in the samples | the same runs |
+| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.64 at typical, 1.52 at slow, 1.76 at fast; 1.54 in the worst sample | the same runs |
+| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (plan budget) | 0.0 / 1.15 mUI at typical, 1.50 / 1.59 at slow, 1.18 / 1.24 at fast; 1.49 to 5.24 in the samples, over budget in 6 of 8 | the same runs |
+| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (plan budget) | 7.9 / 15.9 mUI at typical, 12.6 / 17.8 at slow, 12.3 / 18.4 at fast (carry 15 to 16); 20.6 to 23.4 in the samples (carry 7 to 8), over budget | the same runs |
+| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (plan budget) | 0.369 / 0.321 V at typical, 0.296 / 0.268 at slow, 0.444 / 0.378 at fast; 0.316 to 0.327 in the samples, under the floor | the same runs |
+| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (plan budget) | 11.6 / 4.9 ns at typical, 14.4 / 8.4 at slow, 11.3 / 3.9 at fast; 7.8 to 13.7 in the samples | the same runs |
 | Tuning curves over all 128 windows | | 205.2 to 1160.5 MHz, worst span ratio 1.59 at acquisition 60 (`doc/tuning_typ.png`, written by the target) | `make dco-sweep`, typical, 27 C |
-| Settling from a supply ramp (`startup.bias_wait_margin`) | BIAS_WAIT (1.28 us) over the settling time, at least 1 | 3.80 to 5.02 at typical (settled 255 to 337 ns after the supply) | `signoff sim signoff/ebering.toml startup --corner typ` |
-| DCO, tap buffers and bias supply, 510 MHz | 22 mW for the IP | DCO 0.70 mW (with the `vpre` follower), tap buffers 0.29 mW, bias 0.61 mW | static run by hand, 27 C |
+| Settling from a supply ramp (`startup.bias_wait_margin`) | BIAS_WAIT (1.28 us) over the settling time, at least 1 | 6.84 / 4.10 / 7.37 at typical, -40 / 27 / 125 C (settled 187 / 312 / 174 ns after the supply) | `signoff sim signoff/ebering.toml startup --corner typ` |
+| DCO, tap buffers and bias supply, 500 MHz | 22 mW for the IP (plan budgets: DCO 2, bias 0.3) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW, bias 0.28 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C |
 | Vernier step in place | 15 to 45 ps | 22.7 ps | `loop` bench calibration point (`make loop`, schematic, 27 C) |
 | Tracking gain at acquisition code 14 | 40 to 160 kHz per LSB (GAIN) | 118.0 kHz per LSB | `loop` bench preset search in the same run |
 | Preset frequency error, measured in place | within about 0.35 MHz | -0.0001 MHz (acquisition 14, tracking 71) | `loop` bench in the same run |
 | Closed-loop lock (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 40 after the restart, last 32 cycles within 0.023 cycle (TDC) and 0.016 cycle peak to peak on the waveform | `loop` bench in the same run, schematic, 27 C (`doc/lock_transient.png`); the clean-clone CI run gave the same figures |
 | Settling run around behavioural blocks fitted at typical | | lock flag from cycle 39, last 32 cycles within 0.023 cycle | `loop` bench in the same run |
 | Two runs at slow and fast (`loop.locked`) | 1 | both settling runs lock (cycle 39); the ten transistor cycles fail at slow (decoded phase 0.186 cycle off the waveform's) and stop on a time step at fast | `signoff sim signoff/ebering.toml loop --corner slow` and `--corner fast` |
+
+The tuning curves and the `loop` rows were measured on the DCO before its charge dummies
+and the raised `vpre`, and have not been rerun on the present DCO.
 
 The phase-domain model, the TDC bench, the step bench (spur, power, model agreement),
 the logic bench and the OpenROAD flow come next; until then their rows are open.
@@ -95,7 +98,7 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 |---|---|---|
 | `ref_buffer` | `xschem/ref_buffer.sch` | Schmitt input and drivers for fref and clk_sys |
 | `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor, start-up, filter capacitors and mirrors for both banks |
-| `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits), 8-bit tracking bank, a PMOS and an NMOS precharge on every bank switch fed from `vpre`, a follower that holds `vpre` at the filtered tail, bit drivers of equal delay |
+| `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits) with a charge dummy beside every unit, 8-bit tracking bank, a PMOS and an NMOS precharge on every bank switch fed from `vpre`, a follower that holds `vpre` about 0.1 V above the filtered tail, bit drivers of equal delay |
 | `tap_buffer` | `xschem/tap_buffer.sch` | swing-restoring level shifter and three inverters, one a stage |
 | `tdc` | `xschem/tdc.sch` | balanced XOR tree for E, coarse samplers through a replica of E's path, 20-stage vernier of twisted true and complement lines, one inverter a step, with 20 two-input sense-amplifier flops |
 | `counter` | `xschem/counter.sch` | 6-bit ripple counter on clk_dco with a windowed sampler on every bit, two-flop retime of fref |
@@ -196,6 +199,10 @@ plan's 25 for any run. The typical lock's CPU is over the plan's 15 minutes, and
 co-simulated loop runs at about 1.5 s a nanosecond against the plan's 1.0, so the rate
 work goes on (`signoff/pending`, `loop-cpu`). `make dco-sweep` (all 128 windows at
 typical) took about 9 minutes of wall time on a loaded machine.
+
+Since that CI run, the `dco` deck reads each window on its third period instead of its
+second. By hand, on a loaded machine, a temperature run then took 1.4 to 2.4 minutes of
+CPU and a mismatch sample 2.2 to 4.2 minutes (`ps` on each ngspice run).
 
 ## Open items
 
