@@ -574,6 +574,18 @@ Carry 7 to 8 under mismatch (open)
    of charge, made the carry 15 to 16 at ss, 125 C worse (-42.6 instead of -27.9 mUI),
    since the 8 units turning on and the 7 turning off never edge at the same instant.
 
+Tracking 127 to 128 under mismatch (open)
+   The 8 mismatch samples at tt, 27 C give ``glitch_track_mui`` 1.49 to 5.24 against
+   2, while every corner without mismatch gives at most 1.59. The bench judges the
+   ring after the change against the bank's mean step (the span over 255), so the
+   step's own error at mid-scale, integrated over the seven periods that the run
+   follows, reads as a kick. A mismatch run of the bias and the DCO at acquisition 15
+   (seed 2, 60 ns) stepped 127 to 128 by -254.7 kHz against a mean step of 117.4 kHz,
+   -3.2 LSB, and kicked -1.34 mUI against that actual step over the same seven
+   periods. The units are 0.3u/1u in weak inversion, and bit 7 against bits 0 to 6 is
+   estimated at about 1.6 LSB at one sigma. Not repaired: either the bench reads the step after
+   the change from a longer follow, or the tracking units grow.
+
 Follower offset and slow start of vpre
    Started from the operating point, ``vpre`` needs over 50 ns to settle, which read
    as a false -1 MHz step in the first glitch runs. Fix: ``vpre`` and the filter node
