@@ -77,6 +77,19 @@ dco-sweep: deps netlists
 	cd $(DCO_SWEEP) && ngspice -b -D dco_sweep=1 run.sp > run.log 2>&1
 	$(PYTHON) benches/dco_post.py --sweep $(DCO_SWEEP)
 
+# Crossing corners outside CI, each bench at its worst temperature (doc/crossings.rst)
+# Mismatch samples belong to the typical corner, so --samples 0 leaves them out.
+.PHONY: crossings
+CROSSINGS := signoff sim benches/crossings.toml
+CROSSING_OPTIONS := -j 2 --samples 0
+crossings: deps netlists
+	$(CROSSINGS) dco startup loop $(CROSSING_OPTIONS) --corner slow_cold --at temp=-40 --out build/crossings/slow_cold
+	$(CROSSINGS) dco startup loop $(CROSSING_OPTIONS) --corner fast_hot_low --at temp=125 --out build/crossings/fast_hot_low
+	$(CROSSINGS) dco $(CROSSING_OPTIONS) --corner slow_bcs --at temp=125 --out build/crossings/slow_bcs_hot
+	$(CROSSINGS) startup loop $(CROSSING_OPTIONS) --corner slow_bcs --at temp=-40 --out build/crossings/slow_bcs_cold
+	$(CROSSINGS) dco startup $(CROSSING_OPTIONS) --corner fast_wcs --at temp=-40 --out build/crossings/fast_wcs_cold
+	$(CROSSINGS) loop $(CROSSING_OPTIONS) --corner fast_wcs --at temp=125 --out build/crossings/fast_wcs_hot
+
 signoff: netlists
 	signoff run signoff/ebering.toml
 

@@ -156,6 +156,7 @@ calibration, which will set these values themselves, come with the sequencer.
 | `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time. `make dco-sweep` runs all 128 windows at typical | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns` |
 | `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `bias_wait_margin` |
 | `loop` | `benches/loop.py`, `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then, at typical, the closed loop on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock; at slow and fast, a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors | `locked` and the figures behind it |
+| `crossings` | `make crossings`, `benches/crossings.toml` | `dco`, `startup` and `loop` once at each crossing corner, outside CI | the same figures, recorded in `doc/crossings.rst` |
 
 At typical, `loop.locked` is 1 only when the first tracking error after the restart is
 at least 0.2 cycle, the lock flag is set and held to the end, and the phase error stays
