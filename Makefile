@@ -78,17 +78,22 @@ dco-sweep: deps netlists
 	$(PYTHON) benches/dco_post.py --sweep $(DCO_SWEEP)
 
 # Crossing corners outside CI, each bench at its worst temperature (doc/crossings.rst)
-# Mismatch samples belong to the typical corner, so --samples 0 leaves them out.
+# Mismatch samples belong to the typical corner, so --samples 0 leaves them out. Every
+# run goes ahead when another fails, and the target fails at the end if any did.
 .PHONY: crossings
 CROSSINGS := signoff sim benches/crossings.toml
 CROSSING_OPTIONS := -j 2 --samples 0
+CROSSING_RUNS := "slow_cold -40 dco startup loop" "fast_hot_low 125 dco startup loop" \
+	"slow_bcs 125 dco" "slow_bcs -40 startup loop" "fast_wcs -40 dco startup" "fast_wcs 125 loop"
 crossings: deps netlists
-	$(CROSSINGS) dco startup loop $(CROSSING_OPTIONS) --corner slow_cold --at temp=-40 --out build/crossings/slow_cold
-	$(CROSSINGS) dco startup loop $(CROSSING_OPTIONS) --corner fast_hot_low --at temp=125 --out build/crossings/fast_hot_low
-	$(CROSSINGS) dco $(CROSSING_OPTIONS) --corner slow_bcs --at temp=125 --out build/crossings/slow_bcs_hot
-	$(CROSSINGS) startup loop $(CROSSING_OPTIONS) --corner slow_bcs --at temp=-40 --out build/crossings/slow_bcs_cold
-	$(CROSSINGS) dco startup $(CROSSING_OPTIONS) --corner fast_wcs --at temp=-40 --out build/crossings/fast_wcs_cold
-	$(CROSSINGS) loop $(CROSSING_OPTIONS) --corner fast_wcs --at temp=125 --out build/crossings/fast_wcs_hot
+	@failed=""; \
+	for run in $(CROSSING_RUNS); do \
+	  set -- $$run; corner=$$1; temp=$$2; shift 2; \
+	  echo "crossing $$corner at $$temp C: $$*"; \
+	  $(CROSSINGS) $$* $(CROSSING_OPTIONS) --corner $$corner --at temp=$$temp \
+	    --out build/crossings/$${corner}_$$temp || failed="$$failed $${corner}_$$temp"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings with a failed run:$$failed"; exit 1; fi
 
 signoff: netlists
 	signoff run signoff/ebering.toml
