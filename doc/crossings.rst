@@ -77,8 +77,10 @@ Results
 Every figure comes from the schematics (xschem netlists with junction areas and
 estimated wire loads), from one ``signoff sim`` run of the bench at the corner and
 temperature of its column. The runs were made on commit 00e7e38, whose circuits and
-benches are those of 84ffc4d. The CPU is that of the whole ``signoff sim`` command on
-one thread. A limit is the specification's row where one is named, and otherwise the
+benches are those of 84ffc4d, and ``make crossings`` on 8242ead and 29525c7 gave the
+same figures. The CPU is that of the whole ``signoff sim`` command on one thread. The
+whole target took 48 CPU-minutes and 38 minutes of wall time, two simulations at a
+time on a loaded machine. A limit is the specification's row where one is named, and otherwise the
 plan's budget or the bench's own check.
 
 At ``slow_cold`` the ``dco`` and ``startup`` benches repeat runs that CI already
