@@ -80,13 +80,13 @@ temperature of its column. The runs were made on commit 00e7e38, whose circuits 
 benches are those of 84ffc4d, and ``make crossings`` on 8242ead and 29525c7 gave the
 same figures. The CPU is that of the whole ``signoff sim`` command on one thread. The
 whole target took 48 CPU-minutes and 38 minutes of wall time, two simulations at a
-time on a loaded machine. A limit is the specification's row where one is named, and otherwise the
-plan's budget or the bench's own check.
+time on a loaded machine. A limit is the specification's row where one is named, and
+otherwise the plan's budget or the bench's own check.
 
 At ``slow_cold`` the ``dco`` and ``startup`` benches repeat runs that CI already
-makes, since their rows sweep -40 C at the slow corner. Their figures equal CI's
-(126.64 and 813.49 MHz for the range ends), which shows that the crossing
-configuration gives the sign-off's models and parameters.
+makes, since their rows sweep -40 C at the slow corner. Their range ends (126.64 and
+813.49 MHz) agree with CI's slow figures at -40 C in the README, which shows that the
+crossing configuration gives the sign-off's models and parameters.
 
 .. list-table:: ``dco`` bench
    :header-rows: 1
