@@ -77,6 +77,24 @@ dco-sweep: deps netlists
 	cd $(DCO_SWEEP) && ngspice -b -D dco_sweep=1 run.sp > run.log 2>&1
 	$(PYTHON) benches/dco_post.py --sweep $(DCO_SWEEP)
 
+# Crossing corners outside CI, each bench at its worst temperature (doc/crossings.rst)
+# Mismatch samples belong to the typical corner, so --samples 0 leaves them out. Every
+# run goes ahead when another fails, and the target fails at the end if any did.
+.PHONY: crossings
+CROSSINGS := signoff sim benches/crossings.toml
+CROSSING_OPTIONS := -j 2 --samples 0
+CROSSING_RUNS := "slow_cold -40 dco startup loop" "fast_hot_low 125 dco startup loop" \
+	"slow_bcs 125 dco" "slow_bcs -40 startup loop" "fast_wcs -40 dco startup" "fast_wcs 125 loop"
+crossings: deps netlists
+	@failed=""; \
+	for run in $(CROSSING_RUNS); do \
+	  set -- $$run; corner=$$1; temp=$$2; shift 2; \
+	  echo "crossing $$corner at $$temp C: $$*"; \
+	  $(CROSSINGS) $$* $(CROSSING_OPTIONS) --corner $$corner --at temp=$$temp \
+	    --out build/crossings/$${corner}_$$temp || failed="$$failed $${corner}_$$temp"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings with a failed run:$$failed"; exit 1; fi
+
 signoff: netlists
 	signoff run signoff/ebering.toml
 
