@@ -98,7 +98,8 @@ def run_ngspice(run, name, text):
 
 
 def check_log(name, output):
-    """Refuse a run whose log reports an error, a fatal condition or a singular matrix.
+    """Refuse a run whose log reports an error, a fatal condition, a stopped transient or a
+    singular matrix.
 
     KLU can find the first Newton matrix of the operating point singular (a node whose
     devices are all off at zero volts); ngspice then steps gmin and converges. Such a
@@ -109,7 +110,7 @@ def check_log(name, output):
         lowered = line.lower()
         if "initial transient solution" in lowered:
             solved = True
-        if lowered.startswith("error") or "fatal" in lowered:
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
             raise BenchError(f"ngspice {name}: {line.strip()}")
         if "singular matrix" in lowered and (solved or "initial transient solution" not in output.lower()):
             raise BenchError(f"ngspice {name}: {line.strip()}")

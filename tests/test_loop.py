@@ -132,6 +132,13 @@ def test_log_faults_fail(log):
         loop.check_log("deck", "Circuit: x\n" + log)
 
 
+def test_stopped_transient_fails():
+    stop = (" Reference value :  2.25644e-07 Reference value :  2.25764e-07doAnalyses: TRAN:  Timestep too small;"
+            " time = 2.25764e-07, timestep = 5e-23: cause unrecorded.\ntran simulation(s) aborted\n")
+    with pytest.raises(loop.BenchError):
+        loop.check_log("deck", "Circuit: x\n" + SOLVED + stop + "ngspice-45 done\n")
+
+
 def ring_and_nodes(frequency, levels, duration=40e-9, step=5e-12):
     time_axis = np.arange(0.0, duration, step)
     clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * frequency * time_axis))
