@@ -155,11 +155,23 @@ def supplies():
     ]
 
 
-def initial_conditions(start, prefix=""):
-    """.ic line that starts the slow nodes from settled values."""
+# Released from its DC balance, the ring pulls the tail down while it starts, and vpre
+# follows through its filter for tens of nanoseconds, so at slow a ring started that way
+# ran 1.2 MHz fast 20 to 30 ns in. A deck that starts its slow nodes settled therefore
+# starts the ring in a Johnson state (s high in the first half, s_b the complement).
+RING_STATE = (1, 1, 0, 0)
+OSCILLATOR_RING = ([f"s{stage}" for stage in range(4)], [f"sb{stage}" for stage in range(4)])
+TOP_RING = ([f"xana.s[{stage}]" for stage in range(4)], [f"xana.s_b[{stage}]" for stage in range(4)])
+
+
+def initial_conditions(start, vdd, prefix="", ring=OSCILLATOR_RING):
+    """.ic line that starts the slow nodes from settled values and the ring in a Johnson state."""
     if not start:
         return []
-    return [".ic " + " ".join(f"v({prefix}{node})={start[node]:.5f}" for node in SLOW_NODES)]
+    levels = [f"v({prefix}{node})={start[node]:.5f}" for node in SLOW_NODES]
+    for true, complement, level in zip(*ring, RING_STATE):
+        levels += [f"v({true})={level * vdd:g}", f"v({complement})={(1 - level) * vdd:g}"]
+    return [".ic " + " ".join(levels)]
 
 
 def oscillator_deck(env, acquisition, tracking, stop, start=None):
@@ -179,7 +191,7 @@ def oscillator_deck(env, acquisition, tracking, stop, start=None):
         lines.append(f"xtap{stage} s{stage} sb{stage} tap{stage} tap{stage + 4} vdda 0 tap_buffer")
         lines.append(f"xtapload{stage} tap{stage} 0 cparasitic c=10f")
         lines.append(f"xtapload{stage + 4} tap{stage + 4} 0 cparasitic c=10f")
-    lines += initial_conditions(start)
+    lines += initial_conditions(start, float(env["SIGNOFF_VDD"]))
     lines += [
         ".control",
         f"tran 10p {stop:.4g} 0 40p",
@@ -205,12 +217,44 @@ def settled_point(time_axis, waves, vdd, after):
 POINT_NS = 40
 FIRST_POINT_NS = 80
 
+# At slow, vpre and the follower's filter node settle with a time constant near 25 ns,
+# so a 40 ns point started from another code's values read 1.1 MHz high there. The
+# preset codes get one longer run, read over its last POINT_NS.
+SETTLE_NS = 120
 
-def oscillator_point(env, run, acquisition, tracking, start):
-    stop = (POINT_NS if start else FIRST_POINT_NS) * 1e-9
-    run_ngspice(run, f"osc_a{acquisition}_t{tracking}", oscillator_deck(env, acquisition, tracking, stop, start))
+
+def oscillator_point(env, run, acquisition, tracking, start, length_ns=None, name="osc"):
+    if length_ns is None:
+        length_ns = POINT_NS if start else FIRST_POINT_NS
+    stop = length_ns * 1e-9
+    run_ngspice(run, f"{name}_a{acquisition}_t{tracking}", oscillator_deck(env, acquisition, tracking, stop, start))
     time_axis, waves = measure.read_wrdata(os.path.join(run, "oscillator.txt"), columns=1 + len(SLOW_NODES))
-    return settled_point(time_axis, waves, float(env["SIGNOFF_VDD"]), stop / 2)
+    return settled_point(time_axis, waves, float(env["SIGNOFF_VDD"]), reading_start(length_ns))
+
+
+def reading_start(length_ns):
+    """Start of the settled reading: the second half of a short run, the last POINT_NS of a long one."""
+    if not length_ns > 0:
+        raise BenchError(f"run length {length_ns} ns is not positive")
+    return (length_ns - min(length_ns / 2, POINT_NS)) * 1e-9
+
+
+def corrected_tracking(tracking, frequency, target, gain):
+    """Tracking code moved by the frequency error over the tracking gain, kept off the rails."""
+    if not (np.isfinite(frequency) and frequency > 0 and gain > 0):
+        raise BenchError(f"cannot correct from {frequency} Hz at a gain of {gain} Hz/LSB")
+    correction = int(round((target - frequency) / gain))
+    if not 16 <= tracking + correction <= 239:
+        raise BenchError(f"preset tracking code {tracking + correction} too near a rail")
+    return tracking + correction, correction
+
+
+def settle_preset(env, run, acquisition, tracking, start, gain, target):
+    """Frequency and slow nodes at the preset codes once settled, and the tracking code they give."""
+    frequency, settled = oscillator_point(env, run, acquisition, tracking, start, SETTLE_NS, "settle")
+    tracking, correction = corrected_tracking(tracking, frequency, target, gain)
+    print(f"  settled at {frequency / 1e6:.3f} MHz, correction {correction:+d}, tracking {tracking}", flush=True)
+    return tracking, settled
 
 
 def bracket(frequencies, target):
@@ -310,7 +354,7 @@ def calibration_deck(env, acquisition, tracking, probes, stop, start):
         driven.append(f"code{index}")
     lines.append(analog_instance(driven))
     lines += next_stage_loads()
-    lines += initial_conditions(start, "xana.")
+    lines += initial_conditions(start, float(env["SIGNOFF_VDD"]), "xana.", TOP_RING)
     lines += [
         ".control",
         f"tran 10p {stop:.4g} 0 40p",
@@ -350,11 +394,11 @@ def loop_deck(env, acquisition, tracking, stop, start, options=SIMULATOR_OPTIONS
     # code drivers: the logic's output buffers
     for node in codes:
         lines.append(f"xdrive_{node} a_{node} q_{node} vddd 0 {CODE_DRIVER}")
-    lines += initial_conditions(start, "xana.")
+    vdd = float(env["SIGNOFF_VDD"])
+    lines += initial_conditions(start, vdd, "xana.", TOP_RING)
 
     # The bridges hold every code at zero in the operating point, so the code lines
     # start at their power-up levels instead; a jump at time zero would kick the bias.
-    vdd = float(env["SIGNOFF_VDD"])
     levels = code_levels(acquisition, tracking)
     lines.append(".ic " + " ".join(f"v(a_{node})={level * vdd:g}" for node, level in zip(codes, levels)))
     lines += [
@@ -765,17 +809,19 @@ def main():
     print("preset search", flush=True)
     acquisition, tracking, gain, start = find_preset(env, run, target)
 
+    # Settle the oscillator at the preset codes; its values start every top deck
+    print("settled oscillator at the preset codes", flush=True)
+    tracking, start = settle_preset(env, run, acquisition, tracking, start, gain, target)
+
     # Measure frequency and vernier step in place, then move the tracking code by the
     # difference; the TDC's load pulls the ring, and a large move is measured again
     print("calibration point", flush=True)
     for attempt in range(3):
         in_place, start, step = calibration_point(env, run, acquisition, tracking, start)
-        correction = int(round((target - in_place) / gain))
-        print(f"  tracking {tracking}: in place {in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps, "
+        measured = tracking
+        tracking, correction = corrected_tracking(tracking, in_place, target, gain)
+        print(f"  tracking {measured}: in place {in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps, "
               f"correction {correction:+d}", flush=True)
-        tracking += correction
-        if not 16 <= tracking <= 239:
-            raise BenchError(f"preset tracking code {tracking} too near a rail")
         if abs(correction) <= SMALL_CORRECTION:
             break
     else:

@@ -157,10 +157,53 @@ def test_settled_point_reads_the_late_window():
 
 def test_initial_conditions_name_every_slow_node():
     start = {"vbias_acq": 0.6025, "vbias_trk": 0.2119, "xdco.tail": 0.4672, "xdco.vpre": 0.4551, "xdco.tail_f": 0.4670}
-    line = loop.initial_conditions(start, "xana.")[0]
-    assert line == (".ic v(xana.vbias_acq)=0.60250 v(xana.vbias_trk)=0.21190 v(xana.xdco.tail)=0.46720"
-                    " v(xana.xdco.vpre)=0.45510 v(xana.xdco.tail_f)=0.46700")
-    assert loop.initial_conditions(None) == []
+    line = loop.initial_conditions(start, 1.2, "xana.", loop.TOP_RING)[0]
+    assert line.startswith(".ic v(xana.vbias_acq)=0.60250 v(xana.vbias_trk)=0.21190 v(xana.xdco.tail)=0.46720"
+                           " v(xana.xdco.vpre)=0.45510 v(xana.xdco.tail_f)=0.46700 ")
+    assert loop.initial_conditions(None, 1.2) == []
+
+
+@pytest.mark.parametrize("ring, vdd", [(loop.OSCILLATOR_RING, 1.14), (loop.TOP_RING, 1.26)])
+def test_ring_starts_in_a_johnson_state(ring, vdd):
+    start = dict.fromkeys(loop.SLOW_NODES, 0.4)
+    line = loop.initial_conditions(start, vdd, "xana." if ring is loop.TOP_RING else "", ring)[0]
+    values = dict(item[2:].split(")=") for item in line.split()[1:])
+    true = [float(values[node]) for node in ring[0]]
+    complement = [float(values[node]) for node in ring[1]]
+    assert true == [vdd, vdd, 0.0, 0.0]
+    assert complement == [0.0, 0.0, vdd, vdd]
+    assert len(values) == len(loop.SLOW_NODES) + 8
+
+
+@pytest.mark.parametrize("length_ns, start_ns", [(40, 20), (80, 40), (120, 80), (200, 160)])
+def test_reading_start(length_ns, start_ns):
+    assert loop.reading_start(length_ns) == pytest.approx(start_ns * 1e-9)
+
+
+@pytest.mark.parametrize("length_ns", [0, -40, float("nan")])
+def test_reading_start_of_no_run_fails(length_ns):
+    with pytest.raises(loop.BenchError):
+        loop.reading_start(length_ns)
+
+
+@pytest.mark.parametrize("frequency, gain, tracking", [
+    (499.0e6, 100e3, 110), (501.0e6, 100e3, 90), (499.0e6, 50e3, 120), (500.02e6, 100e3, 100)])
+def test_tracking_correction(frequency, gain, tracking):
+    corrected, correction = loop.corrected_tracking(100, frequency, 500e6, gain)
+    assert corrected == tracking
+    assert correction == tracking - 100
+
+
+@pytest.mark.parametrize("frequency, gain", [(float("nan"), 100e3), (0.0, 100e3), (499e6, 0.0), (499e6, -100e3)])
+def test_tracking_correction_from_garbled_figures_fails(frequency, gain):
+    with pytest.raises(loop.BenchError):
+        loop.corrected_tracking(100, frequency, 500e6, gain)
+
+
+@pytest.mark.parametrize("tracking, frequency", [(235, 499.0e6), (20, 501.0e6)])
+def test_tracking_correction_onto_a_rail_fails(tracking, frequency):
+    with pytest.raises(loop.BenchError):
+        loop.corrected_tracking(tracking, frequency, 500e6, 100e3)
 
 
 def test_preset_frequency_ignores_start_and_restart():
