@@ -127,7 +127,13 @@ SHORT_RUN_OPTIONS = SIMULATOR_OPTIONS.replace("reltol=2e-3", "reltol=1e-3")
 
 # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE A device, which doubled
 # the time points of the co-simulated loop; xtrtol keeps every deck at the default
-KEEP_TRTOL = "set xtrtol=7"
+LOOP_TRTOL = 7
+
+# With trtol 7 the ten-cycle run at fast still stopped on a time step too small 0.7 ns
+# after a reference edge, where the vernier lines and the E-path latches swung 1.1 V in
+# single 40 ps steps. A tighter truncation check puts points on those edges alone: trtol
+# 5 costs 7 % more a simulated nanosecond there, trtol 3 36 %.
+SHORT_RUN_TRTOL = 5
 
 # nodes that settle slowly after a start from the operating point: the bias lines
 # and the ring's common tail, whose jump at start-up kicks vbias_acq through the
@@ -368,7 +374,7 @@ def calibration_deck(env, acquisition, tracking, probes, stop, start):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(env, acquisition, tracking, stop, start, options=SIMULATOR_OPTIONS):
+def loop_deck(env, acquisition, tracking, stop, start, options=SIMULATOR_OPTIONS, trtol=LOOP_TRTOL):
     codes, coarse, fine, count = top_nodes()
     lines = ["* EBERING closed loop"] + header_lines(env, options) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
     lines += reference_source()
@@ -403,7 +409,7 @@ def loop_deck(env, acquisition, tracking, stop, start, options=SIMULATOR_OPTIONS
     lines.append(".ic " + " ".join(f"v(a_{node})={level * vdd:g}" for node, level in zip(codes, levels)))
     lines += [
         ".control",
-        KEEP_TRTOL,
+        f"set xtrtol={trtol}",
         "rusage totiter",
         f"tran 10p {stop:.4g} 0 40p",
         "rusage totiter",
@@ -763,7 +769,7 @@ def short_run(env, run, acquisition, tracking, start, gain, step, target):
     compile_logic(run, acquisition, tracking, preset_registers(gain, step, PHASE_OFFSET))
     stop = (RESTART_CYCLE + SHORT_CYCLES + 1) / FREF
     print(f"{SHORT_CYCLES} cycles on transistors, {stop * 1e9:.0f} ns", flush=True)
-    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, SHORT_RUN_OPTIONS))
+    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, SHORT_RUN_OPTIONS, SHORT_RUN_TRTOL))
 
     log = read_logic_log(os.path.join(run, "loop_logic.csv"))
     candidates = np.nonzero(np.abs(log["phase_error"] - PHASE_OFFSET) < 2.0 / 65536)[0]
