@@ -135,6 +135,13 @@ LOOP_TRTOL = 7
 # 5 costs 7 % more a simulated nanosecond there, trtol 3 36 %.
 SHORT_RUN_TRTOL = 5
 
+def transistor_numerics(corner):
+    """Options and trtol of the transistor run at this corner, which its calibration point shares."""
+    if corner in TYPICAL_CORNERS:
+        return SIMULATOR_OPTIONS, LOOP_TRTOL
+    return SHORT_RUN_OPTIONS, SHORT_RUN_TRTOL
+
+
 # nodes that settle slowly after a start from the operating point: the bias lines
 # and the ring's common tail, whose jump at start-up kicks vbias_acq through the
 # bank sources' overlap capacitance
@@ -348,9 +355,11 @@ def next_stage_loads():
     return lines
 
 
-def calibration_deck(env, acquisition, tracking, probes, stop, start):
+def calibration_deck(env, acquisition, tracking, probes, stop, start, numerics=(SIMULATOR_OPTIONS, LOOP_TRTOL)):
     """Whole analog top at fixed codes: frequency in place and the vernier step."""
-    lines = ["* EBERING calibration point"] + header_lines(env) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
+    options, trtol = numerics
+    lines = (["* EBERING calibration point"] + header_lines(env, f"{options} trtol={trtol}")
+             + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies())
     lines += reference_source()
     lines.append("vreset rst_n 0 pwl(0 0 2n 0 2.1n {vdd})")
     driven = []
@@ -468,12 +477,12 @@ def edge_delays(time_axis, first, last, vdd, after):
     return delays
 
 
-def calibration_point(env, run, acquisition, tracking, start, name="calibration"):
+def calibration_point(env, run, acquisition, tracking, start, numerics, name="calibration"):
     """Frequency, settled slow nodes and vernier step of the whole top at fixed codes."""
     vdd = float(env["SIGNOFF_VDD"])
     stop = POINT_NS * 1e-9
     probes = [node for pair in SLOW_PAIRS for node in pair] + list(FAST_ENDS)
-    run_ngspice(run, f"{name}_a{acquisition}_t{tracking}", calibration_deck(env, acquisition, tracking, probes, stop, start))
+    run_ngspice(run, f"{name}_a{acquisition}_t{tracking}", calibration_deck(env, acquisition, tracking, probes, stop, start, numerics))
     time_axis, waves = measure.read_wrdata(os.path.join(run, "calibration.txt"), columns=1 + len(SLOW_NODES) + len(probes))
     frequency, settled = settled_point(time_axis, waves[:, :1 + len(SLOW_NODES)], vdd, stop / 2)
     lines = waves[:, 1 + len(SLOW_NODES):]
@@ -820,10 +829,12 @@ def main():
     tracking, start = settle_preset(env, run, acquisition, tracking, start, gain, target)
 
     # Measure frequency and vernier step in place, then move the tracking code by the
-    # difference; the TDC's load pulls the ring, and a large move is measured again
+    # difference; the TDC's load pulls the ring, and a large move is measured again.
+    # The point shares the numerics of the transistor run, which move the ring by up to
+    # 0.1 % (0.35 MHz at fast with trtol 5 against trtol 7 and reltol 2e-3).
     print("calibration point", flush=True)
     for attempt in range(3):
-        in_place, start, step = calibration_point(env, run, acquisition, tracking, start)
+        in_place, start, step = calibration_point(env, run, acquisition, tracking, start, transistor_numerics(corner))
         measured = tracking
         tracking, correction = corrected_tracking(tracking, in_place, target, gain)
         print(f"  tracking {measured}: in place {in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps, "

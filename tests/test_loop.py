@@ -374,3 +374,20 @@ def test_too_short_a_waveform_fails():
     log, wave = agreement_case()
     with pytest.raises(loop.BenchError):
         loop.agreement_check(log, 0, wave[:5], 0, 10)
+
+
+def test_calibration_shares_the_transistor_run_numerics():
+    assert loop.transistor_numerics("typ") == (loop.SIMULATOR_OPTIONS, 7)
+    for corner in ("slow", "fast"):
+        options, trtol = loop.transistor_numerics(corner)
+        assert "reltol=1e-3" in options and "rshunt=1e12" in options
+        assert trtol == loop.SHORT_RUN_TRTOL == 5
+
+
+@pytest.mark.parametrize("corner, option", [("typ", "reltol=2e-3 klu rshunt=1e12 trtol=7"),
+                                            ("fast", "reltol=1e-3 klu rshunt=1e12 trtol=5")])
+def test_calibration_deck_options(monkeypatch, corner, option):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+    deck = loop.calibration_deck(env, 14, 72, [], 40e-9, None, loop.transistor_numerics(corner))
+    assert deck.splitlines()[1] == ".option " + option
