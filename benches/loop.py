@@ -131,9 +131,10 @@ LOOP_TRTOL = 7
 
 # With trtol 7 the ten-cycle run at fast still stopped on a time step too small 0.7 ns
 # after a reference edge, where the vernier lines and the E-path latches swung 1.1 V in
-# single 40 ps steps. A tighter truncation check puts points on those edges alone: trtol
-# 5 costs 7 % more a simulated nanosecond there, trtol 3 36 %.
-SHORT_RUN_TRTOL = 5
+# single 40 ps steps. A tighter truncation check puts points on those edges alone.
+# trtol 5 cost 7 % more a simulated nanosecond but stopped another deck at 305.9 ns;
+# trtol 3 costs 36 % more.
+SHORT_RUN_TRTOL = 3
 
 def transistor_numerics(corner):
     """Options and trtol of the transistor run at this corner, which its calibration point shares."""

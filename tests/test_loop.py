@@ -381,11 +381,11 @@ def test_calibration_shares_the_transistor_run_numerics():
     for corner in ("slow", "fast"):
         options, trtol = loop.transistor_numerics(corner)
         assert "reltol=1e-3" in options and "rshunt=1e12" in options
-        assert trtol == loop.SHORT_RUN_TRTOL == 5
+        assert trtol == loop.SHORT_RUN_TRTOL == 3
 
 
 @pytest.mark.parametrize("corner, option", [("typ", "reltol=2e-3 klu rshunt=1e12 trtol=7"),
-                                            ("fast", "reltol=1e-3 klu rshunt=1e12 trtol=5")])
+                                            ("fast", "reltol=1e-3 klu rshunt=1e12 trtol=3")])
 def test_calibration_deck_options(monkeypatch, corner, option):
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
