@@ -144,19 +144,85 @@ TDC misread in the ten-cycle run at slow (open)
    one reference cycle at 335 ns. The waveform shows no such jump (0.156 of the
    0.25 cycle corrected at the end), so the decode was about two taps wrong, and the
    loop pulled the tracking code from 200 to 174. The run fails ``short_sign_ok``.
-   Cause not found yet; the ``tdc`` bench's decode row at slow is the test for it.
+   With the repaired DCO and the preset held in place (``signoff sim`` at slow,
+   acquisition 18, tracking 77, vernier step 29.2 ps, preset +0.18 MHz), the decoded
+   error stayed at 0.25 cycle for two cycles after the restart and then jumped to
+   0.388 cycle at 215 ns, while the waveform's phase moved the correcting way by
+   0.039 to 0.060 cycle a cycle. The loop then drove the tracking code from 98 to 110,
+   and the decoded phase strayed 0.333 cycle from the waveform's. The counter and
+   sign checks pass. Cause not found yet; the ``tdc`` bench's decode row at slow is
+   the test for it.
 
-Preset off at slow after the DCO repair (open)
+Preset off at slow after the DCO repair
    With the repaired DCO, the ten-cycle run at slow (acquisition 18, tracking 62) ran
    1.06 MHz under the frequency that the calibration point had measured in place
-   (500.24 MHz at tracking 65, 40 ns of the top). The follower's filter and ``vpre``
-   are new slow nodes, and a 40 ns point may not see them settle at slow. Not fixed
-   yet; the loop corrects it, but the ten-cycle run starts with a growing error.
+   (500.24 MHz at tracking 65, 40 ns of the top). Two causes read the ring fast. The
+   search's 40 ns points start from another code's settled values, and at slow
+   ``vpre`` and the follower's filter node settle with a time constant near 25 ns, so
+   a 120 ns run at acquisition 18, tracking 65 settled at 498.86 MHz, 1.1 MHz under
+   what the search's points gave. Every top deck also started the ring from its DC
+   balance, where the tail sits low. The tail recovers within 10 ns once the ring
+   runs, but it pulls ``tail_f`` and ``vpre`` down on the way, and an oscillator
+   started that way at slow ran 1.16 MHz fast 20 to 30 ns in. Fix: a 120 ns
+   oscillator run at the preset codes, read over its last 40 ns, corrects the
+   tracking code and gives the calibration point its start values, and every deck
+   that starts from settled values starts the ring in a Johnson state (``s[0]`` and
+   ``s[1]`` high, ``s[2]`` and ``s[3]`` low, ``s_b`` the complement). Started that
+   way, the same oscillator read 499.93 MHz from 10 ns on, and the calibration point
+   at slow read 500.058, 500.005 and 499.997 MHz over 10 to 20, 20 to 30 and 30 to
+   40 ns. The ten-cycle run then held its preset to +0.21 MHz, and to +0.18 MHz once
+   the calibration point shared its numerics (below). The settled run costs 23 s of
+   CPU at typical and 24 to 40 s at slow and fast.
 
-Time step too small at fast after the DCO repair (open)
-   With the repaired DCO the ten-cycle run at fast stopped on "Timestep too small" at
-   226 ns, at reltol 1e-3. The ``tdc`` sweep runs met the same at random times at ff.
-   Not fixed yet.
+Time step too small at fast after the DCO repair
+   With the repaired DCO the ten-cycle run at fast (acquisition 13, tracking 166)
+   stopped on "Timestep too small" at 225.76 ns, at reltol 1e-3, and from the settled
+   preset (tracking 164) at 265.70 ns. Both stops came 0.7 ns after a reference edge,
+   while the coarse samplers and the vernier resolved. The last accepted steps were
+   the 40 ps maximum, across which the E-path latch outputs (``lza[2]``, ``lzb[2]``),
+   both vernier lines (``fc[10]``, ``fl[10]``, ``sa[17]``) and a tap buffer swung by up
+   to 1.16 V. The next time point took 1,414 Newton iterations before the step fell
+   to 5e-23 s, and ngspice gave "cause unrecorded", since the kit's PSP devices record
+   no trouble node. The first deck had 6,173 accepted and 453 rejected time points
+   and took 459.5 s of CPU (2.03 s a simulated nanosecond), the second 485.5 s
+   (1.83 s). Cause: trtol 7, which the loop decks set back from the 1 that ngspice
+   gives a deck with XSPICE devices, let 40 ps steps cross edges of 10 to 20 ps at ff,
+   -40 C. Fix: the ten-cycle run uses trtol 3, which ran both decks through in 941
+   and 950 s for 380 ns (2.48 and 2.50 s a nanosecond). trtol 5 ran the second deck
+   through at 1.95 s a nanosecond, but the full bench run at fast (tracking 163) then
+   stopped the same way at 305.87 ns. Gear integration also ran the second deck
+   through, at 2.55 s a nanosecond, but the ring ran 1.9 MHz under the trapezoidal
+   runs at the same codes (497.9 MHz), so it is not used. With trtol 3 the bench's
+   ten-cycle run at fast (``signoff sim``, tracking 161) ran through in 858 s of CPU,
+   2.26 s a simulated nanosecond on a loaded machine.
+
+Calibration point and ten-cycle run at different numerics
+   With trtol 5, the first full bench run at fast held its preset to +0.346 MHz,
+   against the frequency that the calibration point had read in place (499.918 MHz at
+   tracking 165, corrected to 166). Cause: the calibration point ran at reltol 2e-3
+   and trtol 7, the ten-cycle run at reltol 1e-3 and trtol 5, and the truncation
+   tolerance moves a ring of this speed by about 0.1 %. The same loop deck at fast
+   gave 499.80, 500.15 and 500.34 MHz before the restart at trtol 7, 5 and 3. Fix: at
+   slow and fast the calibration point runs at the ten-cycle run's reltol and trtol.
+   At typical both keep reltol 2e-3 and trtol 7. The point then read 500.475 MHz at
+   fast (tracking 165, corrected to 161) and the ten-cycle run held its preset to
+   +0.007 MHz. The point costs more at the tighter settings: 133 s of CPU at fast
+   against 49 s, and 79 s at slow against 54 s.
+
+Decoded phase near its bound at fast
+   In the same first run at fast the decoded phase strayed 0.069 cycle from the
+   waveform's at the ninth cycle, against the 1/16 cycle bound, after following it
+   within 0.054 cycle. The gap grew steadily over the run rather than in one jump, as
+   the error crossed bins of the vernier, whose widths alternate from 2.5 to 33 ps at
+   fast (``tdc_span``). The final run at fast (tracking 161) stayed within 0.059
+   cycle. The margin is small until the vernier is repaired.
+
+Stopped transient taken for a finished run
+   When the ten-cycle run at fast stopped, the bench went on and failed on "3 counter
+   samples after the restart, need 10". Cause: ngspice writes a stopped transient at
+   the end of its progress line ("doAnalyses: TRAN: Timestep too small"), without the
+   "Error" prefix that the bench looked for. Fix: the bench also refuses a log that
+   reports a time step too small or aborted simulations.
 
 Bracketed node names
    ``wrdata`` refused ``v(xana.xtdc.sa[1])``. Cause: ngspice reads brackets as a
