@@ -98,7 +98,8 @@ def run_ngspice(run, name, text):
 
 
 def check_log(name, output):
-    """Refuse a run whose log reports an error, a fatal condition or a singular matrix.
+    """Refuse a run whose log reports an error, a fatal condition, a stopped transient or a
+    singular matrix.
 
     KLU can find the first Newton matrix of the operating point singular (a node whose
     devices are all off at zero volts); ngspice then steps gmin and converges. Such a
@@ -109,7 +110,7 @@ def check_log(name, output):
         lowered = line.lower()
         if "initial transient solution" in lowered:
             solved = True
-        if lowered.startswith("error") or "fatal" in lowered:
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered or "simulation(s) aborted" in lowered:
             raise BenchError(f"ngspice {name}: {line.strip()}")
         if "singular matrix" in lowered and (solved or "initial transient solution" not in output.lower()):
             raise BenchError(f"ngspice {name}: {line.strip()}")
@@ -126,7 +127,21 @@ SHORT_RUN_OPTIONS = SIMULATOR_OPTIONS.replace("reltol=2e-3", "reltol=1e-3")
 
 # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE A device, which doubled
 # the time points of the co-simulated loop; xtrtol keeps every deck at the default
-KEEP_TRTOL = "set xtrtol=7"
+LOOP_TRTOL = 7
+
+# With trtol 7 the ten-cycle run at fast still stopped on a time step too small 0.7 ns
+# after a reference edge, where the vernier lines and the E-path latches swung 1.1 V in
+# single 40 ps steps. A tighter truncation check puts points on those edges alone.
+# trtol 5 cost 7 % more a simulated nanosecond but stopped another deck at 305.9 ns;
+# trtol 3 costs 36 % more.
+SHORT_RUN_TRTOL = 3
+
+def transistor_numerics(corner):
+    """Options and trtol of the transistor run at this corner, which its calibration point shares."""
+    if corner in TYPICAL_CORNERS:
+        return SIMULATOR_OPTIONS, LOOP_TRTOL
+    return SHORT_RUN_OPTIONS, SHORT_RUN_TRTOL
+
 
 # nodes that settle slowly after a start from the operating point: the bias lines
 # and the ring's common tail, whose jump at start-up kicks vbias_acq through the
@@ -154,11 +169,23 @@ def supplies():
     ]
 
 
-def initial_conditions(start, prefix=""):
-    """.ic line that starts the slow nodes from settled values."""
+# Released from its DC balance, the ring pulls the tail down while it starts, and vpre
+# follows through its filter for tens of nanoseconds, so at slow a ring started that way
+# ran 1.2 MHz fast 20 to 30 ns in. A deck that starts its slow nodes settled therefore
+# starts the ring in a Johnson state (s high in the first half, s_b the complement).
+RING_STATE = (1, 1, 0, 0)
+OSCILLATOR_RING = ([f"s{stage}" for stage in range(4)], [f"sb{stage}" for stage in range(4)])
+TOP_RING = ([f"xana.s[{stage}]" for stage in range(4)], [f"xana.s_b[{stage}]" for stage in range(4)])
+
+
+def initial_conditions(start, vdd, prefix="", ring=OSCILLATOR_RING):
+    """.ic line that starts the slow nodes from settled values and the ring in a Johnson state."""
     if not start:
         return []
-    return [".ic " + " ".join(f"v({prefix}{node})={start[node]:.5f}" for node in SLOW_NODES)]
+    levels = [f"v({prefix}{node})={start[node]:.5f}" for node in SLOW_NODES]
+    for true, complement, level in zip(*ring, RING_STATE):
+        levels += [f"v({true})={level * vdd:g}", f"v({complement})={(1 - level) * vdd:g}"]
+    return [".ic " + " ".join(levels)]
 
 
 def oscillator_deck(env, acquisition, tracking, stop, start=None):
@@ -178,7 +205,7 @@ def oscillator_deck(env, acquisition, tracking, stop, start=None):
         lines.append(f"xtap{stage} s{stage} sb{stage} tap{stage} tap{stage + 4} vdda 0 tap_buffer")
         lines.append(f"xtapload{stage} tap{stage} 0 cparasitic c=10f")
         lines.append(f"xtapload{stage + 4} tap{stage + 4} 0 cparasitic c=10f")
-    lines += initial_conditions(start)
+    lines += initial_conditions(start, float(env["SIGNOFF_VDD"]))
     lines += [
         ".control",
         f"tran 10p {stop:.4g} 0 40p",
@@ -204,12 +231,44 @@ def settled_point(time_axis, waves, vdd, after):
 POINT_NS = 40
 FIRST_POINT_NS = 80
 
+# At slow, vpre and the follower's filter node settle with a time constant near 25 ns,
+# so a 40 ns point started from another code's values read 1.1 MHz high there. The
+# preset codes get one longer run, read over its last POINT_NS.
+SETTLE_NS = 120
 
-def oscillator_point(env, run, acquisition, tracking, start):
-    stop = (POINT_NS if start else FIRST_POINT_NS) * 1e-9
-    run_ngspice(run, f"osc_a{acquisition}_t{tracking}", oscillator_deck(env, acquisition, tracking, stop, start))
+
+def oscillator_point(env, run, acquisition, tracking, start, length_ns=None, name="osc"):
+    if length_ns is None:
+        length_ns = POINT_NS if start else FIRST_POINT_NS
+    stop = length_ns * 1e-9
+    run_ngspice(run, f"{name}_a{acquisition}_t{tracking}", oscillator_deck(env, acquisition, tracking, stop, start))
     time_axis, waves = measure.read_wrdata(os.path.join(run, "oscillator.txt"), columns=1 + len(SLOW_NODES))
-    return settled_point(time_axis, waves, float(env["SIGNOFF_VDD"]), stop / 2)
+    return settled_point(time_axis, waves, float(env["SIGNOFF_VDD"]), reading_start(length_ns))
+
+
+def reading_start(length_ns):
+    """Start of the settled reading: the second half of a short run, the last POINT_NS of a long one."""
+    if not length_ns > 0:
+        raise BenchError(f"run length {length_ns} ns is not positive")
+    return (length_ns - min(length_ns / 2, POINT_NS)) * 1e-9
+
+
+def corrected_tracking(tracking, frequency, target, gain):
+    """Tracking code moved by the frequency error over the tracking gain, kept off the rails."""
+    if not (np.isfinite(frequency) and frequency > 0 and gain > 0):
+        raise BenchError(f"cannot correct from {frequency} Hz at a gain of {gain} Hz/LSB")
+    correction = int(round((target - frequency) / gain))
+    if not 16 <= tracking + correction <= 239:
+        raise BenchError(f"preset tracking code {tracking + correction} too near a rail")
+    return tracking + correction, correction
+
+
+def settle_preset(env, run, acquisition, tracking, start, gain, target):
+    """Frequency and slow nodes at the preset codes once settled, and the tracking code they give."""
+    frequency, settled = oscillator_point(env, run, acquisition, tracking, start, SETTLE_NS, "settle")
+    tracking, correction = corrected_tracking(tracking, frequency, target, gain)
+    print(f"  settled at {frequency / 1e6:.3f} MHz, correction {correction:+d}, tracking {tracking}", flush=True)
+    return tracking, settled
 
 
 def bracket(frequencies, target):
@@ -297,9 +356,11 @@ def next_stage_loads():
     return lines
 
 
-def calibration_deck(env, acquisition, tracking, probes, stop, start):
+def calibration_deck(env, acquisition, tracking, probes, stop, start, numerics=(SIMULATOR_OPTIONS, LOOP_TRTOL)):
     """Whole analog top at fixed codes: frequency in place and the vernier step."""
-    lines = ["* EBERING calibration point"] + header_lines(env) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
+    options, trtol = numerics
+    lines = (["* EBERING calibration point"] + header_lines(env, f"{options} trtol={trtol}")
+             + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies())
     lines += reference_source()
     lines.append("vreset rst_n 0 pwl(0 0 2n 0 2.1n {vdd})")
     driven = []
@@ -309,7 +370,7 @@ def calibration_deck(env, acquisition, tracking, probes, stop, start):
         driven.append(f"code{index}")
     lines.append(analog_instance(driven))
     lines += next_stage_loads()
-    lines += initial_conditions(start, "xana.")
+    lines += initial_conditions(start, float(env["SIGNOFF_VDD"]), "xana.", TOP_RING)
     lines += [
         ".control",
         f"tran 10p {stop:.4g} 0 40p",
@@ -323,7 +384,7 @@ def calibration_deck(env, acquisition, tracking, probes, stop, start):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(env, acquisition, tracking, stop, start, options=SIMULATOR_OPTIONS):
+def loop_deck(env, acquisition, tracking, stop, start, options=SIMULATOR_OPTIONS, trtol=LOOP_TRTOL):
     codes, coarse, fine, count = top_nodes()
     lines = ["* EBERING closed loop"] + header_lines(env, options) + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies()
     lines += reference_source()
@@ -349,16 +410,16 @@ def loop_deck(env, acquisition, tracking, stop, start, options=SIMULATOR_OPTIONS
     # code drivers: the logic's output buffers
     for node in codes:
         lines.append(f"xdrive_{node} a_{node} q_{node} vddd 0 {CODE_DRIVER}")
-    lines += initial_conditions(start, "xana.")
+    vdd = float(env["SIGNOFF_VDD"])
+    lines += initial_conditions(start, vdd, "xana.", TOP_RING)
 
     # The bridges hold every code at zero in the operating point, so the code lines
     # start at their power-up levels instead; a jump at time zero would kick the bias.
-    vdd = float(env["SIGNOFF_VDD"])
     levels = code_levels(acquisition, tracking)
     lines.append(".ic " + " ".join(f"v(a_{node})={level * vdd:g}" for node, level in zip(codes, levels)))
     lines += [
         ".control",
-        KEEP_TRTOL,
+        f"set xtrtol={trtol}",
         "rusage totiter",
         f"tran 10p {stop:.4g} 0 40p",
         "rusage totiter",
@@ -417,12 +478,12 @@ def edge_delays(time_axis, first, last, vdd, after):
     return delays
 
 
-def calibration_point(env, run, acquisition, tracking, start, name="calibration"):
+def calibration_point(env, run, acquisition, tracking, start, numerics, name="calibration"):
     """Frequency, settled slow nodes and vernier step of the whole top at fixed codes."""
     vdd = float(env["SIGNOFF_VDD"])
     stop = POINT_NS * 1e-9
     probes = [node for pair in SLOW_PAIRS for node in pair] + list(FAST_ENDS)
-    run_ngspice(run, f"{name}_a{acquisition}_t{tracking}", calibration_deck(env, acquisition, tracking, probes, stop, start))
+    run_ngspice(run, f"{name}_a{acquisition}_t{tracking}", calibration_deck(env, acquisition, tracking, probes, stop, start, numerics))
     time_axis, waves = measure.read_wrdata(os.path.join(run, "calibration.txt"), columns=1 + len(SLOW_NODES) + len(probes))
     frequency, settled = settled_point(time_axis, waves[:, :1 + len(SLOW_NODES)], vdd, stop / 2)
     lines = waves[:, 1 + len(SLOW_NODES):]
@@ -718,7 +779,7 @@ def short_run(env, run, acquisition, tracking, start, gain, step, target):
     compile_logic(run, acquisition, tracking, preset_registers(gain, step, PHASE_OFFSET))
     stop = (RESTART_CYCLE + SHORT_CYCLES + 1) / FREF
     print(f"{SHORT_CYCLES} cycles on transistors, {stop * 1e9:.0f} ns", flush=True)
-    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, SHORT_RUN_OPTIONS))
+    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, SHORT_RUN_OPTIONS, SHORT_RUN_TRTOL))
 
     log = read_logic_log(os.path.join(run, "loop_logic.csv"))
     candidates = np.nonzero(np.abs(log["phase_error"] - PHASE_OFFSET) < 2.0 / 65536)[0]
@@ -764,17 +825,21 @@ def main():
     print("preset search", flush=True)
     acquisition, tracking, gain, start = find_preset(env, run, target)
 
+    # Settle the oscillator at the preset codes; its values start every top deck
+    print("settled oscillator at the preset codes", flush=True)
+    tracking, start = settle_preset(env, run, acquisition, tracking, start, gain, target)
+
     # Measure frequency and vernier step in place, then move the tracking code by the
-    # difference; the TDC's load pulls the ring, and a large move is measured again
+    # difference; the TDC's load pulls the ring, and a large move is measured again.
+    # The point shares the numerics of the transistor run, which move the ring by up to
+    # 0.1 % (0.35 MHz at fast with trtol 5 against trtol 7 and reltol 2e-3).
     print("calibration point", flush=True)
     for attempt in range(3):
-        in_place, start, step = calibration_point(env, run, acquisition, tracking, start)
-        correction = int(round((target - in_place) / gain))
-        print(f"  tracking {tracking}: in place {in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps, "
+        in_place, start, step = calibration_point(env, run, acquisition, tracking, start, transistor_numerics(corner))
+        measured = tracking
+        tracking, correction = corrected_tracking(tracking, in_place, target, gain)
+        print(f"  tracking {measured}: in place {in_place / 1e6:.3f} MHz, vernier step {step * 1e12:.1f} ps, "
               f"correction {correction:+d}", flush=True)
-        tracking += correction
-        if not 16 <= tracking <= 239:
-            raise BenchError(f"preset tracking code {tracking} too near a rail")
         if abs(correction) <= SMALL_CORRECTION:
             break
     else:

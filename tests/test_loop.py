@@ -132,6 +132,13 @@ def test_log_faults_fail(log):
         loop.check_log("deck", "Circuit: x\n" + log)
 
 
+def test_stopped_transient_fails():
+    stop = (" Reference value :  2.25644e-07 Reference value :  2.25764e-07doAnalyses: TRAN:  Timestep too small;"
+            " time = 2.25764e-07, timestep = 5e-23: cause unrecorded.\ntran simulation(s) aborted\n")
+    with pytest.raises(loop.BenchError):
+        loop.check_log("deck", "Circuit: x\n" + SOLVED + stop + "ngspice-45 done\n")
+
+
 def ring_and_nodes(frequency, levels, duration=40e-9, step=5e-12):
     time_axis = np.arange(0.0, duration, step)
     clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * frequency * time_axis))
@@ -150,10 +157,53 @@ def test_settled_point_reads_the_late_window():
 
 def test_initial_conditions_name_every_slow_node():
     start = {"vbias_acq": 0.6025, "vbias_trk": 0.2119, "xdco.tail": 0.4672, "xdco.vpre": 0.4551, "xdco.tail_f": 0.4670}
-    line = loop.initial_conditions(start, "xana.")[0]
-    assert line == (".ic v(xana.vbias_acq)=0.60250 v(xana.vbias_trk)=0.21190 v(xana.xdco.tail)=0.46720"
-                    " v(xana.xdco.vpre)=0.45510 v(xana.xdco.tail_f)=0.46700")
-    assert loop.initial_conditions(None) == []
+    line = loop.initial_conditions(start, 1.2, "xana.", loop.TOP_RING)[0]
+    assert line.startswith(".ic v(xana.vbias_acq)=0.60250 v(xana.vbias_trk)=0.21190 v(xana.xdco.tail)=0.46720"
+                           " v(xana.xdco.vpre)=0.45510 v(xana.xdco.tail_f)=0.46700 ")
+    assert loop.initial_conditions(None, 1.2) == []
+
+
+@pytest.mark.parametrize("ring, vdd", [(loop.OSCILLATOR_RING, 1.14), (loop.TOP_RING, 1.26)])
+def test_ring_starts_in_a_johnson_state(ring, vdd):
+    start = dict.fromkeys(loop.SLOW_NODES, 0.4)
+    line = loop.initial_conditions(start, vdd, "xana." if ring is loop.TOP_RING else "", ring)[0]
+    values = dict(item[2:].split(")=") for item in line.split()[1:])
+    true = [float(values[node]) for node in ring[0]]
+    complement = [float(values[node]) for node in ring[1]]
+    assert true == [vdd, vdd, 0.0, 0.0]
+    assert complement == [0.0, 0.0, vdd, vdd]
+    assert len(values) == len(loop.SLOW_NODES) + 8
+
+
+@pytest.mark.parametrize("length_ns, start_ns", [(40, 20), (80, 40), (120, 80), (200, 160)])
+def test_reading_start(length_ns, start_ns):
+    assert loop.reading_start(length_ns) == pytest.approx(start_ns * 1e-9)
+
+
+@pytest.mark.parametrize("length_ns", [0, -40, float("nan")])
+def test_reading_start_of_no_run_fails(length_ns):
+    with pytest.raises(loop.BenchError):
+        loop.reading_start(length_ns)
+
+
+@pytest.mark.parametrize("frequency, gain, tracking", [
+    (499.0e6, 100e3, 110), (501.0e6, 100e3, 90), (499.0e6, 50e3, 120), (500.02e6, 100e3, 100)])
+def test_tracking_correction(frequency, gain, tracking):
+    corrected, correction = loop.corrected_tracking(100, frequency, 500e6, gain)
+    assert corrected == tracking
+    assert correction == tracking - 100
+
+
+@pytest.mark.parametrize("frequency, gain", [(float("nan"), 100e3), (0.0, 100e3), (499e6, 0.0), (499e6, -100e3)])
+def test_tracking_correction_from_garbled_figures_fails(frequency, gain):
+    with pytest.raises(loop.BenchError):
+        loop.corrected_tracking(100, frequency, 500e6, gain)
+
+
+@pytest.mark.parametrize("tracking, frequency", [(235, 499.0e6), (20, 501.0e6)])
+def test_tracking_correction_onto_a_rail_fails(tracking, frequency):
+    with pytest.raises(loop.BenchError):
+        loop.corrected_tracking(tracking, frequency, 500e6, 100e3)
 
 
 def test_preset_frequency_ignores_start_and_restart():
@@ -324,3 +374,20 @@ def test_too_short_a_waveform_fails():
     log, wave = agreement_case()
     with pytest.raises(loop.BenchError):
         loop.agreement_check(log, 0, wave[:5], 0, 10)
+
+
+def test_calibration_shares_the_transistor_run_numerics():
+    assert loop.transistor_numerics("typ") == (loop.SIMULATOR_OPTIONS, 7)
+    for corner in ("slow", "fast"):
+        options, trtol = loop.transistor_numerics(corner)
+        assert "reltol=1e-3" in options and "rshunt=1e12" in options
+        assert trtol == loop.SHORT_RUN_TRTOL == 3
+
+
+@pytest.mark.parametrize("corner, option", [("typ", "reltol=2e-3 klu rshunt=1e12 trtol=7"),
+                                            ("fast", "reltol=1e-3 klu rshunt=1e12 trtol=3")])
+def test_calibration_deck_options(monkeypatch, corner, option):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+    deck = loop.calibration_deck(env, 14, 72, [], 40e-9, None, loop.transistor_numerics(corner))
+    assert deck.splitlines()[1] == ".option " + option
