@@ -247,20 +247,23 @@ Precharge shared along the vernier
 Twisted fast lines out of step
    Odd and even fast steps alternated by 28 ps. Cause: a twisted pair keeps any skew
    between its heads and alternates it, and the clocked line's rising edges are slower
-   because it carries the flop tails. Fix: a dummy tail on every complement node and
-   a splitter (``tdc_split``) whose single inverter leads the two-inverter output by
-   half that difference. About 6 ps of alternation is left at typical and 10 ps at
-   ff, -40 C. The splitter moves the timing by about 185 ps per um of that inverter.
+   because it carries the flop tails. Fix: a dummy tail on every complement node and a
+   splitter (``tdc_split``) whose single inverter leads the two-inverter output by half
+   that difference. About 6 ps of alternation is left at typical and 10 ps at ff,
+   -40 C. The splitter moves the timing by about 185 ps per um of that inverter. The
+   twisted fast line and the splitter have since been replaced by a single line
+   ("Vernier rebuilt from equal inverters").
 
 Slow single inverters swallowed E pulses
-   Slow steps of about 105 ps behind two-inverter fast stages swallowed 200 to 300 ps
-   E pulses at ss in a 20-stage test. Fix: single-inverter steps on both lines.
+   Slow steps of about 105 ps behind two-inverter fast stages swallowed 200 to 300 ps E
+   pulses at ss in a 20-stage test. Fix: single-inverter steps on both lines. That
+   vernier still lost E at ss, see "Vernier dead past its third stage".
 
 Calibration deck stopped at reset release
-   With the splitter inverter at 0.51 um the top at fixed codes stopped at 2.06 ns
-   with "timestep too small" on ``vdda``. 0.52 and 0.53 um run, as did the first TDC.
-   The cause was not found. The 0.52 um size runs in the 60 ns top with KLU and in
-   30 ns with the default solver.
+   With the splitter inverter at 0.51 um the top at fixed codes stopped at 2.06 ns with
+   "timestep too small" on ``vdda``. 0.52 and 0.53 um run, as did the first TDC. The
+   cause was not found. The 0.52 um size runs in the 60 ns top with KLU and in 30 ns
+   with the default solver. The splitter has since been removed.
 
 Ripple slower than the sample window
    The first ripple counter, whose sample window closed just after the falling
@@ -373,6 +376,36 @@ Vernier dead past its third stage at ss and 600 MHz (open)
    are the first suspect: a slow stage takes about 107 ps there (a fast stage of
    63 ps, measured at ss, plus the 43.8 ps step), and the shortest E interval is only
    1.7 times that.
+
+Two-inverter steps with dummy loads
+   A vernier of two-inverter steps on both lines, with dummy inverter inputs on the
+   slow nodes to make the step, was tried on a deck of the TDC alone (kit inverters
+   from PWL sources for the taps and the reference, 600 MHz). With 0.3/0.6 um line
+   inverters and 0.45/0.9 um dummies the sampled step was 8.7 ps at typical. With
+   0.5/1.0 um inverters and 0.73/1.46 um dummies on both slow nodes of a step it was
+   47 ps at typical, and at ss, 1.14 V, 125 C no stage past the third changed. With
+   0.37/0.74 um dummies (21 ps at typical, 28 ps at ss) E pulses of 159 to 181 ps at ss
+   shrank to under 50 ps within ten stages. Cause: every loaded inverter is one and a
+   half to two times slower than an inverter that drives only its own size, and an E
+   interval shorter than about four such delays shrinks at every stage. Fix: the slow
+   step is one inverter longer than the fast step, so no inverter carries extra load.
+
+Free-running delays read the step high
+   Timing single edges along the free-running lines of the deck above gave 14 to 20 ps
+   at typical with 0.3/0.6 um dummies, while code density gave 8.7 ps with larger
+   dummies (0.45/0.9 um). Cause: a flop input loads the slow
+   line fully only while its clock is high, because before the clock its tail floats
+   and the input pair follows the line. An E edge that the reference meets has passed
+   every earlier stage while those flops precharged, so only the sampled step counts.
+   Fix: the vernier is sized from code density, and the bench keeps the reference low
+   for longer than the span before each edge (below).
+
+Twisted slow line of three inverters alternated
+   With 0.5/1.0 um inverters the bins of the twisted slow line alternated between
+   about 20 and 27 ps at typical. Cause: with p twice n the fall was about 3 ps slower
+   than the rise, each line of the twist carries two falls in one step and two rises
+   in the next, and the crossing that the flop sees leans towards the steeper edge.
+   Fix: 0.56/1.0 um, which left about 2 to 3 ps between neighbouring bins at typical.
 
 DCO and bias
 ------------

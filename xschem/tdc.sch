@@ -174,19 +174,7 @@ C {lab_pin.sym} 1100 230 1 0 {name=l53 sig_type=std_logic lab=eb}
 N 1100 310 1100 330 {lab=vss}
 C {lab_pin.sym} 1100 330 3 0 {name=l54 sig_type=std_logic lab=vss}
 T {wire, 6 um} 1060 350 0 0 0.2 0.2 {}
-T {Vernier: E and its complement run in two twisted slow lines, FREF split into true and complement in two twisted fast lines. Flop j samples slow step j on the rising edge of fast step j.} -200 480 0 0 0.25 0.25 {}
-C {tdc_split.sym} 0 560 0 0 {name=xsplit}
-N -80 530 -100 530 {lab=fref}
-C {lab_pin.sym} -100 530 0 0 {name=l55 sig_type=std_logic lab=fref}
-N 80 530 100 530 {lab=frt}
-C {lab_pin.sym} 100 530 2 0 {name=l56 sig_type=std_logic lab=frt}
-N 80 550 100 550 {lab=frc}
-C {lab_pin.sym} 100 550 2 0 {name=l57 sig_type=std_logic lab=frc}
-N 80 570 100 570 {lab=vddd}
-C {lab_pin.sym} 100 570 2 0 {name=l58 sig_type=std_logic lab=vddd}
-N 80 590 100 590 {lab=vss}
-C {lab_pin.sym} 100 590 2 0 {name=l59 sig_type=std_logic lab=vss}
-T {FREF true and complement for the fast lines} -60 640 0 0 0.2 0.2 {}
+T {Vernier: E and its complement run in two twisted slow lines of three inverters a step, FREF in one fast line of two inverters a step. Flop j samples slow step j on the rising edge of fast step j.} -200 480 0 0 0.25 0.25 {}
 C {tdc_slow.sym} 220 560 0 0 {name=xs[19:0]}
 N 140 530 120 530 {lab=sa[19:1],e}
 C {lab_pin.sym} 120 530 0 0 {name=l60 sig_type=std_logic lab=sa[19:1],e}
@@ -200,21 +188,7 @@ N 300 570 320 570 {lab=vddd}
 C {lab_pin.sym} 320 570 2 0 {name=l64 sig_type=std_logic lab=vddd}
 N 300 590 320 590 {lab=vss}
 C {lab_pin.sym} 320 590 2 0 {name=l65 sig_type=std_logic lab=vss}
-T {slow line, about 70 ps a step} 160 640 0 0 0.2 0.2 {}
-C {tdc_fast.sym} 440 560 0 0 {name=xf[19:0]}
-N 360 530 340 530 {lab=fl[19:1],frt}
-C {lab_pin.sym} 340 530 0 0 {name=l66 sig_type=std_logic lab=fl[19:1],frt}
-N 360 550 340 550 {lab=fc[19:1],frc}
-C {lab_pin.sym} 340 550 0 0 {name=l67 sig_type=std_logic lab=fc[19:1],frc}
-N 520 530 540 530 {lab=fl[20:1]}
-C {lab_pin.sym} 540 530 2 0 {name=l68 sig_type=std_logic lab=fl[20:1]}
-N 520 550 540 550 {lab=fc[20:1]}
-C {lab_pin.sym} 540 550 2 0 {name=l69 sig_type=std_logic lab=fc[20:1]}
-N 520 570 540 570 {lab=vddd}
-C {lab_pin.sym} 540 570 2 0 {name=l70 sig_type=std_logic lab=vddd}
-N 520 590 540 590 {lab=vss}
-C {lab_pin.sym} 540 590 2 0 {name=l71 sig_type=std_logic lab=vss}
-T {fast line, about 46 ps a step} 380 640 0 0 0.2 0.2 {}
+T {slow line, about 95 ps a step at typical} 160 640 0 0 0.2 0.2 {}
 C {tdc_flop.sym} 660 560 0 0 {name=xfs[19:0]}
 N 580 540 560 540 {lab=sa[20:1]}
 C {lab_pin.sym} 560 540 0 0 {name=l72 sig_type=std_logic lab=sa[20:1]}
@@ -229,44 +203,6 @@ C {lab_pin.sym} 760 560 2 0 {name=l76 sig_type=std_logic lab=vddd}
 N 740 580 760 580 {lab=vss}
 C {lab_pin.sym} 760 580 2 0 {name=l77 sig_type=std_logic lab=vss}
 T {fine samplers} 600 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 560 0 0 {name=MDC[19:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 900 530 900 510 {lab=vss}
-C {lab_pin.sym} 900 510 1 0 {name=l78 sig_type=std_logic lab=vss}
-N 860 560 840 560 {lab=fc[20:1]}
-C {lab_pin.sym} 840 560 0 0 {name=l79 sig_type=std_logic lab=fc[20:1]}
-N 900 590 900 610 {lab=vss}
-C {lab_pin.sym} 900 610 3 0 {name=l80 sig_type=std_logic lab=vss}
-N 900 560 920 560 {lab=vss}
-C {lab_pin.sym} 920 560 2 0 {name=l81 sig_type=std_logic lab=vss}
-T {dummy flop tail on the complement fast line} 840 630 0 0 0.2 0.2 {}
-C {tdc_slow.sym} 1100 560 0 0 {name=xsz}
-N 1020 530 1000 530 {lab=sa[20]}
-C {lab_pin.sym} 1000 530 0 0 {name=l82 sig_type=std_logic lab=sa[20]}
-N 1020 550 1000 550 {lab=sb[20]}
-C {lab_pin.sym} 1000 550 0 0 {name=l83 sig_type=std_logic lab=sb[20]}
-N 1180 530 1200 530 {lab=dza}
-C {lab_pin.sym} 1200 530 2 0 {name=l84 sig_type=std_logic lab=dza}
-N 1180 550 1200 550 {lab=dzb}
-C {lab_pin.sym} 1200 550 2 0 {name=l85 sig_type=std_logic lab=dzb}
-N 1180 570 1200 570 {lab=vddd}
-C {lab_pin.sym} 1200 570 2 0 {name=l86 sig_type=std_logic lab=vddd}
-N 1180 590 1200 590 {lab=vss}
-C {lab_pin.sym} 1200 590 2 0 {name=l87 sig_type=std_logic lab=vss}
-T {dummy: last slow nodes see a next step} 1040 640 0 0 0.2 0.2 {}
-C {tdc_fast.sym} 1320 560 0 0 {name=xfz}
-N 1240 530 1220 530 {lab=fl[20]}
-C {lab_pin.sym} 1220 530 0 0 {name=l88 sig_type=std_logic lab=fl[20]}
-N 1240 550 1220 550 {lab=fc[20]}
-C {lab_pin.sym} 1220 550 0 0 {name=l89 sig_type=std_logic lab=fc[20]}
-N 1400 530 1420 530 {lab=dzf}
-C {lab_pin.sym} 1420 530 2 0 {name=l90 sig_type=std_logic lab=dzf}
-N 1400 550 1420 550 {lab=dzc}
-C {lab_pin.sym} 1420 550 2 0 {name=l91 sig_type=std_logic lab=dzc}
-N 1400 570 1420 570 {lab=vddd}
-C {lab_pin.sym} 1420 570 2 0 {name=l92 sig_type=std_logic lab=vddd}
-N 1400 590 1420 590 {lab=vss}
-C {lab_pin.sym} 1420 590 2 0 {name=l93 sig_type=std_logic lab=vss}
-T {dummy: last fast nodes see a next step} 1260 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 840 0 0 {name=C_sa[20:1] model=cparasitic C=1f spiceprefix=X}
 N 0 810 0 790 {lab=sa[20:1]}
 C {lab_pin.sym} 0 790 1 0 {name=l94 sig_type=std_logic lab=sa[20:1]}
@@ -285,30 +221,12 @@ C {lab_pin.sym} 440 790 1 0 {name=l98 sig_type=std_logic lab=fl[20:1]}
 N 440 870 440 890 {lab=vss}
 C {lab_pin.sym} 440 890 3 0 {name=l99 sig_type=std_logic lab=vss}
 T {stage-to-stage wire with flop clock stub, 6 um} 400 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 660 840 0 0 {name=C_fc[20:1] model=cparasitic C=1f spiceprefix=X}
-N 660 810 660 790 {lab=fc[20:1]}
-C {lab_pin.sym} 660 790 1 0 {name=l100 sig_type=std_logic lab=fc[20:1]}
-N 660 870 660 890 {lab=vss}
-C {lab_pin.sym} 660 890 3 0 {name=l101 sig_type=std_logic lab=vss}
-T {stage-to-stage wire with dummy stub, 6 um} 620 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 840 0 0 {name=C_frt model=cparasitic C=2f spiceprefix=X}
-N 880 810 880 790 {lab=frt}
-C {lab_pin.sym} 880 790 1 0 {name=l102 sig_type=std_logic lab=frt}
-N 880 870 880 890 {lab=vss}
-C {lab_pin.sym} 880 890 3 0 {name=l103 sig_type=std_logic lab=vss}
-T {splitter to the fast lines and the lanes, 12 um} 840 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 840 0 0 {name=C_frc model=cparasitic C=2f spiceprefix=X}
-N 1100 810 1100 790 {lab=frc}
-C {lab_pin.sym} 1100 790 1 0 {name=l104 sig_type=std_logic lab=frc}
-N 1100 870 1100 890 {lab=vss}
-C {lab_pin.sym} 1100 890 3 0 {name=l105 sig_type=std_logic lab=vss}
-T {splitter to the fast lines and the lanes, 12 um} 1060 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1320 840 0 0 {name=C_fref model=cparasitic C=1f spiceprefix=X}
 N 1320 810 1320 790 {lab=fref}
 C {lab_pin.sym} 1320 790 1 0 {name=l106 sig_type=std_logic lab=fref}
 N 1320 870 1320 890 {lab=vss}
 C {lab_pin.sym} 1320 890 3 0 {name=l107 sig_type=std_logic lab=vss}
-T {FREF stub to the splitter, 6 um} 1280 910 0 0 0.2 0.2 {}
+T {FREF stub to the fast line and the coarse clock replica, 6 um} 1280 910 0 0 0.2 0.2 {}
 T {Coarse lanes: each tap and its complement pass the same two XOR levels with the other input held, then one slow step, and are sampled by a flop clocked through a replica of the first fast step.} -200 1060 0 0 0.25 0.25 {}
 C {tdc_xor.sym} 0 1140 0 0 {name=xr[3:0]}
 N -80 1110 -100 1110 {lab=taps[3:0]}
@@ -428,20 +346,6 @@ C {lab_pin.sym} 540 1350 2 0 {name=l156 sig_type=std_logic lab=vddd}
 N 520 1370 540 1370 {lab=vss}
 C {lab_pin.sym} 540 1370 2 0 {name=l157 sig_type=std_logic lab=vss}
 T {replica of slow step 0} 380 1420 0 0 0.2 0.2 {}
-C {tdc_slow.sym} 660 1340 0 0 {name=xlz[3:0]}
-N 580 1310 560 1310 {lab=lao[3:0]}
-C {lab_pin.sym} 560 1310 0 0 {name=l158 sig_type=std_logic lab=lao[3:0]}
-N 580 1330 560 1330 {lab=lbo[3:0]}
-C {lab_pin.sym} 560 1330 0 0 {name=l159 sig_type=std_logic lab=lbo[3:0]}
-N 740 1310 760 1310 {lab=lza[3:0]}
-C {lab_pin.sym} 760 1310 2 0 {name=l160 sig_type=std_logic lab=lza[3:0]}
-N 740 1330 760 1330 {lab=lzb[3:0]}
-C {lab_pin.sym} 760 1330 2 0 {name=l161 sig_type=std_logic lab=lzb[3:0]}
-N 740 1350 760 1350 {lab=vddd}
-C {lab_pin.sym} 760 1350 2 0 {name=l162 sig_type=std_logic lab=vddd}
-N 740 1370 760 1370 {lab=vss}
-C {lab_pin.sym} 760 1370 2 0 {name=l163 sig_type=std_logic lab=vss}
-T {dummy: stands for slow step 1} 600 1420 0 0 0.2 0.2 {}
 C {tdc_flop.sym} 880 1340 0 0 {name=xcs[3:0]}
 N 800 1320 780 1320 {lab=lao[3:0]}
 C {lab_pin.sym} 780 1320 0 0 {name=l164 sig_type=std_logic lab=lao[3:0]}
@@ -456,66 +360,6 @@ C {lab_pin.sym} 980 1340 2 0 {name=l168 sig_type=std_logic lab=vddd}
 N 960 1360 980 1360 {lab=vss}
 C {lab_pin.sym} 980 1360 2 0 {name=l169 sig_type=std_logic lab=vss}
 T {coarse samplers, same flop as fine[0]} 820 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MLFN l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 20 1550 20 1530 {lab=lf}
-C {lab_pin.sym} 20 1530 1 0 {name=l170 sig_type=std_logic lab=lf}
-N -20 1580 -40 1580 {lab=frc}
-C {lab_pin.sym} -40 1580 0 0 {name=l171 sig_type=std_logic lab=frc}
-N 20 1610 20 1630 {lab=vss}
-C {lab_pin.sym} 20 1630 3 0 {name=l172 sig_type=std_logic lab=vss}
-N 20 1580 40 1580 {lab=vss}
-C {lab_pin.sym} 40 1580 2 0 {name=l173 sig_type=std_logic lab=vss}
-T {replica of the fl[1] inverter, four times for four flops} -40 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1580 0 0 {name=MLFP l=0.13u w=1.2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 240 1550 240 1530 {lab=vddd}
-C {lab_pin.sym} 240 1530 1 0 {name=l174 sig_type=std_logic lab=vddd}
-N 200 1580 180 1580 {lab=frc}
-C {lab_pin.sym} 180 1580 0 0 {name=l175 sig_type=std_logic lab=frc}
-N 240 1610 240 1630 {lab=lf}
-C {lab_pin.sym} 240 1630 3 0 {name=l176 sig_type=std_logic lab=lf}
-N 240 1580 260 1580 {lab=vddd}
-C {lab_pin.sym} 260 1580 2 0 {name=l177 sig_type=std_logic lab=vddd}
-T {as the fast step p} 180 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1580 0 0 {name=MLDN l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 460 1550 460 1530 {lab=ldf}
-C {lab_pin.sym} 460 1530 1 0 {name=l178 sig_type=std_logic lab=ldf}
-N 420 1580 400 1580 {lab=lf}
-C {lab_pin.sym} 400 1580 0 0 {name=l179 sig_type=std_logic lab=lf}
-N 460 1610 460 1630 {lab=vss}
-C {lab_pin.sym} 460 1630 3 0 {name=l180 sig_type=std_logic lab=vss}
-N 460 1580 480 1580 {lab=vss}
-C {lab_pin.sym} 480 1580 2 0 {name=l181 sig_type=std_logic lab=vss}
-T {dummy: stands for fast step 1 input} 400 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1580 0 0 {name=MLDP l=0.13u w=1.2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 680 1550 680 1530 {lab=vddd}
-C {lab_pin.sym} 680 1530 1 0 {name=l182 sig_type=std_logic lab=vddd}
-N 640 1580 620 1580 {lab=lf}
-C {lab_pin.sym} 620 1580 0 0 {name=l183 sig_type=std_logic lab=lf}
-N 680 1610 680 1630 {lab=ldf}
-C {lab_pin.sym} 680 1630 3 0 {name=l184 sig_type=std_logic lab=ldf}
-N 680 1580 700 1580 {lab=vddd}
-C {lab_pin.sym} 700 1580 2 0 {name=l185 sig_type=std_logic lab=vddd}
-T {dummy load, as a fast inverter} 620 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1580 0 0 {name=MLBN l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 900 1550 900 1530 {lab=lbf}
-C {lab_pin.sym} 900 1530 1 0 {name=l186 sig_type=std_logic lab=lbf}
-N 860 1580 840 1580 {lab=frt}
-C {lab_pin.sym} 840 1580 0 0 {name=l187 sig_type=std_logic lab=frt}
-N 900 1610 900 1630 {lab=vss}
-C {lab_pin.sym} 900 1630 3 0 {name=l188 sig_type=std_logic lab=vss}
-N 900 1580 920 1580 {lab=vss}
-C {lab_pin.sym} 920 1580 2 0 {name=l189 sig_type=std_logic lab=vss}
-T {balance: frt carries the same load as frc} 840 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1580 0 0 {name=MLBP l=0.13u w=1.2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 1120 1550 1120 1530 {lab=vddd}
-C {lab_pin.sym} 1120 1530 1 0 {name=l190 sig_type=std_logic lab=vddd}
-N 1080 1580 1060 1580 {lab=frt}
-C {lab_pin.sym} 1060 1580 0 0 {name=l191 sig_type=std_logic lab=frt}
-N 1120 1610 1120 1630 {lab=lbf}
-C {lab_pin.sym} 1120 1630 3 0 {name=l192 sig_type=std_logic lab=lbf}
-N 1120 1580 1140 1580 {lab=vddd}
-C {lab_pin.sym} 1140 1580 2 0 {name=l193 sig_type=std_logic lab=vddd}
-T {balance load, as a fast inverter} 1060 1650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1820 0 0 {name=C_r[3:0] model=cparasitic C=1f spiceprefix=X}
 N 0 1790 0 1770 {lab=r[3:0]}
 C {lab_pin.sym} 0 1770 1 0 {name=l194 sig_type=std_logic lab=r[3:0]}
@@ -570,3 +414,139 @@ C {lab_pin.sym} 1760 1770 1 0 {name=l210 sig_type=std_logic lab=thi}
 N 1760 1850 1760 1870 {lab=vss}
 C {lab_pin.sym} 1760 1870 3 0 {name=l211 sig_type=std_logic lab=vss}
 T {wire, as x23b} 1720 1890 0 0 0.2 0.2 {}
+C {tdc_fast.sym} 440 560 0 0 {name=xf[19:0]}
+N 360 530 340 530 {lab=fl[19:1],fref}
+C {lab_pin.sym} 340 530 0 0 {name=lv1 sig_type=std_logic lab=fl[19:1],fref}
+N 520 530 540 530 {lab=fl[20:1]}
+C {lab_pin.sym} 540 530 2 0 {name=lv2 sig_type=std_logic lab=fl[20:1]}
+N 520 550 540 550 {lab=vddd}
+C {lab_pin.sym} 540 550 2 0 {name=lv3 sig_type=std_logic lab=vddd}
+N 520 570 540 570 {lab=vss}
+C {lab_pin.sym} 540 570 2 0 {name=lv4 sig_type=std_logic lab=vss}
+T {fast line, about 70 ps a step at typical} 380 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 560 0 0 {name=MZAN[1:0] l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1120 530 1120 510 {lab=dz[1:0]}
+C {lab_pin.sym} 1120 510 1 0 {name=lv5 sig_type=std_logic lab=dz[1:0]}
+N 1080 560 1060 560 {lab=sb[20],sa[20]}
+C {lab_pin.sym} 1060 560 0 0 {name=lv6 sig_type=std_logic lab=sb[20],sa[20]}
+N 1120 590 1120 610 {lab=vss}
+C {lab_pin.sym} 1120 610 3 0 {name=lv7 sig_type=std_logic lab=vss}
+N 1120 560 1140 560 {lab=vss}
+C {lab_pin.sym} 1140 560 2 0 {name=lv8 sig_type=std_logic lab=vss}
+T {dummy: last slow nodes drive a next step's input} 1060 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 560 0 0 {name=MZAP[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1340 530 1340 510 {lab=vddd}
+C {lab_pin.sym} 1340 510 1 0 {name=lv9 sig_type=std_logic lab=vddd}
+N 1300 560 1280 560 {lab=sb[20],sa[20]}
+C {lab_pin.sym} 1280 560 0 0 {name=lv10 sig_type=std_logic lab=sb[20],sa[20]}
+N 1340 590 1340 610 {lab=dz[1:0]}
+C {lab_pin.sym} 1340 610 3 0 {name=lv11 sig_type=std_logic lab=dz[1:0]}
+N 1340 560 1360 560 {lab=vddd}
+C {lab_pin.sym} 1360 560 2 0 {name=lv12 sig_type=std_logic lab=vddd}
+T {as MZAN} 1280 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 560 0 0 {name=MZFN l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1560 530 1560 510 {lab=dzf}
+C {lab_pin.sym} 1560 510 1 0 {name=lv13 sig_type=std_logic lab=dzf}
+N 1520 560 1500 560 {lab=fl[20]}
+C {lab_pin.sym} 1500 560 0 0 {name=lv14 sig_type=std_logic lab=fl[20]}
+N 1560 590 1560 610 {lab=vss}
+C {lab_pin.sym} 1560 610 3 0 {name=lv15 sig_type=std_logic lab=vss}
+N 1560 560 1580 560 {lab=vss}
+C {lab_pin.sym} 1580 560 2 0 {name=lv16 sig_type=std_logic lab=vss}
+T {dummy: last fast node drives a next step's input} 1500 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 560 0 0 {name=MZFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1780 530 1780 510 {lab=vddd}
+C {lab_pin.sym} 1780 510 1 0 {name=lv17 sig_type=std_logic lab=vddd}
+N 1740 560 1720 560 {lab=fl[20]}
+C {lab_pin.sym} 1720 560 0 0 {name=lv18 sig_type=std_logic lab=fl[20]}
+N 1780 590 1780 610 {lab=dzf}
+C {lab_pin.sym} 1780 610 3 0 {name=lv19 sig_type=std_logic lab=dzf}
+N 1780 560 1800 560 {lab=vddd}
+C {lab_pin.sym} 1800 560 2 0 {name=lv20 sig_type=std_logic lab=vddd}
+T {as MZFN} 1720 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 1340 0 0 {name=MLZN[7:0] l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 680 1310 680 1290 {lab=lz[7:0]}
+C {lab_pin.sym} 680 1290 1 0 {name=lv21 sig_type=std_logic lab=lz[7:0]}
+N 640 1340 620 1340 {lab=lbo[3:0],lao[3:0]}
+C {lab_pin.sym} 620 1340 0 0 {name=lv22 sig_type=std_logic lab=lbo[3:0],lao[3:0]}
+N 680 1370 680 1390 {lab=vss}
+C {lab_pin.sym} 680 1390 3 0 {name=lv23 sig_type=std_logic lab=vss}
+N 680 1340 700 1340 {lab=vss}
+C {lab_pin.sym} 700 1340 2 0 {name=lv24 sig_type=std_logic lab=vss}
+T {dummy: stands for slow step 1 input} 620 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 1340 0 0 {name=MLZP[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 900 1310 900 1290 {lab=vddd}
+C {lab_pin.sym} 900 1290 1 0 {name=lv25 sig_type=std_logic lab=vddd}
+N 860 1340 840 1340 {lab=lbo[3:0],lao[3:0]}
+C {lab_pin.sym} 840 1340 0 0 {name=lv26 sig_type=std_logic lab=lbo[3:0],lao[3:0]}
+N 900 1370 900 1390 {lab=lz[7:0]}
+C {lab_pin.sym} 900 1390 3 0 {name=lv27 sig_type=std_logic lab=lz[7:0]}
+N 900 1340 920 1340 {lab=vddd}
+C {lab_pin.sym} 920 1340 2 0 {name=lv28 sig_type=std_logic lab=vddd}
+T {as MLZN} 840 1410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MLF1N l=0.13u w=0.56u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 20 1550 20 1530 {lab=lfm}
+C {lab_pin.sym} 20 1530 1 0 {name=lv29 sig_type=std_logic lab=lfm}
+N -20 1580 -40 1580 {lab=fref}
+C {lab_pin.sym} -40 1580 0 0 {name=lv30 sig_type=std_logic lab=fref}
+N 20 1610 20 1630 {lab=vss}
+C {lab_pin.sym} 20 1630 3 0 {name=lv31 sig_type=std_logic lab=vss}
+N 20 1580 40 1580 {lab=vss}
+C {lab_pin.sym} 40 1580 2 0 {name=lv32 sig_type=std_logic lab=vss}
+T {replica of the first fast step, four times for four flops} -40 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1580 0 0 {name=MLF1P l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 240 1550 240 1530 {lab=vddd}
+C {lab_pin.sym} 240 1530 1 0 {name=lv33 sig_type=std_logic lab=vddd}
+N 200 1580 180 1580 {lab=fref}
+C {lab_pin.sym} 180 1580 0 0 {name=lv34 sig_type=std_logic lab=fref}
+N 240 1610 240 1630 {lab=lfm}
+C {lab_pin.sym} 240 1630 3 0 {name=lv35 sig_type=std_logic lab=lfm}
+N 240 1580 260 1580 {lab=vddd}
+C {lab_pin.sym} 260 1580 2 0 {name=lv36 sig_type=std_logic lab=vddd}
+T {as the fast step p} 180 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1580 0 0 {name=MLF2N l=0.13u w=0.56u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 460 1550 460 1530 {lab=lf}
+C {lab_pin.sym} 460 1530 1 0 {name=lv37 sig_type=std_logic lab=lf}
+N 420 1580 400 1580 {lab=lfm}
+C {lab_pin.sym} 400 1580 0 0 {name=lv38 sig_type=std_logic lab=lfm}
+N 460 1610 460 1630 {lab=vss}
+C {lab_pin.sym} 460 1630 3 0 {name=lv39 sig_type=std_logic lab=vss}
+N 460 1580 480 1580 {lab=vss}
+C {lab_pin.sym} 480 1580 2 0 {name=lv40 sig_type=std_logic lab=vss}
+T {second inverter of the replica} 400 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1580 0 0 {name=MLF2P l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 680 1550 680 1530 {lab=vddd}
+C {lab_pin.sym} 680 1530 1 0 {name=lv41 sig_type=std_logic lab=vddd}
+N 640 1580 620 1580 {lab=lfm}
+C {lab_pin.sym} 620 1580 0 0 {name=lv42 sig_type=std_logic lab=lfm}
+N 680 1610 680 1630 {lab=lf}
+C {lab_pin.sym} 680 1630 3 0 {name=lv43 sig_type=std_logic lab=lf}
+N 680 1580 700 1580 {lab=vddd}
+C {lab_pin.sym} 700 1580 2 0 {name=lv44 sig_type=std_logic lab=vddd}
+T {as the fast step p} 620 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1580 0 0 {name=MLDN l=0.13u w=0.56u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 900 1550 900 1530 {lab=ldf}
+C {lab_pin.sym} 900 1530 1 0 {name=lv45 sig_type=std_logic lab=ldf}
+N 860 1580 840 1580 {lab=lf}
+C {lab_pin.sym} 840 1580 0 0 {name=lv46 sig_type=std_logic lab=lf}
+N 900 1610 900 1630 {lab=vss}
+C {lab_pin.sym} 900 1630 3 0 {name=lv47 sig_type=std_logic lab=vss}
+N 900 1580 920 1580 {lab=vss}
+C {lab_pin.sym} 920 1580 2 0 {name=lv48 sig_type=std_logic lab=vss}
+T {dummy: stands for fast step 1 input} 840 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1580 0 0 {name=MLDP l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1120 1550 1120 1530 {lab=vddd}
+C {lab_pin.sym} 1120 1530 1 0 {name=lv49 sig_type=std_logic lab=vddd}
+N 1080 1580 1060 1580 {lab=lf}
+C {lab_pin.sym} 1060 1580 0 0 {name=lv50 sig_type=std_logic lab=lf}
+N 1120 1610 1120 1630 {lab=ldf}
+C {lab_pin.sym} 1120 1630 3 0 {name=lv51 sig_type=std_logic lab=ldf}
+N 1120 1580 1140 1580 {lab=vddd}
+C {lab_pin.sym} 1140 1580 2 0 {name=lv52 sig_type=std_logic lab=vddd}
+T {dummy load, as a fast inverter} 1060 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 880 840 0 0 {name=C_lfm model=cparasitic C=1.2f spiceprefix=X}
+N 880 810 880 790 {lab=lfm}
+C {lab_pin.sym} 880 790 1 0 {name=lv53 sig_type=std_logic lab=lfm}
+N 880 870 880 890 {lab=vss}
+C {lab_pin.sym} 880 890 3 0 {name=lv54 sig_type=std_logic lab=vss}
+T {replica inner node, four fast-step wires} 840 910 0 0 0.2 0.2 {}

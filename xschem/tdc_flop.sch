@@ -13,7 +13,7 @@ C {iopin.sym} -400 -180 0 0 {name=p5 lab=vddd}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=vss}
 T {d and db are the true and complement line nodes of one step. They cross at mid supply for either edge, so rising and falling E are sampled at the same instant.} -200 -360 0 0 0.25 0.25 {}
 T {q is held high dynamically through the low clock phase; it drives gate loads only.} -200 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 -30 20 -50 {lab=tail}
 C {lab_pin.sym} 20 -50 1 0 {name=l1 sig_type=std_logic lab=tail}
 N -20 0 -40 0 {lab=clk}
@@ -22,8 +22,8 @@ N 20 30 20 50 {lab=vss}
 C {lab_pin.sym} 20 50 3 0 {name=l3 sig_type=std_logic lab=vss}
 N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 2 0 {name=l4 sig_type=std_logic lab=vss}
-T {tail: resolves within 150 ps and loads the fast line lightly} -40 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=M2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.816p ad=0.816p ps=5.48u pd=5.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {tail: decides within the 0.5 ns high time at slow; its gate is most of the flop's load on the fast line} -40 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 0 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 240 -30 240 -50 {lab=nd}
 C {lab_pin.sym} 240 -50 1 0 {name=l5 sig_type=std_logic lab=nd}
 N 200 0 180 0 {lab=d}
@@ -32,8 +32,8 @@ N 240 30 240 50 {lab=tail}
 C {lab_pin.sym} 240 50 3 0 {name=l7 sig_type=std_logic lab=tail}
 N 240 0 260 0 {lab=vss}
 C {lab_pin.sym} 260 0 2 0 {name=l8 sig_type=std_logic lab=vss}
-T {2.4u input gate is most of the slow-line load and sets the step} 180 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.816p ad=0.816p ps=5.48u pd=5.48u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {0.6u input: with the tail floating before the clock it barely loads the slow line, and a small gate keeps kickback off it} 180 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 0 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 460 -30 460 -50 {lab=nr}
 C {lab_pin.sym} 460 -50 1 0 {name=l9 sig_type=std_logic lab=nr}
 N 420 0 400 0 {lab=db}
@@ -42,7 +42,7 @@ N 460 30 460 50 {lab=tail}
 C {lab_pin.sym} 460 50 3 0 {name=l11 sig_type=std_logic lab=tail}
 N 460 0 480 0 {lab=vss}
 C {lab_pin.sym} 480 0 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {same as M2 so both lines carry equal loads} 400 70 0 0 0.2 0.2 {}
+T {same as M2 so both slow lines carry equal loads} 400 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 0 0 0 {name=M4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 680 -30 680 -50 {lab=sb}
 C {lab_pin.sym} 680 -50 1 0 {name=l13 sig_type=std_logic lab=sb}
