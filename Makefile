@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 LOOP_RUN := build/signoff/ebering.sim.loop/spec/loop/typ
 
-.PHONY: all deps pdk netlists test test-python test-rtl lint-rtl loop dco signoff clean
+.PHONY: all deps pdk netlists test test-python test-rtl lint-rtl loop dco tdc signoff clean
 
 all: netlists
 
@@ -57,6 +57,10 @@ loop: deps netlists
 
 dco: netlists
 	signoff sim signoff/ebering.toml dco --corner typ
+
+# TDC on the real ring at the typical corner, without the mismatch samples
+tdc: deps netlists
+	signoff sim signoff/ebering.toml tdc --corner typ --samples 0
 
 # Tuning curves over every acquisition code at both tracking ends, typical corner, 27 C,
 # from the dco deck run by hand with the kit's own start-up file
