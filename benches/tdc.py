@@ -44,6 +44,16 @@ REFERENCE_EDGE = 100e-12
 HIGH_TIME = 0.4e-9
 MIN_LOW_TIME = 0.4e-9
 
+# the last flop's clock lags the reference by up to 2.1 ns at ss (20 fast steps and
+# the reference buffer), so each run goes on this long after its last edge
+LINE_DELAY = 3e-9
+
+# One stage of the ring starts from a Johnson state, since a ring solved at its DC
+# balance may never leave it: an oscillator run of a mismatch sample at ss gave no
+# crossing at all.
+def ring_kick(env):
+    return f".ic v(s0)=0 v(sb0)={float(env['SIGNOFF_VDD']):g}"
+
 # a flop output read within this share of the supply from mid-rail counts as unresolved
 UNRESOLVED_BAND = 0.25
 # each flop is read this long before its next evaluating edge
@@ -86,9 +96,15 @@ def reference_timing(frequency, periods):
     return halves * period / 2 + advance, edges
 
 
+# At ff the sweep stopped on a time step too small at vdda 105 ns in with reltol 2e-3,
+# as the loop's ten-cycle run did, so the fast corner takes the tighter setting
+TIGHT_CORNERS = ("fast",)
+
+
 def sweep_deck(env, acquisition, tracking, start, reference_period, edges):
-    stop = SETTLE + (edges + 1.2) * reference_period
-    lines = ["* EBERING TDC sweep"] + loop.header_lines(env) + loop.supplies()
+    stop = SETTLE + (edges + 1) * reference_period + LINE_DELAY
+    options = loop.SHORT_RUN_OPTIONS if env["SIGNOFF_CORNER"] in TIGHT_CORNERS else loop.SIMULATOR_OPTIONS
+    lines = ["* EBERING TDC sweep"] + loop.header_lines(env, options) + loop.supplies()
 
     # reference from a 50 ohm source through the reference buffer
     lines += [
@@ -127,6 +143,7 @@ def sweep_deck(env, acquisition, tracking, start, reference_period, edges):
                  + " ".join(coarse + fine) + " vddd 0 tdc")
     lines += [f"xload_{node} {node} 0 cparasitic c=2f" for node in coarse + fine]
     lines += loop.initial_conditions(start)
+    lines.append(ring_kick(env))
     lines += [
         ".control",
         "set wr_singlescale",
@@ -176,6 +193,8 @@ def read_words(time_axis, waves, vdd, count):
     names = probe_names()
     column = {name: index for index, name in enumerate(names)}
     levels = []
+    if count < 1:
+        raise BenchError("no reference edge to read")
     for index in range(4):
         levels.append(read_bits(time_axis, waves[:, column[f"coarse{index}"]], waves[:, column["xtdc.lf"]], vdd, count))
     for index in range(STAGES):
@@ -371,7 +390,9 @@ def sweep(env, run, name, acquisition, tracking, start, frequency, periods):
     reference = measure.crossings(time_axis, waves[:, 0], vdd / 2, rising=True)
     taps = measure.crossings(time_axis, waves[:, 1], vdd / 2, rising=True)
     taps = taps[taps > SETTLE / 2]
-    count = min(edges, reference.size - 1)
+    clocks = [column for column, probe in enumerate(probe_names()) if probe == "xtdc.lf" or probe.startswith("xtdc.fl[")]
+    seen = min(measure.crossings(time_axis, waves[:, column], vdd / 2, rising=True).size for column in clocks)
+    count = min(edges, reference.size, seen - 1)
     coarse, fine, unresolved = read_words(time_axis, waves, vdd, count)
     reference = reference[:count]
     if reference[0] <= taps[0]:
@@ -422,6 +443,15 @@ def next_guess(frequencies, target):
     return code
 
 
+def oscillator_point(env, run, acquisition, tracking, start):
+    """The loop bench's oscillator point, with one ring stage started from a Johnson state."""
+    stop = (loop.POINT_NS if start else loop.FIRST_POINT_NS) * 1e-9
+    deck = loop.oscillator_deck(env, acquisition, tracking, stop, start).replace("\n.control\n", f"\n{ring_kick(env)}\n.control\n", 1)
+    loop.run_ngspice(run, f"osc_a{acquisition}_t{tracking}", deck)
+    time_axis, waves = measure.read_wrdata(os.path.join(run, "oscillator.txt"), columns=1 + len(loop.SLOW_NODES))
+    return loop.settled_point(time_axis, waves, float(env["SIGNOFF_VDD"]), stop / 2)
+
+
 def find_codes(env, run, targets):
     """Acquisition code nearest each target at mid tracking, each point started from the nearest settled one."""
     frequencies, settled, chosen = {}, {}, {}
@@ -429,7 +459,7 @@ def find_codes(env, run, targets):
         code = FIRST_CODE.get(target, 16) if not frequencies else next_guess(frequencies, target)
         while code is not None:
             nearest = min(settled, key=lambda other: abs(other - code), default=None)
-            frequencies[code], settled[code] = loop.oscillator_point(env, run, code, 128, settled.get(nearest))
+            frequencies[code], settled[code] = oscillator_point(env, run, code, 128, settled.get(nearest))
             print(f"  acquisition {code}: {frequencies[code] / 1e6:.2f} MHz", flush=True)
             code = next_guess(frequencies, target)
         best = min((code for code in loop.bracket(frequencies, target) if code is not None),

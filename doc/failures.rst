@@ -400,12 +400,57 @@ Free-running delays read the step high
    Fix: the vernier is sized from code density, and the bench keeps the reference low
    for longer than the span before each edge (below).
 
+
+Vernier rebuilt from equal inverters
+   The twisted fast line, the splitter, the dummy tails and the 2.4 um flop inputs
+   are gone. A slow step is three inverters on each line of a twisted pair and a fast
+   step two inverters of one line, all 0.56/1.0 um and each driving one of its own
+   size, so the step is one inverter delay less the flop clock's load on the fast
+   line and tracks the inverter delay over the corners. Every fast node rises with the
+   reference, so no skew between two heads is carried down the line. The flop inputs
+   are 0.6 um and its tail 0.5 um. On the TDC-alone deck (600 MHz, reference one
+   period plus 5 ps, 0.5 ns high) code density over a quarter period gave bins of 20
+   to 29 ps at typical, 15 to 23 ps at ff, -40 C and 24 to 40 ps at ss, 125 C. The
+   first ``tdc`` run at typical (acquisition 8, 397.7 MHz, one period, read again
+   after the fix above) gave a step of 26.6 ps, a span of 506 ps, a DNL of 0.56 LSB,
+   a decode error of 1.03 LSB, and E intervals of 304 to 324 ps. E pulses of 141 ps
+   at ss still shrink below 50 ps within ten stages on the TDC-alone deck, so the
+   slow line does not pass the 110 ps interval that the unbalanced XOR once made.
+
 Twisted slow line of three inverters alternated
    With 0.5/1.0 um inverters the bins of the twisted slow line alternated between
    about 20 and 27 ps at typical. Cause: with p twice n the fall was about 3 ps slower
    than the rise, each line of the twist carries two falls in one step and two rises
    in the next, and the crossing that the flop sees leans towards the steeper edge.
    Fix: 0.56/1.0 um, which left about 2 to 3 ps between neighbouring bins at typical.
+
+Last flops read past the end of the run
+   The first ``tdc`` runs with the rebuilt vernier stopped with "265 clock edges at a
+   flop, expected 266" at typical and 261 of 262 at ss. Cause: the run ended 1.2
+   reference periods after the last edge, while the clock of the last flop lags the
+   reference by up to 2.1 ns at ss. Fix: each run goes on 3 ns after its last edge,
+   and the words are counted from the clock edges that every flop saw.
+
+Ring held at its DC balance
+   In eight mismatch samples at ss the oscillator run at acquisition 28 gave no
+   crossing in 80 ns. Cause: the ring was solved at its DC balance, where every
+   stage sits at the same level, and nothing moved it off. Fix: the ``tdc`` bench
+   starts one stage of the ring from a Johnson state (``.ic``, ``s0`` low and ``sb0``
+   high) in its oscillator and sweep decks.
+
+Sweep at ff stopped on a time step
+   The first ``tdc`` sweep at ff, 1.26 V, -40 C stopped 105 ns in with "timestep too
+   small" at ``vdda``, as the loop's ten-cycle run had at reltol 2e-3. Fix: the sweep
+   takes reltol 1e-3 at the fast corner.
+
+Whole decode sweep over a run's time
+   Two periods at 400 and 600 MHz in 10 ps steps, with the reference at half a DCO
+   period plus 5 ps, is about 950 ns of the ring, tap buffers, reference buffer and
+   TDC. One period at 400 MHz (265 edges, 350 ns) took 766 s of CPU at typical with
+   other simulations on the machine, 2.2 s a simulated ns, so the whole sweep with the
+   oscillator search needs about 36 minutes against the 25 that a run may take. CI
+   sweeps one period at each frequency, and ``TDC_SWEEP=full`` runs both periods by
+   hand. The decode row is judged only on the whole sweep.
 
 DCO and bias
 ------------

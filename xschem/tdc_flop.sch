@@ -92,7 +92,7 @@ N 460 230 460 250 {lab=sb}
 C {lab_pin.sym} 460 250 3 0 {name=l31 sig_type=std_logic lab=sb}
 N 460 200 480 200 {lab=vddd}
 C {lab_pin.sym} 480 200 2 0 {name=l32 sig_type=std_logic lab=vddd}
-T {minimum precharge, 10 ns to finish} 400 270 0 0 0.2 0.2 {}
+T {minimum precharge: sb and rb are small nodes and recover within the 0.43 ns low time of a half-period reference at 600 MHz} 400 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 200 0 0 {name=M9 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.051p ad=0.051p ps=0.98u pd=0.98u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 680 170 680 150 {lab=vddd}
 C {lab_pin.sym} 680 150 1 0 {name=l33 sig_type=std_logic lab=vddd}
