@@ -33,7 +33,7 @@ SWEEPS = {"short": ((400e6, 600e6), 1), "full": ((400e6, 600e6), 2), "sample": (
 # Phase grid and the slowest advance that the sweep must still cover a period with.
 # The ring in place runs up to 0.1 % off its oscillator run and drifts by as much.
 SWEEP_STEP = 10e-12
-ADVANCE_ERROR = 0.2e-12
+ADVANCE_ERROR = 0.5e-12
 
 SETTLE = 15e-9
 REFERENCE_EDGE = 100e-12
@@ -96,6 +96,11 @@ def reference_timing(frequency, periods):
     return halves * period / 2 + advance, edges
 
 
+# Sweeps at typ and ff stopped on a time step too small at vdda, which the 1 ohm feed
+# left with no capacitance of its own; a 70 um MIM square (about 7 pF) decouples each
+# supply, as the chip's own decoupling would
+DECAP_SIDE = "70u"
+
 # At ff the sweep stopped on a time step too small at vdda 105 ns in with reltol 2e-3,
 # as the loop's ten-cycle run did, so the fast corner takes the tighter setting
 TIGHT_CORNERS = ("fast",)
@@ -105,6 +110,9 @@ def sweep_deck(env, acquisition, tracking, start, reference_period, edges):
     stop = SETTLE + (edges + 1) * reference_period + LINE_DELAY
     options = loop.SHORT_RUN_OPTIONS if env["SIGNOFF_CORNER"] in TIGHT_CORNERS else loop.SIMULATOR_OPTIONS
     lines = ["* EBERING TDC sweep"] + loop.header_lines(env, options) + loop.supplies()
+
+    # on-chip decoupling on both supplies
+    lines += [f"xdecap_{supply} {supply} 0 cap_cmim w={DECAP_SIDE} l={DECAP_SIDE}" for supply in ("vdda", "vddd")]
 
     # reference from a 50 ohm source through the reference buffer
     lines += [
