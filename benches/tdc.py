@@ -101,8 +101,9 @@ def reference_timing(frequency, periods):
 # supply, as the chip's own decoupling would
 DECAP_SIDE = "70u"
 
-# At ff the sweep stopped on a time step too small at vdda 105 ns in with reltol 2e-3,
-# as the loop's ten-cycle run did, so the fast corner takes the tighter setting
+# At ff the sweep stopped on a time step too small at vdda 105 ns in with reltol 2e-3
+# and 119 ns in with 1e-3 and the decoupling, as the loop's ten-cycle run did, so the
+# fast corner takes the tighter setting and a 20 ps maximum step
 TIGHT_CORNERS = ("fast",)
 
 
@@ -156,7 +157,7 @@ def sweep_deck(env, acquisition, tracking, start, reference_period, edges):
         ".control",
         "set wr_singlescale",
         "rusage totiter",
-        f"tran 10p {stop:.6g} 0 40p",
+        f"tran 10p {stop:.6g} 0 {'20p' if env['SIGNOFF_CORNER'] in TIGHT_CORNERS else '40p'}",
         "rusage everything",
         "wrdata sweep.txt " + " ".join(f'"v({name})"' for name in probe_names()),
         "quit",
