@@ -316,6 +316,13 @@ Fine step alternates and late stages misread (open)
    The 18.3 ps step at ff came from the free-running delays of the two lines;
    the sampling step found here is 13.1 ps, so the 19 bins span 248 ps, which matches
    the 249 ps found by hand, under the 312.5 ps row.
+   With the rebuilt vernier ("Vernier rebuilt from equal inverters") the bins no longer
+   alternate between neighbours, but one period at typical still spreads them: 12.1 to
+   44.0 ps about 26.5 ps at 397.7 MHz (DNL 0.66 LSB, decode error 1.02 LSB) and 6.4 to
+   38.9 ps about 25.9 ps at 605.2 MHz (DNL 0.75 LSB, decode error 1.22 LSB, with a 22.4
+   ps phase gap). A wide bin 3 next to a narrow bin 4 came back in two runs, so part of
+   the spread is the vernier's; the 10 ps grid crossed by eight E transitions a period
+   adds a few ps to every bin.
 
 Top without an operating point at ss and ff
    The ``tdc`` bench's deck, the whole top at fixed codes, found no operating point at
@@ -329,6 +336,8 @@ Top without an operating point at ss and ff
    At ff, ``.option rshunt=1e9`` (1 nS from every node to ground) found it when
    nothing else did. Fix: the bench tries a plain start, then the Johnson state, then
    the Johnson state with the shunt, and keeps the first that converges.
+   The ``tdc`` bench now leaves out the counter, whose inputs it replaces with their
+   loads, and its decks find the operating point at every corner with a plain start.
 
 Runs stopped on a timestep (open)
    Sweep runs stopped on "timestep too small" at ``vdda`` after 20 to 360 ns, at ff
@@ -336,6 +345,10 @@ Runs stopped on a timestep (open)
    shunt, and at reltol 2e-3 and 1e-3, while runs of the same decks at every corner
    also finished. With ``vdda`` and ``vddd`` straight from their own sources and Gear
    integration a run at ff stopped at 285 ns on ``xtdc.sa[20]`` instead. Not fixed yet.
+   The sweeps of the rebuilt TDC without the counter stopped the same way at ff (113
+   and 119 ns, reltol 1e-3, with and without 7 pF of decoupling on each supply) and
+   once at typical (188 ns, reltol 2e-3, no decoupling), while typical with the
+   decoupling ran through. The fast corner now runs with a 20 ps maximum step.
 
 Sweep stalled with Gear and direct feeds
    A sweep at ff integrated by Gear, with ``vdda`` and ``vddd`` straight from their
@@ -366,6 +379,8 @@ Words read before the last stages decided
    reference edge, and the reference reaches the last flop about 1.0 ns after its
    rising edge at typical (1.4 ns at ss), which left the flop too little time to
    decide. Fix: a high time of 1.55 ns at typical, 1.85 ns at ss and 1.2 ns at ff.
+   The bench now reads each flop just before its own next evaluating edge, so every
+   flop has its whole high time to decide and the reference needs no long high time.
 
 Vernier dead past its third stage at ss and 600 MHz (open)
    In the first ``tdc`` run at ss, 1.14 V, 125 C (acquisition 41, 597.9 MHz in place,
@@ -376,6 +391,12 @@ Vernier dead past its third stage at ss and 600 MHz (open)
    are the first suspect: a slow stage takes about 107 ps there (a fast stage of
    63 ps, measured at ss, plus the 43.8 ps step), and the shortest E interval is only
    1.7 times that.
+   With the rebuilt vernier every stage resolves at ss: at 401.9 MHz the step is 35.0
+   ps, the span 665 ps and the decode error 1.07 LSB, and at 607.5 MHz, where the E
+   intervals are 164 to 235 ps, the step is 30.0 ps and the span 569 ps, but the decode
+   error is 7.4 LSB (one period each, the 600 MHz sweep with a 23.1 ps phase gap). The
+   164 ps interval is close to the shortest pulse that the slow line carries through 20
+   stages at ss.
 
 Two-inverter steps with dummy loads
    A vernier of two-inverter steps on both lines, with dummy inverter inputs on the
