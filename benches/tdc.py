@@ -24,11 +24,12 @@ MAX_SWEEP_STEP = 10e-12
 MAX_SWEEP_GAP = 2 * MAX_SWEEP_STEP
 
 # Targets and passes over the DCO period. The decode row's sweep, two periods at both
-# frequencies, is about 950 ns of simulation at 1.66 s of CPU a ns (29 minutes with the
-# oscillator search), over the 25 minutes that a run may take, so CI sweeps one period
-# at each frequency and TDC_SWEEP=full runs the whole sweep by hand. Mismatch samples
-# judge only the DNL and sweep one period at 600 MHz.
-SWEEPS = {"short": ((400e6, 600e6), 1), "full": ((400e6, 600e6), 2), "sample": ((600e6,), 1)}
+# frequencies, is about 950 ns of simulation at 2.2 s of CPU a ns on a loaded machine
+# (about 36 minutes), over the 25 minutes that a run may take, and one period at both
+# took 21.6 minutes and timed out once. CI therefore sweeps one period at 600 MHz,
+# which serves the step, span and DNL rows, and TDC_SWEEP=full runs the whole sweep by
+# hand. Mismatch samples sweep the same period.
+SWEEPS = {"short": ((600e6,), 1), "full": ((400e6, 600e6), 2), "sample": ((600e6,), 1)}
 
 # Phase grid and the slowest advance that the sweep must still cover a period with.
 # The ring in place runs up to 0.1 % off its oscillator run and drifts by as much.

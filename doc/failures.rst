@@ -469,9 +469,11 @@ Whole decode sweep over a run's time
    period plus 5 ps, is about 950 ns of the ring, tap buffers, reference buffer and
    TDC. One period at 400 MHz (265 edges, 350 ns) took 766 s of CPU at typical with
    other simulations on the machine, 2.2 s a simulated ns, so the whole sweep with the
-   oscillator search needs about 36 minutes against the 25 that a run may take. CI
-   sweeps one period at each frequency, and ``TDC_SWEEP=full`` runs both periods by
-   hand. The decode row is judged only on the whole sweep.
+   oscillator search needs about 36 minutes against the 25 that a run may take. One
+   period at each frequency took 21.6 minutes at typical, and with the wide-tail fault
+   it ran past 25 minutes of wall time. CI sweeps one period at 600 MHz, which serves
+   the step, span and DNL rows, and ``TDC_SWEEP=full`` runs both periods at both
+   frequencies by hand. The decode row is judged only on the whole sweep.
 
 DCO and bias
 ------------
