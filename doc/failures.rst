@@ -313,20 +313,23 @@ Precharge shared along the vernier
 Twisted fast lines out of step
    Odd and even fast steps alternated by 28 ps. Cause: a twisted pair keeps any skew
    between its heads and alternates it, and the clocked line's rising edges are slower
-   because it carries the flop tails. Fix: a dummy tail on every complement node and
-   a splitter (``tdc_split``) whose single inverter leads the two-inverter output by
-   half that difference. About 6 ps of alternation is left at typical and 10 ps at
-   ff, -40 C. The splitter moves the timing by about 185 ps per um of that inverter.
+   because it carries the flop tails. Fix: a dummy tail on every complement node and a
+   splitter (``tdc_split``) whose single inverter leads the two-inverter output by half
+   that difference. About 6 ps of alternation is left at typical and 10 ps at ff,
+   -40 C. The splitter moves the timing by about 185 ps per um of that inverter. The
+   twisted fast line and the splitter have since been replaced by a single line
+   ("Vernier rebuilt from equal inverters").
 
 Slow single inverters swallowed E pulses
-   Slow steps of about 105 ps behind two-inverter fast stages swallowed 200 to 300 ps
-   E pulses at ss in a 20-stage test. Fix: single-inverter steps on both lines.
+   Slow steps of about 105 ps behind two-inverter fast stages swallowed 200 to 300 ps E
+   pulses at ss in a 20-stage test. Fix: single-inverter steps on both lines. That
+   vernier still lost E at ss, see "Vernier dead past its third stage".
 
 Calibration deck stopped at reset release
-   With the splitter inverter at 0.51 um the top at fixed codes stopped at 2.06 ns
-   with "timestep too small" on ``vdda``. 0.52 and 0.53 um run, as did the first TDC.
-   The cause was not found. The 0.52 um size runs in the 60 ns top with KLU and in
-   30 ns with the default solver.
+   With the splitter inverter at 0.51 um the top at fixed codes stopped at 2.06 ns with
+   "timestep too small" on ``vdda``. 0.52 and 0.53 um run, as did the first TDC. The
+   cause was not found. The 0.52 um size runs in the 60 ns top with KLU and in 30 ns
+   with the default solver. The splitter has since been removed.
 
 Ripple slower than the sample window
    The first ripple counter, whose sample window closed just after the falling
@@ -379,6 +382,13 @@ Fine step alternates and late stages misread (open)
    The 18.3 ps step at ff came from the free-running delays of the two lines;
    the sampling step found here is 13.1 ps, so the 19 bins span 248 ps, which matches
    the 249 ps found by hand, under the 312.5 ps row.
+   With the rebuilt vernier ("Vernier rebuilt from equal inverters") the bins no longer
+   alternate between neighbours, but one period at typical still spreads them: 12.1 to
+   44.0 ps about 26.5 ps at 397.7 MHz (DNL 0.66 LSB, decode error 1.02 LSB) and 6.4 to
+   38.9 ps about 25.9 ps at 605.2 MHz (DNL 0.75 LSB, decode error 1.22 LSB, with a 22.4
+   ps phase gap). A wide bin 3 next to a narrow bin 4 came back in two runs, so part of
+   the spread is the vernier's; the 10 ps grid crossed by eight E transitions a period
+   adds a few ps to every bin.
 
 Top without an operating point at ss and ff
    The ``tdc`` bench's deck, the whole top at fixed codes, found no operating point at
@@ -392,6 +402,8 @@ Top without an operating point at ss and ff
    At ff, ``.option rshunt=1e9`` (1 nS from every node to ground) found it when
    nothing else did. Fix: the bench tries a plain start, then the Johnson state, then
    the Johnson state with the shunt, and keeps the first that converges.
+   The ``tdc`` bench now leaves out the counter, whose inputs it replaces with their
+   loads, and its decks find the operating point at every corner with a plain start.
 
 Runs stopped on a timestep (open)
    Sweep runs stopped on "timestep too small" at ``vdda`` after 20 to 360 ns, at ff
@@ -399,6 +411,10 @@ Runs stopped on a timestep (open)
    shunt, and at reltol 2e-3 and 1e-3, while runs of the same decks at every corner
    also finished. With ``vdda`` and ``vddd`` straight from their own sources and Gear
    integration a run at ff stopped at 285 ns on ``xtdc.sa[20]`` instead. Not fixed yet.
+   The sweeps of the rebuilt TDC without the counter stopped the same way at ff (113
+   and 119 ns, reltol 1e-3, with and without 7 pF of decoupling on each supply) and
+   once at typical (188 ns, reltol 2e-3, no decoupling), while typical with the
+   decoupling ran through. The fast corner now runs with a 20 ps maximum step.
 
 Sweep stalled with Gear and direct feeds
    A sweep at ff integrated by Gear, with ``vdda`` and ``vddd`` straight from their
@@ -429,6 +445,8 @@ Words read before the last stages decided
    reference edge, and the reference reaches the last flop about 1.0 ns after its
    rising edge at typical (1.4 ns at ss), which left the flop too little time to
    decide. Fix: a high time of 1.55 ns at typical, 1.85 ns at ss and 1.2 ns at ff.
+   The bench now reads each flop just before its own next evaluating edge, so every
+   flop has its whole high time to decide and the reference needs no long high time.
 
 Vernier dead past its third stage at ss and 600 MHz (open)
    In the first ``tdc`` run at ss, 1.14 V, 125 C (acquisition 41, 597.9 MHz in place,
@@ -439,6 +457,89 @@ Vernier dead past its third stage at ss and 600 MHz (open)
    are the first suspect: a slow stage takes about 107 ps there (a fast stage of
    63 ps, measured at ss, plus the 43.8 ps step), and the shortest E interval is only
    1.7 times that.
+   With the rebuilt vernier every stage resolves at ss: at 401.9 MHz the step is 35.0
+   ps, the span 665 ps and the decode error 1.07 LSB, and at 607.5 MHz, where the E
+   intervals are 164 to 235 ps, the step is 30.0 ps and the span 569 ps, but the decode
+   error is 7.4 LSB (one period each, the 600 MHz sweep with a 23.1 ps phase gap). The
+   164 ps interval is close to the shortest pulse that the slow line carries through 20
+   stages at ss.
+
+Two-inverter steps with dummy loads
+   A vernier of two-inverter steps on both lines, with dummy inverter inputs on the
+   slow nodes to make the step, was tried on a deck of the TDC alone (kit inverters
+   from PWL sources for the taps and the reference, 600 MHz). With 0.3/0.6 um line
+   inverters and 0.45/0.9 um dummies the sampled step was 8.7 ps at typical. With
+   0.5/1.0 um inverters and 0.73/1.46 um dummies on both slow nodes of a step it was
+   47 ps at typical, and at ss, 1.14 V, 125 C no stage past the third changed. With
+   0.37/0.74 um dummies (21 ps at typical, 28 ps at ss) E pulses of 159 to 181 ps at ss
+   shrank to under 50 ps within ten stages. Cause: every loaded inverter is one and a
+   half to two times slower than an inverter that drives only its own size, and an E
+   interval shorter than about four such delays shrinks at every stage. Fix: the slow
+   step is one inverter longer than the fast step, so no inverter carries extra load.
+
+Free-running delays read the step high
+   Timing single edges along the free-running lines of the deck above gave 14 to 20 ps
+   at typical with 0.3/0.6 um dummies, while code density gave 8.7 ps with larger
+   dummies (0.45/0.9 um). Cause: a flop input loads the slow
+   line fully only while its clock is high, because before the clock its tail floats
+   and the input pair follows the line. An E edge that the reference meets has passed
+   every earlier stage while those flops precharged, so only the sampled step counts.
+   Fix: the vernier is sized from code density, and the bench keeps the reference low
+   for longer than the span before each edge (below).
+
+
+Vernier rebuilt from equal inverters
+   The twisted fast line, the splitter, the dummy tails and the 2.4 um flop inputs
+   are gone. A slow step is three inverters on each line of a twisted pair and a fast
+   step two inverters of one line, all 0.56/1.0 um and each driving one of its own
+   size, so the step is one inverter delay less the flop clock's load on the fast
+   line and tracks the inverter delay over the corners. Every fast node rises with the
+   reference, so no skew between two heads is carried down the line. The flop inputs
+   are 0.6 um and its tail 0.5 um. On the TDC-alone deck (600 MHz, reference one
+   period plus 5 ps, 0.5 ns high) code density over a quarter period gave bins of 20
+   to 29 ps at typical, 15 to 23 ps at ff, -40 C and 24 to 40 ps at ss, 125 C. The
+   first ``tdc`` run at typical (acquisition 8, 397.7 MHz, one period, read again
+   after the fix above) gave a step of 26.6 ps, a span of 506 ps, a DNL of 0.56 LSB,
+   a decode error of 1.03 LSB, and E intervals of 304 to 324 ps. E pulses of 141 ps
+   at ss still shrink below 50 ps within ten stages on the TDC-alone deck, so the
+   slow line does not pass the 110 ps interval that the unbalanced XOR once made.
+
+Twisted slow line of three inverters alternated
+   With 0.5/1.0 um inverters the bins of the twisted slow line alternated between
+   about 20 and 27 ps at typical. Cause: with p twice n the fall was about 3 ps slower
+   than the rise, each line of the twist carries two falls in one step and two rises
+   in the next, and the crossing that the flop sees leans towards the steeper edge.
+   Fix: 0.56/1.0 um, which left about 2 to 3 ps between neighbouring bins at typical.
+
+Last flops read past the end of the run
+   The first ``tdc`` runs with the rebuilt vernier stopped with "265 clock edges at a
+   flop, expected 266" at typical and 261 of 262 at ss. Cause: the run ended 1.2
+   reference periods after the last edge, while the clock of the last flop lags the
+   reference by up to 2.1 ns at ss. Fix: each run goes on 3 ns after its last edge,
+   and the words are counted from the clock edges that every flop saw.
+
+Ring held at its DC balance
+   In eight mismatch samples at ss the oscillator run at acquisition 28 gave no
+   crossing in 80 ns. Cause: the ring was solved at its DC balance, where every
+   stage sits at the same level, and nothing moved it off. Fix: the ``tdc`` bench
+   starts one stage of the ring from a Johnson state (``.ic``, ``s0`` low and ``sb0``
+   high) in its oscillator and sweep decks.
+
+Sweep at ff stopped on a time step
+   The first ``tdc`` sweep at ff, 1.26 V, -40 C stopped 105 ns in with "timestep too
+   small" at ``vdda``, as the loop's ten-cycle run had at reltol 2e-3. Fix: the sweep
+   takes reltol 1e-3 at the fast corner.
+
+Whole decode sweep over a run's time
+   Two periods at 400 and 600 MHz in 10 ps steps, with the reference at half a DCO
+   period plus 5 ps, is about 950 ns of the ring, tap buffers, reference buffer and
+   TDC. One period at 400 MHz (265 edges, 350 ns) took 766 s of CPU at typical with
+   other simulations on the machine, 2.2 s a simulated ns, so the whole sweep with the
+   oscillator search needs about 36 minutes against the 25 that a run may take. One
+   period at each frequency took 21.6 minutes at typical, and with the wide-tail fault
+   it ran past 25 minutes of wall time. CI sweeps one period at 600 MHz, which serves
+   the step, span and DNL rows, and ``TDC_SWEEP=full`` runs both periods at both
+   frequencies by hand. The decode row is judged only on the whole sweep.
 
 DCO and bias
 ------------
