@@ -33,7 +33,7 @@ SWEEPS = {"short": ((600e6,), 1), "full": ((400e6, 600e6), 2), "sample": ((600e6
 
 # Phase grid and the slowest advance that the sweep must still cover a period with.
 # The ring in place runs up to 0.1 % off its oscillator run and drifts by as much.
-SWEEP_STEP = 10e-12
+SWEEP_STEP = 8e-12
 ADVANCE_ERROR = 0.5e-12
 
 SETTLE = 15e-9
@@ -107,11 +107,15 @@ DECAP_SIDE = "70u"
 # fast corner takes the tighter setting and a 20 ps maximum step
 TIGHT_CORNERS = ("fast",)
 
+# A typical mismatch sample stopped the same way at 101 ns with trtol 7; the loop's
+# ten-cycle runs needed trtol 3 for it, so every sweep takes that
+SWEEP_TRTOL = 3
+
 
 def sweep_deck(env, acquisition, tracking, start, reference_period, edges):
     stop = SETTLE + (edges + 1) * reference_period + LINE_DELAY
     options = loop.SHORT_RUN_OPTIONS if env["SIGNOFF_CORNER"] in TIGHT_CORNERS else loop.SIMULATOR_OPTIONS
-    lines = ["* EBERING TDC sweep"] + loop.header_lines(env, options) + loop.supplies()
+    lines = ["* EBERING TDC sweep"] + loop.header_lines(env, f"{options} trtol={SWEEP_TRTOL}") + loop.supplies()
 
     # on-chip decoupling on both supplies
     lines += [f"xdecap_{supply} {supply} 0 cap_cmim w={DECAP_SIDE} l={DECAP_SIDE}" for supply in ("vdda", "vddd")]
@@ -152,8 +156,9 @@ def sweep_deck(env, acquisition, tracking, start, reference_period, edges):
     lines.append("xtdc fref " + " ".join(f"taps{index}" for index in range(TAPS)) + " "
                  + " ".join(coarse + fine) + " vddd 0 tdc")
     lines += [f"xload_{node} {node} 0 cparasitic c=2f" for node in coarse + fine]
-    lines += loop.initial_conditions(start)
-    lines.append(ring_kick(env))
+    lines += loop.initial_conditions(start, float(env["SIGNOFF_VDD"]))
+    if not start:
+        lines.append(ring_kick(env))
     lines += [
         ".control",
         "set wr_singlescale",
@@ -454,9 +459,11 @@ def next_guess(frequencies, target):
 
 
 def oscillator_point(env, run, acquisition, tracking, start):
-    """The loop bench's oscillator point, with one ring stage started from a Johnson state."""
+    """The loop bench's oscillator point; a first point without settled values gets one ring stage kicked."""
     stop = (loop.POINT_NS if start else loop.FIRST_POINT_NS) * 1e-9
-    deck = loop.oscillator_deck(env, acquisition, tracking, stop, start).replace("\n.control\n", f"\n{ring_kick(env)}\n.control\n", 1)
+    deck = loop.oscillator_deck(env, acquisition, tracking, stop, start)
+    if not start:
+        deck = deck.replace("\n.control\n", f"\n{ring_kick(env)}\n.control\n", 1)
     loop.run_ngspice(run, f"osc_a{acquisition}_t{tracking}", deck)
     time_axis, waves = measure.read_wrdata(os.path.join(run, "oscillator.txt"), columns=1 + len(loop.SLOW_NODES))
     return loop.settled_point(time_axis, waves, float(env["SIGNOFF_VDD"]), stop / 2)

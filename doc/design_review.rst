@@ -53,8 +53,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - At most 330 MHz with codes zero and at least 760 MHz with codes full, at the
        worst temperature of every corner, on the schematic with wire loads.
      - ``dco`` bench, rows ``range_low`` and ``range_high`` at -40 and 125 C at every
-       corner: met, and the schematic budgets hold too (126.6 to 308.6 MHz with codes
-       zero, 813.5 to 1457.4 MHz with codes full, ``signoff sim`` at each corner). The
+       corner: met, and the schematic budgets hold too (126.7 to 308.5 MHz with codes
+       zero, 813.1 to 1457.2 MHz with codes full, ``signoff sim`` at each corner). The
        extracted rerun comes with the layout.
    * - 5
      - The constant-gm bias moves the ring by at least 0.32 %/K, and the named
@@ -173,11 +173,12 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Precharge sources and wells on ``vpre``, held at the tail's average by a
        buffer on vdda from a filtered copy of the tail; ``vbias_trk`` decoupled;
        equal bit-driver delays.
-     - Built: ``vpre`` from a follower on the filtered tail, an NMOS precharge beside
-       each PMOS, ``vbias_trk`` decoupled, equal bit drivers. The ``dco`` bench prints
-       both glitches at every corner: tracking 0.1 to 2.0 mUI (2.2 to 5.6 under
-       mismatch) and the worst carry 32 to 53 mUI, so the carry budget is still missed
-       (pending). The ``step`` bench comes with the model.
+     - Built: ``vpre`` from a follower, held about 0.1 V above the filtered tail, an
+       NMOS precharge beside each PMOS, a charge dummy beside every acquisition unit,
+       ``vbias_trk`` decoupled, equal bit drivers. The ``dco`` bench prints both
+       glitches at every corner: tracking 0.0 to 1.6 mUI and the worst carry 7.9 to
+       18.4 mUI, both within budget, but 1.5 to 5.2 and 20.6 to 23.4 mUI in the 8
+       mismatch samples (pending). The ``step`` bench comes with the model.
    * - 15
      - The ring settles over 60 to 100 ns after a start or a large code change
        (about 2 MHz at acquisition 17), while the first preset search measured over
@@ -187,10 +188,11 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        response. The DCO settles within 0.1 % 20 ns after any code change.
      - Built in the ``loop`` bench: every deck starts the bias lines and the tail
        from the last settled run, and the preset is measured in place on the whole
-       top. A lower impedance on ``vbias_acq`` brought the settling after the worst
-       carry to 11 to 14 ns at -40 C, but 25 to 29 ns at 125 C (``dco`` bench, every
-       corner), over the 20 ns target (pending). The model's step response is not
-       built yet.
+       top, after a 120 ns oscillator run at the preset codes. With the charge dummies
+       and the raised ``vpre`` the worst carry settles within 0.1 % in 3.9 to 14.4 ns
+       (``dco`` bench, every corner and both temperatures), but a 10-code jump measured
+       by hand is still 0.15 % off after 20 ns (pending). The model's step response is
+       not built yet.
    * - 16
      - Tail headroom caps the top frequency at ss: 645.3 MHz at -40 C with codes
        full against the 760 MHz budget. At ff, 125 C, codes zero give 365.4 MHz
@@ -235,7 +237,7 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        of the co-simulation's factor of two removed.
      - Partly built: KLU, ``xtrtol`` (the factor of two), lean TDC flops and a
        ripple counter; the rates are in ``doc/failures.rst`` and the CPU table in
-       the README. The ``dco`` bench takes 1.3 to 2.3 minutes a run. The co-simulated
+       the README. The ``dco`` bench takes 1.4 to 4.2 minutes a run. The co-simulated
        loop still runs at about 1.5 s a nanosecond (pending).
    * - 21
      - The ``dco`` post script reads the working folder, so under ``signoff`` it
@@ -294,7 +296,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        1 to 2 and 3 to 4.
      - Built: temperature runs read the range ends and the steps from four codes,
        mismatch runs every carry and the steps 0 to 1, 1 to 2 and 3 to 4, on windows
-       started from the tail's settled mean. Settling is still over 20 ns at 125 C.
+       started from the tail's settled mean, each read on its third period. Settling
+       after the worst carry is within 20 ns at every corner.
    * - 29
      - At ss with codes full the tail is 0.26 V, below the precharge PMOS's
        threshold, so ``vpre`` alone does not remove the glitch there.
@@ -302,9 +305,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - A tail floor of about 0.5 V at every corner with codes full, from wider ring
        inputs.
      - Not met: the ``dco`` bench prints the tail with codes full at every corner,
-       0.27 V at ss, 125 C, to 0.44 V at ff, -40 C. Wider ring inputs raised it little,
-       so an NMOS precharge beside each PMOS carries the precharge where the PMOS
-       cannot (pending).
+       0.268 V at ss, 125 C, to 0.444 V at ff, -40 C. Wider inputs, an isolated well and
+       shorter inputs gained at most 40 mV or cost the top frequency, so an NMOS
+       precharge beside each PMOS carries the precharge where the PMOS cannot, and
+       ``vpre`` sits 0.1 V above the tail (pending).
    * - 30
      - A short ``step`` run sees only the start transient.
      - high

@@ -415,6 +415,17 @@ Runs stopped on a timestep (open)
    and 119 ns, reltol 1e-3, with and without 7 pF of decoupling on each supply) and
    once at typical (188 ns, reltol 2e-3, no decoupling), while typical with the
    decoupling ran through. The fast corner now runs with a 20 ps maximum step.
+   In the first ``signoff sim`` of the bench at typical, one of the eight mismatch
+   samples stopped the same way at 101 ns (trtol 7, reltol 2e-3). The loop's ten-cycle
+   runs at fast needed trtol 3 for the same stop, so every sweep now runs at trtol 3,
+   which costs about 36 % more a simulated nanosecond.
+
+Phase gap on the 10 ps grid
+   The same typical run swept one period at 604.7 MHz on a 10 ps grid and refused its
+   own sweep with a gap of 20.7 ps, over the 20 ps that it accepts, and the patched
+   copy for the fault did the same (20.9 ps). Cause: the ring's phase at successive
+   edges wanders a few ps about the planned advance. Fix: an 8 ps grid, with 25 % more
+   edges.
 
 Sweep stalled with Gear and direct feeds
    A sweep at ff integrated by Gear, with ``vdda`` and ``vddd`` straight from their
