@@ -26,9 +26,11 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - high
      - The coarse samplers see taps 0 to 3 through a replica of E's path, and E is a
        balanced XOR from both tap polarities. Row ``tdc_decode``.
-     - The replica is in the ``tdc`` schematic and in the closed loop. At slow the
-       loop's ten-cycle run saw the decode about two taps off once, which the
-       ``tdc`` bench's decode row is meant to catch; ``tdc_decode`` is open.
+     - The replica is in the ``tdc`` schematic and in the closed loop. The ``tdc``
+       bench decodes its sweep with the RTL decoder, but in CI it sweeps one period at
+       600 MHz, since the two-period sweep at both frequencies takes about 36
+       CPU-minutes; ``tdc_decode`` is open. With the rebuilt vernier the loop's
+       ten-cycle run at slow decodes within 0.0624 cycle of the waveform.
    * - 2
      - E's eight intervals are unequal, and an integer-FCW lock only ever sees one,
        so a running normalisation gives a TDC gain of 0.7 to 1.9.
@@ -42,10 +44,12 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - At ff, 1.26 V, -40 C a 16-stage vernier spans 313 ps against 312.5 ps.
      - high
      - 20 vernier stages of about 28 ps.
-     - Built with 20 stages. First sweeps of one period at 600 MHz (not yet a CI
-       bench) found the vernier faulty at the corners: at ff the sampled bins
-       alternate 2.5 to 33 ps and span 248 ps, and at ss only three stages resolve.
-       Rows ``tdc_step`` and ``tdc_span`` stay open.
+     - Built with 20 stages. The first vernier was faulty at the corners (at ff the
+       bins alternated 2.5 to 33 ps and spanned 248 ps, at ss only three stages
+       resolved). The rebuilt vernier of equal inverters resolves every stage: 32.2 ps
+       and 612 ps at slow, 600 MHz (``tdc`` bench), 17.7 ps and 337 ps at fast,
+       402 MHz (by hand). The ``tdc`` bench has not yet finished at fast and 600 MHz,
+       so ``tdc_step`` and ``tdc_span`` stay open.
    * - 4
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so 700 MHz at slow
        gives 560 MHz after extraction.

@@ -81,7 +81,9 @@ for bench in "$here"/tb_*.sv; do
 done
 
 # Plant each loop-gain bug in a copy of the RTL: the closed-loop bench must fail
+# Patches to the schematics belong to the sign-off's faults, not here
 for planted in "$root"/tests/cases/*.patch; do
+    grep -q '^--- a/rtl/' "$planted" || continue
     name=planted_$(basename "$planted" .patch)
     copy="$work/$name"
     echo "CASE $name"
