@@ -62,24 +62,32 @@ dco: netlists
 tdc: deps netlists
 	signoff sim signoff/ebering.toml tdc --corner typ --samples 0
 
-# Tuning curves over every acquisition code at both tracking ends, typical corner, 27 C,
-# from the dco deck run by hand with the kit's own start-up file
+# Tuning curves over every acquisition code at both tracking ends, at one sign-off corner
+# (DCO_CORNER=typ, slow or fast), from the dco deck run by hand with the kit's own start-up
+# file; the plot goes to doc/tuning_CORNER.png
 .PHONY: dco-sweep
-DCO_SWEEP := build/dco_sweep
+DCO_CORNER ?= typ
+CORNER_typ := tt typ 27 1.2
+CORNER_slow := ss wcs 125 1.14
+CORNER_fast := ff bcs -40 1.26
+DCO_SWEEP := build/dco_sweep_$(DCO_CORNER)
 KIT_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 dco-sweep: deps netlists
+	@test -n "$(CORNER_$(DCO_CORNER))" || { echo "DCO_CORNER=$(DCO_CORNER): expected typ, slow or fast" >&2; exit 1; }
 	@mkdir -p $(DCO_SWEEP)
 	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(DCO_SWEEP)/
-	@{ echo "* dco sweep at typ, 1.2 V, 27 C"; \
-	  for part in "MOSlv mos_tt" "MOShv mos_tt" "RES res_typ" "CAP cap_typ" "HBT hbt_typ" "DIO dio_tt"; do \
+	@set -- $(CORNER_$(DCO_CORNER)); mos=$$1; passive=$$2; temp=$$3; vdd=$$4; \
+	{ echo "* dco sweep at $(DCO_CORNER), $$vdd V, $$temp C"; \
+	  for part in "MOSlv mos_$$mos" "MOShv mos_$$mos" "RES res_$$passive" "CAP cap_$$passive" "HBT hbt_$$passive" "DIO dio_$$mos"; do \
 	    set -- $$part; echo ".lib $(KIT_MODELS)/corner$$1.lib $$2"; done; \
-	  echo ".temp 27"; echo ".param vdd=1.2"; \
+	  echo ".temp $$temp"; echo ".param vdd=$$vdd"; \
 	  sed '/^\.end$$/d' build/netlist/bias.spice build/netlist/dco.spice build/netlist/tap_buffer.spice; \
 	  echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
 	  tail -n +2 benches/dco.sp; } > $(DCO_SWEEP)/run.sp
-	@echo "dco sweep: 128 windows, several minutes of CPU"
+	@echo "dco sweep at $(DCO_CORNER): 128 windows, several minutes of CPU"
 	cd $(DCO_SWEEP) && ngspice -b -D dco_sweep=1 run.sp > run.log 2>&1
 	$(PYTHON) benches/dco_post.py --sweep $(DCO_SWEEP)
+	cp $(DCO_SWEEP)/tuning.png doc/tuning_$(DCO_CORNER).png
 
 # Crossing corners outside CI, each bench at its worst temperature (doc/crossings.rst)
 # Mismatch samples belong to the typical corner, so --samples 0 leaves them out. Every

@@ -234,7 +234,17 @@ def write_tuning(path, frequencies):
             writer.writerow([code] + [f"{frequencies[code, track] / 1e6:.4f}" for track in (0, TRACK_FULL)])
 
 
-def plot_tuning(path, frequencies):
+def sweep_title(folder):
+    """Corner named on the first line of the sweep deck, if it is there."""
+    deck = os.path.join(folder, "run.sp")
+    if not os.path.isfile(deck):
+        return None
+    with open(deck) as handle:
+        first = handle.readline().strip()
+    return first.replace("* dco sweep at", "DCO tuning,") if first.startswith("* dco sweep at") else None
+
+
+def plot_tuning(path, frequencies, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -246,6 +256,8 @@ def plot_tuning(path, frequencies):
     axes.set_ylabel("frequency (MHz)")
     axes.grid(True)
     axes.legend()
+    if title:
+        axes.set_title(title)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 
@@ -267,7 +279,7 @@ def main(folder, sweep=False):
     measure.print_figure("track_worst_code", worst)
     if sweep:
         write_tuning(os.path.join(folder, TUNING_FILE), frequencies)
-        plot_tuning(os.path.join(folder, "tuning.png"), frequencies)
+        plot_tuning(os.path.join(folder, "tuning.png"), frequencies, sweep_title(folder))
         return
 
     code = stepped_carry(folder, frequencies, steps)

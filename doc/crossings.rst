@@ -83,6 +83,10 @@ whole target took 48 CPU-minutes and 38 minutes of wall time, two simulations at
 time on a loaded machine. A limit is the specification's row where one is named, and
 otherwise the plan's budget or the bench's own check.
 
+These runs predate the DCO's charge dummies and raised ``vpre`` and the rebuilt
+vernier, and the ``tdc`` bench did not exist yet, so the crossings have not been run on
+the present circuits. Run ``make crossings`` again for figures of the present design.
+
 At ``slow_cold`` the ``dco`` and ``startup`` benches repeat runs that CI already
 makes, since their rows sweep -40 C at the slow corner. Their range ends (126.64 and
 813.49 MHz) agree with CI's slow figures at -40 C in the README, which shows that the

@@ -39,7 +39,7 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 | Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (plan budget) | 7.9 / 15.9 mUI at typical, 12.6 / 17.8 at slow, 12.3 / 18.4 at fast (carry 15 to 16); 20.6 to 23.4 in the samples (carry 7 to 8), over budget | the same runs |
 | Tail with codes full (`dco.tail_v`) | at least about 0.5 V (plan budget) | 0.369 / 0.321 V at typical, 0.296 / 0.268 at slow, 0.444 / 0.378 at fast; 0.316 to 0.327 in the samples, under the floor | the same runs |
 | Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (plan budget) | 11.6 / 4.9 ns at typical, 14.4 / 8.4 at slow, 11.3 / 3.9 at fast; 7.8 to 13.7 in the samples | the same runs |
-| Tuning curves over all 128 windows | | 205.3 to 1160.7 MHz, worst span ratio 1.60 at acquisition 62 (`doc/tuning_typ.png`, written by the target) | `make dco-sweep`, typical, 27 C |
+| Tuning curves over all 128 windows | | 205.3 to 1160.7 MHz at typical, 27 C, worst span ratio 1.60 at acquisition 62 (`doc/tuning_typ.png`); 184.6 to 941.6 MHz at slow, 1.14 V, 125 C, worst ratio 1.57 at acquisition 61 (`doc/tuning_slow.png`); 205.1 to 1199.7 MHz at fast, 1.26 V, -40 C, worst ratio 1.68 at acquisition 62 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast` |
 | Settling from a supply ramp (`startup.bias_wait_margin`) | BIAS_WAIT (1.28 us) over the settling time, at least 1 | 6.84 / 4.10 / 7.37 at typical, -40 / 27 / 125 C (settled 187 / 312 / 174 ns after the supply) | `signoff sim signoff/ebering.toml startup --corner typ` |
 | DCO, tap buffers and bias supply, 500 MHz | 22 mW for the IP (plan budgets: DCO 2, bias 0.3) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW, bias 0.28 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C |
 | Vernier step in place | 15 to 45 ps | 22.7 ps | `loop` bench calibration point (`make loop`, schematic, 27 C) |
@@ -52,8 +52,8 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 The `loop` rows were measured on the DCO before its charge dummies and the raised `vpre`,
 and have not been rerun on the present DCO.
 
-The phase-domain model, the TDC bench, the step bench (spur, power, model agreement),
-the logic bench and the OpenROAD flow come next; until then their rows are open.
+The phase-domain model, the step bench (spur, power, model agreement), the logic bench
+and the OpenROAD flow come next; until then their rows are open.
 
 ## Quick start
 
