@@ -28,8 +28,9 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        balanced XOR from both tap polarities. Row ``tdc_decode``.
      - The replica is in the ``tdc`` schematic and in the closed loop. The ``tdc``
        bench decodes its sweep with the RTL decoder, but in CI it sweeps one period at
-       600 MHz, since the two-period sweep at both frequencies takes about 36
-       CPU-minutes; ``tdc_decode`` is open. With the rebuilt vernier the loop's
+       600 MHz (1.40, 1.93 and 0.81 LSB at typical, slow and fast), since the
+       two-period sweep at both frequencies takes about 36 CPU-minutes;
+       ``tdc_decode`` is open. With the rebuilt vernier the loop's
        ten-cycle run at slow decodes within 0.0624 cycle of the waveform.
    * - 2
      - E's eight intervals are unequal, and an integer-FCW lock only ever sees one,
@@ -46,10 +47,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - 20 vernier stages of about 28 ps.
      - Built with 20 stages. The first vernier was faulty at the corners (at ff the
        bins alternated 2.5 to 33 ps and spanned 248 ps, at ss only three stages
-       resolved). The rebuilt vernier of equal inverters resolves every stage: 32.2 ps
-       and 612 ps at slow, 600 MHz (``tdc`` bench), 17.7 ps and 337 ps at fast,
-       402 MHz (by hand). The ``tdc`` bench has not yet finished at fast and 600 MHz,
-       so ``tdc_step`` and ``tdc_span`` stay open.
+       resolved). The rebuilt vernier of equal inverters resolves every stage, and
+       the ``tdc`` bench in the clean-clone CI run meets ``tdc_step`` and ``tdc_span``
+       at every corner: 26.3, 32.9 and 17.3 ps, spanning 499, 625 and 329 ps at
+       typical, slow and fast (600 MHz).
    * - 4
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so 700 MHz at slow
        gives 560 MHz after extraction.
@@ -215,8 +216,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        in place on a settled ring, the restart after settling, and the integrator
        preload corrected from measured phase advance.
      - Built in the ``loop`` bench and the logic's power-up codes. The in-place
-       correction is made by the bench's calibration point until the sequencer's
-       acquire state comes. ``loop.locked`` at typical is 1 in the run named in the README. The
+       correction is made by the bench's calibration point, after a 120 ns oscillator
+       run at the preset codes, until the sequencer's acquire state comes.
+       ``loop.locked`` is 1 at typical (whole lock) and at slow and fast (two runs) in
+       the clean-clone CI run, so ``lock_typical`` and ``lock_corners`` are met. The
        logic-bench case that starts 5 MHz off comes with the sequencer.
    * - 18
      - GAIN in Q10.6 wraps at the low end of calibration's range, and FCW 12 with a
@@ -242,7 +245,7 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Partly built: KLU, ``xtrtol`` (the factor of two), lean TDC flops and a
        ripple counter; the rates are in ``doc/failures.rst`` and the CPU table in
        the README. The ``dco`` bench takes 1.4 to 4.2 minutes a run. The co-simulated
-       loop still runs at about 1.5 s a nanosecond (pending).
+       loop runs at about 2.0 s a nanosecond with the rebuilt vernier (pending).
    * - 21
      - The ``dco`` post script reads the working folder, so under ``signoff`` it
        never finds its waveforms.
@@ -289,8 +292,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - high
      - Budgets as runs times minutes (about 245 CPU-minutes with faults), and rate
        targets of 0.8 s a nanosecond for the top and 1.0 s for the co-simulated loop.
-     - Partly met: the CPU table in the README is from the CI log. The rate targets
-       are missed (see the README).
+     - Not met: the CPU table in the README is from the CI log. Runs times minutes
+       come to 628 CPU-minutes, the ``tdc`` bench takes 12.5 to 21.5 minutes a run
+       against 4, and the co-simulated loop runs at about 2.0 s a nanosecond
+       (pending).
    * - 28
      - A short ``dco`` bench reads unsettled windows 16 to 20 % of a step high, and a
        carries-only mismatch run misses the worst step in most sample sets.

@@ -64,6 +64,11 @@ Loop still over its time after the lean cells (open)
    codes) and 1.0 s (co-simulated loop). Cause: the kit's MOSFET model costs the same
    for every device, and the TDC with its vernier lines is still the largest block.
    Not fixed yet. The bench has 40 minutes in CI meanwhile.
+   With the rebuilt vernier (three inverters a slow step on both lines of a pair, two
+   a fast step) the closed loop of the clean-clone CI run at typical took 34.6 minutes
+   of CPU for 1,020 ns, 2.03 s a simulated nanosecond, and the bench 39.1 minutes, so
+   its time is now 55 minutes. The ten-cycle runs took 2.05 s a nanosecond at slow
+   and 3.32 s at fast, where trtol 3 is needed.
 
 Looser voltage and current tolerances gave nothing
    To cut the Newton iterations of the top (about 5.7 a time point at fixed codes),

@@ -42,15 +42,20 @@ run. Figures that are not met yet are listed in `signoff/pending`.
 | Tuning curves over all 128 windows | | 205.3 to 1160.7 MHz at typical, 27 C, worst span ratio 1.60 at acquisition 62 (`doc/tuning_typ.png`); 184.6 to 941.6 MHz at slow, 1.14 V, 125 C, worst ratio 1.57 at acquisition 61 (`doc/tuning_slow.png`); 205.1 to 1199.7 MHz at fast, 1.26 V, -40 C, worst ratio 1.68 at acquisition 62 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast` |
 | Settling from a supply ramp (`startup.bias_wait_margin`) | BIAS_WAIT (1.28 us) over the settling time, at least 1 | 6.84 / 4.10 / 7.37 at typical, -40 / 27 / 125 C (settled 187 / 312 / 174 ns after the supply) | `signoff sim signoff/ebering.toml startup --corner typ` |
 | DCO, tap buffers and bias supply, 500 MHz | 22 mW for the IP (plan budgets: DCO 2, bias 0.3) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW, bias 0.28 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C |
-| Vernier step in place | 15 to 45 ps | 22.7 ps | `loop` bench calibration point (`make loop`, schematic, 27 C) |
-| Tracking gain at acquisition code 14 | 40 to 160 kHz per LSB (GAIN) | 118.0 kHz per LSB | `loop` bench preset search in the same run |
-| Preset frequency error, measured in place | within about 0.35 MHz | -0.0001 MHz (acquisition 14, tracking 71) | `loop` bench in the same run |
-| Closed-loop lock (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 40 after the restart, last 32 cycles within 0.023 cycle (TDC) and 0.016 cycle peak to peak on the waveform | `loop` bench in the same run, schematic, 27 C (`doc/lock_transient.png`); the clean-clone CI run gave the same figures |
-| Settling run around behavioural blocks fitted at typical | | lock flag from cycle 39, last 32 cycles within 0.023 cycle | `loop` bench in the same run |
-| Two runs at slow and fast (`loop.locked`) | 1 | both settling runs lock (cycle 39); the ten transistor cycles fail at slow (decoded phase 0.186 cycle off the waveform's) and stop on a time step at fast | `signoff sim signoff/ebering.toml loop --corner slow` and `--corner fast` |
+| Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 26.3 ps at typical, 32.9 at slow, 17.3 at fast | `tdc` bench in the clean-clone CI run, one period at 605.5, 599.5 and 599.4 MHz, schematic |
+| Vernier span (`tdc.span_ps`) | at least 312.5 ps | 499 ps at typical, 625 at slow, 329 at fast | the same runs |
+| Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.43 LSB nominal at typical (0.53 slow, 0.38 fast); 0.56 to 0.87 in the 5 of 8 samples that finished (3 refused their sweep for a phase gap over 20 ps, one stopped on a time step) | the same runs, samples at typical |
+| Decode error, one period at 600 MHz (`tdc.decode_600_one_period_lsb`) | 1.5 LSB for the two-period sweep at 400 and 600 MHz (`tdc.decode_error_lsb`) | 1.40 LSB at typical, 1.93 at slow, 0.81 at fast; the two-period sweep (`TDC_SWEEP=full`, about 36 CPU-minutes) has not run on the rebuilt vernier | the same runs |
+| E intervals (`tdc.interval_0_ps` to `interval_7_ps`) | | 196 to 216 ps at typical, 171 to 235 at slow, 202 to 215 at fast, at 600 MHz | the same runs |
+| Vernier step in place | 15 to 45 ps | 29.1 ps at typical, 37.9 at slow, 22.1 at fast | `loop` bench calibration point in the clean-clone CI run, schematic |
+| Tracking gain at the preset | 40 to 160 kHz per LSB (GAIN) | 115.0 kHz per LSB at typical (acquisition 14), 88.3 at slow (18), 126.9 at fast (13) | `loop` bench preset search in the same runs |
+| Preset frequency error, measured in place | within about 0.35 MHz | +0.237 MHz at typical, +0.076 at slow, +0.128 at fast | `loop` bench in the same runs |
+| Closed-loop lock at typical (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 38 after the restart, last 32 cycles within 0.044 cycle (TDC) and 0.015 cycle peak to peak on the waveform; the decoded phase sits about 0.03 cycle below the waveform's (largest gap 0.064 cycle) | `loop` bench in the clean-clone CI run, schematic, 27 C (`doc/lock_transient.png`) |
+| Settling run around behavioural blocks fitted at each corner | | lock flag from cycle 39 at every corner, last 32 cycles within 0.044 cycle at typical, 0.030 at slow, 0.026 at fast | `loop` bench in the same runs |
+| Two runs at slow and fast (`loop.locked`) | 1 | 1 at both: ten transistor cycles count FCW every cycle and correct the 0.25-cycle start the right way (tracking moves 21 and 14), with the decoded phase change within 0.0624 cycle (slow) and 0.0497 cycle (fast) of the waveform's, against 1/16 | `loop` bench in the same runs |
 
-The `loop` rows were measured on the DCO before its charge dummies and the raised `vpre`,
-and have not been rerun on the present DCO.
+At slow the decoded phase change met its 1/16-cycle bound by 0.0001 cycle, so that
+corner's margin is thin.
 
 The phase-domain model, the step bench (spur, power, model agreement), the logic bench
 and the OpenROAD flow come next; until then their rows are open.
@@ -156,7 +161,7 @@ calibration, which will set these values themselves, come with the sequencer.
 
 | Bench | Source | Runs | Prints |
 |---|---|---|---|
-| `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time. `make dco-sweep` runs all 128 windows at typical | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns` |
+| `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time. `make dco-sweep DCO_CORNER=typ` (or `slow`, `fast`) runs all 128 windows at one corner | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns` |
 | `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `bias_wait_margin` |
 | `loop` | `benches/loop.py`, `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then, at typical, the closed loop on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock; at slow and fast, a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors | `locked` and the figures behind it |
 | `tdc` | `benches/tdc.py`, `benches/tdc_decode_tb.sv` | bias, DCO at fixed codes, tap buffers, reference buffer and TDC (the counter replaced by its input load); the reference at half a DCO period plus 5 ps sweeps one DCO period at about 600 MHz in steps under 10 ps, every flop read just before its next evaluating edge; words decoded by the RTL decoder in Icarus; code density for step, span and DNL. `TDC_SWEEP=full` sweeps two periods at 400 and 600 MHz for the decode row, by hand (about 36 CPU-minutes) | `step_ps`, `span_ps`, `dnl_lsb`, `interval_0_ps` to `interval_7_ps`, `decode_600_one_period_lsb`, and `decode_error_lsb` from the full sweep |
@@ -187,25 +192,24 @@ ran eight at a time on eight cores):
 
 | Bench | Runs | Each | Total | `minutes` |
 |---|---|---|---|---|
-| `dco`, temperature runs | 6 | 1.6 to 2.0 min | 10.8 min | 5 |
-| `dco`, mismatch samples | 8 | 2.6 to 3.0 min | 21.9 min | 5 |
-| `startup` | 9 | 2.0 to 3.9 min | 25.4 min | 10 |
-| `loop`, typical (whole lock) | 1 | 29.6 min (closed loop 26.7 min at 1.57 s a simulated ns) | 29.6 min | 40 |
-| `loop`, slow and fast (two runs) | 2 | 10.0 and 9.1 min | 19.1 min | 40 |
-| all of `signoff run` | 26 | | 107 CPU-minutes, 32 minutes of wall time | |
+| `dco`, temperature runs | 6 | 3.1 to 3.7 min | 20.1 min | 7 |
+| `dco`, mismatch samples | 8 | 4.8 to 5.7 min | 42.0 min | 7 |
+| `startup` | 9 | 2.2 to 4.8 min | 31.3 min | 10 |
+| `tdc`, corners | 3 | 15.4 (typical), 12.5 (slow), 21.5 (fast) min | 49.3 min | 25 |
+| `tdc`, mismatch samples | 8 | 7.3 to 15.0 min (four stopped early) | 104.8 min | 25 |
+| `loop`, typical (whole lock) | 1 | 39.1 min (closed loop 34.6 min of CPU at 2.03 s a simulated ns) | 39.1 min | 55 |
+| `loop`, slow and fast (two runs) | 2 | 17.1 and 26.2 min (ten-cycle runs at 2.05 and 3.32 s a simulated ns) | 43.3 min | 55 |
+| all of `signoff run` | 37 | | 330 CPU-minutes, 62 minutes of wall time | |
 | `make test` | | | about 1.5 min | |
 
-Counted as the plan counts the budget (runs times `minutes`), the benches hold 280
-CPU-minutes against the plan's 245, and the `loop` bench's 40 minutes is over the
-plan's 25 for any run. The typical lock's CPU is over the plan's 15 minutes, and the
-co-simulated loop runs at about 1.5 s a nanosecond against the plan's 1.0, so the rate
-work goes on (`signoff/pending`, `loop-cpu`). `make dco-sweep` (all 128 windows at
-typical) took about 9 minutes of wall time on a loaded machine, and 11.7 minutes once
-the windows were read on their third period.
-
-Since that CI run, the `dco` deck reads each window on its third period instead of its
-second. By hand, on a loaded machine, a temperature run then took 1.4 to 2.4 minutes of
-CPU and a mismatch sample 2.2 to 4.2 minutes (`ps` on each ngspice run).
+Counted as the plan counts the budget (runs times `minutes`), the benches hold 628
+CPU-minutes against the plan's 245, and the `tdc` and `loop` benches' 25 and 55
+minutes are over the plan's 4 and 15 for those benches. The typical lock's CPU is over
+the plan's 15 minutes, and the co-simulated loop runs at about 2.0 s a nanosecond
+against the plan's 1.0, so the rate work goes on (`signoff/pending`, `loop-cpu` and
+`cpu-budget`). The CI run's wall time of 62 minutes is over the 30 that CI aims at.
+`make dco-sweep` (all 128 windows at one corner) took about 12 to 16 minutes of wall
+time on a loaded machine.
 
 ## Open items
 
