@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {TDC: balanced XOR tree, coarse samplers through an E-path replica, 20-stage vernier} -200 -400 0 0 0.5 0.5 {}
+T {TDC: balanced XOR tree, gated vernier and coarse lanes, 20-stage vernier} -200 -400 0 0 0.5 0.5 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=fref}
 C {ipin.sym} -600 -270 0 0 {name=p2 lab=taps[0]}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=taps[1]}
@@ -121,7 +121,7 @@ N 960 -10 980 -10 {lab=vddd}
 C {lab_pin.sym} 980 -10 2 0 {name=l34 sig_type=std_logic lab=vddd}
 N 960 10 980 10 {lab=vss}
 C {lab_pin.sym} 980 10 2 0 {name=l35 sig_type=std_logic lab=vss}
-T {E, head of the true slow line} 820 80 0 0 0.2 0.2 {}
+T {E, to the gate of the true slow line} 820 80 0 0 0.2 0.2 {}
 C {tdc_xor.sym} 1100 0 0 0 {name=xeb}
 N 1020 -30 1000 -30 {lab=x01}
 C {lab_pin.sym} 1000 -30 0 0 {name=l36 sig_type=std_logic lab=x01}
@@ -137,7 +137,7 @@ N 1180 -10 1200 -10 {lab=vddd}
 C {lab_pin.sym} 1200 -10 2 0 {name=l41 sig_type=std_logic lab=vddd}
 N 1180 10 1200 10 {lab=vss}
 C {lab_pin.sym} 1200 10 2 0 {name=l42 sig_type=std_logic lab=vss}
-T {E complement, head of the complement line} 1040 80 0 0 0.2 0.2 {}
+T {E complement, to the gate of the complement line} 1040 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 280 0 0 {name=C_x01 model=cparasitic C=1f spiceprefix=X}
 N 0 250 0 230 {lab=x01}
 C {lab_pin.sym} 0 230 1 0 {name=l43 sig_type=std_logic lab=x01}
@@ -176,10 +176,10 @@ C {lab_pin.sym} 1100 330 3 0 {name=l54 sig_type=std_logic lab=vss}
 T {wire, 6 um} 1060 350 0 0 0.2 0.2 {}
 T {Vernier: E and its complement run in two twisted slow lines of three inverters a step, FREF in one fast line of two inverters a step. Flop j samples slow step j on the rising edge of fast step j.} -200 480 0 0 0.25 0.25 {}
 C {tdc_slow.sym} 220 560 0 0 {name=xs[19:0]}
-N 140 530 120 530 {lab=sa[19:1],e}
-C {lab_pin.sym} 120 530 0 0 {name=l60 sig_type=std_logic lab=sa[19:1],e}
-N 140 550 120 550 {lab=sb[19:1],eb}
-C {lab_pin.sym} 120 550 0 0 {name=l61 sig_type=std_logic lab=sb[19:1],eb}
+N 140 530 120 530 {lab=sa[19:1],ga}
+C {lab_pin.sym} 120 530 0 0 {name=l60 sig_type=std_logic lab=sa[19:1],ga}
+N 140 550 120 550 {lab=sb[19:1],gb}
+C {lab_pin.sym} 120 550 0 0 {name=l61 sig_type=std_logic lab=sb[19:1],gb}
 N 300 530 320 530 {lab=sa[20:1]}
 C {lab_pin.sym} 320 530 2 0 {name=l62 sig_type=std_logic lab=sa[20:1]}
 N 300 550 320 550 {lab=sb[20:1]}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1320 790 1 0 {name=l106 sig_type=std_logic lab=fref}
 N 1320 870 1320 890 {lab=vss}
 C {lab_pin.sym} 1320 890 3 0 {name=l107 sig_type=std_logic lab=vss}
 T {FREF stub to the fast line and the coarse clock replica, 6 um} 1280 910 0 0 0.2 0.2 {}
-T {Coarse lanes: each tap and its complement pass the same two XOR levels with the other input held, then one slow step, and are sampled by a flop clocked through a replica of the first fast step.} -200 1060 0 0 0.25 0.25 {}
+T {Coarse lanes: each tap and its complement pass the same two XOR levels with the other input held and a gate like E's, and are sampled by a flop clocked through a replica of the first fast step. The lanes leave out the slow step that E passes before fine[0], so the coarse samplers see every tap transition one slow step (about half a tap at 600 MHz) before E does, and a parity disagreement always means the coarse count is one ahead.} -200 1060 0 0 0.25 0.25 {}
 C {tdc_xor.sym} 0 1140 0 0 {name=xr[3:0]}
 N -80 1110 -100 1110 {lab=taps[3:0]}
 C {lab_pin.sym} -100 1110 0 0 {name=l108 sig_type=std_logic lab=taps[3:0]}
@@ -332,25 +332,11 @@ C {lab_pin.sym} 320 1330 2 0 {name=l150 sig_type=std_logic lab=vddd}
 N 300 1350 320 1350 {lab=vss}
 C {lab_pin.sym} 320 1350 2 0 {name=l151 sig_type=std_logic lab=vss}
 T {level two replica, complement} 160 1420 0 0 0.2 0.2 {}
-C {tdc_slow.sym} 440 1340 0 0 {name=xls[3:0]}
-N 360 1310 340 1310 {lab=la[3:0]}
-C {lab_pin.sym} 340 1310 0 0 {name=l152 sig_type=std_logic lab=la[3:0]}
-N 360 1330 340 1330 {lab=lb[3:0]}
-C {lab_pin.sym} 340 1330 0 0 {name=l153 sig_type=std_logic lab=lb[3:0]}
-N 520 1310 540 1310 {lab=lao[3:0]}
-C {lab_pin.sym} 540 1310 2 0 {name=l154 sig_type=std_logic lab=lao[3:0]}
-N 520 1330 540 1330 {lab=lbo[3:0]}
-C {lab_pin.sym} 540 1330 2 0 {name=l155 sig_type=std_logic lab=lbo[3:0]}
-N 520 1350 540 1350 {lab=vddd}
-C {lab_pin.sym} 540 1350 2 0 {name=l156 sig_type=std_logic lab=vddd}
-N 520 1370 540 1370 {lab=vss}
-C {lab_pin.sym} 540 1370 2 0 {name=l157 sig_type=std_logic lab=vss}
-T {replica of slow step 0} 380 1420 0 0 0.2 0.2 {}
 C {tdc_flop.sym} 880 1340 0 0 {name=xcs[3:0]}
-N 800 1320 780 1320 {lab=lao[3:0]}
-C {lab_pin.sym} 780 1320 0 0 {name=l164 sig_type=std_logic lab=lao[3:0]}
-N 800 1340 780 1340 {lab=lbo[3:0]}
-C {lab_pin.sym} 780 1340 0 0 {name=l165 sig_type=std_logic lab=lbo[3:0]}
+N 800 1320 780 1320 {lab=gla[3:0]}
+C {lab_pin.sym} 780 1320 0 0 {name=l164 sig_type=std_logic lab=gla[3:0]}
+N 800 1340 780 1340 {lab=glb[3:0]}
+C {lab_pin.sym} 780 1340 0 0 {name=l165 sig_type=std_logic lab=glb[3:0]}
 N 800 1360 780 1360 {lab=lf}
 C {lab_pin.sym} 780 1360 0 0 {name=l166 sig_type=std_logic lab=lf}
 N 960 1320 980 1320 {lab=coarse[3:0]}
@@ -384,15 +370,15 @@ C {lab_pin.sym} 660 1770 1 0 {name=l200 sig_type=std_logic lab=lb[3:0]}
 N 660 1850 660 1870 {lab=vss}
 C {lab_pin.sym} 660 1870 3 0 {name=l201 sig_type=std_logic lab=vss}
 T {wire, as the matching tree or line node} 620 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 880 1820 0 0 {name=C_lao[3:0] model=cparasitic C=1f spiceprefix=X}
-N 880 1790 880 1770 {lab=lao[3:0]}
-C {lab_pin.sym} 880 1770 1 0 {name=l202 sig_type=std_logic lab=lao[3:0]}
+C {sg13g2_pr/cap_cpara.sym} 880 1820 0 0 {name=C_gla[3:0] model=cparasitic C=1f spiceprefix=X}
+N 880 1790 880 1770 {lab=gla[3:0]}
+C {lab_pin.sym} 880 1770 1 0 {name=l202 sig_type=std_logic lab=gla[3:0]}
 N 880 1850 880 1870 {lab=vss}
 C {lab_pin.sym} 880 1870 3 0 {name=l203 sig_type=std_logic lab=vss}
 T {wire, as the matching tree or line node} 840 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 1820 0 0 {name=C_lbo[3:0] model=cparasitic C=1f spiceprefix=X}
-N 1100 1790 1100 1770 {lab=lbo[3:0]}
-C {lab_pin.sym} 1100 1770 1 0 {name=l204 sig_type=std_logic lab=lbo[3:0]}
+C {sg13g2_pr/cap_cpara.sym} 1100 1820 0 0 {name=C_glb[3:0] model=cparasitic C=1f spiceprefix=X}
+N 1100 1790 1100 1770 {lab=glb[3:0]}
+C {lab_pin.sym} 1100 1770 1 0 {name=l204 sig_type=std_logic lab=glb[3:0]}
 N 1100 1850 1100 1870 {lab=vss}
 C {lab_pin.sym} 1100 1870 3 0 {name=l205 sig_type=std_logic lab=vss}
 T {wire, as the matching tree or line node} 1060 1890 0 0 0.2 0.2 {}
@@ -467,18 +453,18 @@ T {as MZFN} 1720 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1340 0 0 {name=MLZN[7:0] l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 680 1310 680 1290 {lab=lz[7:0]}
 C {lab_pin.sym} 680 1290 1 0 {name=lv21 sig_type=std_logic lab=lz[7:0]}
-N 640 1340 620 1340 {lab=lbo[3:0],lao[3:0]}
-C {lab_pin.sym} 620 1340 0 0 {name=lv22 sig_type=std_logic lab=lbo[3:0],lao[3:0]}
+N 640 1340 620 1340 {lab=glb[3:0],gla[3:0]}
+C {lab_pin.sym} 620 1340 0 0 {name=lv22 sig_type=std_logic lab=glb[3:0],gla[3:0]}
 N 680 1370 680 1390 {lab=vss}
 C {lab_pin.sym} 680 1390 3 0 {name=lv23 sig_type=std_logic lab=vss}
 N 680 1340 700 1340 {lab=vss}
 C {lab_pin.sym} 700 1340 2 0 {name=lv24 sig_type=std_logic lab=vss}
-T {dummy: stands for slow step 1 input} 620 1410 0 0 0.2 0.2 {}
+T {dummy: stands for the slow line's first input, as on ga and gb} 620 1410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 1340 0 0 {name=MLZP[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 900 1310 900 1290 {lab=vddd}
 C {lab_pin.sym} 900 1290 1 0 {name=lv25 sig_type=std_logic lab=vddd}
-N 860 1340 840 1340 {lab=lbo[3:0],lao[3:0]}
-C {lab_pin.sym} 840 1340 0 0 {name=lv26 sig_type=std_logic lab=lbo[3:0],lao[3:0]}
+N 860 1340 840 1340 {lab=glb[3:0],gla[3:0]}
+C {lab_pin.sym} 840 1340 0 0 {name=lv26 sig_type=std_logic lab=glb[3:0],gla[3:0]}
 N 900 1370 900 1390 {lab=lz[7:0]}
 C {lab_pin.sym} 900 1390 3 0 {name=lv27 sig_type=std_logic lab=lz[7:0]}
 N 900 1340 920 1340 {lab=vddd}
@@ -550,3 +536,160 @@ C {lab_pin.sym} 880 790 1 0 {name=lv53 sig_type=std_logic lab=lfm}
 N 880 870 880 890 {lab=vss}
 C {lab_pin.sym} 880 890 3 0 {name=lv54 sig_type=std_logic lab=vss}
 T {replica inner node, four fast-step wires} 840 910 0 0 0.2 0.2 {}
+T {Gate: E enters the slow lines and the lanes only while FREF is low, through tdc_gate. g is FREF inverted through five inverters, so the gates close about 0.2 ns after the reference edge, after every flop has taken its sample, and both lines and the lanes stand still while FREF is high. A gate that closes forces one edge down a line, which reaches every flop after it has decided. The gates open at the falling edge, at least 8 ns before the next rising edge at 40/60 duty, and the longest line fills in under 3 ns.} -200 2000 0 0 0.25 0.25 {}
+C {tdc_gate.sym} 220 2140 0 0 {name=xg}
+N 140 2110 120 2110 {lab=e}
+C {lab_pin.sym} 120 2110 0 0 {name=lg1 sig_type=std_logic lab=e}
+N 140 2130 120 2130 {lab=eb}
+C {lab_pin.sym} 120 2130 0 0 {name=lg2 sig_type=std_logic lab=eb}
+N 140 2150 120 2150 {lab=g}
+C {lab_pin.sym} 120 2150 0 0 {name=lg3 sig_type=std_logic lab=g}
+N 300 2110 320 2110 {lab=ga}
+C {lab_pin.sym} 320 2110 2 0 {name=lg4 sig_type=std_logic lab=ga}
+N 300 2130 320 2130 {lab=gb}
+C {lab_pin.sym} 320 2130 2 0 {name=lg5 sig_type=std_logic lab=gb}
+N 300 2150 320 2150 {lab=vddd}
+C {lab_pin.sym} 320 2150 2 0 {name=lg6 sig_type=std_logic lab=vddd}
+N 300 2170 320 2170 {lab=vss}
+C {lab_pin.sym} 320 2170 2 0 {name=lg7 sig_type=std_logic lab=vss}
+T {E gate, head of the slow lines} 160 2210 0 0 0.2 0.2 {}
+C {tdc_gate.sym} 660 2140 0 0 {name=xlg[3:0]}
+N 580 2110 560 2110 {lab=la[3:0]}
+C {lab_pin.sym} 560 2110 0 0 {name=lg8 sig_type=std_logic lab=la[3:0]}
+N 580 2130 560 2130 {lab=lb[3:0]}
+C {lab_pin.sym} 560 2130 0 0 {name=lg9 sig_type=std_logic lab=lb[3:0]}
+N 580 2150 560 2150 {lab=g}
+C {lab_pin.sym} 560 2150 0 0 {name=lg10 sig_type=std_logic lab=g}
+N 740 2110 760 2110 {lab=gla[3:0]}
+C {lab_pin.sym} 760 2110 2 0 {name=lg11 sig_type=std_logic lab=gla[3:0]}
+N 740 2130 760 2130 {lab=glb[3:0]}
+C {lab_pin.sym} 760 2130 2 0 {name=lg12 sig_type=std_logic lab=glb[3:0]}
+N 740 2150 760 2150 {lab=vddd}
+C {lab_pin.sym} 760 2150 2 0 {name=lg13 sig_type=std_logic lab=vddd}
+N 740 2170 760 2170 {lab=vss}
+C {lab_pin.sym} 760 2170 2 0 {name=lg14 sig_type=std_logic lab=vss}
+T {lane gates, as xg} 600 2210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 2400 0 0 {name=MGC1N l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N -20 2370 -20 2350 {lab=gc1}
+C {lab_pin.sym} -20 2350 1 0 {name=lg15 sig_type=std_logic lab=gc1}
+N -60 2400 -80 2400 {lab=fref}
+C {lab_pin.sym} -80 2400 0 0 {name=lg16 sig_type=std_logic lab=fref}
+N -20 2430 -20 2450 {lab=vss}
+C {lab_pin.sym} -20 2450 3 0 {name=lg17 sig_type=std_logic lab=vss}
+N -20 2400 0 2400 {lab=vss}
+C {lab_pin.sym} 0 2400 2 0 {name=lg18 sig_type=std_logic lab=vss}
+T {smallest load on fref} -80 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 2400 0 0 {name=MGC1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 200 2370 200 2350 {lab=vddd}
+C {lab_pin.sym} 200 2350 1 0 {name=lg19 sig_type=std_logic lab=vddd}
+N 160 2400 140 2400 {lab=fref}
+C {lab_pin.sym} 140 2400 0 0 {name=lg20 sig_type=std_logic lab=fref}
+N 200 2430 200 2450 {lab=gc1}
+C {lab_pin.sym} 200 2450 3 0 {name=lg21 sig_type=std_logic lab=gc1}
+N 200 2400 220 2400 {lab=vddd}
+C {lab_pin.sym} 220 2400 2 0 {name=lg22 sig_type=std_logic lab=vddd}
+T {1.8x the n} 140 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MGC2N l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 420 2370 420 2350 {lab=gc2}
+C {lab_pin.sym} 420 2350 1 0 {name=lg23 sig_type=std_logic lab=gc2}
+N 380 2400 360 2400 {lab=gc1}
+C {lab_pin.sym} 360 2400 0 0 {name=lg24 sig_type=std_logic lab=gc1}
+N 420 2430 420 2450 {lab=vss}
+C {lab_pin.sym} 420 2450 3 0 {name=lg25 sig_type=std_logic lab=vss}
+N 420 2400 440 2400 {lab=vss}
+C {lab_pin.sym} 440 2400 2 0 {name=lg26 sig_type=std_logic lab=vss}
+T {delay, as a line inverter} 360 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 2400 0 0 {name=MGC2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 640 2370 640 2350 {lab=vddd}
+C {lab_pin.sym} 640 2350 1 0 {name=lg27 sig_type=std_logic lab=vddd}
+N 600 2400 580 2400 {lab=gc1}
+C {lab_pin.sym} 580 2400 0 0 {name=lg28 sig_type=std_logic lab=gc1}
+N 640 2430 640 2450 {lab=gc2}
+C {lab_pin.sym} 640 2450 3 0 {name=lg29 sig_type=std_logic lab=gc2}
+N 640 2400 660 2400 {lab=vddd}
+C {lab_pin.sym} 660 2400 2 0 {name=lg30 sig_type=std_logic lab=vddd}
+T {1.8x the n} 580 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2400 0 0 {name=MGC3N l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 860 2370 860 2350 {lab=gc3}
+C {lab_pin.sym} 860 2350 1 0 {name=lg31 sig_type=std_logic lab=gc3}
+N 820 2400 800 2400 {lab=gc2}
+C {lab_pin.sym} 800 2400 0 0 {name=lg32 sig_type=std_logic lab=gc2}
+N 860 2430 860 2450 {lab=vss}
+C {lab_pin.sym} 860 2450 3 0 {name=lg33 sig_type=std_logic lab=vss}
+N 860 2400 880 2400 {lab=vss}
+C {lab_pin.sym} 880 2400 2 0 {name=lg34 sig_type=std_logic lab=vss}
+T {delay, as a line inverter} 800 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 2400 0 0 {name=MGC3P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1080 2370 1080 2350 {lab=vddd}
+C {lab_pin.sym} 1080 2350 1 0 {name=lg35 sig_type=std_logic lab=vddd}
+N 1040 2400 1020 2400 {lab=gc2}
+C {lab_pin.sym} 1020 2400 0 0 {name=lg36 sig_type=std_logic lab=gc2}
+N 1080 2430 1080 2450 {lab=gc3}
+C {lab_pin.sym} 1080 2450 3 0 {name=lg37 sig_type=std_logic lab=gc3}
+N 1080 2400 1100 2400 {lab=vddd}
+C {lab_pin.sym} 1100 2400 2 0 {name=lg38 sig_type=std_logic lab=vddd}
+T {1.8x the n} 1020 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2400 0 0 {name=MGC4N l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.3808p ad=0.3808p ps=2.92u pd=2.92u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1300 2370 1300 2350 {lab=gc4}
+C {lab_pin.sym} 1300 2350 1 0 {name=lg39 sig_type=std_logic lab=gc4}
+N 1260 2400 1240 2400 {lab=gc3}
+C {lab_pin.sym} 1240 2400 0 0 {name=lg40 sig_type=std_logic lab=gc3}
+N 1300 2430 1300 2450 {lab=vss}
+C {lab_pin.sym} 1300 2450 3 0 {name=lg41 sig_type=std_logic lab=vss}
+N 1300 2400 1320 2400 {lab=vss}
+C {lab_pin.sym} 1320 2400 2 0 {name=lg42 sig_type=std_logic lab=vss}
+T {taper to the g driver} 1240 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2400 0 0 {name=MGC4P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1520 2370 1520 2350 {lab=vddd}
+C {lab_pin.sym} 1520 2350 1 0 {name=lg43 sig_type=std_logic lab=vddd}
+N 1480 2400 1460 2400 {lab=gc3}
+C {lab_pin.sym} 1460 2400 0 0 {name=lg44 sig_type=std_logic lab=gc3}
+N 1520 2430 1520 2450 {lab=gc4}
+C {lab_pin.sym} 1520 2450 3 0 {name=lg45 sig_type=std_logic lab=gc4}
+N 1520 2400 1540 2400 {lab=vddd}
+C {lab_pin.sym} 1540 2400 2 0 {name=lg46 sig_type=std_logic lab=vddd}
+T {1.8x the n} 1460 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 2400 0 0 {name=MGC5N l=0.13u w=2.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.7616p ad=0.7616p ps=5.16u pd=5.16u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1740 2370 1740 2350 {lab=g}
+C {lab_pin.sym} 1740 2350 1 0 {name=lg47 sig_type=std_logic lab=g}
+N 1700 2400 1680 2400 {lab=gc4}
+C {lab_pin.sym} 1680 2400 0 0 {name=lg48 sig_type=std_logic lab=gc4}
+N 1740 2430 1740 2450 {lab=vss}
+C {lab_pin.sym} 1740 2450 3 0 {name=lg49 sig_type=std_logic lab=vss}
+N 1740 2400 1760 2400 {lab=vss}
+C {lab_pin.sym} 1760 2400 2 0 {name=lg50 sig_type=std_logic lab=vss}
+T {drives the ten gate inputs on g in about one inverter delay} 1680 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 2400 0 0 {name=MGC5P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1960 2370 1960 2350 {lab=vddd}
+C {lab_pin.sym} 1960 2350 1 0 {name=lg51 sig_type=std_logic lab=vddd}
+N 1920 2400 1900 2400 {lab=gc4}
+C {lab_pin.sym} 1900 2400 0 0 {name=lg52 sig_type=std_logic lab=gc4}
+N 1960 2430 1960 2450 {lab=g}
+C {lab_pin.sym} 1960 2450 3 0 {name=lg53 sig_type=std_logic lab=g}
+N 1960 2400 1980 2400 {lab=vddd}
+C {lab_pin.sym} 1980 2400 2 0 {name=lg54 sig_type=std_logic lab=vddd}
+T {1.8x the n} 1900 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 2650 0 0 {name=C_ga model=cparasitic C=1f spiceprefix=X}
+N 0 2620 0 2600 {lab=ga}
+C {lab_pin.sym} 0 2600 1 0 {name=lg55 sig_type=std_logic lab=ga}
+N 0 2680 0 2700 {lab=vss}
+C {lab_pin.sym} 0 2700 3 0 {name=lg56 sig_type=std_logic lab=vss}
+T {wire, 6 um} -40 2720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 220 2650 0 0 {name=C_gb model=cparasitic C=1f spiceprefix=X}
+N 220 2620 220 2600 {lab=gb}
+C {lab_pin.sym} 220 2600 1 0 {name=lg57 sig_type=std_logic lab=gb}
+N 220 2680 220 2700 {lab=vss}
+C {lab_pin.sym} 220 2700 3 0 {name=lg58 sig_type=std_logic lab=vss}
+T {wire, 6 um} 180 2720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 440 2650 0 0 {name=C_g model=cparasitic C=4f spiceprefix=X}
+N 440 2620 440 2600 {lab=g}
+C {lab_pin.sym} 440 2600 1 0 {name=lg59 sig_type=std_logic lab=g}
+N 440 2680 440 2700 {lab=vss}
+C {lab_pin.sym} 440 2700 3 0 {name=lg60 sig_type=std_logic lab=vss}
+T {g wire to the five gates, 25 um} 400 2720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 660 2650 0 0 {name=C_gc model=cparasitic C=0.3f spiceprefix=X}
+N 660 2620 660 2600 {lab=gc1}
+C {lab_pin.sym} 660 2600 1 0 {name=lg61 sig_type=std_logic lab=gc1}
+N 660 2680 660 2700 {lab=vss}
+C {lab_pin.sym} 660 2700 3 0 {name=lg62 sig_type=std_logic lab=vss}
+T {chain wire, 2 um} 620 2720 0 0 0.2 0.2 {}
