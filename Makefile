@@ -62,28 +62,78 @@ dco: netlists
 tdc: deps netlists
 	signoff sim signoff/ebering.toml tdc --corner typ --samples 0
 
+# Bench decks by hand, at one corner of the limits file
+# The kit's .spiceinit reads $PDK, which may name another kit on this machine, so the
+# copy beside each deck has the kit's path filled in.
+.PHONY: deck
+BENCH ?= dco
+CORNER ?= typ
+# Take TEMP from the command line only, because some shells export it as a folder
+TEMP := $(if $(filter command line,$(origin TEMP)),$(TEMP))
+LIMITS := signoff/ebering.limits.toml
+KIT_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
+STDCELL_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+DECK_BENCHES := dco startup
+SCRIPT_BENCHES := tdc loop
+CELLS_dco := bias dco tap_buffer
+CELLS_startup := bias dco tap_buffer
+CELLS_tdc := ref_buffer bias dco tap_buffer tdc
+CELLS_loop := $(LEAVES)
+DECK_DIR := build/deck/$(BENCH)_$(CORNER)$(TEMP:%=_%)
+
+# Print a corner as process, resistor, capacitor and HBT corners, temperature and supply
+READ_CORNER := $(PYTHON) -c 'import sys, tomllib; \
+	corners = {c["name"]: c for c in tomllib.load(open(sys.argv[1], "rb"))["corner"]}; \
+	c = corners.get(sys.argv[2]) or sys.exit("CORNER=" + sys.argv[2] + ": expected " + " or ".join(corners)); \
+	print(c["process"], *(c.get(k, "typ") for k in ("res", "cap", "hbt")), c["temp"], c["vdd"])' $(LIMITS)
+
+# Write header.sp, netlist.sp and .spiceinit into folder $(1) for bench $(2) at corner $(3),
+# and for a deck bench also run.sp; temperature $(4) replaces the corner's when given
+define write-deck
+	@test -n "$(CELLS_$(2))" || { echo "BENCH=$(2): expected one of $(DECK_BENCHES) $(SCRIPT_BENCHES)" >&2; exit 1; }
+	@fields=$$($(READ_CORNER) $(3)) || exit 1; set -- $$fields; \
+	mos=$$1; res=$$2; cap=$$3; hbt=$$4; temp=$(if $(4),$(4),$$5); vdd=$$6; \
+	mkdir -p $(1); \
+	{ echo "* $(3) corner: $$mos, $$vdd V, $$temp C, resistors $$res, capacitors $$cap"; \
+	  echo ".lib $(KIT_MODELS)/cornerMOSlv.lib mos_$$mos"; \
+	  echo ".lib $(KIT_MODELS)/cornerMOShv.lib mos_$$mos"; \
+	  echo ".lib $(KIT_MODELS)/cornerHBT.lib hbt_$$hbt"; \
+	  echo ".lib $(KIT_MODELS)/cornerRES.lib res_$$res"; \
+	  echo ".lib $(KIT_MODELS)/cornerCAP.lib cap_$$cap"; \
+	  echo ".lib $(KIT_MODELS)/cornerDIO.lib dio_$$mos"; \
+	  echo ".temp $$temp"; \
+	  echo ".param vdd=$$vdd"; } > $(1)/header.sp; \
+	echo "$(1): $(3) corner, $$mos, $$vdd V, $$temp C"
+	@sed '/^\.end$$/d' $(CELLS_$(2):%=build/netlist/%.spice) > $(1)/netlist.sp
+	@sed 's|\$$PDK_ROOT/\$$PDK|$(PDK_ROOT)/$(PDK)|g' $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit > $(1)/.spiceinit
+	@if [ -f benches/$(2).sp ]; then \
+	  { head -n 1 benches/$(2).sp; cat $(1)/header.sp $(1)/netlist.sp; \
+	    echo ".include $(STDCELL_SPICE)"; tail -n +2 benches/$(2).sp; } > $(1)/run.sp; \
+	fi
+endef
+
+# A deck bench is written for ngspice -b; a script bench is written and run, with the
+# variables that signoff would give it
+deck: netlists $(if $(filter $(SCRIPT_BENCHES),$(BENCH)),deps)
+	$(call write-deck,$(DECK_DIR),$(BENCH),$(CORNER),$(TEMP))
+	@if [ -f $(DECK_DIR)/run.sp ]; then \
+	  echo "run it with: cd $(DECK_DIR) && ngspice -b run.sp"; \
+	else \
+	  set -- $$($(READ_CORNER) $(CORNER)); \
+	  echo "$(BENCH) bench at $(CORNER) in $(DECK_DIR)"; \
+	  SIGNOFF_HEADER=$(CURDIR)/$(DECK_DIR)/header.sp SIGNOFF_NETLIST=$(CURDIR)/$(DECK_DIR)/netlist.sp \
+	  SIGNOFF_DIR=$(CURDIR)/$(DECK_DIR) SIGNOFF_CORNER=$(CORNER) SIGNOFF_PROCESS=$$1 \
+	  SIGNOFF_TEMP=$(if $(TEMP),$(TEMP),$$5) SIGNOFF_VDD=$$6 $(PYTHON) benches/$(BENCH).py; \
+	fi
+
 # Tuning curves over every acquisition code at both tracking ends, at one sign-off corner
-# (DCO_CORNER=typ, slow or fast), from the dco deck run by hand with the kit's own start-up
-# file; the plot goes to doc/tuning_CORNER.png
+# (DCO_CORNER=typ, slow or fast), from the dco deck written as above; the plot goes to
+# doc/tuning_CORNER.png
 .PHONY: dco-sweep
 DCO_CORNER ?= typ
-CORNER_typ := tt typ 27 1.2
-CORNER_slow := ss wcs 125 1.14
-CORNER_fast := ff bcs -40 1.26
 DCO_SWEEP := build/dco_sweep_$(DCO_CORNER)
-KIT_MODELS := $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models
 dco-sweep: deps netlists
-	@test -n "$(CORNER_$(DCO_CORNER))" || { echo "DCO_CORNER=$(DCO_CORNER): expected typ, slow or fast" >&2; exit 1; }
-	@mkdir -p $(DCO_SWEEP)
-	@cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(DCO_SWEEP)/
-	@set -- $(CORNER_$(DCO_CORNER)); mos=$$1; passive=$$2; temp=$$3; vdd=$$4; \
-	{ echo "* dco sweep at $(DCO_CORNER), $$vdd V, $$temp C"; \
-	  for part in "MOSlv mos_$$mos" "MOShv mos_$$mos" "RES res_$$passive" "CAP cap_$$passive" "HBT hbt_$$passive" "DIO dio_$$mos"; do \
-	    set -- $$part; echo ".lib $(KIT_MODELS)/corner$$1.lib $$2"; done; \
-	  echo ".temp $$temp"; echo ".param vdd=$$vdd"; \
-	  sed '/^\.end$$/d' build/netlist/bias.spice build/netlist/dco.spice build/netlist/tap_buffer.spice; \
-	  echo ".include $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; \
-	  tail -n +2 benches/dco.sp; } > $(DCO_SWEEP)/run.sp
+	$(call write-deck,$(DCO_SWEEP),dco,$(DCO_CORNER))
 	@echo "dco sweep at $(DCO_CORNER): 128 windows, several minutes of CPU"
 	cd $(DCO_SWEEP) && ngspice -b -D dco_sweep=1 run.sp > run.log 2>&1
 	$(PYTHON) benches/dco_post.py --sweep $(DCO_SWEEP)
