@@ -1,0 +1,342 @@
+EBERING design note
+===================
+
+EBERING multiplies a 50 MHz reference by an FCW of 8 to 12. A four-stage
+pseudo-differential ring is starved through an acquisition bank and a tracking bank,
+its eight phases give the coarse phase, a vernier measures the fine fraction, and the
+logic closes a type-II loop on the wrapped phase error. This note holds the design's
+own budgets, which sit inside the specification's limits and leave room for layout,
+mismatch and the model. The locked rows of ``signoff/ebering.limits.toml`` are the
+limits, the README's results table gives what the circuits reach, and
+``signoff/pending`` lists what is not met yet. When a bench, script or document quotes
+a budget, it quotes this note.
+
+Frequency plan
+--------------
+
+An extracted ring runs at 0.45 to 0.8 of its bare schematic, so the schematic with
+estimated wire loads must cover far more than 400 to 600 MHz. Each range budget holds
+at the worse of -40 and 125 C at every sign-off corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Budget
+   * - Lowest frequency, both codes zero
+     - at most 330 MHz
+   * - Highest frequency, both codes full
+     - at least 760 MHz
+   * - Acquisition bank
+     - 6 bits, decoded in the logic into 7 unary segments above 3 binary bits. The
+       step is about 10 MHz at 500 MHz. The worst step error, glitch included, is at
+       most 1.5 MHz at 3 sigma.
+   * - Tracking bank
+     - 8 bits, decoded in the logic into 7 unary segments above 5 binary bits. The
+       span is about 2 acquisition steps and at least 1.2 at every acquisition code,
+       under mismatch too. The LSB is about 80 kHz.
+   * - Tracking step matching
+     - sigma of every segment and binary carry at most 0.3 LSB, so the bank stays
+       monotonic
+   * - Tracking gain accepted by calibration
+     - 35 to 250 kHz per LSB, which holds the gains of every corner and both
+       temperature ends at 400 to 600 MHz with margin
+   * - Drift at a fixed code
+     - up to 0.32 % per K, 16 MHz per ms in the 10 C per ms ramp
+
+DCO
+---
+
+A code change must look like a clean step in frequency to the loop. The precharge
+node ``vpre`` and the charge dummies are there so that a unit switching off takes its
+charge from the supply rather than from the ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Budget
+   * - Phase kick, tracking 127 to 128
+     - at most 2 mUI at every corner. The locked loop dithers across this carry.
+   * - Phase kick, worst acquisition carry
+     - at most 20 mUI at every corner
+   * - Settling after a code change
+     - within 0.1 % of the final frequency 20 ns (one reference period) after any
+       code change
+   * - Tail with codes full
+     - at least the PMOS threshold plus 0.1 V, about 0.5 V, at every corner, so the
+       precharge PMOS still conducts and the bank sources stay saturated
+   * - Bias noise at the tail
+     - at most 20 pA per root Hz at 1 MHz, at the 500 MHz preset codes, which keeps
+       the bias's share of the jitter near 4 ps. The core's gate line reaches the
+       mirror PMOS devices through an RC low-pass with its pole under 20 kHz.
+   * - Bias start-up
+     - settled before BIAS_WAIT ends (64 reference cycles, 1.28 us, by default),
+       and the step when the filter's bypass is released within 0.1 %
+   * - Supply sensitivity
+     - no budget in this release. The datasheet states the sensitivity and the
+       decoupling that ``vdda`` needs.
+
+Note that the banks' own gate lines stay on their diodes. A code change's charge
+on a line behind the filter's 1 Mohm would decay over about 10 us, which the loop
+would see as a slow drift.
+
+TDC
+---
+
+E toggles at every tap transition. It is a balanced XOR of the taps, and the coarse
+samplers see the taps through a replica of E's path, so coarse and fine refer to the
+same instant. The vernier records E at 20 instants before the reference edge. The
+first change in the fine word gives the time since the last tap transition, and the
+fraction of a cycle is the last tap index plus that position, over 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Budget
+   * - Fine step
+     - about 28 ps at typical, 21 to 38 ps over the corners
+   * - Vernier
+     - 20 stages, spanning 396 to 724 ps over the corners, more than the longest E
+       interval at 400 MHz
+   * - Coarse against fine
+     - the coarse samplers see every tap transition about half a tap before E does,
+       so when the two disagree by parity the coarse count is one ahead, never
+       behind
+   * - Gating
+     - E enters the slow line and the coarse replica only while the reference is
+       low, so both stand still for half of every period
+   * - Interval table
+     - eight widths in fine steps, unsigned Q5.3, one for each interval from E's
+       transition at tap k to the next. The reset widths are all 71 (8.875 steps),
+       which matches NORM's reset value of 7340. The decoder places interval k at the
+       sum of the widths before it.
+   * - Parity choice
+     - the position is compared with half the width of the interval before the
+       coarse tap, not with a fixed half tap
+
+E's eight intervals are not equal, because the XOR arcs differ. The logic will learn
+the table by code density while the phase sweeps during band search and gain
+calibration, and in lock it will only rescale the table. Until the sequencer exists,
+the ``tdc`` bench loads the table from the intervals it measures.
+
+You must measure the vernier on a fine time step. A 40 ps maximum step biases the
+fine step by about 7 % and scatters its edges by several picoseconds, which read as
+DNL, so the ``tdc`` bench times every stage on a maximum step of 4 ps where the flops
+sample.
+
+Loop
+----
+
+The logic registers the TDC words and the counter sample on clk_sys, the falling
+edge of the reference, and registers the new codes one clk_sys period later. A code
+therefore reaches the DCO 1.5 reference cycles after the edge that measured it, and
+every path in the logic has a full 20 ns period. No path starts at the reference's
+rising edge, because clk_sys's high time can be 8 ns at 40/60 duty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Budget
+   * - Latency
+     - 1.5 reference cycles, carried by the model
+   * - Loop filter
+     - H(z) = alpha + beta/(z-1), alpha 0.15 and beta 0.003 in reference
+       frequencies per cycle of error (ALPHA 9830 and BETA 197 in Q0.16)
+   * - Bandwidth and peaking
+     - 2.0 MHz and 1.0 dB with the 1.5-cycle latency. Gain calibration must be
+       within 5 %, and the gains are rescaled continuously from the equivalent total
+       code.
+   * - Raised gain during acquire
+     - alpha at most 0.4. The proportional loop with this latency keeps only 23
+       degrees of margin at 0.6 and is unstable at 0.83.
+   * - Start error
+     - a start up to 5 MHz off locks without a cycle slip, since acquire corrects
+       the integrator preload from 8 cycles of phase advance before its restart
+   * - Response to a frequency step
+     - peaks at 0.119 cycle per MHz
+   * - First correction on transistors
+     - the phase of ``clk_out`` moves, over the four cycles after the restart,
+       within 20 % of what the loop's equations give from the measured DCO gain and
+       TDC step (about 0.094 cycle for a 0.25-cycle start at typical), so a loop
+       gain off by a factor of two fails
+
+Lock
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Rule
+   * - Lock
+     - phase error within 1/16 cycle for 32 cycles, and the count over that window
+       equal to 32 times FCW within one
+   * - Loss of lock
+     - phase error above 3/8 cycle for 8 cycles, or a count mismatch over 16
+       cycles. Loss of lock clears the flag, sets a sticky status bit and re-enters
+       band search.
+   * - Cleared lock
+     - whenever the loop stops tracking, at every restart and at every accepted
+       change of FCW
+
+The 3/8-cycle bound lets the 0.5 % tracking step of the step bench pass without a
+loss of lock. The count check catches a false lock at a neighbouring harmonic.
+
+The lock time budget is about 5 us against the specification's 15 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bias
+     - Band search
+     - Gain calibration
+     - Acquire
+     - Lock window
+     - Total
+   * - 1.3 us
+     - 0.5 us
+     - 0.8 us
+     - 1.5 us
+     - 0.7 us
+     - about 5 us
+
+Through the temperature ramp, each recentring leaves at most 1.5 MHz of error with
+its glitch at 3 sigma. At 0.119 cycle per MHz that is 0.18 cycle, inside the 0.2-cycle
+row.
+
+Noise, spur and power
+---------------------
+
+Random jitter and phase noise are estimates from ``.noise`` and the impulse
+sensitivity function, because ngspice has no periodic noise analysis and its devices
+are silent in transient. Every DCO term comes from ``.noise`` of the ring with its
+bias and mirrors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Jitter source, 10 kHz to 25 MHz at 500 MHz
+     - Budget
+   * - TDC quantisation (28 ps step)
+     - 3 ps
+   * - Ring (-105 dBc/Hz at 1 MHz)
+     - 2.5 ps
+   * - Bias and mirrors, through the filter
+     - 4 ps
+   * - Tracking quantisation
+     - 1.5 ps
+   * - Sum
+     - about 5.8 ps
+
+The reference spur is held by a periodic phase disturbance at the reference rate of
+at most 2 mUI peak, about -44 dBc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Power at 500 MHz, typical
+     - Budget
+   * - DCO
+     - 2 mW
+   * - Tap buffers
+     - 1 mW
+   * - TDC and counter
+     - 0.8 mW
+   * - Bias
+     - 0.3 mW
+   * - Reference buffer
+     - 0.1 mW
+   * - Logic
+     - 1 mW
+   * - Sum
+     - about 5 mW
+
+Simulation budgets
+------------------
+
+CI runs ``signoff run`` whole and aims at 30 minutes of wall time. Every run is one
+ngspice thread. The budget counts each bench as its runs times its CPU minutes,
+which is how ``signoff`` runs them, and no single run may take over 25 minutes. Every
+bench's ``minutes`` in ``signoff/ebering.toml`` must be at least twice its measured
+time, because a CI machine a little slower than yours would otherwise refuse the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - Total
+   * - ``dco``
+     - 14
+     - 4
+     - 56
+   * - ``startup``
+     - 9
+     - 2.5
+     - 22.5
+   * - ``tdc``
+     - 11
+     - 4
+     - 44
+   * - ``loop``
+     - 3
+     - 20
+     - 60
+   * - ``model``
+     - 3
+     - 8
+     - 24
+   * - ``step``
+     - 3
+     - 15
+     - 45
+   * - ``logic``
+     - 1
+     - 2
+     - 2
+   * - ``flow``
+     - 1
+     - 10
+     - 10
+   * - faults
+     -
+     -
+     - about 47
+   * - Sum
+     -
+     -
+     - about 310, about 40 minutes on 8 cores
+
+The ``dco`` runs are 6 temperature runs and 8 mismatch samples, the ``startup`` runs
+three temperatures at each corner, and the ``tdc`` runs one a corner and 8 samples. The
+faults rerun their rows at every corner: the ``tdc`` fault 3 times 4, a DCO fault that
+moves a model row 3 times 8, the logic fault 2 and the layout fault 9. The whole lock
+at typical stays in CI only while it fits 25 minutes. Otherwise the settling run and
+the ten transistor cycles serve at typical too, and ``make loop`` keeps the whole lock.
+On a 2-core machine CI would not land at this total, and the long sweeps would move to
+make targets with recorded results.
+
+The loop and step runs fit only at these simulation rates, in CPU seconds for each
+simulated nanosecond:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Deck
+     - Budget
+   * - Whole analog top at fixed codes
+     - 0.8 s
+   * - Analog top with the logic through ``d_cosim``
+     - 1.0 s
