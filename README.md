@@ -28,20 +28,22 @@ ref_in -> ref_buffer -> fref ------------+--------------------+-----------------
 
 Every figure below comes from the schematics (xschem netlists with junction areas and
 estimated wire loads), at the typical corner unless it says otherwise, and names its
-run. Figures that are not met yet are listed in `signoff/pending`.
+run. Figures that are not met yet are listed in `signoff/pending`. A design budget
+beside a limit is the design's own, from the sections Frequency plan, DCO and Noise,
+spur and power of the EBERING design note (`doc/design.rst`).
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (plan budget 330) | 161.4 / 241.0 MHz at typical, 126.7 / 184.5 at slow, 204.9 / 308.5 at fast, at -40 / 125 C; 201.1 to 210.3 in 8 mismatch samples at typical, 27 C | `signoff sim signoff/ebering.toml dco` at each corner |
-| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (plan budget 760) | 989.4 / 1185.7 MHz at typical, 813.1 / 941.6 at slow, 1199.7 / 1457.2 at fast; 1140.5 to 1180.1 in the samples | the same runs |
+| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (design budget 330) | 161.4 / 241.0 MHz at typical, 126.7 / 184.5 at slow, 204.9 / 308.5 at fast, at -40 / 125 C; 201.1 to 210.3 in 8 mismatch samples at typical, 27 C | `signoff sim signoff/ebering.toml dco` at each corner |
+| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (design budget 760) | 989.4 / 1185.7 MHz at typical, 813.1 / 941.6 at slow, 1199.7 / 1457.2 at fast; 1140.5 to 1180.1 in the samples | the same runs |
 | Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.64 at typical, 1.52 at slow, 1.76 at fast; 1.54 in the worst sample | the same runs |
-| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (plan budget) | 0.0 / 1.15 mUI at typical, 1.50 / 1.59 at slow, 1.18 / 1.24 at fast; 1.49 to 5.24 in the samples, over budget in 6 of 8 | the same runs |
-| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (plan budget) | 7.9 / 15.9 mUI at typical, 12.6 / 17.8 at slow, 12.3 / 18.4 at fast (carry 15 to 16); 20.6 to 23.4 in the samples (carry 7 to 8), over budget | the same runs |
-| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (plan budget) | 0.369 / 0.321 V at typical, 0.296 / 0.268 at slow, 0.444 / 0.378 at fast; 0.316 to 0.327 in the samples, under the floor | the same runs |
-| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (plan budget) | 11.6 / 4.9 ns at typical, 14.4 / 8.4 at slow, 11.3 / 3.9 at fast; 7.8 to 13.7 in the samples | the same runs |
+| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (design budget) | 0.0 / 1.15 mUI at typical, 1.50 / 1.59 at slow, 1.18 / 1.24 at fast; 1.49 to 5.24 in the samples, over budget in 6 of 8 | the same runs |
+| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (design budget) | 7.9 / 15.9 mUI at typical, 12.6 / 17.8 at slow, 12.3 / 18.4 at fast (carry 15 to 16); 20.6 to 23.4 in the samples (carry 7 to 8), over budget | the same runs |
+| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (design budget) | 0.369 / 0.321 V at typical, 0.296 / 0.268 at slow, 0.444 / 0.378 at fast; 0.316 to 0.327 in the samples, under the floor | the same runs |
+| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 11.6 / 4.9 ns at typical, 14.4 / 8.4 at slow, 11.3 / 3.9 at fast; 7.8 to 13.7 in the samples | the same runs |
 | Tuning curves over all 128 windows | | 205.3 to 1160.7 MHz at typical, 27 C, worst span ratio 1.60 at acquisition 62 (`doc/tuning_typ.png`); 184.6 to 941.6 MHz at slow, 1.14 V, 125 C, worst ratio 1.57 at acquisition 61 (`doc/tuning_slow.png`); 205.1 to 1199.7 MHz at fast, 1.26 V, -40 C, worst ratio 1.68 at acquisition 62 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast` |
 | Settling from a supply ramp (`startup.bias_wait_margin`) | BIAS_WAIT (1.28 us) over the settling time, at least 1 | 6.84 / 4.10 / 7.37 at typical, -40 / 27 / 125 C (settled 187 / 312 / 174 ns after the supply) | `signoff sim signoff/ebering.toml startup --corner typ` |
-| DCO, tap buffers and bias supply, 500 MHz | 22 mW for the IP (plan budgets: DCO 2, bias 0.3) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW, bias 0.28 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C |
+| DCO, tap buffers and bias supply, 500 MHz | 22 mW for the IP (design budgets: DCO 2, bias 0.3) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW, bias 0.28 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C |
 | Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 26.3 ps at typical, 32.9 at slow, 17.3 at fast | `tdc` bench in the clean-clone CI run, one period at 605.5, 599.5 and 599.4 MHz, schematic |
 | Vernier span (`tdc.span_ps`) | at least 312.5 ps | 499 ps at typical, 625 at slow, 329 at fast | the same runs |
 | Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.43 LSB nominal at typical (0.53 slow, 0.38 fast); 0.56 to 0.87 in the 5 of 8 samples that finished (3 refused their sweep for a phase gap over 20 ps, one stopped on a time step) | the same runs, samples at typical |
@@ -62,9 +64,21 @@ and the OpenROAD flow come next; until then their rows are open.
 
 ## Quick start
 
-The kit must be under `$PDK_ROOT` (`ihp-sg13g2`), with ngspice 45, xschem, Icarus
-Verilog, Verilator, Yosys and `signoff` on the path. On a fresh machine these two
-commands do all the set-up:
+You need the kit and these tools on the path:
+
+| Tool | Used for |
+|---|---|
+| IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`) | device models, standard cells, xschem symbols |
+| ngspice 45 with OSDI and KLU | every bench |
+| xschem 3.4 | netlists from the schematics |
+| Icarus Verilog 13 | RTL tests, the logic in the loop bench, the TDC decode |
+| Verilator 5 | RTL lint |
+| Yosys with `read_slang` | the synthesis check in `make test` |
+| Python 3.11 or later with pip | bench scripts, tests and `make deck`; `make` installs numpy, scipy, control, matplotlib and pytest |
+| GNU Make, bash | the flow |
+| `signoff` | the sign-off runs |
+
+On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
@@ -186,6 +200,43 @@ change on the waveform within 1/16 cycle, half a tap, at every cycle
 (`short_agree_ok`). `loop.locked` is 1 when both runs pass. The settling run
 is made at typical too, where it can be compared with the whole lock.
 
+### Running a bench by hand
+
+`make deck BENCH=NAME CORNER=CORNER` writes a bench for one corner of
+`signoff/ebering.limits.toml` (`typ`, `slow` or `fast`) into `build/deck/NAME_CORNER/`.
+The folder holds `header.sp` with the kit's model libraries for that corner, its
+temperature and its supply (`vdd`), `netlist.sp` with the netlists of the cells that
+the bench uses, and a copy of the kit's `.spiceinit` with the kit's path filled in, so
+the run does not depend on `PDK` in your environment. `TEMP=-40` or `TEMP=125`
+replaces the corner's temperature, as the rows judged at both temperature ends need,
+and is added to the folder's name. A run by hand is nominal, with no mismatch sample.
+
+For the `dco` and `startup` decks the target also writes `run.sp`, the deck with the
+header, the netlists and the kit's standard cells in place of what `signoff` supplies.
+You run it in its folder and read it from the project's root:
+
+```
+make deck BENCH=dco CORNER=slow
+cd build/deck/dco_slow && ngspice -b run.sp > run.log; cd -
+python3 benches/dco_post.py build/deck/dco_slow
+```
+
+`python3 benches/startup_post.py build/deck/startup_slow` reads a start-up run in the
+same way. `make dco-sweep` writes its deck with the same recipe. At slow, 125 C the
+`dco` deck written this way printed the same figures as the `signoff sim` run in the
+results table (184.5 and 941.6 MHz, 17.8 and 1.59 mUI, 0.268 V, 8.4 ns), in 93 s of
+wall time on a loaded machine.
+
+The `tdc` and `loop` benches are scripts that write their own decks. For them the
+target writes `header.sp` and `netlist.sp` and then runs the script in the project's
+root with the variables that `signoff` would set: `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`
+and `SIGNOFF_DIR` name the two files and the folder, and `SIGNOFF_CORNER`,
+`SIGNOFF_PROCESS`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` give the corner. The script prints
+its progress and its figures, and takes about as long as its run in the table below.
+`TDC_SWEEP=full make deck BENCH=tdc` runs the two-period decode sweep.
+
+### CPU time
+
 CPU time on one thread, from the clean-clone CI run of `bash .ci/run` (each run's
 time from its first to its last file; every run is one ngspice thread, and `signoff`
 ran eight at a time on eight cores):
@@ -202,17 +253,18 @@ ran eight at a time on eight cores):
 | all of `signoff run` | 37 | | 330 CPU-minutes, 62 minutes of wall time | |
 | `make test` | | | about 1.5 min | |
 
-Counted as the plan counts the budget (runs times `minutes`), the benches hold 628
-CPU-minutes against the plan's 245, and the `tdc` and `loop` benches' 25 and 55
-minutes are over the plan's 4 and 15 for those benches. The typical lock's CPU is over
-the plan's 15 minutes, and the co-simulated loop runs at about 2.0 s a nanosecond
-against the plan's 1.0, so the rate work goes on (`signoff/pending`, `loop-cpu` and
-`cpu-budget`). The CI run's wall time of 62 minutes is over the 30 that CI aims at.
-`make dco-sweep` (all 128 windows at one corner) took about 12 to 16 minutes of wall
+Counted as runs times `minutes`, as the EBERING design note counts its budget
+(section Simulation budgets), the benches hold 628 CPU-minutes against its 310 for the
+whole specification, and the `tdc` and `loop` benches' 25 and 55 minutes are over its
+4 and 20 for those benches. The typical lock's CPU is over the 20 minutes, and the
+co-simulated loop runs at about 2.0 s a nanosecond against the note's 1.0, so the rate
+work goes on (`signoff/pending`, `loop-cpu` and `cpu-budget`). The CI run's wall time
+of 62 minutes is over the 30 that CI aims at. `make dco-sweep` (all 128 windows at one corner) took about 12 to 16 minutes of wall
 time on a loaded machine.
 
 ## Open items
 
 Everything that is not built or not met yet is listed, with its reason, in
-`signoff/pending`. The review of the plan and what covers each finding is in
+`signoff/pending`. The design's budgets are in the EBERING design note
+(`doc/design.rst`), the design review's findings and the run that covers each are in
 `doc/design_review.rst`, and the failures met on the way are in `doc/failures.rst`.
