@@ -530,7 +530,7 @@ def read_logic_log(path):
 
 
 def lock_decision(log, offset, window=LOCK_WINDOW, bound=SETTLED_BOUND, first_min=FIRST_ERROR_MIN):
-    """Lock as the plan defines it, from the logic's own log.
+    """Lock as the README's bench section defines it, from the logic's own log.
 
     The restart is the first cycle whose phase error equals the programmed offset; from there
     the first error must be at least first_min, the lock flag must rise and stay set to the end,

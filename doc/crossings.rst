@@ -81,7 +81,7 @@ benches are those of 84ffc4d, and ``make crossings`` on 8242ead and 29525c7 gave
 same figures. The CPU is that of the whole ``signoff sim`` command on one thread. The
 whole target took 48 CPU-minutes and 38 minutes of wall time, two simulations at a
 time on a loaded machine. A limit is the specification's row where one is named, and
-otherwise the plan's budget or the bench's own check.
+otherwise a budget of the EBERING design note or the bench's own check.
 
 These runs predate the DCO's charge dummies and raised ``vpre`` and the rebuilt
 vernier, and the ``tdc`` bench did not exist yet, so the crossings have not been run on
@@ -338,7 +338,7 @@ and read by the bench's own script. They are described under the failures below.
      - 9.18
      - (10.23)
    * - ``loop_cpu_s_per_ns``
-     - plan 1.0 s
+     - budget 1.0 s
      - 1.50, over
      - (1.63, over)
      - 1.45, over
@@ -383,13 +383,14 @@ Start-up run too short at ss with ``bcs`` passives, -40 C
    (20 ns averages). The cause of that excursion was not found. The block starts, but
    the bench's 600 ns stop is too short to judge it at this crossing.
 
-Plan budgets missed as at the sign-off corners
+Design budgets missed as at the sign-off corners
    The carry kick (29.9 to 63.2 mUI against 20), the tail with codes full (0.28 to
    0.44 V against about 0.5 V) and the settling after the carry at 125 C (28.3 and
-   28.4 ns against 20) miss the plan's budgets, as they do at the sign-off corners
-   (``signoff/pending``). The kicks of 58.2 mUI at ``fast_hot_low`` and 63.2 mUI at
-   ``slow_bcs`` are above the sign-off corners' worst of 53 mUI. The co-simulated
-   loop ran at 1.45 to 1.63 s of CPU a simulated nanosecond against the plan's 1.0 s.
+   28.4 ns against 20) miss the budgets of the EBERING design note (DCO), as the same
+   circuits did at the sign-off corners. The kicks of 58.2 mUI at ``fast_hot_low`` and
+   63.2 mUI at ``slow_bcs`` are above the 53 mUI that the same circuits gave at the
+   sign-off corners. The co-simulated loop ran at 1.45 to 1.63 s of CPU a simulated
+   nanosecond against the note's 1.0 s (Simulation budgets).
 
 Decode agreement at ``slow_cold``
    The ten-cycle run passed with a largest gap of 0.0623 cycle between the decoded
