@@ -1,14 +1,19 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They
-worked concrete cases through the plan and reported the faults below, each with its
-failing case. The plan was fixed as stated, and no requirement was eased. The last
-column says which test or run covers each fix and whether it has run yet.
+Before design work the architecture was reviewed by reviewers who had no part in
+it. They worked concrete cases through it and reported the faults below, each with its
+failing case. The architecture was changed as stated, and no requirement was eased.
+The last column says which test or run covers each fix and whether it has run yet. The
+figures of those runs stand in the README's results and CPU tables, and the table
+points to them.
 
-A second reading of the plan found five more cases (R1 to R5). They are listed after
+A second reading of the architecture found five more cases (R1 to R5), listed after
 the first thirteen. The first loop on transistors was then reviewed by rerunning its
-benches and reading its netlists, which gave findings 14 to 30 at the end of the table.
+benches and reading its netlists (findings 14 to 30). After the third landing the
+netlists and runs at the corners were read in the same way (31 to 41), and a reading
+of the revision that followed gave 42 to 47. The budgets that the fixes name are those
+of the EBERING design note.
 
 .. list-table::
    :header-rows: 1
@@ -28,10 +33,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        balanced XOR from both tap polarities. Row ``tdc_decode``.
      - The replica is in the ``tdc`` schematic and in the closed loop. The ``tdc``
        bench decodes its sweep with the RTL decoder, but in CI it sweeps one period at
-       600 MHz (1.40, 1.93 and 0.81 LSB at typical, slow and fast), since the
-       two-period sweep at both frequencies takes about 36 CPU-minutes;
-       ``tdc_decode`` is open. With the rebuilt vernier the loop's
-       ten-cycle run at slow decodes within 0.0624 cycle of the waveform.
+       600 MHz (``decode_600_one_period_lsb`` in the README's results), since the
+       two-period sweep at both frequencies does not fit a run's time.
+       ``tdc_decode`` is open. The loop's ten-cycle runs decode within their 1/16-cycle
+       bound of the waveform at slow and fast (README).
    * - 2
      - E's eight intervals are unequal, and an integer-FCW lock only ever sees one,
        so a running normalisation gives a TDC gain of 0.7 to 1.9.
@@ -45,12 +50,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - At ff, 1.26 V, -40 C a 16-stage vernier spans 313 ps against 312.5 ps.
      - high
      - 20 vernier stages of about 28 ps.
-     - Built with 20 stages. The first vernier was faulty at the corners (at ff the
-       bins alternated 2.5 to 33 ps and spanned 248 ps, at ss only three stages
-       resolved). The rebuilt vernier of equal inverters resolves every stage, and
-       the ``tdc`` bench in the clean-clone CI run meets ``tdc_step`` and ``tdc_span``
-       at every corner: 26.3, 32.9 and 17.3 ps, spanning 499, 625 and 329 ps at
-       typical, slow and fast (600 MHz).
+     - Built with 20 stages. The first vernier failed at the corners (failure notes,
+       TDC and counter). The rebuilt vernier of equal inverters resolves every stage,
+       and the ``tdc`` bench in the clean-clone CI run meets ``tdc_step`` and
+       ``tdc_span`` at every corner (README).
    * - 4
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so 700 MHz at slow
        gives 560 MHz after extraction.
@@ -58,8 +61,7 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - At most 330 MHz with codes zero and at least 760 MHz with codes full, at the
        worst temperature of every corner, on the schematic with wire loads.
      - ``dco`` bench, rows ``range_low`` and ``range_high`` at -40 and 125 C at every
-       corner: met, and the schematic budgets hold too (126.7 to 308.5 MHz with codes
-       zero, 813.1 to 1457.2 MHz with codes full, ``signoff sim`` at each corner). The
+       corner: met, and the design budgets of the schematic hold too (README). The
        extracted rerun comes with the layout.
    * - 5
      - The constant-gm bias moves the ring by at least 0.32 %/K, and the named
@@ -68,7 +70,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Range rows at -40 and 125 C at every corner; the model's code tables at
        three temperatures.
      - ``dco`` and ``startup`` benches at -40 and 125 C at every corner, run through
-       ``signoff sim``. Crossings are not run yet.
+       ``signoff sim``. The crossings ran once on the DCO before its charge dummies
+       (``doc/crossings.rst``) and have not run on the present circuits.
    * - 6
      - Gains set once at calibration drift out of the bandwidth row with
        temperature (1.19 to 2.72 MHz).
@@ -104,7 +107,7 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Upper three acquisition bits as seven unary segments; units sized for the
        step error; ratio re-measured after each recentring.
      - Segments built in the ``dco`` schematic. Row ``track_span_mismatch`` is met
-       (worst of 8 samples 1.54); the ramp case comes with the logic bench.
+       (README). The ramp case comes with the logic bench.
    * - 11
      - Recentring ping-pongs when the span is under 1.33 steps.
      - medium
@@ -117,8 +120,9 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Separate ``loop`` and ``step`` benches started near their point, lean custom
        sampling flops, a phase-domain model.
      - Built for ``loop``: preset codes and integrator, a separate bench, lean TDC
-       flops and a ripple counter. The typical lock takes 28.4 minutes of CPU (README),
-       over the 15 minutes now planned, so the rate work goes on.
+       flops and a ripple counter. The typical lock takes longer than the 20 minutes
+       that the design note gives a ``loop`` run (README's CPU table), so the rate work
+       goes on.
    * - 13
      - Tracking quantisation was under-budgeted (1.45 ps, not 0.3 ps).
      - low
@@ -133,9 +137,9 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        included. The model's ramp applies that worst step error at recentrings whose
        ratio has not been measured yet.
      - Not met yet: the Pelgrom estimate beside the acquisition units in the ``dco``
-       schematic gives 1.5 MHz at 3 sigma before the glitch, and the ``dco`` bench
-       measures a carry glitch of 32 to 53 mUI. The model's ramp case is on the pending list
-       (``model-ramp-step-error``).
+       schematic meets the budget before the glitch, and the carry glitch is over its
+       budget in the mismatch samples (README). The model's ramp case is on the pending
+       list (``model-ramp-step-error``).
    * - R2
      - No transistor run starts the bias or the ring from a dead supply, so a slow
        start or a latched bias would go unseen by every row.
@@ -144,8 +148,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
        measures the time until the DCO settles; the model's cold start uses it.
      - Built: the ``startup`` bench ramps both supplies and the enable from zero at
        -40, 27 and 125 C at every corner, and row ``startup_settling`` holds BIAS_WAIT's
-       default against the settling time (margin 3.8 to 5.0 at typical). The model's
-       cold start comes with the model.
+       default against the settling time (README). The model's cold start comes with
+       the model.
    * - R3
      - After an FCW change the integer error stays zero, so the DCO stays at the old
        frequency, and loss of lock has no exit.
@@ -181,9 +185,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Built: ``vpre`` from a follower, held about 0.1 V above the filtered tail, an
        NMOS precharge beside each PMOS, a charge dummy beside every acquisition unit,
        ``vbias_trk`` decoupled, equal bit drivers. The ``dco`` bench prints both
-       glitches at every corner: tracking 0.0 to 1.6 mUI and the worst carry 7.9 to
-       18.4 mUI, both within budget, but 1.5 to 5.2 and 20.6 to 23.4 mUI in the 8
-       mismatch samples (pending). The ``step`` bench comes with the model.
+       glitches. Both are within budget at every corner and over it in the 8 mismatch
+       samples (README, pending). The ``step`` bench comes with the model.
    * - 15
      - The ring settles over 60 to 100 ns after a start or a large code change
        (about 2 MHz at acquisition 17), while the first preset search measured over
@@ -194,10 +197,10 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - Built in the ``loop`` bench: every deck starts the bias lines and the tail
        from the last settled run, and the preset is measured in place on the whole
        top, after a 120 ns oscillator run at the preset codes. With the charge dummies
-       and the raised ``vpre`` the worst carry settles within 0.1 % in 3.9 to 14.4 ns
-       (``dco`` bench, every corner and both temperatures), but a 10-code jump measured
-       by hand is still 0.15 % off after 20 ns (pending). The model's step response is
-       not built yet.
+       and the raised ``vpre`` the worst carry settles within 0.1 % inside 20 ns at every
+       corner and both temperatures (README), but a 10-code jump measured by hand does
+       not (``dco-settling`` in ``signoff/pending``). The model's step response is not
+       built yet.
    * - 16
      - Tail headroom caps the top frequency at ss: 645.3 MHz at -40 C with codes
        full against the 760 MHz budget. At ff, 125 C, codes zero give 365.4 MHz
@@ -243,9 +246,8 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - A ``dco`` bench that measures the carries, lean TDC flops, KLU, and the cause
        of the co-simulation's factor of two removed.
      - Partly built: KLU, ``xtrtol`` (the factor of two), lean TDC flops and a
-       ripple counter; the rates are in ``doc/failures.rst`` and the CPU table in
-       the README. The ``dco`` bench takes 1.4 to 4.2 minutes a run. The co-simulated
-       loop runs at about 2.0 s a nanosecond with the rebuilt vernier (pending).
+       ripple counter. Run times and the loop's rate are in the README's CPU table,
+       and the rate is over its budget (``loop-cpu`` in ``signoff/pending``).
    * - 21
      - The ``dco`` post script reads the working folder, so under ``signoff`` it
        never finds its waveforms.
@@ -290,12 +292,11 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - The per-run budgets already made 241 CPU-minutes before faults, and the loop
        alone 62 minutes a corner at 3.7 s a nanosecond.
      - high
-     - Budgets as runs times minutes (about 245 CPU-minutes with faults), and rate
-       targets of 0.8 s a nanosecond for the top and 1.0 s for the co-simulated loop.
-     - Not met: the CPU table in the README is from the CI log. Runs times minutes
-       come to 628 CPU-minutes, the ``tdc`` bench takes 12.5 to 21.5 minutes a run
-       against 4, and the co-simulated loop runs at about 2.0 s a nanosecond
-       (pending).
+     - Budgets as runs times minutes, with faults, and rate targets for the top and
+       the co-simulated loop. Finding 45 recounted the total.
+     - Not met: the CPU table in the README is from the CI log. Runs times minutes,
+       the ``tdc`` run time and the loop's rate are over the design note's budgets
+       (``cpu-budget``, ``tdc-cpu`` and ``loop-cpu`` in ``signoff/pending``).
    * - 28
      - A short ``dco`` bench reads unsettled windows 16 to 20 % of a step high, and a
        carries-only mismatch run misses the worst step in most sample sets.
@@ -313,14 +314,181 @@ benches and reading its netlists, which gave findings 14 to 30 at the end of the
      - high
      - A tail floor of about 0.5 V at every corner with codes full, from wider ring
        inputs.
-     - Not met: the ``dco`` bench prints the tail with codes full at every corner,
-       0.268 V at ss, 125 C, to 0.444 V at ff, -40 C. Wider inputs, an isolated well and
-       shorter inputs gained at most 40 mV or cost the top frequency, so an NMOS
-       precharge beside each PMOS carries the precharge where the PMOS cannot, and
-       ``vpre`` sits 0.1 V above the tail (pending).
+     - Not met: the ``dco`` bench prints the tail with codes full, under the floor at
+       every corner (README). Wider inputs, an isolated well and shorter inputs did not
+       reach it (failure notes, DCO and bias), so an NMOS precharge beside each PMOS
+       carries the precharge where the PMOS cannot, and ``vpre`` sits 0.1 V above the
+       tail (``dco-tail-floor`` in ``signoff/pending``).
    * - 30
      - A short ``step`` run sees only the start transient.
      - high
      - The bench starts from its own settled oscillator run, takes spur and power
        over at least 16 locked cycles and follows the step for at least 30.
      - Not built yet (comes with the model).
+   * - 31
+     - tt, 27 C, acquisition 14, 500 MHz: ``.noise`` of the bias driving 20
+       acquisition units gives 117 pA per root Hz at 1 MHz on the tail, almost all
+       from the constant-gm core. The bias alone would then give about 25 ps of
+       integrated jitter against the 15 ps row.
+     - high
+     - An RC low-pass with its pole under 20 kHz between the core's gate line ``pg``
+       and the PMOS devices that feed the banks' diodes, while the banks' gate lines
+       stay on their diodes. A start-up bypass keeps the bias settling inside
+       BIAS_WAIT, and the jitter budget comes from ``.noise`` of ring, bias and
+       mirrors.
+     - The ``dco`` bench prints ``tail_noise_pa`` at 1 MHz against the design note's
+       budget, ``startup_settling`` holds with the filter, and the ``model`` bench's
+       jitter carries the bias term. Not run yet.
+   * - 32
+     - A 0.3/1 um tracking unit at 150 nA sits in weak inversion, so the 127 to 128
+       step (bit 7 against bits 0 to 6) has a sigma of about 2.5 LSB and is
+       non-monotonic in about a third of parts.
+     - high
+     - The upper 3 tracking bits as 7 unary segments above 5 binary bits, with units
+       out of weak inversion and enough area for a step-error sigma of at most 0.3
+       LSB. New locked row ``track_step_mismatch``.
+     - The ``dco`` bench's mismatch samples print ``track_step_error_lsb`` over every
+       segment and binary carry (row ``track_step_mismatch``). Not run yet.
+   * - 33
+     - ff, 1.26 V, 125 C, FCW 8: 400 MHz needs a tracking gain of about 230 kHz per
+       LSB, over the 160 kHz that calibration accepts, so a working DCO would be
+       refused. The low end is about 57 kHz (ss, -40 C, 600 MHz).
+     - high
+     - The calibration window is 35 to 250 kHz per LSB, which GAIN in Q11.5 holds.
+     - The ``loop`` bench's gain check and the ``logic`` bench's FCW 8 and 12 cases
+       use the new window. Not run yet.
+   * - 34
+     - tt, 27 C, 500.6 MHz: 50 mV more on vdda moves the ring by 166 MHz per volt
+       within 5 ns and 228 MHz per volt settled (242 and 320 at ss, -40 C). A fast
+       step of about 15 mV takes the loop past 3/8 cycle.
+     - medium
+     - No circuit in this release, since no row covers supply noise. The datasheet
+       will state the sensitivity and the decoupling that ``vdda`` needs.
+     - None in this release.
+   * - 35
+     - FCW 10, locked, then a 6 MHz DCO step: the loop slips 500 times in 4,000
+       cycles and ``lock`` stays 1.
+     - high
+     - Loss of lock in the lock detector (3/8 cycle for 8 cycles, or a count
+       mismatch over 16 cycles), sticky in STATUS, clearing ``lock`` and re-entering
+       band search.
+     - A ``logic`` bench case with a step beyond pull-in. Comes with the sequencer,
+       not run yet.
+   * - 36
+     - The same nominal TDC reads a 25.7 ps step with stages of 20.3 to 29.8 ps at a
+       40 ps maximum step, and 24.0 ps with 23.7 to 24.3 ps at 4 ps, so the DNL
+       that the bench reads is mostly its numerics. The sweep costs 12 to 21
+       CPU-minutes a run, E toggles the slow line and the coarse replica all the
+       time, and at slow the decoder's equal intervals give 1.93 LSB.
+     - high
+     - E gated into the slow line and the replica while the reference is low. The
+       ``tdc`` bench times stages on a 4 ps step where the flops sample, finds each
+       flop's transition on copies swept at once, measures E's intervals on a short
+       ring run and decodes through the RTL decoder with its interval table, in about
+       4 CPU-minutes a run. The coarse samplers sit half a tap early.
+     - ``tdc_step``, ``tdc_span``, ``tdc_dnl`` and ``tdc_decode`` at every corner,
+       the TDC's supply current before and after the gating in the failure notes,
+       and the bench's CPU in the README. Not run yet.
+   * - 37
+     - From FCW 10.9 to 11.1 with the integer written first, the FCW passes through
+       11.9, and each write gives its own change. From lock at 10.0, FCW_FRAC
+       0x2000 gives 75 cycle slips in 600 cycles and never relocks.
+     - high
+     - FCW_INT is a shadow committed with FCW_FRAC as one checked change, and a
+       change goes through acquire (up to 2 MHz) or band search.
+     - ``logic`` bench cases for both write orders and for a fraction step in lock.
+       Comes with the sequencer, not run yet.
+   * - 38
+     - Slow Liberty, 1.08 V, 125 C, 5 % derate: the path from the fine word through
+       the decode, the gain products and the clamp to the tracking code misses
+       20 ns by about 1.4 ns.
+     - high
+     - Register the raw words, keep the per-cycle path short and truncate the phase
+       at the multipliers to the TDC's resolution (about 11 bits).
+     - The ``flow`` bench's setup slack at slow, and a synthesis check in
+       ``make test`` until the flow exists. Comes with the sequencer, not run yet.
+   * - 39
+     - NORM's reset value fits FCW 10 only, so at FCW 8 the detector gain is 1.25,
+       and the integrator resets to 128 whatever the power-up code.
+     - medium
+     - NORM follows from the learnt interval table and FCW, and the integrator resets
+       to the power-up code.
+     - Closed-loop RTL cases at FCW 8 and 12 with the reset NORM. Comes with the
+       sequencer, not run yet.
+   * - 40
+     - The first-error check is always true after the restart, the waveform's figures
+       are printed but not judged, and a run that stops 5 cycles after the flag reads
+       a sound but slower lock as 0. At slow the ten-cycle agreement passed by
+       0.0001 cycle.
+     - medium
+     - Judge the waveform after the flag, run until the flag has been held for 16
+       cycles, and judge the size of the first move in the ten-cycle run.
+     - The ``loop`` bench's printed figures beside ``locked``, and the held-out
+       cases. Not run yet.
+   * - 41
+     - ``ngspice -b benches/dco.sp`` stops on an unknown subcircuit, the README,
+       decks and scripts cite budgets that the project does not hold, and several
+       documents repeat older figures than the README's.
+     - medium
+     - One make target writes every bench for a chosen corner, the EBERING design
+       note holds the budgets, and each figure stands in one place with its run.
+     - ``make deck`` (README, Running a bench by hand). By hand, the ``dco`` deck at
+       slow, 125 C ran through and gave the figures of the ``signoff sim`` run. The
+       ``startup`` deck at fast and the ``tdc`` and ``loop`` scripts at fast and slow
+       were started and stopped once their first transient had begun. The README's
+       two commands have not been run in a clean clone yet.
+   * - 42
+     - The ``bias`` cell alone, supplies ramped over 100 ns, 10 pF on the core's
+       gate line with its resistor shorted: the core takes 2.4 to 2.6 us to settle
+       to 0.1 % and is 4.7 to 8.0 % low at 1.28 us.
+     - high
+     - Precharge the filter capacitor from a separate low-impedance copy of the
+       core, and release the bypass from the logic at the end of BIAS_WAIT. The
+       ``startup`` bench runs past the release.
+     - ``startup_settling``, with the step at release printed against 0.1 %. Not run
+       yet.
+   * - 43
+     - A path from the reference's rising edge to clk_sys has only the reference's
+       high time, 8 ns at 40 % duty, while the decoder alone takes 7.9 ns at the slow
+       Liberty corner with the derate.
+     - high
+     - No path starts at the reference's rising edge. The per-interval products are
+       recomputed at the slow rate, and the per-cycle path has a full period.
+     - The ``flow`` bench's setup slack at slow, and an OpenSTA slack of a synthesis
+       before the flow exists. Comes with the sequencer, not run yet.
+   * - 44
+     - Phase-domain loop, FCW 10, start +0.25 cycle, preset 0.30 MHz low: the flag
+       sets at cycle 38, and a window of the last 32 cycles ending 16 after it
+       reaches back to 0.0575 cycle, so ``locked`` reads 0. Over a set of sound starts
+       270 of 2,565 loops fail.
+     - medium
+     - Judge only the cycles after the flag against the flag's own bound, and compare
+       the decoded phase with its mean offset removed.
+     - The ``loop`` bench's printed figures, and the held-out starts. Not run yet.
+   * - 45
+     - The CPU budget left out the ``startup`` bench, took the ``dco`` bench at less
+       than its measured time, and did not count a run held until the flag has
+       stood 16 cycles or the faults. The recount is about 358 CPU-minutes.
+     - high
+     - The budget is written from measured CPU with every bench (design note,
+       Simulation budgets), no run over 25 minutes, and the whole lock at typical in
+       CI only while it fits.
+     - The README's CPU table from the CI log, with its total. Not run yet.
+   * - 46
+     - With the DCO's gain at 0.5 to 3 times nominal, a phase-domain loop still ends
+       ten cycles under half its 0.25-cycle start, and the logic's first move is alpha
+       times its own error by construction, so the ten-cycle run cannot catch a loop
+       gain off by two.
+     - medium
+     - Judge the waveform's phase change over the first four cycles after the
+       restart within 20 % of what the loop's equations give from the measured DCO
+       gain and TDC step.
+     - The ``loop`` bench at slow and fast. Not run yet.
+   * - 47
+     - A whole ``signoff run`` of the landed tree on a shared machine timed out the
+       ``dco`` mismatch samples and the fast ``tdc`` run, which had limits only 15 to
+       25 % above their measured times, and ended SIGNOFF FAIL.
+     - high
+     - Every bench's ``minutes`` at least twice its measured time, and less CPU
+       (finding 45).
+     - The README's CPU table beside each bench's ``minutes``. Not run yet.
