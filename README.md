@@ -186,7 +186,8 @@ at least 0.2 cycle, the lock flag is set and held to the end, and the phase erro
 within 0.05 cycle over the last 32 reference cycles. The bench also measures the phase
 of `clk_out` against `ref_in` on the waveforms, as a check that does not rely on the TDC.
 
-At slow and fast the whole lock would take over 15 minutes, so two runs stand in. The
+At slow and fast the whole lock would take longer than a run may (EBERING design note,
+Simulation budgets), so two runs stand in. The
 settling run closes the same logic, with the same register writes, around a behavioural
 oscillator, TDC and counter in Icarus. The oscillator is fitted to the frequency at the
 preset codes and the tracking gain that the bench measured at the corner, and the TDC
