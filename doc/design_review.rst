@@ -434,8 +434,8 @@ of the EBERING design note.
        note holds the budgets, and each figure stands in one place with its run.
      - ``make deck`` (README, Running a bench by hand). By hand, the ``dco`` deck at
        slow, 125 C ran through and gave the figures of the ``signoff sim`` run. The
-       ``startup`` deck at fast and the ``tdc`` and ``loop`` scripts at fast and slow
-       were started and stopped once their first transient had begun. The README's
+       ``startup`` deck at fast, the ``tdc`` script at fast and the ``loop`` script
+       at slow were started and stopped once their first transient had begun. The README's
        two commands have not been run in a clean clone yet.
    * - 42
      - The ``bias`` cell alone, supplies ramped over 100 ns, 10 pF on the core's
