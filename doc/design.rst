@@ -14,9 +14,10 @@ a budget, it quotes this note.
 Frequency plan
 --------------
 
-An extracted ring runs at 0.45 to 0.8 of its bare schematic, so the schematic with
-estimated wire loads must cover far more than 400 to 600 MHz. Each range budget holds
-at the worse of -40 and 125 C at every sign-off corner.
+An extracted ring runs well below its bare schematic, so the schematic with estimated
+wire loads must cover far more than 400 to 600 MHz. The range budgets still cover it
+when the extracted ring runs at 0.8 of the schematic's frequency. Each holds at the
+worse of -40 and 125 C at every sign-off corner.
 
 .. list-table::
    :header-rows: 1
