@@ -47,6 +47,7 @@ module ebering_ctrl #(
     logic [15:0]        gain;
     logic [15:0]        norm;
     logic [15:0]        phase_offset;
+    logic [63:0]        widths;
 
     logic [15:0]        theta;
     logic               bubble;
@@ -131,6 +132,7 @@ module ebering_ctrl #(
         .gain            (gain),
         .norm            (norm),
         .phase_offset    (phase_offset),
+        .widths          (widths),
         .fcw_change      (fcw_change)
     );
 
@@ -144,9 +146,12 @@ module ebering_ctrl #(
 
     // Decode the TDC
     ebering_tdc_decode tdc_decode (
+        .clk          (clk_sys),
+        .rst_n        (reset_n),
         .coarse       (coarse_q),
         .fine         (fine_q),
         .norm         (norm),
+        .widths       (widths),
         .theta        (theta),
         .bubble       (bubble),
         .saturated    (saturated)

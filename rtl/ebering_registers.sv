@@ -37,6 +37,7 @@ module ebering_registers #(
     output logic [15:0] gain,
     output logic [15:0] norm,
     output logic [15:0] phase_offset,
+    output logic [63:0] widths,
     output logic        fcw_change
 );
 
@@ -54,6 +55,10 @@ module ebering_registers #(
     localparam logic [3:0] NORM         = 4'd12;
     localparam logic [3:0] PHASE_ERROR  = 4'd13;
     localparam logic [3:0] PHASE_OFFSET = 4'd14;
+    localparam logic [3:0] TDC_TABLE    = 4'd15;
+
+    // Equal intervals of 8.875 fine steps, Q5.3, to match the reset NORM
+    localparam logic [7:0] RESET_WIDTH  = 8'd71;
 
     logic [15:0] bias_wait;
     logic        fcw_refused;
@@ -66,6 +71,7 @@ module ebering_registers #(
     logic        frac_valid;
     logic        fcw_refusal;
     logic        status_write;
+    logic [2:0]  table_index;
 
     // Check the whole FCW, fraction included, against 8 to 12
     assign int_write    = reg_we && reg_addr == FCW_INT;
@@ -95,6 +101,8 @@ module ebering_registers #(
             gain         <= 16'd20000;
             norm         <= 16'd7340;
             phase_offset <= 16'd0;
+            widths       <= {8{RESET_WIDTH}};
+            table_index  <= 3'd0;
         end else begin
             restart <= 1'b0;
             if (reg_we) begin
@@ -119,6 +127,10 @@ module ebering_registers #(
                     GAIN:         gain <= reg_wdata;
                     NORM:         norm <= reg_wdata;
                     PHASE_OFFSET: phase_offset <= reg_wdata;
+                    TDC_TABLE: begin
+                        table_index                       <= reg_wdata[15:13];
+                        widths[8 * reg_wdata[15:13] +: 8] <= reg_wdata[7:0];
+                    end
                     default: ;
                 endcase
             end
@@ -169,6 +181,7 @@ module ebering_registers #(
             NORM:         reg_rdata = norm;
             PHASE_ERROR:  reg_rdata = phase_error;
             PHASE_OFFSET: reg_rdata = phase_offset;
+            TDC_TABLE:    reg_rdata = {table_index, 5'd0, widths[8 * table_index +: 8]};
             default:      reg_rdata = 16'd0;
         endcase
     end

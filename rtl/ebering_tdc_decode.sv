@@ -3,19 +3,28 @@
 // TDC decoder
 
 module ebering_tdc_decode (
+    input  logic        clk,
+    input  logic        rst_n,
     input  logic [3:0]  coarse,
     input  logic [19:0] fine,
     input  logic [15:0] norm,
+    input  logic [63:0] widths,
     output logic [15:0] theta,
     output logic        bubble,
     output logic        saturated
 );
 
-    logic [2:0]  tap;
-    logic [2:0]  last_tap;
-    logic [4:0]  steps;
-    logic [20:0] position;
-    logic        parity_fixed;
+    logic [2:0]         tap;
+    logic [2:0]         last_tap;
+    logic [4:0]         steps;
+    logic [20:0]        position;
+    logic               mismatch;
+
+    logic [10:0]        cumulative [9];
+    logic [2:0]         refresh;
+    logic signed [12:0] deviation;
+    logic [15:0]        start_next;
+    logic [15:0]        starts [8];
 
     // Decode the Johnson state
     // A bubble always has two legal neighbours two taps apart, so it reads as
@@ -58,20 +67,47 @@ module ebering_tdc_decode (
     assign position = 21'(steps) * 21'(norm);
 
     // Align coarse to fine by parity
-    // A mismatch means E and the coarse samplers straddle one transition: early
-    // in the interval E has seen the next tap, late in it E still shows the one before.
-    assign parity_fixed = fine[0] != ^coarse;
-
-    always_comb begin
-        if (!parity_fixed)
-            last_tap = tap;
-        else if (position < 21'h08000)
-            last_tap = tap + 3'd1;
-        else
-            last_tap = tap - 3'd1;
-    end
+    // The coarse samplers see each transition early by less than the shortest
+    // interval, so a mismatch means they are one ahead and E is in the interval
+    // before. No half-interval test is made, because a mismatch spans from the
+    // lead to the end of the interval, more than half of a short one.
+    assign mismatch = fine[0] != ^coarse;
+    assign last_tap = tap - 3'(mismatch);
 
     // Form the cycle fraction
-    assign theta = 16'(({last_tap, 16'd0} + 19'(position)) >> 3);
+    assign theta = starts[last_tap] + 16'(position >> 3);
+
+    // Sum the widths before each interval, Q8.3 fine steps
+    always_comb begin
+        cumulative[0] = 11'd0;
+        for (int k = 0; k < 8; k++)
+            cumulative[k + 1] = cumulative[k] + 11'(widths[8 * k +: 8]);
+    end
+
+    // Place each interval start
+    // Start k is k/8 cycle plus the excess of the widths before it over k mean
+    // widths, scaled by NORM, which is the cumulative sum over the sum when NORM
+    // is 2^22 over the sum. If the two disagree, NORM wins every distance in fine
+    // steps because the loop gains are set against it, and the sum only sets the
+    // mean, so the starts still close the cycle with no jump at tap 0. The
+    // deviation stays within 4080 and fits 13 bits.
+    assign deviation  = 13'($signed({1'b0, cumulative[4'(refresh)], 3'd0})
+                          - $signed(15'(refresh) * 15'(cumulative[8])));
+    assign start_next = {refresh, 13'd0}
+                      + 16'((32'(deviation) * $signed({16'd0, norm}) + 32'sd256) >>> 9);
+
+    // Refresh one start a cycle
+    // One multiplier serves all eight starts, off the per-cycle path, so a new
+    // table or NORM is in use within eight cycles.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            refresh <= 3'd0;
+            for (int k = 0; k < 8; k++)
+                starts[k] <= {3'(k), 13'd0};
+        end else begin
+            refresh         <= refresh + 3'd1;
+            starts[refresh] <= start_next;
+        end
+    end
 
 endmodule

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic testbenches, lint, synthesis check and planted loop-gain bugs
+# Logic testbenches, lint, synthesis check and planted logic bugs
 
 set -u
 
@@ -80,13 +80,18 @@ for bench in "$here"/tb_*.sv; do
     fi
 done
 
-# Plant each loop-gain bug in a copy of the RTL: the closed-loop bench must fail
+# Plant each logic bug in a copy of the RTL: the bench named in its header must fail
 # Patches to the schematics belong to the sign-off's faults, not here
 for planted in "$root"/tests/cases/*.patch; do
     grep -q '^--- a/rtl/' "$planted" || continue
     name=planted_$(basename "$planted" .patch)
     copy="$work/$name"
     echo "CASE $name"
+    target=$(sed -n 's/.*expects \(tb_[a-z_]*\) to fail.*/\1/p' "$planted" | head -n 1)
+    if [ -z "$target" ] || [ ! -f "$here/$target.sv" ]; then
+        fail "$name" "its header names no bench in tests/rtl"
+        continue
+    fi
     mkdir -p "$copy"
     cp -r "$root/rtl" "$copy/"
     if ! patch -s -p1 -d "$copy" < "$planted" > "$copy/patch.log" 2>&1; then
@@ -94,22 +99,22 @@ for planted in "$root"/tests/cases/*.patch; do
         fail "$name" "the patch does not apply"
         continue
     fi
-    if ! iverilog -g2012 -Wall -o "$copy/closed_loop.vvp" "$copy"/rtl/*.sv "$here/tb_closed_loop.sv" \
+    if ! iverilog -g2012 -Wall -o "$copy/$target.vvp" "$copy"/rtl/*.sv "$here/$target.sv" \
             > "$copy/compile.log" 2>&1; then
         cat "$copy/compile.log"
         fail "$name" "does not compile"
         continue
     fi
-    vvp -n "$copy/closed_loop.vvp" > "$copy/run.log" 2>&1
+    vvp -n "$copy/$target.vvp" > "$copy/run.log" 2>&1
     failures=$(grep -c '^FAIL ' "$copy/run.log")
     cases=$(grep -c '^CASE ' "$copy/run.log")
     if ! grep -qx END "$copy/run.log"; then
-        fail "$name" "the closed-loop bench stopped before its end"
+        fail "$name" "$target stopped before its end"
     elif [ "$failures" -eq 0 ]; then
-        fail "$name" "the closed-loop bench passed with the planted bug"
+        fail "$name" "$target passed with the planted bug"
     else
         awk '/^CASE / { name = $2 } /departs/ { print "  " name ": departs by " $(NF - 1) " cycle" }' "$copy/run.log"
-        echo "  $failures of $cases closed-loop cases failed, as expected"
+        echo "  $failures of $cases $target cases failed, as expected"
         pass "$name"
     fi
 done

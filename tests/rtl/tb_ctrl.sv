@@ -45,6 +45,10 @@ module tb_ctrl;
     localparam logic [3:0] NORM         = 4'd12;
     localparam logic [3:0] PHASE_ERROR  = 4'd13;
     localparam logic [3:0] PHASE_OFFSET = 4'd14;
+    localparam logic [3:0] TDC_TABLE    = 4'd15;
+
+    // Unequal widths of 6 to 12 fine steps in Q5.3, interval k in bits 8k+7:8k
+    localparam logic [63:0] TABLE_WIDTHS = {8'd48, 8'd48, 8'd72, 8'd64, 8'd96, 8'd56, 8'd80, 8'd48};
 
     assign clk_sys = ~fref;
 
@@ -276,7 +280,8 @@ module tb_ctrl;
         expect_register(NORM,         16'd7340, "NORM");
         expect_register(PHASE_ERROR,  16'h0000, "PHASE_ERROR");
         expect_register(PHASE_OFFSET, 16'h0000, "PHASE_OFFSET");
-        expect_register(4'd15,        16'h0000, "address 15");
+        expect_register(TDC_TABLE,    16'h0047, "TDC_TABLE");
+        check(dut.widths === {8{8'd71}}, $sformatf("interval widths 0x%016h after reset", dut.widths));
         end_case();
 
         // Write and read back
@@ -312,6 +317,46 @@ module tb_ctrl;
         check(trk == 8'h5c, $sformatf("restart while disabled moved trk to %0d", trk));
         reset_dut();
         expect_register(FCW_FRAC, 16'h0000, "FCW_FRAC after reset");
+        end_case();
+
+        // Write each interval width and read it back with its index
+        // Bits 12 to 8 are set in every write and must read as zero.
+        begin_case("tdc_table_write_read");
+        for (int k = 0; k < 8; k++) begin
+            write_register(TDC_TABLE, {3'(k), 5'h1f, TABLE_WIDTHS[8 * k +: 8]});
+            expect_register(TDC_TABLE, {3'(k), 5'd0, TABLE_WIDTHS[8 * k +: 8]}, $sformatf("TDC_TABLE entry %0d", k));
+        end
+        check(dut.widths === TABLE_WIDTHS,
+              $sformatf("interval widths 0x%016h after eight writes", dut.widths));
+        write_register(TDC_TABLE, 16'h40ff);
+        expect_register(TDC_TABLE, 16'h40ff, "TDC_TABLE entry 2 rewritten");
+        check(dut.widths[23:16] == 8'hff && dut.widths[15:8] == TABLE_WIDTHS[15:8]
+              && dut.widths[31:24] == TABLE_WIDTHS[31:24], "rewriting entry 2 moved its neighbours");
+        reset_dut();
+        expect_register(TDC_TABLE, 16'h0047, "TDC_TABLE after reset");
+        check(dut.widths === {8{8'd71}}, $sformatf("interval widths 0x%016h after reset", dut.widths));
+        end_case();
+
+        // Decode through the top with the written table
+        // The source sits 3 steps into interval 2: with NORM 8192 and widths
+        // summing to 64 steps that is (16 + 3) 1024, against 16384 + 3 917.5
+        // with the reset table and NORM.
+        begin_case("tdc_table_decode_through_top");
+        source_on = 1'b1;
+        repeat (10) @(posedge clk_sys);
+        #1 check(dut.theta == 16'd19136, $sformatf("reset table: theta %0d, expected 19136", dut.theta));
+        for (int k = 0; k < 8; k++)
+            write_register(TDC_TABLE, {3'(k), 5'd0, TABLE_WIDTHS[8 * k +: 8]});
+        write_register(NORM, 16'd8192);
+        repeat (9) @(posedge clk_sys);
+        #1 check(dut.theta == 16'd19456, $sformatf("written table: theta %0d, expected 19456", dut.theta));
+        write_register(TDC_TABLE, {3'd1, 5'd0, 8'd96});
+        write_register(TDC_TABLE, {3'd3, 5'd0, 8'd80});
+        repeat (9) @(posedge clk_sys);
+        #1 check(dut.theta == 16'd21504, $sformatf("intervals 1 and 3 swapped: theta %0d, expected 21504",
+                                                   dut.theta));
+        source_on = 1'b0;
+        reset_dut();
         end_case();
 
         // Refuse FCW outside 8 to 12
