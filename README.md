@@ -112,6 +112,54 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 
 `make netlists` writes each cell's netlist from its schematic into `build/netlist/`.
 
+## TDC decode
+
+The decoder turns the coarse and fine words, registered on clk_sys, into the phase of
+the DCO at the reference edge (theta, in 2^-16 cycle). The coarse word is the Johnson
+state of the four tap samplers, and with the parity check below it gives the interval
+k that the last transition of E opened. The fine word gives n, the number of fine
+steps since that transition, as the index of the first bit that differs from
+`fine[0]`.
+
+E's eight intervals are not equal, so the decoder holds the width of each one in fine
+steps (TDC_TABLE), and interval k starts at the sum S(k) of the widths before it. The
+phase is
+
+theta = (S(k) + n) / S(8) cycle,
+
+where S(8) is the sum of all eight widths. NORM keeps its meaning (the fine step over
+the mean tap interval), and the two agree when NORM is 2^22 over S(8) in Q5.3 units.
+If they do not, NORM sets the size of every distance in fine steps, since the loop
+gains are set against it, and S(8) only sets the mean interval. The starts then
+still average k/8 cycle and close the cycle at exactly one. With equal widths the
+decoder gives k/8 + n NORM/2^19 cycle for any NORM, which is the equal-interval
+decode, so the reset table and NORM 7340 decode as before the table existed.
+
+| Case | Coarse word and `fine[0]` | Interval k |
+|---|---|---|
+| normal | parities agree | the coarse tap |
+| coarse ahead | parities differ | the coarse tap less one |
+| bubble | coarse word not a Johnson state | as above, from the tap between its two legal neighbours (STATUS bit 7) |
+| saturated | no change in the 20 fine bits | as above, with n = 20 (STATUS bit 8) |
+
+The coarse samplers see every tap transition about half a tap before E does (at the
+fastest corner and 600 MHz), so they are never behind. When the parities differ they
+have seen one transition that E has not, and the decoder takes the interval before
+without looking at n. This holds while the lead is more than zero and less than the
+shortest interval. A test of n against half an interval would be wrong here. With a
+6-step interval and a lead of 4.4 steps, a reference edge 1.6 to 6 steps into the
+interval shows differing parities, and below 3 steps such a test would pick the tap
+two intervals away.
+
+The per-cycle path is the first change, a look-up of the start and an add. The eight
+starts are recomputed from the table and NORM one a clk_sys cycle by a single
+multiplier, so a write of TDC_TABLE or NORM is in use within eight cycles. Write the
+table while the loop does not track.
+
+The `tdc` bench decodes its words through `benches/tdc_decode_tb.sv`, which takes
+the table as `+widths=` and 16 hex digits (interval 7 first, the register's Q5.3
+widths) and uses the reset table when you leave it out.
+
 ## Registers
 
 | Addr | Name | Reset | Contents |
@@ -131,6 +179,7 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | 12 | NORM | 7340 | fine step as a fraction of one tap interval, Q0.16 |
 | 13 | PHASE_ERROR | 0 | last phase error, signed, LSB 2^-16 cycle |
 | 14 | PHASE_OFFSET | 0 | phase added at a restart, signed, LSB 2^-16 cycle |
+| 15 | TDC_TABLE | 0x0047 | E's interval widths: a write sets interval [15:13] to the width [7:0] in fine steps, unsigned Q5.3; a read gives the index, five zero bits and the width of the last entry written; every width resets to 71 (8.875 steps) |
 
 A write to FCW_INT or FCW_FRAC that would take the whole FCW outside 8 to 12 is
 refused: the register keeps its value and STATUS bit 5 is set. To go from 11.5 to 12,
@@ -152,7 +201,8 @@ CODES, so the DCO starts in the band that you choose and makes no jump when CODE
 written with the same value.
 
 To start the loop from preset codes, write CODES (unless the power-up codes are the
-preset), GAIN, NORM and PHASE_OFFSET, then write CTRL with enable and restart set. The
+preset), GAIN, NORM, the eight TDC_TABLE entries (unless the intervals are taken as
+equal) and PHASE_OFFSET, then write CTRL with enable and restart set. The
 restart loads the reference phase from the measured DCO phase plus PHASE_OFFSET and
 preloads the integrator with the tracking code of CODES. Band search and gain
 calibration, which will set these values themselves, come with the sequencer.
