@@ -21,13 +21,13 @@ module tb_tdc_decode;
     localparam logic [63:0] EQUAL = {8{8'd71}};
 
     // Widths of 6 to 12 steps summing to 64, so NORM 8192 agrees and one
-    // step is 128 in theta; UNEQUAL_SWAPPED exchanges intervals 1 and 3
+    // step is 128 in theta. The swapped table exchanges intervals 1 and 3.
     localparam logic [63:0] UNEQUAL         = {8'd48, 8'd48, 8'd72, 8'd64, 8'd96, 8'd56, 8'd80, 8'd48};
     localparam logic [63:0] UNEQUAL_SWAPPED = {8'd48, 8'd48, 8'd72, 8'd64, 8'd80, 8'd56, 8'd96, 8'd48};
     int unequal_starts [9] = '{0, 48, 128, 184, 280, 344, 416, 464, 512};
 
     // Widths around 8.875 steps with the reset NORM, which does not agree
-    // with their sum of 568; starts from 8192 k + (8 start - k 568) 7340 / 512
+    // with their sum of 568. Start k is 8192 k + (8 S(k) - 568 k) 7340 / 512.
     localparam logic [63:0] UNEVEN        = {8'd68, 8'd71, 8'd55, 8'd90, 8'd71, 8'd82, 8'd60, 8'd71};
     int uneven_starts [8] = '{0, 8192, 15122, 24576, 32768, 43139, 49496, 57688};
 
