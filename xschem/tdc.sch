@@ -430,7 +430,7 @@ C {lab_pin.sym} 1340 610 3 0 {name=lv11 sig_type=std_logic lab=dz[1:0]}
 N 1340 560 1360 560 {lab=vddd}
 C {lab_pin.sym} 1360 560 2 0 {name=lv12 sig_type=std_logic lab=vddd}
 T {as MZAN} 1280 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 560 0 0 {name=MZFN l=0.13u w=0.56u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 560 0 0 {name=MZFN l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1560 530 1560 510 {lab=dzf}
 C {lab_pin.sym} 1560 510 1 0 {name=lv13 sig_type=std_logic lab=dzf}
 N 1520 560 1500 560 {lab=fl[20]}
@@ -440,7 +440,7 @@ C {lab_pin.sym} 1560 610 3 0 {name=lv15 sig_type=std_logic lab=vss}
 N 1560 560 1580 560 {lab=vss}
 C {lab_pin.sym} 1580 560 2 0 {name=lv16 sig_type=std_logic lab=vss}
 T {dummy: last fast node drives a next step's input} 1500 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 560 0 0 {name=MZFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 560 0 0 {name=MZFP l=0.13u w=1.08u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.3672p ad=0.3672p ps=2.84u pd=2.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1780 530 1780 510 {lab=vddd}
 C {lab_pin.sym} 1780 510 1 0 {name=lv17 sig_type=std_logic lab=vddd}
 N 1740 560 1720 560 {lab=fl[20]}
@@ -470,7 +470,7 @@ C {lab_pin.sym} 900 1390 3 0 {name=lv27 sig_type=std_logic lab=lz[7:0]}
 N 900 1340 920 1340 {lab=vddd}
 C {lab_pin.sym} 920 1340 2 0 {name=lv28 sig_type=std_logic lab=vddd}
 T {as MLZN} 840 1410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MLF1N l=0.13u w=0.56u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1580 0 0 {name=MLF1N l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 20 1550 20 1530 {lab=lfm}
 C {lab_pin.sym} 20 1530 1 0 {name=lv29 sig_type=std_logic lab=lfm}
 N -20 1580 -40 1580 {lab=fref}
@@ -480,7 +480,7 @@ C {lab_pin.sym} 20 1630 3 0 {name=lv31 sig_type=std_logic lab=vss}
 N 20 1580 40 1580 {lab=vss}
 C {lab_pin.sym} 40 1580 2 0 {name=lv32 sig_type=std_logic lab=vss}
 T {replica of the first fast step, four times for four flops} -40 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 1580 0 0 {name=MLF1P l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 1580 0 0 {name=MLF1P l=0.13u w=1.08u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.3672p ad=0.3672p ps=2.84u pd=2.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 240 1550 240 1530 {lab=vddd}
 C {lab_pin.sym} 240 1530 1 0 {name=lv33 sig_type=std_logic lab=vddd}
 N 200 1580 180 1580 {lab=fref}
@@ -490,7 +490,7 @@ C {lab_pin.sym} 240 1630 3 0 {name=lv35 sig_type=std_logic lab=lfm}
 N 240 1580 260 1580 {lab=vddd}
 C {lab_pin.sym} 260 1580 2 0 {name=lv36 sig_type=std_logic lab=vddd}
 T {as the fast step p} 180 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 1580 0 0 {name=MLF2N l=0.13u w=0.56u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1580 0 0 {name=MLF2N l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 460 1550 460 1530 {lab=lf}
 C {lab_pin.sym} 460 1530 1 0 {name=lv37 sig_type=std_logic lab=lf}
 N 420 1580 400 1580 {lab=lfm}
@@ -500,7 +500,7 @@ C {lab_pin.sym} 460 1630 3 0 {name=lv39 sig_type=std_logic lab=vss}
 N 460 1580 480 1580 {lab=vss}
 C {lab_pin.sym} 480 1580 2 0 {name=lv40 sig_type=std_logic lab=vss}
 T {second inverter of the replica} 400 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 660 1580 0 0 {name=MLF2P l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 1580 0 0 {name=MLF2P l=0.13u w=1.08u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.3672p ad=0.3672p ps=2.84u pd=2.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 680 1550 680 1530 {lab=vddd}
 C {lab_pin.sym} 680 1530 1 0 {name=lv41 sig_type=std_logic lab=vddd}
 N 640 1580 620 1580 {lab=lfm}
@@ -510,7 +510,7 @@ C {lab_pin.sym} 680 1630 3 0 {name=lv43 sig_type=std_logic lab=lf}
 N 680 1580 700 1580 {lab=vddd}
 C {lab_pin.sym} 700 1580 2 0 {name=lv44 sig_type=std_logic lab=vddd}
 T {as the fast step p} 620 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 1580 0 0 {name=MLDN l=0.13u w=0.56u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.1904p ad=0.1904p ps=1.8u pd=1.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 1580 0 0 {name=MLDN l=0.13u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 900 1550 900 1530 {lab=ldf}
 C {lab_pin.sym} 900 1530 1 0 {name=lv45 sig_type=std_logic lab=ldf}
 N 860 1580 840 1580 {lab=lf}
@@ -520,7 +520,7 @@ C {lab_pin.sym} 900 1630 3 0 {name=lv47 sig_type=std_logic lab=vss}
 N 900 1580 920 1580 {lab=vss}
 C {lab_pin.sym} 920 1580 2 0 {name=lv48 sig_type=std_logic lab=vss}
 T {dummy: stands for fast step 1 input} 840 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1580 0 0 {name=MLDP l=0.13u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1580 0 0 {name=MLDP l=0.13u w=1.08u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X as=0.3672p ad=0.3672p ps=2.84u pd=2.84u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1120 1550 1120 1530 {lab=vddd}
 C {lab_pin.sym} 1120 1530 1 0 {name=lv49 sig_type=std_logic lab=vddd}
 N 1080 1580 1060 1580 {lab=lf}
