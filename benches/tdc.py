@@ -14,14 +14,15 @@ import measure  # noqa: E402
 
 ROOT = os.getcwd()
 STAGES = 20
-BINS = STAGES - 1
 TAPS = 8
 LANES = 4
 RISE, FALL = 0, 1
 
-# Every deck of this bench times edges to well under a picosecond, so the step is
+# Every deck of this bench times edges to a fraction of a picosecond, so the step is
 # held to 4 ps everywhere: a 40 ps step scattered the vernier's edges by several ps.
-# reltol stays at the default 1e-3, since 2e-3 moved stage delays by about 0.2 ps.
+# The crossings are interpolated linearly between points at most 4 ps apart on edges
+# of about 40 ps. reltol stays at the ngspice default of 1e-3, which the loop bench
+# relaxes to 2e-3 only for frequency.
 MAX_STEP = 4e-12
 OPTIONS = ".option reltol=1e-3 klu rshunt=1e12"
 
@@ -246,16 +247,6 @@ def coarse_words(references, lanes, clock, threshold):
         arrivals = np.asarray(times) - threshold[np.asarray(polarity)]
         bits.append(level_at(np.asarray(references) + clock, arrivals, polarity))
     return np.column_stack(bits)
-
-
-def johnson_count(word):
-    """Tap count of a legal coarse word (taps 0 to 3, tap 0 first)."""
-    ones = int(np.sum(word))
-    if np.array_equal(word, [1] * ones + [0] * (LANES - ones)):
-        return ones
-    if np.array_equal(word, [0] * (LANES - ones) + [1] * ones):
-        return (TAPS - ones) % TAPS
-    return None
 
 
 # E intervals and the coarse lead
@@ -817,13 +808,15 @@ def main():
         print(f"at {label} MHz", flush=True)
         measure.print_figure(f"f_dco_{label}_mhz", 1e-6 / ring["period"])
         if not bins["step"] > 0:
-            measure.print_figure("step_ps" if not sample else f"step_{label}_ps", bins["step"] * 1e12)
-            measure.print_figure(f"span_{label}_ps", bins["span"] * 1e12)
+            measure.print_figure(f"step_{label}_ps" if sample else "step_ps", bins["step"] * 1e12)
+            measure.print_figure(f"span_{label}_ps" if sample else "span_ps", bins["span"] * 1e12)
             continue
         measure.print_figure("dnl_lsb", bins["dnl_worst"])
         measure.print_figure(f"dnl_edge_{label}_lsb", bins["dnl_edge_worst"])
         measure.print_figure(f"model_bits_differ_{label}", result["model_bits_differ"])
         measure.print_figure(f"model_disagree_{label}_ps", result["model_disagree"] * 1e12)
+        measure.print_figure(f"coarse_lead_min_{label}_tap", float(np.min(result["leads"])))
+        measure.print_figure(f"coarse_lag_min_{label}_tap", float(np.min(result["lags"])))
         if sample:
             measure.print_figure(f"step_{label}_ps", bins["step"] * 1e12)
             continue
@@ -832,8 +825,6 @@ def main():
         measure.print_figure("decode_error_lsb", result["decode_lsb"])
         measure.print_figure(f"bubbles_{label}", result["bubbles"])
         measure.print_figure(f"saturated_{label}", result["saturated"])
-        measure.print_figure(f"coarse_lead_min_{label}_tap", float(np.min(result["leads"])))
-        measure.print_figure(f"coarse_lag_min_{label}_tap", float(np.min(result["lags"])))
         prefix = "interval" if label == 600 else f"interval_{label}"
         for index, width in enumerate(result["intervals"]):
             measure.print_figure(f"{prefix}_{index}_ps", width * 1e12)

@@ -88,8 +88,8 @@ TDC
 ---
 
 E toggles at every tap transition. It is a balanced XOR of the taps, and the coarse
-samplers see the taps through a replica of E's path, so coarse and fine refer to the
-same instant. The vernier records E at 20 instants before the reference edge. The
+samplers see the taps through a replica of E's path less the first slow step, so
+they see every transition a little before the first fine flop does. The vernier records E at 20 instants before the reference edge. The
 first change in the fine word gives the time since the last tap transition, and the
 fraction of a cycle is the last tap index plus that position, over 8.
 
@@ -105,12 +105,12 @@ fraction of a cycle is the last tap index plus that position, over 8.
      - 20 stages, spanning 396 to 724 ps over the corners, more than the longest E
        interval at 400 MHz
    * - Coarse against fine
-     - the coarse samplers see every tap transition about half a tap before E does,
-       so when the two disagree by parity the coarse count is one ahead, never
-       behind
+     - the coarse samplers see every tap transition one slow step before E does,
+       more than zero and less than the shortest E interval at every corner, so
+       when the two disagree by parity the coarse count is one ahead, never behind
    * - Gating
-     - E enters the slow line and the coarse replica only while the reference is
-       low, so both stand still for half of every period
+     - E enters the slow lines and the taps enter the coarse lanes only while the
+       reference is low, so both stand still for half of every period
    * - Interval table
      - eight widths in fine steps, unsigned Q5.3, one for each interval from E's
        transition at tap k to the next. The reset widths are all 71 (8.875 steps),

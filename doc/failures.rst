@@ -297,10 +297,61 @@ Sweep at ff stopped on a time step
    The first sweep at ff stopped 105 ns in. Fix: reltol 1e-3 at the fast corner.
 
 Whole decode sweep over a run's time
-   Two periods at 400 and 600 MHz take longer than the 25 minutes that a run may
-   (README, Benches). Fix: CI sweeps one period at 600 MHz for the step, span and DNL
-   rows, and ``TDC_SWEEP=full`` runs the whole sweep by hand. The decode row is judged
-   only on the whole sweep.
+   Two periods at 400 and 600 MHz took longer than the 25 minutes that a run may
+   (README, Benches), and one period took 12.5 to 21.5 CPU-minutes. Fix: the bench no
+   longer sweeps the reference on transistors. It times every stage and finds the flop's
+   transition point, and forms the words of a two-period sweep from them, in about
+   3 CPU-minutes a run.
+
+Slow line and coarse replica always switching
+   E switched 60 inverters of the slow lines and the coarse replica at every tap
+   transition, whether or not a reference edge was near. Fix: ``tdc_gate`` passes E and
+   the lanes only while fref is low. The TDC's supply current, averaged over one 50 MHz
+   reference period at typical, acquisition 14, tracking 128 (507.2 MHz), fell from
+   2.04 mA to 1.14 mA (0.49 mA while fref is high and 1.80 mA while it is low; by-hand
+   deck of the ring, tap buffers, reference buffer and TDC, schematic). The XOR tree
+   and the lanes' XOR replicas still switch at every tap.
+
+Vernier span short of a tap at fast
+   On a 4 ps step the vernier's step was 16.3 ps at ff, 1.26 V, -40 C, a span of 309 ps
+   against the 312.5 ps row, where the 40 ps sweeps had read 17.3 ps and 329 ps. Cause:
+   the flop clocks and the wires load the fast line alone, and with inverters equal to
+   the slow line's they take most of an inverter delay off the step. Fix: fast-line
+   inverters of 0.6/1.08 um, and the coarse clock replica with them, which give 17.2 ps
+   and 326 ps at fast and 24.1 ps at typical.
+
+Coarse lead of half a tap at fast too long at slow
+   A lead of half a tap at fast and 600 MHz (about 104 ps) grows with the gate delays to
+   about 0.8 of a tap at ss, 1.14 V, 125 C, where E's shortest interval at 600 MHz is
+   164 to 170 ps (0.79 of a tap), so the coarse samplers would be two ahead there. Fix:
+   the lanes leave out the first slow step. The lead is 0.36 of a tap at fast and
+   600 MHz (0.23 at 400 MHz), 0.49 at typical and 0.51 at slow, and the coarse samplers
+   see each transition at least 0.17 of a tap after E's transition before it (slow,
+   600 MHz). Figures from the ``tdc`` bench in ``signoff sim`` at each corner,
+   schematic.
+
+Flop copies that did not resolve
+   With every copy's data falling after a rising test, copies whose data crossed 60 to
+   77 ps after the clock at typical read as caught. Cause: they did not resolve within
+   the read and kept the value of the test before. Fix: a first clock edge sets every
+   copy to the value that it keeps on a miss, so an unresolved copy reads as a miss.
+
+Line delays averaged over unlike edges
+   At slow and 600 MHz the two edges of each 164 ps E pulse lose and regain about 90 ps
+   of width around stages 10 to 12, while the other edges cross at 134 ps a stage.
+   Averaged over all edges, those stages read as too slow or too fast for every edge,
+   and the formed words disagreed with the TDC's own in 3 bits. Fix: each E transition
+   of the period takes the delays of its own edge in another period.
+
+Short E pulses shrink in the slow line at slow (open)
+   At ss, 1.14 V, 125 C and 600 MHz E's shortest intervals are 147 to 170 ps, and the
+   two edges of such a pulse lose 80 to 90 ps of width at one stage of the slow line,
+   stage 5, 7 or 10 to 12 from run to run. The bins of those transitions then differ by
+   2.4 to 6.8 LSB, their mean gave a DNL of 0.29 to 0.76 LSB in three runs, and the
+   words formed from the measured delays differed from the TDC's own in 3 to 5 bits at
+   the real edge. The decode error there was 1.07 LSB. The DNL row is judged in the
+   typical samples, where it reads 0.14 to 0.29 LSB. Not fixed: a more even XOR tree
+   would lift the shortest interval, or a faster slow line would carry shorter pulses.
 
 DCO and bias
 ------------

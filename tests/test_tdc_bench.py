@@ -232,13 +232,6 @@ def test_periodic_repeats_whole_periods():
         tdc.periodic([0.1, 0.4, 0.7], [RISE, FALL, RISE], 0.0, 1.0)
 
 
-def test_johnson_count():
-    assert tdc.johnson_count([0, 0, 0, 0]) == 0
-    assert tdc.johnson_count([1, 1, 0, 0]) == 2
-    assert tdc.johnson_count([0, 1, 1, 1]) == 5
-    assert tdc.johnson_count([1, 0, 1, 0]) is None
-
-
 def ideal_tdc(period=1 / 600e6, step=25e-12, intervals=None, lead=0.3, slow_step=95e-12):
     """E and lane transitions of an ideal ring and vernier, in the shapes the bench measures."""
     tap = period / tdc.TAPS
@@ -305,6 +298,17 @@ def test_interval_table_refuses_coarse_samplers_behind_or_two_ahead():
         levels = (model["e_polarity"] == RISE).astype(int)
         with pytest.raises(tdc.BenchError):
             tdc.interval_table(times, counts, visible, levels, model["period"] / tdc.TAPS)
+
+
+# Oscillator search
+
+def test_next_guess_stops_within_tolerance_and_between_neighbours():
+    assert tdc.next_guess({20: 610e6}, 600e6) is None
+    assert tdc.next_guess({8: 380e6, 9: 391e6}, 420e6) == 12
+    assert tdc.next_guess({8: 380e6, 12: 430e6}, 404e6) in (9, 10, 11)
+    assert tdc.next_guess({8: 350e6, 9: 370e6}, 600e6) > 9
+    with pytest.raises(tdc.BenchError):
+        tdc.next_guess({62: 500e6, 63: 520e6}, 900e6)
 
 
 # Decode through the RTL decoder

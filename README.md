@@ -119,7 +119,7 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor, start-up, filter capacitors and mirrors for both banks |
 | `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits) with a charge dummy beside every unit, 8-bit tracking bank, a PMOS and an NMOS precharge on every bank switch fed from `vpre`, a follower that holds `vpre` about 0.1 V above the filtered tail, bit drivers of equal delay |
 | `tap_buffer` | `xschem/tap_buffer.sch` | swing-restoring level shifter and three inverters, one a stage |
-| `tdc` | `xschem/tdc.sch` | balanced XOR tree for E, coarse samplers through a replica of E's path, 20-stage vernier of equal 0.56/1.0 um inverters (a slow step of three inverters on a twisted true and complement pair, a fast step of two on a single reference line), with 20 two-input sense-amplifier flops |
+| `tdc` | `xschem/tdc.sch` | balanced XOR tree for E; a gate (`tdc_gate`) that passes E into the vernier and the taps into the coarse lanes only while fref is low; coarse lanes through a replica of E's path less the first slow step, so the coarse samplers lead E by one slow step; 20-stage vernier (a slow step of three 0.56/1.0 um inverters on a twisted true and complement pair, a fast step of two 0.6/1.08 um inverters on a single reference line), with 20 two-input sense-amplifier flops |
 | `counter` | `xschem/counter.sch` | 6-bit ripple counter on clk_dco with a windowed sampler on every bit, two-flop retime of fref |
 | `ebering_analog` | `spice/ebering_analog.spice` | the analog top that joins the cells above |
 | `ebering_ctrl` | `rtl/*.sv` | TDC decode, phase detector, loop filter, lock detector, acquisition decode and registers |
@@ -156,8 +156,9 @@ decode, so the reset table and NORM 7340 decode as before the table existed.
 | bubble | coarse word not a Johnson state | as above, from the tap between its two legal neighbours (STATUS bit 7) |
 | saturated | no change in the 20 fine bits | as above, with n = 20 (STATUS bit 8) |
 
-The coarse samplers see every tap transition about half a tap before E does (at the
-fastest corner and 600 MHz), so they are never behind. When the parities differ they
+The coarse samplers see every tap transition one slow vernier step before E does
+(0.36 of a tap at fast and 600 MHz, 0.49 at typical and 0.51 at slow), so they are
+never behind. When the parities differ they
 have seen one transition that E has not, and the decoder takes the interval before
 without looking at n. This holds while the lead is more than zero and less than the
 shortest interval. A test of n against half an interval would be wrong here. With a
@@ -228,7 +229,7 @@ calibration, which will set these values themselves, come with the sequencer.
 | `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time. `make dco-sweep DCO_CORNER=typ` (or `slow`, `fast`) runs all 128 windows at one corner | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns` |
 | `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `bias_wait_margin` |
 | `loop` | `benches/loop.py`, `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then, at typical, the closed loop on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock; at slow and fast, a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors | `locked` and the figures behind it |
-| `tdc` | `benches/tdc.py`, `benches/tdc_decode_tb.sv` | bias, DCO at fixed codes, tap buffers, reference buffer and TDC (the counter replaced by its input load); the reference at half a DCO period plus 5 ps sweeps one DCO period at about 600 MHz in steps under 10 ps, every flop read just before its next evaluating edge; words decoded by the RTL decoder in Icarus; code density for step, span and DNL. `TDC_SWEEP=full` sweeps two periods at 400 and 600 MHz for the decode row, by hand (about 36 CPU-minutes) | `step_ps`, `span_ps`, `dnl_lsb`, `interval_0_ps` to `interval_7_ps`, `decode_600_one_period_lsb`, and `decode_error_lsb` from the full sweep |
+| `tdc` | `benches/tdc.py`, `benches/tdc_decode_tb.sv` | copies of the sampling flop, which find its transition point for each data edge; a short search for acquisition codes near 600 and 400 MHz; at each frequency one run of bias, DCO at fixed codes, tap buffers, reference buffer and TDC (the counter replaced by its input load) on a 4 ps maximum step, which times every E edge through every slow stage while the flops precharge, the reference edge through every fast stage, and the lanes and E over two DCO periods. Bins, step, span and DNL follow from those delays and the transition point; the words of a reference swept over two periods in 1 ps steps are formed from them and decoded by the RTL decoder in Icarus with the measured interval table. A mismatch sample runs 600 MHz only | `step_ps`, `span_ps`, `dnl_lsb`, `decode_error_lsb`, `interval_0_ps` to `interval_7_ps` (600 MHz), the same at 400 MHz with `interval_400_` names, the coarse lead and the check of the formed words against the TDC's own at the real edge |
 | `crossings` | `make crossings`, `benches/crossings.toml` | `dco`, `startup` and `loop` once at each crossing corner, outside CI | the same figures, recorded in `doc/crossings.rst` |
 
 At typical, `loop.locked` is 1 only when the first tracking error after the restart is
@@ -284,7 +285,6 @@ root with the variables that `signoff` would set: `SIGNOFF_HEADER`, `SIGNOFF_NET
 and `SIGNOFF_DIR` name the two files and the folder, and `SIGNOFF_CORNER`,
 `SIGNOFF_PROCESS`, `SIGNOFF_TEMP` and `SIGNOFF_VDD` give the corner. The script prints
 its progress and its figures, and takes about as long as its run in the table below.
-`TDC_SWEEP=full make deck BENCH=tdc` runs the two-period decode sweep.
 
 ### CPU time
 
