@@ -21,8 +21,9 @@ RISE, FALL = 0, 1
 # Every deck of this bench times edges to a fraction of a picosecond, so the step is
 # held to 4 ps everywhere: a 40 ps step scattered the vernier's edges by several ps.
 # The crossings are interpolated linearly between points at most 4 ps apart on edges
-# of about 40 ps. reltol stays at the ngspice default of 1e-3, which the loop bench
-# relaxes to 2e-3 only for frequency.
+# of about 40 ps. Halving the step to 2 ps moved the bins at typical and 600 MHz by
+# at most 0.2 ps and the step by 0.03 ps. reltol stays at the ngspice default of 1e-3,
+# which the loop bench relaxes to 2e-3 only for frequency.
 MAX_STEP = 4e-12
 OPTIONS = ".option reltol=1e-3 klu rshunt=1e12"
 
