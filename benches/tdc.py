@@ -31,10 +31,11 @@ OPTIONS = ".option reltol=1e-3 klu rshunt=1e12"
 # steady after RING_WARM. The slow line is open from the start, and the reference edge
 # comes once every E transition of a whole period has crossed the line with the flops
 # still precharging (the line takes up to 2.9 ns at slow). The run ends once the last
-# fast stage has risen and its flop decided.
+# fast stage has risen and its flop decided: 2.4 ns after the reference at slow, and
+# longer for a fast line that carries more than its flops' clocks.
 RING_WARM = 2.5e-9
 LINE_TIME = 3.0e-9
-AFTER_REFERENCE = 2.5e-9
+AFTER_REFERENCE = 3.5e-9
 
 # The first run (600 MHz) sets the times of the next from its own line delays: the
 # longest slow line plus a tenth, and the longest fast line plus 0.8 ns, since the

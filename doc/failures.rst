@@ -330,6 +330,12 @@ Coarse lead of half a tap at fast too long at slow
    600 MHz). Figures from the ``tdc`` bench in ``signoff sim`` at each corner,
    schematic.
 
+Fault run with no step at slow
+   With the wide flop tail of ``tests/cases/tdc_wide_flop_tail.patch`` the last fast
+   stage had not risen 2.5 ns after the reference at slow, so the bench stopped without
+   a step and the fault was not caught there. Fix: the first ring run goes on 3.5 ns
+   after the reference edge.
+
 Flop copies that did not resolve
    With every copy's data falling after a rising test, copies whose data crossed 60 to
    77 ps after the clock at typical read as caught. Cause: they did not resolve within
