@@ -233,6 +233,20 @@ def periodic(times, polarity, start, length, copies=3):
     return repeated, np.tile(base_polarity, shifts.size)
 
 
+def quiet_start(transitions, after, period):
+    """Start of a window of whole periods, midway in the widest gap between transitions in the period after `after`.
+
+    The ring's period is a mean, so a window that starts next to a transition may hold
+    it at both ends.
+    """
+    times = np.sort(np.concatenate([np.asarray(values, dtype=float) for values in transitions]))
+    times = times[(times >= after) & (times <= after + period)]
+    if times.size < 2:
+        raise BenchError("fewer than two transitions in the period after the ring settled")
+    widest = int(np.argmax(np.diff(times)))
+    return float((times[widest] + times[widest + 1]) / 2)
+
+
 def fine_words(references, e_times, e_polarity, fast, slow, threshold):
     """Fine words for reference edges at `references`, bit j from stage j + 1; slow holds each transition's delays."""
     words = []
@@ -698,8 +712,8 @@ def analyse(ring, threshold):
     period, fast = ring["period"], ring["fast"]
 
     # two whole periods of E and the lanes, which run on after the reference edge
-    start = RING_WARM
     length = PERIODS * period
+    start = quiet_start([ring["e"][0]] + [times for times, _ in ring["lanes"]], RING_WARM, period)
     if start + length > ring["stop"]:
         raise BenchError("the run holds fewer than two whole DCO periods after the ring settled")
     e_times, e_polarity = periodic(*ring["e"], start, length)

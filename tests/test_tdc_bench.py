@@ -232,6 +232,13 @@ def test_periodic_repeats_whole_periods():
         tdc.periodic([0.1, 0.4, 0.7], [RISE, FALL, RISE], 0.0, 1.0)
 
 
+def test_quiet_start_lies_midway_in_the_widest_gap():
+    start = tdc.quiet_start([[1.0, 1.2, 1.9, 2.1], [1.5]], 0.9, 1.0)
+    assert start == pytest.approx(1.7)
+    with pytest.raises(tdc.BenchError):
+        tdc.quiet_start([[1.5]], 0.9, 1.0)
+
+
 def ideal_tdc(period=1 / 600e6, step=25e-12, intervals=None, lead=0.3, slow_step=95e-12):
     """E and lane transitions of an ideal ring and vernier, in the shapes the bench measures."""
     tap = period / tdc.TAPS
