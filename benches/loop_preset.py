@@ -8,8 +8,9 @@ import measure
 from loop_decks import (FAST_ENDS, FAST_STAGES, FCW, FREF, SLOW_NODES, SLOW_PAIRS, SLOW_STAGES, BenchError,
                         calibration_deck, calibration_probes, oscillator_deck, run_ngspice)
 
-# GAIN holds FREF over the tracking gain as Q11.5, over calibration's range
-GAIN_RANGE = (40e3, 160e3)
+# Calibration's window for the measured tracking gain. GAIN holds FREF over the gain
+# in Q11.5, 45714 at the low end and 6400 at the high end.
+GAIN_RANGE = (35e3, 250e3)
 
 # a start from settled slow nodes is within 0.1 MHz after 20 ns; the first point of a
 # search has nothing to start from, so it runs longer
@@ -28,11 +29,18 @@ SMALL_CORRECTION = 8
 
 # Register values
 
-def gain_register(gain):
+def check_gain(gain):
     if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
-        raise BenchError(f"tracking gain {gain / 1e3:.1f} kHz/LSB is outside GAIN's "
+        raise BenchError(f"tracking gain {gain / 1e3:.1f} kHz/LSB is outside the calibration window of "
                          f"{GAIN_RANGE[0] / 1e3:.0f} to {GAIN_RANGE[1] / 1e3:.0f} kHz/LSB")
-    return int(round(FREF / gain * 32))
+
+
+def gain_register(gain):
+    check_gain(gain)
+    value = int(round(FREF / gain * 32))
+    if not 0 < value < 0x10000:
+        raise BenchError(f"GAIN {value} does not fit 16 bits")
+    return value
 
 
 def preset_registers(gain, step, offset):
@@ -140,8 +148,7 @@ def find_preset(env, run, target):
     f_low, _ = oscillator_point(env, run, acquisition, 64, start)
     f_high, _ = oscillator_point(env, run, acquisition, 192, start)
     gain = (f_high - f_low) / 128
-    if gain <= 0:
-        raise BenchError("tracking gain not positive")
+    check_gain(gain)
     tracking = int(round(128 + (target - frequencies[acquisition]) / gain))
     print(f"  preset acquisition {acquisition}, tracking {tracking}, gain {gain / 1e3:.1f} kHz/LSB", flush=True)
     if not 16 <= tracking <= 239:

@@ -327,22 +327,27 @@ def test_settling_run_far_off_does_not_lock(tmp_path):
     assert decision["locked"] == 0
 
 
-@pytest.mark.parametrize("gain, register", [(40e3, 40000), (80e3, 20000), (83.6e3, 19139), (160e3, 10000)])
+@pytest.mark.parametrize("gain, register", [(35e3, 45714), (80e3, 20000), (83.6e3, 19139), (250e3, 6400)])
 def test_gain_register_is_q11_5(gain, register):
     assert loop_preset.gain_register(gain) == register
 
 
-def test_gain_register_step_is_fine_at_both_ends():
+def test_gain_register_holds_the_window_finely():
     for gain in loop_preset.GAIN_RANGE:
         register = loop_preset.gain_register(gain)
         assert register < 0x10000
-        assert 1 / register < 1e-3
+        assert 1 / register < 2e-4
 
 
-@pytest.mark.parametrize("gain", [39.9e3, 160.1e3, 0.0, -80e3])
-def test_gain_outside_the_range_is_refused(gain):
-    with pytest.raises(BenchError):
+@pytest.mark.parametrize("gain", [34.9e3, 250.1e3, 0.0, -80e3])
+def test_gain_outside_the_window_is_refused_with_its_figure(gain):
+    with pytest.raises(BenchError, match=f"{gain / 1e3:.1f} kHz/LSB"):
         loop_preset.gain_register(gain)
+
+
+@pytest.mark.parametrize("gain", [57e3, 230e3])
+def test_corner_gains_are_accepted(gain):
+    loop_preset.check_gain(gain)
 
 
 def agreement_case(gap_at=None, gap=0.0, cycles=12):
