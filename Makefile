@@ -45,15 +45,18 @@ test-rtl:
 lint-rtl:
 	verilator --lint-only -Wall --top-module ebering_ctrl rtl/*.sv
 
-# Closed loop at the typical corner, then its plot
+# Whole lock on transistors at the typical corner, then its plot. Signoff runs the two
+# shorter runs in its place, since the whole lock takes over the 25 minutes a CI run may.
 # signoff keeps the bench's output in its log until the end, so the log is followed here.
+# PLOT=doc/lock_transient.png replaces the committed plot.
+PLOT ?= build/lock_transient.png
 loop: deps netlists
 	@rm -rf build/signoff/ebering.sim.loop
-	@signoff sim signoff/ebering.toml loop --corner typ > build/loop_signoff.log 2>&1 & pid=$$!; \
+	@LOOP_WHOLE=1 signoff sim signoff/ebering.toml loop --corner typ > build/loop_signoff.log 2>&1 & pid=$$!; \
 	while [ ! -f $(LOOP_RUN)/command.log ] && kill -0 $$pid 2>/dev/null; do sleep 2; done; \
 	tail --pid=$$pid -n +1 -f $(LOOP_RUN)/command.log 2>/dev/null; \
 	wait $$pid; status=$$?; echo "signoff:"; tail -n 5 build/loop_signoff.log; exit $$status
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) doc/lock_transient.png
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) $(PLOT)
 
 dco: netlists
 	signoff sim signoff/ebering.toml dco --corner typ

@@ -11,27 +11,33 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from loop_decks import (CODE_DRIVER, FCW, FREF, ROOT, SHORT_RUN_OPTIONS, SHORT_RUN_TRTOL,  # noqa: E402,F401
-                        SIMULATOR_OPTIONS, SLOW_NODES, BenchError, check_log, code_levels, cpu_seconds,
-                        header_lines, initial_conditions, loop_deck, oscillator_deck, run_ngspice, supplies,
-                        transistor_numerics, write_spiceinit)
-from loop_judge import (LOCK_WINDOW, LOG_FIELDS, agreement_check, analog_check, correction_check,  # noqa: E402
-                        count_check, lock_decision, preset_frequency, read_logic_log, restart_cycle)
-from loop_preset import (FIRST_POINT_NS, POINT_NS, bracket, calibrate, find_preset,  # noqa: E402,F401
-                         preset_registers, settle_preset, settled_point)
+from loop_decks import (FCW, FREF, ROOT, BenchError, check_log, cpu_seconds, loop_deck,  # noqa: E402
+                        simulation_cost, transistor_numerics, write_spiceinit)
+from loop_judge import (DECODE_LIMIT_STEPS, HELD_CYCLES, LOG_FIELDS, MAX_CYCLES, count_check,  # noqa: E402
+                        decode_gap, errors_by_row, lock_decision, move_check, phase_change, preset_frequency,
+                        read_logic_log, read_settle_wave, restart_cycle, waveform_phases)
+from loop_preset import (calibrate, find_preset, gain_register, preset_registers, settle_preset,  # noqa: E402
+                         table_widths, write_settle_intervals)
+
+# names that the tdc bench takes from here
+from loop_decks import (CODE_DRIVER, SHORT_RUN_OPTIONS, SIMULATOR_OPTIONS, SLOW_NODES,  # noqa: E402,F401
+                        code_levels, header_lines, initial_conditions, oscillator_deck, run_ngspice, supplies)
+from loop_preset import FIRST_POINT_NS, POINT_NS, bracket, settled_point  # noqa: E402,F401
 
 PHASE_OFFSET = 0.25
-# the reset synchroniser and four register writes put the restart's first error
-# about eight reference cycles after time zero
-RESTART_CYCLE = 8
-# the whole lock on transistors runs at these corners; elsewhere it would take over
-# 15 minutes, so the two runs of the specification stand in
-TYPICAL_CORNERS = ("typ",)
 SHORT_CYCLES = 10
 
-# cycles from the restart to the end: the error falls under 1/16 cycle about seven
-# cycles after the restart, the lock flag needs 32 more, and then must be seen held
-CYCLES_AFTER_RESTART = 43
+# LOOP_RUN picks the runs after the calibration point. The whole lock (make loop) takes
+# 32 to 59 minutes of CPU at typical, over the 25 that a CI run may take, so signoff runs
+# the settling run and ten transistor cycles at every corner. The settling run alone
+# serves while you work and prints no verdict.
+RUN_KINDS = {"two": "settling run and ten cycles", "whole": "whole lock", "settle": "settling run alone"}
+
+
+def restart_at(preset):
+    """Logic cycle of the restart: the reset synchroniser and two set-up cycles, then one
+    cycle a register write."""
+    return 4 + len(preset)
 
 
 def environment():
@@ -62,22 +68,6 @@ def compile_icarus(run, output, top, parameters, harness):
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
-
-
-def compile_logic(run, acquisition, tracking, preset):
-    """Compile the logic with its power-up codes at the preset and its register writes."""
-    write_preset(run, preset)
-    compile_icarus(run, "loop.vvp", "ebering_loop_harness",
-                   [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking)], "loop_harness.sv")
-
-
-def compile_settle(run, acquisition, tracking, frequency, gain, step, cycles):
-    """Compile the logic around the behavioural oscillator, TDC and counter."""
-    write_preset(run, preset_registers(gain, step, PHASE_OFFSET))
-    compile_icarus(run, "settle.vvp", "ebering_settle_harness",
-                   [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking), ("F_PRESET", f"{frequency / 1e9:.9f}"),
-                    ("TRK_GAIN", f"{gain / 1e9:.6e}"), ("FINE_STEP", f"{step * 1e9:.6f}"), ("CYCLES", cycles)],
-                   "loop_settle.sv")
 
 
 # Runs
@@ -125,99 +115,132 @@ def run_loop(run, text):
     if process.returncode != 0:
         raise BenchError(f"ngspice loop exited {process.returncode}; see {log}")
     check_log("loop", output)
-    print(f"  loop: {seconds:.1f} s CPU", flush=True)
-    return seconds
+    cost = simulation_cost(output)
+    print(f"  loop: {seconds:.1f} s CPU, {cost['time_points']} time points "
+          f"({cost['rejected_points']} rejected), {cost['iterations']} iterations", flush=True)
+    return seconds, cost
 
 
-def settling_run(run, acquisition, tracking, frequency, gain, step):
-    """The loop around behavioural blocks fitted at this corner, as far as the whole lock runs."""
+def cost_figures(seconds, cost, log):
+    simulated_ns = float(log["time_ns"][-1])
+    return {
+        "loop_cpu_minutes": seconds / 60,
+        "loop_cpu_s_per_ns": seconds / simulated_ns,
+        "loop_time_points": cost["time_points"],
+        "loop_iterations_per_point": cost["iterations"] / cost["time_points"],
+    }
+
+
+def settling_run(run, acquisition, tracking, frequency, gain, step, intervals):
+    """The loop around behavioural blocks fitted at this corner, until the flag is held."""
     print("settling run, behavioural oscillator, TDC and counter", flush=True)
-    compile_settle(run, acquisition, tracking, frequency, gain, step, RESTART_CYCLE + CYCLES_AFTER_RESTART)
+    preset = preset_registers(gain, step, PHASE_OFFSET)
+    write_preset(run, preset)
+    write_settle_intervals(run, intervals)
+    compile_icarus(run, "settle.vvp", "ebering_settle_harness",
+                   [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking), ("F_PRESET", f"{frequency / 1e9:.9f}"),
+                    ("TRK_GAIN", f"{gain / 1e9:.6e}"), ("FINE_STEP", f"{step * 1e9:.6f}"),
+                    ("CYCLES", restart_at(preset) + MAX_CYCLES + 1), ("HELD", HELD_CYCLES)], "loop_settle.sv")
     log = run_settle(run)
-    decision = lock_decision(log, PHASE_OFFSET)
-    print(f"  lock flag from cycle {decision['lock_cycle']} after the restart, last {LOCK_WINDOW} cycles "
-          f"within {decision['settled_error_cycles']:.4f} cycle", flush=True)
-    measure.print_figure("settle_settled_error_cycles", decision["settled_error_cycles"])
-    print(f"settle_lock_cycle = {decision['lock_cycle']}")
-    print(f"settle_locked = {decision['locked']}")
+    reference, phases = read_settle_wave(os.path.join(run, "settle_wave.csv"))
+    wave = errors_by_row(log, reference, phases, restart_cycle(log, PHASE_OFFSET))
+    decision = lock_decision(log, PHASE_OFFSET, wave, step * FCW * FREF)
+    print(f"  lock flag from cycle {decision['lock_cycle']} after the restart, held {decision['held_cycles']} cycles",
+          flush=True)
     return decision
 
 
-def whole_lock(env, run, acquisition, tracking, start, gain, step, target):
-    """Lock on transistors from a 0.25-cycle error, run until it has settled."""
+def lock_figures(decision, prefix=""):
+    names = ("lock_cycle", "held_cycles", "wave_pp_cycles", "wave_frequency_ppm", "decode_gap_cycles",
+             "decode_limit_cycles")
+    return {prefix + name: decision[name] for name in names}
+
+
+def transistor_run(env, run, acquisition, tracking, start, gain, step, cycles):
+    """Transistors from the preset codes and the start error, for `cycles` after the restart
+    or until the lock flag is held."""
+    corner = env["SIGNOFF_CORNER"]
+    preset = preset_registers(gain, step, PHASE_OFFSET)
+    write_preset(run, preset)
+    compile_icarus(run, "loop.vvp", "ebering_loop_harness",
+                   [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking), ("HELD", HELD_CYCLES)], "loop_harness.sv")
+    stop = (restart_at(preset) + cycles + 1) / FREF
+    print(f"closed loop on transistors, at most {stop * 1e9:.0f} ns", flush=True)
+    seconds, cost = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, transistor_numerics(corner)))
+
     vdd = float(env["SIGNOFF_VDD"])
-    compile_logic(run, acquisition, tracking, preset_registers(gain, step, PHASE_OFFSET))
-    stop = (RESTART_CYCLE + CYCLES_AFTER_RESTART) / FREF
-    print(f"closed loop on transistors, {stop * 1e9:.0f} ns", flush=True)
-    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, transistor_numerics(False)))
-
-    log = read_logic_log(os.path.join(run, "loop_logic.csv"))
-    decision = lock_decision(log, PHASE_OFFSET)
-    time_axis, waves = measure.read_wrdata(os.path.join(run, "loop_wave.txt"), columns=3)
-    restart_time = log["time_ns"][decision["restart_cycle"]] * 1e-9 - 10e-9
-    analog = analog_check(time_axis, waves, vdd, FCW, restart_time)
-    np.savetxt(os.path.join(run, "loop_analog.csv"),
-               np.column_stack([analog["reference"], analog["error"]]), delimiter=",",
-               header="reference_edge_s,error_cycles")
-
-    measure.print_figure("preset_error_mhz", (preset_frequency(time_axis, waves, vdd, restart_time) - target) / 1e6)
-    for name in ("first_error_cycles", "settled_error_cycles"):
-        measure.print_figure(name, decision[name])
-    print(f"lock_cycle = {decision['lock_cycle']}")
-    for name in ("analog_start_error_cycles", "analog_settled_pp_cycles", "analog_frequency_ppm"):
-        measure.print_figure(name, analog[name])
-    agreed = agreement_check(log, decision["restart_cycle"], analog["error"], analog["start"], SHORT_CYCLES)
-    measure.print_figure("decode_gap_cycles", agreed["decode_gap_cycles"])
-    measure.print_figure("loop_cpu_minutes", seconds / 60)
-    measure.print_figure("loop_cpu_s_per_ns", seconds / (stop * 1e9))
-    return decision["locked"]
-
-
-def short_run(env, run, acquisition, tracking, start, gain, step, target):
-    """Ten reference cycles on transistors from the preset codes and a 0.25-cycle error:
-    the counter must count FCW and the first correction must have the right sign."""
-    vdd = float(env["SIGNOFF_VDD"])
-    compile_logic(run, acquisition, tracking, preset_registers(gain, step, PHASE_OFFSET))
-    stop = (RESTART_CYCLE + SHORT_CYCLES + 1) / FREF
-    print(f"{SHORT_CYCLES} cycles on transistors, {stop * 1e9:.0f} ns", flush=True)
-    seconds = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, transistor_numerics(True)))
-
     log = read_logic_log(os.path.join(run, "loop_logic.csv"))
     restart = restart_cycle(log, PHASE_OFFSET)
-    counted = count_check(log, restart, FCW, SHORT_CYCLES)
-    corrected = correction_check(log, restart, tracking, SHORT_CYCLES)
     time_axis, waves = measure.read_wrdata(os.path.join(run, "loop_wave.txt"), columns=3)
-    restart_time = log["time_ns"][restart] * 1e-9 - 10e-9
-    analog = analog_check(time_axis, waves, vdd, FCW, restart_time, window=2)
-    # on the waveform the error is counted the other way, so a correction of a positive
-    # logic error shows as a negative move
-    analog_ok = analog["analog_start_error_cycles"] * corrected["first_error_cycles"] < 0
-    agreed = agreement_check(log, restart, analog["error"], analog["start"], SHORT_CYCLES)
+    reference, phases = waveform_phases(time_axis, waves, vdd)
+    wave = errors_by_row(log, reference, phases, restart)
+    np.savetxt(os.path.join(run, "loop_analog.csv"), np.column_stack([log["time_ns"], wave]), delimiter=",",
+               header="logic_time_ns,waveform_error_cycles")
+    restart_time = log["time_ns"][restart] * 1e-9 - 0.5 / FREF
+    preset_error = preset_frequency(time_axis, waves, vdd, restart_time) - FCW * FREF
+    return log, restart, wave, preset_error, cost_figures(seconds, cost, log)
 
-    measure.print_figure("preset_error_mhz", (preset_frequency(time_axis, waves, vdd, restart_time) - target) / 1e6)
-    measure.print_figure("first_error_cycles", corrected["first_error_cycles"])
-    measure.print_figure("short_end_error_cycles", corrected["end_error_cycles"])
-    measure.print_figure("short_tracking_move", corrected["tracking_move"])
-    measure.print_figure("analog_start_error_cycles", analog["analog_start_error_cycles"])
-    print(f"short_count_min = {counted['count_min']}")
-    print(f"short_count_max = {counted['count_max']}")
-    print(f"short_count_ok = {counted['count_ok']}")
-    print(f"short_sign_ok = {int(corrected['sign_ok'] and analog_ok)}")
-    measure.print_figure("short_decode_gap_cycles", agreed["decode_gap_cycles"])
-    print(f"short_agree_ok = {agreed['agree_ok']}")
-    measure.print_figure("loop_cpu_minutes", seconds / 60)
-    measure.print_figure("loop_cpu_s_per_ns", seconds / (stop * 1e9))
-    return int(counted["count_ok"] and corrected["sign_ok"] and analog_ok and agreed["agree_ok"])
+
+def whole_lock(env, run, acquisition, tracking, start, gain, step):
+    """Lock on transistors from the start error, run until the flag has been held."""
+    log, restart, wave, preset_error, figures = transistor_run(env, run, acquisition, tracking, start, gain, step,
+                                                                MAX_CYCLES)
+    decision = lock_decision(log, PHASE_OFFSET, wave, step * FCW * FREF)
+    figures = {"preset_error_mhz": preset_error / 1e6, **lock_figures(decision), **figures}
+    return decision["locked"], figures
+
+
+def ten_cycles(env, run, acquisition, tracking, start, gain, step):
+    """Ten reference cycles on transistors from the preset codes and the start error."""
+    log, restart, wave, preset_error, figures = transistor_run(env, run, acquisition, tracking, start, gain, step,
+                                                                SHORT_CYCLES)
+    counted = count_check(log, restart, FCW, SHORT_CYCLES)
+    step_cycles = step * FCW * FREF
+    expected = phase_change(PHASE_OFFSET, gain, gain_register(gain) / 32, step_cycles, preset_error)
+    moved = move_check(wave, restart, expected)
+    span = slice(restart, restart + SHORT_CYCLES + 1)
+    gap = decode_gap(log["phase_error"][span], wave[span])
+    agree = int(gap <= DECODE_LIMIT_STEPS * step_cycles)
+    figures = {
+        "preset_error_mhz": preset_error / 1e6,
+        "short_count_min": counted["count_min"],
+        "short_count_max": counted["count_max"],
+        "short_count_ok": counted["count_ok"],
+        "short_move_cycles": moved["move_cycles"],
+        "short_expected_move_cycles": moved["expected_move_cycles"],
+        "short_move_ratio": moved["move_ratio"],
+        "short_move_ok": moved["move_ok"],
+        "short_decode_gap_cycles": gap,
+        "short_decode_limit_cycles": DECODE_LIMIT_STEPS * step_cycles,
+        "short_agree_ok": agree,
+        **figures,
+    }
+    return int(counted["count_ok"] and moved["move_ok"] and agree), figures
+
+
+def run_kind():
+    kind = os.environ.get("LOOP_RUN", "two")
+    if kind not in RUN_KINDS:
+        raise BenchError(f"LOOP_RUN={kind}: expected one of " + ", ".join(RUN_KINDS))
+    return kind
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            measure.print_figure(name, value)
 
 
 def main():
     started = time.time()
     env = environment()
+    kind = run_kind()
     run = env["SIGNOFF_DIR"]
     write_spiceinit(run)
     corner = env["SIGNOFF_CORNER"]
-    whole = corner in TYPICAL_CORNERS
-    print(f"loop at {corner}: {run}", flush=True)
+    print(f"loop at {corner}, {RUN_KINDS[kind]}: {run}", flush=True)
 
     # Find preset codes on the oscillator alone
     target = FCW * FREF
@@ -228,24 +251,31 @@ def main():
     print("settled oscillator at the preset codes", flush=True)
     tracking, start = settle_preset(env, run, acquisition, tracking, start, gain, target)
 
-    # Measure frequency and vernier step in place
+    # Measure frequency, vernier step and E's intervals in place
     print("calibration point", flush=True)
-    tracking, start, step, preset = calibrate(env, run, acquisition, tracking, start, gain, target,
-                                              transistor_numerics(not whole))
+    tracking, start, step, preset, intervals = calibrate(env, run, acquisition, tracking, start, gain, target,
+                                                         transistor_numerics(corner))
     print(f"  preset acquisition {acquisition}, tracking {tracking}", flush=True)
-    measure.print_figure("vernier_step_ps", step * 1e12)
-    measure.print_figure("tracking_gain_khz", gain / 1e3)
+    calibration = {"vernier_step_ps": step * 1e12, "tracking_gain_khz": gain / 1e3}
+    for index, width in enumerate(table_widths(intervals, step)):
+        calibration[f"e_interval_{index}_steps"] = width / 8
+    print_figures(calibration)
 
-    # Settle the loop around blocks fitted here, then run the transistors: the whole
-    # lock at typical, ten cycles elsewhere
-    settle = settling_run(run, acquisition, tracking, preset, gain, step)
-    if whole:
-        transistors = whole_lock(env, run, acquisition, tracking, start, gain, step, target)
-        locked = transistors
+    # Settle the loop around blocks fitted here
+    settle = settling_run(run, acquisition, tracking, preset, gain, step, intervals)
+    print_figures({**lock_figures(settle, "settle_"), "settle_locked": settle["locked"]})
+
+    # Run the transistors: the whole lock, or ten cycles beside the settling run
+    if kind == "settle":
+        print_figures({"bench_minutes": (time.time() - started) / 60})
+        return
+    if kind == "whole":
+        locked, figures = whole_lock(env, run, acquisition, tracking, start, gain, step)
     else:
-        transistors = short_run(env, run, acquisition, tracking, start, gain, step, target)
+        transistors, figures = ten_cycles(env, run, acquisition, tracking, start, gain, step)
         locked = int(transistors and settle["locked"])
-    measure.print_figure("bench_minutes", (time.time() - started) / 60)
+    figures["bench_minutes"] = (time.time() - started) / 60
+    print_figures(figures)
     print(f"locked = {locked}")
 
 

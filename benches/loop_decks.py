@@ -67,6 +67,10 @@ SLOW_NODES = ("vbias_acq", "vbias_trk", "xdco.tail", "xdco.vpre", "xdco.tail_f")
 OSCILLATOR_RING = ([f"s{stage}" for stage in range(4)], [f"sb{stage}" for stage in range(4)])
 TOP_RING = ([f"xana.s[{stage}]" for stage in range(4)], [f"xana.s_b[{stage}]" for stage in range(4)])
 
+# E and the tap that starts its first interval, inside the analog top
+E_NODE = "xana.xtdc.e"
+TAP_NODE = "xana.taps[0]"
+
 # vernier line nodes inside the analog top. Each line is a twisted true/complement
 # pair, so sa[k] and sa[k+2] lie on the same inverter chain two steps apart, while
 # sa[k+1] lies on the other one and would add the pair's skew. E edges come faster
@@ -101,11 +105,15 @@ LOOP_TRTOL = 7
 SHORT_RUN_TRTOL = 3
 
 
-def transistor_numerics(short):
-    """Options and trtol of a transistor loop run, which its calibration point shares."""
-    if short:
-        return SHORT_RUN_OPTIONS, SHORT_RUN_TRTOL
-    return SIMULATOR_OPTIONS, LOOP_TRTOL
+# corners whose transistor runs take the looser numerics, with which the whole lock ran through
+LOOSE_CORNERS = ("typ",)
+
+
+def transistor_numerics(corner):
+    """Options and trtol of the transistor runs at this corner, which its calibration point shares."""
+    if corner in LOOSE_CORNERS:
+        return SIMULATOR_OPTIONS, LOOP_TRTOL
+    return SHORT_RUN_OPTIONS, SHORT_RUN_TRTOL
 
 
 # Common lines
@@ -207,11 +215,11 @@ def oscillator_deck(env, acquisition, tracking, stop, start=None):
 
 
 def calibration_probes():
-    return [node for pair in SLOW_PAIRS for node in pair] + list(FAST_ENDS)
+    return [node for pair in SLOW_PAIRS for node in pair] + list(FAST_ENDS) + [TAP_NODE, E_NODE]
 
 
 def calibration_deck(env, acquisition, tracking, stop, start, numerics=(SIMULATOR_OPTIONS, LOOP_TRTOL)):
-    """Whole analog top at fixed codes: frequency in place and the vernier step."""
+    """Whole analog top at fixed codes: frequency in place, vernier step and E's intervals."""
     options, trtol = numerics
     lines = (["* EBERING calibration point"] + header_lines(env, f"{options} trtol={trtol}")
              + [f".include {ROOT}/spice/ebering_analog.spice"] + supplies())
@@ -236,7 +244,7 @@ def calibration_deck(env, acquisition, tracking, stop, start, numerics=(SIMULATO
 
 
 def loop_deck(env, acquisition, tracking, stop, start, numerics=(SIMULATOR_OPTIONS, LOOP_TRTOL)):
-    """Whole analog top with the logic co-simulated."""
+    """Whole analog top with the logic co-simulated; the run stops when the logic's done bit rises."""
     options, trtol = numerics
     codes, coarse, fine, count = top_nodes()
     vdd = float(env["SIGNOFF_VDD"])
@@ -253,12 +261,15 @@ def loop_deck(env, acquisition, tracking, stop, start, numerics=(SIMULATOR_OPTIO
     lines += [
         "abridge_in [" + " ".join(inputs) + "] [" + " ".join("d_" + node for node in inputs) + "] logic_in",
         ".model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        "alogic [" + " ".join("d_" + node for node in inputs) + "] [" + " ".join("d_" + node for node in outputs) + "] logic",
+        "alogic [" + " ".join("d_" + node for node in inputs) + "] [d_done " + " ".join("d_" + node for node in outputs) + "] logic",
         ".model logic d_cosim simulation=\"ivlng\" sim_args=[\"loop.vvp\"] delay=150p",
         "abridge_out [" + " ".join("d_" + node for node in outputs) + "] [" + " ".join("q_" + node for node in outputs) + "] logic_out",
         # the bridge gives the complement of each output, which the code driver inverts
         ".model logic_out dac_bridge out_low={vdd} out_high=0 t_rise=60p t_fall=60p",
         "xload_lock q_lock 0 cparasitic c=2f",
+        "abridge_done [d_done] [q_done] logic_done",
+        ".model logic_done dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p",
+        "xload_done q_done 0 cparasitic c=2f",
     ]
 
     # code drivers: the logic's output buffers
@@ -273,10 +284,10 @@ def loop_deck(env, acquisition, tracking, stop, start, numerics=(SIMULATOR_OPTIO
     lines += [
         ".control",
         f"set xtrtol={trtol}",
+        f"stop when v(q_done) > {vdd / 2:g}",
         "rusage totiter",
         f"tran 10p {stop:.4g} 0 40p",
-        "rusage totiter",
-        "rusage time",
+        "rusage everything",
         "wrdata loop_wave.txt v(clk_out) v(ref_in) v(q_lock)",
         "quit",
         ".endc",
@@ -327,3 +338,22 @@ def check_log(name, output):
             raise BenchError(f"ngspice {name}: {line.strip()}")
         if "singular matrix" in lowered and (solved or "initial transient solution" not in output.lower()):
             raise BenchError(f"ngspice {name}: {line.strip()}")
+
+
+def simulation_cost(output):
+    """Time points and Newton iterations of the transient, from the log's rusage report."""
+    names = {"transient timepoints": "time_points", "rejected timepoints": "rejected_points",
+             "transient iterations": "iterations"}
+    figures = {}
+    for line in output.splitlines():
+        label, _, value = line.partition("=")
+        name = names.get(label.strip().lower())
+        if name:
+            try:
+                figures[name] = int(float(value.split()[0]))
+            except (ValueError, IndexError):
+                raise BenchError(f"rusage line not read: {line.strip()}")
+    missing = set(names.values()) - set(figures)
+    if missing:
+        raise BenchError("the log reports no " + " or ".join(sorted(missing)))
+    return figures

@@ -3,10 +3,11 @@
 
 module ebering_loop_harness #(
     parameter logic [5:0] PRESET_ACQ = 6'd32,
-    parameter logic [7:0] PRESET_TRK = 8'd128
+    parameter logic [7:0] PRESET_TRK = 8'd128,
+    parameter int         HELD       = 16
 ) (
     input  logic [31:0] din,
-    output logic [18:0] dout
+    output logic [19:0] dout
 );
 
   logic        clk_sys, rst_n;
@@ -20,10 +21,12 @@ module ebering_loop_harness #(
   logic [2:0]  acq_bin;
   logic [7:0]  trk;
   logic        lock;
+  logic        done = 1'b0;
+  int          held = 0;
 
   // Unpack the input vector; ngspice lists vector bits from the top down
   assign {clk_sys, rst_n, count, coarse, fine} = din;
-  assign dout = {lock, acq_seg, acq_bin, trk};
+  assign dout = {done, lock, acq_seg, acq_bin, trk};
 
   ebering_ctrl #(
       .RESET_ACQ (PRESET_ACQ),
@@ -70,6 +73,12 @@ module ebering_loop_harness #(
             $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
             count);
     $fflush(log_file);
+  end
+
+  // Raise done once the lock flag has been held for HELD cycles, which ends the run
+  always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
+    held = (lock === 1'b1) ? held + 1 : 0;
+    if (held >= HELD) done <= 1'b1;
   end
 
 endmodule

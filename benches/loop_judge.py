@@ -5,20 +5,30 @@ import os
 import numpy as np
 
 import measure
-from loop_decks import FREF, BenchError
+from loop_decks import FCW, FREF, BenchError
 
-LOCK_WINDOW = 32
-SETTLED_BOUND = 0.05
-FIRST_ERROR_MIN = 0.2
+# the lock flag's own bound (LOCK_CFG threshold, 4/64 cycle), judged peak to peak on the waveform
+FLAG_BOUND = 1 / 16
+
+# a run ends once the flag has been held this long, or this many cycles after the restart
+HELD_CYCLES = 16
+MAX_CYCLES = 100
+
+# The decoded phase may miss the true phase by the 1.5 fine steps that the decode row
+# allows about a fixed offset. The comparison removes the window's mean offset in place
+# of that fixed one, which can add half a step.
+DECODE_LIMIT_STEPS = 2.0
+
+# the ten-cycle run judges the waveform's phase change over these first cycles
+MOVE_CYCLES = 4
+MOVE_TOLERANCE = 0.2
+
+# ALPHA and BETA at reset, Q0.16
+ALPHA = 9830 / 65536
+BETA = 197 / 65536
 
 # the slow nodes start settled, so the ring is on its preset frequency from here on
 PRESET_SETTLED_NS = 30
-
-# the code reaches the DCO 1.5 cycles after the error that set it
-FIRST_MOVE = 2
-
-# the decoded phase must follow the waveform's within half a tap
-AGREEMENT_BOUND = 1 / 16
 
 # time, phase error, tracking, integrator, acquisition, lock, reset released, counter sample
 LOG_FIELDS = 8
@@ -62,50 +72,102 @@ def restart_cycle(log, offset):
     return int(candidates[0])
 
 
-def lock_decision(log, offset, window=LOCK_WINDOW, bound=SETTLED_BOUND, first_min=FIRST_ERROR_MIN):
-    """Lock as the plan defines it, from the logic's own log.
+# Waveform phase
 
-    The restart is the first cycle whose phase error equals the programmed offset; from there
-    the first error must be at least first_min, the lock flag must rise and stay set to the end,
-    and the last `window` errors must stay within `bound`.
-    """
-    phase = log["phase_error"]
-    lock = log["lock"]
-    start = restart_cycle(log, offset)
-    result = {"restart_cycle": start, "first_error_cycles": float(phase[start])}
-    tail = phase[start:]
-    set_at = np.nonzero(lock[start:] > 0.5)[0]
-    result["lock_cycle"] = int(set_at[0]) if set_at.size else -1
-    held = set_at.size > 0 and bool(np.all(lock[start + set_at[0]:] > 0.5))
-    enough = tail.size >= window + 1
-    settled = enough and float(np.max(np.abs(tail[-window:]))) <= bound
-    result["settled_error_cycles"] = float(np.max(np.abs(tail[-window:]))) if enough else float("nan")
-    result["locked"] = int(held and settled and abs(phase[start]) >= first_min)
-    return result
+def phase_errors(phases, start, fcw=FCW):
+    """Wrapped error of the DCO phase at each reference edge against an ideal reference of
+    FCW cycles a period loaded at edge `start`; positive means the DCO lags."""
+    phases = np.asarray(phases, dtype=float)
+    if not 0 <= start < phases.size:
+        raise BenchError(f"reference edge {start} outside the {phases.size} edges")
+    reference = phases[start] + fcw * (np.arange(phases.size) - start)
+    return measure.wrap(reference - phases)
 
 
-# Waveforms
-
-def analog_check(time_axis, waves, vdd, fcw, restart_time, window=LOCK_WINDOW):
-    """Phase and frequency of clk_out against ref_in, measured on the waveforms."""
+def waveform_phases(time_axis, waves, vdd):
+    """Reference edges and the DCO phase at each, from clk_out and ref_in."""
     dco = measure.crossings(time_axis, waves[:, 0], vdd / 2)
     reference = measure.crossings(time_axis, waves[:, 1], vdd / 2)
+    if dco.size < 2:
+        raise BenchError("clk_out does not run")
     reference = reference[(reference > dco[0]) & (reference < dco[-1])]
-    start = int(np.searchsorted(reference, restart_time))
-    if reference.size - start < window + 2:
-        raise BenchError("too few reference edges after the restart")
-    error = measure.tracking_error(dco, reference, fcw, start, 0.0)
-    settled = error[-window:]
-    span = reference[-1] - reference[-window - 1]
-    cycles = measure.phase_at(dco, [reference[-1]])[0] - measure.phase_at(dco, [reference[-window - 1]])[0]
-    return {
-        "analog_start_error_cycles": float(np.mean(settled) - error[start]),
-        "analog_settled_pp_cycles": float(np.ptp(settled)),
-        "analog_frequency_ppm": float((cycles / span / (fcw * FREF) - 1) * 1e6),
-        "error": error,
-        "reference": reference,
-        "start": start,
-    }
+    return reference, measure.phase_at(dco, reference)
+
+
+def read_settle_wave(path):
+    """Reference edges and the behavioural oscillator's phase at each."""
+    if not os.path.isfile(path) or not os.path.getsize(path):
+        raise BenchError(f"{path}: the settling run wrote no phases")
+    try:
+        data = np.loadtxt(path, delimiter=",", ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}")
+    if data.shape[0] < 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected rows of time and phase")
+    return data[:, 0] * 1e-9, data[:, 1]
+
+
+def logged_edges(log, reference):
+    """Index of the reference edge that each log row decoded, or -1 where none was seen.
+
+    The logic logs on clk_sys, half a reference period after the edge it measured.
+    """
+    measured = log["time_ns"] * 1e-9 - 0.5 / FREF
+    index = np.clip(np.searchsorted(reference, measured), 1, max(reference.size - 1, 1))
+    nearer = np.where(np.abs(reference[index - 1] - measured) < np.abs(reference[index] - measured), index - 1, index)
+    return np.where(np.abs(reference[nearer] - measured) < 0.1 / FREF, nearer, -1)
+
+
+def errors_by_row(log, reference, phases, restart, fcw=FCW):
+    """Waveform phase error at each log row, with the reference loaded at the restart's edge."""
+    edges = logged_edges(log, np.asarray(reference, dtype=float))
+    if edges[restart] < 0:
+        raise BenchError("no reference edge on the waveform for the restart")
+    errors = phase_errors(phases, int(edges[restart]), fcw)
+    return np.where(edges >= 0, errors[edges], np.nan)
+
+
+# Decisions
+
+def decode_gap(decoded, wave):
+    """Largest gap between the decoded and the waveform phase, each less its mean."""
+    decoded = np.asarray(decoded, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if decoded.shape != wave.shape or decoded.size < 2 or not np.all(np.isfinite(wave)):
+        raise BenchError("decoded and waveform phases must be equal and whole, two or more")
+    return float(np.max(np.abs((decoded - np.mean(decoded)) - (wave - np.mean(wave)))))
+
+
+def lock_decision(log, offset, wave_error, step_cycles):
+    """Lock from the flag, judged on the waveform over the cycles after it.
+
+    The flag must rise after the restart and stay set to the end, for at least HELD_CYCLES.
+    Over those cycles the waveform's phase must stay within the flag's bound peak to
+    peak, and the decoded phase must follow it within DECODE_LIMIT_STEPS fine steps.
+    """
+    start = restart_cycle(log, offset)
+    lock = log["lock"]
+    set_at = np.nonzero(lock[start:] > 0.5)[0]
+    limit = DECODE_LIMIT_STEPS * step_cycles
+    result = {"restart_cycle": start, "lock_cycle": -1, "held_cycles": 0, "wave_pp_cycles": float("nan"),
+              "decode_gap_cycles": float("nan"), "decode_limit_cycles": limit,
+              "wave_frequency_ppm": float("nan"), "locked": 0}
+    if not set_at.size:
+        return result
+    flag = start + int(set_at[0])
+    held = bool(np.all(lock[flag:] > 0.5))
+    result["lock_cycle"] = flag - start
+    result["held_cycles"] = lock.size - flag if held else 0
+    after = np.asarray(wave_error, dtype=float)[flag:]
+    if after.size < 2 or not np.all(np.isfinite(after)):
+        raise BenchError(f"the waveform does not cover the {after.size} cycles after the lock flag")
+    result["wave_pp_cycles"] = float(np.ptp(after))
+    result["wave_frequency_ppm"] = float(-(after[-1] - after[0]) / ((after.size - 1) * FCW) * 1e6)
+    result["decode_gap_cycles"] = decode_gap(log["phase_error"][flag:], after)
+    result["locked"] = int(held and result["held_cycles"] >= HELD_CYCLES
+                           and result["wave_pp_cycles"] <= FLAG_BOUND
+                           and result["decode_gap_cycles"] <= limit)
+    return result
 
 
 def preset_frequency(time_axis, waves, vdd, restart_time):
@@ -114,7 +176,7 @@ def preset_frequency(time_axis, waves, vdd, restart_time):
     return measure.frequency(edges[(edges > PRESET_SETTLED_NS * 1e-9) & (edges < restart_time)])
 
 
-# Ten-cycle checks
+# Ten-cycle run
 
 def count_check(log, start, fcw, cycles):
     """Counter samples over `cycles` reference cycles from the restart.
@@ -133,32 +195,39 @@ def count_check(log, start, fcw, cycles):
     }
 
 
-def agreement_check(log, start, wave_error, wave_start, cycles):
-    """Largest gap between the phase change that the logic decoded and the change on the
-    waveform, cycle by cycle from the restart."""
-    if wave_start + cycles >= len(wave_error) or start + cycles >= len(log["phase_error"]):
-        raise BenchError(f"fewer than {cycles} cycles after the restart to compare")
-    logic = log["phase_error"][start:start + cycles + 1] - log["phase_error"][start]
-    wave = np.asarray(wave_error[wave_start:wave_start + cycles + 1]) - wave_error[wave_start]
-    gap = float(np.max(np.abs(logic - wave)))
-    return {"decode_gap_cycles": gap, "agree_ok": int(gap <= AGREEMENT_BOUND)}
+def phase_change(start_error, dco_gain, logic_gain, step_cycles, preset_error=0.0, cycles=MOVE_CYCLES,
+                 alpha=ALPHA, beta=BETA):
+    """Change of the phase error over `cycles` reference cycles after a restart, in cycles.
 
-
-def correction_check(log, start, preset_tracking, cycles):
-    """Sign of the loop's first correction and the error left after `cycles`.
-
-    A positive error means the DCO lags, so the tracking code must rise, and the error
-    must have fallen to less than half its first value.
+    The logic decodes e[n] to the fine step as d[n] and sets the code
+    c[n] = round(G (alpha d[n] + beta sum of d[k] for k < n)) above the preset, where G
+    is its gain in tracking LSBs a reference frequency. The code reaches the DCO 1.5
+    cycles later, so the cycle from n to n + 1 runs half on c[n - 2] and half on c[n - 1]:
+    e[n + 1] = e[n] - f0 / FREF - K (c[n - 2] + c[n - 1]) / (2 FREF), where K is the DCO
+    gain and f0 the preset's frequency error.
     """
-    phase = log["phase_error"]
-    if phase.size < start + cycles + 1:
-        raise BenchError(f"{phase.size - start - 1} cycles after the restart, need {cycles}")
-    first = float(phase[start])
-    move = float(log["tracking"][start + FIRST_MOVE] - preset_tracking)
-    last = float(phase[start + cycles])
-    return {
-        "first_error_cycles": first,
-        "end_error_cycles": last,
-        "tracking_move": move,
-        "sign_ok": int(first != 0 and move * first > 0 and abs(last) < abs(first) / 2),
-    }
+    if not (dco_gain > 0 and logic_gain > 0 and step_cycles > 0):
+        raise BenchError(f"no loop from a DCO gain of {dco_gain}, logic gain {logic_gain}, step {step_cycles}")
+    errors = [start_error]
+    codes = [0, 0]
+    integral = 0.0
+    for _ in range(cycles):
+        decoded = step_cycles * round(errors[-1] / step_cycles)
+        codes.append(round(logic_gain * (alpha * decoded + integral)))
+        integral += beta * decoded
+        errors.append(errors[-1] - preset_error / FREF - dco_gain * (codes[-3] + codes[-2]) / (2 * FREF))
+    return errors[-1] - errors[0]
+
+
+def move_check(wave_error, start, expected, cycles=MOVE_CYCLES):
+    """The waveform's phase change over the first cycles after the restart against the
+    loop's equations."""
+    wave_error = np.asarray(wave_error, dtype=float)
+    if start + cycles >= wave_error.size or not np.all(np.isfinite(wave_error[start:start + cycles + 1])):
+        raise BenchError(f"the waveform does not cover {cycles} cycles after the restart")
+    if expected == 0:
+        raise BenchError("the loop's equations give no phase change")
+    move = float(wave_error[start + cycles] - wave_error[start])
+    ratio = move / expected
+    return {"move_cycles": move, "expected_move_cycles": float(expected), "move_ratio": ratio,
+            "move_ok": int(abs(ratio - 1) <= MOVE_TOLERANCE)}

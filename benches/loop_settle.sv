@@ -9,7 +9,9 @@ module ebering_settle_harness #(
     parameter real        TRK_GAIN   = 80.0e-6,
     // vernier step, ns
     parameter real        FINE_STEP  = 0.023,
-    parameter int         CYCLES     = 51
+    // most logic cycles, and the cycles of a held lock flag that end the run
+    parameter int         CYCLES     = 51,
+    parameter int         HELD       = 16
 );
 
   localparam real REF_PERIOD = 20.0;
@@ -86,20 +88,32 @@ module ebering_settle_harness #(
     endcase
   endfunction
 
+  // E's transitions within a DCO cycle, as fractions of it, from the measured intervals
+`include "settle_intervals.svh"
+
+  // Count the E transitions from the start of the cycle that holds a phase
+  function automatic int transitions(input real phase);
+    real fraction;
+    int  seen = 0;
+    fraction = phase - $floor(phase);
+    for (int k = 0; k < 8; k++) if (e_edge(k) <= fraction) seen++;
+    return seen;
+  endfunction
+
+  // Log the oscillator's phase at every reference edge in place of the waveform
+  integer wave_file;
+  initial wave_file = $fopen("settle_wave.csv", "w");
+
   // Sample the TDC and counter on the rising reference edge
-  // E toggles at every tap transition, so its level is the parity of the tap count,
-  // and fine[j] sees it j vernier steps earlier.
+  // fine[j] sees E j vernier steps earlier. The coarse samplers see each tap transition
+  // half a tap before E does, so coarse is one tap ahead where the two disagree.
   always @(posedge fref) begin
-    real taps;
-    real earlier;
     advance_phase();
-    taps = 8.0 * (dco_phase - $floor(dco_phase));
-    coarse <= #1 johnson($rtoi($floor(taps)));
-    for (int j = 0; j < 20; j++) begin
-      earlier = 8.0 * dco_phase - 8.0 * frequency * FINE_STEP * j;
-      fine[j] <= #1 1'($rtoi($floor(earlier - 2.0 * $floor(earlier / 2.0))));
-    end
+    coarse <= #1 johnson(transitions(dco_phase + 1.0 / 16.0) - 1);
+    for (int j = 0; j < 20; j++)
+      fine[j] <= #1 1'((transitions(dco_phase - frequency * FINE_STEP * j) - 1) % 2);
     count <= #1 6'($rtoi($floor(dco_phase - 64.0 * $floor(dco_phase / 64.0))));
+    $fwrite(wave_file, "%0.3f,%0.9f\n", $realtime, dco_phase);
   end
 
   // Write one register a cycle, set up on the falling clk_sys edge
@@ -129,17 +143,20 @@ module ebering_settle_harness #(
     return code;
   endfunction
 
-  // Log as the transistor harness does, then stop after the run's cycles
+  // Log as the transistor harness does, and stop once the lock flag is held or after CYCLES
   integer log_file;
   int     cycles = 0;
+  int     held = 0;
   initial log_file = $fopen("settle_logic.csv", "w");
   always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
             $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
             count);
     cycles++;
-    if (cycles >= CYCLES) begin
+    held = (lock === 1'b1) ? held + 1 : 0;
+    if (cycles >= CYCLES || held >= HELD) begin
       $fclose(log_file);
+      $fclose(wave_file);
       $finish;
     end
   end

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
+import loop_judge  # noqa: E402
 
 
 def find_run(path):
@@ -29,17 +30,19 @@ def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png")
     run = find_run(sys.argv[1])
-    log = loop.read_logic_log(os.path.join(run, "loop_logic.csv"))
-    analog = np.loadtxt(os.path.join(run, "loop_analog.csv"), delimiter=",")
-    decision = loop.lock_decision(log, loop.PHASE_OFFSET)
-    start = decision["restart_cycle"]
-    settled = np.mean(analog[-loop.LOCK_WINDOW:, 1])
+    log = loop_judge.read_logic_log(os.path.join(run, "loop_logic.csv"))
+    analog = np.loadtxt(os.path.join(run, "loop_analog.csv"), delimiter=",", ndmin=2)
+    start = loop_judge.restart_cycle(log, loop.PHASE_OFFSET)
+    flag = np.nonzero(log["lock"][start:] > 0.5)[0]
+    after = start + int(flag[0]) if flag.size else log["lock"].size - 1
+    offset = np.nanmean(analog[after:, 1] - log["phase_error"][after:])
 
     # phase error, logic and waveform
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(7, 6.5), sharex=True)
     time_us = log["time_ns"] / 1e3
     upper.step(time_us[start:], log["phase_error"][start:], where="post", label="logic (TDC)")
-    upper.plot(analog[:, 0] * 1e6, analog[:, 1] - settled, ".", markersize=3, label="waveform, less its settled value")
+    upper.plot(analog[start:, 0] / 1e3, analog[start:, 1] - offset, ".", markersize=3,
+               label="waveform, offset to the logic's after the lock flag")
     upper.axhline(1 / 16, color="grey", linewidth=0.5)
     upper.axhline(-1 / 16, color="grey", linewidth=0.5)
     upper.set_ylabel("phase error (cycles)")

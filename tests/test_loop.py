@@ -16,62 +16,112 @@ from loop_decks import BenchError  # noqa: E402
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-def settling_log(cycles=60, restart=6, offset=0.25, lock_at=40, tail_error=None):
+def settling_log(cycles=70, restart=6, offset=0.25, lock_at=40, wave_offset=0.03):
+    """Logic log of a lock from `offset`, and the waveform's error a fixed offset away."""
     phase = np.zeros(cycles)
     phase[restart:] = offset * np.exp(-np.arange(cycles - restart) / 4.0)
-    if tail_error is not None:
-        index, value = tail_error
-        phase[index] = value
+    phase = np.round(phase * 65536) / 65536
     lock = np.zeros(cycles)
     lock[restart + lock_at:] = 1
-    return {
-        "time_ns": np.arange(cycles) * 20.0 + 10.0,
-        "phase_error": np.round(phase * 65536) / 65536,
-        "lock": lock,
-    }
+    log = {"time_ns": np.arange(cycles) * 20.0 + 15.0, "phase_error": phase, "lock": lock}
+    return log, phase - offset * (np.arange(cycles) >= restart) * 0 + wave_offset
+
+
+STEP = 0.0125
+
+
+def decide(log, wave):
+    return loop_judge.lock_decision(log, 0.25, wave, STEP)
 
 
 def test_settled_loop_is_locked():
-    decision = loop_judge.lock_decision(settling_log(), 0.25)
+    decision = decide(*settling_log())
     assert decision["locked"] == 1
     assert decision["restart_cycle"] == 6
-    assert decision["first_error_cycles"] == pytest.approx(0.25)
     assert decision["lock_cycle"] == 40
+    assert decision["held_cycles"] == 24
+    assert decision["decode_gap_cycles"] == pytest.approx(0.0, abs=1e-12)
+    assert decision["decode_limit_cycles"] == pytest.approx(2 * STEP)
 
 
 def test_lock_flag_dropping_is_not_locked():
-    log = settling_log()
+    log, wave = settling_log()
     log["lock"][-1] = 0
-    assert loop_judge.lock_decision(log, 0.25)["locked"] == 0
+    assert decide(log, wave)["locked"] == 0
+
+
+def test_lock_flag_dropping_once_after_it_rose_is_not_locked():
+    log, wave = settling_log()
+    log["lock"][50] = 0
+    assert decide(log, wave)["locked"] == 0
 
 
 def test_no_lock_flag_is_not_locked():
-    log = settling_log()
+    log, wave = settling_log()
     log["lock"][:] = 0
-    assert loop_judge.lock_decision(log, 0.25)["locked"] == 0
-
-
-@pytest.mark.parametrize("index", [-32, -1])
-def test_one_large_error_in_window_fails_either_end(index):
-    decision = loop_judge.lock_decision(settling_log(tail_error=(index, -0.06)), 0.25)
+    decision = decide(log, wave)
     assert decision["locked"] == 0
-    assert decision["settled_error_cycles"] == pytest.approx(0.06, abs=1e-4)
+    assert decision["lock_cycle"] == -1
 
 
-def test_error_just_outside_window_is_ignored():
-    decision = loop_judge.lock_decision(settling_log(tail_error=(-33, 0.06)), 0.25)
+@pytest.mark.parametrize("held, locked", [(15, 0), (16, 1)])
+def test_flag_must_be_held_sixteen_cycles(held, locked):
+    log, wave = settling_log(cycles=6 + 40 + held)
+    decision = decide(log, wave)
+    assert decision["held_cycles"] == held
+    assert decision["locked"] == locked
+
+
+@pytest.mark.parametrize("index, value", [(46, 0.10), (-1, 0.10), (46, -0.04), (-1, -0.04)])
+def test_waveform_over_the_flag_bound_fails_at_either_end(index, value):
+    log, wave = settling_log()
+    wave[index] = value
+    decision = decide(log, wave)
+    assert decision["locked"] == 0
+    assert decision["wave_pp_cycles"] == pytest.approx(abs(value - 0.03), abs=1e-4)
+
+
+def test_waveform_before_the_flag_is_not_judged():
+    log, wave = settling_log()
+    wave[45] = 0.3
+    log["phase_error"][45] += 0.27
+    assert decide(log, wave)["locked"] == 1
+
+
+@pytest.mark.parametrize("misread", [3 * STEP, -3 * STEP])
+def test_decode_that_leaves_the_waveform_fails_either_way(misread):
+    log, wave = settling_log()
+    log["phase_error"][55] += misread
+    decision = decide(log, wave)
+    assert decision["locked"] == 0
+    assert decision["decode_gap_cycles"] == pytest.approx(abs(misread) * (1 - 1 / 24), rel=1e-3)
+
+
+def test_decode_within_its_limit_passes():
+    log, wave = settling_log()
+    log["phase_error"][55] += 1.5 * STEP
+    assert decide(log, wave)["locked"] == 1
+
+
+def test_frequency_drift_on_the_waveform_reads_in_ppm():
+    log, wave = settling_log()
+    wave[46:] -= 0.001 * np.arange(24)
+    decision = decide(log, wave)
+    assert decision["wave_frequency_ppm"] == pytest.approx(100.0, rel=0.01)
     assert decision["locked"] == 1
 
 
-def test_small_start_error_is_not_a_lock_test():
-    decision = loop_judge.lock_decision(settling_log(offset=0.1), 0.1)
-    assert decision["first_error_cycles"] == pytest.approx(0.1, abs=1e-4)
-    assert decision["locked"] == 0
+def test_waveform_missing_after_the_flag_fails():
+    log, wave = settling_log()
+    wave[60] = np.nan
+    with pytest.raises(BenchError):
+        decide(log, wave)
 
 
 def test_missing_restart_fails():
+    log, wave = settling_log()
     with pytest.raises(BenchError):
-        loop_judge.lock_decision(settling_log(offset=0.25), 0.3)
+        loop_judge.lock_decision(log, 0.3, wave, STEP)
 
 
 def test_garbled_log_fails():
@@ -100,20 +150,68 @@ def waves_with_phase_step(step_cycles):
     return time_axis, np.column_stack([clock, reference, np.zeros_like(time_axis)])
 
 
-def test_waveform_error_sign_and_size():
-    time_axis, waves = waves_with_phase_step(0.25)
-    result = loop_judge.analog_check(time_axis, waves, 1.2, 10, 100e-9)
-    assert result["analog_start_error_cycles"] == pytest.approx(0.25, abs=0.01)
-    assert result["analog_settled_pp_cycles"] < 0.01
-    assert abs(result["analog_frequency_ppm"]) < 100
+@pytest.mark.parametrize("jump", [0.25, -0.1])
+def test_waveform_error_sign_and_size(jump):
+    time_axis, waves = waves_with_phase_step(jump)
+    reference, phases = loop_judge.waveform_phases(time_axis, waves, 1.2)
+    start = int(np.searchsorted(reference, 100e-9))
+    error = loop_judge.phase_errors(phases, start, 10)
+    assert error[start] == pytest.approx(0.0, abs=1e-9)
+    assert np.ptp(error[start:start + 4]) < 2e-3
+    assert np.mean(error[-10:]) == pytest.approx(jump, abs=0.01)
 
 
 def test_waveform_frequency_error_is_seen():
     time_axis = np.arange(0, 1.4e-6, 10e-12)
     clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * 502e6 * time_axis))
     reference = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * (50e6 * time_axis - 0.25)))
-    result = loop_judge.analog_check(time_axis, np.column_stack([clock, reference, reference]), 1.2, 10, 100e-9)
-    assert result["analog_frequency_ppm"] == pytest.approx(4000, rel=0.01)
+    edges, phases = loop_judge.waveform_phases(time_axis, np.column_stack([clock, reference, reference]), 1.2)
+    error = loop_judge.phase_errors(phases, 5, 10)
+    assert error[6] - error[5] == pytest.approx(-0.04, abs=1e-3)
+
+
+def test_still_clock_fails():
+    time_axis = np.arange(0, 100e-9, 10e-12)
+    waves = np.column_stack([np.zeros_like(time_axis)] * 3)
+    with pytest.raises(BenchError):
+        loop_judge.waveform_phases(time_axis, waves, 1.2)
+
+
+def test_rows_meet_the_edges_they_decoded():
+    log = {"time_ns": np.array([15.0, 35.0, 55.0, 75.0, 300.0])}
+    reference = np.array([5.1e-9, 25.0e-9, 45.2e-9, 65.0e-9, 85.0e-9])
+    assert list(loop_judge.logged_edges(log, reference)) == [0, 1, 2, 3, -1]
+    wave = loop_judge.errors_by_row(log, reference, 10.0 * np.arange(5) + np.array([0, 0.01, 0.03, 0, 0]), 1)
+    assert wave[1] == 0.0
+    assert wave[2] == pytest.approx(-0.02)
+    assert np.isnan(wave[4])
+
+
+def test_restart_without_its_edge_fails():
+    log = {"time_ns": np.array([15.0, 35.0, 300.0])}
+    with pytest.raises(BenchError):
+        loop_judge.errors_by_row(log, np.array([5e-9, 25e-9, 45e-9]), np.zeros(3), 2)
+
+
+def test_settle_phases_are_read(tmp_path):
+    path = tmp_path / "settle_wave.csv"
+    path.write_text("5.000,2.5\n25.000,12.5\n")
+    reference, phases = loop_judge.read_settle_wave(str(path))
+    assert reference == pytest.approx([5e-9, 25e-9])
+    assert phases == pytest.approx([2.5, 12.5])
+
+
+@pytest.mark.parametrize("text", ["", "5.000,2.5\n", "5.000,2.5\n25.000,x\n", "5.000,2.5,1\n25.000,12.5,1\n"])
+def test_garbled_settle_phases_fail(tmp_path, text):
+    path = tmp_path / "settle_wave.csv"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        loop_judge.read_settle_wave(str(path))
+
+
+def test_missing_settle_phases_fail(tmp_path):
+    with pytest.raises(BenchError):
+        loop_judge.read_settle_wave(str(tmp_path / "absent.csv"))
 
 
 SOLVED = "Initial Transient Solution\n"
@@ -285,46 +383,135 @@ def test_too_few_counter_samples_fail():
         loop_judge.count_check(counter_log([10] * 5), 0, 10, 10)
 
 
-def correction_log(first, move, last, cycles=12):
-    phase = np.linspace(first, last, cycles)
-    tracking = np.full(cycles, 100.0)
-    tracking[loop_judge.FIRST_MOVE:] += move
-    return {"phase_error": phase, "tracking": tracking}
+# typical tracking gain and fine step in place, as cycles at 500 MHz
+GAIN = 115e3
+STEP_CYCLES = 29.1e-12 * 500e6
 
 
-@pytest.mark.parametrize("first, move, last", [(0.25, 20, 0.02), (-0.25, -20, -0.02)])
-def test_correction_of_the_right_sign_passes(first, move, last):
-    result = loop_judge.correction_check(correction_log(first, move, last, 11), 0, 100, 10)
-    assert result["sign_ok"] == 1
-    assert result["first_error_cycles"] == pytest.approx(first)
-    assert result["tracking_move"] == move
+def expected(scale=1.0, preset_error=0.0, start=0.25):
+    return loop_judge.phase_change(start, GAIN * scale, 50e6 / GAIN, STEP_CYCLES, preset_error)
 
 
-@pytest.mark.parametrize("first, move", [(0.25, -20), (-0.25, 20)])
-def test_correction_of_the_wrong_sign_fails(first, move):
-    assert loop_judge.correction_check(correction_log(first, move, first / 4, 11), 0, 100, 10)["sign_ok"] == 0
+def test_phase_change_known_answer():
+    assert loop_judge.phase_change(0.25, GAIN, 50e6 / GAIN, 1e-6) == pytest.approx(-0.094, rel=0.01)
+    assert expected() == pytest.approx(-0.094, rel=0.03)
 
 
-def test_error_left_above_half_fails():
-    assert loop_judge.correction_check(correction_log(0.25, 20, 0.15, 11), 0, 100, 10)["sign_ok"] == 0
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_loop_gain_off_by_two_leaves_the_tolerance(scale):
+    ratio = expected(scale) / expected()
+    assert abs(ratio - 1) > 2 * loop_judge.MOVE_TOLERANCE
 
 
-def test_too_few_cycles_for_the_correction_fail():
+def test_phase_change_at_half_and_double_gain():
+    assert expected(0.5) == pytest.approx(-0.047, rel=0.03)
+    assert expected(2.0) == pytest.approx(-0.185, rel=0.03)
+
+
+def test_negative_start_moves_the_other_way():
+    assert expected(start=-0.25) == pytest.approx(-expected(), rel=0.05)
+
+
+def test_fast_preset_adds_to_the_move():
+    assert expected(preset_error=0.25e6) == pytest.approx(expected() - 4 * 0.25e6 / 50e6, abs=2e-3)
+
+
+@pytest.mark.parametrize("gain, logic, step", [(0.0, 434.8, 0.01), (115e3, -1.0, 0.01), (115e3, 434.8, 0.0)])
+def test_phase_change_from_garbled_figures_fails(gain, logic, step):
     with pytest.raises(BenchError):
-        loop_judge.correction_check(correction_log(0.25, 20, 0.02, 6), 0, 100, 10)
+        loop_judge.phase_change(0.25, gain, logic, step)
 
 
-def test_settling_run_locks_at_the_typical_fit(tmp_path):
-    gain, step = 83.6e3, 23.0e-12
-    decision = loop.settling_run(str(tmp_path), 18, 103, 500.0e6, gain, step)
+def wave_after_restart(move, start=3, cycles=12):
+    wave = np.full(cycles, np.nan)
+    wave[start:] = np.linspace(0.0, move * (cycles - start - 1) / 4, cycles - start)
+    return wave
+
+
+@pytest.mark.parametrize("move, ok", [(-0.094, 1), (-0.08, 1), (-0.11, 1), (-0.047, 0), (-0.185, 0), (0.094, 0)])
+def test_move_against_the_equations(move, ok):
+    result = loop_judge.move_check(wave_after_restart(move), 3, -0.094)
+    assert result["move_cycles"] == pytest.approx(move)
+    assert result["move_ok"] == ok
+
+
+def test_too_short_a_waveform_for_the_move_fails():
+    with pytest.raises(BenchError):
+        loop_judge.move_check(wave_after_restart(-0.094)[:6], 3, -0.094)
+
+
+def test_decode_gap_removes_each_mean():
+    decoded = 0.25 - 0.02 * np.arange(11)
+    assert loop_judge.decode_gap(decoded, decoded - 0.25) == pytest.approx(0.0, abs=1e-12)
+    assert loop_judge.decode_gap(decoded, 0.5 * (decoded - 0.25)) == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("wave", [np.zeros(5), np.array([0.0, np.nan, 0.0, 0.0])])
+def test_decode_gap_of_unequal_or_broken_phases_fails(wave):
+    with pytest.raises(BenchError):
+        loop_judge.decode_gap(np.zeros(4), wave)
+
+
+EQUAL = np.full(8, 250e-12)
+UNEQUAL = np.array([230, 270, 240, 260, 235, 265, 245, 255]) * 1e-12
+
+
+@pytest.mark.parametrize("intervals", [EQUAL, UNEQUAL])
+def test_settling_run_locks_at_the_typical_fit(tmp_path, intervals):
+    decision = loop.settling_run(str(tmp_path), 18, 103, 500.0e6, 83.6e3, 23.0e-12, intervals)
     assert decision["locked"] == 1
-    assert decision["first_error_cycles"] == pytest.approx(0.25)
+    assert decision["held_cycles"] == loop_judge.HELD_CYCLES
+    assert 30 <= decision["lock_cycle"] <= 50
 
 
 def test_settling_run_far_off_does_not_lock(tmp_path):
-    gain, step = 83.6e3, 23.0e-12
-    decision = loop.settling_run(str(tmp_path), 18, 103, 512.0e6, gain, step)
+    decision = loop.settling_run(str(tmp_path), 18, 103, 512.0e6, 83.6e3, 23.0e-12, EQUAL)
     assert decision["locked"] == 0
+    log = loop_judge.read_logic_log(str(tmp_path / "settle_logic.csv"))
+    assert log["time_ns"].size == loop.restart_at(loop_preset.preset_registers(83.6e3, 23.0e-12, 0.25)) + loop_judge.MAX_CYCLES + 1
+
+
+def ring_edges(intervals, periods=8, shift=30e-12):
+    period = float(np.sum(intervals))
+    starts = np.arange(periods) * period
+    taps = starts + 1e-9
+    e_edges = np.concatenate([start + 1e-9 + shift + np.concatenate([[0.0], np.cumsum(intervals)[:-1]]) for start in starts])
+    return taps, e_edges
+
+
+def test_e_intervals_known_answer():
+    taps, e_edges = ring_edges(UNEQUAL)
+    assert loop_preset.e_intervals(taps, e_edges) == pytest.approx(UNEQUAL, abs=1e-15)
+
+
+def test_e_crossing_missing_fails():
+    taps, e_edges = ring_edges(UNEQUAL)
+    with pytest.raises(BenchError):
+        loop_preset.e_intervals(taps, np.delete(e_edges, 20))
+
+
+def test_too_few_periods_for_e_fail():
+    taps, e_edges = ring_edges(UNEQUAL, periods=3)
+    with pytest.raises(BenchError):
+        loop_preset.e_intervals(taps, e_edges)
+
+
+def test_table_widths_are_q5_3():
+    assert loop_preset.table_widths(UNEQUAL, 25e-12) == [74, 86, 77, 83, 75, 85, 78, 82]
+
+
+@pytest.mark.parametrize("intervals", [np.full(8, 1e-9), np.full(7, 250e-12), np.array([0.0] + [250e-12] * 7)])
+def test_table_widths_that_do_not_fit_fail(intervals):
+    with pytest.raises(BenchError):
+        loop_preset.table_widths(intervals, 25e-12)
+
+
+def test_settle_intervals_give_fractions(tmp_path):
+    loop_preset.write_settle_intervals(str(tmp_path), UNEQUAL)
+    text = (tmp_path / "settle_intervals.svh").read_text()
+    assert "0: return 0.000000;" in text
+    assert "1: return 0.115000;" in text
+    assert "7: return 0.872500;" in text
 
 
 @pytest.mark.parametrize("gain, register", [(35e3, 45714), (80e3, 20000), (83.6e3, 19139), (250e3, 6400)])
@@ -350,53 +537,65 @@ def test_corner_gains_are_accepted(gain):
     loop_preset.check_gain(gain)
 
 
-def agreement_case(gap_at=None, gap=0.0, cycles=12):
-    phase = 0.25 - 0.02 * np.arange(cycles)
-    wave = 0.1 - 0.02 * np.arange(cycles + 3)
-    if gap_at is not None:
-        phase[gap_at] += gap
-    return {"phase_error": phase}, wave
-
-
-def test_decode_that_follows_the_waveform_agrees():
-    log, wave = agreement_case()
-    result = loop_judge.agreement_check(log, 0, wave, 0, 10)
-    assert result["decode_gap_cycles"] == pytest.approx(0.0, abs=1e-12)
-    assert result["agree_ok"] == 1
-
-
-@pytest.mark.parametrize("gap", [0.2, -0.2])
-def test_a_two_tap_misread_fails_either_way(gap):
-    log, wave = agreement_case(gap_at=10, gap=gap)
-    result = loop_judge.agreement_check(log, 0, wave, 0, 10)
-    assert result["decode_gap_cycles"] == pytest.approx(0.2)
-    assert result["agree_ok"] == 0
-
-
-def test_half_rate_correction_fails():
-    log, wave = agreement_case()
-    log["phase_error"] = 0.25 - 0.01 * np.arange(12)
-    assert loop_judge.agreement_check(log, 0, wave, 0, 10)["agree_ok"] == 0
-
-
-def test_too_short_a_waveform_fails():
-    log, wave = agreement_case()
-    with pytest.raises(BenchError):
-        loop_judge.agreement_check(log, 0, wave[:5], 0, 10)
-
-
 def test_calibration_shares_the_transistor_run_numerics():
-    assert loop_decks.transistor_numerics(False) == (loop_decks.SIMULATOR_OPTIONS, 7)
-    for short in (True,):
-        options, trtol = loop_decks.transistor_numerics(short)
+    assert loop_decks.transistor_numerics("typ") == (loop_decks.SIMULATOR_OPTIONS, 7)
+    for corner in ("slow", "fast"):
+        options, trtol = loop_decks.transistor_numerics(corner)
         assert "reltol=1e-3" in options and "rshunt=1e12" in options
         assert trtol == loop_decks.SHORT_RUN_TRTOL == 3
 
 
-@pytest.mark.parametrize("short, option", [(False, "reltol=2e-3 klu rshunt=1e12 trtol=7"),
-                                           (True, "reltol=1e-3 klu rshunt=1e12 trtol=3")])
-def test_calibration_deck_options(monkeypatch, short, option):
+@pytest.mark.parametrize("corner, option", [("typ", "reltol=2e-3 klu rshunt=1e12 trtol=7"),
+                                            ("fast", "reltol=1e-3 klu rshunt=1e12 trtol=3")])
+def test_calibration_deck_options(monkeypatch, corner, option):
     monkeypatch.setenv("PDK_ROOT", "/pdk")
     env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
-    deck = loop_decks.calibration_deck(env, 14, 72, 40e-9, None, loop_decks.transistor_numerics(short))
+    deck = loop_decks.calibration_deck(env, 14, 72, 40e-9, None, loop_decks.transistor_numerics(corner))
     assert deck.splitlines()[1] == ".option " + option
+
+
+def test_calibration_deck_probes_e_and_its_tap(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.2"}
+    deck = loop_decks.calibration_deck(env, 14, 72, 40e-9, None)
+    assert deck.split("wrdata")[1].split("\n")[0].endswith('"xana.taps[0]" "xana.xtdc.e"')
+
+
+def test_loop_deck_stops_on_the_done_bit(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "SIGNOFF_VDD": "1.26"}
+    deck = loop_decks.loop_deck(env, 14, 72, 1e-6, None)
+    assert "stop when v(q_done) > 0.63" in deck
+    assert "] [d_done d_lock d_seg6" in deck
+    assert deck.index("stop when") < deck.index("tran 10p 1e-06")
+
+
+RUSAGE = ("Transient iterations = 40310\nCircuit Equations = 2500\nTransient timepoints = 9500\n"
+          "Accepted timepoints = 9100\nRejected timepoints = 400\n")
+
+
+def test_simulation_cost_is_read():
+    assert loop_decks.simulation_cost("Circuit: x\n" + RUSAGE) == {
+        "time_points": 9500, "rejected_points": 400, "iterations": 40310}
+
+
+@pytest.mark.parametrize("text", ["Circuit: x\n", RUSAGE.replace("9500", "many")])
+def test_simulation_cost_missing_or_garbled_fails(text):
+    with pytest.raises(BenchError):
+        loop_decks.simulation_cost(text)
+
+
+@pytest.mark.parametrize("value, kind", [(None, "two"), ("two", "two"), ("whole", "whole"), ("settle", "settle")])
+def test_run_kind(monkeypatch, value, kind):
+    if value is None:
+        monkeypatch.delenv("LOOP_RUN", raising=False)
+    else:
+        monkeypatch.setenv("LOOP_RUN", value)
+    assert loop.run_kind() == kind
+
+
+@pytest.mark.parametrize("value", ["1", "", "Whole"])
+def test_garbled_run_kind_fails(monkeypatch, value):
+    monkeypatch.setenv("LOOP_RUN", value)
+    with pytest.raises(BenchError):
+        loop.run_kind()
