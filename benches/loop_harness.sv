@@ -45,6 +45,13 @@ module ebering_loop_harness #(
     reg_we    <= 1'b1;
   endtask
 
+  // Hold the register port idle for some cycles
+  task automatic idle(input int cycles);
+    @(negedge clk_sys);
+    reg_we <= 1'b0;
+    repeat (cycles - 1) @(negedge clk_sys);
+  endtask
+
   // Preset the loop from the values that the bench script measured
   initial begin
     reg_addr  = '0;

@@ -27,6 +27,10 @@ SETTLE_NS = 120
 SMALL_CORRECTION = 8
 
 TAPS = 8
+
+# The decoder refreshes one interval start a cycle, so the restart must come eight
+# cycles after the last write of NORM or the table; GAIN and PHASE_OFFSET take two.
+DECODER_REFRESH = 6
 # whole DCO periods over which E's intervals are averaged, at least
 INTERVAL_PERIODS = 4
 
@@ -47,17 +51,18 @@ def gain_register(gain):
     return value
 
 
-def preset_registers(gain, step, offset):
-    gain_value = gain_register(gain)
+def preset_registers(gain, step, offset, widths):
+    """Register writes that start the loop, with None for a wait of some cycles."""
     norm_register = int(round(step * 8 * FCW * FREF * 65536))
     offset_register = int(round(offset * 65536)) & 0xFFFF
+    table = [(15, (index << 13) | width, f"TDC_TABLE interval {index}") for index, width in enumerate(widths)]
     # FCW_INT resets to 10, FCW_FRAC to 0 and CODES to the power-up codes, so they are not written
-    return [
-        (10, gain_value, "GAIN"),
-        (12, norm_register, "NORM"),
+    return ([(12, norm_register, "NORM")] + table + [
+        (10, gain_register(gain), "GAIN"),
         (14, offset_register, "PHASE_OFFSET"),
+        (None, DECODER_REFRESH, "the decoder's interval starts"),
         (0, 0x9, "CTRL enable and restart"),
-    ]
+    ])
 
 
 # Oscillator points

@@ -124,6 +124,13 @@ module ebering_settle_harness #(
     reg_we    <= 1'b1;
   endtask
 
+  // Hold the register port idle for some cycles
+  task automatic idle(input int cycles);
+    @(negedge clk_sys);
+    reg_we <= 1'b0;
+    repeat (cycles - 1) @(negedge clk_sys);
+  endtask
+
   // Preset the loop with the writes of the transistor run
   initial begin
     reg_addr  = '0;

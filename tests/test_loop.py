@@ -468,7 +468,8 @@ def test_settling_run_far_off_does_not_lock(tmp_path):
     decision = loop.settling_run(str(tmp_path), 18, 103, 512.0e6, 83.6e3, 23.0e-12, EQUAL)
     assert decision["locked"] == 0
     log = loop_judge.read_logic_log(str(tmp_path / "settle_logic.csv"))
-    assert log["time_ns"].size == loop.restart_at(loop_preset.preset_registers(83.6e3, 23.0e-12, 0.25)) + loop_judge.MAX_CYCLES + 1
+    preset = loop_preset.preset_registers(83.6e3, 23.0e-12, 0.25, loop_preset.table_widths(EQUAL, 23.0e-12))
+    assert log["time_ns"].size == loop.restart_at(preset) + loop_judge.MAX_CYCLES + 1
 
 
 def ring_edges(intervals, periods=8, shift=30e-12):
@@ -599,3 +600,21 @@ def test_garbled_run_kind_fails(monkeypatch, value):
     monkeypatch.setenv("LOOP_RUN", value)
     with pytest.raises(BenchError):
         loop.run_kind()
+
+
+def test_preset_writes_the_table_and_waits_for_the_decoder():
+    preset = loop_preset.preset_registers(115e3, 29.1e-12, 0.25, [71, 72, 73, 74, 75, 76, 77, 78])
+    addresses = [address for address, _, _ in preset]
+    assert addresses == [12] + [15] * 8 + [10, 14, None, 0]
+    assert [value for address, value, _ in preset if address == 15] == [(index << 13) | (71 + index) for index in range(8)]
+    assert preset[-2][1] + 2 >= 8
+    assert dict((address, value) for address, value, _ in preset if address in (10, 12, 14)) == {
+        10: 13913, 12: 7628, 14: 16384}
+    assert loop.restart_at(preset) == 4 + 12 + loop_preset.DECODER_REFRESH
+
+
+def test_preset_file_waits_with_the_port_idle(tmp_path):
+    loop.write_preset(str(tmp_path), [(12, 7628, "NORM"), (None, 6, "wait"), (0, 9, "CTRL")])
+    lines = (tmp_path / "loop_preset.svh").read_text().splitlines()
+    assert lines[1:] == ["    write_register(4'd12, 16'h1dcc);  // NORM", "    idle(6);  // wait",
+                         "    write_register(4'd0, 16'h0009);  // CTRL"]
