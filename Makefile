@@ -8,7 +8,7 @@ PYTHON ?= python3
 LEAVES := ref_buffer bias dco tap_buffer tdc counter
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-LOOP_RUN := build/signoff/ebering.sim.loop/spec/loop/typ
+LOOP_RUN := build/loop/spec/whole_lock/typ
 
 .PHONY: all deps pdk netlists test test-python test-rtl lint-rtl loop dco tdc signoff clean
 
@@ -45,17 +45,17 @@ test-rtl:
 lint-rtl:
 	verilator --lint-only -Wall --top-module ebering_ctrl rtl/*.sv
 
-# Whole lock on transistors at the typical corner, then its plot. Signoff runs the two
-# shorter runs in its place, since the whole lock takes over the 25 minutes a CI run may.
+# Whole lock on transistors at the typical corner, then its plot (benches/whole_lock.toml).
 # signoff keeps the bench's output in its log until the end, so the log is followed here.
 # PLOT=doc/lock_transient.png replaces the committed plot.
 PLOT ?= build/lock_transient.png
 loop: deps netlists
-	@rm -rf build/signoff/ebering.sim.loop
-	@LOOP_WHOLE=1 signoff sim signoff/ebering.toml loop --corner typ > build/loop_signoff.log 2>&1 & pid=$$!; \
+	@rm -rf build/loop
+	@signoff sim benches/whole_lock.toml whole_lock --corner typ --out build/loop > build/loop_signoff.log 2>&1 & pid=$$!; \
 	while [ ! -f $(LOOP_RUN)/command.log ] && kill -0 $$pid 2>/dev/null; do sleep 2; done; \
 	tail --pid=$$pid -n +1 -f $(LOOP_RUN)/command.log 2>/dev/null; \
-	wait $$pid; status=$$?; echo "signoff:"; tail -n 5 build/loop_signoff.log; exit $$status
+	wait $$pid; status=$$?; echo "signoff:"; tail -n 5 build/loop_signoff.log; \
+	grep -qx 'locked = 1' $(LOOP_RUN)/command.log || { echo "make loop: no lock" >&2; exit 1; }; exit $$status
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN) $(PLOT)
 
 dco: netlists
