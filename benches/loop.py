@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from loop_decks import (FCW, FREF, ROOT, BenchError, check_log, cpu_seconds, loop_deck,  # noqa: E402
                         simulation_cost, transistor_numerics, write_spiceinit)
-from loop_judge import (DECODE_LIMIT_STEPS, HELD_CYCLES, LOG_FIELDS, MAX_CYCLES, count_check,  # noqa: E402
+from loop_judge import (DECODE_LIMIT_STEPS, HELD_CYCLES, LOG_DELAY, LOG_FIELDS, MAX_CYCLES, count_check,  # noqa: E402
                         decode_gap, errors_by_row, lock_decision, move_check, phase_change, preset_frequency,
                         read_logic_log, read_settle_wave, restart_cycle, waveform_phases)
 from loop_preset import (calibrate, find_preset, gain_register, preset_registers, settle_preset,  # noqa: E402
@@ -179,7 +179,7 @@ def transistor_run(env, run, acquisition, tracking, start, gain, step, intervals
     wave = errors_by_row(log, reference, phases, restart)
     np.savetxt(os.path.join(run, "loop_analog.csv"), np.column_stack([log["time_ns"], wave]), delimiter=",",
                header="logic_time_ns,waveform_error_cycles")
-    restart_time = log["time_ns"][restart] * 1e-9 - 0.5 / FREF
+    restart_time = log["time_ns"][restart] * 1e-9 - LOG_DELAY / FREF
     preset_error = preset_frequency(time_axis, waves, vdd, restart_time) - FCW * FREF
     return log, restart, wave, preset_error, cost_figures(seconds, cost, log)
 

@@ -33,6 +33,9 @@ PRESET_SETTLED_NS = 30
 # time, phase error, tracking, integrator, acquisition, lock, reset released, counter sample
 LOG_FIELDS = 8
 
+# reference periods from an edge to the log row that shows its phase error
+LOG_DELAY = 2.5
+
 
 # Logic log
 
@@ -110,9 +113,11 @@ def read_settle_wave(path):
 def logged_edges(log, reference):
     """Index of the reference edge that each log row decoded, or -1 where none was seen.
 
-    The logic logs on clk_sys, half a reference period after the edge it measured.
+    The logic registers the TDC words on clk_sys, half a reference period after the
+    edge, and the phase error on the next clk_sys edge, and the log shows that register
+    on the clk_sys edge after, so a row comes 2.5 periods after its reference edge.
     """
-    measured = log["time_ns"] * 1e-9 - 0.5 / FREF
+    measured = log["time_ns"] * 1e-9 - LOG_DELAY / FREF
     index = np.clip(np.searchsorted(reference, measured), 1, max(reference.size - 1, 1))
     nearer = np.where(np.abs(reference[index - 1] - measured) < np.abs(reference[index] - measured), index - 1, index)
     return np.where(np.abs(reference[nearer] - measured) < 0.1 / FREF, nearer, -1)

@@ -23,7 +23,7 @@ def settling_log(cycles=70, restart=6, offset=0.25, lock_at=40, wave_offset=0.03
     phase = np.round(phase * 65536) / 65536
     lock = np.zeros(cycles)
     lock[restart + lock_at:] = 1
-    log = {"time_ns": np.arange(cycles) * 20.0 + 15.0, "phase_error": phase, "lock": lock}
+    log = {"time_ns": np.arange(cycles) * 20.0 + 55.0, "phase_error": phase, "lock": lock}
     return log, phase - offset * (np.arange(cycles) >= restart) * 0 + wave_offset
 
 
@@ -178,7 +178,7 @@ def test_still_clock_fails():
 
 
 def test_rows_meet_the_edges_they_decoded():
-    log = {"time_ns": np.array([15.0, 35.0, 55.0, 75.0, 300.0])}
+    log = {"time_ns": np.array([55.0, 75.0, 95.0, 115.0, 340.0])}
     reference = np.array([5.1e-9, 25.0e-9, 45.2e-9, 65.0e-9, 85.0e-9])
     assert list(loop_judge.logged_edges(log, reference)) == [0, 1, 2, 3, -1]
     wave = loop_judge.errors_by_row(log, reference, 10.0 * np.arange(5) + np.array([0, 0.01, 0.03, 0, 0]), 1)
@@ -188,7 +188,7 @@ def test_rows_meet_the_edges_they_decoded():
 
 
 def test_restart_without_its_edge_fails():
-    log = {"time_ns": np.array([15.0, 35.0, 300.0])}
+    log = {"time_ns": np.array([55.0, 75.0, 340.0])}
     with pytest.raises(BenchError):
         loop_judge.errors_by_row(log, np.array([5e-9, 25e-9, 45e-9]), np.zeros(3), 2)
 
@@ -618,3 +618,13 @@ def test_preset_file_waits_with_the_port_idle(tmp_path):
     lines = (tmp_path / "loop_preset.svh").read_text().splitlines()
     assert lines[1:] == ["    write_register(4'd12, 16'h1dcc);  // NORM", "    idle(6);  // wait",
                          "    write_register(4'd0, 16'h0009);  // CTRL"]
+
+
+def test_settling_run_decode_follows_its_own_oscillator(tmp_path):
+    loop.settling_run(str(tmp_path), 18, 103, 500.0e6, 83.6e3, 23.0e-12, UNEQUAL)
+    log = loop_judge.read_logic_log(str(tmp_path / "settle_logic.csv"))
+    reference, phases = loop_judge.read_settle_wave(str(tmp_path / "settle_wave.csv"))
+    restart = loop_judge.restart_cycle(log, 0.25)
+    wave = loop_judge.errors_by_row(log, reference, phases, restart)
+    span = slice(restart, restart + 11)
+    assert loop_judge.decode_gap(log["phase_error"][span], wave[span]) < 1.5 * 23.0e-12 * 500e6
