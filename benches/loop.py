@@ -229,11 +229,15 @@ def run_kind():
 
 
 def print_figures(figures):
+    """Print each figure as name = value; one without a value, such as the waveform's
+    figures of a run whose flag never rose, is named without one."""
     for name, value in figures.items():
-        if isinstance(value, int):
+        if isinstance(value, (int, np.integer)):
             print(f"{name} = {value}")
-        else:
+        elif np.isfinite(value):
             measure.print_figure(name, value)
+        else:
+            print(f"  {name}: no value")
 
 
 def main():

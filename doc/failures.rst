@@ -518,3 +518,31 @@ Closed-loop test blind to the loop gain
 Icarus limits in the closed-loop test
    Icarus refused ``before`` as a name, unpacked array arguments and unpacked structs.
    Fix: other names, and traces kept in module arrays.
+
+Loop bench
+----------
+
+Lock decision on a fixed window
+   A sound lock whose flag had been set since cycle 40 read 0, because the last 32
+   cycles of a fixed 43-cycle run reached back before the flag and past 0.05 cycle.
+   The first-error check was true by construction of the restart. Fix: the run lasts
+   until the flag has been held 16 cycles, and only the cycles after the flag are
+   judged, on the waveform against the flag's own 1/16 cycle.
+
+Ten-cycle run blind to the loop gain
+   A loop gain off by two still corrected the start the right way, since the logic's
+   first move is alpha times its own error. Fix: the waveform's phase change over the
+   first four cycles is judged within 20 % of the loop's equations.
+
+Calibration window too narrow when hot
+   At ff, 125 C the tracking gain reached 165.5 kHz per LSB at 500 MHz and about 230 at
+   400 MHz, over the bench's 160. Cause: the window was half to twice the design gain.
+   Fix: 35 to 250 kHz per LSB, which GAIN holds in Q11.5 (45714 to 6400).
+
+Waveform compared at the wrong reference edge
+   The decoded phase was compared with the waveform at the edge half a period before
+   each log row. Cause: the logic registers the TDC words and then the phase error on
+   clk_sys, and the log shows that register one clk_sys later, so a row belongs to the
+   edge 2.5 periods before it. Two cycles of the correction then read as a decode gap
+   of up to about 0.06 cycle. Fix: rows are matched to that edge, and a test holds the
+   settling run's decode to its own oscillator.

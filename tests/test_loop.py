@@ -628,3 +628,9 @@ def test_settling_run_decode_follows_its_own_oscillator(tmp_path):
     wave = loop_judge.errors_by_row(log, reference, phases, restart)
     span = slice(restart, restart + 11)
     assert loop_judge.decode_gap(log["phase_error"][span], wave[span]) < 1.5 * 23.0e-12 * 500e6
+
+
+def test_figures_without_a_value_are_named_without_one(capsys):
+    loop.print_figures({"held_cycles": 0, "wave_pp_cycles": float("nan"), "decode_gap_cycles": 0.0125})
+    assert capsys.readouterr().out.splitlines() == [
+        "held_cycles = 0", "  wave_pp_cycles: no value", "decode_gap_cycles = 0.0125"]

@@ -82,7 +82,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics, runs the closed loop on transistors at the typical corner (prints `locked = 1` when it locks) and writes `doc/lock_transient.png`, in about 30 minutes |
+| `make loop` | installs the Python packages, netlists the schematics, runs the whole lock on transistors at the typical corner (prints `locked = 1` when it locks) and writes `build/lock_transient.png`, in about an hour |
 | `make test` | installs the Python packages, netlists the schematics and runs the measurement and RTL tests |
 
 `signoff` is the project's sign-off tool, and the project needs it: `make signoff` (or
@@ -227,29 +227,60 @@ calibration, which will set these values themselves, come with the sequencer.
 |---|---|---|---|
 | `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time. `make dco-sweep DCO_CORNER=typ` (or `slow`, `fast`) runs all 128 windows at one corner | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns` |
 | `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `bias_wait_margin` |
-| `loop` | `benches/loop.py`, `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then, at typical, the closed loop on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock; at slow and fast, a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors | `locked` and the figures behind it |
+| `loop` | `benches/loop.py` (runs and figures), `benches/loop_preset.py` (preset search and calibration point), `benches/loop_decks.py` (decks), `benches/loop_judge.py` (lock decision and loop equations), `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock. `make loop` runs the whole lock on transistors at typical instead (`benches/whole_lock.toml`) | `locked` and the figures behind it |
 | `tdc` | `benches/tdc.py`, `benches/tdc_decode_tb.sv` | bias, DCO at fixed codes, tap buffers, reference buffer and TDC (the counter replaced by its input load); the reference at half a DCO period plus 5 ps sweeps one DCO period at about 600 MHz in steps under 10 ps, every flop read just before its next evaluating edge; words decoded by the RTL decoder in Icarus; code density for step, span and DNL. `TDC_SWEEP=full` sweeps two periods at 400 and 600 MHz for the decode row, by hand (about 36 CPU-minutes) | `step_ps`, `span_ps`, `dnl_lsb`, `interval_0_ps` to `interval_7_ps`, `decode_600_one_period_lsb`, and `decode_error_lsb` from the full sweep |
 | `crossings` | `make crossings`, `benches/crossings.toml` | `dco`, `startup` and `loop` once at each crossing corner, outside CI | the same figures, recorded in `doc/crossings.rst` |
 
-At typical, `loop.locked` is 1 only when the first tracking error after the restart is
-at least 0.2 cycle, the lock flag is set and held to the end, and the phase error stays
-within 0.05 cycle over the last 32 reference cycles. The bench also measures the phase
-of `clk_out` against `ref_in` on the waveforms, as a check that does not rely on the TDC.
+The calibration point runs the whole analog top at the preset codes for 40 ns. It
+gives the frequency in place, the vernier step and the widths of E's eight intervals,
+averaged over the DCO periods of its second half. The bench refuses a tracking gain
+outside 35 to 250 kHz per LSB with its figure, as gain calibration will. Every run
+writes the same registers before its restart: NORM from the step, the eight TDC_TABLE
+widths, GAIN and PHASE_OFFSET. It then waits six cycles, so that the decoder has
+refreshed every interval start, and writes CTRL with enable and restart.
 
-At slow and fast the whole lock would take longer than a run may (EBERING design note,
-Simulation budgets), so two runs stand in. The
-settling run closes the same logic, with the same register writes, around a behavioural
-oscillator, TDC and counter in Icarus. The oscillator is fitted to the frequency at the
-preset codes and the tracking gain that the bench measured at the corner, and the TDC
-to the vernier step measured in place. It is judged as the whole lock is (`settle_locked`).
-The second run starts the transistors at the preset codes with the same 0.25-cycle error
-and runs ten reference cycles. Every counter sample must add FCW within one edge
-(`short_count_ok`), the tracking code must move the way that corrects the error, the
-error must fall below half its first value, and the waveform must show the phase move
-the same way (`short_sign_ok`). The phase change that the logic decoded must follow the
-change on the waveform within 1/16 cycle, half a tap, at every cycle
-(`short_agree_ok`). `loop.locked` is 1 when both runs pass. The settling run
-is made at typical too, where it can be compared with the whole lock.
+A lock is judged from the lock flag and the waveforms together:
+
+| Criterion | Bound |
+|---|---|
+| Lock flag | set after the restart and held to the end, at least 16 cycles |
+| Phase of `clk_out` against `ref_in`, cycles after the flag | within 1/16 cycle peak to peak, the flag's own bound |
+| Decoded phase against the waveform's, each less its mean over those cycles | within 2 fine steps |
+| Length of the run | until the flag has been held 16 cycles, at most 100 cycles after the restart |
+
+The 2-step limit is the 1.5 steps that the decode row allows about a fixed offset,
+plus half a step because the mean offset of a short window stands in for that fixed
+one. Nothing before the flag is judged against a tighter bound than the flag's. The
+bench prints `lock_cycle`, `held_cycles`, `wave_pp_cycles`, `wave_frequency_ppm`,
+`decode_gap_cycles` and `decode_limit_cycles` beside `locked`. The frequency figure is
+not judged on its own, since the phase bound holds it within about 390 ppm over 16
+cycles at FCW 10.
+
+The whole lock takes 47 to 87 cycles, longer than a CI run may (EBERING design note,
+Simulation budgets), so in `signoff` two runs serve at every corner, typical included.
+The settling run closes the same logic, with the same register writes, around a
+behavioural oscillator, TDC and counter in Icarus. The oscillator is fitted to the
+frequency at the preset codes and the tracking gain that the bench measured at the
+corner, and the TDC to the vernier step and E's intervals measured in place. Its
+coarse samplers lead E by half a tap, so coarse is one tap ahead where the two
+disagree. It is judged as the whole lock is, with the oscillator's own phase in place
+of the waveform (`settle_locked` and the `settle_` figures).
+
+The second run starts the transistors at the preset codes with the same 0.25-cycle
+error and runs ten reference cycles. Every counter sample must add FCW within one edge
+(`short_count_ok`). The waveform's phase change over the first four cycles after the
+restart must be within 20 % of what the loop's equations give (`short_move_ok`), which
+fails a loop gain off by a factor of two. The equations take the measured DCO gain and
+fine step, the GAIN register, the preset's frequency error measured on the waveform
+before the restart and the 1.5-cycle latency, and give about 0.094 cycle for a
+0.25-cycle start at typical. The decoded phase must follow the waveform's over the ten
+cycles as in the whole lock (`short_agree_ok`). `loop.locked` is 1 when the settling
+run and the ten cycles pass.
+
+`make loop` keeps the whole lock at typical, from its own configuration outside
+`signoff/`, and writes its plot into `build/lock_transient.png`. `make loop
+PLOT=doc/lock_transient.png` replaces the committed plot. `LOOP_RUN=settle` runs the
+bench up to the settling run alone, which takes a few minutes, and prints no verdict.
 
 ### Running a bench by hand
 
