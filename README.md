@@ -82,7 +82,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics, runs the whole lock on transistors at the typical corner (prints `locked = 1` when it locks) and writes `build/lock_transient.png`, in about an hour |
+| `make loop` | installs the Python packages, netlists the schematics, runs the whole lock on transistors at the typical corner (prints `locked = 1` when it locks) and writes `build/lock_transient.png`, in about 40 minutes of CPU |
 | `make test` | installs the Python packages, netlists the schematics and runs the measurement and RTL tests |
 
 `signoff` is the project's sign-off tool, and the project needs it: `make signoff` (or
