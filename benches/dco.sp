@@ -105,8 +105,8 @@ alterparam vbt_ic = $&vbt
 * Tell a mismatch sample by its models
 * The kit's mismatch libraries give every transistor a random threshold shift, the
 * plain ones none.
-let shift = abs(@n.xdco.xmna0.nsg13_lv_nmos[delvto]) + abs(@n.xdco.xmnb0.nsg13_lv_nmos[delvto])
-let shift = shift + abs(@n.xdco.xmna1.nsg13_lv_nmos[delvto]) + abs(@n.xdco.xmnb1.nsg13_lv_nmos[delvto])
+let shift = abs(@n.xdco.xcell0.xmna.nsg13_lv_nmos[delvto]) + abs(@n.xdco.xcell0.xmnb.nsg13_lv_nmos[delvto])
+let shift = shift + abs(@n.xdco.xcell1.xmna.nsg13_lv_nmos[delvto]) + abs(@n.xdco.xcell1.xmnb.nsg13_lv_nmos[delvto])
 let shift = shift + abs(@n.xdco.xms0.nsg13_lv_nmos[delvto])
 
 * List the windows
