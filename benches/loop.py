@@ -16,8 +16,8 @@ from loop_decks import (FCW, FREF, ROOT, BenchError, check_log, cpu_seconds, loo
 from loop_judge import (DECODE_LIMIT_STEPS, HELD_CYCLES, LOG_DELAY, LOG_FIELDS, MAX_CYCLES, count_check,  # noqa: E402
                         decode_gap, errors_by_row, lock_decision, move_check, phase_change, preset_frequency,
                         read_logic_log, read_settle_wave, restart_cycle, waveform_phases)
-from loop_preset import (calibrate, find_preset, gain_register, preset_registers, settle_preset,  # noqa: E402
-                         table_widths, write_settle_intervals)
+from loop_preset import (calibrate, find_preset, gain_register, power_up_parameters, preset_registers,  # noqa: E402
+                         settle_preset, table_widths, write_settle_intervals)
 
 # names that the tdc bench takes from here
 from loop_decks import (CODE_DRIVER, SHORT_RUN_OPTIONS, SIMULATOR_OPTIONS, SLOW_NODES,  # noqa: E402,F401
@@ -137,11 +137,12 @@ def cost_figures(seconds, cost, log):
 def settling_run(run, acquisition, tracking, frequency, gain, step, intervals):
     """The loop around behavioural blocks fitted at this corner, until the flag is held."""
     print("settling run, behavioural oscillator, TDC and counter", flush=True)
-    preset = preset_registers(gain, step, PHASE_OFFSET, table_widths(intervals, step))
+    preset = preset_registers(gain, PHASE_OFFSET)
     write_preset(run, preset)
     write_settle_intervals(run, intervals)
     compile_icarus(run, "settle.vvp", "ebering_settle_harness",
-                   [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking), ("F_PRESET", f"{frequency / 1e9:.9f}"),
+                   [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking)]
+                   + power_up_parameters(step, table_widths(intervals, step)) + [("F_PRESET", f"{frequency / 1e9:.9f}"),
                     ("TRK_GAIN", f"{gain / 1e9:.6e}"), ("FINE_STEP", f"{step * 1e9:.6f}"),
                     ("CYCLES", restart_at(preset) + MAX_CYCLES + 1), ("HELD", HELD_CYCLES)], "loop_settle.sv")
     log = run_settle(run)
@@ -163,10 +164,11 @@ def transistor_run(env, run, acquisition, tracking, start, gain, step, intervals
     """Transistors from the preset codes and the start error, for `cycles` after the restart
     or until the lock flag is held."""
     corner = env["SIGNOFF_CORNER"]
-    preset = preset_registers(gain, step, PHASE_OFFSET, table_widths(intervals, step))
+    preset = preset_registers(gain, PHASE_OFFSET)
     write_preset(run, preset)
     compile_icarus(run, "loop.vvp", "ebering_loop_harness",
-                   [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking), ("HELD", HELD_CYCLES)], "loop_harness.sv")
+                   [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking)]
+                   + power_up_parameters(step, table_widths(intervals, step)) + [("HELD", HELD_CYCLES)], "loop_harness.sv")
     stop = (restart_at(preset) + cycles + 1) / FREF
     print(f"closed loop on transistors, at most {stop * 1e9:.0f} ns", flush=True)
     seconds, cost = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, transistor_numerics(corner)))

@@ -4,6 +4,8 @@
 module ebering_loop_harness #(
     parameter logic [5:0] PRESET_ACQ = 6'd32,
     parameter logic [7:0] PRESET_TRK = 8'd128,
+    parameter logic [15:0] PRESET_NORM = 16'd7340,
+    parameter logic [63:0] PRESET_WIDTHS = {8{8'd71}},
     parameter int         HELD       = 16
 ) (
     input  logic [31:0] din,
@@ -29,8 +31,10 @@ module ebering_loop_harness #(
   assign dout = {done, lock, acq_seg, acq_bin, trk};
 
   ebering_ctrl #(
-      .RESET_ACQ (PRESET_ACQ),
-      .RESET_TRK (PRESET_TRK)
+      .RESET_ACQ    (PRESET_ACQ),
+      .RESET_TRK    (PRESET_TRK),
+      .RESET_NORM   (PRESET_NORM),
+      .RESET_WIDTHS (PRESET_WIDTHS)
   ) u_ctrl (
       .clk_sys, .rst_n, .coarse, .fine, .count,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,

@@ -28,9 +28,9 @@ SMALL_CORRECTION = 8
 
 TAPS = 8
 
-# The decoder refreshes one interval start a cycle, so the restart must come eight
-# cycles after the last write of NORM or the table; GAIN and PHASE_OFFSET take two.
-DECODER_REFRESH = 6
+# The decoder refreshes one interval start a cycle from the release of reset, so the
+# restart must come eight cycles after it; GAIN and PHASE_OFFSET take two of them.
+DECODER_REFRESH = 4
 # whole DCO periods over which E's intervals are averaged, at least
 INTERVAL_PERIODS = 4
 
@@ -51,18 +51,32 @@ def gain_register(gain):
     return value
 
 
-def preset_registers(gain, step, offset, widths):
+def norm_register(step):
+    value = int(round(step * 8 * FCW * FREF * 65536))
+    if not 0 < value < 0x10000:
+        raise BenchError(f"NORM {value} does not fit 16 bits")
+    return value
+
+
+def power_up_parameters(step, widths):
+    """NORM and the interval table as the logic's power-up values, entry 0 lowest."""
+    if len(widths) != TAPS or not all(0 < width < 256 for width in widths):
+        raise BenchError(f"interval table {widths} is not eight widths of 1 to 255")
+    packed = sum(width << (8 * index) for index, width in enumerate(widths))
+    return [("PRESET_NORM", norm_register(step)), ("PRESET_WIDTHS", f"64'h{packed:016x}")]
+
+
+def preset_registers(gain, offset):
     """Register writes that start the loop, with None for a wait of some cycles."""
-    norm_register = int(round(step * 8 * FCW * FREF * 65536))
     offset_register = int(round(offset * 65536)) & 0xFFFF
-    table = [(15, (index << 13) | width, f"TDC_TABLE interval {index}") for index, width in enumerate(widths)]
-    # FCW_INT resets to 10, FCW_FRAC to 0 and CODES to the power-up codes, so they are not written
-    return ([(12, norm_register, "NORM")] + table + [
+    # FCW_INT resets to 10, FCW_FRAC to 0, and CODES, NORM and TDC_TABLE to the power-up
+    # values, so they are not written; the register path of the table is tested in the RTL
+    return [
         (10, gain_register(gain), "GAIN"),
         (14, offset_register, "PHASE_OFFSET"),
         (None, DECODER_REFRESH, "the decoder's interval starts"),
         (0, 0x9, "CTRL enable and restart"),
-    ])
+    ]
 
 
 # Oscillator points

@@ -3,8 +3,11 @@
 // EBERING loop logic
 
 module ebering_ctrl #(
-    parameter logic [5:0] RESET_ACQ = 6'd32,
-    parameter logic [7:0] RESET_TRK = 8'd128
+    parameter logic [5:0]  RESET_ACQ    = 6'd32,
+    parameter logic [7:0]  RESET_TRK    = 8'd128,
+    // Equal intervals of 8.875 fine steps, Q5.3, to match the reset NORM
+    parameter logic [15:0] RESET_NORM   = 16'd7340,
+    parameter logic [63:0] RESET_WIDTHS = {8{8'd71}}
 ) (
     input  logic        clk_sys,
     input  logic        rst_n,
@@ -100,8 +103,10 @@ module ebering_ctrl #(
 
     // Hold the registers
     ebering_registers #(
-        .RESET_ACQ (RESET_ACQ),
-        .RESET_TRK (RESET_TRK)
+        .RESET_ACQ    (RESET_ACQ),
+        .RESET_TRK    (RESET_TRK),
+        .RESET_NORM   (RESET_NORM),
+        .RESET_WIDTHS (RESET_WIDTHS)
     ) registers (
         .clk             (clk_sys),
         .rst_n           (reset_n),

@@ -3,8 +3,10 @@
 // Register block
 
 module ebering_registers #(
-    parameter logic [5:0] RESET_ACQ = 6'd32,
-    parameter logic [7:0] RESET_TRK = 8'd128
+    parameter logic [5:0]  RESET_ACQ    = 6'd32,
+    parameter logic [7:0]  RESET_TRK    = 8'd128,
+    parameter logic [15:0] RESET_NORM   = 16'd7340,
+    parameter logic [63:0] RESET_WIDTHS = {8{8'd71}}
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -57,9 +59,6 @@ module ebering_registers #(
     localparam logic [3:0] PHASE_OFFSET = 4'd14;
     localparam logic [3:0] TDC_TABLE    = 4'd15;
 
-    // Equal intervals of 8.875 fine steps, Q5.3, to match the reset NORM
-    localparam logic [7:0] RESET_WIDTH  = 8'd71;
-
     logic [15:0] bias_wait;
     logic        fcw_refused;
     logic        rail_seen;
@@ -99,9 +98,9 @@ module ebering_registers #(
             code_trk     <= RESET_TRK;
             trk_offset   <= 16'd0;
             gain         <= 16'd20000;
-            norm         <= 16'd7340;
+            norm         <= RESET_NORM;
             phase_offset <= 16'd0;
-            widths       <= {8{RESET_WIDTH}};
+            widths       <= RESET_WIDTHS;
             table_index  <= 3'd0;
         end else begin
             restart <= 1'b0;

@@ -468,7 +468,7 @@ def test_settling_run_far_off_does_not_lock(tmp_path):
     decision = loop.settling_run(str(tmp_path), 18, 103, 512.0e6, 83.6e3, 23.0e-12, EQUAL)
     assert decision["locked"] == 0
     log = loop_judge.read_logic_log(str(tmp_path / "settle_logic.csv"))
-    preset = loop_preset.preset_registers(83.6e3, 23.0e-12, 0.25, loop_preset.table_widths(EQUAL, 23.0e-12))
+    preset = loop_preset.preset_registers(83.6e3, 0.25)
     assert log["time_ns"].size == loop.restart_at(preset) + loop_judge.MAX_CYCLES + 1
 
 
@@ -602,15 +602,31 @@ def test_garbled_run_kind_fails(monkeypatch, value):
         loop.run_kind()
 
 
-def test_preset_writes_the_table_and_waits_for_the_decoder():
-    preset = loop_preset.preset_registers(115e3, 29.1e-12, 0.25, [71, 72, 73, 74, 75, 76, 77, 78])
+def test_preset_writes_gain_and_offset_and_waits_for_the_decoder():
+    preset = loop_preset.preset_registers(115e3, 0.25)
     addresses = [address for address, _, _ in preset]
-    assert addresses == [12] + [15] * 8 + [10, 14, None, 0]
-    assert [value for address, value, _ in preset if address == 15] == [(index << 13) | (71 + index) for index in range(8)]
-    assert preset[-2][1] + 2 >= 8
-    assert dict((address, value) for address, value, _ in preset if address in (10, 12, 14)) == {
-        10: 13913, 12: 7628, 14: 16384}
-    assert loop.restart_at(preset) == 4 + 12 + loop_preset.DECODER_REFRESH
+    assert addresses == [10, 14, None, 0]
+    assert preset[-2][1] + 2 >= 6
+    assert dict((address, value) for address, value, _ in preset if address in (10, 14)) == {10: 13913, 14: 16384}
+    assert loop.restart_at(preset) == 4 + 3 + loop_preset.DECODER_REFRESH
+
+
+def test_power_up_parameters_pack_the_table_entry_zero_lowest():
+    parameters = dict(loop_preset.power_up_parameters(29.1e-12, [71, 72, 73, 74, 75, 76, 77, 78]))
+    assert parameters["PRESET_NORM"] == 7628
+    assert parameters["PRESET_WIDTHS"] == "64'h4e4d4c4b4a494847"
+
+
+def test_power_up_parameters_order_matters():
+    forward = dict(loop_preset.power_up_parameters(25e-12, [60, 90, 71, 71, 71, 71, 71, 71]))
+    swapped = dict(loop_preset.power_up_parameters(25e-12, [90, 60, 71, 71, 71, 71, 71, 71]))
+    assert forward["PRESET_WIDTHS"] != swapped["PRESET_WIDTHS"]
+
+
+@pytest.mark.parametrize("widths", [[71] * 7, [71] * 7 + [0], [71] * 7 + [256]])
+def test_power_up_parameters_refuse_a_bad_table(widths):
+    with pytest.raises(BenchError):
+        loop_preset.power_up_parameters(25e-12, widths)
 
 
 def test_preset_file_waits_with_the_port_idle(tmp_path):

@@ -213,7 +213,11 @@ or the count comes with the sequencer.
 The power-up codes are parameters of `ebering_ctrl` (`RESET_ACQ`, 32 by default, and
 `RESET_TRK`, 128 by default). They are the codes in reset and the reset value of
 CODES, so the DCO starts in the band that you choose and makes no jump when CODES is
-written with the same value.
+written with the same value. NORM and the interval table have power-up parameters too
+(`RESET_NORM`, 7340 by default, and `RESET_WIDTHS`, eight entries of 71 with entry 0 in
+the lowest byte), so a part whose TDC was measured can start decoding without register
+writes. The decoder refreshes its interval starts one a cycle, so they hold the
+power-up table eight cycles after reset is released.
 
 To start the loop from preset codes, write CODES (unless the power-up codes are the
 preset), GAIN, NORM, the eight TDC_TABLE entries (unless the intervals are taken as
@@ -236,9 +240,11 @@ The calibration point runs the whole analog top at the preset codes for 40 ns. I
 gives the frequency in place, the vernier step and the widths of E's eight intervals,
 averaged over the DCO periods of its second half. The bench refuses a tracking gain
 outside 35 to 250 kHz per LSB with its figure, as gain calibration will. Every run
-writes the same registers before its restart: NORM from the step, the eight TDC_TABLE
-widths, GAIN and PHASE_OFFSET. It then waits six cycles, so that the decoder has
-refreshed every interval start, and writes CTRL with enable and restart.
+builds the logic with NORM from the step and E's eight widths as its power-up values
+(`RESET_NORM`, `RESET_WIDTHS`), writes GAIN and PHASE_OFFSET, waits until the decoder
+has refreshed every interval start from the power-up table, and writes CTRL with
+enable and restart. Writing the table through TDC_TABLE instead would cost nine more
+transistor cycles; the register path of the table is exercised by the RTL tests.
 
 A lock is judged from the lock flag and the waveforms together:
 
