@@ -198,7 +198,7 @@ def oscillator_deck(env, acquisition, tracking, stop, start=None):
         lines.append(f"xdrive{index} {node} code{index}_in vddd 0 {CODE_DRIVER}")
         nodes.append(node)
     lines += [
-        "xbias vddd vbias_acq vbias_trk vdda 0 bias",
+        "xbias vddd 0 vbias_acq vbias_trk vdda 0 bias",
         "xdco " + " ".join(nodes) + " vbias_acq vbias_trk s0 s1 s2 s3 sb0 sb1 sb2 sb3 vdda 0 dco",
     ]
     for stage in range(4):
@@ -336,7 +336,7 @@ def top_nodes():
 
 def analog_instance(code_nodes):
     codes, coarse, fine, count = top_nodes()
-    return ("xana ref_in vddd rst_n " + " ".join(code_nodes) + " clk_sys clk_out "
+    return ("xana ref_in vddd 0 rst_n " + " ".join(code_nodes) + " clk_sys clk_out "
             + " ".join(coarse + fine + count) + " vdda vddd 0 ebering_analog")
 
 

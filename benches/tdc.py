@@ -139,7 +139,7 @@ def sweep_deck(env, acquisition, tracking, start, reference_period, edges):
 
     # oscillator, tap buffers and the loads that the counter and clock output put on taps[0]
     lines += [
-        "xbias vdda vbias_acq vbias_trk vdda 0 bias",
+        "xbias vdda 0 vbias_acq vbias_trk vdda 0 bias",
         "xdco " + " ".join(nodes) + " vbias_acq vbias_trk s0 s1 s2 s3 sb0 sb1 sb2 sb3 vdda 0 dco",
     ]
     for stage in range(4):

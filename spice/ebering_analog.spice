@@ -1,6 +1,6 @@
 * EBERING analog top
 
-.subckt ebering_analog ref_in en rst_n
+.subckt ebering_analog ref_in en bypass rst_n
 + acq_seg[6] acq_seg[5] acq_seg[4] acq_seg[3] acq_seg[2] acq_seg[1] acq_seg[0]
 + acq_bin[2] acq_bin[1] acq_bin[0]
 + trk[7] trk[6] trk[5] trk[4] trk[3] trk[2] trk[1] trk[0]
@@ -15,7 +15,7 @@
 xref ref_in fref clk_sys vddd vss ref_buffer
 
 * bias and oscillator
-xbias en vbias_acq vbias_trk vdda vss bias
+xbias en bypass vbias_acq vbias_trk vdda vss bias
 xdco acq_seg[6] acq_seg[5] acq_seg[4] acq_seg[3] acq_seg[2] acq_seg[1] acq_seg[0]
 + acq_bin[2] acq_bin[1] acq_bin[0]
 + trk[7] trk[6] trk[5] trk[4] trk[3] trk[2] trk[1] trk[0]
