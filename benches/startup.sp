@@ -1,18 +1,29 @@
 EBERING start-up bench
 
 * Parameters
-* Supply ramp from zero
+* Supply ramp from zero, and the release of the bias's filter bypass at the end of
+* BIAS_WAIT, 64 reference cycles after the supply passes 90 %. The bench runs 90 ns past
+* the release. settled and released turn the sources into the two DC states that the
+* control block compares after the transient.
 .param tramp=100n
+.param trelease={0.9*tramp + 1280n}
+.param settled=0 released=0
+.csparam tstop={trelease + 90n}
 
 * Supplies
 * vdda and vddd ramp together from zero through 1 ohm each. The bias enable is tied to
 * vddd as in the analog top, so it rises with the supply.
-vsupply supply 0 pwl(0 0 {tramp} {vdd})
+vsupply supply 0 pwl(0 {settled*vdd} {tramp} {vdd})
 rvdda supply vdda 1
 rvddd supply vddd 1
 
 * Bias
-xbias vddd vbias_acq vbias_trk vdda 0 bias
+xbias vddd bypass vbias_acq vbias_trk vdda 0 bias
+
+* Filter bypass through a kit buffer on vddd
+* Held high from the start, so it rises with the supply, and released with a 100 ps edge.
+vbypass bypass_in 0 pwl(0 {(1 - released)*vdd} {trelease} {(1 - released)*vdd} {trelease + 100p} 0)
+xbuf_bypass bypass bypass_in vddd 0 sg13g2_buf_1
 
 * Oscillator and one tap buffer a stage
 * Port order: acq_seg[6:0], acq_bin[2:0], trk[7:0]
@@ -51,9 +62,9 @@ xbuf_clear code_clear 0 vddd 0 sg13g2_buf_1
 * the tracking line), its drain on its own copy of the supply ramp, stands for bank units,
 * so its current follows what the line sets in the banks. Its gate load is small beside
 * the lines' filter capacitors.
-vprobe_acq probe_acq 0 pwl(0 0 {tramp} {vdd})
+vprobe_acq probe_acq 0 pwl(0 {settled*vdd} {tramp} {vdd})
 xprobe_acq probe_acq vbias_acq 0 0 sg13_lv_nmos w=1u l=4u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-vprobe_trk probe_trk 0 pwl(0 0 {tramp} {vdd})
+vprobe_trk probe_trk 0 pwl(0 {settled*vdd} {tramp} {vdd})
 xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Analysis
@@ -61,15 +72,32 @@ xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p 
 * dead circuit, and the transient starts from it.
 * reltol stays at its default: with the loop bench's 2e-3 the ring's frequency wandered by
 * 0.2 % over hundreds of nanoseconds at ff, 27 C, with every bias node still, which the
-* 0.1 % band cannot tell from settling. The stop is fixed at 600 ns, and the last 100 ns
-* give the final values.
+* 0.1 % band cannot tell from settling. The stop is fixed, and the last 60 ns give the
+* final values. The frequency is read on the ring's own outputs, since edges interpolated
+* on the sharp tap edges scattered the 20 ns windows by up to 0.15 % over a run of
+* 1.46 us with every bias node still.
 .option klu
-.save v(vdda) v(tap0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail)
+.save v(vdda) v(s0) v(sb0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail) v(bypass)
 .control
 set num_threads=1
 rusage totiter
-tran 10p 600n 0 40p
+set tstop = "$&tstop"
+tran 10p $tstop 0 40p
 rusage everything
-wrdata startup_wave.txt v(vdda) v(tap0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail)
+let ring = v(s0) - v(sb0)
+wrdata startup_wave.txt v(vdda) ring i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail) v(bypass)
+
+* Compare the bias held by its copy with the bias released
+* Two operating points with the supply up: the bypass high, as at the end of BIAS_WAIT,
+* and low, with the filter settled as it will be tens of microseconds after the release. The
+* filter's time constant is far too long for the transient to show that drift.
+alterparam settled = 1
+reset
+op
+wrdata startup_held.txt i(vprobe_acq) i(vprobe_trk)
+alterparam released = 1
+reset
+op
+wrdata startup_released.txt i(vprobe_acq) i(vprobe_trk)
 .endc
 .end

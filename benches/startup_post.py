@@ -11,8 +11,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 WAVE_FILE = "startup_wave.txt"
+HELD_FILE = "startup_held.txt"
+RELEASED_FILE = "startup_released.txt"
 LOG_FILE = "run.log"
-COLUMNS = ("vdda", "tap0", "i_probe_acq", "i_probe_trk", "vbias_acq", "vbias_trk", "tail")
+COLUMNS = ("vdda", "ring", "i_probe_acq", "i_probe_trk", "vbias_acq", "vbias_trk", "tail", "bypass")
+PROBES = ("acq", "trk")
 
 BIAS_WAIT_NS = 64 * 20.0
 SUPPLY_SHARE = 0.9
@@ -22,9 +25,11 @@ BAND = 1e-3
 # the logic sees the DCO frequency over one reference period, so the settling check does too
 WINDOW_NS = 20.0
 # the final frequency and currents are averages over the end of the run, which must lie
-# wholly after the settling instant
-FINAL_NS = 100.0
-MIN_FINAL_EDGES = 20
+# wholly after the settling instant and the bypass's release
+FINAL_NS = 60.0
+MIN_FINAL_EDGES = 12
+# the frequency before the release is read over this span
+HELD_NS = 100.0
 
 
 def final_mean(time, value, final_ns=FINAL_NS):
@@ -64,9 +69,9 @@ def window_frequencies(edges, window_ns=WINDOW_NS):
     return np.array(ends), np.array(values)
 
 
-def settling(time, tap, vdd, band=BAND, final_ns=FINAL_NS):
+def settling(time, ring, band=BAND, final_ns=FINAL_NS):
     """Final frequency and the instant after which every window stays within the band."""
-    edges = measure.crossings(time, tap, vdd / 2, rising=True)
+    edges = measure.crossings(time, ring, 0.0, rising=True)
     final_start = time[-1] - final_ns * 1e-9
     final_edges = edges[edges >= final_start]
     if final_edges.size < MIN_FINAL_EDGES:
@@ -101,6 +106,51 @@ def bias_instant(time, current):
     return first_reaching(time, average, BIAS_SHARE * final)
 
 
+def release_instant(time, bypass, vdd):
+    """First falling crossing of the bypass through half the supply."""
+    falls = measure.crossings(time, bypass, vdd / 2, rising=False)
+    if falls.size == 0:
+        raise measure.MeasureError("the bypass is never released")
+    return float(falls[0])
+
+
+def release_step(time, ring, release, held_ns=HELD_NS, final_ns=FINAL_NS):
+    """Frequency step from the span before the release to the end of the run, as a fraction."""
+    edges = measure.crossings(time, ring, 0.0, rising=True)
+    final_start = time[-1] - final_ns * 1e-9
+    if final_start <= release:
+        raise measure.MeasureError(f"the run ends {(time[-1] - release) * 1e9:.0f} ns after the release, "
+                                   f"less than the {final_ns:g} ns that give the final frequency")
+    held = edges[(edges >= release - held_ns * 1e-9) & (edges <= release)]
+    if held.size < MIN_FINAL_EDGES:
+        raise measure.MeasureError(f"{held.size} rising edges in the {held_ns:g} ns before the release")
+    return measure.frequency(edges[edges >= final_start]) / measure.frequency(held) - 1
+
+
+def read_operating_point(path):
+    """Probe currents of one operating point written by wrdata, one row of pairs."""
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2 * len(PROBES):
+        raise measure.MeasureError(f"{path}: expected one row of {len(PROBES)} pairs")
+    try:
+        values = [float(field) for field in rows[0][1::2]]
+    except ValueError:
+        raise measure.MeasureError(f"{path}: not a number row: {' '.join(rows[0])[:60]}") from None
+    if not all(np.isfinite(values)) or not all(value < 0 for value in values):
+        raise measure.MeasureError(f"{path}: a probe carries no current")
+    return dict(zip(PROBES, values))
+
+
+def release_drift(held, released):
+    """Largest relative change of a probe current from the held bias to the released one."""
+    changes = {probe: released[probe] / held[probe] - 1 for probe in PROBES}
+    worst = max(changes, key=lambda probe: abs(changes[probe]))
+    return changes[worst], worst
+
+
 def simulation_seconds(text):
     """CPU seconds that ngspice counted for parsing and the analysis."""
     seconds = 0.0
@@ -113,13 +163,15 @@ def simulation_seconds(text):
     return seconds
 
 
-def figures(time, waves):
+def figures(time, waves, held=None, released=None):
     if waves.shape[1] != len(COLUMNS):
         raise measure.MeasureError(f"{waves.shape[1]} signals, expected {len(COLUMNS)}")
     signal = dict(zip(COLUMNS, waves.T))
     supply_at = supply_instant(time, signal["vdda"])
     vdd = final_mean(time, signal["vdda"])
-    final, settled_at = settling(time, signal["tap0"], vdd)
+    final, settled_at = settling(time, signal["ring"])
+    release = release_instant(time, signal["bypass"], vdd)
+    step = release_step(time, signal["ring"], release)
     settle_ns = (settled_at - supply_at) * 1e9
     if settle_ns <= 0:
         raise measure.MeasureError("the ring settled before the supply reached 90 %")
@@ -127,21 +179,39 @@ def figures(time, waves):
     # the probes' sources deliver the current, so it is negative in ngspice's sign
     bias_acq_ns = (bias_instant(time, -signal["i_probe_acq"]) - supply_at) * 1e9
     bias_trk_ns = (bias_instant(time, -signal["i_probe_trk"]) - supply_at) * 1e9
-    return {
+    results = {
         "settle_ns": settle_ns,
         "bias_ns": max(bias_acq_ns, bias_trk_ns),
         "bias_acq_ns": bias_acq_ns,
         "bias_trk_ns": bias_trk_ns,
         "f_final_mhz": final / 1e6,
-        "bias_wait_margin": BIAS_WAIT_NS / settle_ns,
         "supply_90_ns": supply_at * 1e9,
+        "release_ns": (release - supply_at) * 1e9,
+        "release_step_pct": 100 * step,
     }
+
+    # The filter's drift after the release is far slower than the run, so it is taken
+    # from the two operating points. A bias current's change bounds the ring's, whose
+    # frequency rises more slowly than its tail current.
+    margin = BIAS_WAIT_NS / settle_ns
+    if held is not None or released is not None:
+        if held is None or released is None:
+            raise measure.MeasureError("one of the two operating points is missing")
+        drift, probe = release_drift(held, released)
+        results["release_drift_pct"] = 100 * drift
+        print(f"drift after the release: {100 * drift:+.3f} % on the {probe} probe", file=sys.stderr)
+        if drift != 0:
+            margin = min(margin, BAND / abs(drift))
+    results["bias_wait_margin"] = margin
+    return results
 
 
 def main(folder):
-    print(f"reading {WAVE_FILE} and {LOG_FILE} in {folder}", file=sys.stderr)
+    print(f"reading {WAVE_FILE}, {HELD_FILE}, {RELEASED_FILE} and {LOG_FILE} in {folder}", file=sys.stderr)
     time, waves = measure.read_wrdata(os.path.join(folder, WAVE_FILE), columns=len(COLUMNS))
-    results = figures(time, waves)
+    held = read_operating_point(os.path.join(folder, HELD_FILE))
+    released = read_operating_point(os.path.join(folder, RELEASED_FILE))
+    results = figures(time, waves, held, released)
     log = os.path.join(folder, LOG_FILE)
     if not os.path.isfile(log):
         raise measure.MeasureError(f"{log}: no such file")
