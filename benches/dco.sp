@@ -13,8 +13,10 @@ vsupply supply 0 {vdd}
 rvdda supply vdda 1
 rvddd supply vddd 1
 
-* Bias, enabled throughout
-xbias vddd vbias_acq vbias_trk vdda 0 bias
+* Bias, enabled and released throughout, as in lock
+* Every run starts from an operating point, so the filter on the bias's gate line starts
+* settled with it.
+xbias vddd 0 vbias_acq vbias_trk vdda 0 bias
 
 * Oscillator and one tap buffer a stage
 xdco acq_seg6 acq_seg5 acq_seg4 acq_seg3 acq_seg2 acq_seg1 acq_seg0 acq_bin2 acq_bin1 acq_bin0
@@ -387,5 +389,30 @@ while $again = 1
 end
 let ring = v(s0) - v(sb0)
 wrdata dco_track_a15.txt ring v(xdco.tail) v(trk0)
+
+* Noise of the bias, its mirrors and the tail at the 500 MHz preset
+* A unit AC current into the ring's tail refers every source to a noise current there.
+* The sum covers the bias and the bank's current sources (xdco.xms*), not the ring's own
+* devices, which at the DC balance of the ring say nothing about its noise in oscillation.
+* Weak: the ring sits at that DC balance, not at a point of its cycle. The default
+* solver serves, because KLU breaks .noise.
+set noise_acq = "$&noise_acq"
+set noise_trk = "$&noise_trk"
+alterparam acq_from = $noise_acq
+alterparam acq_to = $noise_acq
+alterparam trk_from = $noise_trk
+alterparam trk_to = $noise_trk
+reset
+save all
+noise v(xdco.tail) inoise_tail lin 3 0.99meg 1.01meg 1
+setplot noise2
+print all > dco_noise.txt
 .endc
+
+* Noise preset and its test current
+* Acquisition 14 and tracking 71 give about 500 MHz at typical with today's tracking bank.
+.param noise_acq=14 noise_trk=71
+.csparam noise_acq={noise_acq}
+.csparam noise_trk={noise_trk}
+inoise_tail 0 xdco.tail dc 0 ac 1
 .end

@@ -26,6 +26,57 @@ TUNING_FILE = "tuning.csv"
 WINDOW_TABLE = "dco_windows.csv"
 
 
+NOISE_FILE = "dco_noise.txt"
+# the deck's noise band around 1 MHz and the devices counted: the bias and the bank's
+# current sources
+NOISE_BAND_HZ = 0.02e6
+NOISE_DEVICES = ("xbias.", "xdco.xms")
+
+
+def tail_noise(text, band=NOISE_BAND_HZ, devices=NOISE_DEVICES):
+    """Noise current at the tail, in A per root Hz, with its largest device and that
+    device's share, from the output noise of each generator over the band.
+
+    The output noise is the tail's voltage, and the whole output over the whole input
+    noise gives the tail's impedance, which turns each generator into a current there.
+    ngspice's input-referred figure of a single generator is not consistent with its
+    output figure, so it is not used. A device's own total also heads the list of its
+    generators, and for some models it is not their sum, so only names that no other name
+    extends count. A model may list two generators under one name, so those add.
+    """
+    totals = {}
+    for line in text.splitlines():
+        if not line.startswith(("onoise_total", "inoise_total")):
+            continue
+        name, equals, value = line.rpartition(" = ")
+        if not equals:
+            raise measure.MeasureError(f"unreadable noise line '{line.strip()}'")
+        try:
+            level = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"not a number in '{line.strip()}'") from None
+        totals[name] = totals.get(name, 0.0) + level ** 2
+    for name in ("onoise_total", "inoise_total"):
+        if not totals.get(name, 0.0) > 0:
+            raise measure.MeasureError(f"the noise summary has no {name}")
+    impedance_squared = totals["onoise_total"] / totals["inoise_total"]
+
+    generators = {name[len("onoise_total_"):]: total for name, total in totals.items()
+                  if name.startswith("onoise_total_")}
+    heads = {name[:index] for name in generators for index, letter in enumerate(name) if letter == "_"}
+    power = {}
+    for name, total in generators.items():
+        device = name.split(".", 1)[-1]
+        if name in heads or not device.startswith(devices):
+            continue
+        key = device.rsplit(".", 1)[0]
+        power[key] = power.get(key, 0.0) + total / impedance_squared / band
+    if not power:
+        raise measure.MeasureError(f"no noise generator of {', '.join(devices)} in the summary")
+    largest = max(power, key=power.get)
+    return float(np.sqrt(sum(power.values()))), largest, float(np.sqrt(power[largest]))
+
+
 def window_file(acq, track):
     return f"dco_a{acq}_t{track}.txt"
 
@@ -297,6 +348,15 @@ def main(folder, sweep=False):
     measure.print_figure("glitch_acq_code", code)
     measure.print_figure("tail_v", results[TOP][1])
     measure.print_figure("settle_ns", 1e9 * max(settle_up, settle_down))
+
+    path = os.path.join(folder, NOISE_FILE)
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        noise, largest, largest_noise = tail_noise(handle.read())
+    print(f"tail noise at 1 MHz: {noise * 1e12:.2f} pA per root Hz, largest from {largest} "
+          f"({largest_noise * 1e12:.2f})", file=sys.stderr)
+    measure.print_figure("tail_noise_pa", noise * 1e12)
 
 
 if __name__ == "__main__":

@@ -108,6 +108,34 @@ def tuning(code, track, extra=None, span_steps=2.0):
     return (low + (span_steps * 10.0 if track else 0.0)) * 1e6
 
 
+TAIL_OHMS = 200.0
+
+
+def noise_summary(currents, tail_ohms=TAIL_OHMS, band=dco_post.NOISE_BAND_HZ, extra=()):
+    """ngspice's integrated noise summary for generators of known noise current at the
+    tail, in A per root Hz, each device's own total first and set to a value that is not
+    the sum of its generators."""
+    lines, total = [], 0.0
+    for name, current in currents:
+        device = name.split("_")[0]
+        lines.append(f"onoise_total_{device} = 1.0000000000e-03")
+        lines.append(f"onoise_total_{name} = {current * tail_ohms * np.sqrt(band):.10e}")
+        total += current ** 2
+    lines.append(f"onoise_total = {np.sqrt(total * band) * tail_ohms:.10e}")
+    lines.append(f"inoise_total = {np.sqrt(total * band):.10e}")
+    return "\n".join(sorted(lines + list(extra))) + "\n"
+
+
+KNOWN_NOISE = [
+    ("n.xbias.xmpa.nsg13_lv_pmos_flicker", 0.0),
+    ("n.xbias.xmpa.nsg13_lv_pmos_flicker", 6e-12),
+    ("n.xbias.xmpa.nsg13_lv_pmos_idid", 8e-12),
+    ("r.xbias.xr1.nr1_body thermal noise", 2e-12),
+    ("n.xdco.xms0.nsg13_lv_nmos_idid", 4e-12),
+    ("n.xdco.xmna0.nsg13_lv_nmos_idid", 50e-12),
+]
+
+
 def write_run(folder, steps, spans=None, extra=None, carry=None, kicks=(0.03, -0.05),
               settles=(2e-9, 2e-9), track_kick=0.07, top_tail=0.31):
     """A whole run: the windows that the steps need, both steps across a carry and the
@@ -123,6 +151,8 @@ def write_run(folder, steps, spans=None, extra=None, carry=None, kicks=(0.03, -0
     track_low = tuning(dco_post.TRACK_ACQ, 0, extra)
     track_high = tuning(dco_post.TRACK_ACQ, 255, extra, spans.get(dco_post.TRACK_ACQ, 2.0))
     write_track(folder, 0.5 * (track_low + track_high), (track_high - track_low) / 255, track_kick)
+    with open(os.path.join(folder, dco_post.NOISE_FILE), "w") as handle:
+        handle.write(noise_summary(KNOWN_NOISE))
 
 
 def run_post(folder, seed="", cwd=None, extra=()):
@@ -315,7 +345,7 @@ def test_temperature_run_gives_every_figure(tmp_path):
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
     assert list(values) == ["f_min_mhz", "f_max_mhz", "track_over_acq", "track_worst_code", "glitch_track_mui",
-                            "glitch_acq_mui", "glitch_acq_code", "tail_v", "settle_ns"]
+                            "glitch_acq_mui", "glitch_acq_code", "tail_v", "settle_ns", "tail_noise_pa"]
     assert values["f_min_mhz"] == pytest.approx(300.0, rel=1e-4)
     assert values["f_max_mhz"] == pytest.approx(300.0 + 630.0 + 20.0, rel=1e-4)
     assert values["track_over_acq"] == pytest.approx(2.0, rel=2e-3)
@@ -491,3 +521,68 @@ def test_sweep_writes_the_tuning_curves(tmp_path):
     assert len(rows) == dco_post.CODES
     assert float(rows[10]["f_trk0_mhz"]) == pytest.approx(400.0, rel=1e-4)
     assert float(rows[10]["f_trk255_mhz"]) == pytest.approx(420.0, rel=1e-4)
+
+
+def test_tail_noise_known_answer():
+    # 6 and 8 pA make 10 from the mirror, with 2 from the core's resistor and 4 from a
+    # bank source: 11.0 pA; the ring's 50 pA and every device's own total are left out
+    noise, largest, share = dco_post.tail_noise(noise_summary(KNOWN_NOISE))
+    assert noise == pytest.approx(np.sqrt(120) * 1e-12, rel=1e-6)
+    assert largest == "xbias.xmpa"
+    assert share == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_tail_noise_follows_the_tail_impedance():
+    # the same generators seen through twice the impedance are the same currents
+    noise, _, _ = dco_post.tail_noise(noise_summary(KNOWN_NOISE, tail_ohms=2 * TAIL_OHMS))
+    assert noise == pytest.approx(np.sqrt(120) * 1e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tail_noise_adds_generators_of_one_name_in_either_order(order):
+    text = noise_summary(KNOWN_NOISE)
+    lines = text.splitlines()
+    flicker = [line for line in lines if line.startswith("onoise_total_n.xbias.xmpa.nsg13_lv_pmos_flicker")]
+    rest = [line for line in lines if line not in flicker]
+    _, _, share = dco_post.tail_noise("\n".join(rest + flicker[::order]) + "\n")
+    assert share == pytest.approx(10e-12, rel=1e-6)
+
+
+def test_tail_noise_picks_the_largest_device_in_either_order():
+    swapped = [(name, 20e-12 if "xms0" in name else current) for name, current in KNOWN_NOISE]
+    assert dco_post.tail_noise(noise_summary(swapped))[1] == "xdco.xms0"
+    assert dco_post.tail_noise(noise_summary(KNOWN_NOISE))[1] == "xbias.xmpa"
+
+
+def test_tail_noise_without_totals_fails():
+    text = "\n".join(line for line in noise_summary(KNOWN_NOISE).splitlines() if not line.startswith("inoise_total"))
+    with pytest.raises(measure.MeasureError, match="no inoise_total"):
+        dco_post.tail_noise(text)
+
+
+def test_tail_noise_garbled_value_fails():
+    text = noise_summary(KNOWN_NOISE).replace("onoise_total_n.xdco.xms0.nsg13_lv_nmos_idid = ",
+                                               "onoise_total_n.xdco.xms0.nsg13_lv_nmos_idid = nan?")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        dco_post.tail_noise(text)
+
+
+def test_tail_noise_without_bias_devices_fails():
+    ring_only = [item for item in KNOWN_NOISE if "xmna0" in item[0]]
+    with pytest.raises(measure.MeasureError, match="no noise generator"):
+        dco_post.tail_noise(noise_summary(ring_only))
+
+
+def test_run_prints_tail_noise(tmp_path):
+    write_run(str(tmp_path), dco_post.TEMPERATURE_STEPS)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["tail_noise_pa"] == pytest.approx(np.sqrt(120), rel=1e-4)
+
+
+def test_run_without_noise_summary_fails(tmp_path):
+    write_run(str(tmp_path), dco_post.TEMPERATURE_STEPS)
+    os.remove(os.path.join(str(tmp_path), dco_post.NOISE_FILE))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
