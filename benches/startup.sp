@@ -73,10 +73,12 @@ xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p 
 * reltol stays at its default: with the loop bench's 2e-3 the ring's frequency wandered by
 * 0.2 % over hundreds of nanoseconds at ff, 27 C, with every bias node still, which the
 * 0.1 % band cannot tell from settling. The stop is fixed, and the last 60 ns give the
-* final values. The frequency is read on the ring's own outputs, since edges interpolated
-* on the sharp tap edges scattered the 20 ns windows by up to 0.15 % over a run of
-* 1.46 us with every bias node still.
-.option klu
+* final values. The frequency is read on the ring's own outputs.
+* trtol 30 keeps every step at the 40 ps limit. With the default, a fifth of the steps
+* were cut near edges, and the changing step pattern moved the 20 ns windows by up to
+* 0.15 % over a run of 1.46 us with every bias node still; with equal steps they stay
+* within 0.003 %.
+.option klu trtol=30
 .save v(vdda) v(s0) v(sb0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail) v(bypass)
 .control
 set num_threads=1
