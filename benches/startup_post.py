@@ -24,12 +24,12 @@ BAND = 1e-3
 
 # the logic sees the DCO frequency over one reference period, so the settling check does too
 WINDOW_NS = 20.0
-# the final frequency and currents are averages over the end of the run, which must lie
-# wholly after the settling instant and the bypass's release
+# The ring must settle within the 0.1 % band of the frequency that it holds over the last
+# 100 ns before the release, and that span must lie wholly after the settling instant.
+# The final frequency is read over the last 60 ns, after the kick of the release.
+HELD_NS = 100.0
 FINAL_NS = 60.0
 MIN_FINAL_EDGES = 12
-# the frequency before the release is read over this span
-HELD_NS = 100.0
 
 
 def final_mean(time, value, final_ns=FINAL_NS):
@@ -69,23 +69,25 @@ def window_frequencies(edges, window_ns=WINDOW_NS):
     return np.array(ends), np.array(values)
 
 
-def settling(time, ring, band=BAND, final_ns=FINAL_NS):
-    """Final frequency and the instant after which every window stays within the band."""
+def settling(time, ring, release, band=BAND, held_ns=HELD_NS):
+    """Frequency held before the release, and the instant after which every window that
+    ends before the release stays within the band of it."""
     edges = measure.crossings(time, ring, 0.0, rising=True)
-    final_start = time[-1] - final_ns * 1e-9
-    final_edges = edges[edges >= final_start]
-    if final_edges.size < MIN_FINAL_EDGES:
-        raise measure.MeasureError(f"{final_edges.size} rising edges in the last {final_ns:g} ns: the ring does not run")
-    final = measure.frequency(final_edges)
-    ends, values = window_frequencies(edges)
-    outside = np.flatnonzero(np.abs(values / final - 1) > band)
+    held_start = release - held_ns * 1e-9
+    held_edges = edges[(edges >= held_start) & (edges <= release)]
+    if held_edges.size < MIN_FINAL_EDGES:
+        raise measure.MeasureError(f"{held_edges.size} rising edges in the {held_ns:g} ns before the release: "
+                                   "the ring does not run")
+    held = measure.frequency(held_edges)
+    ends, values = window_frequencies(edges[edges <= release])
+    outside = np.flatnonzero(np.abs(values / held - 1) > band)
     if outside.size == 0:
         raise measure.MeasureError("the first window is already settled: the run does not show the start")
     settled_at = ends[outside[-1]]
-    if settled_at >= final_start:
-        raise measure.MeasureError(f"still {values[outside[-1]] / final - 1:+.2%} off at {settled_at * 1e9:.0f} ns: "
-                                   "the ring does not settle within the run")
-    return final, settled_at
+    if settled_at >= held_start:
+        raise measure.MeasureError(f"still {values[outside[-1]] / held - 1:+.2%} off at {settled_at * 1e9:.0f} ns: "
+                                   "the ring does not settle before the release")
+    return held, settled_at
 
 
 def moving_average(time, value, span_ns=WINDOW_NS):
@@ -114,17 +116,19 @@ def release_instant(time, bypass, vdd):
     return float(falls[0])
 
 
-def release_step(time, ring, release, held_ns=HELD_NS, final_ns=FINAL_NS):
-    """Frequency step from the span before the release to the end of the run, as a fraction."""
+def release_step(time, ring, release, held, final_ns=FINAL_NS):
+    """Final frequency, over the end of the run, and its step from the held one as a fraction."""
     edges = measure.crossings(time, ring, 0.0, rising=True)
     final_start = time[-1] - final_ns * 1e-9
     if final_start <= release:
         raise measure.MeasureError(f"the run ends {(time[-1] - release) * 1e9:.0f} ns after the release, "
                                    f"less than the {final_ns:g} ns that give the final frequency")
-    held = edges[(edges >= release - held_ns * 1e-9) & (edges <= release)]
-    if held.size < MIN_FINAL_EDGES:
-        raise measure.MeasureError(f"{held.size} rising edges in the {held_ns:g} ns before the release")
-    return measure.frequency(edges[edges >= final_start]) / measure.frequency(held) - 1
+    final_edges = edges[edges >= final_start]
+    if final_edges.size < MIN_FINAL_EDGES:
+        raise measure.MeasureError(f"{final_edges.size} rising edges in the last {final_ns:g} ns: "
+                                   "the ring stops after the release")
+    final = measure.frequency(final_edges)
+    return final, final / held - 1
 
 
 def read_operating_point(path):
@@ -163,15 +167,15 @@ def simulation_seconds(text):
     return seconds
 
 
-def figures(time, waves, held=None, released=None):
+def figures(time, waves, held_point=None, released_point=None):
     if waves.shape[1] != len(COLUMNS):
         raise measure.MeasureError(f"{waves.shape[1]} signals, expected {len(COLUMNS)}")
     signal = dict(zip(COLUMNS, waves.T))
     supply_at = supply_instant(time, signal["vdda"])
     vdd = final_mean(time, signal["vdda"])
-    final, settled_at = settling(time, signal["ring"])
     release = release_instant(time, signal["bypass"], vdd)
-    step = release_step(time, signal["ring"], release)
+    held, settled_at = settling(time, signal["ring"], release)
+    final, step = release_step(time, signal["ring"], release, held)
     settle_ns = (settled_at - supply_at) * 1e9
     if settle_ns <= 0:
         raise measure.MeasureError("the ring settled before the supply reached 90 %")
@@ -190,14 +194,17 @@ def figures(time, waves, held=None, released=None):
         "release_step_pct": 100 * step,
     }
 
-    # The filter's drift after the release is far slower than the run, so it is taken
-    # from the two operating points. A bias current's change bounds the ring's, whose
-    # frequency rises more slowly than its tail current.
+    # The margin is the least of BIAS_WAIT over the settling time and the band over the
+    # step and the drift at the release. The filter's drift is far slower than the run,
+    # so it is taken from the two operating points. A bias current's change bounds the
+    # ring's, whose frequency rises more slowly than its tail current.
     margin = BIAS_WAIT_NS / settle_ns
-    if held is not None or released is not None:
-        if held is None or released is None:
+    if step != 0:
+        margin = min(margin, BAND / abs(step))
+    if held_point is not None or released_point is not None:
+        if held_point is None or released_point is None:
             raise measure.MeasureError("one of the two operating points is missing")
-        drift, probe = release_drift(held, released)
+        drift, probe = release_drift(held_point, released_point)
         results["release_drift_pct"] = 100 * drift
         print(f"drift after the release: {100 * drift:+.3f} % on the {probe} probe", file=sys.stderr)
         if drift != 0:

@@ -180,12 +180,22 @@ def step_at_release(change, at=RELEASE):
 
 
 def test_release_step_known_answer():
-    # 0.05 % up at the release: printed with its sign, inside the band, so the margin stands
+    # 0.05 % up at the release: printed with its sign, half the band, so a margin of 2
+    # below the settling margin of about 5.6
     figures = startup_post.figures(*waves(step_at_release(5e-4)))
     assert figures["release_step_pct"] == pytest.approx(0.05, abs=0.005)
     assert figures["release_ns"] == pytest.approx(1280.0, abs=0.5)
     assert figures["settle_ns"] == pytest.approx(228.0, abs=2.5)
-    assert figures["bias_wait_margin"] == pytest.approx(1280.0 / figures["settle_ns"])
+    assert figures["bias_wait_margin"] == pytest.approx(2.0, rel=0.1)
+
+
+def test_kick_at_the_release_is_not_a_step():
+    # 2 % fast for 5 ns just after the release, then back: the final frequency holds
+    def kick(time):
+        return np.where(time < 300e-9, 1.01, np.where((time >= RELEASE) & (time < RELEASE + 5e-9), 1.02, 1.0)) * FINAL_HZ
+
+    figures = startup_post.figures(*waves(kick))
+    assert abs(figures["release_step_pct"]) < 0.005
 
 
 def test_release_step_down_keeps_its_sign():
@@ -194,12 +204,11 @@ def test_release_step_down_keeps_its_sign():
 
 
 def test_release_step_over_band_fails_the_margin():
-    # 0.3 % down at the release: every window before it is outside the band of the final
-    # frequency, so the ring counts as settled only after BIAS_WAIT
+    # 0.3 % down at the release: three times the band, so a margin of a third
     figures = startup_post.figures(*waves(step_at_release(-3e-3)))
     assert figures["release_step_pct"] == pytest.approx(-0.3, abs=0.01)
-    assert figures["settle_ns"] > 1280.0
-    assert figures["bias_wait_margin"] < 1
+    assert figures["settle_ns"] == pytest.approx(228.0, abs=2.5)
+    assert figures["bias_wait_margin"] == pytest.approx(1 / 3, rel=0.03)
 
 
 def test_drift_known_answer_and_margin():
