@@ -571,7 +571,7 @@ N 1420 2400 1440 2400 {lab=vdda}
 C {lab_pin.sym} 1440 2400 0 1 {name=l119 lab=vdda}
 N 1420 2430 1440 2430 {lab=pg_copy}
 C {lab_pin.sym} 1440 2430 0 1 {name=l120 lab=pg_copy}
-T {8 x MP2: pg_copy drives CF from about 180 uA; with 4 x it settled CF to 0.01 % only 1.2 us after the supply at typical} 1550 2380 0 0 0.25 0.25 {}
+T {8 x MP2: pg_copy drives CF from about 180 uA. With 4 x it brought CF within 0.01 % only 1.2 us after the supply at typical} 1550 2380 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 2400 0 0 {name=CWC
 model=cparasitic
 C=5f
@@ -652,7 +652,7 @@ N 1420 2800 1440 2800 {lab=vss}
 C {lab_pin.sym} 1440 2800 0 1 {name=l137 lab=vss}
 N 1420 2830 1440 2830 {lab=vss}
 C {lab_pin.sym} 1440 2830 0 1 {name=l138 lab=vss}
-T {pulls the copy's gate down once released; weak, so it draws almost nothing from n1 while MGN and MGP open} 1550 2780 0 0 0.25 0.25 {}
+T {pulls the copy's gate down once released. Weak, so it draws almost nothing from n1 while MGN and MGP open} 1550 2780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MT1N
 l=0.13u
 w=4u
@@ -724,7 +724,7 @@ N 720 3600 740 3600 {lab=vdda}
 C {lab_pin.sym} 740 3600 0 1 {name=l153 lab=vdda}
 N 720 3630 740 3630 {lab=tee}
 C {lab_pin.sym} 740 3630 0 1 {name=l154 lab=tee}
-T {3u PMOS, narrower than MT1P: its gate's rising edge cancels most of the NMOS's charge into CF at the release} 850 3580 0 0 0.25 0.25 {}
+T {3u PMOS, narrower than MT1P, so its gate's rising edge roughly offsets the NMOS's charge into CF at the release} 850 3580 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3200 0 0 {name=MT3N
 l=0.13u
 w=0.3u
