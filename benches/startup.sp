@@ -72,12 +72,14 @@ xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p 
 * dead circuit, and the transient starts from it.
 * reltol stays at its default: with the loop bench's 2e-3 the ring's frequency wandered by
 * 0.2 % over hundreds of nanoseconds at ff, 27 C, with every bias node still, which the
-* 0.1 % band cannot tell from settling. The stop is fixed, and the last 60 ns give the
-* final values. The frequency is read on the ring's own outputs.
+* 0.1 % band cannot tell from settling. The ring is judged against the frequency that it
+* holds over the 100 ns before the release, and the last 60 ns give the final frequency,
+* both read on the ring's own outputs.
 * trtol 30 keeps every step at the 40 ps limit. With the default, a fifth of the steps
 * were cut near edges, and the changing step pattern moved the 20 ns windows by up to
-* 0.15 % over a run of 1.46 us with every bias node still; with equal steps they stay
-* within 0.003 %.
+* 0.15 % over the run with every bias node still. With equal steps they stay within
+* 0.003 %. Weak: the ring's period can then lock to a whole number of steps (32 at tt,
+* 27 C), and a locked ring shows no small step at the release.
 .option klu trtol=30
 .save v(vdda) v(s0) v(sb0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail) v(bypass)
 .control
@@ -91,8 +93,8 @@ wrdata startup_wave.txt v(vdda) ring i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(
 
 * Compare the bias held by its copy with the bias released
 * Two operating points with the supply up: the bypass high, as at the end of BIAS_WAIT,
-* and low, with the filter settled as it will be tens of microseconds after the release. The
-* filter's time constant is far too long for the transient to show that drift.
+* and low, with the filter settled as it will be tens of microseconds after the release.
+* The filter's time constant is far too long for the transient to show that drift.
 alterparam settled = 1
 reset
 op
