@@ -518,3 +518,63 @@ Closed-loop test blind to the loop gain
 Icarus limits in the closed-loop test
    Icarus refused ``before`` as a name, unpacked array arguments and unpacked structs.
    Fix: other names, and traces kept in module arrays.
+
+Bias
+----
+
+Bias noise on the bank mirrors
+   The bias gave 89.9 pA per root Hz at the tail at 1 MHz (tt, 27 C, acquisition 14,
+   tracking 71, the ``dco`` deck's noise section on the previous bias, schematic),
+   against 20. Cause: the core's gate line drove the mirrors of the banks' diodes
+   directly. Fix: 0.5 Mohm of rhigh and 20 pF of MIM between ``pg`` and the
+   gates of MPA and MPT, a pole near 16 kHz, with the capacitor precharged from a copy
+   of the core until the bypass is released. The same deck then read 17.5 pA, and
+   ``signoff sim signoff/ebering.toml dco --corner typ --samples 0`` 16.7 pA at -40 and
+   125 C.
+
+Core kicked at the bypass release
+   Cutting the copy's drain current at the release kicked ``pg`` by 90 mV, which the
+   filter turned into a step of about 0.1 % (the bias alone with 20 acquisition units,
+   tt, 27 C, by hand). Cause: the copy's gate sits on ``n1``. Fix: the copy is stopped
+   at its gate, through a switch that opens before a weak pull-down acts.
+
+Gate leakage through the filter resistor
+   Some tens of microseconds after the release the bank currents fell by 0.19 to 0.25 %
+   at typical and 0.57 % at ff, 125 C, against the 0.1 % band (``startup`` bench at
+   typical, and operating points of the bias by hand). Cause: the mirrors' gate
+   leakage (0.7 nA at 27 C and about 4 nA at ff, 125 C with 2u/2u units) flows through
+   the 1 Mohm resistor once the copy lets go, and a minimum pull-up on the filter node
+   leaked as much again at ff, 125 C. Fix: 1u/1u units in every PMOS mirror, 0.5 Mohm
+   with 20 pF, and a 0.15u/4u pull-up. The operating points then moved by 0.013 to
+   0.06 % at every corner and temperature.
+
+Slow precharge of the filter
+   A copy of 4 x the core current brought the 20 pF within 0.01 % of its held value only
+   1.2 us after the supply (tt, 27 C). Fix: 8 x, with tee switches of twice the width.
+
+Time step too small with the copy idle
+   The first ``dco`` run with the filter stopped one window at tt, -40 C on a time step
+   too small at vdda. The idle copy's diode node was then set by leakage alone. Fix: a
+   weak pull-up holds it at vdda while the bypass is low, and the rerun went through.
+
+Start-up windows moved by the time step
+   Over a run of 1.46 us the 20 ns windows of the ``startup`` bench moved by up to
+   0.15 % while every bias node stayed within 10 uV. Cause: a fifth of the time steps
+   were cut near edges, and the frequency error of trap integration follows the step
+   pattern. Fix: trtol 30, so every step is the 40 ps limit. The windows then stay within
+   0.003 %, and a run takes a third fewer time points. With equal steps the ring's period
+   can lock to a whole number of steps. At tt, 27 C it held exactly 32 steps, so the step
+   at the release reads zero there, and only the drift, taken from operating points,
+   shows the bias's change.
+
+Start-up margin cut by the filter
+   The ring now settles 322 to 807 ns after the supply, against 174 to 312 ns at
+   typical before the filter, because the filter's capacitor must first be brought down
+   from vdda through the copy. ``bias_wait_margin`` reads 2.26, 2.55 and 2.90 at typical
+   (-40, 27 and 125 C), 1.59, 1.90 and 2.14 at slow, and 3.09, 1.88 and 2.35 at fast,
+   where the drift sets the last two. The step at the release is -0.033 to +0.008 %, and
+   the drift to the filter's own level -0.006 to -0.053 %, the largest at ff, 27 C
+   (``signoff sim signoff/ebering.toml startup`` at each corner, schematic). While the
+   bypass is high the bias draws 419 uA, and 236 uA once released, as before the filter
+   (tt, 27 C, operating point by hand). The row still holds, at worst 1.59 at ss,
+   -40 C.
