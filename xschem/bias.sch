@@ -127,11 +127,11 @@ w=41u
 l=41u
 m=8
 spiceprefix=X}
-N 700 -630 720 -630 {lab=vdda}
-C {lab_pin.sym} 720 -630 0 1 {name=l23 lab=vdda}
-N 700 -570 720 -570 {lab=pg_filter}
-C {lab_pin.sym} 720 -570 0 1 {name=l24 lab=pg_filter}
-T {cmim 8 x 41u x 41u, about 20 pF, to vdda so the mirrors' source to gate voltage follows the supply} 850 -620 0 0 0.25 0.25 {}
+N 700 -630 720 -630 {lab=pg_filter}
+C {lab_pin.sym} 720 -630 0 1 {name=l23 lab=pg_filter}
+N 700 -570 720 -570 {lab=vdda}
+C {lab_pin.sym} 720 -570 0 1 {name=l24 lab=vdda}
+T {cmim 8 x 41u x 41u, about 20 pF, to vdda so the mirrors' source to gate voltage follows the supply. Bottom plate on vdda: with the top plate there, the dco bench at ss, -40 C stopped on time steps too small at vdda} 850 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -600 0 0 {name=CWF
 model=cparasitic
 C=10f
