@@ -91,8 +91,11 @@ vtrk0 trk0_src 0 pwl(0 {vdd*bit(trk_from,0)} {t_code} {vdd*bit(trk_from,0)} {t_c
 
 * Analysis
 * The plain Newton start of the operating point never converges with the pinned ring,
-* so it goes straight to gmin stepping
-.options method=trap noinit noopiter
+* so it goes straight to gmin stepping. With the bias's 20 pF filter on vdda, a repeated
+* window stopped on a time step too small at vdda at tt, -40 C (or at ss, -40 C with the
+* capacitor's plates the other way round). A 1 Tohm shunt on every node, as in the loop
+* bench, lets it through and leaks about 1 pA.
+.options method=trap noinit noopiter rshunt=1e12
 .save v(s0) v(sb0) v(xdco.tail) v(acq_bin0) v(trk0) v(vbias_acq) v(vbias_trk)
 .control
 set num_threads=1
