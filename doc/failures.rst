@@ -552,10 +552,12 @@ Slow precharge of the filter
    A copy of 4 x the core current brought the 20 pF within 0.01 % of its held value only
    1.2 us after the supply (tt, 27 C). Fix: 8 x, with tee switches of twice the width.
 
-Time step too small with the copy idle
-   The first ``dco`` run with the filter stopped one window at tt, -40 C on a time step
-   too small at vdda. The idle copy's diode node was then set by leakage alone. Fix: a
-   weak pull-up holds it at vdda while the bypass is low, and the rerun went through.
+Time step too small in the dco bench
+   With the filter, the ``dco`` bench stopped a repeated window on a time step too small
+   at vdda, at ss, -40 C with the capacitor's top plate on vdda and at tt, -40 C with
+   its bottom plate there. A weak pull-up that holds the idle copy's node at vdda did
+   not remove it. Cause: not found. Fix: the bottom plate is on vdda, and the deck puts
+   a 1 Tohm shunt on every node, as the loop bench does.
 
 Start-up windows moved by the time step
    Over a run of 1.46 us the 20 ns windows of the ``startup`` bench moved by up to

@@ -131,7 +131,7 @@ N 700 -630 720 -630 {lab=pg_filter}
 C {lab_pin.sym} 720 -630 0 1 {name=l23 lab=pg_filter}
 N 700 -570 720 -570 {lab=vdda}
 C {lab_pin.sym} 720 -570 0 1 {name=l24 lab=vdda}
-T {cmim 8 x 41u x 41u, about 20 pF, to vdda so the mirrors' source to gate voltage follows the supply. Bottom plate on vdda: with the top plate there, the dco bench at ss, -40 C stopped on time steps too small at vdda} 850 -620 0 0 0.25 0.25 {}
+T {cmim 8 x 41u x 41u, about 20 pF, to vdda so the mirrors' source to gate voltage follows the supply. Bottom plate on vdda, so its capacitance to the substrate loads the supply rather than the filter node} 850 -620 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -600 0 0 {name=CWF
 model=cparasitic
 C=10f
