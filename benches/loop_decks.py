@@ -46,7 +46,7 @@ def top_nodes():
 
 
 def bias_instance():
-    return "xbias vddd vbias_acq vbias_trk vdda 0 bias"
+    return "xbias vddd 0 vbias_acq vbias_trk vdda 0 bias"
 
 
 def dco_instance(code_nodes):
@@ -55,7 +55,7 @@ def dco_instance(code_nodes):
 
 def analog_instance(code_nodes):
     codes, coarse, fine, count = top_nodes()
-    return ("xana ref_in vddd rst_n " + " ".join(code_nodes) + " clk_sys clk_out "
+    return ("xana ref_in vddd 0 rst_n " + " ".join(code_nodes) + " clk_sys clk_out "
             + " ".join(coarse + fine + count) + " vdda vddd 0 ebering_analog")
 
 
