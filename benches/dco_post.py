@@ -27,13 +27,14 @@ WINDOW_TABLE = "dco_windows.csv"
 
 
 NOISE_FILE = "dco_noise.txt"
-# the deck's noise band around 1 MHz and the devices counted: the bias and the bank's
-# current sources
+# the deck's noise band around 1 MHz and the devices counted: the bias, the bank units
+# and the fixed source, but not the ring's delay cells
 NOISE_BAND_HZ = 0.02e6
-NOISE_DEVICES = ("xbias.", "xdco.xms")
+NOISE_DEVICES = ("xbias.", "xdco.")
+NOISE_EXCLUDED = ("xdco.xcell",)
 
 
-def tail_noise(text, band=NOISE_BAND_HZ, devices=NOISE_DEVICES):
+def tail_noise(text, band=NOISE_BAND_HZ, devices=NOISE_DEVICES, excluded=NOISE_EXCLUDED):
     """Noise current at the tail, in A per root Hz, with its largest device and that
     device's share, from the output noise of each generator over the band.
 
@@ -67,7 +68,7 @@ def tail_noise(text, band=NOISE_BAND_HZ, devices=NOISE_DEVICES):
     power = {}
     for name, total in generators.items():
         device = name.split(".", 1)[-1]
-        if name in heads or not device.startswith(devices):
+        if name in heads or not device.startswith(devices) or device.startswith(excluded):
             continue
         key = device.rsplit(".", 1)[0]
         power[key] = power.get(key, 0.0) + total / impedance_squared / band

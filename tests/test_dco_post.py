@@ -132,7 +132,7 @@ KNOWN_NOISE = [
     ("n.xbias.xmpa.nsg13_lv_pmos_idid", 8e-12),
     ("r.xbias.xr1.nr1_body thermal noise", 2e-12),
     ("n.xdco.xms0.nsg13_lv_nmos_idid", 4e-12),
-    ("n.xdco.xmna0.nsg13_lv_nmos_idid", 50e-12),
+    ("n.xdco.xcell0.xmna.nsg13_lv_nmos_idid", 50e-12),
 ]
 
 
@@ -527,15 +527,24 @@ def test_tail_noise_known_answer():
     # 6 and 8 pA make 10 from the mirror, with 2 from the core's resistor and 4 from a
     # bank source: 11.0 pA; the ring's 50 pA and every device's own total are left out
     noise, largest, share = dco_post.tail_noise(noise_summary(KNOWN_NOISE))
-    assert noise == pytest.approx(np.sqrt(120) * 1e-12, rel=1e-6)
+    assert noise == pytest.approx(np.sqrt(120) * 1e-12, rel=1e-6, abs=0)
     assert largest == "xbias.xmpa"
-    assert share == pytest.approx(10e-12, rel=1e-6)
+    assert share == pytest.approx(10e-12, rel=1e-6, abs=0)
+
+
+def test_tail_noise_counts_every_bank_unit():
+    # 3 pA from an acquisition segment's source and 4 pA from a tracking unit add to the
+    # 11.0 pA above: sqrt(120 + 9 + 16)
+    units = KNOWN_NOISE + [("n.xdco.xacq_seg[3].xms.nsg13_lv_nmos_idid", 3e-12),
+                           ("n.xdco.xmstrk7.nsg13_lv_nmos_flicker", 4e-12)]
+    noise, _, _ = dco_post.tail_noise(noise_summary(units))
+    assert noise == pytest.approx(np.sqrt(145) * 1e-12, rel=1e-6, abs=0)
 
 
 def test_tail_noise_follows_the_tail_impedance():
     # the same generators seen through twice the impedance are the same currents
     noise, _, _ = dco_post.tail_noise(noise_summary(KNOWN_NOISE, tail_ohms=2 * TAIL_OHMS))
-    assert noise == pytest.approx(np.sqrt(120) * 1e-12, rel=1e-6)
+    assert noise == pytest.approx(np.sqrt(120) * 1e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -545,7 +554,7 @@ def test_tail_noise_adds_generators_of_one_name_in_either_order(order):
     flicker = [line for line in lines if line.startswith("onoise_total_n.xbias.xmpa.nsg13_lv_pmos_flicker")]
     rest = [line for line in lines if line not in flicker]
     _, _, share = dco_post.tail_noise("\n".join(rest + flicker[::order]) + "\n")
-    assert share == pytest.approx(10e-12, rel=1e-6)
+    assert share == pytest.approx(10e-12, rel=1e-6, abs=0)
 
 
 def test_tail_noise_picks_the_largest_device_in_either_order():
@@ -568,7 +577,7 @@ def test_tail_noise_garbled_value_fails():
 
 
 def test_tail_noise_without_bias_devices_fails():
-    ring_only = [item for item in KNOWN_NOISE if "xmna0" in item[0]]
+    ring_only = [item for item in KNOWN_NOISE if "xcell0" in item[0]]
     with pytest.raises(measure.MeasureError, match="no noise generator"):
         dco_post.tail_noise(noise_summary(ring_only))
 
