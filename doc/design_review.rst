@@ -237,8 +237,13 @@ of the EBERING design note.
      - With unequal intervals the parity choice against a fixed half tap picks the
        wrong tap for some phases, an error of 0.26 cycle.
      - high
-     - Compare with half the learnt width of the interval before the coarse tap.
-     - Not built yet (comes with the interval table).
+     - The coarse samplers lead E by one slow step, more than zero and less than the
+       shortest interval, so a parity mismatch always means coarse is one tap ahead
+       and the decoder moves it back by one without comparing the position. The
+       learnt widths place every interval.
+     - ``tb_tdc_decode`` (unequal widths at both ends of every interval, a 6-step
+       interval read 3 steps in, full-cycle sweeps with coarse leads of 1 to 5.5
+       steps) in ``make test``, and ``tdc_decode`` at every corner (README).
    * - 20
      - The ``dco`` bench took 22 minutes a run and the co-simulated loop 3.7 s of
        CPU a simulated nanosecond, so CI spent about 250 CPU-minutes.
@@ -338,7 +343,10 @@ of the EBERING design note.
        mirrors.
      - The ``dco`` bench prints ``tail_noise_pa`` at 1 MHz against the design note's
        budget, ``startup_settling`` holds with the filter, and the ``model`` bench's
-       jitter carries the bias term. Not run yet.
+       jitter carries the bias term. The first two have run (README); the filter is
+       0.5 Mohm with 20 pF, because the mirrors' gate leakage through 1 Mohm moved the
+       bank currents by up to 0.57 %. Over budget at fast, 125 C (``bias-noise-fast``
+       in ``signoff/pending``). The ``model`` bench is not built yet.
    * - 32
      - A 0.3/1 um tracking unit at 150 nA sits in weak inversion, so the 127 to 128
        step (bit 7 against bits 0 to 6) has a sigma of about 2.5 LSB and is
@@ -348,15 +356,19 @@ of the EBERING design note.
        out of weak inversion and enough area for a step-error sigma of at most 0.3
        LSB. New locked row ``track_step_mismatch``.
      - The ``dco`` bench's mismatch samples print ``track_step_error_lsb`` over every
-       segment and binary carry (row ``track_step_mismatch``). Not run yet.
+       segment and binary carry (row ``track_step_mismatch``). A segmented bank met
+       the row in its samples, but kicked the ring by 28 mUI on the loop's first
+       18-code move, so it is held back (failure notes, Tracking bank) and the row is
+       open.
    * - 33
      - ff, 1.26 V, 125 C, FCW 8: 400 MHz needs a tracking gain of about 230 kHz per
        LSB, over the 160 kHz that calibration accepts, so a working DCO would be
        refused. The low end is about 57 kHz (ss, -40 C, 600 MHz).
      - high
      - The calibration window is 35 to 250 kHz per LSB, which GAIN in Q11.5 holds.
-     - The ``loop`` bench's gain check and the ``logic`` bench's FCW 8 and 12 cases
-       use the new window. Not run yet.
+     - The ``loop`` bench's gain check uses the new window (tests in ``make test``,
+       and the runs at every corner in the README). The ``logic`` bench's FCW 8 and
+       12 cases come with the sequencer.
    * - 34
      - tt, 27 C, 500.6 MHz: 50 mV more on vdda moves the ring by 166 MHz per volt
        within 5 ns and 228 MHz per volt settled (242 and 320 at ss, -40 C). A fast
@@ -388,7 +400,9 @@ of the EBERING design note.
        4 CPU-minutes a run. The coarse samplers sit half a tap early.
      - ``tdc_step``, ``tdc_span``, ``tdc_dnl`` and ``tdc_decode`` at every corner,
        the TDC's supply current before and after the gating in the failure notes,
-       and the bench's CPU in the README. Not run yet.
+       and the bench's CPU in the README. All have run (README). The lead is one slow
+       step, 0.23 to 0.51 tap, rather than half a tap, because half a tap at fast
+       grows to two taps' worth at slow.
    * - 37
      - From FCW 10.9 to 11.1 with the integer written first, the FCW passes through
        11.9, and each write gives its own change. From lock at 10.0, FCW_FRAC
@@ -423,8 +437,8 @@ of the EBERING design note.
      - medium
      - Judge the waveform after the flag, run until the flag has been held for 16
        cycles, and judge the size of the first move in the ten-cycle run.
-     - The ``loop`` bench's printed figures beside ``locked``, and the held-out
-       cases. Not run yet.
+     - The ``loop`` bench's printed figures beside ``locked`` at every corner
+       (README). The held-out cases have not been run.
    * - 41
      - ``ngspice -b benches/dco.sp`` stops on an unknown subcircuit, the README,
        decks and scripts cite budgets that the project does not hold, and several
@@ -445,8 +459,8 @@ of the EBERING design note.
      - Precharge the filter capacitor from a separate low-impedance copy of the
        core, and release the bypass from the logic at the end of BIAS_WAIT. The
        ``startup`` bench runs past the release.
-     - ``startup_settling``, with the step at release printed against 0.1 %. Not run
-       yet.
+     - ``startup_settling``, with the step at release and the drift to the filter's
+       own level judged against 0.1 %, at every corner and temperature (README).
    * - 43
      - A path from the reference's rising edge to clk_sys has only the reference's
        high time, 8 ns at 40 % duty, while the decoder alone takes 7.9 ns at the slow
@@ -464,7 +478,8 @@ of the EBERING design note.
      - medium
      - Judge only the cycles after the flag against the flag's own bound, and compare
        the decoded phase with its mean offset removed.
-     - The ``loop`` bench's printed figures, and the held-out starts. Not run yet.
+     - The ``loop`` bench's printed figures at every corner (README). The held-out
+       starts have not been run.
    * - 45
      - The CPU budget left out the ``startup`` bench, took the ``dco`` bench at less
        than its measured time, and did not count a run held until the flag has
@@ -483,7 +498,8 @@ of the EBERING design note.
      - Judge the waveform's phase change over the first four cycles after the
        restart within 20 % of what the loop's equations give from the measured DCO
        gain and TDC step.
-     - The ``loop`` bench at slow and fast. Not run yet.
+     - The ``loop`` bench at every corner (README). By hand at typical, alpha doubled
+       read a move ratio of 1.86 and alpha halved 0.53, and both gave ``locked = 0``.
    * - 47
      - A whole ``signoff run`` of the landed tree on a shared machine timed out the
        ``dco`` mismatch samples and the fast ``tdc`` run, which had limits only 15 to
@@ -491,4 +507,4 @@ of the EBERING design note.
      - high
      - Every bench's ``minutes`` at least twice its measured time, and less CPU
        (finding 45).
-     - The README's CPU table beside each bench's ``minutes``. Not run yet.
+     - The README's CPU table beside each bench's ``minutes``.

@@ -665,3 +665,21 @@ Start-up margin cut by the filter
    bypass is high the bias draws 419 uA, and 236 uA once released, as before the filter
    (tt, 27 C, operating point by hand). The row still holds, at worst 1.59 at ss,
    -40 C.
+
+Tracking bank
+-------------
+
+Segmented tracking bank held back by its kick on a multi-code step
+   A tracking bank of 7 segments of 32 units above 5 binary bits (0.8u/14u units at
+   about 120 nA, fed from a diode of their own geometry inside the DCO) met the step
+   matching: the worst segment or binary step read 0.18 to 0.59 LSB off the mean LSB in
+   the 8 mismatch samples at typical (``dco`` bench). In the ``loop`` bench at typical
+   the first move of the loop took the code from 80 to 98, across a segment boundary,
+   and the waveform moved only 0.065 cycle over the four cycles after the restart,
+   against 0.105 from the loop's equations (ratio 0.62, against 0.8 to 1.2). An
+   oscillator run with that code step at 150 ns (tt, 27 C, acquisition 14) showed the
+   frequency settled within 10 ns, 1.88 MHz up, after a dip to 1.7 MHz below the old
+   frequency, a phase lag of 28 mUI. Cause: not yet found; the lag grows with the net
+   number of units turned on (the 127 to 128 step, 32 units on and 31 off, kicks only
+   0.1 to 1.8 mUI). Fix: none yet, so the bank is not in this release and the 8-bit
+   binary bank stays, with ``track_step_mismatch`` open.

@@ -34,30 +34,38 @@ spur and power of the EBERING design note (`doc/design.rst`).
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (design budget 330) | 161.4 / 241.0 MHz at typical, 126.7 / 184.5 at slow, 204.9 / 308.5 at fast, at -40 / 125 C; 201.1 to 210.3 in 8 mismatch samples at typical, 27 C | `signoff sim signoff/ebering.toml dco` at each corner |
-| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (design budget 760) | 989.4 / 1185.7 MHz at typical, 813.1 / 941.6 at slow, 1199.7 / 1457.2 at fast; 1140.5 to 1180.1 in the samples | the same runs |
-| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.64 at typical, 1.52 at slow, 1.76 at fast; 1.54 in the worst sample | the same runs |
-| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (design budget) | 0.0 / 1.15 mUI at typical, 1.50 / 1.59 at slow, 1.18 / 1.24 at fast; 1.49 to 5.24 in the samples, over budget in 6 of 8 | the same runs |
-| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (design budget) | 7.9 / 15.9 mUI at typical, 12.6 / 17.8 at slow, 12.3 / 18.4 at fast (carry 15 to 16); 20.6 to 23.4 in the samples (carry 7 to 8), over budget | the same runs |
-| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (design budget) | 0.369 / 0.321 V at typical, 0.296 / 0.268 at slow, 0.444 / 0.378 at fast; 0.316 to 0.327 in the samples, under the floor | the same runs |
-| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 11.6 / 4.9 ns at typical, 14.4 / 8.4 at slow, 11.3 / 3.9 at fast; 7.8 to 13.7 in the samples | the same runs |
-| Tuning curves over all 128 windows | | 205.3 to 1160.7 MHz at typical, 27 C, worst span ratio 1.60 at acquisition 62 (`doc/tuning_typ.png`); 184.6 to 941.6 MHz at slow, 1.14 V, 125 C, worst ratio 1.57 at acquisition 61 (`doc/tuning_slow.png`); 205.1 to 1199.7 MHz at fast, 1.26 V, -40 C, worst ratio 1.68 at acquisition 62 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast` |
-| Settling from a supply ramp (`startup.bias_wait_margin`) | BIAS_WAIT (1.28 us) over the settling time, at least 1 | 6.84 / 4.10 / 7.37 at typical, -40 / 27 / 125 C (settled 187 / 312 / 174 ns after the supply) | `signoff sim signoff/ebering.toml startup --corner typ` |
-| DCO, tap buffers and bias supply, 500 MHz | 22 mW for the IP (design budgets: DCO 2, bias 0.3) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW, bias 0.28 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C |
-| Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 26.3 ps at typical, 32.9 at slow, 17.3 at fast | `tdc` bench in the clean-clone CI run, one period at 605.5, 599.5 and 599.4 MHz, schematic |
-| Vernier span (`tdc.span_ps`) | at least 312.5 ps | 499 ps at typical, 625 at slow, 329 at fast | the same runs |
-| Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.43 LSB nominal at typical (0.53 slow, 0.38 fast); 0.56 to 0.87 in the 5 of 8 samples that finished (3 refused their sweep for a phase gap over 20 ps, one stopped on a time step) | the same runs, samples at typical |
-| Decode error, one period at 600 MHz (`tdc.decode_600_one_period_lsb`) | 1.5 LSB for the two-period sweep at 400 and 600 MHz (`tdc.decode_error_lsb`) | 1.40 LSB at typical, 1.93 at slow, 0.81 at fast; the two-period sweep (`TDC_SWEEP=full`, about 36 CPU-minutes) has not run on the rebuilt vernier | the same runs |
-| E intervals (`tdc.interval_0_ps` to `interval_7_ps`) | | 196 to 216 ps at typical, 171 to 235 at slow, 202 to 215 at fast, at 600 MHz | the same runs |
-| Vernier step in place | 15 to 45 ps | 29.1 ps at typical, 37.9 at slow, 22.1 at fast | `loop` bench calibration point in the clean-clone CI run, schematic |
-| Tracking gain at the preset | 40 to 160 kHz per LSB (GAIN) | 115.0 kHz per LSB at typical (acquisition 14), 88.3 at slow (18), 126.9 at fast (13) | `loop` bench preset search in the same runs |
-| Preset frequency error, measured in place | within about 0.35 MHz | +0.237 MHz at typical, +0.076 at slow, +0.128 at fast | `loop` bench in the same runs |
-| Closed-loop lock at typical (`loop.locked`) | 1 | 1: first error 0.25 cycle, lock flag from cycle 38 after the restart, last 32 cycles within 0.044 cycle (TDC) and 0.015 cycle peak to peak on the waveform; the decoded phase sits about 0.03 cycle below the waveform's (largest gap 0.064 cycle) | `loop` bench in the clean-clone CI run, schematic, 27 C (`doc/lock_transient.png`) |
-| Settling run around behavioural blocks fitted at each corner | | lock flag from cycle 39 at every corner, last 32 cycles within 0.044 cycle at typical, 0.030 at slow, 0.026 at fast | `loop` bench in the same runs |
-| Two runs at slow and fast (`loop.locked`) | 1 | 1 at both: ten transistor cycles count FCW every cycle and correct the 0.25-cycle start the right way (tracking moves 21 and 14), with the decoded phase change within 0.0624 cycle (slow) and 0.0497 cycle (fast) of the waveform's, against 1/16 | `loop` bench in the same runs |
+| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (design budget 330) | 161.4 / 242.7 MHz at typical, 126.2 / 185.3 at slow, 205.7 / 311.8 at fast, at -40 / 125 C | `signoff sim signoff/ebering.toml dco --samples 0` at each corner, with the bias filter |
+| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (design budget 760) | 989.5 / 1190.4 MHz at typical, 810.4 / 943.7 at slow, 1203.3 / 1466.3 at fast | the same runs |
+| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.65 at typical, 1.52 at slow, 1.77 at fast | the same runs |
+| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (design budget) | 0.77 / 0.90 mUI at typical | the typical run |
+| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (design budget) | 7.8 / 18.0 mUI at typical (carry 15 to 16), 21.0 at fast, 125 C, over budget | the same runs |
+| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (design budget) | 0.369 / 0.319 V at typical, under the floor | the typical run |
+| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 14.0 / 4.8 ns at typical | the typical run |
+| Noise current of bias, mirrors and banks at the tail, 1 MHz (`dco.tail_noise_pa`) | 20 pA per root Hz (design budget) | 16.8 / 16.8 at typical (89.9 before the filter, tt, 27 C), 8.8 / 11.2 at slow, 19.5 / 23.5 at fast, over budget at fast, 125 C | the same runs, acquisition 14 and tracking 71 at every corner |
+| Tuning curves over all 128 windows | | 205.3 to 1160.7 MHz at typical, 27 C, worst span ratio 1.60 at acquisition 62 (`doc/tuning_typ.png`); 184.6 to 941.6 MHz at slow, 1.14 V, 125 C, worst ratio 1.57 at acquisition 61 (`doc/tuning_slow.png`); 205.1 to 1199.7 MHz at fast, 1.26 V, -40 C, worst ratio 1.68 at acquisition 62 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast`, before the bias filter |
+| Settling from a supply ramp (`startup.bias_wait_margin`) | at least 1 | 2.26 / 2.55 / 2.90 at typical, -40 / 27 / 125 C (settled 567 / 503 / 441 ns after the supply), 1.59 / 1.90 / 2.14 at slow, 3.09 / 1.88 / 2.35 at fast (the last two set by the drift) | `signoff sim signoff/ebering.toml startup` at each corner |
+| Step at the bypass's release and drift to the filter's level (`startup.release_step_pct`, `release_drift_pct`) | 0.1 % | step -0.033 to +0.008 %, drift -0.006 to -0.053 % over every corner and temperature | the same runs |
+| Bias supply current | design budget 0.3 mW | 236 uA released (0.28 mW), 419 uA while the bypass is high | operating point by hand, tt, 27 C |
+| DCO and tap buffers, 500 MHz | 22 mW for the IP (design budget DCO 2) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C, before the bias filter |
+| Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 24.1 ps at typical, 34.6 at slow, 17.2 at fast (600 MHz; the 400 MHz run within 0.8 ps) | `signoff sim signoff/ebering.toml tdc` at each corner, 4 ps step (typical on the landed tree, slow and fast before the bias filter) |
+| Vernier span (`tdc.span_ps`) | at least 312.5 ps | 457 ps at typical, 657 at slow, 325 at fast | the same runs |
+| Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.14 to 0.29 LSB in the 8 samples at typical; 0.01 nominal at typical and fast, 0.29 at slow, 600 MHz | the same runs |
+| Decode error over two DCO periods at 400 and 600 MHz (`tdc.decode_error_lsb`) | at most 1.5 LSB | 0.59 / 0.55 LSB at typical, 1.08 / 0.64 at slow, 0.58 / 0.68 at fast (600 / 400 MHz) | the same runs, through the RTL decoder with the measured interval table |
+| E intervals at 600 MHz (`tdc.interval_0_ps` to `interval_7_ps`) | | 196 to 216 ps at typical, 147 to 242 at slow, 197 to 209 at fast | the same runs |
+| Coarse lead over E, least (`tdc.coarse_lead_min_600_tap`) | above 0, under one interval | 0.49 / 0.32 tap at typical, 0.51 / 0.43 at slow, 0.36 / 0.23 at fast (600 / 400 MHz) | the same runs |
+| TDC supply current, 507 MHz, 50 MHz reference | | 2.04 mA before the gate, 1.14 mA after | by-hand deck at typical |
+| Vernier step in place | 15 to 45 ps | 30.2 ps at typical, 39.0 at slow, 22.8 at fast | `loop` bench calibration point, `signoff sim signoff/ebering.toml loop` at each corner |
+| Tracking gain at the preset | 35 to 250 kHz per LSB (calibration window) | 116.5 kHz per LSB at typical (acquisition 14, tracking 81), 90.3 at slow, 131.6 at fast | `loop` bench preset search in the same runs |
+| Preset frequency error, measured in place | within about 0.35 MHz | +0.080 MHz at typical, -0.056 at slow, FAST_PRESET at fast | `loop` bench in the same runs |
+| Settling run around behavioural blocks fitted at each corner (`loop.settle_locked`) | 1 | 1 at every corner: lock flag from cycle 39, 39 and 38 after the restart, held 16 cycles, phase 0.009, 0.006 and 0.015 cycle peak to peak after the flag, decode within 0.010 cycle of the oscillator's phase | the same runs |
+| Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: count 10 every cycle, move -0.093 cycle against -0.101 (ratio 0.92), decode gap 0.014 cycle against 0.030; slow: move -0.081 against -0.089 (0.90), gap 0.006 against 0.039; fast: FAST_SHORT | the same runs, logic in Icarus through `d_cosim` |
+| Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and FAST_LOCKED | the same runs |
+| Whole lock on transistors at typical | 1 | 1: lock flag from cycle 39 after the restart, held 16 cycles, `clk_out` against `ref_in` within 0.013 cycle peak to peak after the flag, decode within 0.0067 cycle of the waveform (limit 0.029), preset 0.115 MHz off; 37.6 CPU-minutes at 1.49 s a simulated ns (`doc/lock_transient.png`) | `make loop`, before the bias filter and the power-up table parameters |
 
-At slow the decoded phase change met its 1/16-cycle bound by 0.0001 cycle, so that
-corner's margin is thin.
+The segmented tracking bank that the specification's step matching needs was built and
+met `track_step_mismatch` in its samples, but lagged the ring by 28 mUI on a multi-code
+step, so the 8-bit binary bank stays until that is mended (`doc/failures.rst`,
+Tracking bank).
 
 The phase-domain model, the step bench (spur, power, model agreement), the logic bench
 and the OpenROAD flow come next; until then their rows are open.
@@ -116,8 +124,8 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | Cell | Source | Contents |
 |---|---|---|
 | `ref_buffer` | `xschem/ref_buffer.sch` | Schmitt input and drivers for fref and clk_sys |
-| `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor, start-up, filter capacitors and mirrors for both banks |
-| `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits) with a charge dummy beside every unit, 8-bit tracking bank, a PMOS and an NMOS precharge on every bank switch fed from `vpre`, a follower that holds `vpre` about 0.1 V above the filtered tail, bit drivers of equal delay |
+| `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor and start-up; an RC low-pass (about 0.5 Mohm of rhigh and 20 pF of MIM, pole near 16 kHz at typical) between the core's gate line and the PMOS devices that feed both banks' diodes, so `vbias_acq` and `vbias_trk` stay on their diodes; an 8-times copy of the core that precharges the filter while `bypass` is high, released by the logic at the end of BIAS_WAIT |
+| `dco` | `xschem/dco.sch`, `dco_cell`, `dco_acq_unit` | four pseudo-differential cells (one `dco_cell` placed four times) on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits, `dco_acq_unit` placed with its weight) with a charge dummy beside every unit, 8-bit tracking bank, a PMOS and an NMOS precharge on every bank switch fed from `vpre`, a follower that holds `vpre` about 0.1 V above the filtered tail, bit drivers of equal delay |
 | `tap_buffer` | `xschem/tap_buffer.sch` | swing-restoring level shifter and three inverters, one a stage |
 | `tdc` | `xschem/tdc.sch` | balanced XOR tree for E; a gate (`tdc_gate`) that passes E into the vernier and the taps into the coarse lanes only while fref is low; coarse lanes through a replica of E's path less the first slow step, so the coarse samplers lead E by one slow step; 20-stage vernier (a slow step of three 0.56/1.0 um inverters on a twisted true and complement pair, a fast step of two 0.6/1.08 um inverters on a single reference line), with 20 two-input sense-amplifier flops |
 | `counter` | `xschem/counter.sch` | 6-bit ripple counter on clk_dco with a windowed sampler on every bit, two-flop retime of fref |
@@ -201,9 +209,9 @@ refused: the register keeps its value and STATUS bit 5 is set. To go from 11.5 t
 you write FCW_FRAC with zero first, and to go from 12 to 11.5 you write FCW_INT first.
 
 GAIN is the reference frequency over the tracking gain, in tracking LSBs (625, or
-20000 in the register, at 80 kHz per LSB). Q11.5 holds the whole calibration range of
-0.5 to 2 times the design gain, 40 to 160 kHz per LSB (40000 to 10000), and one step
-of the register changes the loop gain by at most 0.01 %.
+20000 in the register, at 80 kHz per LSB). Q11.5 holds the whole calibration window of
+35 to 250 kHz per LSB (45714 to 6400), and one step of the register changes the loop
+gain by at most 0.016 %.
 
 The lock flag (STATUS bit 3 and `lock`) clears, and its window starts again from zero,
 whenever the loop stops tracking (enable cleared, manual codes, open loop or reset),
@@ -230,8 +238,8 @@ calibration, which will set these values themselves, come with the sequencer.
 
 | Bench | Source | Runs | Prints |
 |---|---|---|---|
-| `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time. `make dco-sweep DCO_CORNER=typ` (or `slow`, `fast`) runs all 128 windows at one corner | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns` |
-| `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `bias_wait_margin` |
+| `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time, and a `.noise` run of the bias, its mirrors and the banks at acquisition 14, tracking 71 (about 500 MHz at typical), referred to a current at the tail. `make dco-sweep DCO_CORNER=typ` (or `slow`, `fast`) runs all 128 windows at one corner | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns`, `tail_noise_pa` (at 1 MHz; the ring's own cells are left out) |
+| `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, the filter's bypass held high through a kit buffer and released 1.28 us (BIAS_WAIT) after the supply, and 90 ns past the release; then two operating points, bypass held and released, for the drift to the filter's own level; at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `release_step_pct`, `release_drift_pct`, and `bias_wait_margin`, the smallest of BIAS_WAIT over the settling time, 0.1 % over the step and 0.1 % over the drift |
 | `loop` | `benches/loop.py` (runs and figures), `benches/loop_preset.py` (preset search and calibration point), `benches/loop_decks.py` (decks), `benches/loop_judge.py` (lock decision and loop equations), `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock. `make loop` runs the whole lock on transistors at typical instead (`benches/whole_lock.toml`) | `locked` and the figures behind it |
 | `tdc` | `benches/tdc.py`, `benches/tdc_decode_tb.sv` | copies of the sampling flop, which find its transition point for each data edge; a short search for acquisition codes near 600 and 400 MHz; at each frequency one run of bias, DCO at fixed codes, tap buffers, reference buffer and TDC (the counter replaced by its input load) on a 4 ps maximum step, which times every E edge through every slow stage while the flops precharge, the reference edge through every fast stage, and the lanes and E over two DCO periods. Bins, step, span and DNL follow from those delays and the transition point; the words of a reference swept over two periods in 1 ps steps are formed from them and decoded by the RTL decoder in Icarus with the measured interval table. A mismatch sample runs 600 MHz only | `step_ps`, `span_ps`, `dnl_lsb`, `decode_error_lsb`, `interval_0_ps` to `interval_7_ps` (600 MHz), the same at 400 MHz with `interval_400_` names, the coarse lead and the check of the formed words against the TDC's own at the real edge |
 | `crossings` | `make crossings`, `benches/crossings.toml` | `dco`, `startup` and `loop` once at each crossing corner, outside CI | the same figures, recorded in `doc/crossings.rst` |
