@@ -288,7 +288,7 @@ def interval_table(coarse_times, coarse_counts, e_times, e_levels, tap):
 
     E transition k is the first E transition after the coarse count becomes k. Its
     level must be the parity of k, else the coarse samplers are behind E. Returns the
-    mean width of each interval, the lead of each coarse transition over its E
+    mean width of each interval, how far each coarse transition leads its E
     transition and its lag after the E transition before, in taps.
     """
     coarse_times, e_times = np.asarray(coarse_times, dtype=float), np.asarray(e_times, dtype=float)

@@ -400,7 +400,7 @@ of the EBERING design note.
        4 CPU-minutes a run. The coarse samplers sit half a tap early.
      - ``tdc_step``, ``tdc_span``, ``tdc_dnl`` and ``tdc_decode`` at every corner,
        the TDC's supply current before and after the gating in the failure notes,
-       and the bench's CPU in the README. All have run (README). The lead is one slow
+       and the bench's CPU in the README. All have run (README). The coarse lead is one slow
        step, 0.23 to 0.51 tap, rather than half a tap, because half a tap at fast
        grows to two taps' worth at slow.
    * - 37

@@ -324,7 +324,7 @@ Coarse lead of half a tap at fast too long at slow
    A lead of half a tap at fast and 600 MHz (about 104 ps) grows with the gate delays to
    about 0.8 of a tap at ss, 1.14 V, 125 C, where E's shortest interval at 600 MHz is
    164 to 170 ps (0.79 of a tap), so the coarse samplers would be two ahead there. Fix:
-   the lanes leave out the first slow step. The lead is 0.36 of a tap at fast and
+   the lanes leave out the first slow step. The coarse lead is 0.36 of a tap at fast and
    600 MHz (0.23 at 400 MHz), 0.49 at typical and 0.51 at slow, and the coarse samplers
    see each transition at least 0.17 of a tap after E's transition before it (slow,
    600 MHz). Figures from the ``tdc`` bench in ``signoff sim`` at each corner,

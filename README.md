@@ -56,10 +56,10 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | TDC supply current, 507 MHz, 50 MHz reference | | 2.04 mA before the gate, 1.14 mA after | by-hand deck at typical |
 | Vernier step in place | 15 to 45 ps | 30.2 ps at typical, 39.0 at slow, 22.8 at fast | `loop` bench calibration point, `signoff sim signoff/ebering.toml loop` at each corner |
 | Tracking gain at the preset | 35 to 250 kHz per LSB (calibration window) | 116.5 kHz per LSB at typical (acquisition 14, tracking 81), 90.3 at slow, 131.6 at fast | `loop` bench preset search in the same runs |
-| Preset frequency error, measured in place | within about 0.35 MHz | +0.080 MHz at typical, -0.056 at slow, FAST_PRESET at fast | `loop` bench in the same runs |
+| Preset frequency error, measured in place | within about 0.35 MHz | +0.080 MHz at typical, -0.056 at slow, +0.040 at fast | `loop` bench in the same runs |
 | Settling run around behavioural blocks fitted at each corner (`loop.settle_locked`) | 1 | 1 at every corner: lock flag from cycle 39, 39 and 38 after the restart, held 16 cycles, phase 0.009, 0.006 and 0.015 cycle peak to peak after the flag, decode within 0.010 cycle of the oscillator's phase | the same runs |
-| Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: count 10 every cycle, move -0.093 cycle against -0.101 (ratio 0.92), decode gap 0.014 cycle against 0.030; slow: move -0.081 against -0.089 (0.90), gap 0.006 against 0.039; fast: FAST_SHORT | the same runs, logic in Icarus through `d_cosim` |
-| Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and FAST_LOCKED | the same runs |
+| Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: count 10 every cycle, move -0.093 cycle against -0.101 (ratio 0.92), decode gap 0.014 cycle against 0.030; slow: move -0.081 against -0.089 (0.90), gap 0.006 against 0.039; fast: move -0.088 against -0.098 (0.90), gap 0.013 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
+| Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
 | Whole lock on transistors at typical | 1 | 1: lock flag from cycle 39 after the restart, held 16 cycles, `clk_out` against `ref_in` within 0.013 cycle peak to peak after the flag, decode within 0.0067 cycle of the waveform (limit 0.029), preset 0.115 MHz off; 37.6 CPU-minutes at 1.49 s a simulated ns (`doc/lock_transient.png`) | `make loop`, before the bias filter and the power-up table parameters |
 
 The segmented tracking bank that the specification's step matching needs was built and
@@ -168,7 +168,7 @@ The coarse samplers see every tap transition one slow vernier step before E does
 (0.36 of a tap at fast and 600 MHz, 0.49 at typical and 0.51 at slow), so they are
 never behind. When the parities differ they
 have seen one transition that E has not, and the decoder takes the interval before
-without looking at n. This holds while the lead is more than zero and less than the
+without looking at n. This holds while the coarse lead is more than zero and less than the
 shortest interval. A test of n against half an interval would be wrong here. With a
 6-step interval and a lead of 4.4 steps, a reference edge 1.6 to 6 steps into the
 interval shows differing parities, and below 3 steps such a test would pick the tap
