@@ -129,12 +129,13 @@ def line_delays(head_times, head_polarity, stage_crossings, deadline, limit):
     return times[whole], polarity[whole], (arrivals[:, whole] - times[whole]).T
 
 
-def edge_delays(base_times, edge_times, delays, period):
+def edge_delays(base_times, edge_times, delays, period, allow_missing=False):
     """Line delays of each transition of the base, from a measured edge a whole number of periods away.
 
     The E pattern repeats every period, and a line delay depends on the intervals
     before an edge (short pulses shrink at slow), so each transition takes the delays
-    of its own edge in another period.
+    of its own edge in another period. With allow_missing a transition that no edge
+    matches gets NaN delays instead of stopping the bench.
     """
     edge_times = np.asarray(edge_times, dtype=float)
     chosen = []
@@ -142,7 +143,10 @@ def edge_delays(base_times, edge_times, delays, period):
         cycles = (edge_times - instant) / period
         near = np.nonzero(np.abs(cycles - np.round(cycles)) < 1 / (2 * TAPS))[0]
         if not near.size:
-            raise BenchError(f"no measured edge matches the E transition {instant * 1e9:.3f} ns in another period")
+            if not allow_missing:
+                raise BenchError(f"no measured edge matches the E transition {instant * 1e9:.3f} ns in another period")
+            chosen.append(np.full(np.asarray(delays).shape[1], np.nan))
+            continue
         chosen.append(np.mean(np.asarray(delays)[near], axis=0))
     return np.array(chosen)
 
@@ -727,12 +731,19 @@ def analyse(ring, threshold):
 
     # every transition with its own line delays and its flop's transition point
     edge_times, _, delays = ring["line"]
-    slow = edge_delays(e_times, edge_times, delays, period)
+    slow = edge_delays(e_times, edge_times, delays, period, allow_missing=True)
     points = threshold[e_polarity]
     base = (e_times >= start) & (e_times < start + length)
-    bins = bin_figures(fast, slow[base], points[base])
-    if not bins["step"] > 0:
-        return {"bins": bins}
+    matched = base & np.isfinite(slow[:, 0])
+    if not np.any(matched):
+        raise BenchError("no E transition of the two periods matches an edge that crossed the slow line")
+    bins = bin_figures(fast, slow[matched], points[matched])
+
+    # a transition that never crossed the whole slow line leaves the words unknown, so
+    # only the bins are given and the decode row gets no value
+    unmatched = int(np.count_nonzero(base & ~np.isfinite(slow[:, 0])))
+    if unmatched or not bins["step"] > 0:
+        return {"bins": bins, "unmatched": unmatched}
 
     # the words that the real edge should have given, and how near the point a disagreeing bit lies
     model_fine = fine_words([ring["reference"]], e_times, e_polarity, fast, slow, points)[0]
@@ -756,7 +767,7 @@ def analyse(ring, threshold):
     levels = (e_polarity[order] == RISE).astype(int)
     intervals, leads, lags = interval_table(coarse_times, counts, visible[order], levels, period / TAPS)
     return {"bins": bins, "fine": fine, "coarse": coarse, "phase": phase, "intervals": intervals,
-            "leads": leads, "lags": lags, "model_bits_differ": differ, "model_disagree": nearest}
+            "leads": leads, "lags": lags, "model_bits_differ": differ, "model_disagree": nearest, "unmatched": 0}
 
 
 def cpu_seconds():
@@ -799,6 +810,12 @@ def main():
         result = analyse(ring, threshold)
         bins = result["bins"]
         print("  bins ps " + " ".join(f"{width * 1e12:.1f}" for width in bins["widths"]), flush=True)
+        if result.get("unmatched"):
+            print(f"  {result['unmatched']} E transitions never crossed the whole slow line before the "
+                  "reference, so nothing is decoded", flush=True)
+            result.update(ring=ring)
+            results[target] = result
+            continue
         if not bins["step"] > 0:
             print(f"  mean bin {bins['step'] * 1e12:.2f} ps: the fast line is not faster than the slow one, "
                   "so nothing is decoded", flush=True)
@@ -823,7 +840,9 @@ def main():
         label = int(round(target / 1e6))
         print(f"at {label} MHz", flush=True)
         measure.print_figure(f"f_dco_{label}_mhz", 1e-6 / ring["period"])
-        if not bins["step"] > 0:
+        if result.get("unmatched"):
+            measure.print_figure(f"unmatched_{label}", result["unmatched"])
+        if result.get("unmatched") or not bins["step"] > 0:
             measure.print_figure(f"step_{label}_ps" if sample else "step_ps", bins["step"] * 1e12)
             measure.print_figure(f"span_{label}_ps" if sample else "span_ps", bins["span"] * 1e12)
             continue

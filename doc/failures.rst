@@ -683,3 +683,13 @@ Segmented tracking bank held back by its kick on a multi-code step
    number of units turned on (the 127 to 128 step, 32 units on and 31 off, kicks only
    0.1 to 1.8 mUI). Fix: none yet, so the bank is not in this release and the 8-bit
    binary bank stays, with ``track_step_mismatch`` open.
+
+TDC fault run stopped instead of failing its row
+   In the clean-clone CI run the patched copy (flop tail widened) stopped the ``tdc``
+   bench at slow: at 400 MHz no edge that crossed the whole slow line matched one of E's
+   transitions, so the bench gave no step and ``signoff`` counted the fault as not
+   caught. Fix: such a transition keeps unknown delays, the bins come from the
+   transitions that did cross, and the bench then prints the step and span with
+   ``unmatched_400`` and no decode figure, so the decode row gets no value. The
+   patched copy then read -2.76, -1.06 and -1.97 ps at typical, slow and fast
+   (``signoff sim`` on the copy), and the clean slow run gave the CI run's figures.

@@ -109,6 +109,15 @@ def test_edge_delays_take_each_transition_from_its_own_period():
         tdc.edge_delays([2.6e-9], edges, delays, period)
 
 
+def test_edge_delays_may_leave_an_unmatched_transition_unknown():
+    period = 1e-9
+    edges = np.array([0.1e-9, 0.35e-9])
+    delays = np.array([[1.0] * tdc.STAGES, [2.0] * tdc.STAGES])
+    chosen = tdc.edge_delays([2.35e-9, 2.6e-9, 3.1e-9], edges, delays, period, allow_missing=True)
+    assert np.allclose(chosen[[0, 2], 0], [2.0, 1.0])
+    assert np.all(np.isnan(chosen[1]))
+
+
 def test_clock_delays_take_the_first_rise_after_the_reference():
     delays = tdc.clock_delays(1e-9, [np.array([0.5e-9, 1.07e-9]), np.array([1.14e-9, 2e-9])])
     assert np.allclose(delays, [70e-12, 140e-12])

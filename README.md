@@ -34,31 +34,31 @@ spur and power of the EBERING design note (`doc/design.rst`).
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (design budget 330) | 161.4 / 242.7 MHz at typical, 126.2 / 185.3 at slow, 205.7 / 311.8 at fast, at -40 / 125 C | `signoff sim signoff/ebering.toml dco --samples 0` at each corner, with the bias filter |
-| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (design budget 760) | 989.5 / 1190.4 MHz at typical, 810.4 / 943.7 at slow, 1203.3 / 1466.3 at fast | the same runs |
-| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.65 at typical, 1.52 at slow, 1.77 at fast | the same runs |
-| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (design budget) | 0.77 / 0.90 mUI at typical | the typical run |
-| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (design budget) | 7.8 / 18.0 mUI at typical (carry 15 to 16), 21.0 at fast, 125 C, over budget | the same runs |
-| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (design budget) | 0.369 / 0.319 V at typical, under the floor | the typical run |
-| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 14.0 / 4.8 ns at typical | the typical run |
-| Noise current of bias, mirrors and banks at the tail, 1 MHz (`dco.tail_noise_pa`) | 20 pA per root Hz (design budget) | 16.8 / 16.8 at typical (89.9 before the filter, tt, 27 C), 8.8 / 11.2 at slow, 19.5 / 23.5 at fast, over budget at fast, 125 C | the same runs, acquisition 14 and tracking 71 at every corner |
+| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (design budget 330) | 161.4 / 242.7 MHz at typical, 126.2 / 185.3 at slow, 205.7 / 311.8 at fast, at -40 / 125 C; 202.3 to 212.3 in 8 mismatch samples at typical, 27 C | `dco` bench in the clean-clone CI run |
+| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (design budget 760) | 989.5 / 1190.4 MHz at typical, 810.4 / 943.7 at slow, 1203.3 / 1466.3 at fast; 1151.0 to 1189.5 in the samples | the same runs |
+| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.65 at typical, 1.52 at slow, 1.77 at fast; 1.55 in the worst sample | the same runs |
+| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (design budget) | 0.77 / 0.90 mUI at typical, 0.57 / 1.14 at slow, 0.51 / 0.95 at fast; 0.27 to 4.11 in the samples, over budget in 4 of 8 | the same runs |
+| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (design budget) | 7.8 / 18.0 mUI at typical, 9.6 / 18.5 at slow, 11.6 / 21.0 at fast (carry 15 to 16); 19.6 to 25.0 in the samples (carry 7 to 8), over budget | the same runs |
+| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (design budget) | 0.369 / 0.319 V at typical, 0.297 / 0.267 at slow, 0.443 / 0.375 at fast; 0.314 to 0.326 in the samples, under the floor | the same runs |
+| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 14.0 / 4.8 ns at typical, 14.4 / 8.4 at slow, 9.4 / 3.9 at fast; 7.9 to 13.5 in the samples | the same runs |
+| Noise current of bias, mirrors and banks at the tail, 1 MHz (`dco.tail_noise_pa`) | 20 pA per root Hz (design budget) | 16.8 / 16.8 at typical (89.9 before the filter, tt, 27 C, by hand), 9.1 / 12.0 at slow, 19.5 / 23.5 at fast; 17.2 to 21.1 in the samples; over budget at fast, 125 C and in one sample | the same runs, acquisition 14 and tracking 71 at every corner |
 | Tuning curves over all 128 windows | | 205.3 to 1160.7 MHz at typical, 27 C, worst span ratio 1.60 at acquisition 62 (`doc/tuning_typ.png`); 184.6 to 941.6 MHz at slow, 1.14 V, 125 C, worst ratio 1.57 at acquisition 61 (`doc/tuning_slow.png`); 205.1 to 1199.7 MHz at fast, 1.26 V, -40 C, worst ratio 1.68 at acquisition 62 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast`, before the bias filter |
-| Settling from a supply ramp (`startup.bias_wait_margin`) | at least 1 | 2.26 / 2.55 / 2.90 at typical, -40 / 27 / 125 C (settled 567 / 503 / 441 ns after the supply), 1.59 / 1.90 / 2.14 at slow, 3.09 / 1.88 / 2.35 at fast (the last two set by the drift) | `signoff sim signoff/ebering.toml startup` at each corner |
+| Settling from a supply ramp (`startup.bias_wait_margin`) | at least 1 | 2.26 / 2.55 / 2.90 at typical, -40 / 27 / 125 C (settled 567 / 503 / 441 ns after the supply), 1.59 / 1.90 / 2.14 at slow, 3.09 / 1.88 / 2.35 at fast (the last two set by the drift) | `startup` bench in the clean-clone CI run |
 | Step at the bypass's release and drift to the filter's level (`startup.release_step_pct`, `release_drift_pct`) | 0.1 % | step -0.033 to +0.008 %, drift -0.006 to -0.053 % over every corner and temperature | the same runs |
 | Bias supply current | design budget 0.3 mW | 236 uA released (0.28 mW), 419 uA while the bypass is high | operating point by hand, tt, 27 C |
 | DCO and tap buffers, 500 MHz | 22 mW for the IP (design budget DCO 2) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C, before the bias filter |
-| Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 24.1 ps at typical, 34.6 at slow, 17.2 at fast (600 MHz; the 400 MHz run within 0.8 ps) | `signoff sim signoff/ebering.toml tdc` at each corner, 4 ps step (typical on the landed tree, slow and fast before the bias filter) |
-| Vernier span (`tdc.span_ps`) | at least 312.5 ps | 457 ps at typical, 657 at slow, 325 at fast | the same runs |
-| Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.14 to 0.29 LSB in the 8 samples at typical; 0.01 nominal at typical and fast, 0.29 at slow, 600 MHz | the same runs |
-| Decode error over two DCO periods at 400 and 600 MHz (`tdc.decode_error_lsb`) | at most 1.5 LSB | 0.59 / 0.55 LSB at typical, 1.08 / 0.64 at slow, 0.58 / 0.68 at fast (600 / 400 MHz) | the same runs, through the RTL decoder with the measured interval table |
-| E intervals at 600 MHz (`tdc.interval_0_ps` to `interval_7_ps`) | | 196 to 216 ps at typical, 147 to 242 at slow, 197 to 209 at fast | the same runs |
-| Coarse lead over E, least (`tdc.coarse_lead_min_600_tap`) | above 0, under one interval | 0.49 / 0.32 tap at typical, 0.51 / 0.43 at slow, 0.36 / 0.23 at fast (600 / 400 MHz) | the same runs |
+| Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 24.1 ps at typical, 34.3 at slow, 17.2 at fast at 600 MHz, and within 1 ps of those at 400 MHz; 23.8 to 25.0 in the 8 samples at typical | `tdc` bench in the clean-clone CI run, 4 ps step |
+| Vernier span (`tdc.span_ps`) | at least 312.5 ps | 457 ps at typical, 652 at slow, 325 at fast | the same runs |
+| Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.13 to 0.23 LSB in the 8 samples at typical; 0.01 nominal at typical and fast, 0.27 at slow (600 MHz) | the same runs |
+| Decode error over two DCO periods at 400 and 600 MHz (`tdc.decode_error_lsb`) | at most 1.5 LSB | 0.58 / 0.56 LSB at typical, 0.99 / 0.63 at slow, 0.54 / 0.63 at fast (600 / 400 MHz) | the same runs, through the RTL decoder with the measured interval table |
+| E intervals at 600 MHz (`tdc.interval_0_ps` to `interval_7_ps`) | | 196 to 216 ps at typical, 144 to 241 at slow, 196 to 208 at fast | the same runs |
+| Coarse lead over E, least (`tdc.coarse_lead_min_600_tap`, `_400_`) | above 0, under one interval | 0.49 / 0.32 tap at typical, 0.50 / 0.43 at slow, 0.36 / 0.23 at fast (600 / 400 MHz); at least 0.42 in the samples | the same runs |
 | TDC supply current, 507 MHz, 50 MHz reference | | 2.04 mA before the gate, 1.14 mA after | by-hand deck at typical |
-| Vernier step in place | 15 to 45 ps | 30.2 ps at typical, 39.0 at slow, 22.8 at fast | `loop` bench calibration point, `signoff sim signoff/ebering.toml loop` at each corner |
+| Vernier step in place | 15 to 45 ps | 30.2 ps at typical, 39.0 at slow, 22.8 at fast | `loop` bench calibration point in the clean-clone CI run |
 | Tracking gain at the preset | 35 to 250 kHz per LSB (calibration window) | 116.5 kHz per LSB at typical (acquisition 14, tracking 81), 90.3 at slow, 131.6 at fast | `loop` bench preset search in the same runs |
 | Preset frequency error, measured in place | within about 0.35 MHz | +0.080 MHz at typical, -0.056 at slow, +0.040 at fast | `loop` bench in the same runs |
 | Settling run around behavioural blocks fitted at each corner (`loop.settle_locked`) | 1 | 1 at every corner: lock flag from cycle 39, 39 and 38 after the restart, held 16 cycles, phase 0.009, 0.006 and 0.015 cycle peak to peak after the flag, decode within 0.010 cycle of the oscillator's phase | the same runs |
-| Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: count 10 every cycle, move -0.093 cycle against -0.101 (ratio 0.92), decode gap 0.014 cycle against 0.030; slow: move -0.081 against -0.089 (0.90), gap 0.006 against 0.039; fast: move -0.088 against -0.098 (0.90), gap 0.013 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
+| Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: move -0.093 cycle against -0.101 (ratio 0.92), decode gap 0.014 cycle against 0.030; slow: -0.081 against -0.089 (0.90), gap 0.006 against 0.039; fast: -0.088 against -0.098 (0.90), gap 0.013 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
 | Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
 | Whole lock on transistors at typical | 1 | 1: lock flag from cycle 39 after the restart, held 16 cycles, `clk_out` against `ref_in` within 0.013 cycle peak to peak after the flag, decode within 0.0067 cycle of the waveform (limit 0.029), preset 0.115 MHz off; 37.6 CPU-minutes at 1.49 s a simulated ns (`doc/lock_transient.png`) | `make loop`, before the bias filter and the power-up table parameters |
 
@@ -333,30 +333,33 @@ its progress and its figures, and takes about as long as its run in the table be
 
 ### CPU time
 
-CPU time on one thread, from the clean-clone CI run of `bash .ci/run` (each run's
-time from its first to its last file; every run is one ngspice thread, and `signoff`
-ran eight at a time on eight cores):
+CPU time on one thread, from the clean-clone CI run of `bash .ci/run` on this release's
+circuits and benches. A run's time is from its first to its last file, and `signoff`
+ran eight at a time on eight cores; the `tdc` and `loop` benches and the `startup`
+decks also print their own CPU, which agrees within a few seconds.
 
 | Bench | Runs | Each | Total | `minutes` |
 |---|---|---|---|---|
-| `dco`, temperature runs | 6 | 3.1 to 3.7 min | 20.1 min | 7 |
-| `dco`, mismatch samples | 8 | 4.8 to 5.7 min | 42.0 min | 7 |
-| `startup` | 9 | 2.2 to 4.8 min | 31.3 min | 10 |
-| `tdc`, corners | 3 | 15.4 (typical), 12.5 (slow), 21.5 (fast) min | 49.3 min | 25 |
-| `tdc`, mismatch samples | 8 | 7.3 to 15.0 min (four stopped early) | 104.8 min | 25 |
-| `loop`, typical (whole lock) | 1 | 39.1 min (closed loop 34.6 min of CPU at 2.03 s a simulated ns) | 39.1 min | 55 |
-| `loop`, slow and fast (two runs) | 2 | 17.1 and 26.2 min (ten-cycle runs at 2.05 and 3.32 s a simulated ns) | 43.3 min | 55 |
-| all of `signoff run` | 37 | | 330 CPU-minutes, 62 minutes of wall time | |
+| `dco`, temperature runs | 6 | 2.0 to 2.2 min | 12.5 min | 12 |
+| `dco`, mismatch samples | 8 | 2.8 to 3.2 min | 23.8 min | 12 |
+| `startup` | 9 | 4.3 to 5.6 min | 44.1 min | 16 |
+| `tdc`, corners | 3 | 3.3 (typical), 3.4 (slow), 2.9 (fast) min | 9.6 min | 8 |
+| `tdc`, mismatch samples | 8 | 1.5 to 1.7 min | 13.1 min | 8 |
+| `loop`, two runs at each corner | 3 | 12.8 (typical), 13.3 (slow), 18.3 (fast) min, of which the ten transistor cycles took 10.1, 10.4 and 15.0 min at 1.38, 1.43 and 2.05 s a simulated ns | 44.4 min | 40 |
+| the `spec` group of `signoff run` | 37 | | 147.8 CPU-minutes, 25 minutes of wall time | |
 | `make test` | | | about 1.5 min | |
 
-Counted as runs times `minutes`, as the EBERING design note counts its budget
-(section Simulation budgets), the benches hold 628 CPU-minutes against its 310 for the
-whole specification, and the `tdc` and `loop` benches' 25 and 55 minutes are over its
-4 and 20 for those benches. The typical lock's CPU is over the 20 minutes, and the
-co-simulated loop runs at about 2.0 s a nanosecond against the note's 1.0, so the rate
-work goes on (`signoff/pending`, `loop-cpu` and `cpu-budget`). The CI run's wall time
-of 62 minutes is over the 30 that CI aims at. `make dco-sweep` (all 128 windows at one corner) took about 12 to 16 minutes of wall
-time on a loaded machine.
+The EBERING design note (section Simulation budgets) counts each bench as its runs
+times its measured CPU a run, about 310 CPU-minutes for the whole specification. These
+four benches have 182.5 of it and took 148: `dco` 36.3 (budget 56), `startup` 44.4
+(22.5), `tdc` 22.7 (44) and `loop` 44.4 (60). The `startup` runs (4.3 to 5.6 minutes)
+are over their 2.5, and the fast ten-cycle run (15.0 minutes) keeps the `loop` bench's
+limit of 40 over the 25 minutes that any run may take; both are listed in
+`signoff/pending` (`loop-cpu`, `cpu-budget`). The limits themselves add up to 14 x 12 +
+9 x 16 + 11 x 8 + 3 x 40 = 520 CPU-minutes, plus 3 x 8 for the TDC fault. The
+co-simulated loop runs at 1.4 to 2.1 s a simulated nanosecond against the note's 1.0.
+The whole lock at typical (`make loop`) took 37.6 CPU-minutes for the closed loop, and
+`make dco-sweep` (all 128 windows at one corner) about 10 to 13.
 
 ## Open items
 
