@@ -311,6 +311,11 @@ Slow line and coarse replica always switching
    2.04 mA to 1.14 mA (0.49 mA while fref is high and 1.80 mA while it is low; by-hand
    deck of the ring, tap buffers, reference buffer and TDC, schematic). The XOR tree
    and the lanes' XOR replicas still switch at every tap.
+   The gating did not speed the co-simulated loop: the ten transistor cycles ran at
+   1.38, 1.43 and 2.05 s a simulated nanosecond at typical, slow and fast in the
+   clean-clone CI run, against 1.52, 1.54 and 2.32 in ``signoff sim`` runs before the
+   bias filter and the power-up table, and 1.5 to 2.0 before the gate, because ngspice
+   evaluates every device at every time point whether it switches or not.
 
 Vernier span short of a tap at fast
    On a 4 ps step the vernier's step was 16.3 ps at ff, 1.26 V, -40 C, a span of 309 ps
