@@ -314,9 +314,9 @@ Slow line and coarse replica always switching
    The gating did not speed the co-simulated loop: the ten transistor cycles ran at
    1.38, 1.43 and 2.05 s a simulated nanosecond at typical, slow and fast in the
    clean-clone CI run, against 1.52, 1.54 and 2.32 in ``signoff sim`` runs before the
-   gate, the bias filter and the power-up table. The small gain comes from the shorter
-   run and the lanes' 48 fewer devices, not from the gate, because ngspice evaluates
-   every device at every time point whether it switches or not.
+   gate, the bias filter and the power-up table. The gate itself is not expected to
+   lower the rate, because ngspice evaluates every device at every time point whether
+   it switches or not; what lowered it by 6 to 12 % was not measured apart.
 
 Vernier span short of a tap at fast
    On a 4 ps step the vernier's step was 16.3 ps at ff, 1.26 V, -40 C, a span of 309 ps
