@@ -34,7 +34,8 @@ GAIN_RANGE = (40e3, 160e3)
 CODE_BITS = (
     [f"acq_seg[{i}]" for i in range(6, -1, -1)]
     + [f"acq_bin[{i}]" for i in range(2, -1, -1)]
-    + [f"trk[{i}]" for i in range(7, -1, -1)]
+    + [f"trk_seg[{i}]" for i in range(6, -1, -1)]
+    + [f"trk_bin[{i}]" for i in range(4, -1, -1)]
 )
 
 
@@ -63,7 +64,9 @@ def acquisition_bits(code):
 
 
 def code_levels(acquisition, tracking):
-    return acquisition_bits(acquisition) + [(tracking >> i) & 1 for i in range(7, -1, -1)]
+    segments = tracking >> 5
+    return (acquisition_bits(acquisition) + [1 if segments > i else 0 for i in range(6, -1, -1)]
+            + [(tracking >> i) & 1 for i in range(4, -1, -1)])
 
 
 def write_spiceinit(run):
@@ -327,7 +330,8 @@ def find_preset(env, run, target):
 
 def top_nodes():
     """Bracket-free top-level names for the analog top's buses (XSPICE vectors use brackets)."""
-    codes = [f"seg{i}" for i in range(6, -1, -1)] + [f"bin{i}" for i in range(2, -1, -1)] + [f"trk{i}" for i in range(7, -1, -1)]
+    codes = ([f"seg{i}" for i in range(6, -1, -1)] + [f"bin{i}" for i in range(2, -1, -1)]
+             + [f"trk_seg{i}" for i in range(6, -1, -1)] + [f"trk_bin{i}" for i in range(4, -1, -1)])
     coarse = [f"coarse{i}" for i in range(4)]
     fine = [f"fine{i}" for i in range(20)]
     count = [f"count{i}" for i in range(6)]

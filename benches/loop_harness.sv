@@ -6,7 +6,7 @@ module ebering_loop_harness #(
     parameter logic [7:0] PRESET_TRK = 8'd128
 ) (
     input  logic [31:0] din,
-    output logic [18:0] dout
+    output logic [22:0] dout
 );
 
   logic        clk_sys, rst_n;
@@ -18,12 +18,13 @@ module ebering_loop_harness #(
   logic        reg_we;
   logic [6:0]  acq_seg;
   logic [2:0]  acq_bin;
-  logic [7:0]  trk;
+  logic [6:0]  trk_seg;
+  logic [4:0]  trk_bin;
   logic        lock;
 
   // Unpack the input vector; ngspice lists vector bits from the top down
   assign {clk_sys, rst_n, count, coarse, fine} = din;
-  assign dout = {lock, acq_seg, acq_bin, trk};
+  assign dout = {lock, acq_seg, acq_bin, trk_seg, trk_bin};
 
   ebering_ctrl #(
       .RESET_ACQ (PRESET_ACQ),
@@ -31,7 +32,7 @@ module ebering_loop_harness #(
   ) u_ctrl (
       .clk_sys, .rst_n, .coarse, .fine, .count,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-      .acq_seg, .acq_bin, .trk, .lock
+      .acq_seg, .acq_bin, .trk_seg, .trk_bin, .lock
   );
 
   // Write one register a cycle, set up on the falling clk_sys edge
@@ -55,6 +56,13 @@ module ebering_loop_harness #(
     reg_we <= 1'b0;
   end
 
+  // Count the tracking code from the decoded segments and bits
+  function automatic int tracking_code(input logic [6:0] segments, input logic [4:0] binary);
+    int code = binary;
+    for (int i = 0; i < 7; i++) code += segments[i] ? 32 : 0;
+    return code;
+  endfunction
+
   // Decode the live acquisition code for the log
   function automatic int acquisition_code(input logic [6:0] segments, input logic [2:0] binary);
     int code = binary;
@@ -67,7 +75,7 @@ module ebering_loop_harness #(
   initial log_file = $fopen("loop_logic.csv", "w");
   always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
-            $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
+            $signed(u_ctrl.phase_error), tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
             count);
     $fflush(log_file);
   end

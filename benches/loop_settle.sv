@@ -25,7 +25,8 @@ module ebering_settle_harness #(
   logic        reg_we;
   logic [6:0]  acq_seg;
   logic [2:0]  acq_bin;
-  logic [7:0]  trk;
+  logic [6:0]  trk_seg;
+  logic [4:0]  trk_bin;
   logic        lock;
 
   // oscillator phase in cycles at last_time (ns)
@@ -41,7 +42,7 @@ module ebering_settle_harness #(
   ) u_ctrl (
       .clk_sys, .rst_n, .coarse, .fine, .count,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-      .acq_seg, .acq_bin, .trk, .lock
+      .acq_seg, .acq_bin, .trk_seg, .trk_bin, .lock
   );
 
   // Reference as the transistor bench gives it: first rising edge at 5 ns
@@ -61,15 +62,22 @@ module ebering_settle_harness #(
     #2.0 rst_n = 1'b1;
   end
 
+  // Count the tracking code from the decoded segments and bits
+  function automatic int tracking_code(input logic [6:0] segments, input logic [4:0] binary);
+    int code = binary;
+    for (int i = 0; i < 7; i++) code += segments[i] ? 32 : 0;
+    return code;
+  endfunction
+
   // Move the oscillator with the tracking code; the acquisition code stays at the preset
   task automatic advance_phase();
     dco_phase = dco_phase + frequency * ($realtime - last_time);
     last_time = $realtime;
   endtask
 
-  always @(trk) begin
+  always @(trk_seg or trk_bin) begin
     advance_phase();
-    frequency = F_PRESET + TRK_GAIN * (real'(trk) - real'(PRESET_TRK));
+    frequency = F_PRESET + TRK_GAIN * (real'(tracking_code(trk_seg, trk_bin)) - real'(PRESET_TRK));
   end
 
   // Give the Johnson state of a tap, coarse[0] first
@@ -135,7 +143,7 @@ module ebering_settle_harness #(
   initial log_file = $fopen("settle_logic.csv", "w");
   always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
-            $signed(u_ctrl.phase_error), trk, u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
+            $signed(u_ctrl.phase_error), tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
             count);
     cycles++;
     if (cycles >= CYCLES) begin

@@ -17,7 +17,8 @@ module ebering_ctrl #(
     output logic [15:0] reg_rdata,
     output logic [6:0]  acq_seg,
     output logic [2:0]  acq_bin,
-    output logic [7:0]  trk,
+    output logic [6:0]  trk_seg,
+    output logic [4:0]  trk_bin,
     output logic        lock
 );
 
@@ -70,6 +71,12 @@ module ebering_ctrl #(
     logic [2:0]         bin_next;
     logic [6:0]         reset_seg;
     logic [2:0]         reset_bin;
+    logic [7:0]         trk_code;
+    logic [7:0]         trk_code_next;
+    logic [6:0]         trk_seg_next;
+    logic [4:0]         trk_bin_next;
+    logic [6:0]         trk_reset_seg;
+    logic [4:0]         trk_reset_bin;
     logic [2:0]         state;
 
     // Release reset on the clock
@@ -109,7 +116,7 @@ module ebering_ctrl #(
         .reg_we          (reg_we),
         .reg_rdata       (reg_rdata),
         .live_acq        (acq_code),
-        .live_trk        (trk),
+        .live_trk        (trk_code),
         .phase_error     (phase_error),
         .state           (state),
         .lock            (lock),
@@ -206,19 +213,32 @@ module ebering_ctrl #(
     );
 
     // Choose and decode the codes
-    assign acq_next = (!tracking || start) ? code_acq : acq_code;
+    assign acq_next      = (!tracking || start) ? code_acq : acq_code;
+    assign trk_code_next = tracking ? trk_next : code_trk;
 
-    ebering_acq_decode acq_decode (
+    ebering_code_decode #(.BINARY_BITS(3)) acq_decode (
         .code     (acq_next),
         .segments (seg_next),
         .binary   (bin_next)
     );
 
+    ebering_code_decode #(.BINARY_BITS(5)) trk_decode (
+        .code     (trk_code_next),
+        .segments (trk_seg_next),
+        .binary   (trk_bin_next)
+    );
+
     // Decode the power-up codes
-    ebering_acq_decode reset_decode (
+    ebering_code_decode #(.BINARY_BITS(3)) acq_reset_decode (
         .code     (RESET_ACQ),
         .segments (reset_seg),
         .binary   (reset_bin)
+    );
+
+    ebering_code_decode #(.BINARY_BITS(5)) trk_reset_decode (
+        .code     (RESET_TRK),
+        .segments (trk_reset_seg),
+        .binary   (trk_reset_bin)
     );
 
     // Register the codes
@@ -229,12 +249,16 @@ module ebering_ctrl #(
             acq_code <= RESET_ACQ;
             acq_seg  <= reset_seg;
             acq_bin  <= reset_bin;
-            trk      <= RESET_TRK;
+            trk_code <= RESET_TRK;
+            trk_seg  <= trk_reset_seg;
+            trk_bin  <= trk_reset_bin;
         end else begin
             acq_code <= acq_next;
             acq_seg  <= seg_next;
             acq_bin  <= bin_next;
-            trk      <= tracking ? trk_next : code_trk;
+            trk_code <= trk_code_next;
+            trk_seg  <= trk_seg_next;
+            trk_bin  <= trk_bin_next;
         end
     end
 

@@ -31,6 +31,8 @@ module tb_closed_loop;
     logic [15:0] reg_rdata;
     logic [6:0]  acq_seg;
     logic [2:0]  acq_bin;
+    logic [6:0]  trk_seg;
+    logic [4:0]  trk_bin;
     logic [7:0]  trk;
     logic        lock;
 
@@ -59,11 +61,22 @@ module tb_closed_loop;
         .reg_rdata (reg_rdata),
         .acq_seg   (acq_seg),
         .acq_bin   (acq_bin),
-        .trk       (trk),
+        .trk_seg   (trk_seg),
+        .trk_bin   (trk_bin),
         .lock      (lock)
     );
 
     always #(REF_PERIOD / 2.0) fref = ~fref;
+
+    // Count the tracking code from the decoded outputs
+    function automatic logic [7:0] tracking_code(input logic [6:0] segments, input logic [4:0] binary);
+        logic [7:0] code;
+        code = 8'(binary);
+        for (int i = 0; i < 7; i++) code += segments[i] ? 8'd32 : 8'd0;
+        return code;
+    endfunction
+
+    assign trk = tracking_code(trk_seg, trk_bin);
 
     // Count the acquisition code from the decoded outputs
     function automatic int acquisition_code();

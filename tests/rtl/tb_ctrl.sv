@@ -16,6 +16,8 @@ module tb_ctrl;
     logic [15:0] reg_rdata;
     logic [6:0]  acq_seg;
     logic [2:0]  acq_bin;
+    logic [6:0]  trk_seg;
+    logic [4:0]  trk_bin;
     logic [7:0]  trk;
     logic        lock;
 
@@ -60,7 +62,8 @@ module tb_ctrl;
         .reg_rdata (reg_rdata),
         .acq_seg   (acq_seg),
         .acq_bin   (acq_bin),
-        .trk       (trk),
+        .trk_seg   (trk_seg),
+        .trk_bin   (trk_bin),
         .lock      (lock)
     );
 
@@ -68,6 +71,8 @@ module tb_ctrl;
     logic [15:0] preset_rdata;
     logic [6:0]  preset_seg;
     logic [2:0]  preset_bin;
+    logic [6:0]  preset_trk_seg;
+    logic [4:0]  preset_trk_bin;
     logic [7:0]  preset_trk;
     logic        preset_lock;
 
@@ -86,11 +91,23 @@ module tb_ctrl;
         .reg_rdata (preset_rdata),
         .acq_seg   (preset_seg),
         .acq_bin   (preset_bin),
-        .trk       (preset_trk),
+        .trk_seg   (preset_trk_seg),
+        .trk_bin   (preset_trk_bin),
         .lock      (preset_lock)
     );
 
     always #10 fref = ~fref;
+
+    // Count the tracking code from the decoded outputs
+    function automatic logic [7:0] tracking_code(input logic [6:0] segments, input logic [4:0] binary);
+        logic [7:0] code;
+        code = 8'(binary);
+        for (int i = 0; i < 7; i++) code += segments[i] ? 8'd32 : 8'd0;
+        return code;
+    endfunction
+
+    assign trk        = tracking_code(trk_seg, trk_bin);
+    assign preset_trk = tracking_code(preset_trk_seg, preset_trk_bin);
 
     // Sample the source on the rising reference edge
     always @(posedge fref) begin
@@ -149,7 +166,8 @@ module tb_ctrl;
         bits = 0;
         for (int i = 0; i < 7; i++) bits += $isunknown(acq_seg[i]);
         for (int i = 0; i < 3; i++) bits += $isunknown(acq_bin[i]);
-        for (int i = 0; i < 8; i++) bits += $isunknown(trk[i]);
+        for (int i = 0; i < 7; i++) bits += $isunknown(trk_seg[i]);
+        for (int i = 0; i < 5; i++) bits += $isunknown(trk_bin[i]);
         bits += $isunknown(lock);
         for (int i = 0; i < 16; i++) bits += $isunknown(reg_rdata[i]);
         return bits;
@@ -242,6 +260,8 @@ module tb_ctrl;
         #1 check_known("after reset release");
         check(trk == 8'd128 && acq_seg == 7'b0001111 && acq_bin == 3'd0 && !lock,
               $sformatf("reset codes seg %b bin %0d trk %0d lock %b", acq_seg, acq_bin, trk, lock));
+        check(trk_seg == 7'b0001111 && trk_bin == 5'd0,
+              $sformatf("reset tracking seg %b bin %0d", trk_seg, trk_bin));
         end_case();
 
         // Check power-up codes set by parameter, in reset and after release
@@ -250,6 +270,8 @@ module tb_ctrl;
         #1;
         check(preset_trk == 8'd189 && preset_seg == 7'b0000011 && preset_bin == 3'd1,
               $sformatf("in reset: seg %b bin %0d trk %0d", preset_seg, preset_bin, preset_trk));
+        check(preset_trk_seg == 7'b0011111 && preset_trk_bin == 5'd29,
+              $sformatf("in reset: tracking seg %b bin %0d", preset_trk_seg, preset_trk_bin));
         reset_dut();
         reg_addr = CODES;
         #1;
@@ -347,6 +369,17 @@ module tb_ctrl;
             #1 check(acq_seg == 7'((1 << (code >> 3)) - 1) && acq_bin == 3'(code)
                      && acquisition_code() == code && trk == 8'h33,
                      $sformatf("code %0d gives seg %b bin %0d", code, acq_seg, acq_bin));
+        end
+        write_register(CODES, 16'h2080);
+        end_case();
+
+        // Decode every tracking code through manual codes
+        begin_case("tracking_decode");
+        for (int code = 0; code < 256; code++) begin
+            write_register(CODES, 16'h1100 | 16'(code));
+            @(posedge clk_sys);
+            #1 check(trk_seg == 7'((1 << (code >> 5)) - 1) && trk_bin == 5'(code) && acquisition_code() == 17,
+                     $sformatf("code %0d gives seg %b bin %0d", code, trk_seg, trk_bin));
         end
         write_register(CODES, 16'h2080);
         end_case();
