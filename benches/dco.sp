@@ -5,8 +5,11 @@ EBERING dco tuning bench
 * tail, all set by the script below
 .param acq_from=63 acq_to=63 trk_from=255 trk_to=255 t_code=1
 .param tail_ic=0.45 vba_ic=0.6 vbt_ic=0.2
+* Ring pin for the tracking-step operating points, open (1e15 ohm) everywhere else
+.param rpin=1e15
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 .func seg(code, k) {floor(code/8) > k ? 1 : 0}
+.func tseg(code, k) {floor(code/32) > k ? 1 : 0}
 
 * Supplies
 vsupply supply 0 {vdd}
@@ -18,12 +21,25 @@ xbias vddd vbias_acq vbias_trk vdda 0 bias
 
 * Oscillator and one tap buffer a stage
 xdco acq_seg6 acq_seg5 acq_seg4 acq_seg3 acq_seg2 acq_seg1 acq_seg0 acq_bin2 acq_bin1 acq_bin0
-+ trk7 trk6 trk5 trk4 trk3 trk2 trk1 trk0 vbias_acq vbias_trk
++ trk_seg6 trk_seg5 trk_seg4 trk_seg3 trk_seg2 trk_seg1 trk_seg0 trk_bin4 trk_bin3 trk_bin2 trk_bin1 trk_bin0
++ vbias_acq vbias_trk
 + s0 s1 s2 s3 sb0 sb1 sb2 sb3 vdda 0 dco
 xtap0 s0 sb0 tap0 tap4 vdda 0 tap_buffer
 xtap1 s1 sb1 tap1 tap5 vdda 0 tap_buffer
 xtap2 s2 sb2 tap2 tap6 vdda 0 tap_buffer
 xtap3 s3 sb3 tap3 tap7 vdda 0 tap_buffer
+
+* Ring pin
+* The operating point of a stopped ring has several solutions: gmin stepping lands on a
+* balanced one with every output near 0.7 V and the tail near 0.3 V, or on one with a
+* latched stage and the tail near 0.6 V, which moves the tail current by tens of uA. The
+* tracking-step operating points hold s[0] 0.3 V below s_b[0] through 100 ohm, so every
+* stage latches the same way at every code. Both pins stay above the tail: a ring input
+* pulled below it conducts backwards, and its drain current would count in the sum.
+vpin_s0 pin_s0 0 {vdd - 0.3}
+rpin_s0 s0 pin_s0 {rpin}
+vpin_sb0 pin_sb0 0 {vdd}
+rpin_sb0 sb0 pin_sb0 {rpin}
 
 * Tap loads
 * Each tap carries the Liberty pin capacitance of the TDC cells it drives plus wire; tap0
@@ -50,14 +66,18 @@ xbuf_acq_seg0 acq_seg0 acq_seg0_src vddd 0 sg13g2_buf_1
 xbuf_acq_bin2 acq_bin2 acq_bin2_src vddd 0 sg13g2_buf_1
 xbuf_acq_bin1 acq_bin1 acq_bin1_src vddd 0 sg13g2_buf_1
 xbuf_acq_bin0 acq_bin0 acq_bin0_src vddd 0 sg13g2_buf_1
-xbuf_trk7 trk7 trk7_src vddd 0 sg13g2_buf_1
-xbuf_trk6 trk6 trk6_src vddd 0 sg13g2_buf_1
-xbuf_trk5 trk5 trk5_src vddd 0 sg13g2_buf_1
-xbuf_trk4 trk4 trk4_src vddd 0 sg13g2_buf_1
-xbuf_trk3 trk3 trk3_src vddd 0 sg13g2_buf_1
-xbuf_trk2 trk2 trk2_src vddd 0 sg13g2_buf_1
-xbuf_trk1 trk1 trk1_src vddd 0 sg13g2_buf_1
-xbuf_trk0 trk0 trk0_src vddd 0 sg13g2_buf_1
+xbuf_trk_seg6 trk_seg6 trk_seg6_src vddd 0 sg13g2_buf_1
+xbuf_trk_seg5 trk_seg5 trk_seg5_src vddd 0 sg13g2_buf_1
+xbuf_trk_seg4 trk_seg4 trk_seg4_src vddd 0 sg13g2_buf_1
+xbuf_trk_seg3 trk_seg3 trk_seg3_src vddd 0 sg13g2_buf_1
+xbuf_trk_seg2 trk_seg2 trk_seg2_src vddd 0 sg13g2_buf_1
+xbuf_trk_seg1 trk_seg1 trk_seg1_src vddd 0 sg13g2_buf_1
+xbuf_trk_seg0 trk_seg0 trk_seg0_src vddd 0 sg13g2_buf_1
+xbuf_trk_bin4 trk_bin4 trk_bin4_src vddd 0 sg13g2_buf_1
+xbuf_trk_bin3 trk_bin3 trk_bin3_src vddd 0 sg13g2_buf_1
+xbuf_trk_bin2 trk_bin2 trk_bin2_src vddd 0 sg13g2_buf_1
+xbuf_trk_bin1 trk_bin1 trk_bin1_src vddd 0 sg13g2_buf_1
+xbuf_trk_bin0 trk_bin0 trk_bin0_src vddd 0 sg13g2_buf_1
 
 * Code sources, 100 ps edges into the buffers
 vacq_seg6 acq_seg6_src 0 pwl(0 {vdd*seg(acq_from,6)} {t_code} {vdd*seg(acq_from,6)} {t_code+100p} {vdd*seg(acq_to,6)})
@@ -70,14 +90,18 @@ vacq_seg0 acq_seg0_src 0 pwl(0 {vdd*seg(acq_from,0)} {t_code} {vdd*seg(acq_from,
 vacq_bin2 acq_bin2_src 0 pwl(0 {vdd*bit(acq_from,2)} {t_code} {vdd*bit(acq_from,2)} {t_code+100p} {vdd*bit(acq_to,2)})
 vacq_bin1 acq_bin1_src 0 pwl(0 {vdd*bit(acq_from,1)} {t_code} {vdd*bit(acq_from,1)} {t_code+100p} {vdd*bit(acq_to,1)})
 vacq_bin0 acq_bin0_src 0 pwl(0 {vdd*bit(acq_from,0)} {t_code} {vdd*bit(acq_from,0)} {t_code+100p} {vdd*bit(acq_to,0)})
-vtrk7 trk7_src 0 pwl(0 {vdd*bit(trk_from,7)} {t_code} {vdd*bit(trk_from,7)} {t_code+100p} {vdd*bit(trk_to,7)})
-vtrk6 trk6_src 0 pwl(0 {vdd*bit(trk_from,6)} {t_code} {vdd*bit(trk_from,6)} {t_code+100p} {vdd*bit(trk_to,6)})
-vtrk5 trk5_src 0 pwl(0 {vdd*bit(trk_from,5)} {t_code} {vdd*bit(trk_from,5)} {t_code+100p} {vdd*bit(trk_to,5)})
-vtrk4 trk4_src 0 pwl(0 {vdd*bit(trk_from,4)} {t_code} {vdd*bit(trk_from,4)} {t_code+100p} {vdd*bit(trk_to,4)})
-vtrk3 trk3_src 0 pwl(0 {vdd*bit(trk_from,3)} {t_code} {vdd*bit(trk_from,3)} {t_code+100p} {vdd*bit(trk_to,3)})
-vtrk2 trk2_src 0 pwl(0 {vdd*bit(trk_from,2)} {t_code} {vdd*bit(trk_from,2)} {t_code+100p} {vdd*bit(trk_to,2)})
-vtrk1 trk1_src 0 pwl(0 {vdd*bit(trk_from,1)} {t_code} {vdd*bit(trk_from,1)} {t_code+100p} {vdd*bit(trk_to,1)})
-vtrk0 trk0_src 0 pwl(0 {vdd*bit(trk_from,0)} {t_code} {vdd*bit(trk_from,0)} {t_code+100p} {vdd*bit(trk_to,0)})
+vtrk_seg6 trk_seg6_src 0 pwl(0 {vdd*tseg(trk_from,6)} {t_code} {vdd*tseg(trk_from,6)} {t_code+100p} {vdd*tseg(trk_to,6)})
+vtrk_seg5 trk_seg5_src 0 pwl(0 {vdd*tseg(trk_from,5)} {t_code} {vdd*tseg(trk_from,5)} {t_code+100p} {vdd*tseg(trk_to,5)})
+vtrk_seg4 trk_seg4_src 0 pwl(0 {vdd*tseg(trk_from,4)} {t_code} {vdd*tseg(trk_from,4)} {t_code+100p} {vdd*tseg(trk_to,4)})
+vtrk_seg3 trk_seg3_src 0 pwl(0 {vdd*tseg(trk_from,3)} {t_code} {vdd*tseg(trk_from,3)} {t_code+100p} {vdd*tseg(trk_to,3)})
+vtrk_seg2 trk_seg2_src 0 pwl(0 {vdd*tseg(trk_from,2)} {t_code} {vdd*tseg(trk_from,2)} {t_code+100p} {vdd*tseg(trk_to,2)})
+vtrk_seg1 trk_seg1_src 0 pwl(0 {vdd*tseg(trk_from,1)} {t_code} {vdd*tseg(trk_from,1)} {t_code+100p} {vdd*tseg(trk_to,1)})
+vtrk_seg0 trk_seg0_src 0 pwl(0 {vdd*tseg(trk_from,0)} {t_code} {vdd*tseg(trk_from,0)} {t_code+100p} {vdd*tseg(trk_to,0)})
+vtrk_bin4 trk_bin4_src 0 pwl(0 {vdd*bit(trk_from,4)} {t_code} {vdd*bit(trk_from,4)} {t_code+100p} {vdd*bit(trk_to,4)})
+vtrk_bin3 trk_bin3_src 0 pwl(0 {vdd*bit(trk_from,3)} {t_code} {vdd*bit(trk_from,3)} {t_code+100p} {vdd*bit(trk_to,3)})
+vtrk_bin2 trk_bin2_src 0 pwl(0 {vdd*bit(trk_from,2)} {t_code} {vdd*bit(trk_from,2)} {t_code+100p} {vdd*bit(trk_to,2)})
+vtrk_bin1 trk_bin1_src 0 pwl(0 {vdd*bit(trk_from,1)} {t_code} {vdd*bit(trk_from,1)} {t_code+100p} {vdd*bit(trk_to,1)})
+vtrk_bin0 trk_bin0_src 0 pwl(0 {vdd*bit(trk_from,0)} {t_code} {vdd*bit(trk_from,0)} {t_code+100p} {vdd*bit(trk_to,0)})
 
 * Settled start
 * A ring started from the operating point runs fast for 60 to 100 ns, because the tail
@@ -91,7 +115,7 @@ vtrk0 trk0_src 0 pwl(0 {vdd*bit(trk_from,0)} {t_code} {vdd*bit(trk_from,0)} {t_c
 * The plain Newton start of the operating point never converges with the pinned ring,
 * so it goes straight to gmin stepping
 .options method=trap noinit noopiter
-.save v(s0) v(sb0) v(xdco.tail) v(acq_bin0) v(trk0) v(vbias_acq) v(vbias_trk)
+.save v(s0) v(sb0) v(xdco.tail) v(acq_bin0) v(trk_seg3) v(vbias_acq) v(vbias_trk)
 .control
 set num_threads=1
 
@@ -164,7 +188,7 @@ foreach window $windows
   let start = floor($window/100000)
   let acq = floor(($window - 100000*start)/1000)
   let trk = $window - 100000*start - 1000*acq
-  let x = acq + 1.9*trk/255
+  let x = acq + 1.4*trk/255
   set acq = "$&acq"
   set trk = "$&trk"
   set start = "$&start"
@@ -177,7 +201,7 @@ foreach window $windows
 
 * Predict frequency, tail and time step from the windows before
 * The frequency is taken as linear and the tail as falling with log(x + 26), x being
-* the acquisition code plus 1.9 for tracking full, each with its slope over the last
+* the acquisition code plus 1.4 for tracking full, each with its slope over the last
 * four codes or more. The time step gives 55 points a period and is at most 80 ps, which reads the
 * span over the step within 1 % on the ring's own outputs. Read on the sharp tap edges,
 * such steps put the span over the step up to 5 % off, so every frequency is read on
@@ -303,6 +327,40 @@ if $?dco_sweep
   quit
 end
 
+* Step the tracking bank at acquisition 14
+* Acquisition 14 reaches 500 MHz at typical, 27 C. The bank's step errors are read from
+* the tail current of a stopped ring, the sum of the ring inputs' drain currents,
+* at both codes of every segment step and binary carry and at codes 0 and 255 for the mean
+* LSB. A step is 0.02 % of the frequency, and settled windows read segment steps of a
+* nominal bank up to 0.4 LSB off (typical, 27 C, third to fifth edge) because each code
+* takes its own time steps. The ring is held by its pins, and each code runs 40 ns from
+* the settled start so the tail and the bias lines come to rest: the plain operating
+* point with the pins failed to converge at -40 C. The file holds the current above code
+* 0 in nA, since echo keeps six digits.
+echo "code tail_na" > dco_trk_current.txt
+set base = 0
+alterparam rpin = 100
+foreach code 0 1 2 3 4 7 8 15 16 31 32 63 64 95 96 127 128 159 160 191 192 223 224 255
+  alterparam acq_from = 14
+  alterparam acq_to = 14
+  alterparam trk_from = $code
+  alterparam trk_to = $code
+  alterparam tail_ic = 0.6
+  reset
+  tran 200p 40n 0 2n
+  let itail = @n.xdco.xcell0.xmna.nsg13_lv_nmos[ids] + @n.xdco.xcell0.xmnb.nsg13_lv_nmos[ids]
+  let itail = itail + @n.xdco.xcell1.xmna.nsg13_lv_nmos[ids] + @n.xdco.xcell1.xmnb.nsg13_lv_nmos[ids]
+  let itail = itail + @n.xdco.xcell2.xmna.nsg13_lv_nmos[ids] + @n.xdco.xcell2.xmnb.nsg13_lv_nmos[ids]
+  let itail = itail + @n.xdco.xcell3.xmna.nsg13_lv_nmos[ids] + @n.xdco.xcell3.xmnb.nsg13_lv_nmos[ids]
+  if $code = 0
+    set base = "$&itail"
+  end
+  let above = (itail - $base)*1e9
+  echo "$code $&above" >> dco_trk_current.txt
+  destroy all
+end
+alterparam rpin = 1e15
+
 * Pick the carry with the largest acquisition step measured
 set carry = 0
 set carry_step = 0
@@ -386,6 +444,6 @@ while $again = 1
   end
 end
 let ring = v(s0) - v(sb0)
-wrdata dco_track_a15.txt ring v(xdco.tail) v(trk0)
+wrdata dco_track_a15.txt ring v(xdco.tail) v(trk_seg3)
 .endc
 .end

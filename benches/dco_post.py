@@ -18,6 +18,9 @@ TOP = (CODES - 1, TRACK_FULL)
 TEMPERATURE_STEPS = (0, 15, 31, 55)
 MISMATCH_STEPS = (0, 1, 3, 7, 15, 23, 31, 39, 47, 55)
 TRACK_ACQ = 15
+STEP_ACQ = 14
+TRACK_STEPS = (1, 3, 7, 15) + tuple(range(31, TRACK_FULL, 32))
+TRACK_FILE = "dco_trk_current.txt"
 MIN_POINTS = 50
 SETTLE_BAND = 1e-3
 AFTER_EDGES = 3
@@ -36,6 +39,11 @@ def step_file(start, end):
 
 def track_file():
     return f"dco_track_a{TRACK_ACQ}.txt"
+
+
+def track_codes():
+    """Tracking codes whose windows the steps need: both codes of every step, and both ends."""
+    return {0, TRACK_FULL} | {code + side for code in TRACK_STEPS for side in (0, 1)}
 
 
 def carries(steps):
@@ -76,6 +84,39 @@ def window(time, ring, tail):
     span = time[inside]
     tail_mean = np.trapezoid(tail[inside], span) / (span[-1] - span[0])
     return frequency, tail_mean, 1.0 / (frequency * np.max(np.diff(span)))
+
+
+def read_track_currents(folder):
+    """Tail current above code 0 at every tracking code of the steps, in nA."""
+    path = os.path.join(folder, TRACK_FILE)
+    if not os.path.isfile(path):
+        raise measure.MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != ["code", "tail_na"]:
+        raise measure.MeasureError(f"{path}: no header 'code tail_na'")
+    currents = {}
+    for number, fields in enumerate(lines[1:], 2):
+        try:
+            code, current = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise measure.MeasureError(f"{path}:{number}: not a code and a current: {' '.join(fields)[:60]}")
+        if len(fields) != 2 or not np.isfinite(current) or code in currents:
+            raise measure.MeasureError(f"{path}:{number}: bad row: {' '.join(fields)[:60]}")
+        currents[code] = current
+    expected = track_codes()
+    if set(currents) != expected:
+        raise measure.MeasureError(f"{path}: missing codes {sorted(expected - set(currents))}, "
+                                   f"not expected {sorted(set(currents) - expected)}")
+    return currents
+
+
+def step_errors(levels):
+    """Mean LSB (span over 255) and the error of every segment step and binary carry in LSB."""
+    lsb = (levels[TRACK_FULL] - levels[0]) / TRACK_FULL
+    if lsb <= 0:
+        raise measure.MeasureError("the tracking span at the step code is not positive")
+    return lsb, {code: (levels[code + 1] - levels[code]) / lsb - 1.0 for code in TRACK_STEPS}
 
 
 def read_windows(folder, expected):
@@ -270,6 +311,7 @@ def main(folder, sweep=False):
     results = read_windows(folder, expected)
     frequencies = {key: value[0] for key, value in results.items()}
     write_windows(os.path.join(folder, WINDOW_TABLE), results)
+    track = None if sweep else read_track_currents(folder)
 
     table = ratios(frequencies, steps)
     worst = min(table, key=table.get)
@@ -281,6 +323,14 @@ def main(folder, sweep=False):
         write_tuning(os.path.join(folder, TUNING_FILE), frequencies)
         plot_tuning(os.path.join(folder, "tuning.png"), frequencies, sweep_title(folder))
         return
+
+    lsb, errors = step_errors(track)
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    print(f"tracking steps at acquisition {STEP_ACQ}, mean LSB {lsb:.2f} nA: "
+          + ", ".join(f"{code}: {errors[code]:+.3f}" for code in TRACK_STEPS) + " LSB", file=sys.stderr)
+    measure.print_figure("track_step_error_lsb", abs(errors[worst]))
+    measure.print_figure("track_step_worst_code", worst)
+    measure.print_figure("track_lsb_na", lsb)
 
     code = stepped_carry(folder, frequencies, steps)
     print(f"reading the carry {code} to {code + 1} and back, and tracking 127 to 128", file=sys.stderr)

@@ -15,9 +15,10 @@ rvddd supply vddd 1
 xbias vddd vbias_acq vbias_trk vdda 0 bias
 
 * Oscillator and one tap buffer a stage
-* Port order: acq_seg[6:0], acq_bin[2:0], trk[7:0]
+* Port order: acq_seg[6:0], acq_bin[2:0], trk_seg[6:0], trk_bin[4:0]
 xdco code_clear code_clear code_clear code_set code_set code_set code_set code_clear code_clear code_clear
-+ code_set code_clear code_clear code_clear code_clear code_clear code_clear code_clear vbias_acq vbias_trk
++ code_clear code_clear code_clear code_set code_set code_set code_set
++ code_clear code_clear code_clear code_clear code_clear vbias_acq vbias_trk
 + s0 s1 s2 s3 sb0 sb1 sb2 sb3 vdda 0 dco
 xtap0 s0 sb0 tap0 tap4 vdda 0 tap_buffer
 xtap1 s1 sb1 tap1 tap5 vdda 0 tap_buffer
@@ -40,7 +41,7 @@ xload6 tap6 0 cparasitic c=11f
 xload7 tap7 0 cparasitic c=11f
 
 * Power-up codes through kit buffers on vddd
-* Acquisition 32 (segments 0 to 3 on) and tracking 128 (bit 7 on), the logic's reset codes.
+* Acquisition 32 and tracking 128 (segments 0 to 3 of each bank on), the logic's reset codes.
 * One buffer holds the set bits and one the clear bits; the set buffer's input is vddd, so
 * the code lines follow the supply.
 xbuf_set code_set vddd vddd 0 sg13g2_buf_1

@@ -3,7 +3,8 @@
 .subckt ebering_analog ref_in en rst_n
 + acq_seg[6] acq_seg[5] acq_seg[4] acq_seg[3] acq_seg[2] acq_seg[1] acq_seg[0]
 + acq_bin[2] acq_bin[1] acq_bin[0]
-+ trk[7] trk[6] trk[5] trk[4] trk[3] trk[2] trk[1] trk[0]
++ trk_seg[6] trk_seg[5] trk_seg[4] trk_seg[3] trk_seg[2] trk_seg[1] trk_seg[0]
++ trk_bin[4] trk_bin[3] trk_bin[2] trk_bin[1] trk_bin[0]
 + clk_sys clk_out
 + coarse[0] coarse[1] coarse[2] coarse[3]
 + fine[0] fine[1] fine[2] fine[3] fine[4] fine[5] fine[6] fine[7] fine[8] fine[9]
@@ -18,7 +19,8 @@ xref ref_in fref clk_sys vddd vss ref_buffer
 xbias en vbias_acq vbias_trk vdda vss bias
 xdco acq_seg[6] acq_seg[5] acq_seg[4] acq_seg[3] acq_seg[2] acq_seg[1] acq_seg[0]
 + acq_bin[2] acq_bin[1] acq_bin[0]
-+ trk[7] trk[6] trk[5] trk[4] trk[3] trk[2] trk[1] trk[0]
++ trk_seg[6] trk_seg[5] trk_seg[4] trk_seg[3] trk_seg[2] trk_seg[1] trk_seg[0]
++ trk_bin[4] trk_bin[3] trk_bin[2] trk_bin[1] trk_bin[0]
 + vbias_acq vbias_trk s[0] s[1] s[2] s[3] s_b[0] s_b[1] s_b[2] s_b[3] vdda vss dco
 
 * one tap buffer a stage, so every stage sees the same load

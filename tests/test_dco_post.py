@@ -109,7 +109,7 @@ def tuning(code, track, extra=None, span_steps=2.0):
 
 
 def write_run(folder, steps, spans=None, extra=None, carry=None, kicks=(0.03, -0.05),
-              settles=(2e-9, 2e-9), track_kick=0.07, top_tail=0.31):
+              settles=(2e-9, 2e-9), track_kick=0.07, top_tail=0.31, track_errors=None):
     """A whole run: the windows that the steps need, both steps across a carry and the
     tracking step. Every code has a span of 2 nominal steps unless spans says otherwise."""
     spans = spans or {}
@@ -123,6 +123,29 @@ def write_run(folder, steps, spans=None, extra=None, carry=None, kicks=(0.03, -0
     track_low = tuning(dco_post.TRACK_ACQ, 0, extra)
     track_high = tuning(dco_post.TRACK_ACQ, 255, extra, spans.get(dco_post.TRACK_ACQ, 2.0))
     write_track(folder, 0.5 * (track_low + track_high), (track_high - track_low) / 255, track_kick)
+    write_track_currents(folder, track_errors)
+
+
+def track_levels(errors=None, lsb=105.0):
+    """Known tail current above code 0 at the step code, in nA: one LSB a code, and each
+    step in errors off by its error in LSB."""
+    errors = errors or {}
+    return {code: lsb * (code + sum(value for step, value in errors.items() if step < code))
+            for code in dco_post.track_codes()}
+
+
+def write_track_currents(folder, errors=None, rows=None):
+    rows = rows if rows is not None else sorted(track_levels(errors).items())
+    with open(os.path.join(folder, dco_post.TRACK_FILE), "w") as handle:
+        handle.write("code tail_na\n")
+        for code, current in rows:
+            handle.write(f"{code} {current:.6g}\n")
+
+
+def expected_error(errors, code):
+    """Error of one step against the mean LSB, which the errors themselves move."""
+    mean = (255 + sum(errors.values())) / 255
+    return (1 + errors.get(code, 0.0)) / mean - 1
 
 
 def run_post(folder, seed="", cwd=None, extra=()):
@@ -307,6 +330,99 @@ def test_settling_that_never_ends_gives_the_run_length():
     assert time == pytest.approx(edges[-1] - change)
 
 
+# Tracking steps
+
+def test_tracking_codes_hold_every_segment_step_and_binary_carry():
+    assert dco_post.TRACK_STEPS == (1, 3, 7, 15, 31, 63, 95, 127, 159, 191, 223)
+    assert dco_post.track_codes() == {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, 64, 95, 96, 127, 128,
+                                      159, 160, 191, 192, 223, 224, 255}
+
+
+def test_step_errors_of_known_currents(tmp_path):
+    errors = {127: -0.6, 15: 0.25}
+    write_track_currents(tmp_path, errors)
+    lsb, measured = dco_post.step_errors(dco_post.read_track_currents(str(tmp_path)))
+    assert lsb == pytest.approx(105.0 * (255 - 0.35) / 255, rel=1e-5)
+    for code in dco_post.TRACK_STEPS:
+        assert measured[code] == pytest.approx(expected_error(errors, code), abs=1e-4)
+
+
+def test_step_error_has_its_sign():
+    _, errors = dco_post.step_errors(track_levels({63: -1.5}))
+    assert errors[63] == pytest.approx(expected_error({63: -1.5}, 63), abs=1e-9)
+    assert errors[63] < -1
+
+
+def test_step_error_is_against_the_mean_lsb_not_the_first_step():
+    levels = {code: 2.0 * value for code, value in track_levels({1: 0.5}).items()}
+    _, errors = dco_post.step_errors(levels)
+    assert errors[1] == pytest.approx(expected_error({1: 0.5}, 1), abs=1e-9)
+    assert errors[3] == pytest.approx(expected_error({1: 0.5}, 3), abs=1e-9)
+
+
+def test_step_error_of_a_falling_span_fails():
+    levels = {code: -value for code, value in track_levels().items()}
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        dco_post.step_errors(levels)
+
+
+@pytest.mark.parametrize("errors, worst", [({31: 0.7, 159: -0.4}, 31), ({31: 0.4, 159: -0.7}, 159),
+                                           ({3: -0.7, 223: 0.4}, 3), ({3: 0.4, 223: -0.7}, 223)])
+def test_worst_step_is_found_in_either_order(tmp_path, errors, worst):
+    write_run(tmp_path, MISMATCH, track_errors=errors)
+    result = run_post(tmp_path, seed="3")
+    assert result.returncode == 0, result.stderr
+    values = printed(result.stdout)
+    assert values["track_step_worst_code"] == worst
+    assert values["track_step_error_lsb"] == pytest.approx(abs(expected_error(errors, worst)), abs=1e-4)
+    assert values["track_lsb_na"] == pytest.approx(105.0 * (255 + sum(errors.values())) / 255, rel=1e-5)
+
+
+def test_missing_tracking_currents_fail(tmp_path):
+    write_run(tmp_path, MISMATCH)
+    os.remove(tmp_path / dco_post.TRACK_FILE)
+    result = run_post(tmp_path, seed="3")
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_tracking_code_fails(tmp_path):
+    write_track_currents(tmp_path, rows=[row for row in sorted(track_levels().items()) if row[0] != 128])
+    with pytest.raises(measure.MeasureError, match="missing codes \\[128\\]"):
+        dco_post.read_track_currents(str(tmp_path))
+
+
+def test_extra_tracking_code_fails(tmp_path):
+    write_track_currents(tmp_path, rows=sorted(track_levels().items()) + [(225, 1.0)])
+    with pytest.raises(measure.MeasureError, match="not expected \\[225\\]"):
+        dco_post.read_track_currents(str(tmp_path))
+
+
+def test_repeated_tracking_code_fails(tmp_path):
+    write_track_currents(tmp_path, rows=sorted(track_levels().items()) + [(64, 1.0)])
+    with pytest.raises(measure.MeasureError, match="bad row"):
+        dco_post.read_track_currents(str(tmp_path))
+
+
+def test_garbled_tracking_current_fails(tmp_path):
+    write_run(tmp_path, MISMATCH)
+    with open(tmp_path / dco_post.TRACK_FILE, "a") as handle:
+        handle.write("96 1.0e4x\n")
+    result = run_post(tmp_path, seed="3")
+    assert result.returncode != 0
+    assert "not a code and a current" in result.stderr
+    assert result.stdout == ""
+
+
+def test_tracking_file_without_its_header_fails(tmp_path):
+    write_track_currents(tmp_path)
+    lines = (tmp_path / dco_post.TRACK_FILE).read_text().splitlines()[1:]
+    (tmp_path / dco_post.TRACK_FILE).write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="no header"):
+        dco_post.read_track_currents(str(tmp_path))
+
+
 # Whole runs
 
 def test_temperature_run_gives_every_figure(tmp_path):
@@ -314,8 +430,9 @@ def test_temperature_run_gives_every_figure(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert list(values) == ["f_min_mhz", "f_max_mhz", "track_over_acq", "track_worst_code", "glitch_track_mui",
-                            "glitch_acq_mui", "glitch_acq_code", "tail_v", "settle_ns"]
+    assert list(values) == ["f_min_mhz", "f_max_mhz", "track_over_acq", "track_worst_code", "track_step_error_lsb",
+                            "track_step_worst_code", "track_lsb_na", "glitch_track_mui", "glitch_acq_mui",
+                            "glitch_acq_code", "tail_v", "settle_ns"]
     assert values["f_min_mhz"] == pytest.approx(300.0, rel=1e-4)
     assert values["f_max_mhz"] == pytest.approx(300.0 + 630.0 + 20.0, rel=1e-4)
     assert values["track_over_acq"] == pytest.approx(2.0, rel=2e-3)

@@ -4,7 +4,7 @@ EBERING is an all-digital PLL for IHP SG13G2 that clocks a switch fabric and its
 network-on-chip routers. It multiplies a 50 MHz reference by an integer frequency
 control word (FCW) of 8 to 12, giving 400 to 600 MHz at 1.2 V plus or minus 5 % and
 -40 to 125 C. The loop is type II: a four-stage pseudo-differential ring DCO,
-current-starved through a binary acquisition bank and a binary tracking bank, a
+current-starved through a segmented acquisition bank and a segmented tracking bank, a
 time-to-digital converter (TDC) built from the ring's own eight phases with a 20-stage
 vernier for the fine fraction, and synthesisable SystemVerilog that decodes the TDC,
 filters the phase error with H(z) = alpha + beta/(z-1) and drives the banks.
@@ -17,7 +17,7 @@ ref_in -> ref_buffer -> fref ------------+--------------------+-----------------
  bias -> vbias_acq, vbias_trk        coarse[3:0]         fine[19:0]          ckr -> count[5:0]
             |                             \                    |                  /
             v                              +---- ebering_ctrl (clk_sys = fref inverted) ----+
- dco (ring + acquisition + tracking banks) <--- acq_seg[6:0], acq_bin[2:0], trk[7:0] ---+
+ dco (ring + acquisition + tracking banks) <--- acq_seg[6:0], acq_bin[2:0], trk_seg[6:0], trk_bin[4:0]
       |  s[3:0], s_b[3:0]: eight phases, T/8 apart
       v
  tap_buffer x4 -> taps[7:0] (rail to rail) -> coarse samplers, XOR E -> vernier slow line
@@ -103,14 +103,28 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 |---|---|---|
 | `ref_buffer` | `xschem/ref_buffer.sch` | Schmitt input and drivers for fref and clk_sys |
 | `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor, start-up, filter capacitors and mirrors for both banks |
-| `dco` | `xschem/dco.sch` | four pseudo-differential cells on a shared starved tail, fixed source, acquisition bank (7 unary segments above 3 binary bits) with a charge dummy beside every unit, 8-bit tracking bank, a PMOS and an NMOS precharge on every bank switch fed from `vpre`, a follower that holds `vpre` about 0.1 V above the filtered tail, bit drivers of equal delay |
+| `dco` | `xschem/dco.sch`, `dco_cell`, `dco_acq_unit`, `dco_trk_unit` | four pseudo-differential delay cells (`dco_cell`, placed four times) on a shared starved tail, a fixed source, and two banks built from one unit each, placed with its weight as its multiplicity: the acquisition bank (7 segments of 8 units above 3 binary bits, `dco_acq_unit`) and the tracking bank (7 segments of 32 units above 5 binary bits, `dco_trk_unit`). Every unit carries its own source, switch, PMOS and NMOS precharge fed from `vpre`, charge dummy and two-inverter bit driver, so every bit has the same delay. The tracking units (0.8u/14u, moderate inversion) sit on their own diode, fed from `vbias_trk` through a 1:4 mirror. A follower holds `vpre` about 0.1 V above the filtered tail |
 | `tap_buffer` | `xschem/tap_buffer.sch` | swing-restoring level shifter and three inverters, one a stage |
 | `tdc` | `xschem/tdc.sch` | balanced XOR tree for E, coarse samplers through a replica of E's path, 20-stage vernier of equal 0.56/1.0 um inverters (a slow step of three inverters on a twisted true and complement pair, a fast step of two on a single reference line), with 20 two-input sense-amplifier flops |
 | `counter` | `xschem/counter.sch` | 6-bit ripple counter on clk_dco with a windowed sampler on every bit, two-flop retime of fref |
 | `ebering_analog` | `spice/ebering_analog.spice` | the analog top that joins the cells above |
-| `ebering_ctrl` | `rtl/*.sv` | TDC decode, phase detector, loop filter, lock detector, acquisition decode and registers |
+| `ebering_ctrl` | `rtl/*.sv` | TDC decode, phase detector, loop filter, lock detector, a decoder of each bank's code into segments and binary bits (`ebering_code_decode`) and registers |
 
-`make netlists` writes each cell's netlist from its schematic into `build/netlist/`.
+The DCO's ports, in the order of its subcircuit, are these. The logic decodes each
+code into segments and binary bits, so the drawn DCO holds no decoder.
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| `acq_seg[6:0]` | in | vddd | acquisition segments of 8 units, segment i on when code[5:3] > i |
+| `acq_bin[2:0]` | in | vddd | acquisition binary bits, code[2:0] |
+| `trk_seg[6:0]` | in | vddd | tracking segments of 32 units, segment i on when code[7:5] > i |
+| `trk_bin[4:0]` | in | vddd | tracking binary bits, code[4:0] |
+| `vbias_acq`, `vbias_trk` | in | vdda | bias lines from the `bias` cell |
+| `s[0:3]`, `s_b[0:3]` | out | vdda | the ring's eight phases, T/8 apart |
+| `vdda`, `vss` | supply | | |
+
+`make netlists` writes each cell's netlist, with the private cells under it, from its
+schematic into `build/netlist/`.
 
 ## Registers
 
