@@ -48,6 +48,7 @@ module ebering_ctrl #(
     logic [15:0]        gain;
     logic [15:0]        norm;
     logic [15:0]        phase_offset;
+    logic [63:0]        widths;
 
     logic [15:0]        theta;
     logic               bubble;
@@ -138,6 +139,7 @@ module ebering_ctrl #(
         .gain            (gain),
         .norm            (norm),
         .phase_offset    (phase_offset),
+        .widths          (widths),
         .fcw_change      (fcw_change)
     );
 
@@ -151,9 +153,12 @@ module ebering_ctrl #(
 
     // Decode the TDC
     ebering_tdc_decode tdc_decode (
+        .clk          (clk_sys),
+        .rst_n        (reset_n),
         .coarse       (coarse_q),
         .fine         (fine_q),
         .norm         (norm),
+        .widths       (widths),
         .theta        (theta),
         .bubble       (bubble),
         .saturated    (saturated)
