@@ -276,13 +276,13 @@ def write_tuning(path, frequencies):
 
 
 def sweep_title(folder):
-    """Corner named on the first line of the sweep deck, if it is there."""
-    deck = os.path.join(folder, "run.sp")
-    if not os.path.isfile(deck):
+    """Corner named on the first line of the deck's header, if it is there."""
+    header = os.path.join(folder, "header.sp")
+    if not os.path.isfile(header):
         return None
-    with open(deck) as handle:
-        first = handle.readline().strip()
-    return first.replace("* dco sweep at", "DCO tuning,") if first.startswith("* dco sweep at") else None
+    with open(header) as handle:
+        match = re.fullmatch(r"\* (\w+) corner: (\w+), ([\d.]+) V, (-?[\d.]+) C\b.*", handle.readline().strip())
+    return f"DCO tuning, {match[1]} ({match[2]}, {match[3]} V, {match[4]} C)" if match else None
 
 
 def plot_tuning(path, frequencies, title=None):

@@ -401,11 +401,31 @@ Carry 7 to 8 under mismatch (open)
    itself takes about 0.4 cycle to pass between frequencies. A staggered turn-off, a
    lower ``vpre`` offset, the slower tail filter and MIM charge capacitors did not help.
 
-Tracking 127 to 128 under mismatch (open)
-   The mismatch samples kick over budget on tracking 127 to 128 (README). Cause: the
-   step's own error at mid-scale, about 1.6 LSB sigma in weak-inversion units, reads as
-   a kick against the mean LSB. Not repaired yet. The tracking bank is being rebuilt as
-   7 segments above 5 binary bits with larger units (design review, finding 32).
+Tracking mid-scale step unmatched
+   The 127 to 128 step had a sigma of about 2.5 LSB, non-monotonic in about a third of
+   parts. Cause: 0.3u/1u units at about 150 nA sat in weak inversion (gm/Id near 22),
+   and bit 7 stood against bits 0 to 6. Fix: 7 segments of 32 units above 5 binary
+   bits, and 0.8u/14u units at gm/Id about 14.5 on their own diode, fed from
+   ``vbias_trk`` through a 1:4 mirror so that the bias cell keeps its 0.3u/1u diode.
+   The sigma of a segment step is 0.14 LSB with independent units and 0.23 LSB as the
+   kit draws the width term (once for all m units of an instance).
+
+Tracking steps read from settled windows
+   Two settled windows a step, run alike from the same start, read the segment steps
+   of a nominal bank up to 0.42 LSB off at tt, 27 C (third to fifth edge), while the
+   binary carries read within 0.01 LSB. Cause: a step is 0.02 % of the frequency, and
+   each code takes its own time steps once 63 units change state. Fix: the step errors
+   come from the tail current of a stopped ring, the sum of the ring inputs' drain
+   currents, at each code.
+
+Stopped ring with several operating points
+   The tail current of a mismatch sample jumped by 30 uA between neighbouring codes.
+   Cause: the operating point of the stopped ring lands either on a balanced state
+   (tail near 0.3 V) or on one with a latched stage (tail near 0.6 V). Pins to ground
+   and vdd fixed the state but turned a ring input backwards, whose current then
+   counted twice, and the plain operating point with pins failed at -40 C. Fix: pins of
+   100 ohm hold s[0] 0.3 V below s_b[0], both above the tail, and each code runs 40 ns
+   from the settled start.
 
 Follower offset and slow start of vpre
    ``vpre`` needed over 50 ns to settle from the operating point, which read as a false

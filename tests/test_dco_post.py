@@ -595,6 +595,15 @@ def test_run_folder_must_be_known(tmp_path):
     assert "SIGNOFF_DIR" in result.stderr
 
 
+def test_sweep_title_names_the_corner(tmp_path):
+    (tmp_path / "header.sp").write_text("* slow corner: ss, 1.14 V, 125 C, resistors wcs, capacitors wcs\n.temp 125\n")
+    assert dco_post.sweep_title(str(tmp_path)) == "DCO tuning, slow (ss, 1.14 V, 125 C)"
+
+
+def test_sweep_without_a_header_has_no_title(tmp_path):
+    assert dco_post.sweep_title(str(tmp_path)) is None
+
+
 def test_sweep_writes_the_tuning_curves(tmp_path):
     for acq, track in dco_post.sweep_windows():
         write_window(tmp_path, acq, track, tuning(acq, track, span_steps=1.8 if acq == 40 else 2.0))
