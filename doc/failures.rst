@@ -410,6 +410,13 @@ Tracking mid-scale step unmatched
    The sigma of a segment step is 0.14 LSB with independent units and 0.23 LSB as the
    kit draws the width term (once for all m units of an instance).
 
+Tracking span falling with temperature
+   With a 0.4u/7u diode, the units' W/L on a quarter of their gate, the span fell from
+   1.68 acquisition steps at tt, -40 C to 1.40 at 125 C, and to 1.26 at ff, 125 C.
+   Cause: the narrow diode's threshold gave a unit 1.21 times a diode finger's current
+   at -40 C and 1.10 at 125 C. Fix: a diode of 300 units of the units' own geometry,
+   whose ratio stays within 1.3 % from -40 to 125 C.
+
 Tracking steps read from settled windows
    Two settled windows a step, run alike from the same start, read the segment steps
    of a nominal bank up to 0.42 LSB off at tt, 27 C (third to fifth edge), while the

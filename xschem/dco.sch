@@ -592,16 +592,16 @@ N 4420 2400 4440 2400 {lab=vdda}
 C {lab_pin.sym} 4440 2400 0 1 {name=l169 lab=vdda}
 N 4420 2430 4440 2430 {lab=vtrk}
 C {lab_pin.sym} 4440 2430 0 1 {name=l170 lab=vtrk}
-T {four times MTP, about 36 uA into the units' diode: it charges the line's 35 pF of unit, dummy and diode gates to 0.3 V in about 300 ns at power-up} 4550 2380 0 0 0.25 0.25 {}
+T {four times MTP, about 36 uA into the units' diode, which charges the line to 0.3 V in about 400 ns at power-up} 4550 2380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 2800 0 0 {name=MTD
-l=7u
-w=0.4u
+l=14u
+w=0.8u
 ng=1
-m=332
+m=300
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.136p ad=0.136p ps=1.48u pd=1.48u}
+as=0.272p ad=0.272p ps=2.28u pd=2.28u}
 N 4380 2800 4360 2800 {lab=vtrk}
 C {lab_pin.sym} 4360 2800 0 0 {name=l171 lab=vtrk}
 N 4420 2770 4440 2770 {lab=vtrk}
@@ -610,7 +610,7 @@ N 4420 2800 4440 2800 {lab=vss}
 C {lab_pin.sym} 4440 2800 0 1 {name=l173 lab=vss}
 N 4420 2830 4440 2830 {lab=vss}
 C {lab_pin.sym} 4440 2830 0 1 {name=l174 lab=vss}
-T {332 x 0.4u/7u diode, the unit's W/L on a quarter of its gate: a unit carries 4/332 of MTR, so the tracking span is 1.5 acquisition steps at tt, 27 C. The line has no capacitor beyond the gates on it, and its time constant is about 70 ns} 4550 2780 0 0 0.25 0.25 {}
+T {300 units as the diode, the unit's own geometry: a unit carries 4/300 of MTR, about 1.5 acquisition steps of span at tt, 27 C. A 0.4u/7u diode of the same W/L gave the unit 1.21 times a diode finger at -40 C and 1.10 at 125 C (narrow-width threshold), which took 17 % off the span between the temperature ends. The line has no capacitor beyond the gates on it, about 50 pF, and a time constant near 100 ns} 4550 2780 0 0 0.25 0.25 {}
 T {Precharge supply: filtered tail, PMOS-input follower on vdda biased from vbias_acq} 12000 3600 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 12000 3800 0 0 {name=RF
 w=0.5u

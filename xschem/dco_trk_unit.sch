@@ -30,7 +30,7 @@ N 20 0 40 0 {lab=vss}
 C {lab_pin.sym} 40 0 0 1 {name=l3 lab=vss}
 N 20 30 40 30 {lab=x}
 C {lab_pin.sym} 40 30 0 1 {name=l4 lab=x}
-T {0.8u/14u source, 106 nA at tt, 27 C (one LSB, about 104 kHz at 500 MHz), gm/Id about 14.5, out of weak inversion (the 0.3u/1u unit before ran at 23). Pelgrom: 3.9 mV um over 3.35 um is 1.17 mV, times gm/Id 1.7 %, beta 0.15 %, width 4 nm over 0.8u 0.5 %, so 1.8 % a unit. With independent units a segment step (32 units against 31) has sigma 0.14 LSB and the carry 15 to 16 sigma 0.10 LSB. The kit draws the width term once an instance for all its m units, 32 x 0.5 % on a segment, so the mismatch samples see sigma 0.23 LSB on a segment step} 150 -20 0 0 0.25 0.25 {}
+T {0.8u/14u source, about 120 nA at tt, 27 C (one LSB, about 104 kHz at 500 MHz), gm/Id 14.8 (18.3 at -40 C), out of weak inversion (the 0.3u/1u unit before ran at 23). Pelgrom: 3.9 mV um over 3.35 um is 1.17 mV, times gm/Id 1.7 %, beta 0.15 %, width 4 nm over 0.8u 0.5 %, so 1.8 % a unit. With independent units a segment step (32 units against 31) has sigma 0.14 LSB and the carry 15 to 16 sigma 0.10 LSB. The kit draws the width term once an instance for all its m units, 32 x 0.5 % on a segment, so the mismatch samples see sigma 0.23 LSB on a segment step} 150 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MW
 l=0.13u
 w=0.15u
