@@ -337,6 +337,9 @@ end
 * the settled start so the tail and the bias lines come to rest: the plain operating
 * point with the pins failed to converge at -40 C. The file holds the current above code
 * 0 in nA, since echo keeps six digits.
+* Weak: the pinned ring holds the tail near 0.6 V, above its 0.32 to 0.45 V mean in
+* oscillation, so a unit reads 10 to 20 % above its current in the running ring. The
+* step errors are ratios of currents and move far less.
 echo "code tail_na" > dco_trk_current.txt
 set base = 0
 alterparam rpin = 100

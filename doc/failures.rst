@@ -401,6 +401,12 @@ Carry 7 to 8 under mismatch (open)
    itself takes about 0.4 cycle to pass between frequencies. A staggered turn-off, a
    lower ``vpre`` offset, the slower tail filter and MIM charge capacitors did not help.
 
+Tracking 127 to 128 under mismatch (open)
+   The mismatch samples still kick 2.1 to 4.5 mUI on tracking 127 to 128 against 2 mUI,
+   with the bank in segments, and ss, -40 C kicks 2.6 mUI. Cause: partly the sample's
+   own step, up to 0.47 LSB off the mean LSB that the bench judges the kick against;
+   the rest is not found.
+
 Tracking mid-scale step unmatched
    The 127 to 128 step had a sigma of about 2.5 LSB, non-monotonic in about a third of
    parts. Cause: 0.3u/1u units at about 150 nA sat in weak inversion (gm/Id near 22),
