@@ -62,14 +62,16 @@ xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p 
 * dead circuit, and the transient starts from it.
 * reltol stays at its default: with the loop bench's 2e-3 the ring's frequency wandered by
 * 0.2 % over hundreds of nanoseconds at ff, 27 C, with every bias node still, which the
-* 0.1 % band cannot tell from settling. The stop is fixed at 600 ns, and the last 100 ns
-* give the final values.
+* 0.1 % band cannot tell from settling. The stop is fixed at 1000 ns, and the last 100 ns
+* give the final values. The tracking units' gate line in the DCO slews for about 400 ns
+* from power-up, and at tt, -40 C the ring settles near 460 ns, which a 600 ns run could
+* not tell from its final 100 ns.
 .option klu
 .save v(vdda) v(tap0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail)
 .control
 set num_threads=1
 rusage totiter
-tran 10p 600n 0 40p
+tran 10p 1000n 0 40p
 rusage everything
 wrdata startup_wave.txt v(vdda) v(tap0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail)
 .endc
