@@ -431,6 +431,14 @@ Start-up behind the tracking gate line
    Fix: the bench runs 1000 ns. A faster start of the line, for example a kick that
    ends when it nears its level, is not built.
 
+Tracking LSB above its 80 kHz budget (open)
+   The tracking LSB at 500 MHz is 103 to 105 kHz at tt, 27 C (acquisition 13 and 14),
+   74 kHz at slow and 119 to 121 kHz at fast (``make dco-sweep``). Cause: the span must
+   stay at least 1.2 acquisition steps, and the acquisition step at 500 MHz is near
+   18 MHz, so 80 kHz would leave 1.06 steps at ss, 125 C. Not changed: the design
+   note's span of about 2 steps and its 80 kHz LSB cannot both hold with this
+   acquisition step.
+
 Tracking steps read from settled windows
    Two settled windows a step, run alike from the same start, read the segment steps
    of a nominal bank up to 0.42 LSB off at tt, 27 C (third to fifth edge), while the
