@@ -1,4 +1,4 @@
-"""Code bits that the loop and tdc benches drive into the analog top"""
+"""Code bits that the loop bench drives into the analog top"""
 
 import os
 import sys
@@ -6,7 +6,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import loop  # noqa: E402
+import loop_decks as loop  # noqa: E402
 
 
 def test_code_bits_follow_the_dco_ports():

@@ -292,8 +292,6 @@ N -80 2380 -100 2380 {lab=trk_seg[6:0]}
 C {lab_pin.sym} -100 2380 0 0 {name=l83 lab=trk_seg[6:0]}
 N -80 2400 -100 2400 {lab=vtrk}
 C {lab_pin.sym} -100 2400 0 0 {name=l84 lab=vtrk}
-N -80 2420 -100 2420 {lab=vpre}
-C {lab_pin.sym} -100 2420 0 0 {name=l85 lab=vpre}
 N 80 2380 100 2380 {lab=tail}
 C {lab_pin.sym} 100 2380 0 1 {name=l86 lab=tail}
 N 80 2400 100 2400 {lab=vdda}
@@ -306,8 +304,6 @@ N -80 2780 -100 2780 {lab=trk_bin[0]}
 C {lab_pin.sym} -100 2780 0 0 {name=l89 lab=trk_bin[0]}
 N -80 2800 -100 2800 {lab=vtrk}
 C {lab_pin.sym} -100 2800 0 0 {name=l90 lab=vtrk}
-N -80 2820 -100 2820 {lab=vpre}
-C {lab_pin.sym} -100 2820 0 0 {name=l91 lab=vpre}
 N 80 2780 100 2780 {lab=tail}
 C {lab_pin.sym} 100 2780 0 1 {name=l92 lab=tail}
 N 80 2800 100 2800 {lab=vdda}
@@ -320,8 +316,6 @@ N -80 3180 -100 3180 {lab=trk_bin[1]}
 C {lab_pin.sym} -100 3180 0 0 {name=l95 lab=trk_bin[1]}
 N -80 3200 -100 3200 {lab=vtrk}
 C {lab_pin.sym} -100 3200 0 0 {name=l96 lab=vtrk}
-N -80 3220 -100 3220 {lab=vpre}
-C {lab_pin.sym} -100 3220 0 0 {name=l97 lab=vpre}
 N 80 3180 100 3180 {lab=tail}
 C {lab_pin.sym} 100 3180 0 1 {name=l98 lab=tail}
 N 80 3200 100 3200 {lab=vdda}
@@ -333,8 +327,6 @@ N -80 3580 -100 3580 {lab=trk_bin[2]}
 C {lab_pin.sym} -100 3580 0 0 {name=l101 lab=trk_bin[2]}
 N -80 3600 -100 3600 {lab=vtrk}
 C {lab_pin.sym} -100 3600 0 0 {name=l102 lab=vtrk}
-N -80 3620 -100 3620 {lab=vpre}
-C {lab_pin.sym} -100 3620 0 0 {name=l103 lab=vpre}
 N 80 3580 100 3580 {lab=tail}
 C {lab_pin.sym} 100 3580 0 1 {name=l104 lab=tail}
 N 80 3600 100 3600 {lab=vdda}
@@ -346,8 +338,6 @@ N -80 3980 -100 3980 {lab=trk_bin[3]}
 C {lab_pin.sym} -100 3980 0 0 {name=l107 lab=trk_bin[3]}
 N -80 4000 -100 4000 {lab=vtrk}
 C {lab_pin.sym} -100 4000 0 0 {name=l108 lab=vtrk}
-N -80 4020 -100 4020 {lab=vpre}
-C {lab_pin.sym} -100 4020 0 0 {name=l109 lab=vpre}
 N 80 3980 100 3980 {lab=tail}
 C {lab_pin.sym} 100 3980 0 1 {name=l110 lab=tail}
 N 80 4000 100 4000 {lab=vdda}
@@ -359,8 +349,6 @@ N -80 4380 -100 4380 {lab=trk_bin[4]}
 C {lab_pin.sym} -100 4380 0 0 {name=l113 lab=trk_bin[4]}
 N -80 4400 -100 4400 {lab=vtrk}
 C {lab_pin.sym} -100 4400 0 0 {name=l114 lab=vtrk}
-N -80 4420 -100 4420 {lab=vpre}
-C {lab_pin.sym} -100 4420 0 0 {name=l115 lab=vpre}
 N 80 4380 100 4380 {lab=tail}
 C {lab_pin.sym} 100 4380 0 1 {name=l116 lab=tail}
 N 80 4400 100 4400 {lab=vdda}

@@ -12,7 +12,8 @@ module tb_power_up;
     logic [15:0] rdata_default, rdata_set;
     logic [6:0]  acq_seg_default, acq_seg_set;
     logic [2:0]  acq_bin_default, acq_bin_set;
-    logic [7:0]  trk_default, trk_set;
+    logic [6:0]  trk_seg_default, trk_seg_set;
+    logic [4:0]  trk_bin_default, trk_bin_set;
     logic        lock_default, lock_set;
 
     localparam logic [3:0]  NORM      = 4'd12;
@@ -28,7 +29,7 @@ module tb_power_up;
         .clk_sys, .rst_n, .coarse(4'b0000), .fine(20'd0), .count(6'd0),
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata(rdata_default),
         .acq_seg(acq_seg_default), .acq_bin(acq_bin_default),
-        .trk(trk_default), .lock(lock_default)
+        .trk_seg(trk_seg_default), .trk_bin(trk_bin_default), .lock(lock_default)
     );
 
     ebering_ctrl #(
@@ -38,7 +39,7 @@ module tb_power_up;
         .clk_sys, .rst_n, .coarse(4'b0000), .fine(20'd0), .count(6'd0),
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata(rdata_set),
         .acq_seg(acq_seg_set), .acq_bin(acq_bin_set),
-        .trk(trk_set), .lock(lock_set)
+        .trk_seg(trk_seg_set), .trk_bin(trk_bin_set), .lock(lock_set)
     );
 
     task automatic check(input bit ok, input string what);
