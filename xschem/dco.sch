@@ -292,6 +292,8 @@ N -80 2380 -100 2380 {lab=trk_seg[6:0]}
 C {lab_pin.sym} -100 2380 0 0 {name=l83 lab=trk_seg[6:0]}
 N -80 2400 -100 2400 {lab=vtrk}
 C {lab_pin.sym} -100 2400 0 0 {name=l84 lab=vtrk}
+N -80 2420 -100 2420 {lab=vpre}
+C {lab_pin.sym} -100 2420 0 0 {name=l85 lab=vpre}
 N 80 2380 100 2380 {lab=tail}
 C {lab_pin.sym} 100 2380 0 1 {name=l86 lab=tail}
 N 80 2400 100 2400 {lab=vdda}
@@ -304,6 +306,8 @@ N -80 2780 -100 2780 {lab=trk_bin[0]}
 C {lab_pin.sym} -100 2780 0 0 {name=l89 lab=trk_bin[0]}
 N -80 2800 -100 2800 {lab=vtrk}
 C {lab_pin.sym} -100 2800 0 0 {name=l90 lab=vtrk}
+N -80 2820 -100 2820 {lab=vpre}
+C {lab_pin.sym} -100 2820 0 0 {name=l91 lab=vpre}
 N 80 2780 100 2780 {lab=tail}
 C {lab_pin.sym} 100 2780 0 1 {name=l92 lab=tail}
 N 80 2800 100 2800 {lab=vdda}
@@ -316,6 +320,8 @@ N -80 3180 -100 3180 {lab=trk_bin[1]}
 C {lab_pin.sym} -100 3180 0 0 {name=l95 lab=trk_bin[1]}
 N -80 3200 -100 3200 {lab=vtrk}
 C {lab_pin.sym} -100 3200 0 0 {name=l96 lab=vtrk}
+N -80 3220 -100 3220 {lab=vpre}
+C {lab_pin.sym} -100 3220 0 0 {name=l97 lab=vpre}
 N 80 3180 100 3180 {lab=tail}
 C {lab_pin.sym} 100 3180 0 1 {name=l98 lab=tail}
 N 80 3200 100 3200 {lab=vdda}
@@ -327,6 +333,8 @@ N -80 3580 -100 3580 {lab=trk_bin[2]}
 C {lab_pin.sym} -100 3580 0 0 {name=l101 lab=trk_bin[2]}
 N -80 3600 -100 3600 {lab=vtrk}
 C {lab_pin.sym} -100 3600 0 0 {name=l102 lab=vtrk}
+N -80 3620 -100 3620 {lab=vpre}
+C {lab_pin.sym} -100 3620 0 0 {name=l103 lab=vpre}
 N 80 3580 100 3580 {lab=tail}
 C {lab_pin.sym} 100 3580 0 1 {name=l104 lab=tail}
 N 80 3600 100 3600 {lab=vdda}
@@ -338,6 +346,8 @@ N -80 3980 -100 3980 {lab=trk_bin[3]}
 C {lab_pin.sym} -100 3980 0 0 {name=l107 lab=trk_bin[3]}
 N -80 4000 -100 4000 {lab=vtrk}
 C {lab_pin.sym} -100 4000 0 0 {name=l108 lab=vtrk}
+N -80 4020 -100 4020 {lab=vpre}
+C {lab_pin.sym} -100 4020 0 0 {name=l109 lab=vpre}
 N 80 3980 100 3980 {lab=tail}
 C {lab_pin.sym} 100 3980 0 1 {name=l110 lab=tail}
 N 80 4000 100 4000 {lab=vdda}
@@ -349,6 +359,8 @@ N -80 4380 -100 4380 {lab=trk_bin[4]}
 C {lab_pin.sym} -100 4380 0 0 {name=l113 lab=trk_bin[4]}
 N -80 4400 -100 4400 {lab=vtrk}
 C {lab_pin.sym} -100 4400 0 0 {name=l114 lab=vtrk}
+N -80 4420 -100 4420 {lab=vpre}
+C {lab_pin.sym} -100 4420 0 0 {name=l115 lab=vpre}
 N 80 4380 100 4380 {lab=tail}
 C {lab_pin.sym} 100 4380 0 1 {name=l116 lab=tail}
 N 80 4400 100 4400 {lab=vdda}
@@ -599,7 +611,7 @@ C {lab_pin.sym} 4440 2800 0 1 {name=l173 lab=vss}
 N 4420 2830 4440 2830 {lab=vss}
 C {lab_pin.sym} 4440 2830 0 1 {name=l174 lab=vss}
 T {300 units as the diode, the unit's own geometry: a unit carries 4/300 of MTR, about 1.5 acquisition steps of span at tt, 27 C. A 0.4u/7u diode of the same W/L gave the unit 1.21 times a diode finger at -40 C and 1.10 at 125 C (narrow-width threshold), which took 17 % off the span between the temperature ends. The line has no capacitor beyond the gates on it, about 50 pF, and a time constant near 100 ns} 4550 2780 0 0 0.25 0.25 {}
-T {Precharge supply: filtered tail, PMOS-input follower on vdda biased from vbias_acq} 12000 3600 0 0 0.25 0.25 {}
+T {Precharge supply: filtered tail, PMOS-input follower on vdda biased from vbias_acq. It also sources the current of every tracking unit whose bit is clear, up to 255 units (about 31 uA at tt, 27 C)} 12000 3600 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 12000 3800 0 0 {name=RF
 w=0.5u
 l=8u

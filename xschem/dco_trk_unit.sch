@@ -7,12 +7,13 @@ S {}
 E {}
 T {Tracking bank unit} -800 -700 0 0 0.35 0.35 {}
 T {Placed with m equal to its weight, so every device of the unit is repeated m times.} -800 -640 0 0 0.25 0.25 {}
-T {The source stays on and its current is steered, to the tail while the bit is set and to vdda while it is clear, so its channel never forms or empties on a code change.} -800 -600 0 0 0.25 0.25 {}
+T {The source stays on and its current is steered, to the tail while the bit is set and to vpre while it is clear, so its channel never forms or empties on a code change.} -800 -600 0 0 0.25 0.25 {}
 C {ipin.sym} -800 0 0 0 {name=p1 lab=code}
 C {ipin.sym} -800 40 0 0 {name=p2 lab=vbias}
-C {iopin.sym} -800 80 0 0 {name=p3 lab=tail}
-C {iopin.sym} -800 120 0 0 {name=p4 lab=vdda}
-C {iopin.sym} -800 160 0 0 {name=p5 lab=vss}
+C {iopin.sym} -800 80 0 0 {name=p3 lab=vpre}
+C {iopin.sym} -800 120 0 0 {name=p4 lab=tail}
+C {iopin.sym} -800 160 0 0 {name=p5 lab=vdda}
+C {iopin.sym} -800 200 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MS
 l=14u
 w=0.8u
@@ -60,13 +61,13 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 N 980 -200 960 -200 {lab=on_n}
 C {lab_pin.sym} 960 -200 0 0 {name=l_MU_g lab=on_n}
-N 1020 -230 1040 -230 {lab=vdda}
-C {lab_pin.sym} 1040 -230 0 1 {name=l_MU_a lab=vdda}
+N 1020 -230 1040 -230 {lab=vpre}
+C {lab_pin.sym} 1040 -230 0 1 {name=l_MU_a lab=vpre}
 N 1020 -200 1040 -200 {lab=vss}
 C {lab_pin.sym} 1040 -200 0 1 {name=l_MU_b lab=vss}
 N 1020 -170 1040 -170 {lab=c}
 C {lab_pin.sym} 1040 -170 0 1 {name=l_MU_c lab=c}
-T {0.15u steering switch to vdda, gate on the clear bit: the unit current keeps flowing while the bit is clear, so the source never turns off; its inner node then sits near 0.7 V, 0.2 V above the tail, so the source stays saturated both ways} 1150 -220 0 0 0.25 0.25 {}
+T {0.15u steering switch to vpre, gate on the clear bit: the unit current keeps flowing while the bit is clear, so the source never turns off. vpre sits about 0.1 V above the tail, so the inner node moves 0.1 V when the bit changes, against 0.2 V with the switch on vdda, which halved the charge that a set bit puts on the tail (6.7 against 10.5 mUI on the 127 to 128 step, tt, 27 C)} 1150 -220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MR
 l=0.13u
 w=0.15u

@@ -14,6 +14,9 @@ T {code} -55 -26.0 0 0 0.15 0.15 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vbias dir=in}
 L 4 -80 0.0 -60 0.0 {}
 T {vbias} -55 -6.0 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vpre dir=inout}
+L 4 -80 20.0 -60 20.0 {}
+T {vpre} -55 14.0 0 0 0.15 0.15 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=tail dir=inout}
 L 4 60 -20.0 80 -20.0 {}
 T {tail} 55 -26.0 0 1 0.15 0.15 {}
