@@ -49,9 +49,12 @@ worse of -40 and 125 C at every sign-off corner.
 DCO
 ---
 
-A code change must look like a clean step in frequency to the loop. The precharge
-node ``vpre`` and the charge dummies are there so that a unit switching off takes its
-charge from the supply rather than from the ring.
+A code change must look like a clean step in frequency to the loop. An acquisition
+unit switches its source, and the precharge node ``vpre`` and the charge dummies are
+there so that a unit switching off takes its charge from the supply rather than from the
+ring. A tracking unit is long (0.8u/14u) for its matching, and its channel holds about
+10 fC, too much to form and empty on every code change, so it stays on and steers its
+current to the tail or, while its bit is clear, into ``vpre``.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +84,7 @@ charge from the supply rather than from the ring.
        decoupling that ``vdda`` needs.
 
 Note that the banks' own gate lines stay on their diodes. A code change's charge
-on a line behind the filter's 1 Mohm would decay over about 10 us, which the loop
+on a line behind the filter's 0.5 Mohm would decay over about 10 us, which the loop
 would see as a slow drift.
 
 TDC

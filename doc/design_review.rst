@@ -356,10 +356,11 @@ of the EBERING design note.
        out of weak inversion and enough area for a step-error sigma of at most 0.3
        LSB. New locked row ``track_step_mismatch``.
      - The ``dco`` bench's mismatch samples print ``track_step_error_lsb`` over every
-       segment and binary carry (row ``track_step_mismatch``). A segmented bank met
-       the row in its samples, but kicked the ring by 28 mUI on the loop's first
-       18-code move, so it is held back (failure notes, Tracking bank) and the row is
-       open.
+       segment and binary carry (row ``track_step_mismatch``, met in the runs of the
+       README). The first bank of this kind switched its units' sources and kicked
+       the ring by 28 mUI on the loop's first 18-code move; its units now steer their
+       current instead (failure notes, Tracking bank), and the ``loop`` bench's move
+       check covers that move at every corner.
    * - 33
      - ff, 1.26 V, 125 C, FCW 8: 400 MHz needs a tracking gain of about 230 kHz per
        LSB, over the 160 kHz that calibration accepts, so a working DCO would be

@@ -724,20 +724,26 @@ Start-up margin cut by the filter
 Tracking bank
 -------------
 
-Segmented tracking bank held back by its kick on a multi-code step
-   A tracking bank of 7 segments of 32 units above 5 binary bits (0.8u/14u units at
-   about 120 nA, fed from a diode of their own geometry inside the DCO) met the step
-   matching: the worst segment or binary step read 0.18 to 0.59 LSB off the mean LSB in
-   the 8 mismatch samples at typical (``dco`` bench). In the ``loop`` bench at typical
-   the first move of the loop took the code from 80 to 98, across a segment boundary,
-   and the waveform moved only 0.065 cycle over the four cycles after the restart,
-   against 0.105 from the loop's equations (ratio 0.62, against 0.8 to 1.2). An
-   oscillator run with that code step at 150 ns (tt, 27 C, acquisition 14) showed the
-   frequency settled within 10 ns, 1.88 MHz up, after a dip to 1.7 MHz below the old
-   frequency, a phase lag of 28 mUI. Cause: not yet found; the lag grows with the net
-   number of units turned on (the 127 to 128 step, 32 units on and 31 off, kicks only
-   0.1 to 1.8 mUI). Fix: none yet, so the bank is not in this release and the 8-bit
-   binary bank stays, with ``track_step_mismatch`` open.
+Kick of a multi-code step with switched sources
+   A tracking bank of 7 segments of 32 units above 5 binary bits, whose 0.8u/14u units
+   switched their sources to ground, met the step matching (0.18 to 0.59 LSB in the 8
+   samples at typical) but lagged the ring by 28 mUI on the loop's first move, 80 to 98
+   across a segment boundary, so the ``loop`` bench's move check read 0.62 against 0.8
+   to 1.2 at typical. Cause: a unit's channel holds about 10 fC, which forms from the
+   tail when the unit turns on and flows back when it turns off, so a step that turns on
+   18 units more than it turns off put up to 0.2 pC on the tail. The tail rose 5 mV and
+   the ring ran 15 MHz slow for 2 ns (oscillator deck by hand, tt, 27 C, acquisition
+   14). Fix: the units stay on and steer their current to the tail while their bit is
+   set and to ``vpre`` while it is clear. The same step then lagged 5.8 mUI by hand, and
+   the move check read 0.87 at typical (``loop`` bench).
+
+Inner node of a steered unit
+   With a clear bit's current steered to ``vdda``, a unit's inner node sat about 0.2 V
+   above the tail, and every unit that turned on put that node's charge on the tail.
+   Tracking 127 to 128 then lagged 10.5 mUI (oscillator deck by hand, tt, 27 C), and
+   4.1 mUI with an ideal source at the tail's own voltage in place of ``vdda``. Fix: the
+   current goes to ``vpre``, 0.1 V above the tail, which gave 6.7 mUI. A follower at the
+   tail's own level, which would take the rest, is not built.
 
 TDC fault run stopped instead of failing its row
    In the clean-clone CI run the patched copy (flop tail widened) stopped the ``tdc``

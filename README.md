@@ -62,11 +62,6 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
 | Whole lock on transistors at typical | 1 | 1: lock flag from cycle 39 after the restart, held 16 cycles, `clk_out` against `ref_in` within 0.013 cycle peak to peak after the flag, decode within 0.0067 cycle of the waveform (limit 0.029), preset 0.115 MHz off; 37.6 CPU-minutes at 1.49 s a simulated ns (`doc/lock_transient.png`) | `make loop`, before the bias filter and the power-up table parameters |
 
-The segmented tracking bank that the specification's step matching needs was built and
-met `track_step_mismatch` in its samples, but lagged the ring by 28 mUI on a multi-code
-step, so the 8-bit binary bank stays until that is mended (`doc/failures.rst`,
-Tracking bank).
-
 The phase-domain model, the step bench (spur, power, model agreement), the logic bench
 and the OpenROAD flow come next; until then their rows are open.
 
@@ -125,7 +120,7 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 |---|---|---|
 | `ref_buffer` | `xschem/ref_buffer.sch` | Schmitt input and drivers for fref and clk_sys |
 | `bias` | `xschem/bias.sch` | constant-gm reference with an rppd resistor and start-up; an RC low-pass (about 0.5 Mohm of rhigh and 20 pF of MIM, pole near 16 kHz at typical) between the core's gate line and the PMOS devices that feed both banks' diodes, so `vbias_acq` and `vbias_trk` stay on their diodes; an 8-times copy of the core that precharges the filter while `bypass` is high, released by the logic at the end of BIAS_WAIT |
-| `dco` | `xschem/dco.sch`, `dco_cell`, `dco_acq_unit`, `dco_trk_unit` | four pseudo-differential delay cells (`dco_cell`, placed four times) on a shared starved tail, a fixed source, and two banks built from one unit each, placed with its weight as its multiplicity: the acquisition bank (7 segments of 8 units above 3 binary bits, `dco_acq_unit`), whose units switch their source and carry a PMOS and an NMOS precharge fed from `vpre` and a charge dummy, and the tracking bank (7 segments of 32 units above 5 binary bits, `dco_trk_unit`), whose units (0.8u/14u, moderate inversion) stay on and steer their current to the tail or to `vdda`, with a charge dummy on the tail. Every unit has its own two-inverter bit driver, so every bit has the same delay. The tracking units sit on their own diode, fed from `vbias_trk` through a 1:4 mirror. A follower holds `vpre` about 0.1 V above the filtered tail |
+| `dco` | `xschem/dco.sch`, `dco_cell`, `dco_acq_unit`, `dco_trk_unit` | four pseudo-differential delay cells (`dco_cell`, placed four times) on a shared starved tail, a fixed source, and two banks built from one unit each, placed with its weight as its multiplicity: the acquisition bank (7 segments of 8 units above 3 binary bits, `dco_acq_unit`), whose units switch their source and carry a PMOS and an NMOS precharge fed from `vpre` and a charge dummy, and the tracking bank (7 segments of 32 units above 5 binary bits, `dco_trk_unit`), whose units (0.8u/14u, moderate inversion) stay on and steer their current to the tail or into `vpre`, with a charge dummy on the tail. Every unit has its own two-inverter bit driver, so every bit has the same delay. The tracking units sit on their own diode, fed from `vbias_trk` through a 1:4 mirror. A follower holds `vpre` about 0.1 V above the filtered tail |
 | `tap_buffer` | `xschem/tap_buffer.sch` | swing-restoring level shifter and three inverters, one a stage |
 | `tdc` | `xschem/tdc.sch` | balanced XOR tree for E; a gate (`tdc_gate`) that passes E into the vernier and the taps into the coarse lanes only while fref is low; coarse lanes through a replica of E's path less the first slow step, so the coarse samplers lead E by one slow step; 20-stage vernier (a slow step of three 0.56/1.0 um inverters on a twisted true and complement pair, a fast step of two 0.6/1.08 um inverters on a single reference line), with 20 two-input sense-amplifier flops |
 | `counter` | `xschem/counter.sch` | 6-bit ripple counter on clk_dco with a windowed sampler on every bit, two-flop retime of fref |
@@ -252,7 +247,7 @@ calibration, which will set these values themselves, come with the sequencer.
 
 | Bench | Source | Runs | Prints |
 |---|---|---|---|
-| `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time, and a `.noise` run of the bias, its mirrors and the banks at acquisition 14, tracking 71 (about 500 MHz at typical), referred to a current at the tail. `make dco-sweep DCO_CORNER=typ` (or `slow`, `fast`) runs all 128 windows at one corner | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns`, `tail_noise_pa` (at 1 MHz; the ring's own cells are left out) |
+| `dco` | `benches/dco.sp`, `benches/dco_post.py` | short settled windows: at -40 and 125 C at every corner, both range ends and the steps and spans from acquisition codes 0, 15, 31 and 55; in 8 mismatch samples at typical, every acquisition carry, the steps 0 to 1, 1 to 2 and 3 to 4, and codes full; in every run, the tracking 127 to 128 step and the worst carry followed in time, the tail current of the stopped ring at both codes of every tracking segment step and binary carry at acquisition 14, and a `.noise` run of the bias, its mirrors and the banks at acquisition 14, tracking 71 (about 500 MHz at typical), referred to a current at the tail. `make dco-sweep DCO_CORNER=typ` (or `slow`, `fast`) runs all 128 windows at one corner | `f_min_mhz`, `f_max_mhz`, `track_over_acq`, `track_step_error_lsb` (worst step against the mean LSB, span over 255), `glitch_track_mui`, `glitch_acq_mui`, `tail_v`, `settle_ns`, `tail_noise_pa` (at 1 MHz; the ring's own cells are left out) |
 | `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, the filter's bypass held high through a kit buffer and released 1.28 us (BIAS_WAIT) after the supply, and 90 ns past the release; then two operating points, bypass held and released, for the drift to the filter's own level; at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `release_step_pct`, `release_drift_pct`, and `bias_wait_margin`, the smallest of BIAS_WAIT over the settling time, 0.1 % over the step and 0.1 % over the drift |
 | `loop` | `benches/loop.py` (runs and figures), `benches/loop_preset.py` (preset search and calibration point), `benches/loop_decks.py` (decks), `benches/loop_judge.py` (lock decision and loop equations), `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock. `make loop` runs the whole lock on transistors at typical instead (`benches/whole_lock.toml`) | `locked` and the figures behind it |
 | `tdc` | `benches/tdc.py`, `benches/tdc_decode_tb.sv` | copies of the sampling flop, which find its transition point for each data edge; a short search for acquisition codes near 600 and 400 MHz; at each frequency one run of bias, DCO at fixed codes, tap buffers, reference buffer and TDC (the counter replaced by its input load) on a 4 ps maximum step, which times every E edge through every slow stage while the flops precharge, the reference edge through every fast stage, and the lanes and E over two DCO periods. Bins, step, span and DNL follow from those delays and the transition point; the words of a reference swept over two periods in 1 ps steps are formed from them and decoded by the RTL decoder in Icarus with the measured interval table. A mismatch sample runs 600 MHz only | `step_ps`, `span_ps`, `dnl_lsb`, `decode_error_lsb`, `interval_0_ps` to `interval_7_ps` (600 MHz), the same at 400 MHz with `interval_400_` names, the coarse lead and the check of the formed words against the TDC's own at the real edge |
