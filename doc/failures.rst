@@ -489,10 +489,12 @@ Tracking span falling with temperature
 Start-up behind the tracking gate line
    With the tracking units on their own diode the ring settled from power-up at 402 to
    464 ns at tt (margin 2.76 to 3.19 against BIAS_WAIT), against 174 to 312 ns before,
-   and at -40 C it was still 0.10 % off at the 600 ns stop of the ``startup`` bench.
-   Cause: about 50 pF of unit, dummy and diode gates on the line, charged by 36 uA.
-   Fix: the bench runs 1000 ns. A faster start of the line, for example a kick that
-   ends when it nears its level, is not built.
+   and at -40 C it was still 0.10 % off at what was then the 600 ns stop of the
+   ``startup`` bench. Cause: tens of pF of unit and diode gates on the line, charged by
+   36 uA. Fix: none in the circuit. The bench now runs past the bypass's release at
+   1.37 us, and with the steered units the ring settled at 531 to 637 ns at tt (margin
+   2.01 to 2.41, ``signoff sim`` of the ``startup`` bench). A faster start of the line,
+   for example a kick that ends when it nears its level, is not built.
 
 Tracking LSB above its 80 kHz budget (open)
    The tracking LSB at 500 MHz is 103 to 105 kHz at tt, 27 C (acquisition 13 and 14),
