@@ -34,13 +34,13 @@ C {lab_pin.sym} 40 30 0 1 {name=l_MS_c lab=vss}
 T {0.8u/14u source, about 120 nA at tt, 27 C (one LSB, about 104 kHz at 500 MHz), gm/Id 14.8 (18.3 at -40 C), out of weak inversion. Pelgrom: 3.9 mV um over 3.35 um is 1.17 mV, times gm/Id 1.7 %, beta 0.15 %, width 4 nm over 0.8u 0.5 %, so 1.8 % a unit: a segment step (32 units against 31) has sigma 0.14 LSB. Its source sits on vss, so no switch resistance enters the unit current. The kit draws the width term once an instance for all its m units, 32 x 0.5 % on a segment, so the mismatch samples see sigma 0.23 LSB on a segment step} 150 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MT
 l=0.13u
-w=0.3u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+as=0.051p ad=0.051p ps=0.98u pd=0.98u}
 N 980 0 960 0 {lab=on}
 C {lab_pin.sym} 960 0 0 0 {name=l_MT_g lab=on}
 N 1020 -30 1040 -30 {lab=c}
@@ -49,7 +49,7 @@ N 1020 0 1040 0 {lab=vss}
 C {lab_pin.sym} 1040 0 0 1 {name=l_MT_b lab=vss}
 N 1020 30 1040 30 {lab=tail}
 C {lab_pin.sym} 1040 30 0 1 {name=l_MT_c lab=tail}
-T {0.3u steering switch to the tail, gate on the set bit: a few mV across it at one LSB, and twice the dummy, since half of its channel charge reaches the tail} 1150 -20 0 0 0.25 0.25 {}
+T {0.15u steering switch to the tail, gate on the set bit: about 2 mV across it at one LSB. Its channel charge comes from the tail when the bit sets, which the dummy hands back; the minimum width kicked half as much as 0.3u (3.2 against 6.7 mUI on the 127 to 128 step, tt, 27 C)} 1150 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MU
 l=0.13u
 w=0.15u
@@ -85,7 +85,7 @@ N 1020 200 1040 200 {lab=vss}
 C {lab_pin.sym} 1040 200 0 1 {name=l_MR_b lab=vss}
 N 1020 230 1040 230 {lab=tail}
 C {lab_pin.sym} 1040 230 0 1 {name=l_MR_c lab=tail}
-T {0.15u charge dummy on the tail, gate on the clear bit: its whole channel charge on the tail, against the half of MT's, so a set bit leaves the tail's charge unchanged} 1150 180 0 0 0.25 0.25 {}
+T {0.15u charge dummy on the tail, gate on the clear bit, as MT: it forms its channel from the tail as the bit clears and hands it back as the bit sets} 1150 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MN1
 l=0.13u
 w=0.15u
