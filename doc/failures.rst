@@ -744,8 +744,9 @@ Inner node of a steered unit
    above the tail, and every unit that turned on put that node's charge on the tail.
    Tracking 127 to 128 then lagged 10.5 mUI (oscillator deck by hand, tt, 27 C), and
    4.1 mUI with an ideal source at the tail's own voltage in place of ``vdda``. Fix: the
-   current goes to ``vpre``, 0.1 V above the tail, which gave 6.7 mUI. A follower at the
-   tail's own level, which would take the rest, is not built.
+   current goes to ``vpre``, 0.1 V above the tail, which gave 6.7 mUI, and the tail
+   switch went from 0.3u to the minimum 0.15u, as its dummy, which gave 3.2 mUI. A
+   follower at the tail's own level is not built.
 
 TDC fault run stopped instead of failing its row
    In the clean-clone CI run the patched copy (flop tail widened) stopped the ``tdc``
