@@ -34,14 +34,15 @@ spur and power of the EBERING design note (`doc/design.rst`).
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (design budget 330) | 161.4 / 242.7 MHz at typical, 126.2 / 185.3 at slow, 205.7 / 311.8 at fast, at -40 / 125 C; 202.3 to 212.3 in 8 mismatch samples at typical, 27 C | `dco` bench in the clean-clone CI run |
-| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (design budget 760) | 989.5 / 1190.4 MHz at typical, 810.4 / 943.7 at slow, 1203.3 / 1466.3 at fast; 1151.0 to 1189.5 in the samples | the same runs |
-| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.65 at typical, 1.52 at slow, 1.77 at fast; 1.55 in the worst sample | the same runs |
-| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (design budget) | 0.77 / 0.90 mUI at typical, 0.57 / 1.14 at slow, 0.51 / 0.95 at fast; 0.27 to 4.11 in the samples, over budget in 4 of 8 | the same runs |
-| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (design budget) | 7.8 / 18.0 mUI at typical, 9.6 / 18.5 at slow, 11.6 / 21.0 at fast (carry 15 to 16); 19.6 to 25.0 in the samples (carry 7 to 8), over budget | the same runs |
-| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (design budget) | 0.369 / 0.319 V at typical, 0.297 / 0.267 at slow, 0.443 / 0.375 at fast; 0.314 to 0.326 in the samples, under the floor | the same runs |
-| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 14.0 / 4.8 ns at typical, 14.4 / 8.4 at slow, 9.4 / 3.9 at fast; 7.9 to 13.5 in the samples | the same runs |
-| Noise current of bias, mirrors and banks at the tail, 1 MHz (`dco.tail_noise_pa`) | 20 pA per root Hz (design budget) | 16.8 / 16.8 at typical (89.9 before the filter, tt, 27 C, by hand), 9.1 / 12.0 at slow, 19.5 / 23.5 at fast; 17.2 to 21.1 in the samples; over budget at fast, 125 C and in one sample | the same runs, acquisition 14 and tracking 71 at every corner |
+| Lowest frequency, codes zero (`dco.f_min_mhz`) | at most 400 MHz (design budget 330) | 161.4 / 242.8 MHz at typical, 126.3 / 185.3 at slow, 205.7 / 311.8 at fast, at -40 / 125 C; 202.3 to 212.3 in 8 mismatch samples at typical, 27 C | `dco` bench in the clean-clone CI run |
+| Highest frequency, codes full (`dco.f_max_mhz`) | at least 600 MHz (design budget 760) | 991.2 / 1188.5 MHz at typical, 811.4 / 942.3 at slow, 1204.5 / 1463.5 at fast; 1150.5 to 1189.3 in the samples | the same runs |
+| Tracking span over acquisition step (`dco.track_over_acq`) | at least 1.2 | worst 1.45 at typical, 1.35 at slow, 1.46 at fast; 1.46 in the worst sample | the same runs |
+| Tracking step against the mean LSB, worst segment step or binary carry (`dco.track_step_error_lsb`) | at most 1 LSB in 8 mismatch samples | 0.13 to 0.51 LSB in the samples; 0.012 / 0.043 at typical, 0.013 / 0.008 at slow, 0.009 / 0.015 at fast; mean LSB 102.9 / 139.1 nA at typical | the same runs, acquisition 14 |
+| Code-change glitch, tracking 127 to 128 (`dco.glitch_track_mui`) | 2 mUI (design budget) | 0.54 / 1.97 mUI at typical, 3.52 / 2.27 at slow, 0.38 / 1.42 at fast; 1.25 to 3.39 in the samples, over budget at slow and in some samples | the same runs |
+| Code-change glitch, worst acquisition carry (`dco.glitch_acq_mui`) | 20 mUI (design budget) | 15.2 / 20.3 mUI at typical, 13.0 / 19.7 at slow, 11.9 / 22.2 at fast (carry 15 to 16); 21.2 to 26.7 in the samples (carry 7 to 8), over budget | the same runs |
+| Tail with codes full (`dco.tail_v`) | at least about 0.5 V (design budget) | 0.369 / 0.320 V at typical, 0.297 / 0.268 at slow, 0.443 / 0.376 at fast; 0.314 to 0.326 in the samples, under the floor | the same runs |
+| Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 11.6 / 4.8 ns at typical, 17.4 / 8.4 at slow, 11.3 / 3.9 at fast; 9.8 to 13.6 in the samples | the same runs |
+| Noise current of bias, mirrors and banks at the tail, 1 MHz (`dco.tail_noise_pa`) | 20 pA per root Hz (design budget) | 16.8 / 16.9 at typical (89.9 before the filter, tt, 27 C, by hand), 9.6 / 12.4 at slow, 19.5 / 23.4 at fast; 17.5 to 21.6 in the samples; over budget at fast, 125 C and in some samples | the same runs, acquisition 14 and tracking 71 at every corner |
 | Tuning curves over all 128 windows | | 204.9 to 1158.3 MHz at typical, 27 C, worst span ratio 1.55 at acquisition 57 (`doc/tuning_typ.png`); 185.5 to 942.1 MHz at slow, 1.14 V, 125 C, worst ratio 1.32 at acquisition 45 (`doc/tuning_slow.png`); 206.0 to 1204.5 MHz at fast, 1.26 V, -40 C, worst ratio 1.73 at acquisition 0 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast` |
 | Settling from a supply ramp (`startup.bias_wait_margin`) | at least 1 | 2.26 / 2.55 / 2.90 at typical, -40 / 27 / 125 C (settled 567 / 503 / 441 ns after the supply), 1.59 / 1.90 / 2.14 at slow, 3.09 / 1.88 / 2.35 at fast (the last two set by the drift) | `startup` bench in the clean-clone CI run |
 | Step at the bypass's release and drift to the filter's level (`startup.release_step_pct`, `release_drift_pct`) | 0.1 % | step -0.033 to +0.008 %, drift -0.006 to -0.053 % over every corner and temperature | the same runs |
