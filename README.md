@@ -43,7 +43,7 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Tail with codes full (`dco.tail_v`) | at least about 0.5 V (design budget) | 0.369 / 0.320 V at typical, 0.297 / 0.268 at slow, 0.443 / 0.376 at fast; 0.314 to 0.326 in the samples, under the floor | the same runs |
 | Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 11.6 / 4.8 ns at typical, 17.4 / 8.4 at slow, 11.3 / 3.9 at fast; 9.8 to 13.6 in the samples | the same runs |
 | Noise current of bias, mirrors and banks at the tail, 1 MHz (`dco.tail_noise_pa`) | 20 pA per root Hz (design budget) | 16.8 / 16.9 at typical (89.9 before the filter, tt, 27 C, by hand), 9.6 / 12.4 at slow, 19.5 / 23.4 at fast; 17.5 to 21.6 in the samples; over budget at fast, 125 C and in some samples | the same runs, acquisition 14 and tracking 71 at every corner |
-| Tuning curves over all 128 windows | | 204.9 to 1158.3 MHz at typical, 27 C, worst span ratio 1.55 at acquisition 57 (`doc/tuning_typ.png`); 185.5 to 942.1 MHz at slow, 1.14 V, 125 C, worst ratio 1.32 at acquisition 45 (`doc/tuning_slow.png`); 206.0 to 1204.5 MHz at fast, 1.26 V, -40 C, worst ratio 1.73 at acquisition 0 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast` |
+| Tuning curves over all 128 windows | | 204.9 to 1158.5 MHz at typical, 27 C, worst span ratio 1.54 at acquisition 57 (`doc/tuning_typ.png`); 185.5 to 942.3 MHz at slow, 1.14 V, 125 C, worst ratio 1.32 at acquisition 45 (`doc/tuning_slow.png`); 205.9 to 1204.5 MHz at fast, 1.26 V, -40 C, worst ratio 1.73 at acquisition 0 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast` |
 | Settling from a supply ramp (`startup.bias_wait_margin`) | at least 1 | 2.26 / 2.55 / 2.90 at typical, -40 / 27 / 125 C (settled 567 / 503 / 441 ns after the supply), 1.59 / 1.90 / 2.14 at slow, 3.09 / 1.88 / 2.35 at fast (the last two set by the drift) | `startup` bench in the clean-clone CI run |
 | Step at the bypass's release and drift to the filter's level (`startup.release_step_pct`, `release_drift_pct`) | 0.1 % | step -0.033 to +0.008 %, drift -0.006 to -0.053 % over every corner and temperature | the same runs |
 | Bias supply current | design budget 0.3 mW | 236 uA released (0.28 mW), 419 uA while the bypass is high | operating point by hand, tt, 27 C |
