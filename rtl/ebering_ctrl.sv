@@ -3,11 +3,13 @@
 // EBERING loop logic
 
 module ebering_ctrl #(
-    parameter logic [5:0]  RESET_ACQ    = 6'd32,
-    parameter logic [7:0]  RESET_TRK    = 8'd128,
+    parameter logic [5:0]  RESET_ACQ          = 6'd32,
+    parameter logic [7:0]  RESET_TRK          = 8'd128,
     // Equal intervals of 8.875 fine steps, Q5.3, to match the reset NORM
-    parameter logic [15:0] RESET_NORM   = 16'd7340,
-    parameter logic [63:0] RESET_WIDTHS = {8{8'd71}}
+    parameter logic [15:0] RESET_NORM         = 16'd7340,
+    parameter logic [63:0] RESET_WIDTHS       = {8{8'd71}},
+    parameter logic [15:0] RESET_GAIN         = 16'd20000,
+    parameter logic [15:0] RESET_PHASE_OFFSET = 16'd0
 ) (
     input  logic        clk_sys,
     input  logic        rst_n,
@@ -110,10 +112,12 @@ module ebering_ctrl #(
 
     // Hold the registers
     ebering_registers #(
-        .RESET_ACQ    (RESET_ACQ),
-        .RESET_TRK    (RESET_TRK),
-        .RESET_NORM   (RESET_NORM),
-        .RESET_WIDTHS (RESET_WIDTHS)
+        .RESET_ACQ          (RESET_ACQ),
+        .RESET_TRK          (RESET_TRK),
+        .RESET_NORM         (RESET_NORM),
+        .RESET_WIDTHS       (RESET_WIDTHS),
+        .RESET_GAIN         (RESET_GAIN),
+        .RESET_PHASE_OFFSET (RESET_PHASE_OFFSET)
     ) registers (
         .clk             (clk_sys),
         .rst_n           (reset_n),
@@ -157,7 +161,10 @@ module ebering_ctrl #(
     assign state    = enable ? STATE_TRACK : STATE_IDLE;
 
     // Decode the TDC
-    ebering_tdc_decode tdc_decode (
+    ebering_tdc_decode #(
+        .RESET_NORM   (RESET_NORM),
+        .RESET_WIDTHS (RESET_WIDTHS)
+    ) tdc_decode (
         .clk          (clk_sys),
         .rst_n        (reset_n),
         .coarse       (coarse_q),

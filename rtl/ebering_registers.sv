@@ -3,10 +3,12 @@
 // Register block
 
 module ebering_registers #(
-    parameter logic [5:0]  RESET_ACQ    = 6'd32,
-    parameter logic [7:0]  RESET_TRK    = 8'd128,
-    parameter logic [15:0] RESET_NORM   = 16'd7340,
-    parameter logic [63:0] RESET_WIDTHS = {8{8'd71}}
+    parameter logic [5:0]  RESET_ACQ          = 6'd32,
+    parameter logic [7:0]  RESET_TRK          = 8'd128,
+    parameter logic [15:0] RESET_NORM         = 16'd7340,
+    parameter logic [63:0] RESET_WIDTHS       = {8{8'd71}},
+    parameter logic [15:0] RESET_GAIN         = 16'd20000,
+    parameter logic [15:0] RESET_PHASE_OFFSET = 16'd0
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -97,9 +99,9 @@ module ebering_registers #(
             code_acq     <= RESET_ACQ;
             code_trk     <= RESET_TRK;
             trk_offset   <= 16'd0;
-            gain         <= 16'd20000;
+            gain         <= RESET_GAIN;
             norm         <= RESET_NORM;
-            phase_offset <= 16'd0;
+            phase_offset <= RESET_PHASE_OFFSET;
             widths       <= RESET_WIDTHS;
             table_index  <= 3'd0;
         end else begin

@@ -2,7 +2,10 @@
 
 // TDC decoder
 
-module ebering_tdc_decode (
+module ebering_tdc_decode #(
+    parameter logic [15:0] RESET_NORM   = 16'd7340,
+    parameter logic [63:0] RESET_WIDTHS = {8{8'd71}}
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  coarse,
@@ -20,9 +23,7 @@ module ebering_tdc_decode (
     logic [20:0]        position;
     logic               mismatch;
 
-    logic [10:0]        cumulative [9];
     logic [2:0]         refresh;
-    logic signed [12:0] deviation;
     logic [15:0]        start_next;
     logic [15:0]        starts [8];
 
@@ -77,33 +78,40 @@ module ebering_tdc_decode (
     // Form the cycle fraction
     assign theta = starts[last_tap] + 16'(position >> 3);
 
-    // Sum the widths before each interval, Q8.3 fine steps
-    always_comb begin
-        cumulative[0] = 11'd0;
-        for (int k = 0; k < 8; k++)
-            cumulative[k + 1] = cumulative[k] + 11'(widths[8 * k +: 8]);
-    end
-
-    // Place each interval start
+    // Place an interval start
     // Start k is k/8 cycle plus the excess of the widths before it over k mean
     // widths, scaled by NORM, which is the cumulative sum over the sum when NORM
     // is 2^22 over the sum. If the two disagree, NORM wins every distance in fine
     // steps because the loop gains are set against it, and the sum only sets the
     // mean, so the starts still close the cycle with no jump at tap 0. The
     // deviation stays within 4080 and fits 13 bits.
-    assign deviation  = 13'($signed({1'b0, cumulative[4'(refresh)], 3'd0})
-                          - $signed(15'(refresh) * 15'(cumulative[8])));
-    assign start_next = {refresh, 13'd0}
-                      + 16'((32'(deviation) * $signed({16'd0, norm}) + 32'sd256) >>> 9);
+    function automatic logic [15:0] interval_start(input logic [2:0] index, input logic [63:0] table_widths,
+                                                   input logic [15:0] scale);
+        logic [10:0]        preceding;
+        logic [10:0]        total;
+        logic signed [12:0] deviation;
+        preceding = 11'd0;
+        total  = 11'd0;
+        for (int k = 0; k < 8; k++) begin
+            if (k == int'(index))
+                preceding = total;
+            total = total + 11'(table_widths[8 * k +: 8]);
+        end
+        deviation = 13'($signed({1'b0, preceding, 3'd0}) - $signed(15'(index) * 15'(total)));
+        return {index, 13'd0} + 16'((32'(deviation) * $signed({16'd0, scale}) + 32'sd256) >>> 9);
+    endfunction
+
+    assign start_next = interval_start(refresh, widths, norm);
 
     // Refresh one start a cycle
-    // One multiplier serves all eight starts, off the per-cycle path, so a new
-    // table or NORM is in use within eight cycles.
+    // One multiplier serves all eight starts, off the per-cycle path, so a
+    // written table or NORM is in use within eight cycles. Reset loads the
+    // starts of the power-up table, so a restart needs no refresh first.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             refresh <= 3'd0;
             for (int k = 0; k < 8; k++)
-                starts[k] <= {3'(k), 13'd0};
+                starts[k] <= interval_start(3'(k), RESET_WIDTHS, RESET_NORM);
         end else begin
             refresh         <= refresh + 3'd1;
             starts[refresh] <= start_next;

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Power-up NORM and interval table testbench
+// Power-up register testbench
 
 module tb_power_up;
 
@@ -16,8 +16,10 @@ module tb_power_up;
     logic [4:0]  trk_bin_default, trk_bin_set;
     logic        lock_default, lock_set;
 
-    localparam logic [3:0]  NORM      = 4'd12;
-    localparam logic [3:0]  TDC_TABLE = 4'd15;
+    localparam logic [3:0]  GAIN         = 4'd10;
+    localparam logic [3:0]  NORM         = 4'd12;
+    localparam logic [3:0]  PHASE_OFFSET = 4'd14;
+    localparam logic [3:0]  TDC_TABLE    = 4'd15;
     localparam logic [63:0] WIDTHS    = 64'h4748494a4b4c4d4e;
 
     int errors = 0;
@@ -33,8 +35,10 @@ module tb_power_up;
     );
 
     ebering_ctrl #(
-        .RESET_NORM   (16'd7628),
-        .RESET_WIDTHS (WIDTHS)
+        .RESET_NORM         (16'd7628),
+        .RESET_WIDTHS       (WIDTHS),
+        .RESET_GAIN         (16'd13700),
+        .RESET_PHASE_OFFSET (16'hc000)
     ) u_set (
         .clk_sys, .rst_n, .coarse(4'b0000), .fine(20'd0), .count(6'd0),
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata(rdata_set),
@@ -68,6 +72,21 @@ module tb_power_up;
 
         if (errors == 0) $display("PASS power_up_table");
         else $display("FAIL power_up_table (%0d mismatches)", errors);
+
+        $display("CASE power_up_gain_offset");
+        errors = 0;
+        reg_addr = GAIN;
+        #1;
+        check(rdata_default == 16'd20000, $sformatf("default GAIN %0d", rdata_default));
+        check(rdata_set == 16'd13700, $sformatf("set GAIN %0d", rdata_set));
+
+        reg_addr = PHASE_OFFSET;
+        #1;
+        check(rdata_default == 16'd0, $sformatf("default PHASE_OFFSET %h", rdata_default));
+        check(rdata_set == 16'hc000, $sformatf("set PHASE_OFFSET %h", rdata_set));
+
+        if (errors == 0) $display("PASS power_up_gain_offset");
+        else $display("FAIL power_up_gain_offset (%0d mismatches)", errors);
         $display("END");
         $finish;
     end

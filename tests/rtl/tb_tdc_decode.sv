@@ -46,6 +46,26 @@ module tb_tdc_decode;
         .saturated (saturated)
     );
 
+    // A second decoder whose power-up table is the uneven one
+    logic [15:0] power_up_theta;
+    logic        power_up_bubble;
+    logic        power_up_saturated;
+
+    ebering_tdc_decode #(
+        .RESET_NORM   (16'd7340),
+        .RESET_WIDTHS (UNEVEN)
+    ) power_up (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .coarse    (coarse),
+        .fine      (fine),
+        .norm      (16'd7340),
+        .widths    (UNEVEN),
+        .theta     (power_up_theta),
+        .bubble    (power_up_bubble),
+        .saturated (power_up_saturated)
+    );
+
     always #10 clk = ~clk;
 
     // Give the Johnson state of a tap, coarse[0] first
@@ -201,6 +221,13 @@ module tb_tdc_decode;
                   $sformatf("start %0d after reset is %0d, expected %0d", k, dut.starts[k], 8192 * k));
         end_case();
 
+        // Reset to the starts of the power-up table, before any refresh
+        begin_case("decode_power_up_starts");
+        for (int k = 0; k < 8; k++)
+            check(power_up.starts[k] == 16'(uneven_starts[k]),
+                  $sformatf("start %0d after reset is %0d, expected %0d", k, power_up.starts[k], uneven_starts[k]));
+        end_case();
+
         load(EQUAL, 16'd7340);
 
         // Decode every Johnson state at several positions
@@ -330,6 +357,13 @@ module tb_tdc_decode;
         load(UNEVEN, 16'd8192);
         apply(johnson(5), fine_word(1'b1, 1, 9));
         check(theta == 16'd44416, $sformatf("interval 5 step 1 at NORM 8192 gives %0d, expected 44416", theta));
+        end_case();
+
+        // Keep the power-up starts through every refresh of the same table
+        begin_case("decode_power_up_refreshed");
+        for (int k = 0; k < 8; k++)
+            check(power_up.starts[k] == 16'(uneven_starts[k]),
+                  $sformatf("start %0d after refreshes is %0d, expected %0d", k, power_up.starts[k], uneven_starts[k]));
         end_case();
 
         $display("END");
