@@ -27,6 +27,11 @@ from loop_preset import FIRST_POINT_NS, POINT_NS, bracket, settled_point  # noqa
 PHASE_OFFSET = 0.25
 SHORT_CYCLES = 10
 
+# clk_sys rises on the reference source's falling edges, the first 15 ns in. It lags the
+# source by its buffer (about 0.3 ns), which the 2 ns margin after the last row covers.
+FIRST_LOG_EDGE = 15e-9
+LOG_MARGIN = 2e-9
+
 # LOOP_RUN picks the runs after the calibration point. The whole lock (make loop) takes
 # 32 to 59 minutes of CPU at typical, over the 25 that a CI run may take, so signoff runs
 # the settling run and ten transistor cycles at every corner. The settling run alone
@@ -35,9 +40,17 @@ RUN_KINDS = {"two": "settling run and ten cycles", "whole": "whole lock", "settl
 
 
 def restart_at(preset):
-    """Logic cycle of the restart: the reset synchroniser and two set-up cycles, then one
-    cycle a register write or waited cycle."""
-    return 4 + sum(1 if address is not None else value for address, value, _ in preset)
+    """clk_sys edge, counted from the first, of the log row that shows the restart.
+
+    The reset synchroniser takes two edges, each register write or waited cycle one,
+    and the restart shows in the phase error register one edge after the CTRL write.
+    """
+    return 3 + sum(1 if address is not None else value for address, value, _ in preset)
+
+
+def last_row_time(edge):
+    """End of a transistor run just after the log row of this clk_sys edge."""
+    return FIRST_LOG_EDGE + edge / FREF + LOG_MARGIN
 
 
 def environment():
@@ -137,12 +150,13 @@ def cost_figures(seconds, cost, log):
 def settling_run(run, acquisition, tracking, frequency, gain, step, intervals):
     """The loop around behavioural blocks fitted at this corner, until the flag is held."""
     print("settling run, behavioural oscillator, TDC and counter", flush=True)
-    preset = preset_registers(gain, PHASE_OFFSET)
+    preset = preset_registers()
     write_preset(run, preset)
     write_settle_intervals(run, intervals)
     compile_icarus(run, "settle.vvp", "ebering_settle_harness",
                    [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking)]
-                   + power_up_parameters(step, table_widths(intervals, step)) + [("F_PRESET", f"{frequency / 1e9:.9f}"),
+                   + power_up_parameters(step, table_widths(intervals, step), gain, PHASE_OFFSET)
+                   + [("F_PRESET", f"{frequency / 1e9:.9f}"),
                     ("TRK_GAIN", f"{gain / 1e9:.6e}"), ("FINE_STEP", f"{step * 1e9:.6f}"),
                     ("CYCLES", restart_at(preset) + MAX_CYCLES + 1), ("HELD", HELD_CYCLES)], "loop_settle.sv")
     log = run_settle(run)
@@ -164,12 +178,13 @@ def transistor_run(env, run, acquisition, tracking, start, gain, step, intervals
     """Transistors from the preset codes and the start error, for `cycles` after the restart
     or until the lock flag is held."""
     corner = env["SIGNOFF_CORNER"]
-    preset = preset_registers(gain, PHASE_OFFSET)
+    preset = preset_registers()
     write_preset(run, preset)
     compile_icarus(run, "loop.vvp", "ebering_loop_harness",
                    [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking)]
-                   + power_up_parameters(step, table_widths(intervals, step)) + [("HELD", HELD_CYCLES)], "loop_harness.sv")
-    stop = (restart_at(preset) + cycles + 1) / FREF
+                   + power_up_parameters(step, table_widths(intervals, step), gain, PHASE_OFFSET)
+                   + [("HELD", HELD_CYCLES)], "loop_harness.sv")
+    stop = last_row_time(restart_at(preset) + cycles)
     print(f"closed loop on transistors, at most {stop * 1e9:.0f} ns", flush=True)
     seconds, cost = run_loop(run, loop_deck(env, acquisition, tracking, stop, start, transistor_numerics(corner)))
 

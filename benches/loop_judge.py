@@ -30,6 +30,10 @@ BETA = 197 / 65536
 # the slow nodes start settled, so the ring is on its preset frequency from here on
 PRESET_SETTLED_NS = 30
 
+# The first new code reaches the ring 1.5 reference periods after the restart's edge, so
+# the preset frequency is read up to one period after that edge.
+PRESET_HELD_CYCLES = 1
+
 # time, phase error, tracking, integrator, acquisition, lock, reset released, counter sample
 LOG_FIELDS = 8
 
@@ -176,9 +180,10 @@ def lock_decision(log, offset, wave_error, step_cycles):
 
 
 def preset_frequency(time_axis, waves, vdd, restart_time):
-    """Frequency of clk_out over the settled span before the restart."""
+    """Frequency of clk_out over the settled span before the first new code."""
     edges = measure.crossings(time_axis, waves[:, 0], vdd / 2)
-    return measure.frequency(edges[(edges > PRESET_SETTLED_NS * 1e-9) & (edges < restart_time)])
+    end = restart_time + PRESET_HELD_CYCLES / FREF
+    return measure.frequency(edges[(edges > PRESET_SETTLED_NS * 1e-9) & (edges < end)])
 
 
 # Ten-cycle run

@@ -28,9 +28,6 @@ SMALL_CORRECTION = 8
 
 TAPS = 8
 
-# The decoder refreshes one interval start a cycle from the release of reset, so the
-# restart must come eight cycles after it; GAIN and PHASE_OFFSET take two of them.
-DECODER_REFRESH = 4
 # whole DCO periods over which E's intervals are averaged, at least
 INTERVAL_PERIODS = 4
 
@@ -58,25 +55,28 @@ def norm_register(step):
     return value
 
 
-def power_up_parameters(step, widths):
-    """NORM and the interval table as the logic's power-up values, entry 0 lowest."""
+def offset_register(offset):
+    if not -0.5 < offset < 0.5:
+        raise BenchError(f"phase offset {offset} cycle is outside (-1/2, 1/2)")
+    return int(round(offset * 65536)) & 0xFFFF
+
+
+def power_up_parameters(step, widths, gain, offset):
+    """NORM, the interval table, GAIN and PHASE_OFFSET as the logic's power-up values,
+    table entry 0 lowest."""
     if len(widths) != TAPS or not all(0 < width < 256 for width in widths):
         raise BenchError(f"interval table {widths} is not eight widths of 1 to 255")
     packed = sum(width << (8 * index) for index, width in enumerate(widths))
-    return [("PRESET_NORM", norm_register(step)), ("PRESET_WIDTHS", f"64'h{packed:016x}")]
+    return [("PRESET_NORM", norm_register(step)), ("PRESET_WIDTHS", f"64'h{packed:016x}"),
+            ("PRESET_GAIN", gain_register(gain)), ("PRESET_OFFSET", offset_register(offset))]
 
 
-def preset_registers(gain, offset):
+def preset_registers():
     """Register writes that start the loop, with None for a wait of some cycles."""
-    offset_register = int(round(offset * 65536)) & 0xFFFF
-    # FCW_INT resets to 10, FCW_FRAC to 0, and CODES, NORM and TDC_TABLE to the power-up
-    # values, so they are not written; the register path of the table is tested in the RTL
-    return [
-        (10, gain_register(gain), "GAIN"),
-        (14, offset_register, "PHASE_OFFSET"),
-        (None, DECODER_REFRESH, "the decoder's interval starts"),
-        (0, 0x9, "CTRL enable and restart"),
-    ]
+    # Every other register the run needs holds its power-up value, and the decoder
+    # resets to the starts of the power-up table, so the first write can restart the
+    # loop. The register paths of those values are tested in the RTL.
+    return [(0, 0x9, "CTRL enable and restart")]
 
 
 # Oscillator points

@@ -6,6 +6,8 @@ module ebering_settle_harness #(
     parameter logic [7:0] PRESET_TRK = 8'd128,
     parameter logic [15:0] PRESET_NORM = 16'd7340,
     parameter logic [63:0] PRESET_WIDTHS = {8{8'd71}},
+    parameter logic [15:0] PRESET_GAIN = 16'd20000,
+    parameter logic [15:0] PRESET_OFFSET = 16'd0,
     // frequency at the preset codes and per tracking LSB, in GHz
     parameter real        F_PRESET   = 0.5,
     parameter real        TRK_GAIN   = 80.0e-6,
@@ -41,10 +43,12 @@ module ebering_settle_harness #(
   assign clk_sys = ~fref;
 
   ebering_ctrl #(
-      .RESET_ACQ    (PRESET_ACQ),
-      .RESET_TRK    (PRESET_TRK),
-      .RESET_NORM   (PRESET_NORM),
-      .RESET_WIDTHS (PRESET_WIDTHS)
+      .RESET_ACQ          (PRESET_ACQ),
+      .RESET_TRK          (PRESET_TRK),
+      .RESET_NORM         (PRESET_NORM),
+      .RESET_WIDTHS       (PRESET_WIDTHS),
+      .RESET_GAIN         (PRESET_GAIN),
+      .RESET_PHASE_OFFSET (PRESET_OFFSET)
   ) u_ctrl (
       .clk_sys, .rst_n, .coarse, .fine, .count,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,

@@ -308,13 +308,26 @@ def test_tracking_correction_onto_a_rail_fails(tracking, frequency):
         loop_preset.corrected_tracking(tracking, frequency, 500e6, 100e3)
 
 
-def test_preset_frequency_ignores_start_and_restart():
-    time_axis = np.arange(0.0, 200e-9, 5e-12)
-    frequency = np.where(time_axis < 30e-9, 520e6, np.where(time_axis < 120e-9, 500.2e6, 480e6))
-    phase = np.cumsum(frequency) * 5e-12
+def clock_wave(time_axis, frequency):
+    phase = np.cumsum(frequency) * (time_axis[1] - time_axis[0])
     clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * phase))
-    waves = np.column_stack([clock, clock, clock])
+    return np.column_stack([clock, clock, clock])
+
+
+def test_preset_frequency_ignores_start_and_first_new_code():
+    # the first new code reaches the ring 1.5 periods (30 ns) after the restart's edge
+    time_axis = np.arange(0.0, 200e-9, 5e-12)
+    frequency = np.where(time_axis < 30e-9, 520e6, np.where(time_axis < 150e-9, 500.2e6, 480e6))
+    waves = clock_wave(time_axis, frequency)
     assert loop_judge.preset_frequency(time_axis, waves, 1.2, 120e-9) == pytest.approx(500.2e6, rel=2e-4)
+
+
+def test_preset_frequency_reads_up_to_one_period_after_the_restart():
+    time_axis = np.arange(0.0, 200e-9, 5e-12)
+    early = clock_wave(time_axis, np.where(time_axis < 135e-9, 500.2e6, 450e6))
+    assert loop_judge.preset_frequency(time_axis, early, 1.2, 120e-9) < 499e6
+    late = clock_wave(time_axis, np.where(time_axis < 145e-9, 500.2e6, 450e6))
+    assert loop_judge.preset_frequency(time_axis, late, 1.2, 120e-9) == pytest.approx(500.2e6, rel=2e-4)
 
 
 def search(curve, target, first=16):
@@ -468,8 +481,7 @@ def test_settling_run_far_off_does_not_lock(tmp_path):
     decision = loop.settling_run(str(tmp_path), 18, 103, 512.0e6, 83.6e3, 23.0e-12, EQUAL)
     assert decision["locked"] == 0
     log = loop_judge.read_logic_log(str(tmp_path / "settle_logic.csv"))
-    preset = loop_preset.preset_registers(83.6e3, 0.25)
-    assert log["time_ns"].size == loop.restart_at(preset) + loop_judge.MAX_CYCLES + 1
+    assert log["time_ns"].size == loop.restart_at(loop_preset.preset_registers()) + loop_judge.MAX_CYCLES + 1
 
 
 def ring_edges(intervals, periods=8, shift=30e-12):
@@ -602,31 +614,56 @@ def test_garbled_run_kind_fails(monkeypatch, value):
         loop.run_kind()
 
 
-def test_preset_writes_gain_and_offset_and_waits_for_the_decoder():
-    preset = loop_preset.preset_registers(115e3, 0.25)
-    addresses = [address for address, _, _ in preset]
-    assert addresses == [10, 14, None, 0]
-    assert preset[-2][1] + 2 >= 6
-    assert dict((address, value) for address, value, _ in preset if address in (10, 14)) == {10: 13913, 14: 16384}
-    assert loop.restart_at(preset) == 4 + 3 + loop_preset.DECODER_REFRESH
+def test_preset_restarts_with_its_first_write():
+    preset = loop_preset.preset_registers()
+    assert preset == [(0, 0x9, "CTRL enable and restart")]
+    assert loop.restart_at(preset) == 4
+    assert loop.restart_at([(10, 1, "GAIN"), (None, 4, "wait")] + preset) == 9
+
+
+def test_ten_cycle_run_ends_just_after_its_last_row():
+    # restart row on the fifth clk_sys edge (95 ns), ten rows after it at 295 ns
+    assert loop.last_row_time(loop.restart_at(loop_preset.preset_registers()) + 10) == pytest.approx(297e-9)
+
+
+def test_settling_run_restarts_on_the_third_row(tmp_path):
+    loop.settling_run(str(tmp_path), 18, 103, 500.0e6, 83.6e3, 23.0e-12, UNEQUAL)
+    log = loop_judge.read_logic_log(str(tmp_path / "settle_logic.csv"))
+    restart = loop_judge.restart_cycle(log, 0.25)
+    assert restart == 2
+    assert log["time_ns"][restart] == pytest.approx(95.0)
+    assert np.all(log["phase_error"][:restart] == 0)
+
+
+def test_power_up_gain_and_offset():
+    parameters = dict(loop_preset.power_up_parameters(25e-12, [71] * 8, 115e3, 0.25))
+    assert parameters["PRESET_GAIN"] == 13913
+    assert parameters["PRESET_OFFSET"] == 16384
+    assert dict(loop_preset.power_up_parameters(25e-12, [71] * 8, 115e3, -0.25))["PRESET_OFFSET"] == 49152
+
+
+@pytest.mark.parametrize("gain, offset", [(20e3, 0.25), (115e3, 0.5), (115e3, float("nan"))])
+def test_power_up_gain_or_offset_out_of_range_fails(gain, offset):
+    with pytest.raises(BenchError):
+        loop_preset.power_up_parameters(25e-12, [71] * 8, gain, offset)
 
 
 def test_power_up_parameters_pack_the_table_entry_zero_lowest():
-    parameters = dict(loop_preset.power_up_parameters(29.1e-12, [71, 72, 73, 74, 75, 76, 77, 78]))
+    parameters = dict(loop_preset.power_up_parameters(29.1e-12, [71, 72, 73, 74, 75, 76, 77, 78], 115e3, 0.25))
     assert parameters["PRESET_NORM"] == 7628
     assert parameters["PRESET_WIDTHS"] == "64'h4e4d4c4b4a494847"
 
 
 def test_power_up_parameters_order_matters():
-    forward = dict(loop_preset.power_up_parameters(25e-12, [60, 90, 71, 71, 71, 71, 71, 71]))
-    swapped = dict(loop_preset.power_up_parameters(25e-12, [90, 60, 71, 71, 71, 71, 71, 71]))
+    forward = dict(loop_preset.power_up_parameters(25e-12, [60, 90, 71, 71, 71, 71, 71, 71], 115e3, 0.25))
+    swapped = dict(loop_preset.power_up_parameters(25e-12, [90, 60, 71, 71, 71, 71, 71, 71], 115e3, 0.25))
     assert forward["PRESET_WIDTHS"] != swapped["PRESET_WIDTHS"]
 
 
 @pytest.mark.parametrize("widths", [[71] * 7, [71] * 7 + [0], [71] * 7 + [256]])
 def test_power_up_parameters_refuse_a_bad_table(widths):
     with pytest.raises(BenchError):
-        loop_preset.power_up_parameters(25e-12, widths)
+        loop_preset.power_up_parameters(25e-12, widths, 115e3, 0.25)
 
 
 def test_preset_file_waits_with_the_port_idle(tmp_path):

@@ -238,15 +238,18 @@ CODES, so the DCO starts in the band that you choose and makes no jump when CODE
 written with the same value. NORM and the interval table have power-up parameters too
 (`RESET_NORM`, 7340 by default, and `RESET_WIDTHS`, eight entries of 71 with entry 0 in
 the lowest byte), so a part whose TDC was measured can start decoding without register
-writes. The decoder refreshes its interval starts one a cycle, so they hold the
-power-up table eight cycles after reset is released.
+writes. Reset loads the decoder's interval starts from the power-up table, so they are
+in use from the first cycle after reset. GAIN and PHASE_OFFSET have power-up
+parameters as well (`RESET_GAIN`, 20000 by default, and `RESET_PHASE_OFFSET`, 0).
 
 To start the loop from preset codes, write CODES (unless the power-up codes are the
 preset), GAIN, NORM, the eight TDC_TABLE entries (unless the intervals are taken as
-equal) and PHASE_OFFSET, then write CTRL with enable and restart set. The
-restart loads the reference phase from the measured DCO phase plus PHASE_OFFSET and
-preloads the integrator with the tracking code of CODES. Band search and gain
-calibration, which will set these values themselves, come with the sequencer.
+equal) and PHASE_OFFSET, each unless its power-up value is the one you need, then
+write CTRL with enable and restart set. A written table or NORM is in use eight cycles
+after its last write. The restart loads the reference phase from the measured DCO
+phase plus PHASE_OFFSET and preloads the integrator with the tracking code of CODES.
+Band search and gain calibration, which will set these values themselves, come with
+the sequencer.
 
 ## Benches
 
@@ -262,11 +265,14 @@ The calibration point runs the whole analog top at the preset codes for 40 ns. I
 gives the frequency in place, the vernier step and the widths of E's eight intervals,
 averaged over the DCO periods of its second half. The bench refuses a tracking gain
 outside 35 to 250 kHz per LSB with its figure, as gain calibration will. Every run
-builds the logic with NORM from the step and E's eight widths as its power-up values
-(`RESET_NORM`, `RESET_WIDTHS`), writes GAIN and PHASE_OFFSET, waits until the decoder
-has refreshed every interval start from the power-up table, and writes CTRL with
-enable and restart. Writing the table through TDC_TABLE instead would cost nine more
-transistor cycles; the register path of the table is exercised by the RTL tests.
+builds the logic with NORM from the step, E's eight widths, GAIN from the measured
+tracking gain and the 0.25-cycle PHASE_OFFSET as its power-up values (`RESET_NORM`,
+`RESET_WIDTHS`, `RESET_GAIN`, `RESET_PHASE_OFFSET`), and its first register write is
+CTRL with enable and restart, two cycles after reset is released. The restart then
+takes its phase from the third reference edge, 45 ns into the run, and the ten-cycle
+run ends 297 ns in, just after the log row of its tenth cycle. Writing the table
+through TDC_TABLE instead would cost nine more transistor cycles; the register paths
+are exercised by the RTL tests.
 
 A lock is judged from the lock flag and the waveforms together:
 
@@ -301,10 +307,11 @@ error and runs ten reference cycles. Every counter sample must add FCW within on
 restart must be within 20 % of what the loop's equations give (`short_move_ok`), which
 fails a loop gain off by a factor of two. The equations take the measured DCO gain and
 fine step, the GAIN register, the preset's frequency error measured on the waveform
-before the restart and the 1.5-cycle latency, and give about 0.094 cycle for a
-0.25-cycle start at typical. The decoded phase must follow the waveform's over the ten
-cycles as in the whole lock (`short_agree_ok`). `loop.locked` is 1 when the settling
-run and the ten cycles pass.
+from 30 ns to one cycle after the restart's reference edge (the first new code reaches
+the ring half a cycle later) and the 1.5-cycle latency, and give about 0.094 cycle for
+a 0.25-cycle start at typical. The decoded phase must follow the waveform's over the
+ten cycles as in the whole lock (`short_agree_ok`). `loop.locked` is 1 when the
+settling run and the ten cycles pass.
 
 `make loop` keeps the whole lock at typical, from its own configuration outside
 `signoff/`, and writes its plot into `build/lock_transient.png`. `make loop
