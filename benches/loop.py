@@ -11,8 +11,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
-from loop_decks import (FCW, FREF, ROOT, BenchError, check_log, cpu_seconds, loop_deck,  # noqa: E402
-                        simulation_cost, transistor_numerics, write_spiceinit)
+from loop_decks import (FCW, FREF, REFERENCE_DELAY, ROOT, BenchError, check_log, cpu_seconds,  # noqa: E402
+                        loop_deck, simulation_cost, transistor_numerics, write_spiceinit)
 from loop_judge import (DECODE_LIMIT_STEPS, HELD_CYCLES, LOG_DELAY, LOG_FIELDS, MAX_CYCLES, count_check,  # noqa: E402
                         decode_gap, errors_by_row, lock_decision, move_check, phase_change, preset_frequency,
                         read_logic_log, read_settle_wave, restart_cycle, waveform_phases)
@@ -27,10 +27,10 @@ from loop_preset import FIRST_POINT_NS, POINT_NS, bracket, settled_point  # noqa
 PHASE_OFFSET = 0.25
 SHORT_CYCLES = 10
 
-# clk_sys rises on the reference source's falling edges, the first 15 ns in. It lags the
-# source by its buffer (about 0.3 ns), which the 2 ns margin after the last row covers.
-FIRST_LOG_EDGE = 15e-9
-LOG_MARGIN = 2e-9
+# clk_sys rises on the reference source's falling edges and lags the source by its
+# buffer (about 0.3 ns), which the margin after the last row covers
+FIRST_CLOCK_EDGE = REFERENCE_DELAY + 0.5 / FREF
+LOG_MARGIN = 1e-9
 
 # LOOP_RUN picks the runs after the calibration point. The whole lock (make loop) takes
 # 32 to 59 minutes of CPU at typical, over the 25 that a CI run may take, so signoff runs
@@ -43,14 +43,14 @@ def restart_at(preset):
     """clk_sys edge, counted from the first, of the log row that shows the restart.
 
     The reset synchroniser takes two edges, each register write or waited cycle one,
-    and the restart shows in the phase error register one edge after the CTRL write.
+    and the phase error register takes the offset on the edge after the CTRL write.
     """
-    return 3 + sum(1 if address is not None else value for address, value, _ in preset)
+    return 2 + sum(1 if address is not None else value for address, value, _ in preset)
 
 
 def last_row_time(edge):
     """End of a transistor run just after the log row of this clk_sys edge."""
-    return FIRST_LOG_EDGE + edge / FREF + LOG_MARGIN
+    return FIRST_CLOCK_EDGE + edge / FREF + LOG_MARGIN
 
 
 def environment():
@@ -156,7 +156,7 @@ def settling_run(run, acquisition, tracking, frequency, gain, step, intervals):
     compile_icarus(run, "settle.vvp", "ebering_settle_harness",
                    [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking)]
                    + power_up_parameters(step, table_widths(intervals, step), gain, PHASE_OFFSET)
-                   + [("F_PRESET", f"{frequency / 1e9:.9f}"),
+                   + [("REF_DELAY", f"{REFERENCE_DELAY * 1e9:g}"), ("F_PRESET", f"{frequency / 1e9:.9f}"),
                     ("TRK_GAIN", f"{gain / 1e9:.6e}"), ("FINE_STEP", f"{step * 1e9:.6f}"),
                     ("CYCLES", restart_at(preset) + MAX_CYCLES + 1), ("HELD", HELD_CYCLES)], "loop_settle.sv")
     log = run_settle(run)

@@ -151,10 +151,15 @@ def supplies():
     ]
 
 
+# First rising reference edge. It comes before reset is released at 2 ns, so the logic's
+# reset synchroniser is through on the second falling edge, 31 ns in.
+REFERENCE_DELAY = 1e-9
+
+
 def reference_source():
     # 50 MHz off-chip clock through 50 ohm with 200 ps edges
     return [
-        "vreference reference 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)",
+        f"vreference reference 0 pulse(0 {{vdd}} {REFERENCE_DELAY * 1e9:g}n 200p 200p 9.8n 20n)",
         "rreference reference ref_in 50",
     ]
 

@@ -66,9 +66,9 @@ module ebering_loop_harness #(
     reg_addr  = '0;
     reg_wdata = '0;
     reg_we    = 1'b0;
-    // Wait out the logic's own reset synchroniser
-    wait (rst_n === 1'b1);
-    repeat (2) @(negedge clk_sys);
+    // Wait out the logic's own reset synchroniser; the first write is set up on the
+    // next falling edge
+    wait (u_ctrl.reset_n === 1'b1);
 `include "loop_preset.svh"
     @(negedge clk_sys);
     reg_we <= 1'b0;
@@ -89,12 +89,18 @@ module ebering_loop_harness #(
   endfunction
 
   // Log one line per logic cycle once reset is released
-  integer log_file;
+  // The line is written 1 ps after the edge, so it holds the registers' new values and
+  // a row shows the phase error of the reference edge 1.5 periods before it. The
+  // counter sample is taken at the edge itself.
+  integer      log_file;
+  logic [5:0]  count_sample;
   initial log_file = $fopen("loop_logic.csv", "w");
   always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
+    count_sample = count;
+    #0.001;
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
             $signed(u_ctrl.phase_error), tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
-            count);
+            count_sample);
     $fflush(log_file);
   end
 

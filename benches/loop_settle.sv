@@ -13,6 +13,8 @@ module ebering_settle_harness #(
     parameter real        TRK_GAIN   = 80.0e-6,
     // vernier step, ns
     parameter real        FINE_STEP  = 0.023,
+    // first rising reference edge, ns
+    parameter real        REF_DELAY  = 1.0,
     // most logic cycles, and the cycles of a held lock flag that end the run
     parameter int         CYCLES     = 51,
     parameter int         HELD       = 16
@@ -55,9 +57,9 @@ module ebering_settle_harness #(
       .acq_seg, .acq_bin, .trk_seg, .trk_bin, .lock
   );
 
-  // Reference as the transistor bench gives it: first rising edge at 5 ns
+  // Reference as the transistor bench gives it
   initial begin
-    #5.0;
+    #(REF_DELAY);
     forever begin
       fref = 1'b1;
       #(REF_PERIOD / 2.0);
@@ -152,8 +154,7 @@ module ebering_settle_harness #(
     reg_addr  = '0;
     reg_wdata = '0;
     reg_we    = 1'b0;
-    wait (rst_n === 1'b1);
-    repeat (2) @(negedge clk_sys);
+    wait (u_ctrl.reset_n === 1'b1);
 `include "loop_preset.svh"
     @(negedge clk_sys);
     reg_we <= 1'b0;
@@ -167,14 +168,17 @@ module ebering_settle_harness #(
   endfunction
 
   // Log as the transistor harness does, and stop once the lock flag is held or after CYCLES
-  integer log_file;
-  int     cycles = 0;
-  int     held = 0;
+  integer     log_file;
+  logic [5:0] count_sample;
+  int         cycles = 0;
+  int         held = 0;
   initial log_file = $fopen("settle_logic.csv", "w");
   always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
+    count_sample = count;
+    #0.001;
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
             $signed(u_ctrl.phase_error), tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
-            count);
+            count_sample);
     cycles++;
     held = (lock === 1'b1) ? held + 1 : 0;
     if (cycles >= CYCLES || held >= HELD) begin
