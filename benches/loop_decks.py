@@ -94,7 +94,10 @@ FAST_STAGES = 18
 SIMULATOR_OPTIONS = ".option reltol=2e-3 klu rshunt=1e12"
 
 # The ten-cycle run at fast stopped on a time step too small 46 ns in (ff, -40 C) and
-# runs through with reltol 1e-3; it is short, so it takes the tighter setting
+# runs through with reltol 1e-3; it is short, so it takes the tighter setting. With
+# trtol 3, reltol 2e-3 still stopped it 0.55 ns after the restart's reference edge,
+# though it cut the calibration point's CPU by 7 % and moved its ring by -0.43 MHz
+# and its vernier step by +1.2 %.
 SHORT_RUN_OPTIONS = SIMULATOR_OPTIONS.replace("reltol=2e-3", "reltol=1e-3")
 
 # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE A device, which doubled

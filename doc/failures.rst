@@ -13,7 +13,7 @@ Lost preset write
    The harness's first register write (CODES) went nowhere, and the loop restarted at
    acquisition 32. Cause: the write came while the logic's reset synchroniser still
    held its registers. Fix: the harness waits two clk_sys cycles after releasing
-   ``rst_n``.
+   ``rst_n``, and now waits for the synchronised reset itself.
 
 Two cycles a register write
    The preset took twelve reference cycles instead of six. Cause: the write task waited
@@ -748,3 +748,25 @@ TDC fault run stopped instead of failing its row
    ``unmatched_400`` and no decode figure, so the decode row gets no value. The
    patched copy then read -2.76, -1.06 and -1.97 ps at typical, slow and fast
    (``signoff sim`` on the copy), and the clean slow run gave the CI run's figures.
+
+Simulation time
+---------------
+
+Ten-cycle run over its time at fast
+   The ``loop`` bench took 17.1 CPU-minutes at fast, 14.1 of them in the ten
+   transistor cycles (440 ns at 1.94 s a simulated nanosecond), against the 12.5 that
+   would let its limit be twice its time within 25 (``signoff sim`` on the schematic
+   before the fix). Cause: the restart's log row came 215 ns in. Two register writes,
+   four idle cycles while the decoder refreshed its interval starts from the power-up
+   table, log rows 2.5 periods after their reference edge and a spare cycle at the end
+   took eleven reference cycles besides the ten. Fix: GAIN and PHASE_OFFSET have
+   power-up parameters, reset loads the decoder's starts from the power-up table, the
+   first register write restarts the loop, each log row is written 1 ps after its
+   clk_sys edge with the registers' new values, the reference's first edge comes at
+   1 ns, and the run ends 1 ns after its tenth row, 272 ns in.
+
+Looser reltol at fast stopped the ten-cycle run
+   With reltol 2e-3 and trtol 3 at fast, the calibration point took 7 % less CPU and
+   read the ring 0.43 MHz slower (500.03 against 500.46 MHz) and the vernier step
+   1.2 % longer, but the ten-cycle run stopped on a time step too small 0.55 ns after
+   the restart's reference edge. Not kept: fast stays at reltol 1e-3.

@@ -268,11 +268,14 @@ outside 35 to 250 kHz per LSB with its figure, as gain calibration will. Every r
 builds the logic with NORM from the step, E's eight widths, GAIN from the measured
 tracking gain and the 0.25-cycle PHASE_OFFSET as its power-up values (`RESET_NORM`,
 `RESET_WIDTHS`, `RESET_GAIN`, `RESET_PHASE_OFFSET`), and its first register write is
-CTRL with enable and restart, two cycles after reset is released. The restart then
-takes its phase from the third reference edge, 45 ns into the run, and the ten-cycle
-run ends 297 ns in, just after the log row of its tenth cycle. Writing the table
-through TDC_TABLE instead would cost nine more transistor cycles; the register paths
-are exercised by the RTL tests.
+CTRL with enable and restart, on the first clk_sys cycle after the logic's reset
+synchroniser lets go. The reference's first rising edge comes 1 ns into the run, the
+restart takes its phase from the third, 41 ns in, and the ten-cycle run ends 272 ns
+in, just after the log row of its tenth cycle. The harness writes each log row 1 ps
+after the clk_sys edge, so the row holds the registers' new values and shows the
+phase error of the reference edge 1.5 periods before it. Writing the table through
+TDC_TABLE instead would cost nine more transistor cycles; the register paths are
+exercised by the RTL tests.
 
 A lock is judged from the lock flag and the waveforms together:
 
