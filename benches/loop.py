@@ -42,10 +42,10 @@ RUN_KINDS = {"two": "settling run and ten cycles", "whole": "whole lock", "settl
 def restart_at(preset):
     """clk_sys edge, counted from the first, of the log row that shows the restart.
 
-    The reset synchroniser takes two edges, each register write or waited cycle one,
-    and the phase error register takes the offset on the edge after the CTRL write.
+    The reset synchroniser takes two edges and each register write or waited cycle one,
+    and the phase detector gives the offset from the edge that takes the CTRL write.
     """
-    return 2 + sum(1 if address is not None else value for address, value, _ in preset)
+    return 1 + sum(1 if address is not None else value for address, value, _ in preset)
 
 
 def last_row_time(edge):

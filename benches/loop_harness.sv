@@ -89,8 +89,9 @@ module ebering_loop_harness #(
   endfunction
 
   // Log one line per logic cycle once reset is released
-  // The line is written 1 ps after the edge, so it holds the registers' new values and
-  // a row shows the phase error of the reference edge 1.5 periods before it. The
+  // The line is written 1 ps after the edge, so it holds the registers' new values,
+  // and it shows the phase detector's output, which the phase error register takes on
+  // the next edge: the error of the reference edge half a period before the row. The
   // counter sample is taken at the edge itself.
   integer      log_file;
   logic [5:0]  count_sample;
@@ -99,7 +100,7 @@ module ebering_loop_harness #(
     count_sample = count;
     #0.001;
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
-            $signed(u_ctrl.phase_error), tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
+            u_ctrl.enable ? u_ctrl.phi : 16'sd0, tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
             count_sample);
     $fflush(log_file);
   end

@@ -38,7 +38,7 @@ PRESET_HELD_CYCLES = 1
 LOG_FIELDS = 8
 
 # reference periods from an edge to the log row that shows its phase error
-LOG_DELAY = 1.5
+LOG_DELAY = 0.5
 
 
 # Logic log
@@ -118,8 +118,8 @@ def logged_edges(log, reference):
     """Index of the reference edge that each log row decoded, or -1 where none was seen.
 
     The logic registers the TDC words on clk_sys, half a reference period after the
-    edge, and the phase error on the next clk_sys edge, which writes the row with the
-    registers' new values, so a row comes 1.5 periods after its reference edge.
+    edge, and the row written just after that clk_sys edge shows the phase detector's
+    output from those words, so a row comes 0.5 period after its reference edge.
     """
     measured = log["time_ns"] * 1e-9 - LOG_DELAY / FREF
     index = np.clip(np.searchsorted(reference, measured), 1, max(reference.size - 1, 1))

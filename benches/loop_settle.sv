@@ -177,7 +177,7 @@ module ebering_settle_harness #(
     count_sample = count;
     #0.001;
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
-            $signed(u_ctrl.phase_error), tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
+            u_ctrl.enable ? u_ctrl.phi : 16'sd0, tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
             count_sample);
     cycles++;
     held = (lock === 1'b1) ? held + 1 : 0;

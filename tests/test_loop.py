@@ -178,7 +178,7 @@ def test_still_clock_fails():
 
 
 def test_rows_meet_the_edges_they_decoded():
-    log = {"time_ns": np.array([35.0, 55.0, 75.0, 95.0, 320.0])}
+    log = {"time_ns": np.array([15.0, 35.0, 55.0, 75.0, 300.0])}
     reference = np.array([5.1e-9, 25.0e-9, 45.2e-9, 65.0e-9, 85.0e-9])
     assert list(loop_judge.logged_edges(log, reference)) == [0, 1, 2, 3, -1]
     wave = loop_judge.errors_by_row(log, reference, 10.0 * np.arange(5) + np.array([0, 0.01, 0.03, 0, 0]), 1)
@@ -188,7 +188,7 @@ def test_rows_meet_the_edges_they_decoded():
 
 
 def test_restart_without_its_edge_fails():
-    log = {"time_ns": np.array([35.0, 55.0, 320.0])}
+    log = {"time_ns": np.array([15.0, 35.0, 300.0])}
     with pytest.raises(BenchError):
         loop_judge.errors_by_row(log, np.array([5e-9, 25e-9, 45e-9]), np.zeros(3), 2)
 
@@ -617,21 +617,21 @@ def test_garbled_run_kind_fails(monkeypatch, value):
 def test_preset_restarts_with_its_first_write():
     preset = loop_preset.preset_registers()
     assert preset == [(0, 0x9, "CTRL enable and restart")]
-    assert loop.restart_at(preset) == 3
-    assert loop.restart_at([(10, 1, "GAIN"), (None, 4, "wait")] + preset) == 8
+    assert loop.restart_at(preset) == 2
+    assert loop.restart_at([(10, 1, "GAIN"), (None, 4, "wait")] + preset) == 7
 
 
 def test_ten_cycle_run_ends_just_after_its_last_row():
-    # restart row on the fourth clk_sys edge (71 ns), ten rows after it at 271 ns
-    assert loop.last_row_time(loop.restart_at(loop_preset.preset_registers()) + 10) == pytest.approx(272e-9)
+    # restart row on the third clk_sys edge (51 ns), ten rows after it at 251 ns
+    assert loop.last_row_time(loop.restart_at(loop_preset.preset_registers()) + 10) == pytest.approx(252e-9)
 
 
-def test_settling_run_restarts_on_the_second_row(tmp_path):
+def test_settling_run_restarts_on_the_first_row(tmp_path):
     loop.settling_run(str(tmp_path), 18, 103, 500.0e6, 83.6e3, 23.0e-12, UNEQUAL)
     log = loop_judge.read_logic_log(str(tmp_path / "settle_logic.csv"))
     restart = loop_judge.restart_cycle(log, 0.25)
-    assert restart == 1
-    assert log["time_ns"][restart] == pytest.approx(71.001)
+    assert restart == 0
+    assert log["time_ns"][restart] == pytest.approx(51.001)
     assert np.all(log["phase_error"][:restart] == 0)
     # the restart's reference edge is the third, 41 ns in
     reference, _ = loop_judge.read_settle_wave(str(tmp_path / "settle_wave.csv"))
