@@ -108,7 +108,8 @@ LOOP_TRTOL = 7
 # after a reference edge, where the vernier lines and the E-path latches swung 1.1 V in
 # single 40 ps steps. A tighter truncation check puts points on those edges alone.
 # trtol 5 cost 7 % more a simulated nanosecond but stopped another deck at 305.9 ns;
-# trtol 3 costs 36 % more.
+# trtol 3 costs 36 % more. trtol 4 stopped the fast run 1 ns after the reference edge
+# at 241 ns and read the fast vernier step 6 % longer.
 SHORT_RUN_TRTOL = 3
 
 

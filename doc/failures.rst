@@ -762,11 +762,20 @@ Ten-cycle run over its time at fast
    took eleven reference cycles besides the ten. Fix: GAIN and PHASE_OFFSET have
    power-up parameters, reset loads the decoder's starts from the power-up table, the
    first register write restarts the loop, each log row is written 1 ps after its
-   clk_sys edge with the registers' new values, the reference's first edge comes at
-   1 ns, and the run ends 1 ns after its tenth row, 272 ns in.
+   clk_sys edge and shows the phase detector's output (half a period after its
+   reference edge), the reference's first edge comes at 1 ns, and the run ends 1 ns
+   after its tenth row, 252 ns in.
 
 Looser reltol at fast stopped the ten-cycle run
    With reltol 2e-3 and trtol 3 at fast, the calibration point took 7 % less CPU and
    read the ring 0.43 MHz slower (500.03 against 500.46 MHz) and the vernier step
    1.2 % longer, but the ten-cycle run stopped on a time step too small 0.55 ns after
    the restart's reference edge. Not kept: fast stays at reltol 1e-3.
+
+trtol 4 in the short runs
+   In ``signoff sim`` on the schematic at slow, trtol 4 cut the ten-cycle run's CPU by
+   16 % (345 against 411 s) and moved its move ratio from 0.863 to 0.858 and its
+   vernier step from 39.3 to 39.5 ps. At fast it read the calibration point's vernier
+   step 6 % longer (24.1 against 22.7 ps) and stopped the ten-cycle run on a time step
+   too small 1.0 ns after the reference edge at 241 ns. Not kept: slow and fast stay
+   at trtol 3.

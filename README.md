@@ -270,12 +270,13 @@ tracking gain and the 0.25-cycle PHASE_OFFSET as its power-up values (`RESET_NOR
 `RESET_WIDTHS`, `RESET_GAIN`, `RESET_PHASE_OFFSET`), and its first register write is
 CTRL with enable and restart, on the first clk_sys cycle after the logic's reset
 synchroniser lets go. The reference's first rising edge comes 1 ns into the run, the
-restart takes its phase from the third, 41 ns in, and the ten-cycle run ends 272 ns
+restart takes its phase from the third, 41 ns in, and the ten-cycle run ends 252 ns
 in, just after the log row of its tenth cycle. The harness writes each log row 1 ps
-after the clk_sys edge, so the row holds the registers' new values and shows the
-phase error of the reference edge 1.5 periods before it. Writing the table through
-TDC_TABLE instead would cost nine more transistor cycles; the register paths are
-exercised by the RTL tests.
+after the clk_sys edge, so the row holds the registers' new values, and it shows the
+phase detector's output, the error of the reference edge half a period before the
+row, which the phase error register takes on the next edge. Writing the table
+through TDC_TABLE instead would cost nine more transistor cycles; the register paths
+are exercised by the RTL tests.
 
 A lock is judged from the lock flag and the waveforms together:
 
