@@ -752,7 +752,7 @@ TDC fault run stopped instead of failing its row
 Simulation time
 ---------------
 
-Ten-cycle run over its time at fast
+Ten-cycle run over its time at fast (open)
    The ``loop`` bench took 17.1 CPU-minutes at fast, 14.1 of them in the ten
    transistor cycles (440 ns at 1.94 s a simulated nanosecond), against the 12.5 that
    would let its limit be twice its time within 25 (``signoff sim`` on the schematic
@@ -764,7 +764,11 @@ Ten-cycle run over its time at fast
    first register write restarts the loop, each log row is written 1 ps after its
    clk_sys edge and shows the phase detector's output (half a period after its
    reference edge), the reference's first edge comes at 1 ns, and the run ends 1 ns
-   after its tenth row, 252 ns in.
+   after its tenth row, 252 ns in. The ten cycles then took 59,121 Newton iterations
+   against 103,136, with the same judged figures as the 272 ns run, but the bench still
+   took 12.6 and 12.7 CPU-minutes at fast in two ``signoff sim`` runs on the shared
+   machine (load near 4), where a Newton iteration cost 8 to 13 % more than in the
+   run before the fix.
 
 Looser reltol at fast stopped the ten-cycle run
    With reltol 2e-3 and trtol 3 at fast, the calibration point took 7 % less CPU and
