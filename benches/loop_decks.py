@@ -94,7 +94,10 @@ FAST_STAGES = 18
 SIMULATOR_OPTIONS = ".option reltol=2e-3 klu rshunt=1e12"
 
 # The ten-cycle run at fast stopped on a time step too small 46 ns in (ff, -40 C) and
-# runs through with reltol 1e-3; it is short, so it takes the tighter setting
+# runs through with reltol 1e-3; it is short, so it takes the tighter setting. With
+# trtol 3, reltol 2e-3 still stopped it 0.55 ns after the restart's reference edge,
+# though it cut the calibration point's CPU by 7 % and moved its ring by -0.43 MHz
+# and its vernier step by +1.2 %.
 SHORT_RUN_OPTIONS = SIMULATOR_OPTIONS.replace("reltol=2e-3", "reltol=1e-3")
 
 # ngspice cuts trtol from 7 to 1 once a deck holds an XSPICE A device, which doubled
@@ -105,7 +108,8 @@ LOOP_TRTOL = 7
 # after a reference edge, where the vernier lines and the E-path latches swung 1.1 V in
 # single 40 ps steps. A tighter truncation check puts points on those edges alone.
 # trtol 5 cost 7 % more a simulated nanosecond but stopped another deck at 305.9 ns;
-# trtol 3 costs 36 % more.
+# trtol 3 costs 36 % more. trtol 4 stopped the fast run 1 ns after the reference edge
+# at 241 ns and read the fast vernier step 6 % longer.
 SHORT_RUN_TRTOL = 3
 
 
@@ -151,10 +155,15 @@ def supplies():
     ]
 
 
+# First rising reference edge. It comes before reset is released at 2 ns, so the logic's
+# reset synchroniser is through on the second falling edge, 31 ns in.
+REFERENCE_DELAY = 1e-9
+
+
 def reference_source():
     # 50 MHz off-chip clock through 50 ohm with 200 ps edges
     return [
-        "vreference reference 0 pulse(0 {vdd} 5n 200p 200p 9.8n 20n)",
+        f"vreference reference 0 pulse(0 {{vdd}} {REFERENCE_DELAY * 1e9:g}n 200p 200p 9.8n 20n)",
         "rreference reference ref_in 50",
     ]
 

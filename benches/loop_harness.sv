@@ -6,6 +6,8 @@ module ebering_loop_harness #(
     parameter logic [7:0] PRESET_TRK = 8'd128,
     parameter logic [15:0] PRESET_NORM = 16'd7340,
     parameter logic [63:0] PRESET_WIDTHS = {8{8'd71}},
+    parameter logic [15:0] PRESET_GAIN = 16'd20000,
+    parameter logic [15:0] PRESET_OFFSET = 16'd0,
     parameter int         HELD       = 16
 ) (
     input  logic [31:0] din,
@@ -32,10 +34,12 @@ module ebering_loop_harness #(
   assign dout = {done, lock, acq_seg, acq_bin, trk_seg, trk_bin};
 
   ebering_ctrl #(
-      .RESET_ACQ    (PRESET_ACQ),
-      .RESET_TRK    (PRESET_TRK),
-      .RESET_NORM   (PRESET_NORM),
-      .RESET_WIDTHS (PRESET_WIDTHS)
+      .RESET_ACQ          (PRESET_ACQ),
+      .RESET_TRK          (PRESET_TRK),
+      .RESET_NORM         (PRESET_NORM),
+      .RESET_WIDTHS       (PRESET_WIDTHS),
+      .RESET_GAIN         (PRESET_GAIN),
+      .RESET_PHASE_OFFSET (PRESET_OFFSET)
   ) u_ctrl (
       .clk_sys, .rst_n, .coarse, .fine, .count,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -62,9 +66,9 @@ module ebering_loop_harness #(
     reg_addr  = '0;
     reg_wdata = '0;
     reg_we    = 1'b0;
-    // Wait out the logic's own reset synchroniser
-    wait (rst_n === 1'b1);
-    repeat (2) @(negedge clk_sys);
+    // Wait out the logic's own reset synchroniser; the first write is set up on the
+    // next falling edge
+    wait (u_ctrl.reset_n === 1'b1);
 `include "loop_preset.svh"
     @(negedge clk_sys);
     reg_we <= 1'b0;
@@ -85,12 +89,19 @@ module ebering_loop_harness #(
   endfunction
 
   // Log one line per logic cycle once reset is released
-  integer log_file;
+  // The line is written 1 ps after the edge, so it holds the registers' new values,
+  // and it shows the phase detector's output, which the phase error register takes on
+  // the next edge: the error of the reference edge half a period before the row. The
+  // counter sample is taken at the edge itself.
+  integer      log_file;
+  logic [5:0]  count_sample;
   initial log_file = $fopen("loop_logic.csv", "w");
   always @(posedge clk_sys) if (u_ctrl.reset_n === 1'b1) begin
+    count_sample = count;
+    #0.001;
     $fwrite(log_file, "%0.3f,%0d,%0d,%0d,%0d,%0d,%0d,%0d\n", $realtime,
-            $signed(u_ctrl.phase_error), tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
-            count);
+            u_ctrl.enable ? u_ctrl.phi : 16'sd0, tracking_code(trk_seg, trk_bin), u_ctrl.integrator, acquisition_code(acq_seg, acq_bin), lock, rst_n,
+            count_sample);
     $fflush(log_file);
   end
 

@@ -30,11 +30,15 @@ BETA = 197 / 65536
 # the slow nodes start settled, so the ring is on its preset frequency from here on
 PRESET_SETTLED_NS = 30
 
+# The first new code reaches the ring 1.5 reference periods after the restart's edge, so
+# the preset frequency is read up to one period after that edge.
+PRESET_HELD_CYCLES = 1
+
 # time, phase error, tracking, integrator, acquisition, lock, reset released, counter sample
 LOG_FIELDS = 8
 
 # reference periods from an edge to the log row that shows its phase error
-LOG_DELAY = 2.5
+LOG_DELAY = 0.5
 
 
 # Logic log
@@ -114,8 +118,8 @@ def logged_edges(log, reference):
     """Index of the reference edge that each log row decoded, or -1 where none was seen.
 
     The logic registers the TDC words on clk_sys, half a reference period after the
-    edge, and the phase error on the next clk_sys edge, and the log shows that register
-    on the clk_sys edge after, so a row comes 2.5 periods after its reference edge.
+    edge, and the row written just after that clk_sys edge shows the phase detector's
+    output from those words, so a row comes 0.5 period after its reference edge.
     """
     measured = log["time_ns"] * 1e-9 - LOG_DELAY / FREF
     index = np.clip(np.searchsorted(reference, measured), 1, max(reference.size - 1, 1))
@@ -176,9 +180,10 @@ def lock_decision(log, offset, wave_error, step_cycles):
 
 
 def preset_frequency(time_axis, waves, vdd, restart_time):
-    """Frequency of clk_out over the settled span before the restart."""
+    """Frequency of clk_out over the settled span before the first new code."""
     edges = measure.crossings(time_axis, waves[:, 0], vdd / 2)
-    return measure.frequency(edges[(edges > PRESET_SETTLED_NS * 1e-9) & (edges < restart_time)])
+    end = restart_time + PRESET_HELD_CYCLES / FREF
+    return measure.frequency(edges[(edges > PRESET_SETTLED_NS * 1e-9) & (edges < end)])
 
 
 # Ten-cycle run
