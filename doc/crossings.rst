@@ -76,21 +76,16 @@ Results
 
 Every figure comes from the schematics (xschem netlists with junction areas and
 estimated wire loads), from one ``signoff sim`` run of the bench at the corner and
-temperature of its column. The runs were made on commit 00e7e38, whose circuits and
-benches are those of 84ffc4d, and ``make crossings`` on 8242ead and 29525c7 gave the
-same figures. The CPU is that of the whole ``signoff sim`` command on one thread. The
-whole target took 48 CPU-minutes and 38 minutes of wall time, two simulations at a
-time on a loaded machine. A limit is the specification's row where one is named, and
-otherwise a budget of the EBERING design note or the bench's own check.
-
-These runs predate the DCO's charge dummies and raised ``vpre`` and the rebuilt
-vernier, and the ``tdc`` bench did not exist yet, so the crossings have not been run on
-the present circuits. Run ``make crossings`` again for figures of the present design.
+temperature of its column, made by ``make crossings`` on commit 04a9e01 (steered
+tracking units with the 0.15u tail switch). The whole target took about an hour of
+wall time, two simulations at a time on a loaded machine. The ``loop`` bench then
+still wrote its registers before the restart and ran 440 ns on transistors. A limit is the specification's row where one is named,
+and otherwise a budget of the EBERING design note or the bench's own check.
 
 At ``slow_cold`` the ``dco`` and ``startup`` benches repeat runs that CI already
-makes, since their rows sweep -40 C at the slow corner. Their range ends (126.64 and
-813.49 MHz) agree with CI's slow figures at -40 C in the README, which shows that the
-crossing configuration gives the sign-off's models and parameters.
+makes, since their rows sweep -40 C at the slow corner. Their figures agree with the
+slow figures at -40 C in the README, which shows that the crossing configuration gives
+the sign-off's models and parameters.
 
 .. list-table:: ``dco`` bench
    :header-rows: 1
@@ -104,52 +99,52 @@ crossing configuration gives the sign-off's models and parameters.
      - ``fast_wcs``, -40 C
    * - ``f_min_mhz``
      - at most 400 MHz (``range_low``), budget 330
-     - 126.64
-     - 270.83
-     - 215.67
-     - 159.29
+     - 126.29
+     - 273.94
+     - 216.96
+     - 160.12
    * - ``f_max_mhz``
      - at least 600 MHz (``range_high``), budget 760
-     - 813.49
-     - 1277.7
-     - 1067.3
-     - 969.96
+     - 811.44
+     - 1282.4
+     - 1068.2
+     - 974.48
    * - ``track_over_acq`` (worst code)
      - at least 1.2 (``track_span``)
-     - 1.504 (55)
-     - 1.886 (31)
-     - 1.763 (15)
-     - 1.731 (31)
+     - 1.494 (0)
+     - 1.449 (31)
+     - 1.339 (31)
+     - 1.759 (0)
    * - ``glitch_track_mui``
      - budget 2 mUI
-     - 0.684
-     - 0.593
-     - 0.031
-     - 1.115
+     - 3.52, over
+     - 1.87
+     - 2.31, over
+     - 0.25
    * - ``glitch_acq_mui`` (carry 15 to 16)
      - budget 20 mUI
-     - 32.0, over
-     - 58.2, over
-     - 63.2, over
-     - 29.9, over
+     - 13.0
+     - 23.4, over
+     - 20.8, over
+     - 8.8
    * - ``tail_v``
      - budget about 0.5 V
-     - 0.296, under
-     - 0.321, under
+     - 0.297, under
+     - 0.319, under
      - 0.283, under
-     - 0.439, under
+     - 0.438, under
    * - ``settle_ns``
      - budget 20 ns
-     - 14.0
-     - 28.4, over
-     - 28.3, over
-     - 14.3
-   * - CPU
-     - 5 minutes (bench)
-     - 2.0 min
-     - 1.8 min
-     - 1.4 min
-     - 2.3 min
+     - 17.4
+     - 6.0
+     - 7.3
+     - 11.8
+   * - ``tail_noise_pa``
+     - budget 20 pA
+     - 9.6
+     - 18.5
+     - 13.3
+     - 16.7
 
 .. list-table:: ``startup`` bench
    :header-rows: 1
@@ -163,61 +158,46 @@ crossing configuration gives the sign-off's models and parameters.
      - ``fast_wcs``, -40 C
    * - ``settle_ns``
      - under BIAS_WAIT, 1,280 ns
-     - 355.9
-     - 231.7
-     - not measured (420.6)
-     - 318.6
+     - 868.6
+     - 453.7
+     - 632.7
+     - 618.9
    * - ``bias_ns``
      - none
-     - 202.2
-     - 160.7
-     - (171.4)
-     - 146.3
-   * - ``bias_acq_ns``
-     - none
-     - 107.1
-     - 133.9
-     - (112.8)
-     - 111.4
-   * - ``bias_trk_ns``
-     - none
-     - 202.2
-     - 160.7
-     - (171.4)
-     - 146.3
+     - 519.8
+     - 206.7
+     - 349.5
+     - 320.2
    * - ``f_final_mhz``
      - none
-     - 530.8
-     - 920.3
-     - (674.8)
-     - 638.5
+     - 528.0
+     - 914.5
+     - 673.1
+     - 641.0
    * - ``bias_wait_margin``
      - at least 1 (``startup_settling``)
-     - 3.60
-     - 5.52
-     - not measured (3.04)
-     - 4.02
-   * - ``supply_90_ns``
-     - none
-     - 89.9
-     - 89.9
-     - (89.9)
-     - 89.9
+     - 1.47
+     - 2.82
+     - 2.02
+     - 2.07
+   * - ``release_step_pct``
+     - 0.1 %
+     - -0.022
+     - +0.012
+     - -0.028
+     - -0.018
+   * - ``release_drift_pct``
+     - 0.1 %
+     - -0.006
+     - -0.033
+     - -0.000
+     - -0.048
    * - ``cpu_s`` (ngspice)
      - none
-     - 154.5
-     - 198.2
-     - not measured
-     - 212.0
-   * - CPU
-     - 10 minutes (bench)
-     - 2.6 min
-     - 3.3 min
-     - 2.5 min (4.8 min for 1,000 ns)
-     - 3.5 min
-
-The bracketed figures at ``slow_bcs`` come from the same deck run by hand to 1,000 ns
-and read by the bench's own script. They are described under the failures below.
+     - 257
+     - 293
+     - 332
+     - 365
 
 .. list-table:: ``loop`` bench
    :header-rows: 1
@@ -231,168 +211,66 @@ and read by the bench's own script. They are described under the failures below.
      - ``fast_wcs``, 125 C
    * - Preset codes, acquisition and tracking
      - tracking within 16 to 239
-     - 29, 131
-     - 8, 131
-     - 19, 93
-     - 8, 177
+     - 29, 160
+     - 8, 136
+     - 19, 118
+     - 8, 191
    * - ``vernier_step_ps``
      - 15 to 45 ps
-     - 29.94
-     - 18.64
-     - 27.73
-     - 17.81
+     - 38.01
+     - not read
+     - 33.35
+     - 26.47
    * - ``tracking_gain_khz``
-     - 40 to 160 kHz per LSB (GAIN)
-     - 62.73
-     - 165.46, over, bench stops
-     - 89.50
-     - 163.72, over, bench stops
-   * - ``settle_locked``
+     - 35 to 250 kHz per LSB (calibration window)
+     - 62.45
+     - 129.6
+     - 84.10
+     - 139.57
+   * - ``settle_locked`` (lock cycle)
      - 1
-     - 1
-     - (1)
-     - 1
-     - (1)
-   * - ``settle_lock_cycle``
-     - none
-     - 39
-     - (39)
-     - 39
-     - (39)
-   * - ``settle_settled_error_cycles``
-     - at most 0.05 cycle
-     - 0.0352
-     - (0.0224)
-     - 0.0277
-     - (0.0270)
-   * - ``preset_error_mhz``
-     - within about 0.35 MHz
-     - -0.208
-     - (-0.066)
-     - 0.020
-     - (0.059)
-   * - ``first_error_cycles``
-     - the 0.25-cycle start
-     - 0.25
-     - (0.25)
-     - 0.25
-     - (0.25)
-   * - ``short_end_error_cycles``
-     - under half the first error
-     - 0.0651
-     - (0.0466)
-     - 0.0418
-     - (0.0181)
-   * - ``short_tracking_move``
-     - positive
-     - 31
-     - (11)
-     - 21
-     - (11)
-   * - ``analog_start_error_cycles``
-     - negative, against the logic's positive error
-     - -0.187
-     - (-0.189)
-     - -0.201
-     - (-0.201)
-   * - ``short_count_min``, ``short_count_max``
-     - FCW within one, 9 to 11
-     - 10, 10
-     - (10, 10)
-     - 10, 10
-     - (10, 10)
-   * - ``short_count_ok``
-     - 1
-     - 1
-     - (1)
-     - 1
-     - (1)
-   * - ``short_sign_ok``
-     - 1
-     - 1
-     - (1)
-     - 1
-     - (1)
-   * - ``short_decode_gap_cycles``
-     - at most 1/16 cycle
-     - 0.0623
-     - (0.0476)
-     - 0.0594
-     - (0.0535)
-   * - ``short_agree_ok``
-     - 1
-     - 1
-     - (1)
-     - 1
-     - (1)
+     - 1 (40)
+     - 1 (39)
+     - 1 (39)
+     - 1 (39)
+   * - ``short_move_ratio``
+     - 0.8 to 1.2
+     - 0.955
+     - stopped
+     - 0.918
+     - 0.913
    * - ``locked``
      - 1 (``lock_corners``)
      - 1
-     - not measured
+     - stopped
      - 1
-     - not measured
+     - 1
    * - ``loop_cpu_minutes``, ten cycles
      - none
-     - 9.51
-     - (10.30)
-     - 9.18
-     - (10.23)
-   * - ``loop_cpu_s_per_ns``
-     - budget 1.0 s
-     - 1.50, over
-     - (1.63, over)
-     - 1.45, over
-     - (1.61, over)
-   * - ``bench_minutes``, wall
-     - none
-     - 12.7
-     - (12.8)
-     - 11.9
-     - (12.9)
-   * - CPU
-     - 40 minutes (bench)
-     - 12.3 min
-     - 2.3 min, stopped
-     - 11.5 min
-     - 2.1 min, stopped
-
-The bracketed figures at ``fast_hot_low`` and ``fast_wcs`` come from a second run of
-the same bench in a scratch copy whose GAIN check was widened to 170 kHz per LSB
-(12.5 CPU-minutes each). That copy is not part of ``make crossings``.
+     - 11.4
+     - stopped
+     - 12.5
+     - 13.0
 
 Failures
 --------
 
-Tracking gain over the GAIN range at ff, 125 C
-   At ``fast_hot_low`` and at ``fast_wcs`` with 125 C, the ring reaches 500 MHz at
-   acquisition code 8, where one tracking LSB is worth 165.5 and 163.7 kHz. GAIN holds
-   40 to 160 kHz per LSB, half to twice the design gain, and calibration is designed
-   to fail outside that range, so the ``loop`` bench refuses the preset after its
-   calibration point. With the check widened in a scratch copy, both corners passed
-   the settling run and the ten transistor cycles, so the reference buffer, TDC and
-   counter work there. The sign-off's ``loop`` bench runs the fast corner at -40 C
-   only and has not met this case.
+Ten-cycle run stopped at ``fast_hot_low``
+   The transistor run stopped on a time step too small 6.27 ns in, with singular-matrix
+   warnings at the slow line's node ``sb[12]`` and a fast-line stage of the TDC, before
+   the restart. The calibration point and the settling run had passed. The sign-off's
+   fast corner runs this deck with reltol 1e-3 and trtol 3 after the same stop at
+   -40 C; at 1.14 V and 125 C those numerics do not carry it, and no other setting has
+   been tried there. Until then the loop at this crossing is not shown on transistors.
 
-Start-up run too short at ss with ``bcs`` passives, -40 C
-   The ``startup`` bench gave no figures, because the ring was still 0.11 % off its
-   final frequency at 511 ns, inside the last 100 ns that the bench takes as final.
-   The same deck run to 1,000 ns stayed within 0.1 % of 674.85 MHz from 420.6 ns
-   after the supply, a margin of 3.04 over BIAS_WAIT. Before that, the frequency rose
-   to 0.17 % above its final value near 490 ns and came back by 510 ns, while the bias
-   lines, the tail, ``vpre`` and its filter node each moved by less than 0.2 mV
-   (20 ns averages). The cause of that excursion was not found. The block starts, but
-   the bench's 600 ns stop is too short to judge it at this crossing.
+Start-up at ``slow_cold``
+   The ring settled 868.6 ns after the supply, a margin of 1.47 over BIAS_WAIT, the
+   least of every corner and crossing. The tracking units' gate line, about 50 pF
+   charged by a 36 uA mirror, sets it (failure notes, Start-up behind the tracking gate
+   line).
 
 Design budgets missed as at the sign-off corners
-   The carry kick (29.9 to 63.2 mUI against 20), the tail with codes full (0.28 to
-   0.44 V against about 0.5 V) and the settling after the carry at 125 C (28.3 and
-   28.4 ns against 20) miss the budgets of the EBERING design note (DCO), as the same
-   circuits did at the sign-off corners. The kicks of 58.2 mUI at ``fast_hot_low`` and
-   63.2 mUI at ``slow_bcs`` are above the 53 mUI that the same circuits gave at the
-   sign-off corners. The co-simulated loop ran at 1.45 to 1.63 s of CPU a simulated
-   nanosecond against the note's 1.0 s (Simulation budgets).
-
-Decode agreement at ``slow_cold``
-   The ten-cycle run passed with a largest gap of 0.0623 cycle between the decoded
-   and the waveform's phase changes, against the bound of 0.0625 cycle, so it has
-   almost no margin there.
+   The acquisition carry's kick (20.8 and 23.4 mUI against 20), the tracking
+   segment step's kick (2.31 and 3.52 mUI against 2) and the tail with codes full
+   (0.28 to 0.44 V against about 0.5 V) miss the budgets of the EBERING design note
+   (DCO), as the same circuits do at the sign-off corners.
