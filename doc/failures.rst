@@ -136,6 +136,20 @@ Start-up run over its CPU
    1.5 us, and a kit buffer for every code bit. Fix: a 100 ns ramp, a 40 ps step, one
    buffer for the set bits and one for the clear bits, and a stop at 600 ns.
 
+Start-up run still over its CPU (open)
+   With the run past the bypass's release at 1.37 us, a run takes 4.3 to 5.6 minutes of
+   CPU against 2.5 in the EBERING design note (Simulation budgets). About 94 % of it is
+   spent while the ring runs, at about 0.2 s a simulated nanosecond. A 60 ps step moved
+   the settling instant by about 50 ns, an 80 ps step stopped as the ring started, and
+   reltol 2e-3 saved 3 % (tt, 27 C, by hand). A two-run form, a short release run from
+   the held operating point and a ramp run that stopped once the ring had held half the
+   band for 200 ns, took 3.4 to 4.4 minutes a run and agreed within 1.2 ns at typical,
+   -40 and 125 C, but it no longer watched the ring between that stop and the end of
+   BIAS_WAIT, where a crossing once showed a 0.17 % excursion, so it is not used. The
+   ring itself needs 440 to 870 ns to settle from power-up, which alone costs about 2.6
+   minutes at slow, -40 C. Fix: none yet; a faster start of the tracking gate line
+   would shorten it.
+
 Frequency wander read as settling
    At ff, 27 C the ring wandered by 0.2 % for hundreds of nanoseconds with every bias
    node still. Cause: ``reltol=2e-3``. Fix: the default reltol, at 1.7 times the CPU.
