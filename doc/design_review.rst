@@ -489,9 +489,10 @@ of the EBERING design note.
      - The budget is written from measured CPU with every bench (design note,
        Simulation budgets), no run over 25 minutes, and the whole lock at typical in
        CI only while it fits.
-     - The README's CPU table from the clean-clone CI run, with its total (148
-       CPU-minutes for the four benches built). The ``startup`` runs and the fast
-       ten-cycle run are over the budget (``cpu-budget``, ``loop-cpu``).
+     - The README's CPU table from the clean-clone CI run, with its total (about
+       178 CPU-minutes for the four benches built, on a loaded machine). The
+       ``startup`` runs and the fast ``loop`` bench are over the budget
+       (``cpu-budget``, ``loop-cpu``). The ten transistor cycles now end 252 ns in.
    * - 46
      - With the DCO's gain at 0.5 to 3 times nominal, a phase-domain loop still ends
        ten cycles under half its 0.25-cycle start, and the logic's first move is alpha

@@ -48,20 +48,20 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Step at the bypass's release and drift to the filter's level (`startup.release_step_pct`, `release_drift_pct`) | 0.1 % | step -0.033 to +0.008 %, drift -0.006 to -0.053 % over every corner and temperature | the same runs |
 | Bias supply current | design budget 0.3 mW | 236 uA released (0.28 mW), 419 uA while the bypass is high | operating point by hand, tt, 27 C |
 | DCO and tap buffers, 500 MHz | 22 mW for the IP (design budget DCO 2) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C, before the bias filter |
-| Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 24.1 ps at typical, 34.3 at slow, 17.2 at fast at 600 MHz, and within 1 ps of those at 400 MHz; 23.8 to 25.0 in the 8 samples at typical | `tdc` bench in the clean-clone CI run, 4 ps step |
-| Vernier span (`tdc.span_ps`) | at least 312.5 ps | 457 ps at typical, 652 at slow, 325 at fast | the same runs |
-| Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.13 to 0.23 LSB in the 8 samples at typical; 0.01 nominal at typical and fast, 0.27 at slow (600 MHz) | the same runs |
-| Decode error over two DCO periods at 400 and 600 MHz (`tdc.decode_error_lsb`) | at most 1.5 LSB | 0.58 / 0.56 LSB at typical, 0.99 / 0.63 at slow, 0.54 / 0.63 at fast (600 / 400 MHz) | the same runs, through the RTL decoder with the measured interval table |
-| E intervals at 600 MHz (`tdc.interval_0_ps` to `interval_7_ps`) | | 196 to 216 ps at typical, 144 to 241 at slow, 196 to 208 at fast | the same runs |
-| Coarse lead over E, least (`tdc.coarse_lead_min_600_tap`, `_400_`) | above 0, under one interval | 0.49 / 0.32 tap at typical, 0.50 / 0.43 at slow, 0.36 / 0.23 at fast (600 / 400 MHz); at least 0.42 in the samples | the same runs |
+| Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 24.1 ps at typical, 34.5 at slow, 17.2 at fast at 600 MHz, and within 1 ps of those at 400 MHz | `tdc` bench in the clean-clone CI run, 4 ps step |
+| Vernier span (`tdc.span_ps`) | at least 312.5 ps | 457 ps at typical, 655 at slow, 325 at fast | the same runs |
+| Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.10 to 0.24 LSB in the 8 samples at typical; 0.01 nominal at typical and fast, 0.29 at slow (600 MHz) | the same runs |
+| Decode error over two DCO periods at 400 and 600 MHz (`tdc.decode_error_lsb`) | at most 1.5 LSB | 0.58 / 0.57 LSB at typical, 1.04 / 0.61 at slow, 0.55 / 0.60 at fast (600 / 400 MHz) | the same runs, through the RTL decoder with the measured interval table |
+| E intervals at 600 MHz (`tdc.interval_0_ps` to `interval_7_ps`) | | 197 to 216 ps at typical, 146 to 241 at slow, 196 to 208 at fast | the same runs |
+| Coarse lead over E, least (`tdc.coarse_lead_min_600_tap`, `_400_`) | above 0, under one interval | 0.49 / 0.32 tap at typical, 0.51 / 0.43 at slow, 0.36 / 0.23 at fast (600 / 400 MHz); at least 0.42 in the samples | the same runs |
 | TDC supply current, 507 MHz, 50 MHz reference | | 2.04 mA before the gate, 1.14 mA after | by-hand deck at typical |
-| Vernier step in place | 15 to 45 ps | 30.2 ps at typical, 39.0 at slow, 22.8 at fast | `loop` bench calibration point in the clean-clone CI run |
-| Tracking gain at the preset | 35 to 250 kHz per LSB (calibration window) | 116.5 kHz per LSB at typical (acquisition 14, tracking 81), 90.3 at slow, 131.6 at fast | `loop` bench preset search in the same runs |
-| Preset frequency error, measured in place | within about 0.35 MHz | +0.080 MHz at typical, -0.056 at slow, +0.040 at fast | `loop` bench in the same runs |
-| Settling run around behavioural blocks fitted at each corner (`loop.settle_locked`) | 1 | 1 at every corner: lock flag from cycle 39, 39 and 38 after the restart, held 16 cycles, phase 0.009, 0.006 and 0.015 cycle peak to peak after the flag, decode within 0.010 cycle of the oscillator's phase | the same runs |
-| Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: move -0.093 cycle against -0.101 (ratio 0.92), decode gap 0.014 cycle against 0.030; slow: -0.081 against -0.089 (0.90), gap 0.006 against 0.039; fast: -0.088 against -0.098 (0.90), gap 0.013 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
+| Vernier step in place | 15 to 45 ps | 30.5 ps at typical, 39.2 at slow, 22.5 at fast | `loop` bench calibration point in the clean-clone CI run |
+| Tracking gain at the preset | 35 to 250 kHz per LSB (calibration window) | 105.2 kHz per LSB at typical (acquisition 14, tracking 89), 74.0 at slow, 124.7 at fast | `loop` bench preset search in the same runs |
+| Preset frequency error, measured in place | within about 0.35 MHz | -0.008 MHz at typical, +0.017 at slow, +0.140 at fast | `loop` bench in the same runs |
+| Settling run around behavioural blocks fitted at each corner (`loop.settle_locked`) | 1 | 1 at every corner: lock flag from cycle 40 after the restart at every corner, held 16 cycles, phase 0.006, 0.004 and 0.015 cycle peak to peak after the flag, decode within 0.016 cycle of the oscillator's phase | the same runs |
+| Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: move -0.092 cycle against -0.091 (ratio 1.01), decode gap 0.007 cycle against 0.030; slow: -0.090 against -0.097 (0.93), gap 0.009 against 0.039; fast: -0.094 against -0.103 (0.91), gap 0.008 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
 | Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
-| Whole lock on transistors at typical | 1 | 1: lock flag from cycle 39 after the restart, held 16 cycles, `clk_out` against `ref_in` within 0.013 cycle peak to peak after the flag, decode within 0.0067 cycle of the waveform (limit 0.029), preset 0.115 MHz off; 37.6 CPU-minutes at 1.49 s a simulated ns (`doc/lock_transient.png`) | `make loop`, before the bias filter and the power-up table parameters |
+| Whole lock on transistors at typical | 1 | 1: lock flag from cycle 40 after the restart, held 17 cycles, `clk_out` against `ref_in` within 0.006 cycle peak to peak after the flag, decode within 0.010 cycle of the waveform (limit 0.030), preset 0.008 MHz off; 32.0 CPU-minutes for the closed loop at 1.64 s a simulated ns, 37.2 for the bench (`doc/lock_transient.png`) | `make loop` on commit 48ddd99 |
 
 The phase-domain model, the step bench (spur, power, model agreement), the logic bench
 and the OpenROAD flow come next; until then their rows are open.
@@ -354,33 +354,35 @@ its progress and its figures, and takes about as long as its run in the table be
 
 ### CPU time
 
-CPU time on one thread, from the clean-clone CI run of `bash .ci/run` on this release's
-circuits and benches. A run's time is from its first to its last file, and `signoff`
-ran eight at a time on eight cores; the `tdc` and `loop` benches and the `startup`
-decks also print their own CPU, which agrees within a few seconds.
+CPU time on one thread, from the clean-clone CI run of `bash .ci/run` on commit 237dd06,
+whose circuits and benches are those of this release except the `startup` bench's
+maximum step (40 ps then, 39 ps now, about 2.5 % more CPU). `signoff` ran eight runs at
+a time on eight cores, beside one more simulation, so every figure is somewhat above
+that of an idle machine. A `dco` run's time is from its first to its last file; the
+`startup` deck and the `tdc` and `loop` benches print their own CPU.
 
 | Bench | Runs | Each | Total | `minutes` |
 |---|---|---|---|---|
-| `dco`, temperature runs | 6 | 2.0 to 2.2 min | 12.5 min | 12 |
-| `dco`, mismatch samples | 8 | 2.8 to 3.2 min | 23.8 min | 12 |
-| `startup` | 9 | 4.3 to 5.6 min | 44.1 min | 16 |
-| `tdc`, corners | 3 | 3.3 (typical), 3.4 (slow), 2.9 (fast) min | 9.6 min | 8 |
-| `tdc`, mismatch samples | 8 | 1.5 to 1.7 min | 13.1 min | 8 |
-| `loop`, two runs at each corner | 3 | 12.8 (typical), 13.3 (slow), 18.3 (fast) min, of which the ten transistor cycles took 10.1, 10.4 and 15.0 min at 1.38, 1.43 and 2.05 s a simulated ns | 44.4 min | 40 |
-| the `spec` group of `signoff run` | 37 | | 147.8 CPU-minutes, 25 minutes of wall time | |
-| `make test` | | | about 1.5 min | |
+| `dco`, temperature runs | 6 | 3.3 to 3.8 min | 20.9 min | 12 |
+| `dco`, mismatch samples | 8 | 4.3 to 4.6 min | 35.6 min | 12 |
+| `startup` | 9 | 5.0 to 6.7 min | about 56 min | 16 |
+| `tdc`, corners | 3 | 3.8 (typical), 4.0 (slow), 4.1 (fast) min, of which ngspice 3.4, 3.5 and 3.6 | 11.9 min | 8 |
+| `tdc`, mismatch samples | 8 | 2.2 to 2.3 min | 17.7 min | 8 |
+| `loop`, two runs at each corner | 3 | 10.5 (typical), 10.6 (slow), 14.6 (fast) min, of which the ten transistor cycles took 6.3, 6.6 and 9.9 min at 1.50, 1.57 and 2.35 s a simulated ns | 35.8 min | 26 |
+| the `spec` group of `signoff run` | 37 | | about 178 CPU-minutes, 25 minutes of wall time | |
+| the TDC fault, `tdc` at three corners | 3 | | 3.3 minutes of wall time | 8 |
 
 The EBERING design note (section Simulation budgets) counts each bench as its runs
 times its measured CPU a run, about 310 CPU-minutes for the whole specification. These
-four benches have 182.5 of it and took 148: `dco` 36.3 (budget 56), `startup` 44.4
-(22.5), `tdc` 22.7 (44) and `loop` 44.4 (60). The `startup` runs (4.3 to 5.6 minutes)
-are over their 2.5, and the fast ten-cycle run (15.0 minutes) keeps the `loop` bench's
-limit of 40 over the 25 minutes that any run may take; both are listed in
-`signoff/pending` (`loop-cpu`, `cpu-budget`). The limits themselves add up to 14 x 12 +
-9 x 16 + 11 x 8 + 3 x 40 = 520 CPU-minutes, plus 3 x 8 for the TDC fault. The
-co-simulated loop runs at 1.4 to 2.1 s a simulated nanosecond against the note's 1.0.
-The whole lock at typical (`make loop`) took 37.6 CPU-minutes for the closed loop, and
-`make dco-sweep` (all 128 windows at one corner) about 10 to 13.
+four benches have 182.5 of it and took about 178: `dco` 56.5 (budget 56), `startup`
+about 56 (22.5), `tdc` 29.6 (44) and `loop` 35.8 (60). The `startup` runs are over
+their 2.5 minutes, and the fast `loop` bench (14.6 minutes) is over the 12.5 that would
+let its limit be twice its time within the 25 minutes that any run may take; both are
+listed in `signoff/pending` (`cpu-budget`, `loop-cpu`). The same `dco` runs took 36.3
+CPU-minutes in an earlier CI run on a quieter machine. The limits add up to 14 x 12 +
+9 x 16 + 11 x 8 + 3 x 26 = 478 CPU-minutes, plus 3 x 8 for the TDC fault. The whole
+lock at typical (`make loop`) took 32.0 CPU-minutes for the closed loop and 37.2 for
+the bench, and `make dco-sweep` (all 128 windows at one corner) about 10 to 13.
 
 ## Open items
 
