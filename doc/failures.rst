@@ -150,6 +150,14 @@ Start-up run still over its CPU (open)
    minutes at slow, -40 C. Fix: none yet; a faster start of the tracking gate line
    would shorten it.
 
+Ring period locked to the time step
+   In a clean-clone CI run the ``startup`` bench gave no figure at tt, 27 C: the ring
+   was still -0.12 % off its held frequency after the release. Cause: trtol 30 holds
+   every step at the maximum, and the ring's period there is 1.280 ns, 32 steps of
+   40 ps. The discrete ring locked to 781.25 MHz and slipped out of lock now and then.
+   Fix: a 39 ps step, at which the final period of every corner and temperature sits at
+   least 0.17 step away from a whole number.
+
 Frequency wander read as settling
    At ff, 27 C the ring wandered by 0.2 % for hundreds of nanoseconds with every bias
    node still. Cause: ``reltol=2e-3``. Fix: the default reltol, at 1.7 times the CPU.
