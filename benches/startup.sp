@@ -76,20 +76,22 @@ xprobe_trk probe_trk vbias_trk 0 0 sg13_lv_nmos w=0.3u l=1u ng=1 m=16 as=0.102p 
 * 0.1 % band cannot tell from settling. The ring is judged against the frequency that it
 * holds over the 100 ns before the release, and the last 60 ns give the final frequency,
 * both read on the ring's own outputs.
-* trtol 30 keeps every step at the 39 ps limit. With the default, a fifth of the steps
+* trtol 30 keeps every step at the 36.2 ps limit. With the default, a fifth of the steps
 * were cut near edges, and the changing step pattern moved the 20 ns windows by up to
 * 0.15 % over the run with every bias node still. With equal steps they stay within
-* 0.003 %. Weak: the ring's period can then lock to a whole number of steps. With 40 ps
-* it locked to 32 steps at tt, 27 C and slipped, which read as -0.12 % after the release.
-* At 39 ps the final period of every corner and temperature sits at least 0.17 step
-* from a whole number.
+* 0.003 %. Weak: the ring's period can then lock to a whole number of steps, over about
+* 0.5 % of its frequency. With 40 ps it locked to 32 steps at tt, 27 C and slipped, and
+* with 39 ps it was pulled 0.5 % to 32 steps at ff, -40 C; either read as settling
+* after the release. At 36.2 ps the final period of every corner and temperature sits at
+* least 0.6 % from a whole number of steps, and every run settled. 44.5 ps also passed
+* but moved the settling instant at ff, 27 C by 140 ns.
 .option klu trtol=30
 .save v(vdda) v(s0) v(sb0) i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail) v(bypass)
 .control
 set num_threads=1
 rusage totiter
 set tstop = "$&tstop"
-tran 10p $tstop 0 39p
+tran 10p $tstop 0 36.2p
 rusage everything
 let ring = v(s0) - v(sb0)
 wrdata startup_wave.txt v(vdda) ring i(vprobe_acq) i(vprobe_trk) v(vbias_acq) v(vbias_trk) v(xdco.tail) v(bypass)

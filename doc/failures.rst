@@ -155,8 +155,10 @@ Ring period locked to the time step
    was still -0.12 % off its held frequency after the release. Cause: trtol 30 holds
    every step at the maximum, and the ring's period there is 1.280 ns, 32 steps of
    40 ps. The discrete ring locked to 781.25 MHz and slipped out of lock now and then.
-   Fix: a 39 ps step, at which the final period of every corner and temperature sits at
-   least 0.17 step away from a whole number.
+   A 39 ps step pulled the ring at ff, -40 C by 0.5 % onto 32 steps, with the same
+   result. Fix: a 36.2 ps step, at which the final period of every corner and
+   temperature sits at least 0.6 % from a whole number of steps; all nine runs settled
+   (``signoff sim`` at each corner), at about 10 % more CPU.
 
 Frequency wander read as settling
    At ff, 27 C the ring wandered by 0.2 % for hundreds of nanoseconds with every bias

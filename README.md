@@ -44,8 +44,8 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Settling after the worst carry (`dco.settle_ns`) | 20 ns to within 0.1 % (design budget) | 11.6 / 4.8 ns at typical, 17.4 / 8.4 at slow, 11.3 / 3.9 at fast; 9.8 to 13.6 in the samples | the same runs |
 | Noise current of bias, mirrors and banks at the tail, 1 MHz (`dco.tail_noise_pa`) | 20 pA per root Hz (design budget) | 16.8 / 16.9 at typical (89.9 before the filter, tt, 27 C, by hand), 9.6 / 12.4 at slow, 19.5 / 23.4 at fast; 17.5 to 21.6 in the samples; over budget at fast, 125 C and in some samples | the same runs, acquisition 14 and tracking 71 at every corner |
 | Tuning curves over all 128 windows | | 204.9 to 1158.5 MHz at typical, 27 C, worst span ratio 1.54 at acquisition 57 (`doc/tuning_typ.png`); 185.5 to 942.3 MHz at slow, 1.14 V, 125 C, worst ratio 1.32 at acquisition 45 (`doc/tuning_slow.png`); 205.9 to 1204.5 MHz at fast, 1.26 V, -40 C, worst ratio 1.73 at acquisition 0 (`doc/tuning_fast.png`) | `make dco-sweep DCO_CORNER=typ`, `slow` and `fast` |
-| Settling from a supply ramp (`startup.bias_wait_margin`) | at least 1 | 2.26 / 2.55 / 2.90 at typical, -40 / 27 / 125 C (settled 567 / 503 / 441 ns after the supply), 1.59 / 1.90 / 2.14 at slow, 3.09 / 1.88 / 2.35 at fast (the last two set by the drift) | `startup` bench in the clean-clone CI run |
-| Step at the bypass's release and drift to the filter's level (`startup.release_step_pct`, `release_drift_pct`) | 0.1 % | step -0.033 to +0.008 %, drift -0.006 to -0.053 % over every corner and temperature | the same runs |
+| Settling from a supply ramp (`startup.bias_wait_margin`) | at least 1 | 2.04 / 2.31 / 2.41 at typical, -40 / 27 / 125 C (settled 626 / 554 / 531 ns after the supply), 1.47 / 1.74 / 1.85 at slow, 2.76 / 1.88 / 2.36 at fast (fast, 27 C set by the drift) | `startup` bench, `signoff sim` at each corner on a 36.2 ps step |
+| Step at the bypass's release and drift to the filter's level (`startup.release_step_pct`, `release_drift_pct`) | 0.1 % | step -0.029 to +0.010 %, drift -0.006 to -0.053 % over every corner and temperature | the same runs |
 | Bias supply current | design budget 0.3 mW | 236 uA released (0.28 mW), 419 uA while the bypass is high | operating point by hand, tt, 27 C |
 | DCO and tap buffers, 500 MHz | 22 mW for the IP (design budget DCO 2) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C, before the bias filter |
 | Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 24.1 ps at typical, 34.5 at slow, 17.2 at fast at 600 MHz, and within 1 ps of those at 400 MHz | `tdc` bench in the clean-clone CI run, 4 ps step |
@@ -356,7 +356,7 @@ its progress and its figures, and takes about as long as its run in the table be
 
 CPU time on one thread, from the clean-clone CI run of `bash .ci/run` on commit 237dd06,
 whose circuits and benches are those of this release except the `startup` bench's
-maximum step (40 ps then, 39 ps now, about 2.5 % more CPU). `signoff` ran eight runs at
+maximum step (40 ps then, 36.2 ps now, about 10 % more CPU). `signoff` ran eight runs at
 a time on eight cores, beside one more simulation, so every figure is somewhat above
 that of an idle machine. A `dco` run's time is from its first to its last file; the
 `startup` deck and the `tdc` and `loop` benches print their own CPU.
