@@ -12,8 +12,14 @@ module ebering_lock_detect (
     input  logic [3:0]         fcw_int,
     input  logic [15:0]        fcw_frac,
     input  logic [13:0]        lock_cfg,
-    output logic               lock
+    output logic               lock,
+    output logic               loss
 );
+
+    // Loss of lock: 3/8 cycle for 8 cycles, or two edges off over 16 cycles
+    localparam logic [15:0]        LOSS_THRESHOLD = 16'h6000;
+    localparam logic [3:0]         LOSS_CYCLES    = 4'd8;
+    localparam logic signed [31:0] LOSS_EDGES     = 32'sh20000;
 
     logic [7:0]         window;
     logic [15:0]        threshold;
@@ -22,9 +28,15 @@ module ebering_lock_detect (
     logic               phase_good;
     logic [7:0]         cycles;
     logic signed [31:0] balance;
+    logic signed [31:0] drift;
     logic signed [31:0] balance_next;
+    logic signed [31:0] drift_next;
     logic               window_done;
     logic               count_good;
+    logic [3:0]         slips;
+    logic [3:0]         slip_cycles;
+    logic               slipped;
+    logic               miscounted;
 
     // Unpack the settings
     assign window    = (lock_cfg[7:0] == 8'd0) ? 8'd1 : lock_cfg[7:0];
@@ -36,20 +48,23 @@ module ebering_lock_detect (
     assign phase_good = magnitude < threshold;
 
     // Balance DCO edges against FCW, LSB 2^-16 edge
-    // Each cycle adds its count increment and removes FCW, so the window's
-    // sum needs no multiplier. Half an edge is added to the tolerance for the
+    // Each cycle adds its count increment and removes FCW, so a window's sum
+    // needs no multiplier. Half an edge is added to the lock tolerance for the
     // rounding of window times FCW.
     assign balance_next = balance + $signed({10'd0, increment, 16'd0})
                                   - $signed({12'd0, fcw_int, fcw_frac});
+    assign drift_next   = drift + $signed({10'd0, increment, 16'd0})
+                                - $signed({12'd0, fcw_int, fcw_frac});
     assign count_good   = balance_next <= tolerance && balance_next >= -tolerance;
     assign window_done  = cycles + 8'd1 == window;
 
+    // Set lock after a good window
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycles  <= 8'd0;
             balance <= 32'sd0;
             lock    <= 1'b0;
-        end else if (clear) begin
+        end else if (clear || loss) begin
             cycles  <= 8'd0;
             balance <= 32'sd0;
             lock    <= 1'b0;
@@ -63,6 +78,33 @@ module ebering_lock_detect (
             end
             if (phase_good && window_done && count_good)
                 lock <= 1'b1;
+        end
+    end
+
+    // Watch for slips and a wrong count
+    // Both run whether or not lock is set, so a loop that never locks is
+    // caught too. A neighbouring harmonic holds a steady phase but gains or
+    // loses one edge every cycle, which only the count shows.
+    assign slipped    = magnitude > LOSS_THRESHOLD;
+    assign miscounted = drift_next > LOSS_EDGES || drift_next < -LOSS_EDGES;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            slips       <= 4'd0;
+            slip_cycles <= 4'd0;
+            drift       <= 32'sd0;
+            loss        <= 1'b0;
+        end else if (clear || loss || !run) begin
+            slips       <= 4'd0;
+            slip_cycles <= 4'd0;
+            drift       <= 32'sd0;
+            loss        <= 1'b0;
+        end else begin
+            slips       <= slipped ? slips + 4'd1 : 4'd0;
+            slip_cycles <= slip_cycles + 4'd1;
+            drift       <= (slip_cycles == 4'd15) ? 32'sd0 : drift_next;
+            loss        <= (slipped && slips + 4'd1 >= LOSS_CYCLES)
+                        || (slip_cycles == 4'd15 && miscounted);
         end
     end
 

@@ -2,7 +2,9 @@
 
 // Loop filter
 
-module ebering_loop_filter (
+module ebering_loop_filter #(
+    parameter logic [7:0] RESET_TRK = 8'd128
+) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic [15:0]        alpha,
@@ -13,7 +15,11 @@ module ebering_loop_filter (
     input  logic               open_loop,
     input  logic               preload,
     input  logic [7:0]         preload_code,
+    input  logic signed [8:0]  shift,
+    // only the upper 11 bits reach the multipliers
+    /* verilator lint_off UNUSEDSIGNAL */
     input  logic signed [15:0] phi,
+    /* verilator lint_on UNUSEDSIGNAL */
     output logic [7:0]         trk_next,
     output logic               rail,
     output logic [27:0]        integrator
@@ -25,9 +31,11 @@ module ebering_loop_filter (
     logic [31:0]        beta_product;
     logic [18:0]        alpha_scaled;
     logic [20:0]        beta_scaled;
-    logic [27:0]        base;
-    logic signed [35:0] proportional;
-    logic signed [37:0] increment;
+    logic signed [10:0] phase;
+    logic signed [41:0] moved;
+    logic signed [41:0] base;
+    logic signed [30:0] proportional;
+    logic signed [32:0] increment;
     logic signed [41:0] code_sum;
     logic signed [41:0] code_whole;
     logic signed [41:0] integrator_sum;
@@ -37,11 +45,9 @@ module ebering_loop_filter (
     logic               integrator_high;
 
     // Scale the gains to tracking LSBs
-    // The products are registered, so a write to ALPHA, BETA or GAIN takes
-    // effect one cycle later. Continuous gain rescaling will replace GAIN here.
-    // GAIN is Q11.5, so the scaled gains are Q11.8 and Q11.10. The proportional
-    // gain keeps 8 fraction bits because ABC takes minutes on wider signed
-    // products in the stock synth script.
+    // The products are registered, so they sit off the per-cycle path and a
+    // change of ALPHA, BETA or GAIN takes effect one cycle later. GAIN is
+    // Q11.5, so the scaled gains are Q11.8 and Q11.10.
     assign alpha_product = alpha * gain;
     assign beta_product  = beta * gain;
 
@@ -55,16 +61,23 @@ module ebering_loop_filter (
         end
     end
 
-    // Select the integrator start
-    assign base = preload ? {preload_code, 20'd0} : integrator;
+    // Truncate the phase to 2^-11 cycle, finer than a TDC step at every corner
+    assign phase = phi[15:5];
 
-    // Form both paths, LSB 2^-24 and 2^-26 of a code
-    assign proportional = $signed({1'b0, alpha_scaled}) * phi;
-    assign increment    = $signed({1'b0, beta_scaled}) * phi;
+    // Select the integrator start, moved by a recentring
+    assign moved = $signed({14'd0, integrator}) + (42'(shift) <<< 20);
+    assign base  = preload ? $signed({14'd0, preload_code, 20'd0})
+                 : (moved < 0) ? 42'sd0
+                 : (moved > $signed({14'd0, INTEGRATOR_MAX})) ? $signed({14'd0, INTEGRATOR_MAX})
+                 : moved;
+
+    // Form both paths, LSB 2^-19 and 2^-21 of a code
+    assign proportional = $signed({1'b0, alpha_scaled}) * phase;
+    assign increment    = $signed({1'b0, beta_scaled}) * phase;
 
     // Sum and round the tracking code
-    assign code_sum = $signed({14'd0, base})
-                    + (open_loop ? 42'sd0 : 42'(proportional >>> 4))
+    assign code_sum = base
+                    + (open_loop ? 42'sd0 : (42'(proportional) <<< 1))
                     + (42'(trk_offset) <<< 20)
                     + 42'sd524288;
     assign code_whole = code_sum >>> 20;
@@ -76,15 +89,15 @@ module ebering_loop_filter (
                     : 8'(code_whole);
 
     // Integrate with clamping at the rails
-    assign integrator_sum  = $signed({14'd0, base}) + 42'(increment >>> 6);
+    assign integrator_sum  = base + (42'(increment) >>> 1);
     assign integrator_low  = integrator_sum < 0;
     assign integrator_high = integrator_sum > $signed({14'd0, INTEGRATOR_MAX});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            integrator <= 28'h8000000;
+            integrator <= {RESET_TRK, 20'd0};
         else if (hold)
-            integrator <= base;
+            integrator <= base[27:0];
         else if (integrator_low)
             integrator <= 28'd0;
         else if (integrator_high)

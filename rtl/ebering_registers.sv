@@ -5,9 +5,6 @@
 module ebering_registers #(
     parameter logic [5:0]  RESET_ACQ          = 6'd32,
     parameter logic [7:0]  RESET_TRK          = 8'd128,
-    parameter logic [15:0] RESET_NORM         = 16'd7340,
-    parameter logic [63:0] RESET_WIDTHS       = {8{8'd71}},
-    parameter logic [15:0] RESET_GAIN         = 16'd20000,
     parameter logic [15:0] RESET_PHASE_OFFSET = 16'd0
 ) (
     input  logic        clk,
@@ -19,30 +16,37 @@ module ebering_registers #(
 
     input  logic [5:0]  live_acq,
     input  logic [7:0]  live_trk,
+    input  logic [15:0] live_gain,
     input  logic [15:0] phase_error,
+    input  logic [15:0] table_data,
     input  logic [2:0]  state,
     input  logic        lock,
+    input  logic        loss_event,
     input  logic        rail_event,
-    input  logic        bubble_event,
-    input  logic        saturated_event,
+    input  logic        fail_event,
+    input  logic        tdc_event,
+    input  logic        recentre_event,
 
     output logic        enable,
     output logic        manual,
     output logic        open_loop,
     output logic        restart,
+    output logic        recalibrate,
     output logic [3:0]  fcw_int,
     output logic [15:0] fcw_frac,
     output logic [15:0] alpha,
     output logic [15:0] beta,
+    output logic [15:0] bias_wait,
     output logic [13:0] lock_cfg,
     output logic [5:0]  code_acq,
     output logic [7:0]  code_trk,
     output logic [15:0] trk_offset,
-    output logic [15:0] gain,
-    output logic [15:0] norm,
+    output logic        gain_write,
+    output logic [4:0]  table_index,
+    output logic        table_write,
     output logic [15:0] phase_offset,
-    output logic [63:0] widths,
-    output logic        fcw_change
+    output logic        fcw_change,
+    output logic [19:0] fcw_previous
 );
 
     localparam logic [3:0] CTRL         = 4'd0;
@@ -56,32 +60,30 @@ module ebering_registers #(
     localparam logic [3:0] TRK_OFFSET   = 4'd8;
     localparam logic [3:0] STATUS       = 4'd9;
     localparam logic [3:0] GAIN         = 4'd10;
-    localparam logic [3:0] NORM         = 4'd12;
+    localparam logic [3:0] CAL_INDEX    = 4'd11;
+    localparam logic [3:0] CAL_DATA     = 4'd12;
     localparam logic [3:0] PHASE_ERROR  = 4'd13;
     localparam logic [3:0] PHASE_OFFSET = 4'd14;
-    localparam logic [3:0] TDC_TABLE    = 4'd15;
 
-    logic [15:0] bias_wait;
+    logic [3:0]  fcw_shadow;
+    logic        frac_write;
+    logic        fcw_valid;
+    logic        status_write;
+    logic        loss_seen;
     logic        fcw_refused;
     logic        rail_seen;
-    logic        bubble_seen;
-    logic        saturated_seen;
-    logic        int_write;
-    logic        frac_write;
-    logic        int_valid;
-    logic        frac_valid;
-    logic        fcw_refusal;
-    logic        status_write;
-    logic [2:0]  table_index;
+    logic        fail_seen;
+    logic        tdc_seen;
+    logic [6:0]  recentrings;
 
     // Check the whole FCW, fraction included, against 8 to 12
-    assign int_write    = reg_we && reg_addr == FCW_INT;
+    // FCW_INT only fills its shadow; the FCW_FRAC write commits both as one change.
     assign frac_write   = reg_we && reg_addr == FCW_FRAC;
-    assign int_valid    = reg_wdata >= 16'd8
-                       && (reg_wdata < 16'd12 || (reg_wdata == 16'd12 && fcw_frac == 16'd0));
-    assign frac_valid   = fcw_int < 4'd12 || reg_wdata == 16'd0;
-    assign fcw_refusal  = (int_write && !int_valid) || (frac_write && !frac_valid);
+    assign fcw_valid    = fcw_shadow >= 4'd8
+                       && (fcw_shadow < 4'd12 || (fcw_shadow == 4'd12 && reg_wdata == 16'd0));
     assign status_write = reg_we && reg_addr == STATUS;
+    assign gain_write   = reg_we && reg_addr == GAIN;
+    assign table_write  = reg_we && reg_addr == CAL_DATA;
 
     // Write the settings
     always_ff @(posedge clk or negedge rst_n) begin
@@ -90,6 +92,8 @@ module ebering_registers #(
             manual       <= 1'b0;
             open_loop    <= 1'b0;
             restart      <= 1'b0;
+            recalibrate  <= 1'b0;
+            fcw_shadow   <= 4'd10;
             fcw_int      <= 4'd10;
             fcw_frac     <= 16'd0;
             alpha        <= 16'd9830;
@@ -99,23 +103,25 @@ module ebering_registers #(
             code_acq     <= RESET_ACQ;
             code_trk     <= RESET_TRK;
             trk_offset   <= 16'd0;
-            gain         <= RESET_GAIN;
-            norm         <= RESET_NORM;
+            table_index  <= 5'd0;
             phase_offset <= RESET_PHASE_OFFSET;
-            widths       <= RESET_WIDTHS;
-            table_index  <= 3'd0;
         end else begin
-            restart <= 1'b0;
+            restart     <= 1'b0;
+            recalibrate <= 1'b0;
             if (reg_we) begin
                 case (reg_addr)
                     CTRL: begin
-                        enable    <= reg_wdata[0];
-                        manual    <= reg_wdata[1];
-                        open_loop <= reg_wdata[2];
-                        restart   <= reg_wdata[3];
+                        enable      <= reg_wdata[0];
+                        manual      <= reg_wdata[1];
+                        open_loop   <= reg_wdata[2];
+                        restart     <= reg_wdata[3];
+                        recalibrate <= reg_wdata[4];
                     end
-                    FCW_INT:      if (int_valid) fcw_int <= reg_wdata[3:0];
-                    FCW_FRAC:     if (frac_valid) fcw_frac <= reg_wdata;
+                    FCW_INT:      fcw_shadow <= reg_wdata[3:0];
+                    FCW_FRAC: if (fcw_valid) begin
+                        fcw_int  <= fcw_shadow;
+                        fcw_frac <= reg_wdata;
+                    end
                     ALPHA:        alpha <= reg_wdata;
                     BETA:         beta <= reg_wdata;
                     BIAS_WAIT:    bias_wait <= reg_wdata;
@@ -125,50 +131,57 @@ module ebering_registers #(
                         code_trk <= reg_wdata[7:0];
                     end
                     TRK_OFFSET:   trk_offset <= reg_wdata;
-                    GAIN:         gain <= reg_wdata;
-                    NORM:         norm <= reg_wdata;
+                    CAL_INDEX:    table_index <= reg_wdata[4:0];
                     PHASE_OFFSET: phase_offset <= reg_wdata;
-                    TDC_TABLE: begin
-                        table_index                       <= reg_wdata[15:13];
-                        widths[8 * reg_wdata[15:13] +: 8] <= reg_wdata[7:0];
-                    end
                     default: ;
                 endcase
             end
         end
     end
 
-    // Flag an accepted change of FCW
-    // The flag is registered, so it comes in the first cycle that runs on the
-    // new FCW.
+    // Flag an accepted change of FCW, with the value it replaced
+    // An FCW_INT value above 15 cannot reach the shadow, so it is refused at
+    // the commit like any other integer outside 8 to 12.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            fcw_change <= 1'b0;
-        else
-            fcw_change <= (int_write && int_valid && reg_wdata[3:0] != fcw_int)
-                       || (frac_write && frac_valid && reg_wdata != fcw_frac);
+        if (!rst_n) begin
+            fcw_change   <= 1'b0;
+            fcw_previous <= 20'ha0000;
+        end else begin
+            fcw_change   <= frac_write && fcw_valid && {fcw_shadow, reg_wdata} != {fcw_int, fcw_frac};
+            if (frac_write)
+                fcw_previous <= {fcw_int, fcw_frac};
+        end
     end
 
     // Hold the sticky flags until written with a one
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            fcw_refused    <= 1'b0;
-            rail_seen      <= 1'b0;
-            bubble_seen    <= 1'b0;
-            saturated_seen <= 1'b0;
+            loss_seen   <= 1'b0;
+            fcw_refused <= 1'b0;
+            rail_seen   <= 1'b0;
+            fail_seen   <= 1'b0;
+            tdc_seen    <= 1'b0;
+            recentrings <= 7'd0;
         end else begin
-            fcw_refused    <= (fcw_refused && !(status_write && reg_wdata[5])) || fcw_refusal;
-            rail_seen      <= (rail_seen && !(status_write && reg_wdata[6])) || rail_event;
-            bubble_seen    <= (bubble_seen && !(status_write && reg_wdata[7])) || bubble_event;
-            saturated_seen <= (saturated_seen && !(status_write && reg_wdata[8])) || saturated_event;
+            loss_seen   <= (loss_seen && !(status_write && reg_wdata[4])) || loss_event;
+            fcw_refused <= (fcw_refused && !(status_write && reg_wdata[5]))
+                        || (frac_write && !fcw_valid)
+                        || (reg_we && reg_addr == FCW_INT && reg_wdata > 16'd15);
+            rail_seen   <= (rail_seen && !(status_write && reg_wdata[6])) || rail_event;
+            fail_seen   <= (fail_seen && !(status_write && reg_wdata[7])) || fail_event;
+            tdc_seen    <= (tdc_seen && !(status_write && reg_wdata[8])) || tdc_event;
+            if (status_write && reg_wdata[9])
+                recentrings <= 7'd0;
+            else if (recentre_event && recentrings != 7'd127)
+                recentrings <= recentrings + 7'd1;
         end
     end
 
     // Read back
     always_comb begin
         case (reg_addr)
-            CTRL:         reg_rdata = {12'd0, restart, open_loop, manual, enable};
-            FCW_INT:      reg_rdata = {12'd0, fcw_int};
+            CTRL:         reg_rdata = {11'd0, recalibrate, restart, open_loop, manual, enable};
+            FCW_INT:      reg_rdata = {12'd0, fcw_shadow};
             FCW_FRAC:     reg_rdata = fcw_frac;
             ALPHA:        reg_rdata = alpha;
             BETA:         reg_rdata = beta;
@@ -176,13 +189,13 @@ module ebering_registers #(
             LOCK_CFG:     reg_rdata = {2'd0, lock_cfg};
             CODES:        reg_rdata = {2'd0, live_acq, live_trk};
             TRK_OFFSET:   reg_rdata = trk_offset;
-            STATUS:       reg_rdata = {7'd0, saturated_seen, bubble_seen, rail_seen,
-                                       fcw_refused, 1'b0, lock, state};
-            GAIN:         reg_rdata = gain;
-            NORM:         reg_rdata = norm;
+            STATUS:       reg_rdata = {recentrings, tdc_seen, fail_seen, rail_seen, fcw_refused,
+                                       loss_seen, lock, state};
+            GAIN:         reg_rdata = live_gain;
+            CAL_INDEX:    reg_rdata = {11'd0, table_index};
+            CAL_DATA:     reg_rdata = table_data;
             PHASE_ERROR:  reg_rdata = phase_error;
             PHASE_OFFSET: reg_rdata = phase_offset;
-            TDC_TABLE:    reg_rdata = {table_index, 5'd0, widths[8 * table_index +: 8]};
             default:      reg_rdata = 16'd0;
         endcase
     end

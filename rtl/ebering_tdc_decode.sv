@@ -13,13 +13,14 @@ module ebering_tdc_decode #(
     input  logic [15:0] norm,
     input  logic [63:0] widths,
     output logic [15:0] theta,
+    output logic [2:0]  interval,
+    output logic [4:0]  steps,
     output logic        bubble,
     output logic        saturated
 );
 
     logic [2:0]         tap;
     logic [2:0]         last_tap;
-    logic [4:0]         steps;
     logic [20:0]        position;
     logic               mismatch;
 
@@ -76,7 +77,8 @@ module ebering_tdc_decode #(
     assign last_tap = tap - 3'(mismatch);
 
     // Form the cycle fraction
-    assign theta = starts[last_tap] + 16'(position >> 3);
+    assign theta    = starts[last_tap] + 16'(position >> 3);
+    assign interval = last_tap;
 
     // Place an interval start
     // Start k is k/8 cycle plus the excess of the widths before it over k mean

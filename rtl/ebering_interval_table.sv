@@ -1,0 +1,181 @@
+`timescale 1ns/1ps
+
+// TDC interval table
+
+module ebering_interval_table #(
+    parameter logic [63:0] RESET_WIDTHS = {8{8'd71}},
+    parameter logic [15:0] RESET_NORM   = 16'd7384,
+    parameter logic [11:0] RESET_FCW    = 12'ha00
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    // code density
+    input  logic        learn,
+    input  logic        learn_clear,
+    input  logic        learn_commit,
+    input  logic [2:0]  interval,
+    input  logic [4:0]  steps,
+    input  logic        valid,
+    // register access and FCW, Q4.8
+    input  logic        write,
+    input  logic [2:0]  write_index,
+    input  logic [7:0]  write_width,
+    input  logic [11:0] fcw,
+    input  logic        fcw_change,
+    output logic [63:0] widths,
+    output logic [15:0] norm,
+    output logic        busy
+);
+
+    // Fewest samples in an interval for a learnt width
+    localparam logic [9:0] ENOUGH = 10'd12;
+
+    typedef enum logic [1:0] {IDLE, WIDTH, TOTAL, SCALE} step_t;
+
+    step_t       step;
+    logic [9:0]  hits [8];
+    logic [14:0] sums [8];
+    logic [2:0]  index;
+    logic        enough;
+    logic [15:0] norm_table;
+    logic [11:0] fcw_table;
+    logic        rescale;
+    logic [10:0] total;
+
+    logic        divide;
+    logic [33:0] dividend;
+    logic [20:0] divisor;
+    logic [4:0]  bits;
+    logic [15:0] quotient;
+    logic        divider_busy;
+    logic        divider_done;
+
+    // Accumulate the positions seen in each interval
+    // An interval's positions run from one to its width in fine steps, so
+    // their mean is half the width plus half a step.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < 8; k++) begin
+                hits[k] <= 10'd0;
+                sums[k] <= 15'd0;
+            end
+        end else if (learn_clear) begin
+            for (int k = 0; k < 8; k++) begin
+                hits[k] <= 10'd0;
+                sums[k] <= 15'd0;
+            end
+        end else if (learn && valid && hits[interval] != 10'h3ff) begin
+            hits[interval] <= hits[interval] + 10'd1;
+            sums[interval] <= sums[interval] + 15'(steps);
+        end
+    end
+
+    always_comb begin
+        enough = 1'b1;
+        total  = 11'd0;
+        for (int k = 0; k < 8; k++) begin
+            enough = enough && hits[k] >= ENOUGH;
+            total  = total + 11'(widths[8 * k +: 8]);
+        end
+    end
+
+    // Divide for the widths, NORM and its FCW scaling
+    ebering_divider divider (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (divide),
+        .dividend (dividend),
+        .divisor  (divisor),
+        .bits     (bits),
+        .quotient (quotient),
+        .busy     (divider_busy),
+        .done     (divider_done)
+    );
+
+    always_comb begin
+        dividend = 34'd0;
+        divisor  = 21'd1;
+        bits     = 5'd16;
+        case (step)
+            WIDTH: begin
+                dividend = 34'({sums[index], 4'd0}) - 34'({hits[index], 3'd0});
+                divisor  = 21'(hits[index]);
+                bits     = 5'd8;
+            end
+            TOTAL: begin
+                dividend = 34'd1 << 22;
+                divisor  = 21'(total);
+            end
+            SCALE: begin
+                dividend = 34'(norm_table) * 34'(fcw);
+                divisor  = 21'(fcw_table);
+            end
+            default: ;
+        endcase
+    end
+
+    // Sequence the updates
+    // A learnt table or a written width gives a new NORM for the FCW of the
+    // moment; an FCW change rescales NORM by the ratio of the FCWs, because
+    // the widths in fine steps follow the DCO period.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step       <= IDLE;
+            index      <= 3'd0;
+            divide     <= 1'b0;
+            widths     <= RESET_WIDTHS;
+            norm_table <= RESET_NORM;
+            fcw_table  <= RESET_FCW;
+            norm       <= RESET_NORM;
+            rescale    <= 1'b0;
+        end else begin
+            divide <= 1'b0;
+            if (write)
+                widths[8 * write_index +: 8] <= write_width;
+            if (fcw_change)
+                rescale <= 1'b1;
+            case (step)
+                IDLE: begin
+                    if (learn_commit && enough) begin
+                        step   <= WIDTH;
+                        index  <= 3'd0;
+                        divide <= 1'b1;
+                    end else if (write) begin
+                        step <= TOTAL;
+                    end else if (rescale) begin
+                        step    <= SCALE;
+                        rescale <= 1'b0;
+                        divide  <= 1'b1;
+                    end
+                end
+                WIDTH: if (divider_done) begin
+                    widths[8 * index +: 8] <= quotient[7:0];
+                    index <= index + 3'd1;
+                    if (index == 3'd7)
+                        step <= TOTAL;
+                    else
+                        divide <= 1'b1;
+                end
+                TOTAL: begin
+                    if (!divide && !divider_busy && !divider_done)
+                        divide <= 1'b1;
+                    if (divider_done) begin
+                        norm_table <= quotient;
+                        norm       <= quotient;
+                        fcw_table  <= fcw;
+                        step       <= IDLE;
+                    end
+                end
+                SCALE: if (divider_done) begin
+                    norm <= quotient;
+                    step <= IDLE;
+                end
+                default: step <= IDLE;
+            endcase
+        end
+    end
+
+
+    assign busy = step != IDLE || learn_commit;
+
+endmodule
