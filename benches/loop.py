@@ -155,7 +155,7 @@ def settling_run(run, acquisition, tracking, frequency, gain, step, intervals):
     write_settle_intervals(run, intervals)
     compile_icarus(run, "settle.vvp", "ebering_settle_harness",
                    [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking)]
-                   + power_up_parameters(step, table_widths(intervals, step), gain, PHASE_OFFSET)
+                   + power_up_parameters(table_widths(intervals, step), gain, PHASE_OFFSET)
                    + [("REF_DELAY", f"{REFERENCE_DELAY * 1e9:g}"), ("F_PRESET", f"{frequency / 1e9:.9f}"),
                     ("TRK_GAIN", f"{gain / 1e9:.6e}"), ("FINE_STEP", f"{step * 1e9:.6f}"),
                     ("CYCLES", restart_at(preset) + MAX_CYCLES + 1), ("HELD", HELD_CYCLES)], "loop_settle.sv")
@@ -182,7 +182,7 @@ def transistor_run(env, run, acquisition, tracking, start, gain, step, intervals
     write_preset(run, preset)
     compile_icarus(run, "loop.vvp", "ebering_loop_harness",
                    [("PRESET_ACQ", acquisition), ("PRESET_TRK", tracking)]
-                   + power_up_parameters(step, table_widths(intervals, step), gain, PHASE_OFFSET)
+                   + power_up_parameters(table_widths(intervals, step), gain, PHASE_OFFSET)
                    + [("HELD", HELD_CYCLES)], "loop_harness.sv")
     stop = last_row_time(restart_at(preset) + cycles)
     print(f"closed loop on transistors, at most {stop * 1e9:.0f} ns", flush=True)

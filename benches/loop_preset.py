@@ -48,26 +48,19 @@ def gain_register(gain):
     return value
 
 
-def norm_register(step):
-    value = int(round(step * 8 * FCW * FREF * 65536))
-    if not 0 < value < 0x10000:
-        raise BenchError(f"NORM {value} does not fit 16 bits")
-    return value
-
-
 def offset_register(offset):
     if not -0.5 < offset < 0.5:
         raise BenchError(f"phase offset {offset} cycle is outside (-1/2, 1/2)")
     return int(round(offset * 65536)) & 0xFFFF
 
 
-def power_up_parameters(step, widths, gain, offset):
-    """NORM, the interval table, GAIN and PHASE_OFFSET as the logic's power-up values,
-    table entry 0 lowest."""
+def power_up_parameters(widths, gain, offset):
+    """The interval table, GAIN and PHASE_OFFSET as the logic's power-up values, table
+    entry 0 lowest. The logic takes NORM from the table."""
     if len(widths) != TAPS or not all(0 < width < 256 for width in widths):
         raise BenchError(f"interval table {widths} is not eight widths of 1 to 255")
     packed = sum(width << (8 * index) for index, width in enumerate(widths))
-    return [("PRESET_NORM", norm_register(step)), ("PRESET_WIDTHS", f"64'h{packed:016x}"),
+    return [("PRESET_WIDTHS", f"64'h{packed:016x}"),
             ("PRESET_GAIN", gain_register(gain)), ("PRESET_OFFSET", offset_register(offset))]
 
 

@@ -4,7 +4,6 @@
 module ebering_settle_harness #(
     parameter logic [5:0] PRESET_ACQ = 6'd32,
     parameter logic [7:0] PRESET_TRK = 8'd128,
-    parameter logic [15:0] PRESET_NORM = 16'd7340,
     parameter logic [63:0] PRESET_WIDTHS = {8{8'd71}},
     parameter logic [15:0] PRESET_GAIN = 16'd20000,
     parameter logic [15:0] PRESET_OFFSET = 16'd0,
@@ -47,14 +46,13 @@ module ebering_settle_harness #(
   ebering_ctrl #(
       .RESET_ACQ          (PRESET_ACQ),
       .RESET_TRK          (PRESET_TRK),
-      .RESET_NORM         (PRESET_NORM),
       .RESET_WIDTHS       (PRESET_WIDTHS),
       .RESET_GAIN         (PRESET_GAIN),
       .RESET_PHASE_OFFSET (PRESET_OFFSET)
   ) u_ctrl (
       .clk_sys, .rst_n, .coarse, .fine, .count,
       .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-      .acq_seg, .acq_bin, .trk_seg, .trk_bin, .lock
+      .acq_seg, .acq_bin, .trk_seg, .trk_bin, .lock, .bias_bypass()
   );
 
   // Reference as the transistor bench gives it

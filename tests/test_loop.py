@@ -640,34 +640,34 @@ def test_settling_run_restarts_on_the_first_row(tmp_path):
 
 
 def test_power_up_gain_and_offset():
-    parameters = dict(loop_preset.power_up_parameters(25e-12, [71] * 8, 115e3, 0.25))
+    parameters = dict(loop_preset.power_up_parameters([71] * 8, 115e3, 0.25))
     assert parameters["PRESET_GAIN"] == 13913
     assert parameters["PRESET_OFFSET"] == 16384
-    assert dict(loop_preset.power_up_parameters(25e-12, [71] * 8, 115e3, -0.25))["PRESET_OFFSET"] == 49152
+    assert dict(loop_preset.power_up_parameters([71] * 8, 115e3, -0.25))["PRESET_OFFSET"] == 49152
 
 
 @pytest.mark.parametrize("gain, offset", [(20e3, 0.25), (115e3, 0.5), (115e3, float("nan"))])
 def test_power_up_gain_or_offset_out_of_range_fails(gain, offset):
     with pytest.raises(BenchError):
-        loop_preset.power_up_parameters(25e-12, [71] * 8, gain, offset)
+        loop_preset.power_up_parameters([71] * 8, gain, offset)
 
 
 def test_power_up_parameters_pack_the_table_entry_zero_lowest():
-    parameters = dict(loop_preset.power_up_parameters(29.1e-12, [71, 72, 73, 74, 75, 76, 77, 78], 115e3, 0.25))
-    assert parameters["PRESET_NORM"] == 7628
+    parameters = dict(loop_preset.power_up_parameters([71, 72, 73, 74, 75, 76, 77, 78], 115e3, 0.25))
+    assert "PRESET_NORM" not in parameters
     assert parameters["PRESET_WIDTHS"] == "64'h4e4d4c4b4a494847"
 
 
 def test_power_up_parameters_order_matters():
-    forward = dict(loop_preset.power_up_parameters(25e-12, [60, 90, 71, 71, 71, 71, 71, 71], 115e3, 0.25))
-    swapped = dict(loop_preset.power_up_parameters(25e-12, [90, 60, 71, 71, 71, 71, 71, 71], 115e3, 0.25))
+    forward = dict(loop_preset.power_up_parameters([60, 90, 71, 71, 71, 71, 71, 71], 115e3, 0.25))
+    swapped = dict(loop_preset.power_up_parameters([90, 60, 71, 71, 71, 71, 71, 71], 115e3, 0.25))
     assert forward["PRESET_WIDTHS"] != swapped["PRESET_WIDTHS"]
 
 
 @pytest.mark.parametrize("widths", [[71] * 7, [71] * 7 + [0], [71] * 7 + [256]])
 def test_power_up_parameters_refuse_a_bad_table(widths):
     with pytest.raises(BenchError):
-        loop_preset.power_up_parameters(25e-12, widths, 115e3, 0.25)
+        loop_preset.power_up_parameters(widths, 115e3, 0.25)
 
 
 def test_preset_file_waits_with_the_port_idle(tmp_path):
