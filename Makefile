@@ -160,6 +160,20 @@ crossings: deps netlists
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings with a failed run:$$failed"; exit 1; fi
 
+# Synthesis onto sg13g2_stdcell and static timing at the slow Liberty corner
+# (1.08 V, 125 C), with the figures in build/sta/figures.txt and the worst paths beside them
+.PHONY: sta
+STA_DIR := build/sta
+STA_LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+sta: | pdk
+	@rm -rf $(STA_DIR) && mkdir -p $(STA_DIR)
+	@echo "synthesis of ebering_ctrl on sg13g2_stdcell"
+	@STA_LIBERTY=$(STA_LIBERTY) STA_OUT=$(STA_DIR) yosys -q -l $(STA_DIR)/synth.log -c synth/ebering_ctrl_synth.tcl
+	@echo "timing at the slow corner"
+	@STA_LIBERTY=$(STA_LIBERTY) STA_OUT=$(STA_DIR) sta -no_init -no_splash -exit synth/ebering_ctrl_sta.tcl \
+		> $(STA_DIR)/figures.txt || { cat $(STA_DIR)/figures.txt; exit 1; }
+	@cat $(STA_DIR)/figures.txt
+
 signoff: netlists
 	signoff run signoff/ebering.toml
 
