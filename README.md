@@ -77,7 +77,8 @@ You need the kit and these tools on the path:
 | xschem 3.4 | netlists from the schematics |
 | Icarus Verilog 13 | RTL tests, the logic in the loop bench, the TDC decode |
 | Verilator 5 | RTL lint |
-| Yosys with `read_slang` | the synthesis check in `make test` |
+| Yosys with `read_slang` | the synthesis check in `make test`, `make sta` |
+| OpenSTA (`sta`) | `make sta` |
 | Python 3.11 or later with pip | bench scripts, tests and `make deck`; `make` installs numpy, scipy, control, matplotlib and pytest |
 | GNU Make, bash | the flow |
 | `signoff` | the sign-off runs |
@@ -88,6 +89,15 @@ On a fresh machine these two commands do all the set-up:
 |---|---|
 | `make loop` | installs the Python packages, netlists the schematics, runs the whole lock on transistors at the typical corner (prints `locked = 1` when it locks) and writes `build/lock_transient.png`, in about 40 minutes of CPU |
 | `make test` | installs the Python packages, netlists the schematics and runs the measurement and RTL tests |
+
+`make sta` synthesises `ebering_ctrl` onto `sg13g2_stdcell` with Yosys and times it
+with OpenSTA on the slow Liberty (1.08 V, 125 C) with a 5 % derate and no wires, in
+about 15 s of CPU. It prints `setup_slack_ns`, `hold_slack_ns`, `recovery_slack_ns`,
+`removal_slack_ns`, the worst setup path's ends, `cells`, `area_um2` and
+`max_slew_violations`, and keeps the netlist and the worst paths in `build/sta/`. The
+reset synchroniser's output drives every flop's reset pin without buffers until the
+layout flow builds its tree, so each of those pins counts as a slew violation and the
+recovery figure is pessimistic.
 
 `signoff` is the project's sign-off tool, and the project needs it: `make signoff` (or
 `signoff run signoff/ebering.toml`) runs every bench at every corner and compares the
