@@ -78,6 +78,8 @@ module ebering_ctrl #(
     logic [15:0]        theta;
     logic [2:0]         interval;
     logic [4:0]         steps;
+    logic [4:0]         span;
+    logic               span_valid;
     logic               bubble;
     logic               saturated;
 
@@ -230,6 +232,9 @@ module ebering_ctrl #(
         .interval     (interval),
         .steps        (steps),
         .valid        (!bubble && !saturated && steps != 5'd0),
+        .drift        (lock),
+        .span         (span),
+        .span_valid   (span_valid),
         .write        (table_write && table_index < 5'd8),
         .write_index  (table_index[2:0]),
         .write_width  (reg_wdata[7:0]),
@@ -254,6 +259,8 @@ module ebering_ctrl #(
         .theta        (theta),
         .interval     (interval),
         .steps        (steps),
+        .span         (span),
+        .span_valid   (span_valid),
         .bubble       (bubble),
         .saturated    (saturated)
     );

@@ -16,6 +16,10 @@ module ebering_interval_table #(
     input  logic [2:0]  interval,
     input  logic [4:0]  steps,
     input  logic        valid,
+    // drift in lock, from the interval before the last tap
+    input  logic        drift,
+    input  logic [4:0]  span,
+    input  logic        span_valid,
     // register access and FCW, Q4.8
     input  logic        write,
     input  logic [2:0]  write_index,
@@ -28,9 +32,12 @@ module ebering_interval_table #(
 );
 
     // Fewest samples in an interval for a learnt width
-    localparam logic [9:0] ENOUGH = 10'd12;
+    localparam logic [9:0] ENOUGH = 10'd8;
 
-    typedef enum logic [1:0] {IDLE, WIDTH, TOTAL, SCALE} step_t;
+    // Spans averaged for each drift estimate
+    localparam logic [7:0] SPANS = 8'd255;
+
+    typedef enum logic [2:0] {IDLE, WIDTH, TOTAL, SCALE, DRIFT} step_t;
 
     step_t       step;
     logic [9:0]  hits [8];
@@ -41,6 +48,14 @@ module ebering_interval_table #(
     logic [11:0] fcw_table;
     logic        rescale;
     logic [10:0] total;
+    logic [15:0] norm_reference;
+    logic [7:0]  span_count;
+    logic [12:0] span_sum;
+    logic [15:0] width_sum;
+    logic [7:0]  width_before;
+    logic [15:0] difference;
+    logic [15:0] factor_left;
+    logic [15:0] factor_right;
 
     logic        divide;
     logic [33:0] dividend;
@@ -79,6 +94,28 @@ module ebering_interval_table #(
         end
     end
 
+    // Sum the spans seen in lock against the table's widths
+    // In lock the reference edge sits at one phase, so each span reads the
+    // same interval's width to within one step; the sum over many spans
+    // follows the drift of the fine step with temperature.
+    assign width_before = widths[8 * (interval - 3'd1) +: 8];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            span_count <= 8'd0;
+            span_sum   <= 13'd0;
+            width_sum  <= 16'd0;
+        end else if (!drift || step == DRIFT) begin
+            span_count <= 8'd0;
+            span_sum   <= 13'd0;
+            width_sum  <= 16'd0;
+        end else if (span_valid && valid && span_count != SPANS) begin
+            span_count <= span_count + 8'd1;
+            span_sum   <= span_sum + 13'(span);
+            width_sum  <= width_sum + 16'(width_before);
+        end
+    end
+
     // Divide for the widths, NORM and its FCW scaling
     ebering_divider divider (
         .clk      (clk),
@@ -91,6 +128,11 @@ module ebering_interval_table #(
         .busy     (divider_busy),
         .done     (divider_done)
     );
+
+    // One multiplier serves both rescalings
+    assign factor_left  = (step == DRIFT) ? norm_reference : norm_table;
+    assign factor_right = (step == DRIFT) ? width_sum : {4'd0, fcw};
+    assign difference   = (quotient > norm) ? quotient - norm : norm - quotient;
 
     always_comb begin
         dividend = 34'd0;
@@ -107,8 +149,12 @@ module ebering_interval_table #(
                 divisor  = 21'(total);
             end
             SCALE: begin
-                dividend = 34'(norm_table) * 34'(fcw);
+                dividend = 34'(factor_left) * 34'(factor_right);
                 divisor  = 21'(fcw_table);
+            end
+            DRIFT: begin
+                dividend = 34'(factor_left) * 34'(factor_right);
+                divisor  = 21'({span_sum, 3'd0});
             end
             default: ;
         endcase
@@ -127,6 +173,7 @@ module ebering_interval_table #(
             norm_table <= RESET_NORM;
             fcw_table  <= RESET_FCW;
             norm       <= RESET_NORM;
+            norm_reference <= RESET_NORM;
             rescale    <= 1'b0;
         end else begin
             divide <= 1'b0;
@@ -146,6 +193,9 @@ module ebering_interval_table #(
                         step    <= SCALE;
                         rescale <= 1'b0;
                         divide  <= 1'b1;
+                    end else if (drift && span_count == SPANS) begin
+                        step   <= DRIFT;
+                        divide <= 1'b1;
                     end
                 end
                 WIDTH: if (divider_done) begin
@@ -160,14 +210,25 @@ module ebering_interval_table #(
                     if (!divide && !divider_busy && !divider_done)
                         divide <= 1'b1;
                     if (divider_done) begin
-                        norm_table <= quotient;
-                        norm       <= quotient;
-                        fcw_table  <= fcw;
+                        norm_table     <= quotient;
+                        norm_reference <= quotient;
+                        norm           <= quotient;
+                        fcw_table      <= fcw;
                         step       <= IDLE;
                     end
                 end
                 SCALE: if (divider_done) begin
-                    norm <= quotient;
+                    norm_reference <= quotient;
+                    norm           <= quotient;
+                    step           <= IDLE;
+                end
+
+                // Follow a drift beyond 3/16 only, because at a fixed lock phase
+                // the spans can all read one step short or long, up to 1/5 of
+                // the shortest interval at slow, 600 MHz
+                DRIFT: if (divider_done) begin
+                    if (difference > {4'd0, norm[15:4]} + {3'd0, norm[15:3]})
+                        norm <= quotient;
                     step <= IDLE;
                 end
                 default: step <= IDLE;

@@ -83,7 +83,7 @@ module ebering_sequencer #(
     // Cycles after a recentring before its ratio is read from the integrator
     localparam logic [7:0]  REMEASURE    = 8'd128;
     // Cycles of the sweep that learns the interval table
-    localparam logic [15:0] SWEEP        = 16'd128;
+    localparam logic [15:0] SWEEP        = 16'd160;
 
     typedef enum logic [4:0] {
         IDLE, BIAS, SEARCH_FIRST, SEARCH_DECIDE, SEARCH_NEXT,
@@ -471,7 +471,6 @@ module ebering_sequencer #(
                                                           : 8'd128 - {2'd0, wait_cycles[4:0], 1'b0};
                         end
                         if (wait_cycles == 16'd1) begin
-                            learn     <= 1'b0;
                             point_acq <= chosen;
                             point_trk <= 8'd64;
                             settle    <= 4'd6;
@@ -481,6 +480,8 @@ module ebering_sequencer #(
                     end
 
                     // Measure the tracking gain between 64 and 192
+                    // These points lie evenly either side of the chosen code, so they
+                    // add to the table's samples.
                     CAL_LOW: begin
                         error_low <= point_error;
                         point_trk <= 8'd192;
@@ -490,6 +491,7 @@ module ebering_sequencer #(
                     end
                     CAL_HIGH: begin
                         span         <= point_error - error_low;
+                        learn        <= 1'b0;
                         learn_commit <= 1'b1;
                         step         <= CAL_GAIN;
                     end

@@ -15,12 +15,17 @@ module ebering_tdc_decode #(
     output logic [15:0] theta,
     output logic [2:0]  interval,
     output logic [4:0]  steps,
+    output logic [4:0]  span,
+    output logic        span_valid,
     output logic        bubble,
     output logic        saturated
 );
 
     logic [2:0]         tap;
     logic [2:0]         last_tap;
+    logic [18:0]        changes;
+    logic [18:0]        later;
+    logic [4:0]         second_index;
     logic [20:0]        position;
     logic               mismatch;
 
@@ -62,6 +67,22 @@ module ebering_tdc_decode #(
     endfunction
 
     assign steps = first_change(fine);
+
+    // Find the width of the interval before, where E changed twice
+    // The earlier change closes the interval before the last tap, so its
+    // distance from the first change is that interval's width in fine steps.
+    assign changes      = fine[19:1] ^ fine[18:0];
+    assign later        = changes & (changes - 19'd1);
+    assign second_index = first_set(later);
+    assign span_valid   = later != 19'd0;
+    assign span         = second_index - steps;
+
+    function automatic logic [4:0] first_set(input logic [18:0] word);
+        first_set = 5'd20;
+        for (int j = 18; j >= 0; j--)
+            if (word[j])
+                first_set = 5'(j + 1);
+    endfunction
 
     assign saturated = steps == 5'd20;
 
