@@ -522,12 +522,12 @@ module ebering_sequencer #(
                             step   <= CAL_STEP_WAIT;
                         end
                     end
+                    // Every transition takes this ratio until its own is measured,
+                    // since a segment carry and a binary step are one unit each
                     CAL_STEP_WAIT: if (divider_done) begin
-                        if (found[2:0] == 3'd7)
-                            carries[found[5:3]] <= quotient[7:0];
-                        else
-                            binary_ratio <= quotient[7:0];
-                        step <= CAL_OTHER;
+                        carries      <= {7{quotient[7:0]}};
+                        binary_ratio <= quotient[7:0];
+                        step         <= CAL_OTHER;
                     end
 
                     // Measure the step on the chosen code's other side
@@ -553,10 +553,14 @@ module ebering_sequencer #(
                         if (!divider_busy && !divider_done && !divide)
                             divide <= 1'b1;
                         if (divider_done) begin
-                            if (ratio_code[2:0] == 3'd7)
-                                carries[ratio_code[5:3]] <= quotient[7:0];
-                            else
+                            if (found == 6'd63) begin
+                                carries      <= {7{quotient[7:0]}};
                                 binary_ratio <= quotient[7:0];
+                            end else if (ratio_code[2:0] == 3'd7) begin
+                                carries[ratio_code[5:3]] <= quotient[7:0];
+                            end else begin
+                                binary_ratio <= quotient[7:0];
+                            end
                             step <= SCALE;
                         end
                     end
