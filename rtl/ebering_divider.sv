@@ -16,6 +16,7 @@ module ebering_divider (
 );
 
     logic [33:0] remainder;
+    logic [20:0] held;
     logic [15:0] result;
     logic [4:0]  remaining;
     logic        overflow;
@@ -25,7 +26,7 @@ module ebering_divider (
     /* verilator lint_on UNUSEDSIGNAL */
 
     // Try the divisor at the next quotient bit
-    assign trial = {3'd0, remainder} - ({16'd0, divisor} << (remaining - 5'd1));
+    assign trial = {3'd0, remainder} - ({16'd0, held} << (remaining - 5'd1));
 
     // Restoring division, one quotient bit a cycle
     // The quotient saturates when the dividend holds more than the wanted bits,
@@ -33,6 +34,7 @@ module ebering_divider (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             remainder <= 34'd0;
+            held      <= 21'd0;
             result    <= 16'd0;
             remaining <= 5'd0;
             overflow  <= 1'b0;
@@ -42,6 +44,7 @@ module ebering_divider (
             done <= 1'b0;
             if (start) begin
                 remainder <= dividend;
+                held      <= divisor;
                 result    <= 16'd0;
                 remaining <= bits;
                 overflow  <= divisor == 21'd0

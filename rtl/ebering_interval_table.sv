@@ -37,7 +37,7 @@ module ebering_interval_table #(
     // Spans averaged for each drift estimate
     localparam logic [7:0] SPANS = 8'd255;
 
-    typedef enum logic [2:0] {IDLE, WIDTH, TOTAL, SCALE, DRIFT} step_t;
+    typedef enum logic [2:0] {IDLE, WIDTH, TOTAL, SCALE, DRIFT, FOLLOW} step_t;
 
     step_t       step;
     logic [9:0]  hits [8];
@@ -52,8 +52,13 @@ module ebering_interval_table #(
     logic [7:0]  span_count;
     logic [12:0] span_sum;
     logic [15:0] width_sum;
+    logic [2:0]  interval_before;
     logic [7:0]  width_before;
     logic [15:0] difference;
+    logic        drift_held;
+    logic [15:0] drift_reference;
+    logic [15:0] drift_estimate;
+    logic [15:0] norm_locked;
     logic [15:0] factor_left;
     logic [15:0] factor_right;
 
@@ -98,7 +103,8 @@ module ebering_interval_table #(
     // In lock the reference edge sits at one phase, so each span reads the
     // same interval's width to within one step; the sum over many spans
     // follows the drift of the fine step with temperature.
-    assign width_before = widths[8 * (interval - 3'd1) +: 8];
+    assign interval_before = interval - 3'd1;
+    assign width_before    = widths[8 * interval_before +: 8];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -130,9 +136,10 @@ module ebering_interval_table #(
     );
 
     // One multiplier serves both rescalings
-    assign factor_left  = (step == DRIFT) ? norm_reference : norm_table;
-    assign factor_right = (step == DRIFT) ? width_sum : {4'd0, fcw};
-    assign difference   = (quotient > norm) ? quotient - norm : norm - quotient;
+    assign factor_left  = (step == DRIFT) ? norm_reference : (step == FOLLOW) ? norm_locked : norm_table;
+    assign factor_right = (step == DRIFT) ? width_sum : (step == FOLLOW) ? drift_estimate : {4'd0, fcw};
+    assign difference   = (drift_estimate > drift_reference) ? drift_estimate - drift_reference
+                                                             : drift_reference - drift_estimate;
 
     always_comb begin
         dividend = 34'd0;
@@ -156,6 +163,10 @@ module ebering_interval_table #(
                 dividend = 34'(factor_left) * 34'(factor_right);
                 divisor  = 21'({span_sum, 3'd0});
             end
+            FOLLOW: begin
+                dividend = 34'(factor_left) * 34'(factor_right);
+                divisor  = 21'(drift_reference);
+            end
             default: ;
         endcase
     end
@@ -174,6 +185,10 @@ module ebering_interval_table #(
             fcw_table  <= RESET_FCW;
             norm       <= RESET_NORM;
             norm_reference <= RESET_NORM;
+            drift_held      <= 1'b0;
+            drift_reference <= 16'd0;
+            drift_estimate  <= 16'd0;
+            norm_locked     <= RESET_NORM;
             rescale    <= 1'b0;
         end else begin
             divide <= 1'b0;
@@ -181,6 +196,8 @@ module ebering_interval_table #(
                 widths[8 * write_index +: 8] <= write_width;
             if (fcw_change)
                 rescale <= 1'b1;
+            if (!drift)
+                drift_held <= 1'b0;
             case (step)
                 IDLE: begin
                     if (learn_commit && enough) begin
@@ -223,13 +240,32 @@ module ebering_interval_table #(
                     step           <= IDLE;
                 end
 
-                // Follow a drift beyond 3/16 only, because at a fixed lock phase
-                // the spans can all read one step short or long, up to 1/5 of
-                // the shortest interval at slow, 600 MHz
+                // Compare the estimate with the first one in this lock
+                // At a fixed lock phase every span can read the same step short or
+                // long, up to 1/5 of the shortest interval at slow, 600 MHz, so only
+                // the change from the first estimate is followed, and only beyond 3/16.
                 DRIFT: if (divider_done) begin
-                    if (difference > {4'd0, norm[15:4]} + {3'd0, norm[15:3]})
+                    if (!drift_held) begin
+                        drift_held      <= 1'b1;
+                        drift_reference <= quotient;
+                        norm_locked     <= norm;
+                        step            <= IDLE;
+                    end else begin
+                        drift_estimate <= quotient;
+                        step           <= FOLLOW;
+                    end
+                end
+                FOLLOW: begin
+                    if (!divide && !divider_busy && !divider_done) begin
+                        if (difference > {4'd0, drift_reference[15:4]} + {3'd0, drift_reference[15:3]})
+                            divide <= 1'b1;
+                        else
+                            step <= IDLE;
+                    end
+                    if (divider_done) begin
                         norm <= quotient;
-                    step <= IDLE;
+                        step <= IDLE;
+                    end
                 end
                 default: step <= IDLE;
             endcase
