@@ -164,24 +164,24 @@ steps since that transition, as the index of the first bit that differs from
 `fine[0]`.
 
 E's eight intervals are not equal, so the decoder holds the width of each one in fine
-steps (TDC_TABLE), and interval k starts at the sum S(k) of the widths before it. The
+steps (CAL_DATA entries 0 to 7), and interval k starts at the sum S(k) of the widths before it. The
 phase is
 
 theta = (S(k) + n) / S(8) cycle,
 
-where S(8) is the sum of all eight widths. NORM keeps its meaning (the fine step over
-the mean tap interval), and the two agree when NORM is 2^22 over S(8) in Q5.3 units.
-If they do not, NORM sets the size of every distance in fine steps, since the loop
-gains are set against it, and S(8) only sets the mean interval. The starts then
-still average k/8 cycle and close the cycle at exactly one. With equal widths the
-decoder gives k/8 + n NORM/2^19 cycle for any NORM, which is the equal-interval
-decode, so the reset table and NORM 7340 decode as before the table existed.
+where S(8) is the sum of all eight widths. NORM (the fine step over the mean tap
+interval) is 2^22 over S(8) in Q5.3 units when the table is learnt or written, and
+follows FCW and the drift in lock after that. When the two disagree, NORM sets the
+size of every distance in fine steps, since the loop gains are set against it, and
+S(8) only sets the mean interval. The starts then still average k/8 cycle and close
+the cycle at exactly one. With equal widths the decoder gives k/8 + n NORM/2^19 cycle,
+the equal-interval decode.
 
 | Case | Coarse word and `fine[0]` | Interval k |
 |---|---|---|
 | normal | parities agree | the coarse tap |
 | coarse ahead | parities differ | the coarse tap less one |
-| bubble | coarse word not a Johnson state | as above, from the tap between its two legal neighbours (STATUS bit 7) |
+| bubble | coarse word not a Johnson state | as above, from the tap between its two legal neighbours (STATUS bit 8) |
 | saturated | no change in the 20 fine bits | as above, with n = 20 (STATUS bit 8) |
 
 The coarse samplers see every tap transition one slow vernier step before E does
@@ -196,8 +196,8 @@ two intervals away.
 
 The per-cycle path is the first change, a look-up of the start and an add. The eight
 starts are recomputed from the table and NORM one a clk_sys cycle by a single
-multiplier, so a write of TDC_TABLE or NORM is in use within eight cycles. Write the
-table while the loop does not track.
+multiplier, so a new table or NORM is in use within eight cycles. Write the table
+while the loop does not track.
 
 The `tdc` bench decodes its words through `benches/tdc_decode_tb.sv`, which takes
 the table as `+widths=` and 16 hex digits (interval 7 first, the register's Q5.3
@@ -207,55 +207,123 @@ widths) and uses the reset table when you leave it out.
 
 | Addr | Name | Reset | Contents |
 |---|---|---|---|
-| 0 | CTRL | 0x0000 | bit 0 enable, bit 1 manual codes, bit 2 open loop, bit 3 restart (self-clearing) |
-| 1 | FCW_INT | 10 | integer FCW; the whole FCW, fraction included, must stay within 8 to 12 |
-| 2 | FCW_FRAC | 0 | FCW fraction, LSB 2^-16; only zero is accepted while FCW_INT is 12 |
+| 0 | CTRL | 0x0000 | bit 0 enable, bit 1 manual codes, bit 2 open loop, bit 3 restart, bit 4 recalibrate (bits 3 and 4 self-clearing) |
+| 1 | FCW_INT | 10 | integer FCW, held in a shadow until the next FCW_FRAC write |
+| 2 | FCW_FRAC | 0 | FCW fraction, LSB 2^-16; a write commits the shadow integer and the fraction as one change |
 | 3 | ALPHA | 9830 | proportional gain in reference frequencies per cycle of error, Q0.16 (0.15) |
 | 4 | BETA | 197 | integral gain, Q0.16 (0.003) |
-| 5 | BIAS_WAIT | 64 | bias settling cycles (used by the sequencer) |
-| 6 | LOCK_CFG | 0x1420 | [7:0] lock window in cycles, [11:8] threshold in 1/64 cycle, [13:12] count tolerance |
-| 7 | CODES | 0x2080 | [13:8] acquisition and [7:0] tracking code: manual or preset on write, live codes on read; the reset value is the power-up code |
+| 5 | BIAS_WAIT | 64 | bias settling, reference cycles |
+| 6 | LOCK_CFG | 0x1420 | [7:0] lock window in cycles, [11:8] threshold in 1/64 cycle, [13:12] count tolerance in edges |
+| 7 | CODES | 0x2080 | [13:8] acquisition and [7:0] tracking code for manual mode and a restart; a read gives the live codes |
 | 8 | TRK_OFFSET | 0 | signed offset added to the tracking code |
-| 9 | STATUS | 0 | [2:0] state, [3] lock, [4] calibration fail, [5] FCW refused, [6] at rail, [7] coarse bubble, [8] fine saturated; bits 5 to 8 are sticky and clear on a written one |
-| 10 | GAIN | 20000 | reference frequency over tracking gain, in tracking LSBs, Q11.5 |
-| 11 | RATIO | 0 | acquisition step ratios (with calibration) |
-| 12 | NORM | 7340 | fine step as a fraction of one tap interval, Q0.16 |
+| 9 | STATUS | 0 | [2:0] state, [3] lock, [4] loss of lock, [5] FCW refused, [6] at rail, [7] calibration failed, [8] TDC bubble or saturation, [15:9] recentrings; bits 4 to 8 are sticky and clear on a written one, and a one in bit 9 clears the count |
+| 10 | GAIN | 20000 | reference frequency over the tracking gain, in tracking LSBs, Q11.5; set by calibration and rescaled in lock |
+| 11 | CAL_INDEX | 0 | entry that CAL_DATA reads and writes |
+| 12 | CAL_DATA | | calibration entry CAL_INDEX (table below) |
 | 13 | PHASE_ERROR | 0 | last phase error, signed, LSB 2^-16 cycle |
 | 14 | PHASE_OFFSET | 0 | phase added at a restart, signed, LSB 2^-16 cycle |
-| 15 | TDC_TABLE | 0x0047 | E's interval widths: a write sets interval [15:13] to the width [7:0] in fine steps, unsigned Q5.3; a read gives the index, five zero bits and the width of the last entry written; every width resets to 71 (8.875 steps) |
 
-A write to FCW_INT or FCW_FRAC that would take the whole FCW outside 8 to 12 is
-refused: the register keeps its value and STATUS bit 5 is set. To go from 11.5 to 12,
-you write FCW_FRAC with zero first, and to go from 12 to 11.5 you write FCW_INT first.
+| CAL_INDEX | Entry |
+|---|---|
+| 0 to 7 | width of E's interval, in fine steps, unsigned Q5.3 (power-up 71) |
+| 8 to 14 | acquisition step at the carries 7 to 8, 15 to 16 and so on up to 55 to 56, in tracking LSBs |
+| 15 | acquisition step of every other transition, in tracking LSBs |
+| 16 | NORM, the fine step over the mean tap interval, Q0.16 (read only) |
+| 17 | equivalent total code in tracking LSBs (read only) |
 
-GAIN is the reference frequency over the tracking gain, in tracking LSBs (625, or
-20000 in the register, at 80 kHz per LSB). Q11.5 holds the whole calibration window of
-35 to 250 kHz per LSB (45714 to 6400), and one step of the register changes the loop
-gain by at most 0.016 %.
+| State | Name | What happens |
+|---|---|---|
+| 0 | idle | codes from CODES, no tracking |
+| 1 | bias wait | `bias_bypass` high for BIAS_WAIT cycles |
+| 2 | band search | binary search of the acquisition code at tracking 128 |
+| 3 | gain calibration | tracking gain, acquisition steps, interval table |
+| 4 | acquire | remaining error measured, preload corrected, zero-phase restart |
+| 5 | track | closed loop, lock, recentring |
+| 6 | calibration failed | codes held, no lock, STATUS bit 7 |
 
-The lock flag (STATUS bit 3 and `lock`) clears, and its window starts again from zero,
-whenever the loop stops tracking (enable cleared, manual codes, open loop or reset),
-at every restart and at every accepted change of FCW. Loss of lock on the phase error
-or the count comes with the sequencer.
+### Starting the loop
 
-The power-up codes are parameters of `ebering_ctrl` (`RESET_ACQ`, 32 by default, and
-`RESET_TRK`, 128 by default). They are the codes in reset and the reset value of
-CODES, so the DCO starts in the band that you choose and makes no jump when CODES is
-written with the same value. NORM and the interval table have power-up parameters too
-(`RESET_NORM`, 7340 by default, and `RESET_WIDTHS`, eight entries of 71 with entry 0 in
-the lowest byte), so a part whose TDC was measured can start decoding without register
-writes. Reset loads the decoder's interval starts from the power-up table, so they are
-in use from the first cycle after reset. GAIN and PHASE_OFFSET have power-up
-parameters as well (`RESET_GAIN`, 20000 by default, and `RESET_PHASE_OFFSET`, 0).
+Write CTRL with enable set. The logic holds the bias filter's bypass for BIAS_WAIT
+cycles, searches the acquisition code, calibrates, acquires and tracks, and `lock`
+rises once the phase error has stayed within the LOCK_CFG threshold for its window
+with the right count. The whole sequence takes about 11 us at the typical corner
+(model loop in the logic bench), against the specification's 15 us.
 
-To start the loop from preset codes, write CODES (unless the power-up codes are the
-preset), GAIN, NORM, the eight TDC_TABLE entries (unless the intervals are taken as
-equal) and PHASE_OFFSET, each unless its power-up value is the one you need, then
-write CTRL with enable and restart set. A written table or NORM is in use eight cycles
-after its last write. The restart loads the reference phase from the measured DCO
-phase plus PHASE_OFFSET and preloads the integrator with the tracking code of CODES.
-Band search and gain calibration, which will set these values themselves, come with
-the sequencer.
+Band search measures the frequency error at each trial code over four reference
+cycles, once the code has reached the DCO and settled. The meter sums each cycle's
+phase advance less FCW, wrapped to a fraction of a cycle, and takes the whole cycles
+from the edge count: a steady frequency gives advances that stay together, so the
+count settles their whole number even where its sample is one edge off.
+
+Gain calibration measures the two codes around the target and keeps the nearer, then
+sweeps the phase for 160 cycles one acquisition step above and below it while the
+decoder's interval and position are counted, measures the tracking gain between
+tracking codes 64 and 192 over 8 cycles each, and measures the acquisition step up and
+down from the chosen code. GAIN is 2^31 over the phase advance between the two
+tracking codes. Every acquisition transition takes the measured step until its own has
+been measured. The widths follow from the mean position in each interval, which is half
+the width plus half a step. NORM is 2^22 over their sum, rescaled by the ratio of FCWs
+when FCW changes.
+
+Calibration fails when the first search point counts no DCO edges, when the tracking
+gain lies outside 35 to 250 kHz per LSB, or when the chosen code is 0 or 63 and its
+error is more than 3/8 of the measured tracking span. A new enable or a recalibrate
+starts again.
+
+Acquire measures the remaining error over 8 cycles, moves the tracking code by it
+through GAIN, waits for the code to reach the DCO, and restarts the phase detector
+with the measured phase plus PHASE_OFFSET, with the integrator preloaded at that
+code. A start 5 MHz off therefore locks without a cycle slip.
+
+To start from preset codes instead, write CODES, GAIN, the interval widths through
+CAL_INDEX and CAL_DATA and PHASE_OFFSET, each unless its power-up value is the one
+you need, then write CTRL with enable and restart set. Tracking starts in that cycle
+with no search or calibration. The transistor loop bench starts this way.
+
+### In lock
+
+The gains follow the equivalent total code Ceq, which is the zero-code intercept plus
+the acquisition code times its step plus the tracking code, all in tracking LSBs. At
+a fixed frequency the gain per tracking LSB goes as 1/Ceq, so GAIN = 32 Ceq / FCW.
+Ceq is taken from GAIN at calibration (or at a GAIN write) and follows the tracking
+code and every recentring after it.
+
+When the integrator passes 128 plus half the ratio R of the next transition plus 16,
+the acquisition code rises by one and the tracking code and integrator fall by R, and
+the mirror image downward. The move lands 32 LSB inside the other threshold, so a
+tracking span down to 1.2 acquisition steps does not recentre back and forth. 128
+cycles later the transition's step is read from the integrator's change and stored.
+At code 0 or 63 a move is refused and STATUS bit 6 is set. No code ever wraps.
+
+Loss of lock is a phase error above 3/8 cycle for 8 cycles, or a count over 16 cycles
+more than two edges from 16 times FCW, which catches a false lock at a neighbouring
+harmonic. It clears `lock`, sets STATUS bit 4 and searches again. A loop that has not
+locked 1024 cycles after its restart searches again too, and four attempts without a
+lock end in calibration failed.
+
+In lock the decoder also watches the interval before the last tap, whose width shows
+where E changed twice in the fine word. Each estimate of the fine step averages 255
+such spans, and NORM follows the change from the first estimate of the lock once it
+exceeds 3/16. A fixed lock phase can read every span one step short or long, so the
+first estimate carries that bias and only the change is used.
+
+### FCW
+
+FCW_INT fills a shadow register and FCW_FRAC commits both halves as one change, so
+10.9 to 11.1 passes through no other value whichever half you write first. The pair
+must lie within 8 to 12 with the fraction included (12 plus any fraction is refused):
+a refused write leaves FCW as it was and sets STATUS bit 5. An accepted change clears
+lock. While the loop tracks, a change of up to 2 MHz goes through acquire and a larger
+one through band search.
+
+### Power-up values
+
+`RESET_ACQ` and `RESET_TRK` (32 and 128 by default) are the codes in reset and the
+reset value of CODES, so the DCO starts in the band that you choose and makes no jump
+when CODES is written with the same value. The integrator resets to `RESET_TRK`.
+`RESET_WIDTHS` is the power-up interval table (eight entries of 71, entry 0 in the
+lowest byte), from which NORM follows, and `RESET_GAIN` and `RESET_PHASE_OFFSET` (20000
+and 0) are the power-up GAIN and PHASE_OFFSET.
 
 ## Benches
 
@@ -271,9 +339,9 @@ The calibration point runs the whole analog top at the preset codes for 40 ns. I
 gives the frequency in place, the vernier step and the widths of E's eight intervals,
 averaged over the DCO periods of its second half. The bench refuses a tracking gain
 outside 35 to 250 kHz per LSB with its figure, as gain calibration will. Every run
-builds the logic with NORM from the step, E's eight widths, GAIN from the measured
-tracking gain and the 0.25-cycle PHASE_OFFSET as its power-up values (`RESET_NORM`,
-`RESET_WIDTHS`, `RESET_GAIN`, `RESET_PHASE_OFFSET`), and its first register write is
+builds the logic with E's eight widths (from which the logic takes NORM), GAIN from
+the measured tracking gain and the 0.25-cycle PHASE_OFFSET as its power-up values
+(`RESET_WIDTHS`, `RESET_GAIN`, `RESET_PHASE_OFFSET`), and its first register write is
 CTRL with enable and restart, on the first clk_sys cycle after the logic's reset
 synchroniser lets go. The reference's first rising edge comes 1 ns into the run, the
 restart takes its phase from the third, 41 ns in, and the ten-cycle run ends 252 ns
@@ -281,8 +349,8 @@ in, just after the log row of its tenth cycle. The harness writes each log row 1
 after the clk_sys edge, so the row holds the registers' new values, and it shows the
 phase detector's output, the error of the reference edge half a period before the
 row, which the phase error register takes on the next edge. Writing the table
-through TDC_TABLE instead would cost nine more transistor cycles; the register paths
-are exercised by the RTL tests.
+through CAL_INDEX and CAL_DATA instead would cost sixteen more transistor cycles; the
+register paths are exercised by the RTL tests.
 
 A lock is judged from the lock flag and the waveforms together:
 
