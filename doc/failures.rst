@@ -816,3 +816,42 @@ trtol 4 in the short runs
    step 6 % longer (24.1 against 22.7 ps) and stopped the ten-cycle run on a time step
    too small 1.0 ns after the reference edge at 241 ns. Not kept: slow and fast stay
    at trtol 3.
+
+Sequencer and calibration
+-------------------------
+
+Interval widths learnt at the wrong frequency
+   The first interval table, learnt over every band-search and calibration point,
+   read 55 to 64 against 71 (Q5.3) for equal intervals of 8.9 steps (RTL around a
+   behavioural DCO, FCW 10). Cause: E's intervals in fine steps follow the DCO period,
+   and most of those points ran the DCO far from the target. Fix: the table learns only
+   during a 160-cycle sweep one acquisition step above and below the chosen code and
+   during the two gain points, which lie evenly about it. The same test then read 61
+   to 83 with 128 sweep cycles and NORM within 2 % at FCW 8, 10 and 12 with 160.
+
+Samples per interval
+   A 64-cycle sweep left 8 to 13 samples in some intervals, under the 12 that the
+   table asks for, so the table was never replaced. Cause: each reference cycle gives
+   one sample, whatever the sweep's rate. Fix: 160 sweep cycles plus the gain points,
+   about 20 samples an interval, and a floor of 8.
+
+Drift estimate biased at a fixed lock phase
+   In lock with no drift at all, the span of the interval before the last tap gave a
+   NORM 12.5 % low (RTL around a behavioural DCO, FCW 10). Cause: at a fixed phase
+   every span reads the same whole number of steps, up to a step short or long. Fix:
+   NORM follows only the change from the first estimate of each lock, beyond 3/16.
+
+Divider read its divisor while dividing
+   The first drift estimate saturated NORM at 65535 and the loop slipped while `lock`
+   stayed set. Cause: the divider latched the dividend at its start but read the
+   divisor live, and the span sums were cleared as the division began. Fix: the
+   divisor is held from the start.
+
+Timing at the slow corner
+   ``make sta`` (Yosys onto ``sg13g2_stdcell``, OpenSTA on the slow Liberty at 1.08 V
+   and 125 C, 5 % derate, no wires) gives a setup slack of +3.56 ns and a hold slack of
+   +0.28 ns on the logic with the sequencer, whose worst path runs from ``fine_q`` to
+   the integrator, against +3.17 and +0.28 ns before the sequencer. The first RTL missed
+   20 ns by 1.43 ns. The logic is 30,656 cells and 348,000 um2 (145,000 before the
+   sequencer), and the reset net drives 1,575 pins unbuffered, which the flow must
+   buffer.
