@@ -299,6 +299,7 @@ module ebering_ctrl #(
         .fcw_change      (fcw_change),
         .fcw_previous    (fcw_previous),
         .code_acq        (code_acq),
+        .code_trk        (code_trk),
         .gain_write      (gain_write),
         .ratio_write     (table_write && table_index[4:3] == 2'b01),
         .ratio_index     (table_index[3:0] - 4'd8),

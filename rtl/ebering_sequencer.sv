@@ -23,6 +23,7 @@ module ebering_sequencer #(
     input  logic               fcw_change,
     input  logic [19:0]        fcw_previous,
     input  logic [5:0]         code_acq,
+    input  logic [7:0]         code_trk,
     input  logic               gain_write,
     input  logic               ratio_write,
     input  logic [3:0]         ratio_index,
@@ -329,9 +330,11 @@ module ebering_sequencer #(
 
             // Leave for idle, a restart, a search or an acquisition
             if (!enable || manual) begin
-                step  <= IDLE;
-                state <= STATE_IDLE;
-                learn <= 1'b0;
+                step      <= IDLE;
+                state     <= STATE_IDLE;
+                learn     <= 1'b0;
+                point_acq <= code_acq;
+                point_trk <= code_trk;
             end else if (restart) begin
                 track_acq    <= code_acq;
                 step         <= TRACK;
@@ -339,9 +342,7 @@ module ebering_sequencer #(
                 attempts     <= 3'd0;
                 unlocked     <= 11'd0;
                 learn        <= 1'b0;
-            end else if (!enable_prev || (recalibrate && bias_settled)) begin
-                point_acq   <= track_acq;
-                point_trk   <= integrator_code;
+            end else if (!enable_prev || recalibrate) begin
                 wait_cycles <= bias_wait;
                 learn       <= 1'b0;
                 if (bias_settled) begin
