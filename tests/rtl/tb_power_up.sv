@@ -15,12 +15,13 @@ module tb_power_up;
     logic [6:0]  trk_seg_default, trk_seg_set;
     logic [4:0]  trk_bin_default, trk_bin_set;
     logic        lock_default, lock_set;
+    logic        bypass_default, bypass_set;
 
     localparam logic [3:0]  GAIN         = 4'd10;
-    localparam logic [3:0]  NORM         = 4'd12;
+    localparam logic [3:0]  CAL_INDEX    = 4'd11;
+    localparam logic [3:0]  CAL_DATA     = 4'd12;
     localparam logic [3:0]  PHASE_OFFSET = 4'd14;
-    localparam logic [3:0]  TDC_TABLE    = 4'd15;
-    localparam logic [63:0] WIDTHS    = 64'h4748494a4b4c4d4e;
+    localparam logic [63:0] WIDTHS       = 64'h4748494a4b4c4d4e;
 
     int errors = 0;
 
@@ -31,11 +32,11 @@ module tb_power_up;
         .clk_sys, .rst_n, .coarse(4'b0000), .fine(20'd0), .count(6'd0),
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata(rdata_default),
         .acq_seg(acq_seg_default), .acq_bin(acq_bin_default),
-        .trk_seg(trk_seg_default), .trk_bin(trk_bin_default), .lock(lock_default)
+        .trk_seg(trk_seg_default), .trk_bin(trk_bin_default), .lock(lock_default),
+        .bias_bypass(bypass_default)
     );
 
     ebering_ctrl #(
-        .RESET_NORM         (16'd7628),
         .RESET_WIDTHS       (WIDTHS),
         .RESET_GAIN         (16'd13700),
         .RESET_PHASE_OFFSET (16'hc000)
@@ -43,7 +44,8 @@ module tb_power_up;
         .clk_sys, .rst_n, .coarse(4'b0000), .fine(20'd0), .count(6'd0),
         .reg_addr, .reg_wdata, .reg_we, .reg_rdata(rdata_set),
         .acq_seg(acq_seg_set), .acq_bin(acq_bin_set),
-        .trk_seg(trk_seg_set), .trk_bin(trk_bin_set), .lock(lock_set)
+        .trk_seg(trk_seg_set), .trk_bin(trk_bin_set), .lock(lock_set),
+        .bias_bypass(bypass_set)
     );
 
     task automatic check(input bit ok, input string what);
@@ -53,22 +55,42 @@ module tb_power_up;
         end
     endtask
 
+    // Select a calibration entry in both instances
+    task automatic write_cal_index(input logic [4:0] index);
+        reg_addr  = CAL_INDEX;
+        reg_wdata = {11'd0, index};
+        reg_we    = 1'b1;
+        @(negedge clk_sys);
+        reg_we    = 1'b0;
+    endtask
+
     initial begin
         $display("CASE power_up_table");
         repeat (3) @(negedge clk_sys);
         rst_n = 1'b1;
         repeat (4) @(negedge clk_sys);
 
-        reg_addr = NORM;
+        // NORM follows the power-up table: 2^22 over 568 and over 596
+        write_cal_index(5'd16);
+        reg_addr = CAL_DATA;
         #1;
-        check(rdata_default == 16'd7340, $sformatf("default NORM %0d", rdata_default));
-        check(rdata_set == 16'd7628, $sformatf("set NORM %0d", rdata_set));
+        check(rdata_default == 16'd7384, $sformatf("default NORM %0d", rdata_default));
+        check(rdata_set == 16'd7037, $sformatf("set NORM %0d", rdata_set));
 
-        reg_addr = TDC_TABLE;
+        write_cal_index(5'd0);
+        reg_addr = CAL_DATA;
         #1;
         check(rdata_default == 16'h0047, $sformatf("default entry 0 %h", rdata_default));
         // Entry 0 sits in the lowest byte, so a reversed table reads 0x47 here
         check(rdata_set == 16'h004e, $sformatf("set entry 0 %h", rdata_set));
+        write_cal_index(5'd7);
+        reg_addr = CAL_DATA;
+        #1;
+        check(rdata_set == 16'h0047, $sformatf("set entry 7 %h", rdata_set));
+
+        // The bias filter's bypass is held from reset until BIAS_WAIT ends
+        check(bypass_default === 1'b1 && bypass_set === 1'b1,
+              $sformatf("bias bypass %b and %b after reset", bypass_default, bypass_set));
 
         if (errors == 0) $display("PASS power_up_table");
         else $display("FAIL power_up_table (%0d mismatches)", errors);
