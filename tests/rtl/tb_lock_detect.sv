@@ -14,6 +14,7 @@ module tb_lock_detect;
     logic [15:0]        fcw_frac = 16'd0;
     logic [13:0]        lock_cfg = 14'h1420;
     logic               lock;
+    logic               loss;
 
     string case_name;
     int    case_errors;
@@ -28,7 +29,8 @@ module tb_lock_detect;
         .fcw_int   (fcw_int),
         .fcw_frac  (fcw_frac),
         .lock_cfg  (lock_cfg),
-        .lock      (lock)
+        .lock      (lock),
+        .loss      (loss)
     );
 
     always #10 clk = ~clk;
@@ -68,6 +70,14 @@ module tb_lock_detect;
         increment = edges;
         @(posedge clk);
         #1;
+    endtask
+
+    // Start a window and lock on 32 good cycles
+    task automatic lock_up();
+        restart_window();
+        for (int n = 1; n <= 32; n++)
+            step(16'sd0, 6'd10 + 6'(fcw_frac != 16'd0 && n % 4 == 0));
+        check(lock, "no lock before the test");
     endtask
 
     initial begin
@@ -155,18 +165,95 @@ module tb_lock_detect;
         fcw_frac = 16'd0;
         end_case();
 
-        // Hold lock until a clear
+        // Hold lock at exactly 3/8 cycle until a clear
         begin_case("lock_holds_until_clear");
         restart_window();
         for (int n = 1; n <= 32; n++)
             step(16'sd0, 6'd10);
-        for (int n = 1; n <= 40; n++)
-            step(16'sh6000, 6'd2);
+        for (int n = 1; n <= 40; n++) begin
+            step((n % 2) ? 16'sh6000 : -16'sh6000, 6'd10);
+            if (loss) check(1'b0, $sformatf("loss of lock at 3/8 cycle, cycle %0d", n));
+        end
         check(lock, "lock dropped without a clear");
         clear = 1'b1;
         @(posedge clk);
         #1 clear = 1'b0;
         check(!lock, "lock held through a clear");
+        end_case();
+
+        // Lose lock after 8 cycles beyond 3/8 cycle, either sign
+        begin_case("loss_by_phase");
+        for (int sign = 0; sign < 2; sign++) begin
+            logic signed [15:0] slip;
+            slip = sign ? -16'sh6001 : 16'sh6001;
+            lock_up();
+            for (int n = 1; n <= 7; n++)
+                step(slip, 6'd10);
+            check(lock && !loss, $sformatf("error %0d for 7 cycles: lock %b loss %b", slip, lock, loss));
+            step(16'sd0, 6'd10);
+            for (int n = 1; n <= 7; n++)
+                step(slip, 6'd10);
+            check(lock && !loss, "a good cycle did not restart the count of slips");
+            step(slip, 6'd10);
+            check(loss, $sformatf("no loss of lock after 8 cycles at %0d", slip));
+            step(slip, 6'd10);
+            check(!lock && !loss, $sformatf("after the loss: lock %b, loss %b", lock, loss));
+        end
+        lock_up();
+        for (int n = 1; n <= 8; n++)
+            step(16'sh8000, 6'd10);
+        check(loss, "no loss of lock after 8 cycles at half a cycle");
+        step(16'sd0, 6'd10);
+        check(!lock, "lock held after 8 cycles at half a cycle");
+        end_case();
+
+        // Lose lock on a count more than two edges off over 16 cycles
+        // lock_up leaves the 16-cycle count aligned with its window.
+        begin_case("loss_by_count");
+        for (int extra = -3; extra <= 3; extra++) begin
+            bit early;
+            lock_up();
+            early = 1'b0;
+            for (int n = 1; n <= 16; n++) begin
+                step(16'sd0, (n <= (extra < 0 ? -extra : extra)) ? 6'(10 + (extra < 0 ? -1 : 1)) : 6'd10);
+                if (n < 16 && loss) early = 1'b1;
+            end
+            check(!early, $sformatf("%0d edges: loss before the 16 cycles ended", extra));
+            if (extra == 3 || extra == -3)
+                check(loss, $sformatf("no loss of lock with %0d edges over 16 cycles", extra));
+            else
+                check(!loss && lock, $sformatf("%0d edges over 16 cycles: loss %b lock %b", extra, loss, lock));
+            step(16'sd0, 6'd10);
+            check(lock == !(extra == 3 || extra == -3),
+                  $sformatf("%0d edges over 16 cycles: lock %b after the check", extra, lock));
+        end
+        end_case();
+
+        // Count against a fractional FCW: 164 edges over 16 cycles at 10.25
+        begin_case("loss_by_count_fractional");
+        fcw_frac = 16'h4000;
+        for (int extra = 2; extra <= 3; extra++) begin
+            lock_up();
+            for (int n = 1; n <= 16; n++)
+                step(16'sd0, 6'(((n % 4 == 0) ? 11 : 10) + ((n <= extra) ? 1 : 0)));
+            check(loss == (extra == 3), $sformatf("%0d edges over 164: loss %b", 164 + extra, loss));
+        end
+        fcw_frac = 16'd0;
+        end_case();
+
+        // Catch a neighbouring harmonic without lock, and stay quiet when stopped
+        begin_case("loss_at_harmonic_without_lock");
+        restart_window();
+        for (int n = 1; n <= 15; n++)
+            step(16'sd0, 6'd11);
+        check(!loss && !lock, "loss or lock before 16 cycles at 11 edges a cycle");
+        step(16'sd0, 6'd11);
+        check(loss, "no loss with 176 edges against 160");
+        run = 1'b0;
+        step(16'sd0, 6'd10);
+        for (int n = 1; n <= 20; n++)
+            step(16'sh7000, 6'd11);
+        check(!loss && !lock, "loss or lock while stopped");
         end_case();
 
         // Take a 16-cycle window from LOCK_CFG
