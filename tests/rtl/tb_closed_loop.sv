@@ -7,7 +7,9 @@ module tb_closed_loop;
     localparam real REF_PERIOD = 20.0;
     localparam real ACQ_STEP   = 10.0e-3;
     localparam real TRK_STEP   = 80.0e-6;
-    localparam real FINE_STEP  = 0.028;
+    // A step of 1/71 of an eighth of 2 ns, so the power-up table of 8.875
+    // steps an interval fits FCW 10 and NORM follows FCW from there
+    localparam real FINE_STEP  = 0.25 / 8.875;
     localparam real LOCK_BOUND = 1.0 / 16.0;
     localparam real SETTLED    = 0.05;
     localparam real ALPHA      = 9830.0 / 65536.0;
@@ -18,6 +20,8 @@ module tb_closed_loop;
     // the planted bugs in tests/cases show.
     localparam real FOLLOWED   = 0.03;
     localparam int  MAX_CYCLES = 200;
+    // A cold start must lock within the 15 us lock time
+    localparam int  LOCK_LIMIT = 750;
 
     logic        fref = 1'b0;
     logic        clk_sys;
@@ -35,12 +39,23 @@ module tb_closed_loop;
     logic [4:0]  trk_bin;
     logic [7:0]  trk;
     logic        lock;
+    logic        bias_bypass;
 
     // DCO state: phase in cycles at time last_time (ns), frequency in GHz
     real         dco_phase = 0.0;
     real         last_time = 0.0;
     real         frequency = 0.5;
+
+    // DCO parameters: the frequency at acquisition 32 and tracking 128, the
+    // tracking gain in GHz per LSB, and the acquisition step in tracking LSBs,
+    // with an extra step at every segment carry
     real         base_frequency = 0.5;
+    real         trk_gain = TRK_STEP;
+    real         acq_ratio = ACQ_STEP / TRK_STEP;
+    real         carry_extra = 0.0;
+
+    // Calibration entry 17 as read after the last cold start
+    logic [15:0] intercept_read;
 
     string case_name;
     int    case_errors;
@@ -63,7 +78,8 @@ module tb_closed_loop;
         .acq_bin   (acq_bin),
         .trk_seg   (trk_seg),
         .trk_bin   (trk_bin),
-        .lock      (lock)
+        .lock      (lock),
+        .bias_bypass (bias_bypass)
     );
 
     always #(REF_PERIOD / 2.0) fref = ~fref;
@@ -86,9 +102,15 @@ module tb_closed_loop;
         return 8 * segments + acq_bin;
     endfunction
 
-    // Set the frequency linear in the codes, centred on acquisition 32 and tracking 128
-    function automatic real dco_frequency();
-        return base_frequency + ACQ_STEP * (acquisition_code() - 32) + TRK_STEP * (int'(trk) - 128);
+    // Give the equivalent code in tracking LSBs
+    function automatic real equivalent_code(input int acquisition, input int tracking);
+        return acq_ratio * acquisition + carry_extra * (acquisition / 8) + tracking;
+    endfunction
+
+    // Set the frequency linear in the equivalent code, through base_frequency
+    // at acquisition 32 and tracking 128
+    function automatic real frequency_at(input int acquisition, input int tracking);
+        return base_frequency + trk_gain * (equivalent_code(acquisition, tracking) - equivalent_code(32, 128));
     endfunction
 
     task automatic advance_phase();
@@ -96,10 +118,10 @@ module tb_closed_loop;
         last_time = $realtime;
     endtask
 
-    // Change the frequency when a code changes
-    always @(acq_seg or acq_bin or trk) begin
+    // Change the frequency when a code or a parameter changes
+    always @(acq_seg or acq_bin or trk or base_frequency or trk_gain or acq_ratio or carry_extra) begin
         advance_phase();
-        frequency = dco_frequency();
+        frequency = frequency_at(acquisition_code(), int'(trk));
     end
 
     // Give the Johnson state of a tap, coarse[0] first
@@ -151,6 +173,16 @@ module tb_closed_loop;
         else
             $display("FAIL %s (%0d mismatches)", case_name, case_errors);
     endtask
+
+    localparam logic [3:0] CTRL         = 4'd0;
+    localparam logic [3:0] FCW_INT      = 4'd1;
+    localparam logic [3:0] FCW_FRAC     = 4'd2;
+    localparam logic [3:0] CODES        = 4'd7;
+    localparam logic [3:0] STATUS       = 4'd9;
+    localparam logic [3:0] GAIN         = 4'd10;
+    localparam logic [3:0] CAL_INDEX    = 4'd11;
+    localparam logic [3:0] CAL_DATA     = 4'd12;
+    localparam logic [3:0] PHASE_OFFSET = 4'd14;
 
     task automatic write_register(input logic [3:0] address, input logic [15:0] data);
         reg_addr  = address;
@@ -223,15 +255,20 @@ module tb_closed_loop;
         int  model_peak;
         run_model(error_lsb, real'($signed(offset)) / 65536.0, cycles);
         rst_n = 1'b0;
+        trk_gain       = TRK_STEP;
+        acq_ratio      = ACQ_STEP / TRK_STEP;
+        carry_extra    = 0.0;
         base_frequency = fcw * 0.05 - error_lsb * TRK_STEP;
         #(3.0 * REF_PERIOD);
         rst_n = 1'b1;
         repeat (4) @(posedge clk_sys);
-        #1 write_register(4'd1, 16'(fcw));
-        write_register(4'd7, 16'h2080);
-        write_register(4'd12, 16'($rtoi(FINE_STEP * 8.0 * fcw * 0.05 * 65536.0 + 0.5)));
-        write_register(4'd14, offset);
-        write_register(4'd0, 16'h0009);
+        #1 write_register(FCW_INT, 16'(fcw));
+        write_register(FCW_FRAC, 16'h0000);
+        write_register(CODES, 16'h2080);
+        write_register(PHASE_OFFSET, offset);
+        // Let NORM follow the new FCW before the restart
+        repeat (24) @(posedge clk_sys);
+        #1 write_register(CTRL, 16'h0009);
         lock_cycle       = 0;
         worst_tail       = 0.0;
         worst_difference = 0.0;
@@ -263,6 +300,102 @@ module tb_closed_loop;
                  settling_cycle(1'b0, cycles), settling_cycle(1'b1, cycles), worst_difference);
     endtask
 
+
+    // Start cold at one FCW on a DCO with its own gain, ratio and intercept
+    // The DCO follows K (I + 120 acq + 12 carries + trk) with K 110 kHz per LSB
+    // and I 1108 LSB, so FCW 8, 10 and 12 sit near acquisition 20, 28 and 35.
+    // The enable comes without a restart, so the bias wait, band search,
+    // calibration and acquire all run before lock. A step of the DCO's own
+    // frequency after lock shows the model follows its parameters.
+    task automatic cold_start(input int fcw);
+        localparam real GAIN_GHZ  = 110.0e-6;
+        localparam real INTERCEPT = 1108.0;
+        real         target;
+        real         model_gain;
+        real         best;
+        real         right_frequency;
+        int          right_code;
+        int          lock_cycle;
+        int          cycles;
+        int          held;
+        real         worst;
+        real         moved;
+        logic [15:0] status;
+        logic [15:0] gain_read;
+        rst_n = 1'b0;
+        trk_gain       = GAIN_GHZ;
+        acq_ratio      = 120.0;
+        carry_extra    = 12.0;
+        base_frequency = GAIN_GHZ * (INTERCEPT + equivalent_code(32, 128));
+        #(3.0 * REF_PERIOD);
+        rst_n = 1'b1;
+        target     = fcw * 0.05;
+        model_gain = 0.05 / GAIN_GHZ * 32.0;
+        right_code = 0;
+        best       = 1.0e9;
+        for (int code = 0; code < 64; code++)
+            if ($abs(frequency_at(code, 128) - target) < best) begin
+                best       = $abs(frequency_at(code, 128) - target);
+                right_code = code;
+            end
+        right_frequency = frequency_at(right_code, 128);
+        repeat (4) @(posedge clk_sys);
+        #1 write_register(FCW_INT, 16'(fcw));
+        write_register(FCW_FRAC, 16'h0000);
+        write_register(CTRL, 16'h0001);
+        lock_cycle = 0;
+        cycles     = 0;
+        while (!lock && cycles < 4 * LOCK_LIMIT) begin
+            @(posedge clk_sys);
+            #2 cycles++;
+        end
+        lock_cycle = cycles;
+        held  = 0;
+        worst = 0.0;
+        for (int n = 0; n < 100; n++) begin
+            @(posedge clk_sys);
+            #2 if (lock) held++;
+            if ($abs(real'(dut.phase_error) / 65536.0) > worst)
+                worst = $abs(real'(dut.phase_error) / 65536.0);
+        end
+        reg_addr = GAIN;
+        #1 gain_read = reg_rdata;
+        write_register(CAL_INDEX, 16'd17);
+        reg_addr = CAL_DATA;
+        #1 intercept_read = reg_rdata;
+
+        // Step the DCO up by 9 tracking LSBs: the loop must take them back
+        moved = 0.0;
+        for (int n = 0; n < 16; n++) begin
+            @(posedge clk_sys);
+            #2 moved -= real'(trk) / 16.0;
+        end
+        base_frequency = base_frequency + 9.0 * GAIN_GHZ;
+        repeat (300) @(posedge clk_sys);
+        for (int n = 0; n < 16; n++) begin
+            @(posedge clk_sys);
+            #2 moved += real'(trk) / 16.0;
+        end
+        reg_addr = STATUS;
+        #1 status = reg_rdata;
+        $display("  FCW %0d: lock at cycle %0d after the enable, held %0d of 100, error within %0.4f cycle",
+                 fcw, lock_cycle, held, worst);
+        $display("  acquisition %0d (chosen %0d), right %0d at %0.2f MHz; GAIN %0d, model %0.0f (%0.2f %%)",
+                 acquisition_code(), dut.sequencer.chosen, right_code, 1000.0 * right_frequency,
+                 gain_read, model_gain, 100.0 * (real'(gain_read) / model_gain - 1.0));
+        $display("  a DCO step of 9 LSB moved the tracking code by %0.2f; STATUS 0x%04h", moved, status);
+        check(lock_cycle <= LOCK_LIMIT, $sformatf("lock at cycle %0d, after the 15 us lock time", lock_cycle));
+        check(held == 100 && worst < LOCK_BOUND, $sformatf("lock held %0d of 100 cycles, error up to %0.4f", held, worst));
+        check(dut.sequencer.chosen == 6'(right_code) && acquisition_code() == right_code,
+              $sformatf("acquisition chosen %0d, live %0d, right %0d", dut.sequencer.chosen, acquisition_code(), right_code));
+        check($abs(real'(gain_read) / model_gain - 1.0) < 0.05,
+              $sformatf("GAIN %0d against the model's %0.0f", gain_read, model_gain));
+        check(status[2:0] == 3'd5 && status[3] && status[8:4] == 5'd0,
+              $sformatf("STATUS 0x%04h in lock", status));
+        check(moved > -11.0 && moved < -7.0,
+              $sformatf("tracking code moved by %0.2f for a DCO step of 9 LSB", moved));
+    endtask
+
     initial begin
         begin_case("closed_loop_fcw10_quarter_cycle");
         run_loop(10, 0.0, 16'h4000, 60, 1'b1);
@@ -291,6 +424,19 @@ module tb_closed_loop;
 
         begin_case("closed_loop_fcw10_frequency_step_fast");
         run_loop(10, -20.0, 16'h0000, 160, 1'b0);
+        end_case();
+
+        for (int fcw = 8; fcw <= 12; fcw += 2) begin
+            begin_case($sformatf("closed_loop_cold_start_fcw%0d", fcw));
+            cold_start(fcw);
+            end_case();
+        end
+
+        // Read the zero-code intercept that band search found, 1108 LSB in the model
+        begin_case("closed_loop_cold_start_intercept");
+        $display("  calibration entry 17 reads %0d after the cold start at FCW 12", intercept_read);
+        check($abs(real'(intercept_read) / 1108.0 - 1.0) < 0.1,
+              $sformatf("intercept %0d LSB against the model's 1108", intercept_read));
         end_case();
 
         $display("END");
