@@ -66,10 +66,11 @@ for bench in "$here"/tb_*.sv; do
         continue
     fi
     finished=0
+    : > "$work/$name.failed"
     while IFS= read -r line; do
         case "$line" in
             "PASS "*) echo "$line"; passed=$((passed + 1)) ;;
-            "FAIL "*) echo "$line"; failed=$((failed + 1)) ;;
+            "FAIL "*) echo "$line"; failed=$((failed + 1)); echo "${line%% (*}" >> "$work/$name.failed" ;;
             END) finished=1 ;;
             *'$finish called'*) ;;
             *) echo "$line" ;;
@@ -80,7 +81,8 @@ for bench in "$here"/tb_*.sv; do
     fi
 done
 
-# Plant each logic bug in a copy of the RTL: the bench named in its header must fail
+# Plant each logic bug in a copy of the RTL: a case of the bench named in its
+# header that passes on the real RTL must fail
 # Patches to the schematics belong to the sign-off's faults, not here
 for planted in "$root"/tests/cases/*.patch; do
     grep -q '^--- a/rtl/' "$planted" || continue
@@ -108,13 +110,21 @@ for planted in "$root"/tests/cases/*.patch; do
     vvp -n "$copy/$target.vvp" > "$copy/run.log" 2>&1
     failures=$(grep -c '^FAIL ' "$copy/run.log")
     cases=$(grep -c '^CASE ' "$copy/run.log")
+    caught=0
+    if [ -f "$work/$target.failed" ]; then
+        grep '^FAIL ' "$copy/run.log" | sed 's/ (.*//' | sort > "$copy/failed"
+        sort "$work/$target.failed" > "$copy/failed_before"
+        caught=$(comm -13 "$copy/failed_before" "$copy/failed" | wc -l)
+    fi
     if ! grep -qx END "$copy/run.log"; then
         fail "$name" "$target stopped before its end"
-    elif [ "$failures" -eq 0 ]; then
-        fail "$name" "$target passed with the planted bug"
+    elif [ ! -f "$work/$target.failed" ]; then
+        fail "$name" "$target did not run on the real RTL"
+    elif [ "$caught" -eq 0 ]; then
+        fail "$name" "$target passed with the planted bug, apart from cases that fail without it"
     else
         awk '/^CASE / { name = $2 } /departs/ { print "  " name ": departs by " $(NF - 1) " cycle" }' "$copy/run.log"
-        echo "  $failures of $cases $target cases failed, as expected"
+        echo "  $failures of $cases $target cases failed, $caught of them only with the bug, as expected"
         pass "$name"
     fi
 done
