@@ -816,3 +816,37 @@ trtol 4 in the short runs
    step 6 % longer (24.1 against 22.7 ps) and stopped the ten-cycle run on a time step
    too small 1.0 ns after the reference edge at 241 ns. Not kept: slow and fast stay
    at trtol 3.
+
+Logic tests on the sequencer
+----------------------------
+
+GAIN moves away from its written value (open)
+   In ``tests/rtl/tb_ctrl.sv`` with the loop idle, GAIN written with 12345 at FCW 8
+   reads 9876, 40000 at FCW 10 reads 40002, and the power-up value reads 20001. Cause:
+   the continuous rescaling multiplies the equivalent code taken at the write (GAIN
+   times the FCW of the moment) by a 1/FCW that only calibration and acquire refresh,
+   6554 from power-up, which is 1/10 rounded up. No fix yet: ``gain_reads_as_written``
+   and ``power_up_gain_offset`` fail until the RTL is changed.
+
+NORM from part of a table written at full rate (open)
+   Eight widths written one every second clk_sys edge left NORM at 7624 against 8192
+   for their sum of 512. Cause: NORM is divided out from the sum at the first write,
+   later writes start no new division, and the divider reads its divisor on every
+   cycle, so they land in it halfway. No fix yet: ``cal_table_written_back_to_back``
+   fails until the RTL is changed.
+
+Ratio re-measured after a restart (open)
+   A restart within 128 cycles of a recentring kept the re-measure pending, and the
+   binary ratio read 68 instead of the 100 written. Cause: the restart does not clear
+   the re-measure count, which also holds off the next recentring. No fix yet:
+   ``restart_drops_pending_remeasure`` fails until the RTL is changed.
+
+Calibration entry 17 holds the equivalent code (open)
+   After a cold start at FCW 12 on a model DCO with a zero-code intercept of 1108
+   tracking LSBs, entry 17 read 5431, the equivalent code at 600 MHz. No fix yet:
+   ``closed_loop_cold_start_intercept`` fails until the entry holds the intercept.
+
+Planted bugs counted against listed failures
+   With a case that fails on the real RTL, every planted bug made its bench fail, so
+   the check could not miss one. Fix: ``tests/rtl/run.sh`` counts only the cases that
+   pass on the real RTL and fail with the bug.
