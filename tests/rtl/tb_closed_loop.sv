@@ -396,6 +396,41 @@ module tb_closed_loop;
               $sformatf("tracking code moved by %0.2f for a DCO step of 9 LSB", moved));
     endtask
 
+    // Change FCW in lock and follow the relock
+    // The phase error is watched for cycle slips, steps of more than half a
+    // cycle from one cycle to the next while tracking.
+    task automatic change_fcw(input logic [3:0] integer_part, input logic [15:0] fraction,
+                              input logic [2:0] path);
+        int          cycles;
+        int          slips;
+        bit          took_path;
+        real         last;
+        real         now;
+        logic [15:0] status;
+        write_register(STATUS, 16'hffff);
+        write_register(FCW_INT, {12'd0, integer_part});
+        write_register(FCW_FRAC, fraction);
+        cycles    = 0;
+        slips     = 0;
+        took_path = 1'b0;
+        last      = real'(dut.phase_error) / 65536.0;
+        while (cycles < 4 * LOCK_LIMIT && (cycles < 4 || !lock)) begin
+            @(posedge clk_sys);
+            #2 cycles++;
+            if (dut.state == path) took_path = 1'b1;
+            now = real'(dut.phase_error) / 65536.0;
+            if (dut.state == 3'd5 && $abs(now - last) > 0.5) slips++;
+            last = now;
+        end
+        reg_addr = STATUS;
+        #1 status = reg_rdata;
+        $display("  FCW to %0d + 0x%04h: lock back after %0d cycles, through state %0d %b, %0d slips, STATUS 0x%04h",
+                 integer_part, fraction, cycles, path, took_path, slips, status);
+        check(lock && cycles <= LOCK_LIMIT, $sformatf("lock back after %0d cycles", cycles));
+        check(took_path, $sformatf("the change did not pass through state %0d", path));
+        check(slips == 0 && !status[4] && !status[7], $sformatf("%0d slips, STATUS 0x%04h", slips, status));
+    endtask
+
     initial begin
         begin_case("closed_loop_fcw10_quarter_cycle");
         run_loop(10, 0.0, 16'h4000, 60, 1'b1);
@@ -437,6 +472,14 @@ module tb_closed_loop;
         $display("  calibration entry 17 reads %0d after the cold start at FCW 12", intercept_read);
         check($abs(real'(intercept_read) / 1108.0 - 1.0) < 0.1,
               $sformatf("intercept %0d LSB against the model's 1108", intercept_read));
+        end_case();
+
+        // Step FCW in lock: 1.56 MHz goes through acquire, 50 MHz through band search
+        begin_case("closed_loop_fcw_change_in_lock");
+        cold_start(10);
+        change_fcw(4'd10, 16'h0800, 3'd4);
+        change_fcw(4'd11, 16'h0000, 3'd2);
+        check(acquisition_code() == 31, $sformatf("acquisition %0d at FCW 11, expected 31", acquisition_code()));
         end_case();
 
         $display("END");

@@ -1001,6 +1001,26 @@ module tb_ctrl;
         write_fcw(4'd10, 16'h0000, 1'b1);
         end_case();
 
+        // Take a change of exactly 0.04 of fref through acquire, and one LSB more
+        // through band search, in both directions
+        begin_case("fcw_change_path_at_2_mhz");
+        for (int k = 0; k < 4; k++) begin
+            logic [19:0] target;
+            logic [2:0]  wanted;
+            target = (k < 2) ? 20'ha0000 + 20'(2621 + k) : 20'ha0000 - 20'(2621 + k - 2);
+            wanted = (k % 2) ? SEARCH : ACQUIRE;
+            lock_up();
+            write_register(FCW_INT, {12'd0, target[19:16]});
+            write_register(FCW_FRAC, target[15:0]);
+            @(posedge clk_sys);
+            #1 read_register(STATUS, data);
+            check(data[2:0] == wanted && !lock,
+                  $sformatf("FCW 10 to 0x%05h: STATUS 0x%04h, expected state %0d", target, data, wanted));
+            write_register(CTRL, 16'h0000);
+            write_fcw(4'd10, 16'h0000, 1'b1);
+        end
+        end_case();
+
         begin_case("lock_clears_at_reset");
         lock_up();
         #3 rst_n = 1'b0;
