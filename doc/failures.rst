@@ -859,31 +859,34 @@ Timing at the slow corner
 Logic tests on the sequencer
 ----------------------------
 
-GAIN moves away from its written value (open)
+GAIN moves away from its written value
    In ``tests/rtl/tb_ctrl.sv`` with the loop idle, GAIN written with 12345 at FCW 8
-   reads 9876, 40000 at FCW 10 reads 40002, and the power-up value reads 20001. Cause:
-   the continuous rescaling multiplies the equivalent code taken at the write (GAIN
-   times the FCW of the moment) by a 1/FCW that only calibration and acquire refresh,
-   6554 from power-up, which is 1/10 rounded up. No fix yet: ``gain_reads_as_written``
-   and ``power_up_gain_offset`` fail until the RTL is changed.
+   read 9876, 40000 at FCW 10 read 40002, and the power-up value read 20001. Cause:
+   the continuous rescaling multiplied the equivalent code taken at the write (GAIN
+   times the FCW of the moment) by a 1/FCW that only calibration and acquire
+   refreshed, 6554 from power-up, which is 1/10 rounded up. Fix: GAIN holds its
+   written or calibrated value, and acquire and tracking add 32 / FCW for each
+   tracking LSB of change in the equivalent code since then. 1/FCW is recomputed on
+   every FCW change whenever the divider is free.
 
-NORM from part of a table written at full rate (open)
+NORM from part of a table written at full rate
    Eight widths written one every second clk_sys edge left NORM at 7624 against 8192
-   for their sum of 512. Cause: NORM is divided out from the sum at the first write,
-   later writes start no new division, and the divider reads its divisor on every
-   cycle, so they land in it halfway. No fix yet: ``cal_table_written_back_to_back``
-   fails until the RTL is changed.
+   for their sum of 512. Cause: NORM was divided out from the sum at the first write,
+   later writes started no new division, and the divider read its divisor on every
+   cycle. Fix: every write asks for a new sum once the table is idle, and the divider
+   holds its divisor.
 
-Ratio re-measured after a restart (open)
+Ratio re-measured after a restart
    A restart within 128 cycles of a recentring kept the re-measure pending, and the
-   binary ratio read 68 instead of the 100 written. Cause: the restart does not clear
-   the re-measure count, which also holds off the next recentring. No fix yet:
-   ``restart_drops_pending_remeasure`` fails until the RTL is changed.
+   binary ratio read 68 instead of the 100 written. Cause: the restart did not clear
+   the re-measure count, which also held off the next recentring. Fix: a restart, an
+   FCW change and a loss of lock drop a pending re-measure.
 
-Calibration entry 17 holds the equivalent code (open)
+Calibration entry 17 held the equivalent code
    After a cold start at FCW 12 on a model DCO with a zero-code intercept of 1108
-   tracking LSBs, entry 17 read 5431, the equivalent code at 600 MHz. No fix yet:
-   ``closed_loop_cold_start_intercept`` fails until the entry holds the intercept.
+   tracking LSBs, entry 17 read 5431, the equivalent code at 600 MHz. Fix: entry 17
+   is the intercept, the equivalent code less the acquisition code times its step and
+   the tracking code, and entry 18 is the equivalent code.
 
 Planted bugs counted against listed failures
    With a case that fails on the real RTL, every planted bug made its bench fail, so

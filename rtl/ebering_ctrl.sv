@@ -105,6 +105,7 @@ module ebering_ctrl #(
     logic               learn_commit;
     logic [7:0]         ratio_read;
     logic [15:0]        equivalent_code;
+    logic [15:0]        intercept;
     logic               fail_event;
     logic               rail_event;
     logic               recentre_event;
@@ -215,7 +216,8 @@ module ebering_ctrl #(
     assign table_data = (table_index < 5'd8)   ? {8'd0, width_read[7:0]}
                       : (table_index < 5'd16)  ? {8'd0, ratio_read}
                       : (table_index == 5'd16) ? norm
-                      : (table_index == 5'd17) ? equivalent_code
+                      : (table_index == 5'd17) ? intercept
+                      : (table_index == 5'd18) ? equivalent_code
                       : 16'd0;
 
     // Learn and hold the interval table
@@ -330,6 +332,7 @@ module ebering_ctrl #(
         .learn_commit    (learn_commit),
         .ratio_read      (ratio_read),
         .equivalent_code (equivalent_code),
+        .intercept       (intercept),
         .fail_event      (fail_event),
         .rail_event      (rail_event),
         .recentre_event  (recentre_event),

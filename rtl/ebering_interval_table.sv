@@ -47,6 +47,7 @@ module ebering_interval_table #(
     logic [15:0] norm_table;
     logic [11:0] fcw_table;
     logic        rescale;
+    logic        retotal;
     logic [10:0] total;
     logic [15:0] norm_reference;
     logic [7:0]  span_count;
@@ -190,10 +191,13 @@ module ebering_interval_table #(
             drift_estimate  <= 16'd0;
             norm_locked     <= RESET_NORM;
             rescale    <= 1'b0;
+            retotal    <= 1'b0;
         end else begin
             divide <= 1'b0;
-            if (write)
+            if (write) begin
                 widths[8 * write_index +: 8] <= write_width;
+                retotal <= 1'b1;
+            end
             if (fcw_change)
                 rescale <= 1'b1;
             if (!drift)
@@ -204,8 +208,9 @@ module ebering_interval_table #(
                         step   <= WIDTH;
                         index  <= 3'd0;
                         divide <= 1'b1;
-                    end else if (write) begin
-                        step <= TOTAL;
+                    end else if (retotal) begin
+                        step    <= TOTAL;
+                        retotal <= 1'b0;
                     end else if (rescale) begin
                         step    <= SCALE;
                         rescale <= 1'b0;

@@ -57,6 +57,7 @@ module ebering_sequencer #(
     output logic               learn_commit,
     output logic [7:0]         ratio_read,
     output logic [15:0]        equivalent_code,
+    output logic [15:0]        intercept,
     output logic               fail_event,
     output logic               rail_event,
     output logic               recentre_event,
@@ -121,17 +122,17 @@ module ebering_sequencer #(
 
     logic [11:0]        fcw_q8;
     logic signed [20:0] fcw_delta;
-    logic [15:0]        gain_cal;
+    logic [15:0]        gain_base;
     logic [15:0]        inverse_fcw;
-    logic [20:0]        ceq_base;
+    logic               inverse_pending;
+    logic               inverse_running;
+    logic signed [13:0] ceq_change;
+    logic signed [30:0] gain_change;
+    logic signed [30:0] gain_sum;
+    logic [31:0]        ceq_now;
     logic signed [12:0] ceq_delta;
     logic [7:0]         trk_base;
     logic [7:0]         code_now;
-    logic signed [21:0] ceq_live;
-    // GAIN takes bits 31 to 16
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [37:0]        gain_product;
-    /* verilator lint_on UNUSEDSIGNAL */
     logic signed [43:0] correction_product;
     logic signed [9:0]  correction;
     logic signed [9:0]  preload_sum;
@@ -181,25 +182,33 @@ module ebering_sequencer #(
 
     // Rescale the gain with the equivalent total code
     // At a fixed frequency the gain per tracking LSB goes inversely with the
-    // equivalent code, so GAIN = 32 Ceq / FCW. Ceq is taken at calibration or
-    // at a GAIN write and follows the tracking code and recentring after it.
-    assign code_now     = (state == STATE_TRACK) ? integrator_code : point_trk;
-    assign ceq_live     = $signed({1'b0, ceq_base})
-                        + ($signed(22'(ceq_delta) + $signed({14'd0, code_now}) - $signed({14'd0, trk_base})) <<< 5);
-    assign gain_product = (ceq_live < 0 ? 38'd0 : 38'(ceq_live[20:0])) * 38'(inverse_fcw);
+    // equivalent code Ceq, so GAIN = 32 Ceq / FCW, and a change of Ceq by a
+    // tracking LSB moves GAIN by 32 / FCW. GAIN holds its calibrated or written
+    // value until acquire or tracking moves the codes from where it was taken.
+    assign code_now    = (state == STATE_TRACK) ? integrator_code : point_trk;
+    assign ceq_change  = ceq_delta + $signed({6'd0, code_now}) - $signed({6'd0, trk_base});
+    assign gain_change = (ceq_change * $signed({1'b0, inverse_fcw})) >>> 11;
+    assign gain_sum    = $signed({15'd0, gain_base}) + ((state == STATE_TRACK || state == STATE_ACQUIRE)
+                                                       ? gain_change : 31'sd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             gain <= RESET_GAIN;
         else if (gain_write)
             gain <= reg_wdata;
-        else if (gain_product[37:32] != 6'd0)
+        else if (gain_sum < 0)
+            gain <= 16'd0;
+        else if (gain_sum > 31'sd65535)
             gain <= 16'hffff;
         else
-            gain <= gain_product[31:16];
+            gain <= 16'(gain_sum);
     end
 
-    assign equivalent_code = 16'(ceq_live[21:5]);
+    // Read Ceq and the zero-code intercept, in tracking LSBs
+    assign ceq_now         = (32'(gain) * 32'(fcw_q8)) >> 13;
+    assign equivalent_code = 16'(ceq_now);
+    assign intercept       = 16'($signed({1'b0, ceq_now}) - $signed({1'b0, 32'(track_acq) * 32'(binary_ratio)})
+                                 - $signed({25'd0, code_now}));
 
     // Correct the preload from the measured error
     assign correction_product = point_error * $signed({1'b0, gain});
@@ -246,6 +255,11 @@ module ebering_sequencer #(
             end
             default: ;
         endcase
+        if (inverse_running) begin
+            dividend = 34'd1 << 24;
+            divisor  = 21'(fcw_q8);
+            bits     = 5'd16;
+        end
     end
 
     // Step through the sequence
@@ -283,9 +297,10 @@ module ebering_sequencer #(
             unlocked       <= 11'd0;
             carries        <= {7{RESET_RATIO}};
             binary_ratio   <= RESET_RATIO;
-            gain_cal       <= RESET_GAIN;
+            gain_base      <= RESET_GAIN;
             inverse_fcw    <= 16'd6554;
-            ceq_base       <= 21'(RESET_GAIN * 10);
+            inverse_pending <= 1'b0;
+            inverse_running <= 1'b0;
             ceq_delta      <= 13'sd0;
             trk_base       <= RESET_TRK;
             divide         <= 1'b0;
@@ -322,10 +337,23 @@ module ebering_sequencer #(
                     carries[ratio_index[2:0]] <= reg_wdata[7:0];
             end
             if (gain_write) begin
-                gain_cal  <= reg_wdata;
-                ceq_base  <= 21'((38'(reg_wdata) * 38'(fcw_q8)) >> 8);
+                gain_base <= reg_wdata;
                 ceq_delta <= 13'sd0;
                 trk_base  <= code_now;
+            end
+
+            // Keep 1/FCW for the FCW in force, whenever the divider is free
+            if (fcw_change)
+                inverse_pending <= 1'b1;
+            if (inverse_pending && !inverse_running && !divider_busy && !divide
+                && (step == IDLE || step == BIAS || step == TRACK || step == FAIL)) begin
+                inverse_running <= 1'b1;
+                inverse_pending <= 1'b0;
+                divide          <= 1'b1;
+            end
+            if (inverse_running && divider_done) begin
+                inverse_running <= 1'b0;
+                inverse_fcw     <= quotient;
             end
 
             // Leave for idle, a restart, a search or an acquisition
@@ -337,6 +365,11 @@ module ebering_sequencer #(
                 point_trk <= code_trk;
             end else if (restart) begin
                 track_acq    <= code_acq;
+                gain_base    <= gain;
+                ceq_delta    <= 13'sd0;
+                trk_base     <= code_trk;
+                remeasure    <= 8'd0;
+                bias_settled <= 1'b1;
                 step         <= TRACK;
                 state        <= STATE_TRACK;
                 attempts     <= 3'd0;
@@ -356,12 +389,14 @@ module ebering_sequencer #(
                          && fcw_delta <= SMALL_FCW_CHANGE && fcw_delta >= -SMALL_FCW_CHANGE) begin
                 point_acq <= track_acq;
                 point_trk <= integrator_code;
+                remeasure <= 8'd0;
                 step      <= SCALE;
                 state     <= STATE_ACQUIRE;
             end else if (fcw_change && (state == STATE_TRACK || state == STATE_ACQUIRE
                                         || state == STATE_SEARCH || state == STATE_CAL)) begin
-                step  <= SEARCH_FIRST;
-                state <= STATE_SEARCH;
+                remeasure <= 8'd0;
+                step      <= SEARCH_FIRST;
+                state     <= STATE_SEARCH;
             end else begin
                 case (step)
                     IDLE: ;
@@ -510,8 +545,8 @@ module ebering_sequencer #(
                         end
                     end
                     CAL_GAIN_WAIT: if (divider_done) begin
-                        gain_cal <= quotient;
-                        step     <= CAL_STEP;
+                        gain_base <= quotient;
+                        step      <= CAL_STEP;
                     end
 
                     // Ratio of the step between the found code and the next, 16 cycles each
@@ -567,14 +602,13 @@ module ebering_sequencer #(
                     end
 
                     // Take 1/FCW and the equivalent code for the gain
-                    SCALE: if (!table_busy) begin
+                    SCALE: if (!table_busy && !inverse_running && !divider_busy) begin
                         divide <= 1'b1;
                         step   <= SCALE_WAIT;
                     end
                     SCALE_WAIT: if (divider_done) begin
                         inverse_fcw <= quotient;
                         if (state == STATE_CAL) begin
-                            ceq_base     <= 21'((38'(gain_cal) * 38'(fcw_q8)) >> 8);
                             ceq_delta    <= 13'sd0;
                             trk_base     <= 8'd128;
                             point_acq    <= chosen;
@@ -633,6 +667,7 @@ module ebering_sequencer #(
                                 fail_event <= 1'b1;
                             end else begin
                                 attempts  <= attempts + 3'd1;
+                                remeasure <= 8'd0;
                                 point_acq <= track_acq;
                                 point_trk <= integrator_code;
                                 step      <= SEARCH_FIRST;

@@ -229,7 +229,8 @@ widths) and uses the reset table when you leave it out.
 | 8 to 14 | acquisition step at the carries 7 to 8, 15 to 16 and so on up to 55 to 56, in tracking LSBs |
 | 15 | acquisition step of every other transition, in tracking LSBs |
 | 16 | NORM, the fine step over the mean tap interval, Q0.16 (read only) |
-| 17 | equivalent total code in tracking LSBs (read only) |
+| 17 | zero-code intercept in tracking LSBs, from GAIN and the codes (read only) |
+| 18 | equivalent total code Ceq in tracking LSBs, GAIN times FCW over 32 (read only) |
 
 | State | Name | What happens |
 |---|---|---|
@@ -278,15 +279,17 @@ code. A start 5 MHz off therefore locks without a cycle slip.
 To start from preset codes instead, write CODES, GAIN, the interval widths through
 CAL_INDEX and CAL_DATA and PHASE_OFFSET, each unless its power-up value is the one
 you need, then write CTRL with enable and restart set. Tracking starts in that cycle
-with no search or calibration. The transistor loop bench starts this way.
+with no search or calibration, and the bias filter's bypass is released, since a
+restart says that the bias has settled. The transistor loop bench starts this way.
 
 ### In lock
 
 The gains follow the equivalent total code Ceq, which is the zero-code intercept plus
 the acquisition code times its step plus the tracking code, all in tracking LSBs. At
 a fixed frequency the gain per tracking LSB goes as 1/Ceq, so GAIN = 32 Ceq / FCW.
-Ceq is taken from GAIN at calibration (or at a GAIN write) and follows the tracking
-code and every recentring after it.
+GAIN holds its calibrated or written value, and acquire and tracking add 32 / FCW for
+every tracking LSB by which Ceq has moved since then, through the tracking code and
+every recentring. A restart takes the codes of the moment as the new origin.
 
 When the integrator passes 128 plus half the ratio R of the next transition plus 16,
 the acquisition code rises by one and the tracking code and integrator fall by R, and
