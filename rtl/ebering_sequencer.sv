@@ -507,7 +507,9 @@ module ebering_sequencer #(
                                                           : 8'd128 - {2'd0, wait_cycles[4:0], 1'b0};
                         end
                         if (wait_cycles == 16'd1) begin
-                            point_acq <= chosen;
+                            learn        <= 1'b0;
+                            learn_commit <= 1'b1;
+                            point_acq    <= chosen;
                             point_trk <= 8'd64;
                             settle    <= 4'd6;
                             step      <= MEASURE;
@@ -515,9 +517,8 @@ module ebering_sequencer #(
                         end
                     end
 
-                    // Measure the tracking gain between 64 and 192
-                    // These points lie evenly either side of the chosen code, so they
-                    // add to the table's samples.
+                    // Measure the tracking gain between 64 and 192 while the table is
+                    // worked out
                     CAL_LOW: begin
                         error_low <= point_error;
                         point_trk <= 8'd192;
@@ -527,8 +528,6 @@ module ebering_sequencer #(
                     end
                     CAL_HIGH: begin
                         span         <= point_error - error_low;
-                        learn        <= 1'b0;
-                        learn_commit <= 1'b1;
                         step         <= CAL_GAIN;
                     end
 
