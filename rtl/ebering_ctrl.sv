@@ -232,7 +232,6 @@ module ebering_ctrl #(
         .learn_clear  (learn_clear),
         .learn_commit (learn_commit),
         .interval     (interval),
-        .steps        (steps),
         .valid        (!bubble && !saturated && steps != 5'd0),
         .drift        (lock),
         .span         (span),

@@ -14,7 +14,6 @@ module ebering_interval_table #(
     input  logic        learn_clear,
     input  logic        learn_commit,
     input  logic [2:0]  interval,
-    input  logic [4:0]  steps,
     input  logic        valid,
     // drift in lock, from the interval before the last tap
     input  logic        drift,
@@ -32,7 +31,7 @@ module ebering_interval_table #(
 );
 
     // Fewest samples in an interval for a learnt width
-    localparam logic [9:0] ENOUGH = 10'd8;
+    localparam logic [9:0] ENOUGH = 10'd4;
 
     // Spans averaged for each drift estimate
     localparam logic [7:0] SPANS = 8'd255;
@@ -71,9 +70,11 @@ module ebering_interval_table #(
     logic        divider_busy;
     logic        divider_done;
 
-    // Accumulate the positions seen in each interval
-    // An interval's positions run from one to its width in fine steps, so
-    // their mean is half the width plus half a step.
+    // Accumulate the spans seen of each interval
+    // Where E changed twice in the fine word, the distance between the changes is
+    // the width of the interval before the last tap, a whole number of steps
+    // that reads one or the other side of the width as the phase sweeps, so the
+    // mean span is the width itself.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             for (int k = 0; k < 8; k++) begin
@@ -85,9 +86,9 @@ module ebering_interval_table #(
                 hits[k] <= 10'd0;
                 sums[k] <= 15'd0;
             end
-        end else if (learn && valid && hits[interval] != 10'h3ff) begin
-            hits[interval] <= hits[interval] + 10'd1;
-            sums[interval] <= sums[interval] + 15'(steps);
+        end else if (learn && valid && span_valid && hits[interval_before] != 10'h3ff) begin
+            hits[interval_before] <= hits[interval_before] + 10'd1;
+            sums[interval_before] <= sums[interval_before] + 15'(span);
         end
     end
 
@@ -148,7 +149,7 @@ module ebering_interval_table #(
         bits     = 5'd16;
         case (step)
             WIDTH: begin
-                dividend = 34'({sums[index], 4'd0}) - 34'({hits[index], 3'd0});
+                dividend = 34'({sums[index], 3'd0});
                 divisor  = 21'(hits[index]);
                 bits     = 5'd8;
             end

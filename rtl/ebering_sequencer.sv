@@ -85,14 +85,15 @@ module ebering_sequencer #(
     // Cycles after a recentring before its ratio is read from the integrator
     localparam logic [7:0]  REMEASURE    = 8'd128;
     // Cycles of the sweep that learns the interval table
-    localparam logic [15:0] SWEEP        = 16'd160;
+    localparam logic [15:0] SWEEP        = 16'd96;
 
     typedef enum logic [4:0] {
         IDLE, BIAS, SEARCH_FIRST, SEARCH_DECIDE, SEARCH_NEXT,
         CAL_LOWER, CAL_UPPER, CAL_PICK, CAL_LOW, CAL_HIGH, CAL_GAIN, CAL_GAIN_WAIT,
         CAL_SWEEP,
-        CAL_STEP, CAL_STEP_WAIT, CAL_OTHER, CAL_OTHER_WAIT,
-        SCALE, SCALE_WAIT, ACQUIRE_MEASURE, ACQUIRE_SET, ACQUIRE_GO,
+        CAL_STEP, CAL_STEP_WAIT,
+        CAL_CARRY_BELOW, CAL_CARRY_ABOVE, CAL_CARRY_NEXT, CAL_CARRY_DONE,
+        SCALE, ACQUIRE_MEASURE, ACQUIRE_SET, ACQUIRE_GO,
         TRACK, FAIL, MEASURE, MEASURE_WAIT
     } step_t;
 
@@ -110,14 +111,18 @@ module ebering_sequencer #(
     logic signed [27:0] error_lower;
     logic signed [27:0] error_upper;
     logic signed [27:0] error_low;
-    logic signed [27:0] error_other;
     logic signed [27:0] error_chosen;
     logic signed [27:0] span;
-    logic [5:0]         ratio_code;
     logic [2:0]         attempts;
     logic [10:0]        unlocked;
 
     logic [6:0][7:0]    carries;
+    logic [2:0]         carry;
+    logic [2:0]         carry_dividing_index;
+    logic               carry_dividing;
+    logic               carry_launch;
+    logic signed [27:0] carry_low;
+    logic signed [27:0] carry_difference;
     logic [7:0]         binary_ratio;
 
     logic [11:0]        fcw_q8;
@@ -242,19 +247,13 @@ module ebering_sequencer #(
                 divisor  = 21'(span);
                 bits     = 5'd8;
             end
-            CAL_OTHER_WAIT: begin
-                dividend = ratio_code == chosen
-                         ? ((point_error - error_other) < 0 ? 34'd0 : 34'(point_error - error_other) << 7)
-                         : ((error_other - point_error) < 0 ? 34'd0 : 34'(error_other - point_error) << 7);
-                divisor  = 21'(span);
-                bits     = 5'd8;
-            end
-            SCALE, SCALE_WAIT: begin
-                dividend = 34'd1 << 24;
-                divisor  = 21'(fcw_q8);
-            end
             default: ;
         endcase
+        if (carry_launch) begin
+            dividend = carry_difference < 0 ? 34'd0 : 34'(carry_difference) << 8;
+            divisor  = 21'(span);
+            bits     = 5'd8;
+        end
         if (inverse_running) begin
             dividend = 34'd1 << 24;
             divisor  = 21'(fcw_q8);
@@ -289,13 +288,17 @@ module ebering_sequencer #(
             error_lower    <= 28'sd0;
             error_upper    <= 28'sd0;
             error_low      <= 28'sd0;
-            error_other    <= 28'sd0;
             error_chosen   <= 28'sd0;
             span           <= 28'sd0;
-            ratio_code     <= 6'd0;
             attempts       <= 3'd0;
             unlocked       <= 11'd0;
             carries        <= {7{RESET_RATIO}};
+            carry          <= 3'd0;
+            carry_dividing_index <= 3'd0;
+            carry_dividing <= 1'b0;
+            carry_launch   <= 1'b0;
+            carry_low      <= 28'sd0;
+            carry_difference <= 28'sd0;
             binary_ratio   <= RESET_RATIO;
             gain_base      <= RESET_GAIN;
             inverse_fcw    <= 16'd6554;
@@ -322,6 +325,7 @@ module ebering_sequencer #(
             go             <= 1'b0;
             shift          <= 9'sd0;
             divide         <= 1'b0;
+            carry_launch   <= 1'b0;
             learn_clear    <= 1'b0;
             learn_commit   <= 1'b0;
             fail_event     <= 1'b0;
@@ -346,10 +350,16 @@ module ebering_sequencer #(
             if (fcw_change)
                 inverse_pending <= 1'b1;
             if (inverse_pending && !inverse_running && !divider_busy && !divide
-                && (step == IDLE || step == BIAS || step == TRACK || step == FAIL)) begin
+                && !carry_dividing
+                && (step == IDLE || step == BIAS || step == SEARCH_FIRST || step == SEARCH_DECIDE
+                    || step == SEARCH_NEXT || step == TRACK || step == FAIL || step == SCALE)) begin
                 inverse_running <= 1'b1;
                 inverse_pending <= 1'b0;
                 divide          <= 1'b1;
+            end
+            if (carry_dividing && divider_done) begin
+                carry_dividing <= 1'b0;
+                carries[carry_dividing_index] <= quotient[7:0];
             end
             if (inverse_running && divider_done) begin
                 inverse_running <= 1'b0;
@@ -376,7 +386,8 @@ module ebering_sequencer #(
                 unlocked     <= 11'd0;
                 learn        <= 1'b0;
             end else if (!enable_prev || recalibrate) begin
-                wait_cycles <= bias_wait;
+                wait_cycles     <= bias_wait;
+                inverse_pending <= 1'b1;
                 learn       <= 1'b0;
                 if (bias_settled) begin
                     step  <= SEARCH_FIRST;
@@ -420,7 +431,7 @@ module ebering_sequencer #(
                         point_acq   <= 6'd32;
                         point_trk   <= 8'd128;
                         meter_cycles <= 3'd2;
-                        settle      <= 4'd3;
+                        settle      <= 4'd2;
                         step        <= MEASURE;
                         after       <= SEARCH_DECIDE;
                     end
@@ -443,7 +454,7 @@ module ebering_sequencer #(
                         point_acq    <= found | (6'd1 << (bit_index - 3'd1));
                         point_trk    <= 8'd128;
                         meter_cycles <= 3'd2;
-                        settle       <= 4'd3;
+                        settle       <= 4'd2;
                         step         <= MEASURE;
                         after        <= SEARCH_DECIDE;
                     end
@@ -551,7 +562,8 @@ module ebering_sequencer #(
                     // Ratio of the step between the found code and the next, 16 cycles each
                     CAL_STEP: begin
                         if (found == 6'd63) begin
-                            step <= CAL_OTHER;
+                            carry <= 3'd0;
+                            step  <= CAL_CARRY_BELOW;
                         end else begin
                             divide <= 1'b1;
                             step   <= CAL_STEP_WAIT;
@@ -562,51 +574,47 @@ module ebering_sequencer #(
                     CAL_STEP_WAIT: if (divider_done) begin
                         carries      <= {7{quotient[7:0]}};
                         binary_ratio <= quotient[7:0];
-                        step         <= CAL_OTHER;
+                        carry        <= 3'd0;
+                        step         <= CAL_CARRY_BELOW;
                     end
 
-                    // Measure the step on the chosen code's other side
-                    CAL_OTHER: begin
-                        error_other  <= error_chosen;
+                    // Measure every segment carry, 4 cycles either side
+                    // A carry's step can differ from the others by a segment's
+                    // mismatch, and a recentring across a carry whose step is not
+                    // known moves the frequency by that error. The first point of each
+                    // pair follows a jump of up to 56 codes, so it settles longer.
+                    CAL_CARRY_BELOW: begin
+                        point_acq    <= {carry, 3'd7};
                         point_trk    <= 8'd128;
-                        settle       <= 4'd6;
-                        if (chosen == found && found != 6'd0) begin
-                            ratio_code <= found - 6'd1;
-                            point_acq  <= found - 6'd1;
-                            step       <= MEASURE;
-                            after      <= CAL_OTHER_WAIT;
-                        end else if (chosen != found && chosen != 6'd63) begin
-                            ratio_code <= chosen;
-                            point_acq  <= chosen + 6'd1;
-                            step       <= MEASURE;
-                            after      <= CAL_OTHER_WAIT;
-                        end else begin
-                            step <= SCALE;
-                        end
+                        meter_cycles <= 3'd2;
+                        settle       <= 4'd5;
+                        step         <= MEASURE;
+                        after        <= CAL_CARRY_ABOVE;
                     end
-                    CAL_OTHER_WAIT: begin
-                        if (!divider_busy && !divider_done && !divide)
-                            divide <= 1'b1;
-                        if (divider_done) begin
-                            if (found == 6'd63) begin
-                                carries      <= {7{quotient[7:0]}};
-                                binary_ratio <= quotient[7:0];
-                            end else if (ratio_code[2:0] == 3'd7) begin
-                                carries[ratio_code[5:3]] <= quotient[7:0];
-                            end else begin
-                                binary_ratio <= quotient[7:0];
-                            end
-                            step <= SCALE;
-                        end
+                    CAL_CARRY_ABOVE: begin
+                        carry_low <= point_error;
+                        point_acq <= {carry, 3'd7} + 6'd1;
+                        settle    <= 4'd3;
+                        step      <= MEASURE;
+                        after     <= CAL_CARRY_NEXT;
                     end
+                    CAL_CARRY_NEXT: if (!carry_dividing && !divider_busy && !divide) begin
+                        carry_difference     <= point_error - carry_low;
+                        carry_dividing_index <= carry;
+                        carry_dividing       <= 1'b1;
+                        carry_launch         <= 1'b1;
+                        divide               <= 1'b1;
+                        carry                <= carry + 3'd1;
+                        if (carry == 3'd6)
+                            step <= CAL_CARRY_DONE;
+                        else
+                            step <= CAL_CARRY_BELOW;
+                    end
+                    CAL_CARRY_DONE: if (!carry_dividing && !divide)
+                        step <= SCALE;
 
-                    // Take 1/FCW and the equivalent code for the gain
-                    SCALE: if (!table_busy && !inverse_running && !divider_busy) begin
-                        divide <= 1'b1;
-                        step   <= SCALE_WAIT;
-                    end
-                    SCALE_WAIT: if (divider_done) begin
-                        inverse_fcw <= quotient;
+                    // Set the gain's origin at the chosen code, once 1/FCW and the table are ready
+                    SCALE: if (!table_busy && !inverse_pending && !inverse_running) begin
                         if (state == STATE_CAL) begin
                             ceq_delta    <= 13'sd0;
                             trk_base     <= 8'd128;
