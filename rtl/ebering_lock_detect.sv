@@ -35,6 +35,8 @@ module ebering_lock_detect (
     logic               count_good;
     logic [3:0]         slips;
     logic [3:0]         slip_cycles;
+    logic [4:0]         window_cycles;
+    logic [5:0]         window_slips;
     logic               slipped;
     logic               miscounted;
 
@@ -84,27 +86,36 @@ module ebering_lock_detect (
     // Watch for slips and a wrong count
     // Both run whether or not lock is set, so a loop that never locks is
     // caught too. A neighbouring harmonic holds a steady phase but gains or
-    // loses one edge every cycle, which only the count shows.
+    // loses one edge every cycle, which only the count shows. A loop that slips
+    // over and over, beyond its pull-in, passes 3/8 cycle for a quarter of each
+    // slip, so 8 such cycles in a window of 32 count as well as 8 in a row.
     assign slipped    = magnitude > LOSS_THRESHOLD;
     assign miscounted = drift_next > LOSS_EDGES || drift_next < -LOSS_EDGES;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            slips       <= 4'd0;
-            slip_cycles <= 4'd0;
-            drift       <= 32'sd0;
-            loss        <= 1'b0;
+            slips         <= 4'd0;
+            slip_cycles   <= 4'd0;
+            window_cycles <= 5'd0;
+            window_slips  <= 6'd0;
+            drift         <= 32'sd0;
+            loss          <= 1'b0;
         end else if (clear || loss || !run) begin
-            slips       <= 4'd0;
-            slip_cycles <= 4'd0;
-            drift       <= 32'sd0;
-            loss        <= 1'b0;
+            slips         <= 4'd0;
+            slip_cycles   <= 4'd0;
+            window_cycles <= 5'd0;
+            window_slips  <= 6'd0;
+            drift         <= 32'sd0;
+            loss          <= 1'b0;
         end else begin
-            slips       <= slipped ? slips + 4'd1 : 4'd0;
-            slip_cycles <= slip_cycles + 4'd1;
-            drift       <= (slip_cycles == 4'd15) ? 32'sd0 : drift_next;
-            loss        <= (slipped && slips + 4'd1 >= LOSS_CYCLES)
-                        || (slip_cycles == 4'd15 && miscounted);
+            slips         <= slipped ? slips + 4'd1 : 4'd0;
+            slip_cycles   <= slip_cycles + 4'd1;
+            window_cycles <= window_cycles + 5'd1;
+            window_slips  <= (window_cycles == 5'd31) ? 6'd0 : window_slips + 6'(slipped);
+            drift         <= (slip_cycles == 4'd15) ? 32'sd0 : drift_next;
+            loss          <= (slipped && slips + 4'd1 >= LOSS_CYCLES)
+                          || (slipped && window_slips + 6'd1 >= 6'(LOSS_CYCLES))
+                          || (slip_cycles == 4'd15 && miscounted);
         end
     end
 
