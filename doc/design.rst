@@ -184,9 +184,9 @@ Lock
      - phase error within 1/16 cycle for 32 cycles, and the count over that window
        equal to 32 times FCW within one
    * - Loss of lock
-     - phase error above 3/8 cycle for 8 cycles, or a count mismatch over 16
-       cycles. Loss of lock clears the flag, sets a sticky status bit and re-enters
-       band search.
+     - phase error above 3/8 cycle for 8 cycles, in a row or within a window of
+       32, or a count more than two edges off over 16 cycles. Loss of lock clears
+       the flag, sets a sticky status bit and re-enters band search.
    * - Cleared lock
      - whenever the loop stops tracking, at every restart and at every accepted
        change of FCW

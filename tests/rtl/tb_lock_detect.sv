@@ -190,14 +190,29 @@ module tb_lock_detect;
             for (int n = 1; n <= 7; n++)
                 step(slip, 6'd10);
             check(lock && !loss, $sformatf("error %0d for 7 cycles: lock %b loss %b", slip, lock, loss));
-            step(16'sd0, 6'd10);
-            for (int n = 1; n <= 7; n++)
-                step(slip, 6'd10);
-            check(lock && !loss, "a good cycle did not restart the count of slips");
             step(slip, 6'd10);
             check(loss, $sformatf("no loss of lock after 8 cycles at %0d", slip));
             step(slip, 6'd10);
             check(!lock && !loss, $sformatf("after the loss: lock %b, loss %b", lock, loss));
+        end
+
+        // Slips spread out: 4 in every 16 cycles is 8 in any window of 32, and
+        // one in every 8 cycles is only 4
+        lock_up();
+        begin
+            bit lost;
+            lost = 1'b0;
+            for (int n = 0; n < 96; n++) begin
+                step((n % 8 == 0) ? 16'sh6001 : 16'sd0, 6'd10);
+                if (loss) lost = 1'b1;
+            end
+            check(!lost && lock, $sformatf("a slip every 8 cycles: loss %b lock %b", lost, lock));
+            lost = 1'b0;
+            for (int n = 0; n < 64 && !lost; n++) begin
+                step((n % 4 == 0) ? -16'sh6001 : 16'sd0, 6'd10);
+                if (loss) lost = 1'b1;
+            end
+            check(lost, "no loss of lock with a slip every 4 cycles");
         end
         lock_up();
         for (int n = 1; n <= 8; n++)

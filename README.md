@@ -298,9 +298,11 @@ tracking span down to 1.2 acquisition steps does not recentre back and forth. 12
 cycles later the transition's step is read from the integrator's change and stored.
 At code 0 or 63 a move is refused and STATUS bit 6 is set. No code ever wraps.
 
-Loss of lock is a phase error above 3/8 cycle for 8 cycles, or a count over 16 cycles
-more than two edges from 16 times FCW, which catches a false lock at a neighbouring
-harmonic. It clears `lock`, sets STATUS bit 4 and searches again. A loop that has not
+Loss of lock is a phase error above 3/8 cycle for 8 cycles in a row or for 8 cycles of
+a window of 32, or a count over 16 cycles more than two edges from 16 times FCW. The
+window catches a loop beyond its pull-in, which slips over and over and passes 3/8
+cycle for about a quarter of each slip, and the count catches a false lock at a
+neighbouring harmonic. It clears `lock`, sets STATUS bit 4 and searches again. A loop that has not
 locked 1024 cycles after its restart searches again too, and four attempts without a
 lock end in calibration failed.
 
