@@ -195,8 +195,8 @@ The 3/8-cycle bound lets the 0.5 % tracking step of the step bench pass without 
 loss of lock. The count check catches a false lock at a neighbouring harmonic.
 
 The sequence from enable to lock takes a fixed number of reference cycles, set by
-the logic rather than by the corner, about 10 us against the specification's 15 us
-(RTL around a behavioural DCO in ``tests/rtl``, FCW 8, 10 and 12).
+the logic rather than by the corner: 10.9 us against the specification's 15 us
+(``lock_time_us`` of the ``logic`` bench, RTL around the model).
 
 .. list-table::
    :header-rows: 1
@@ -208,16 +208,15 @@ the logic rather than by the corner, about 10 us against the specification's 15 
      - Lock window
      - Total
    * - 64 cycles, 1.3 us
-     - 67 cycles, 1.3 us
-     - 321 cycles, 6.4 us
+     - 61 cycles, 1.2 us
+     - 367 cycles, 7.3 us
      - 18 cycles, 0.4 us
      - 33 cycles, 0.7 us
-     - 503 cycles, 10.1 us
+     - 543 cycles, 10.9 us
 
-Gain calibration is mostly the 160-cycle sweep that learns the interval table, since
-each reference cycle gives one sample and the widths need about 20 samples an
-interval to come within about a step. The table is worked out while the tracking gain
-is measured.
+Gain calibration is mostly the 96-cycle sweep that learns the interval table and the
+measurement of the seven segment carries (about 150 cycles). The table is worked out
+while the tracking gain is measured.
 
 Through the temperature ramp, each recentring leaves at most 1.5 MHz of error with
 its glitch at 3 sigma. At 0.119 cycle per MHz that is 0.18 cycle, inside the 0.2-cycle

@@ -43,9 +43,11 @@ of the EBERING design note.
      - high
      - Balanced XOR. The logic learns each interval by code density during band
        search and calibration, and rescales in lock.
-     - Not built yet: the first loop uses one normalisation preset from register
-       NORM. The ``tdc`` bench (interval widths) and the ``model`` bench (bandwidth
-       at each lock tap) come next.
+     - The logic learns each interval's width from the spans where E changed twice in the
+       fine word, during a 96-cycle sweep either side of the chosen code, and in lock
+       follows the drift of the interval before the last tap. The ``logic`` bench's
+       ``unequal_intervals`` case (unequal widths, a 0.3-tap coarse lead) passes in
+       CI. The ``model`` bench's bandwidth at each lock tap comes next.
    * - 3
      - At ff, 1.26 V, -40 C a 16-stage vernier spans 313 ps against 312.5 ps.
      - high
@@ -77,7 +79,9 @@ of the EBERING design note.
        temperature (1.19 to 2.72 MHz).
      - high
      - Continuous rescaling of alpha and beta from the equivalent total code.
-     - Not built yet (logic and ``model`` bench come next).
+     - Built: GAIN follows the equivalent total code in acquire and tracking. The
+       ``logic`` bench's ``ramp`` case (the whole -40 to 125 C ramp) passes in CI;
+       the ``model`` bench's bandwidth at the ends of the ramp comes next.
    * - 7
      - The code reaches the DCO 1.5 reference cycles after the sampling edge, not
        half a cycle, which would give 2.66 MHz.
@@ -92,27 +96,32 @@ of the EBERING design note.
      - medium
      - Loss of lock at 3/8 cycle for 8 cycles; harmonic false lock caught by the
        count check.
-     - Not built yet (loss of lock comes with the sequencer).
+     - Built: loss of lock at 3/8 cycle. The ``logic`` bench's ``tracking_step``
+       case (0.5 % steps at FCW 8, 10 and 12 in lock, no loss of lock) passes in CI.
    * - 9
      - At a rail the fail threshold exceeds the tracking reach, the preload
        overflows and recentring can wrap the acquisition code.
      - high
      - Fail at a rail above 3/8 of the tracking span; codes saturate with a status
        bit and never wrap.
-     - Saturation without wrap is built and tested in ``make test-rtl``. The rail
-       cases of calibration come with the sequencer.
+     - Built: calibration fails at a rail beyond 3/8 of the span, and codes saturate
+       with a status bit. The ``logic`` bench's ``rails`` case (0.5 to 1.6 steps
+       beyond each rail) passes in CI.
    * - 10
      - A binary carry in the acquisition bank gives a 3.8 MHz step error at 3 sigma.
      - medium
      - Upper three acquisition bits as seven unary segments; units sized for the
        step error; ratio re-measured after each recentring.
-     - Segments built in the ``dco`` schematic. Row ``track_span_mismatch`` is met
-       (README). The ramp case comes with the logic bench.
+     - Segments built in the ``dco`` schematic, and row ``track_span_mismatch`` is
+       met (README). Calibration also measures the step at every segment carry, and
+       each recentring re-measures its ratio. The ``logic`` bench's ``carry_ramp``
+       case (carry steps 50 % short, the whole ramp) passes in CI.
    * - 11
      - Recentring ping-pongs when the span is under 1.33 steps.
      - medium
      - Recentre at mid-scale plus or minus (R/2 + 16).
-     - Not built yet (recentring).
+     - Built: recentring at mid-scale plus or minus (R/2 + 16). The ``logic`` bench's
+       ``short_span`` case (a span of 1.2 steps crossed up and down) passes in CI.
    * - 12
      - A loop bench that refits the model and runs 200 cycles of 1,600 MOSFETs takes
        over two hours a corner.
@@ -218,21 +227,19 @@ of the EBERING design note.
      - Codes at their preset from the first instant, the preset frequency measured
        in place on a settled ring, the restart after settling, and the integrator
        preload corrected from measured phase advance.
-     - Built in the ``loop`` bench and the logic's power-up codes. The in-place
-       correction is made by the bench's calibration point, after a 120 ns oscillator
-       run at the preset codes, until the sequencer's acquire state comes.
-       ``loop.locked`` is 1 at typical (whole lock) and at slow and fast (two runs) in
-       the clean-clone CI run, so ``lock_typical`` and ``lock_corners`` are met. The
-       logic-bench case that starts 5 MHz off comes with the sequencer.
+     - Built in the ``loop`` bench (preset codes from the first instant, restart after
+       the ring has settled) and in the sequencer's acquire state. ``loop.locked`` is
+       1 at every corner in CI. The ``logic`` bench's ``start_error`` case (5 MHz off,
+       no slip) passes in CI.
    * - 18
      - GAIN in Q10.6 wraps at the low end of calibration's range, and FCW 12 with a
        fraction is accepted.
      - medium
      - GAIN holds 40 to 160 kHz per LSB, and the FCW check includes the fraction.
-     - Built: GAIN is Q11.5, and the ``loop`` bench refuses a gain outside 40 to
-       160 kHz per LSB. RTL cases at both ends of the range and for FCW 12 plus a
-       fraction pass in ``make test-rtl``. The logic bench's cases come with the
-       sequencer.
+     - Built: GAIN is Q11.5, and the ``loop`` bench refuses a gain outside 35 to
+       250 kHz per LSB. The ``logic`` bench's ``gain_range`` case (both ends of the
+       window, FCW 8 at 230 kHz per LSB, FCW 12 plus a fraction refused) passes in
+       CI.
    * - 19
      - With unequal intervals the parity choice against a fixed half tap picks the
        wrong tap for some phases, an error of 0.26 cycle.
@@ -270,9 +277,9 @@ of the EBERING design note.
      - Lock never drops after an FCW change, in open loop or under manual codes.
      - medium
      - Lock clears whenever tracking stops; loss of lock comes with the sequencer.
-     - Built: lock clears when the loop is disabled, under manual codes, in open
-       loop, at reset, at a restart and on an accepted FCW change, each an RTL case
-       in ``make test-rtl``. Loss of lock by error and by count is not built yet.
+     - Built: lock clears when tracking stops, and loss of lock by error and by count
+       re-enters band search (RTL cases in ``make test-rtl``, and the ``logic``
+       bench's ``pull_in`` and ``cold_start`` cases in CI).
    * - 24
      - ``make loop`` printed nothing for its whole run.
      - low
@@ -367,9 +374,9 @@ of the EBERING design note.
        refused. The low end is about 57 kHz (ss, -40 C, 600 MHz).
      - high
      - The calibration window is 35 to 250 kHz per LSB, which GAIN in Q11.5 holds.
-     - The ``loop`` bench's gain check uses the new window (tests in ``make test``,
-       and the runs at every corner in the README). The ``logic`` bench's FCW 8 and
-       12 cases come with the sequencer.
+     - The ``loop`` bench's gain check and the sequencer use the 35 to 250 kHz per
+       LSB window. The ``logic`` bench's ``gain_range`` and ``cold_start`` cases at
+       FCW 8 and 12 pass in CI.
    * - 34
      - tt, 27 C, 500.6 MHz: 50 mV more on vdda moves the ring by 166 MHz per volt
        within 5 ns and 228 MHz per volt settled (242 and 320 at ss, -40 C). A fast
@@ -385,8 +392,8 @@ of the EBERING design note.
      - Loss of lock in the lock detector (3/8 cycle for 8 cycles, or a count
        mismatch over 16 cycles), sticky in STATUS, clearing ``lock`` and re-entering
        band search.
-     - A ``logic`` bench case with a step beyond pull-in. Comes with the sequencer,
-       not run yet.
+     - Built. The ``logic`` bench's ``pull_in`` case (a 6 MHz DCO step in lock) drops
+       lock, sets the status bit and relocks, in CI.
    * - 36
      - The same nominal TDC reads a 25.7 ps step with stages of 20.3 to 29.8 ps at a
        40 ps maximum step, and 24.0 ps with 23.7 to 24.3 ps at 4 ps, so the DNL
@@ -411,8 +418,8 @@ of the EBERING design note.
      - high
      - FCW_INT is a shadow committed with FCW_FRAC as one checked change, and a
        change goes through acquire (up to 2 MHz) or band search.
-     - ``logic`` bench cases for both write orders and for a fraction step in lock.
-       Comes with the sequencer, not run yet.
+     - Built. The ``logic`` bench's ``fcw_change`` case (both write orders, a
+       fraction step in lock) passes in CI.
    * - 38
      - Slow Liberty, 1.08 V, 125 C, 5 % derate: the path from the fine word through
        the decode, the gain products and the clamp to the tracking code misses
@@ -420,16 +427,18 @@ of the EBERING design note.
      - high
      - Register the raw words, keep the per-cycle path short and truncate the phase
        at the multipliers to the TDC's resolution (about 11 bits).
-     - The ``flow`` bench's setup slack at slow, and a synthesis check in
-       ``make test`` until the flow exists. Comes with the sequencer, not run yet.
+     - ``make sta`` (Yosys and OpenSTA at the slow Liberty, 5 % derate) gives +3.6 ns
+       of setup slack on the logic as built (failure notes). The ``flow`` bench comes
+       with the layout.
    * - 39
      - NORM's reset value fits FCW 10 only, so at FCW 8 the detector gain is 1.25,
        and the integrator resets to 128 whatever the power-up code.
      - medium
      - NORM follows from the learnt interval table and FCW, and the integrator resets
        to the power-up code.
-     - Closed-loop RTL cases at FCW 8 and 12 with the reset NORM. Comes with the
-       sequencer, not run yet.
+     - NORM follows from the learnt table and FCW, and the integrator resets to the
+       power-up code. The ``logic`` bench's ``reset_norm`` case at FCW 8 and 12
+       passes in CI.
    * - 40
      - The first-error check is always true after the restart, the waveform's figures
        are printed but not judged, and a run that stops 5 cycles after the flag reads
@@ -469,8 +478,9 @@ of the EBERING design note.
      - high
      - No path starts at the reference's rising edge. The per-interval products are
        recomputed at the slow rate, and the per-cycle path has a full period.
-     - The ``flow`` bench's setup slack at slow, and an OpenSTA slack of a synthesis
-       before the flow exists. Comes with the sequencer, not run yet.
+     - No path starts at the reference's rising edge. ``make sta`` gives +3.6 ns of
+       setup slack at the slow Liberty with the 5 % derate (failure notes); the
+       ``flow`` bench comes with the layout.
    * - 44
      - Phase-domain loop, FCW 10, start +0.25 cycle, preset 0.30 MHz low: the flag
        sets at cycle 38, and a window of the last 32 cycles ending 16 after it

@@ -247,8 +247,9 @@ widths) and uses the reset table when you leave it out.
 Write CTRL with enable set. The logic holds the bias filter's bypass for BIAS_WAIT
 cycles, searches the acquisition code, calibrates, acquires and tracks, and `lock`
 rises once the phase error has stayed within the LOCK_CFG threshold for its window
-with the right count. The whole sequence takes about 11 us at the typical corner
-(model loop in the logic bench), against the specification's 15 us.
+with the right count. The whole sequence takes 544 reference cycles, 10.9 us, from
+enable to lock (``lock_time_us`` of the ``logic`` bench, model loop), against the
+specification's 15 us.
 
 Band search measures the frequency error at each trial code over four reference
 cycles, once the code has reached the DCO and settled. The meter sums each cycle's
@@ -256,15 +257,19 @@ phase advance less FCW, wrapped to a fraction of a cycle, and takes the whole cy
 from the edge count: a steady frequency gives advances that stay together, so the
 count settles their whole number even where its sample is one edge off.
 
-Gain calibration measures the two codes around the target and keeps the nearer, then
-sweeps the phase for 160 cycles one acquisition step above and below it while the
-decoder's interval and position are counted, measures the tracking gain between
-tracking codes 64 and 192 over 8 cycles each, and measures the acquisition step up and
-down from the chosen code. GAIN is 2^31 over the phase advance between the two
-tracking codes. Every acquisition transition takes the measured step until its own has
-been measured. The widths follow from the mean position in each interval, which is half
-the width plus half a step. NORM is 2^22 over their sum, rescaled by the ratio of FCWs
-when FCW changes.
+Gain calibration measures the two codes around the target and keeps the nearer,
+sweeps the phase for 96 cycles one acquisition step above and below it, measures the
+tracking gain between tracking codes 64 and 192 over 8 cycles each, and measures the
+acquisition step from the two codes around the target and at every segment carry
+(7 to 8, 15 to 16 and so on, 4 cycles each side). GAIN is 2^31 over the phase advance
+between the two tracking codes. A transition whose step was not measured takes the
+step of the two codes around the target.
+
+The sweep learns E's interval widths. Where E changed twice within the fine word, the
+distance between the two changes is the width of the interval before the last tap, a
+whole number of steps that falls either side of the width as the phase sweeps, so its
+mean over the sweep is the width (about 12 such spans an interval). NORM is 2^22 over
+the sum of the widths, rescaled by the ratio of FCWs when FCW changes.
 
 Calibration fails when the first search point counts no DCO edges, when the tracking
 gain lies outside 35 to 250 kHz per LSB, or when the chosen code is 0 or 63 and its
