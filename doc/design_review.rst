@@ -427,7 +427,7 @@ of the EBERING design note.
      - high
      - Register the raw words, keep the per-cycle path short and truncate the phase
        at the multipliers to the TDC's resolution (about 11 bits).
-     - ``make sta`` (Yosys and OpenSTA at the slow Liberty, 5 % derate) gives +3.6 ns
+     - ``make sta`` (Yosys and OpenSTA at the slow Liberty, 5 % derate) gives +3.4 ns
        of setup slack on the logic as built (failure notes). The ``flow`` bench comes
        with the layout.
    * - 39
@@ -478,7 +478,7 @@ of the EBERING design note.
      - high
      - No path starts at the reference's rising edge. The per-interval products are
        recomputed at the slow rate, and the per-cycle path has a full period.
-     - No path starts at the reference's rising edge. ``make sta`` gives +3.6 ns of
+     - No path starts at the reference's rising edge. ``make sta`` gives +3.4 ns of
        setup slack at the slow Liberty with the 5 % derate (failure notes); the
        ``flow`` bench comes with the layout.
    * - 44

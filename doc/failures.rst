@@ -849,13 +849,12 @@ Divider read its divisor while dividing
 
 Timing at the slow corner
    ``make sta`` (Yosys onto ``sg13g2_stdcell``, OpenSTA on the slow Liberty at 1.08 V
-   and 125 C, 5 % derate, no wires) gives a setup slack of +3.59 ns and a hold slack of
+   and 125 C, 5 % derate, no wires) gives a setup slack of +3.37 ns and a hold slack of
    +0.28 ns on the logic with the sequencer, whose worst path runs from ``fine_q`` to
-   the tracking code's segments, against +3.17 and +0.28 ns before the sequencer. The
-   first RTL missed 20 ns by 1.43 ns. The logic is 31,208 cells and 357,000 um2
-   (145,000 before the sequencer). The reset net drives 1,697 pins unbuffered, which
-   gives the negative recovery figure and the slew violations, and which the flow must
-   buffer.
+   the integrator, against +3.17 and +0.28 ns before the sequencer. The first RTL
+   missed 20 ns by 1.43 ns. The logic is 31,029 cells and 357,000 um2 (145,000 before
+   the sequencer). The reset net drives 1,737 pins unbuffered, which gives the negative
+   recovery figure and the slew violations, and which the flow must buffer.
 
 Logic tests on the sequencer
 ----------------------------
