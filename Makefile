@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 LOOP_RUN := build/loop/spec/whole_lock/typ
 
-.PHONY: all deps pdk netlists test test-python test-rtl lint-rtl loop dco tdc signoff clean
+.PHONY: all deps pdk netlists test test-python test-rtl lint-rtl loop dco tdc logic model-params signoff clean
 
 all: netlists
 
@@ -129,18 +129,35 @@ deck: netlists $(if $(filter $(SCRIPT_BENCHES),$(BENCH)),deps)
 	  SIGNOFF_TEMP=$(if $(TEMP),$(TEMP),$$5) SIGNOFF_VDD=$$6 $(PYTHON) benches/$(BENCH).py; \
 	fi
 
+# The logic around the real-number models at the typical table, and the reset test
+logic: deps
+	signoff sim signoff/ebering.toml logic --corner typ
+
+# The typical corner's model parameters, from the tuning sweeps at -40, 27 and 125 C
+# (make dco-sweep DCO_TEMP=...) and the log of a tdc bench run (make tdc, its command.log
+# copied to build/tdc_typ, since the next run empties its folder). The kick and settling
+# figures are the dco bench's worst at typical in the clean-clone CI run (README).
+MODEL_TDC_LOG ?= build/tdc_typ/command.log
+model-params: deps
+	$(PYTHON) benches/model_params.py tests/cases/model_typ.txt \
+		--sweep build/dco_sweep_typ_-40 build/dco_sweep_typ_27 build/dco_sweep_typ_125 \
+		--tdc-log $(MODEL_TDC_LOG) --glitch-track-mui 1.97 --glitch-acq-mui 20.3 --settle-ns 11.6 \
+		--source "dco bench kicks and settling at typical, worst of -40 and 125 C, from the README"
+
 # Tuning curves over every acquisition code at both tracking ends, at one sign-off corner
 # (DCO_CORNER=typ, slow or fast), from the dco deck written as above; the plot goes to
-# doc/tuning_CORNER.png
+# doc/tuning_CORNER.png. DCO_TEMP replaces the corner's temperature, and such a run keeps
+# its plot in its own folder.
 .PHONY: dco-sweep
 DCO_CORNER ?= typ
-DCO_SWEEP := build/dco_sweep_$(DCO_CORNER)
+DCO_TEMP ?=
+DCO_SWEEP := build/dco_sweep_$(DCO_CORNER)$(DCO_TEMP:%=_%)
 dco-sweep: deps netlists
-	$(call write-deck,$(DCO_SWEEP),dco,$(DCO_CORNER))
-	@echo "dco sweep at $(DCO_CORNER): 128 windows, several minutes of CPU"
+	$(call write-deck,$(DCO_SWEEP),dco,$(DCO_CORNER),$(DCO_TEMP))
+	@echo "dco sweep at $(DCO_CORNER)$(DCO_TEMP:%=, % C): 128 windows, several minutes of CPU"
 	cd $(DCO_SWEEP) && ngspice -b -D dco_sweep=1 run.sp > run.log 2>&1
 	$(PYTHON) benches/dco_post.py --sweep $(DCO_SWEEP)
-	cp $(DCO_SWEEP)/tuning.png doc/tuning_$(DCO_CORNER).png
+	$(if $(DCO_TEMP),,cp $(DCO_SWEEP)/tuning.png doc/tuning_$(DCO_CORNER).png)
 
 # Crossing corners outside CI, each bench at its worst temperature (doc/crossings.rst)
 # Mismatch samples belong to the typical corner, so --samples 0 leaves them out. Every
