@@ -987,24 +987,23 @@ module logic_tb #(
     end
     tracing = $test$plusargs("trace");
     $display("case %s", case_name);
-    case (case_name)
-      "latency":           case_latency();
-      "tracking_step":     case_tracking_step();
-      "rails":             case_rails();
-      "carry_ramp":        case_carry_ramp();
-      "short_span":        case_short_span();
-      "no_edges":          case_no_edges();
-      "cold_start":        case_cold_start();
-      "pull_in":           case_pull_in();
-      "fcw_change":        case_fcw_change();
-      "start_error":       case_start_error();
-      "gain_range":        case_gain_range();
-      "reset_norm":        case_reset_norm();
-      "unequal_intervals": case_unequal_intervals();
-      "lock_time":         case_lock_time();
-      "ramp":              case_ramp();
-      default:             miss({"unknown case ", case_name});
-    endcase
+    // Compare strings with if, since Icarus cannot case on a string
+    if (case_name == "latency") case_latency();
+    else if (case_name == "tracking_step") case_tracking_step();
+    else if (case_name == "rails") case_rails();
+    else if (case_name == "carry_ramp") case_carry_ramp();
+    else if (case_name == "short_span") case_short_span();
+    else if (case_name == "no_edges") case_no_edges();
+    else if (case_name == "cold_start") case_cold_start();
+    else if (case_name == "pull_in") case_pull_in();
+    else if (case_name == "fcw_change") case_fcw_change();
+    else if (case_name == "start_error") case_start_error();
+    else if (case_name == "gain_range") case_gain_range();
+    else if (case_name == "reset_norm") case_reset_norm();
+    else if (case_name == "unequal_intervals") case_unequal_intervals();
+    else if (case_name == "lock_time") case_lock_time();
+    else if (case_name == "ramp") case_ramp();
+    else miss({"unknown case ", case_name});
     finish_case();
   end
 

@@ -37,6 +37,8 @@
     int    seen_temperature [TABLE_TEMPERATURES];
     int    seen_scalar [10];
     int    missing;
+    string scalar_names [7] = '{"kick_track_cycles", "kick_acq_cycles", "slow_fraction", "slow_tau_ns",
+                                "noise_ps", "fine_step_ps", "coarse_lead_tap"};
 
     handle = $fopen(path, "r");
     if (handle == 0) begin
@@ -54,15 +56,14 @@
       fields = $sscanf(line, "%s", keyword);
       if (fields != 1 || keyword.len() == 0 || keyword[0] == "#") continue;
 
-      case (keyword)
-        "temperature": begin
+      // Compare strings with if, since Icarus cannot case on a string
+      if (keyword == "temperature") begin
           fields = $sscanf(line, "%s %d %f", keyword, index, value[0]);
           if (fields != 3 || index < 0 || index >= TABLE_TEMPERATURES)
             parameter_error(path, line_number, "expected: temperature INDEX CELSIUS");
           table_temperature[index] = value[0];
           seen_temperature[index]++;
-        end
-        "table": begin
+      end else if (keyword == "table") begin
           fields = $sscanf(line, "%s %d %d %f %f", keyword, index, code, value[0], value[1]);
           if (fields != 5 || index < 0 || index >= TABLE_TEMPERATURES || code < 0 || code >= ACQ_CODES
               || value[0] <= 0.0 || value[1] <= value[0])
@@ -70,21 +71,18 @@
           table_low[index][code]  = value[0];
           table_high[index][code] = value[1];
           seen_table[index][code]++;
-        end
-        "trk_segment_weights": begin
+      end else if (keyword == "trk_segment_weights") begin
           fields = $sscanf(line, "%s %f %f %f %f %f %f %f", keyword, value[0], value[1], value[2],
                            value[3], value[4], value[5], value[6]);
           if (fields != 8) parameter_error(path, line_number, "expected seven segment weights");
           for (int k = 0; k < 7; k++) trk_segment_weight[k] = value[k];
           seen_scalar[0]++;
-        end
-        "trk_binary_weights": begin
+      end else if (keyword == "trk_binary_weights") begin
           fields = $sscanf(line, "%s %f %f %f %f %f", keyword, value[0], value[1], value[2], value[3], value[4]);
           if (fields != 6) parameter_error(path, line_number, "expected five binary weights");
           for (int k = 0; k < 5; k++) trk_binary_weight[k] = value[k];
           seen_scalar[1]++;
-        end
-        "intervals_ps": begin
+      end else if (keyword == "intervals_ps") begin
           fields = $sscanf(line, "%s %f %f %f %f %f %f %f %f", keyword, value[0], value[1], value[2],
                            value[3], value[4], value[5], value[6], value[7]);
           if (fields != 9) parameter_error(path, line_number, "expected eight interval widths");
@@ -93,23 +91,21 @@
             interval_ps[k] = value[k];
           end
           seen_scalar[2]++;
-        end
-        "kick_track_cycles", "kick_acq_cycles", "slow_fraction", "slow_tau_ns", "noise_ps",
-        "fine_step_ps", "coarse_lead_tap": begin
-          fields = $sscanf(line, "%s %f", keyword, value[0]);
-          if (fields != 2) parameter_error(path, line_number, {"expected one value after ", keyword});
-          case (keyword)
-            "kick_track_cycles": begin kick_track      = value[0]; seen_scalar[3]++; end
-            "kick_acq_cycles":   begin kick_acq        = value[0]; seen_scalar[4]++; end
-            "slow_fraction":     begin slow_fraction   = value[0]; seen_scalar[5]++; end
-            "slow_tau_ns":       begin slow_tau_ns     = value[0]; seen_scalar[6]++; end
-            "noise_ps":          begin noise_ps        = value[0]; seen_scalar[7]++; end
-            "fine_step_ps":      begin fine_step_ps    = value[0]; seen_scalar[8]++; end
-            default:             begin coarse_lead_tap = value[0]; seen_scalar[9]++; end
-          endcase
-        end
-        default: parameter_error(path, line_number, {"unknown keyword ", keyword});
-      endcase
+      end else begin
+        index = -1;
+        foreach (scalar_names[k]) if (keyword == scalar_names[k]) index = k;
+        if (index < 0) parameter_error(path, line_number, {"unknown keyword ", keyword});
+        fields = $sscanf(line, "%s %f", keyword, value[0]);
+        if (fields != 2) parameter_error(path, line_number, {"expected one value after ", keyword});
+        if (index == 0) kick_track = value[0];
+        if (index == 1) kick_acq = value[0];
+        if (index == 2) slow_fraction = value[0];
+        if (index == 3) slow_tau_ns = value[0];
+        if (index == 4) noise_ps = value[0];
+        if (index == 5) fine_step_ps = value[0];
+        if (index == 6) coarse_lead_tap = value[0];
+        seen_scalar[3 + index]++;
+      end
     end
     $fclose(handle);
 
