@@ -976,6 +976,29 @@ module logic_tb #(
     ramp_checks("ramp");
   endtask
 
+  // Check the phase-error measure itself: the logic stays in reset, the reference
+  // runs at the DCO's own frequency, and two planted phase steps give the peak
+  task automatic case_measure_check();
+    real first;
+    real second;
+    case_limit = 1000;
+    if (!$value$plusargs("first_step=%f", first) || !$value$plusargs("second_step=%f", second)) begin
+      miss("measure_check needs +first_step= and +second_step=");
+      return;
+    end
+    dco.noise_ps = 0.0;
+    run(8);
+    fcw_value = dco_frequency * REF_PERIOD;
+    anchor_in_lock(32);
+    dco.phase_step = first;
+    dco.shift++;
+    run(40);
+    dco.phase_step = second;
+    dco.shift++;
+    run(40);
+    figure("measure_peak_cycles", peak_error);
+  endtask
+
   initial begin
     if (!$value$plusargs("case=%s", case_name)) begin
       $display("logic_tb: no +case=NAME given");
@@ -1003,6 +1026,7 @@ module logic_tb #(
     else if (case_name == "unequal_intervals") case_unequal_intervals();
     else if (case_name == "lock_time") case_lock_time();
     else if (case_name == "ramp") case_ramp();
+    else if (case_name == "measure_check") case_measure_check();
     else miss({"unknown case ", case_name});
     finish_case();
   end

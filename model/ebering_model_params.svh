@@ -23,6 +23,25 @@
     $fatal(1, "model parameters: %s unreadable", path);
   endtask
 
+  // Count the words of a line, since $sscanf cannot see what follows its last conversion
+  // Blanks are compared as numbers, because Icarus compares a byte with a one-character
+  // string literal wrongly.
+  function automatic int word_count(input string text);
+    int  count = 0;
+    bit  in_word = 1'b0;
+    byte character;
+    for (int i = 0; i < text.len(); i++) begin
+      character = text[i];
+      if (character == 8'd32 || character == 8'd9 || character == 8'd10 || character == 8'd13)
+        in_word = 1'b0;
+      else if (!in_word) begin
+        in_word = 1'b1;
+        count++;
+      end
+    end
+    return count;
+  endfunction
+
   // Read every keyword of the file; each must appear with all its values
   task automatic read_parameters(input string path);
     int    handle;
@@ -59,13 +78,13 @@
       // Compare strings with if, since Icarus cannot case on a string
       if (keyword == "temperature") begin
           fields = $sscanf(line, "%s %d %f", keyword, index, value[0]);
-          if (fields != 3 || index < 0 || index >= TABLE_TEMPERATURES)
+          if (fields != 3 || word_count(line) != 3 || index < 0 || index >= TABLE_TEMPERATURES)
             parameter_error(path, line_number, "expected: temperature INDEX CELSIUS");
           table_temperature[index] = value[0];
           seen_temperature[index]++;
       end else if (keyword == "table") begin
           fields = $sscanf(line, "%s %d %d %f %f", keyword, index, code, value[0], value[1]);
-          if (fields != 5 || index < 0 || index >= TABLE_TEMPERATURES || code < 0 || code >= ACQ_CODES
+          if (fields != 5 || word_count(line) != 5 || index < 0 || index >= TABLE_TEMPERATURES || code < 0 || code >= ACQ_CODES
               || value[0] <= 0.0 || value[1] <= value[0])
             parameter_error(path, line_number, "expected: table INDEX CODE F_TRK0_MHZ F_TRK255_MHZ, rising");
           table_low[index][code]  = value[0];
@@ -74,18 +93,18 @@
       end else if (keyword == "trk_segment_weights") begin
           fields = $sscanf(line, "%s %f %f %f %f %f %f %f", keyword, value[0], value[1], value[2],
                            value[3], value[4], value[5], value[6]);
-          if (fields != 8) parameter_error(path, line_number, "expected seven segment weights");
+          if (fields != 8 || word_count(line) != 8) parameter_error(path, line_number, "expected seven segment weights");
           for (int k = 0; k < 7; k++) trk_segment_weight[k] = value[k];
           seen_scalar[0]++;
       end else if (keyword == "trk_binary_weights") begin
           fields = $sscanf(line, "%s %f %f %f %f %f", keyword, value[0], value[1], value[2], value[3], value[4]);
-          if (fields != 6) parameter_error(path, line_number, "expected five binary weights");
+          if (fields != 6 || word_count(line) != 6) parameter_error(path, line_number, "expected five binary weights");
           for (int k = 0; k < 5; k++) trk_binary_weight[k] = value[k];
           seen_scalar[1]++;
       end else if (keyword == "intervals_ps") begin
           fields = $sscanf(line, "%s %f %f %f %f %f %f %f %f", keyword, value[0], value[1], value[2],
                            value[3], value[4], value[5], value[6], value[7]);
-          if (fields != 9) parameter_error(path, line_number, "expected eight interval widths");
+          if (fields != 9 || word_count(line) != 9) parameter_error(path, line_number, "expected eight interval widths");
           for (int k = 0; k < 8; k++) begin
             if (value[k] <= 0.0) parameter_error(path, line_number, "interval widths must be positive");
             interval_ps[k] = value[k];
@@ -96,7 +115,7 @@
         foreach (scalar_names[k]) if (keyword == scalar_names[k]) index = k;
         if (index < 0) parameter_error(path, line_number, {"unknown keyword ", keyword});
         fields = $sscanf(line, "%s %f", keyword, value[0]);
-        if (fields != 2) parameter_error(path, line_number, {"expected one value after ", keyword});
+        if (fields != 2 || word_count(line) != 2) parameter_error(path, line_number, {"expected one value after ", keyword});
         if (index == 0) kick_track = value[0];
         if (index == 1) kick_acq = value[0];
         if (index == 2) slow_fraction = value[0];
