@@ -216,6 +216,146 @@ Through the temperature ramp, each recentring leaves at most 1.5 MHz of error wi
 its glitch at 3 sigma. At 0.119 cycle per MHz that is 0.18 cycle, inside the 0.2-cycle
 row.
 
+Real-number model
+-----------------
+
+The models in ``model/`` close the loop around the RTL in the phase domain. Each one
+reads a corner's parameter file (``tests/cases/model_typ.txt`` for the typical corner)
+at time zero, and the file's own header lines describe its format. ``make
+model-params`` writes it from three tuning sweeps (``make dco-sweep DCO_TEMP=-40``,
+``27`` and ``125`` at typical) and a ``tdc`` bench log.
+
+The DCO model holds its phase in cycles and, between events, moves it exactly:
+
+.. code-block:: text
+
+   f(A, T, W)   = f0(A, T) + (f255(A, T) - f0(A, T)) * W / 255
+   phase(t + dt) = phase(t) + f * dt + s * tau * (1 - exp(-dt / tau))
+   s(t + dt)     = s(t) * exp(-dt / tau)
+
+f0 and f255 are the table's frequencies at tracking 0 and 255 for acquisition code A,
+linear in temperature T between -40 C, the corner's temperature and 125 C, and W is
+the tracking bank's weight summed from its segment and binary weights (32 and 1, 2,
+4, 8, 16 unless a bench changes them). At every code change the slow part s falls by
+``slow_fraction`` times the frequency step, and the phase is kicked by
+``kick_track_cycles`` when tracking segments change and by ``kick_acq_cycles`` when
+acquisition segments change, each signed with its own bank's frequency step. At every
+rising reference edge the model adds white period noise, sigma times the square root
+of the DCO periods since the last edge, drawn from its own xorshift generator through
+Box-Muller, so Icarus and Verilator draw the same numbers. The frequency is evaluated
+again on every change of a code, the temperature, the scale and offset a bench may
+apply, a kick or slow-part parameter, or ``table_version``, which a bench bumps after
+it edits the tables or weights.
+
+The TDC model samples at the rising reference edge. E's transitions sit at the
+cumulative interval widths, ``fine[j]`` is E's level j fine steps before the edge,
+and the coarse word is the Johnson state a coarse lead (in mean taps) after the edge.
+The counter model gives floor(phase - 0.5) + 2 modulo 64, which is the count of DCO
+edges before the reference retimed by two flops on falling DCO edges, so its sample
+is off by one where the hardware's is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter at typical
+     - Source
+   * - Tables
+     - tuning sweeps at tt, 1.2 V and -40, 27 and 125 C
+   * - Fine step, intervals, coarse lead
+     - ``tdc`` bench at typical: 24.10 ps (mean of 600 and 400 MHz), E's eight
+       intervals at 600 MHz, coarse lead 0.485 tap
+   * - Kicks
+     - 1.97 and 20.3 mUI, the ``dco`` bench's worst at typical (README results)
+   * - Slow part
+     - a quarter of each step, assumed, with 5.55 ns, which puts it within 0.1 % of
+       the frequency 11.6 ns after the 15 to 16 carry (the ``dco`` bench's settling)
+   * - Period noise
+     - 0.50 ps, the ring's budget of -105 dBc/Hz at 1 MHz, not a measurement
+
+The model leaves out the supply, the bias's own settling after release, mismatch
+beyond what a bench writes into the tables, the decay of a kick over the cycle, and
+any dependence of the TDC step and intervals on frequency or temperature. Its noise
+is white period noise only, with no flicker.
+
+Logic bench
+-----------
+
+``make logic`` compiles the RTL, the models and ``benches/logic_tb.sv`` once with
+Verilator, runs each case as its own process at the typical table, and runs the reset
+test (``benches/logic_reset_tb.sv``) in Icarus. It prints ``failures`` (failed checks
+over every case, a broken case counting one), ``cases_passed`` and ``reset_unknowns``.
+A case ends at its own cycle limit and then counts as failed. The whole -40 to 125 C
+ramp at 10 C/ms (825,000 reference cycles) takes about 2 s of CPU, and the bench
+about 40 s, most of it the compile.
+
+A case judges the phase error as the DCO's phase gained over FCW since a point in
+lock, anchored at its mean over the 32 cycles after that point, and reads the
+decoded phase from PHASE_ERROR with the register port parked on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Checks
+   * - ``latency``
+     - a 0.1-cycle phase step changes the tracking code 1.5 reference cycles after the
+       edge that sampled it, against a run without the step, and in the right
+       direction
+   * - ``tracking_step``
+     - TRK_OFFSET of 0.5 % of the frequency up, back, down and back at FCW 8, 10
+       and 12: no loss of lock, peak under 3/8 cycle
+   * - ``rails``
+     - a straight table whose end codes sit 0.5, 1.0, 1.25 and 1.6 steps short of the
+       target, at each rail: lock or calibration failure within 15 us, failure
+       beyond the reach of half the span, lock within 3/8 of it, no wrapped code
+   * - ``carry_ramp``
+     - the typical table with every segment carry 50 % short, through the whole
+       ramp: error under 0.2 cycle, no loss of lock, at least one recentring
+   * - ``short_span``
+     - a tracking span of 1.2 steps, the DCO ramped one step down and back: exactly
+       one recentring each way, no loss of lock
+   * - ``no_edges``
+     - a stopped DCO: calibration fails (state 6, STATUS[7]) and nothing locks
+   * - ``cold_start``
+     - lock from enable at FCW 8, 10 and 12 at the right frequency; a restart at
+       (FCW + 1) times fref raises loss of lock and relocks at FCW
+   * - ``pull_in``
+     - a 6 MHz DCO step in lock drops lock, sets STATUS[4] and relocks
+   * - ``fcw_change``
+     - 10.9 to 11.1 with the integer first (one change, lock held until the fraction
+       commits) and with the fraction first (one change, to 10.1); FCW_FRAC 0x2000
+       in lock relocks at 506.25 MHz and stays within 3/8 cycle
+   * - ``start_error``
+     - band search ends 5 MHz from the target, and the loop locks with the phase
+       moving less than half a cycle
+   * - ``gain_range``
+     - GAIN 45714 and 6400 read back; tables of 36, 245 and (FCW 8) 230 kHz/LSB lock
+       with GAIN within 5 %; 30 and 290 kHz/LSB fail calibration; FCW 12 plus a
+       fraction is refused without dropping lock
+   * - ``reset_norm``
+     - with the power-up table, the decoded phase follows the DCO within a fine step
+       over a whole cycle in open loop at FCW 8 and 12, and the loop locks
+   * - ``unequal_intervals``
+     - intervals 0.8 to 1.2 times the measured ones and a 0.3-tap coarse lead: after
+       calibration the decode is within a fine step over a whole cycle, and the
+       loop locks
+   * - ``lock_time``
+     - lock within 15 us of enable, band search included
+   * - ``ramp``
+     - the typical table through the whole ramp: error under 0.2 cycle, no loss of
+       lock, at least one recentring
+
+The reset test holds every input at a known value, asserts ``rst_n`` between clock
+edges and releases it, and steps the read address through the map. It counts every
+output bit, and every bit of ``reg_rdata`` at each address, that is ever x or z from
+the first clk_sys edge after reset is asserted.
+
+A carry 50 % long cannot be recentred at the typical span: the ratio would be about
+240 LSB, and its threshold of 128 + R/2 + 16 lies beyond 255, so ``carry_ramp`` makes
+the carries short.
+
 Noise, spur and power
 ---------------------
 

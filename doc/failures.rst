@@ -816,3 +816,46 @@ trtol 4 in the short runs
    step 6 % longer (24.1 against 22.7 ps) and stopped the ten-cycle run on a time step
    too small 1.0 ns after the reference edge at 241 ns. Not kept: slow and fast stay
    at trtol 3.
+
+Model and logic bench
+---------------------
+
+Nine-minute compile of the logic bench
+   Verilator took 9 minutes of CPU to compile the first logic testbench, whose one
+   initial block became a 205,000-line coroutine (17 MB of C++). Cause: every model
+   task that the bench called (reading the parameter file, editing a table, each
+   re-evaluation) was inlined at each call site, and loops over the 64 codes were
+   unrolled around them. Fix: each model re-reads its file, restarts and re-evaluates
+   in its own process, woken by a counter that the bench bumps, and the bench is
+   compiled with ``--unroll-count 4``. The compile then takes about 30 s.
+
+Strings in Icarus
+   Icarus stopped with ``%cmp/u operand width mismatch`` on a ``case`` over a string,
+   and compared a byte with a one-character string literal wrongly, which read every
+   parameter line as garbled. Fix: ``if`` chains on strings, and blanks compared as
+   numbers.
+
+Extra values on a parameter line
+   A line with a value too many passed the reader. Cause: ``$sscanf`` stops at its
+   last conversion, and Verilator returns -1 rather than a count when the line ends
+   before a trailing ``%s``. Fix: the reader counts the words of each line.
+
+A start error made by hand in acquire
+   Moving the DCO by 5 MHz when STATUS first showed acquire missed part of acquire's
+   8-cycle measurement, since STATUS is read a cycle late, and moving it during gain
+   calibration let calibration take the error out before acquire. Fix: the
+   ``start_error`` case uses a straight table whose nearest code at mid tracking is
+   5 MHz from the target, so band search itself leaves the error.
+
+Loss of lock blind to a steady slip (open)
+   A logic that applies the loss-of-lock rule as written slipped one cycle every 8
+   reference cycles after a 6 MHz DCO step at FCW 10 and kept ``lock``. Cause: the error sweeps the whole
+   cycle every 8 cycles, so it is above 3/8 cycle for only two cycles in a row, and the
+   count over 16 cycles is off by two edges, which the rule of more than two edges
+   lets through. The ``pull_in`` case fails until the rule catches it.
+
+Carries 50 % long cannot be recentred (open)
+   At the typical table's span (about 160 LSB an acquisition step), a carry 50 % long
+   needs a ratio near 240 LSB, and the threshold 128 + R/2 + 16 = 264 lies past the
+   tracking code's top. The ``carry_ramp`` case therefore makes the carries 50 % short;
+   a long carry needs a recentring that also starts at the rail.

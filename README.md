@@ -62,9 +62,12 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: move -0.092 cycle against -0.091 (ratio 1.01), decode gap 0.007 cycle against 0.030; slow: -0.090 against -0.097 (0.93), gap 0.009 against 0.039; fast: -0.094 against -0.103 (0.91), gap 0.008 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
 | Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
 | Whole lock on transistors at typical | 1 | 1: lock flag from cycle 40 after the restart, held 17 cycles, `clk_out` against `ref_in` within 0.006 cycle peak to peak after the flag, decode within 0.010 cycle of the waveform (limit 0.030), preset 0.008 MHz off; 32.0 CPU-minutes for the closed loop at 1.64 s a simulated ns, 37.2 for the bench (`doc/lock_transient.png`) | `make loop` on commit 48ddd99 |
+| Logic bench around the model (`logic.failures`, `cases_passed`, `reset_unknowns`) | 0, at least 6, 0 | 65 failed checks, 2 of 15 cases (`latency`, `tracking_step`) and 1 unknown bit (no `bias_bypass` output) on the current RTL, which has no sequencer yet | `make logic` (model, typical table) on commit cacb42d |
+| Whole -40 to 125 C ramp at 10 C/ms through the RTL | runs in seconds | 825,798 reference cycles in 2.3 s of CPU (Verilator, the `ramp` case) | the same run |
 
-The phase-domain model, the step bench (spur, power, model agreement), the logic bench
-and the OpenROAD flow come next; until then their rows are open.
+The `model` bench (lock time, bandwidth, peaking, ramp, jitter), the step bench (spur,
+power, model agreement) and the OpenROAD flow come next; until then their rows are
+open.
 
 ## Quick start
 
@@ -255,6 +258,7 @@ the sequencer.
 | `startup` | `benches/startup.sp`, `benches/startup_post.py` | bias, DCO at the power-up codes and tap buffers with both supplies and the enable ramped from zero over 100 ns, the filter's bypass held high through a kit buffer and released 1.28 us (BIAS_WAIT) after the supply, and 90 ns past the release; then two operating points, bypass held and released, for the drift to the filter's own level; at -40, 27 and 125 C at every corner | `settle_ns`, `bias_ns`, `f_final_mhz`, `release_step_pct`, `release_drift_pct`, and `bias_wait_margin`, the smallest of BIAS_WAIT over the settling time, 0.1 % over the step and 0.1 % over the drift |
 | `loop` | `benches/loop.py` (runs and figures), `benches/loop_preset.py` (preset search and calibration point), `benches/loop_decks.py` (decks), `benches/loop_judge.py` (lock decision and loop equations), `benches/loop_harness.sv`, `benches/loop_settle.sv` | preset search on the oscillator and one calibration point on the whole analog top; then a settling run of the logic around behavioural blocks fitted at the corner and ten reference cycles on transistors with the logic in Icarus through `d_cosim`, started 0.25 cycle from lock. `make loop` runs the whole lock on transistors at typical instead (`benches/whole_lock.toml`) | `locked` and the figures behind it |
 | `tdc` | `benches/tdc.py`, `benches/tdc_decode_tb.sv` | copies of the sampling flop, which find its transition point for each data edge; a short search for acquisition codes near 600 and 400 MHz; at each frequency one run of bias, DCO at fixed codes, tap buffers, reference buffer and TDC (the counter replaced by its input load) on a 4 ps maximum step, which times every E edge through every slow stage while the flops precharge, the reference edge through every fast stage, and the lanes and E over two DCO periods. Bins, step, span and DNL follow from those delays and the transition point; the words of a reference swept over two periods in 1 ps steps are formed from them and decoded by the RTL decoder in Icarus with the measured interval table. A mismatch sample runs 600 MHz only | `step_ps`, `span_ps`, `dnl_lsb`, `decode_error_lsb`, `interval_0_ps` to `interval_7_ps` (600 MHz), the same at 400 MHz with `interval_400_` names, the coarse lead and the check of the formed words against the TDC's own at the real edge |
+| `logic` | `benches/logic.py`, `benches/logic_tb.sv`, `benches/logic_reset_tb.sv`, `model/*.sv`, `tests/cases/model_typ.txt` | the RTL and the real-number models of the DCO, TDC and counter compiled once with Verilator, and each case of the testbench run as its own process at the typical table (EBERING design note, Logic bench); the reset test in Icarus. `make logic` runs it through `signoff sim`, and `make model-params` writes the parameter file from the tuning sweeps at -40, 27 and 125 C and a `tdc` log | `failures`, `cases_passed`, `reset_unknowns`, and each case's cycles, limit and figures as it runs |
 | `crossings` | `make crossings`, `benches/crossings.toml` | `dco`, `startup` and `loop` once at each crossing corner, outside CI | the same figures, recorded in `doc/crossings.rst` |
 
 The calibration point runs the whole analog top at the preset codes for 40 ns. It
@@ -382,7 +386,10 @@ listed in `signoff/pending` (`cpu-budget`, `loop-cpu`). The same `dco` runs took
 CPU-minutes in an earlier CI run on a quieter machine. The limits add up to 14 x 12 +
 9 x 16 + 11 x 8 + 3 x 26 = 478 CPU-minutes, plus 3 x 8 for the TDC fault. The whole
 lock at typical (`make loop`) took 32.0 CPU-minutes for the closed loop and 37.2 for
-the bench, and `make dco-sweep` (all 128 windows at one corner) about 10 to 13.
+the bench, and `make dco-sweep` (all 128 windows at one corner) about 10 to 13; the
+three sweeps at typical behind the model's tables took 12.3, 9.7 and 11.2 CPU-minutes at
+-40, 27 and 125 C, run three at a time. The `logic` bench took 0.65 CPU-minutes in
+`signoff sim` (36 s of it the Verilator compile), against its `minutes` of 4.
 
 ## Open items
 
