@@ -954,14 +954,27 @@ module logic_tb #(
     cold_lock(10.0, taken);
   endtask
 
-  // 14. Lock time from enable, band search included
+  // 14. Lock time from enable, band search included, and the bias bypass held for BIAS_WAIT
   task automatic case_lock_time();
     int taken;
+    int bypass_cycles;
     case_limit = 3000;
     reset_all();
-    cold_lock(10.0, taken);
+    check(bias_bypass === 1'b1, "bias_bypass is not high after reset");
+    cold_start(10.0);
+    taken = -1;
+    bypass_cycles = 0;
+    for (int n = 1; n <= LOCK_LIMIT && taken < 0; n++) begin
+      @(sampled);
+      if (bias_bypass === 1'b1) bypass_cycles = n;
+      if (lock === 1'b1) taken = n;
+    end
     figure("lock_time_us", taken * REF_PERIOD * 1.0e-3);
-    check(taken >= 0 && taken < LOCK_LIMIT, "no lock within 15 us of enable");
+    figure("bias_bypass_cycles", bypass_cycles);
+    check(taken >= 0, "no lock within 15 us of enable");
+    check(bias_bypass === 1'b0, "bias_bypass still high in lock");
+    check(bypass_cycles >= 64 && bypass_cycles <= 70,
+          $sformatf("bias_bypass fell %0d cycles after enable, expected BIAS_WAIT (64) and a few", bypass_cycles));
   endtask
 
   // 15. The whole temperature ramp at the typical table
