@@ -95,7 +95,6 @@ module logic_tb #(
 
   // Recent reference edges and parked register reads, by cycle
   localparam int HISTORY = 4096;
-  real         phase_history [HISTORY];
   real         excess_history [HISTORY];
   logic [15:0] parked_history [HISTORY];
 
@@ -128,7 +127,6 @@ module logic_tb #(
     dco_phase = phase;
     dco_frequency = $bitstoreal(frequency_bits);
     cycle++;
-    phase_history[cycle % HISTORY] = dco_phase;
     excess_history[cycle % HISTORY] = excess;
     if (watching && magnitude(excess - anchor) > peak_error) peak_error = magnitude(excess - anchor);
     if (case_limit > 0 && cycle > case_limit) begin

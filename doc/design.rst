@@ -291,7 +291,10 @@ about 40 s, most of it the compile.
 
 A case judges the phase error as the DCO's phase gained over FCW since a point in
 lock, anchored at its mean over the 32 cycles after that point, and reads the
-decoded phase from PHASE_ERROR with the register port parked on it.
+decoded phase from PHASE_ERROR with the register port parked on it. To follow a case
+cycle by cycle, run the compiled testbench (``build/logic/obj_dir/logic_tb`` after a
+direct ``python3 benches/logic.py``) with ``+case=NAME``, ``+model_parameters=FILE``
+and ``+trace``.
 
 .. list-table::
    :header-rows: 1
