@@ -286,8 +286,8 @@ Verilator, runs each case as its own process at the typical table, and runs the 
 test (``benches/logic_reset_tb.sv``) in Icarus. It prints ``failures`` (failed checks
 over every case, a broken case counting one), ``cases_passed`` and ``reset_unknowns``.
 A case ends at its own cycle limit and then counts as failed. The whole -40 to 125 C
-ramp at 10 C/ms (825,000 reference cycles) takes about 2 s of CPU, and the bench
-about 40 s, most of it the compile.
+ramp at 10 C/ms (825,000 reference cycles) takes 1 to 3 s of CPU, and the bench
+about 35 s, most of it the compile.
 
 A case judges the phase error as the DCO's phase gained over FCW since a point in
 lock, anchored at its mean over the 32 cycles after that point, and reads the

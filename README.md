@@ -62,8 +62,8 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: move -0.092 cycle against -0.091 (ratio 1.01), decode gap 0.007 cycle against 0.030; slow: -0.090 against -0.097 (0.93), gap 0.009 against 0.039; fast: -0.094 against -0.103 (0.91), gap 0.008 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
 | Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
 | Whole lock on transistors at typical | 1 | 1: lock flag from cycle 40 after the restart, held 17 cycles, `clk_out` against `ref_in` within 0.006 cycle peak to peak after the flag, decode within 0.010 cycle of the waveform (limit 0.030), preset 0.008 MHz off; 32.0 CPU-minutes for the closed loop at 1.64 s a simulated ns, 37.2 for the bench (`doc/lock_transient.png`) | `make loop` on commit 48ddd99 |
-| Logic bench around the model (`logic.failures`, `cases_passed`, `reset_unknowns`) | 0, at least 6, 0 | 65 failed checks, 2 of 15 cases (`latency`, `tracking_step`) and 1 unknown bit (no `bias_bypass` output) on the current RTL, which has no sequencer yet | `make logic` (model, typical table) on commit cacb42d |
-| Whole -40 to 125 C ramp at 10 C/ms through the RTL | runs in seconds | 825,798 reference cycles in 2.3 s of CPU (Verilator, the `ramp` case) | the same run |
+| Logic bench around the model (`logic.failures`, `cases_passed`, `reset_unknowns`) | 0, at least 6, 0 | 66 failed checks, 2 of 15 cases (`latency`, `tracking_step`) and 1 unknown bit (no `bias_bypass` output) on the current RTL, which has no sequencer yet | `make logic` (model, typical table) on commit da08f0e |
+| Whole -40 to 125 C ramp at 10 C/ms through the RTL | runs in seconds | 825,798 reference cycles in 1.3 s of CPU (Verilator, the `ramp` case, which does not lock on the current RTL) | the same run |
 
 The `model` bench (lock time, bandwidth, peaking, ramp, jitter), the step bench (spur,
 power, model agreement) and the OpenROAD flow come next; until then their rows are
@@ -388,8 +388,8 @@ CPU-minutes in an earlier CI run on a quieter machine. The limits add up to 14 x
 lock at typical (`make loop`) took 32.0 CPU-minutes for the closed loop and 37.2 for
 the bench, and `make dco-sweep` (all 128 windows at one corner) about 10 to 13; the
 three sweeps at typical behind the model's tables took 12.3, 9.7 and 11.2 CPU-minutes at
--40, 27 and 125 C, run three at a time. The `logic` bench took 0.65 CPU-minutes in
-`signoff sim` (36 s of it the Verilator compile), against its `minutes` of 4.
+-40, 27 and 125 C, run three at a time. The `logic` bench took 0.55 CPU-minutes in
+`signoff sim` (29 s of it the Verilator compile), against its `minutes` of 4.
 
 ## Open items
 
