@@ -62,12 +62,15 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: move -0.092 cycle against -0.091 (ratio 1.01), decode gap 0.007 cycle against 0.030; slow: -0.090 against -0.097 (0.93), gap 0.009 against 0.039; fast: -0.094 against -0.103 (0.91), gap 0.008 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
 | Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
 | Whole lock on transistors at typical | 1 | 1: lock flag from cycle 40 after the restart, held 17 cycles, `clk_out` against `ref_in` within 0.006 cycle peak to peak after the flag, decode within 0.010 cycle of the waveform (limit 0.030), preset 0.008 MHz off; 32.0 CPU-minutes for the closed loop at 1.64 s a simulated ns, 37.2 for the bench (`doc/lock_transient.png`) | `make loop` on commit 48ddd99 |
-| Logic bench around the model (`logic.failures`, `cases_passed`, `reset_unknowns`) | 0, at least 6, 0 | 66 failed checks, 2 of 15 cases (`latency`, `tracking_step`) and 1 unknown bit (no `bias_bypass` output) on the current RTL, which has no sequencer yet | `make logic` (model, typical table) on commit da08f0e |
-| Whole -40 to 125 C ramp at 10 C/ms through the RTL | runs in seconds | 825,798 reference cycles in 1.3 s of CPU (Verilator, the `ramp` case, which does not lock on the current RTL) | the same run |
+| Logic bench around the model (`logic.failures`, `cases_passed`, `reset_unknowns`) | 0, at least 6, 0 | 0 failed checks, 15 of 15 cases, 0 unknown output bits after reset (Icarus) | `signoff sim signoff/ebering.toml logic` (model, typical table) |
+| Lock time from enable, band search included (`lock_time_us` of the `logic` bench) | 15 us | 10.9 us at FCW 8, 10 and 12 (model) | the same run |
+| 0.5 % tracking step in lock | no loss of lock | peaks 0.24, 0.31 and 0.37 cycle at FCW 8, 10 and 12, no loss of lock (model) | the same run |
+| Whole -40 to 125 C ramp at 10 C/ms through the RTL (`ramp` case) | runs in seconds; 0.2 cycle, no loss of lock | 825,592 reference cycles in 1.5 s of CPU (Verilator), 10 recentrings, peak 0.076 cycle, no loss of lock; 0.035 cycle with every carry 50 % short (model, typical table) | the same run |
 
-The `model` bench (lock time, bandwidth, peaking, ramp, jitter), the step bench (spur,
-power, model agreement) and the OpenROAD flow come next; until then their rows are
-open.
+The `model` bench (lock time, bandwidth, peaking, ramp and jitter at every corner),
+the step bench (spur, power, model agreement) and the OpenROAD flow come next; until
+then their rows are open. The logic bench's lock time and ramp run at the typical
+table only and do not stand in for those rows.
 
 ## Quick start
 
@@ -139,7 +142,7 @@ code reaches the DCO 1.5 reference cycles after the reference edge that measured
 | `tdc` | `xschem/tdc.sch` | balanced XOR tree for E; a gate (`tdc_gate`) that passes E into the vernier and the taps into the coarse lanes only while fref is low; coarse lanes through a replica of E's path less the first slow step, so the coarse samplers lead E by one slow step; 20-stage vernier (a slow step of three 0.56/1.0 um inverters on a twisted true and complement pair, a fast step of two 0.6/1.08 um inverters on a single reference line), with 20 two-input sense-amplifier flops |
 | `counter` | `xschem/counter.sch` | 6-bit ripple counter on clk_dco with a windowed sampler on every bit, two-flop retime of fref |
 | `ebering_analog` | `spice/ebering_analog.spice` | the analog top that joins the cells above |
-| `ebering_ctrl` | `rtl/*.sv` | TDC decode, phase detector, loop filter, lock detector, a decoder of each bank's code into segments and binary bits (`ebering_code_decode`) and registers |
+| `ebering_ctrl` | `rtl/*.sv` | TDC decode, phase detector, loop filter, lock and loss-of-lock detector, sequencer with band search, gain calibration, acquire and recentring (`ebering_sequencer`), frequency meter, interval table with its learning (`ebering_interval_table`), a sequential divider, a decoder of each bank's code into segments and binary bits (`ebering_code_decode`) and registers |
 
 The DCO's ports, in the order of its subcircuit, are these. The logic decodes each
 code into segments and binary bits, so the drawn DCO holds no decoder.
