@@ -123,10 +123,11 @@ fraction of a cycle is the last tap index plus that position, over 8.
      - the position is compared with half the width of the interval before the
        coarse tap, not with a fixed half tap
 
-E's eight intervals are not equal, because the XOR arcs differ. The logic will learn
-the table by code density while the phase sweeps during band search and gain
-calibration, and in lock it will only rescale the table. Until the sequencer exists,
-the ``tdc`` bench loads the table from the intervals it measures.
+E's eight intervals are not equal, because the XOR arcs differ. The logic learns the
+table during gain calibration, while the phase sweeps either side of the chosen code,
+from the spans where E changed twice in the fine word, and in lock it only rescales
+NORM by the drift of the interval that it can see. The ``tdc`` bench decodes with the
+table of the intervals that it measures.
 
 You must measure the vernier on a fine time step. A 40 ps maximum step biases the
 fine step by about 7 % and scatters its edges by several picoseconds, which read as

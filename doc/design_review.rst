@@ -276,7 +276,8 @@ of the EBERING design note.
    * - 23
      - Lock never drops after an FCW change, in open loop or under manual codes.
      - medium
-     - Lock clears whenever tracking stops; loss of lock comes with the sequencer.
+     - Lock clears whenever tracking stops, and loss of lock is detected in the lock
+       detector.
      - Built: lock clears when tracking stops, and loss of lock by error and by count
        re-enters band search (RTL cases in ``make test-rtl``, and the ``logic``
        bench's ``pull_in`` and ``cold_start`` cases in CI).

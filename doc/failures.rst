@@ -938,3 +938,12 @@ Carries 50 % long cannot be recentred
    tracking code's top. Such a carry leaves a span of 1.06 steps, under the 1.2 steps
    that row ``track_span`` holds at every code, so the ``carry_ramp`` case makes the
    carries 50 % short.
+
+Interval widths from the mean position
+   With the widths taken from the mean position in each interval (half the width plus
+   half a step), a 128-cycle sweep gave widths 1.5 steps off and NORM 8 % low at FCW 10
+   (RTL around a behavioural DCO). Cause: about 16 samples an interval, each uniform
+   over the whole width, leave the mean of each about a step off. Fix: the widths come
+   from the spans where E changed twice in the fine word, each a whole number of steps
+   either side of the width, which gave every width within 0.4 step and NORM within
+   1.5 % at FCW 8, 10 and 12 from a 96-cycle sweep.

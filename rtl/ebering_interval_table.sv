@@ -9,7 +9,7 @@ module ebering_interval_table #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    // code density
+    // learning from the sweep
     input  logic        learn,
     input  logic        learn_clear,
     input  logic        learn_commit,
