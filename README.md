@@ -58,7 +58,7 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Vernier step in place | 15 to 45 ps | 30.5 ps at typical, 39.2 at slow, 22.5 at fast | `loop` bench calibration point in the clean-clone CI run |
 | Tracking gain at the preset | 35 to 250 kHz per LSB (calibration window) | 105.2 kHz per LSB at typical (acquisition 14, tracking 89), 74.0 at slow, 124.7 at fast | `loop` bench preset search in the same runs |
 | Preset frequency error, measured in place | within about 0.35 MHz | -0.008 MHz at typical, +0.017 at slow, +0.140 at fast | `loop` bench in the same runs |
-| Settling run around behavioural blocks fitted at each corner (`loop.settle_locked`) | 1 | 1 at every corner: lock flag from cycle 40 after the restart at every corner, held 16 cycles, phase 0.006, 0.004 and 0.015 cycle peak to peak after the flag, decode within 0.016 cycle of the oscillator's phase | the same runs |
+| Settling run around behavioural blocks fitted at each corner (`loop.settle_locked`) | 1 | 1 at every corner: lock flag from cycle 40 after the restart at every corner, held 16 cycles, phase 0.006, 0.011 and 0.015 cycle peak to peak after the flag, decode within 0.013 cycle of the oscillator's phase | the same runs |
 | Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: move -0.092 cycle against -0.091 (ratio 1.01), decode gap 0.007 cycle against 0.030; slow: -0.090 against -0.097 (0.93), gap 0.009 against 0.039; fast: -0.094 against -0.103 (0.91), gap 0.008 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
 | Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
 | Whole lock on transistors at typical | 1 | 1: lock flag from cycle 40 after the restart, held 17 cycles, `clk_out` against `ref_in` within 0.006 cycle peak to peak after the flag, decode within 0.010 cycle of the waveform (limit 0.030), preset 0.008 MHz off; 32.0 CPU-minutes for the closed loop at 1.64 s a simulated ns, 37.2 for the bench (`doc/lock_transient.png`) | `make loop` on commit 48ddd99 |
@@ -82,7 +82,7 @@ You need the kit and these tools on the path:
 | ngspice 45 with OSDI and KLU | every bench |
 | xschem 3.4 | netlists from the schematics |
 | Icarus Verilog 13 | RTL tests, the logic in the loop bench, the TDC decode |
-| Verilator 5 | RTL lint |
+| Verilator 5 | RTL lint, the logic bench |
 | Yosys with `read_slang` | the synthesis check in `make test`, `make sta` |
 | OpenSTA (`sta`) | `make sta` |
 | Python 3.11 or later with pip | bench scripts, tests and `make deck`; `make` installs numpy, scipy, control, matplotlib and pytest |
@@ -98,7 +98,7 @@ On a fresh machine these two commands do all the set-up:
 
 `make sta` synthesises `ebering_ctrl` onto `sg13g2_stdcell` with Yosys and times it
 with OpenSTA on the slow Liberty (1.08 V, 125 C) with a 5 % derate and no wires, in
-about 15 s of CPU. It prints `setup_slack_ns`, `hold_slack_ns`, `recovery_slack_ns`,
+about a minute of CPU. It prints `setup_slack_ns`, `hold_slack_ns`, `recovery_slack_ns`,
 `removal_slack_ns`, the worst setup path's ends, `cells`, `area_um2` and
 `max_slew_violations`, and keeps the netlist and the worst paths in `build/sta/`. The
 reset synchroniser's output drives every flop's reset pin without buffers until the
@@ -449,38 +449,36 @@ its progress and its figures, and takes about as long as its run in the table be
 
 ### CPU time
 
-CPU time on one thread, from the clean-clone CI run of `bash .ci/run` on commit 237dd06,
-whose circuits and benches are those of this release except the `startup` bench's
-maximum step (40 ps then, 36.2 ps now, about 10 % more CPU). `signoff` ran eight runs at
-a time on eight cores, beside one more simulation, so every figure is somewhat above
-that of an idle machine. A `dco` run's time is from its first to its last file; the
-`startup` deck and the `tdc` and `loop` benches print their own CPU.
+CPU time on one thread, from the clean-clone CI run of `bash .ci/run` on commit
+c14eef2, whose circuits, logic and benches are those of this release. `signoff` ran
+eight runs at a time on eight cores. A `dco` run's time is from its first to its last
+file; the `startup` deck and the `tdc`, `loop` and `logic` benches print their own CPU.
 
 | Bench | Runs | Each | Total | `minutes` |
 |---|---|---|---|---|
-| `dco`, temperature runs | 6 | 3.3 to 3.8 min | 20.9 min | 12 |
-| `dco`, mismatch samples | 8 | 4.3 to 4.6 min | 35.6 min | 12 |
-| `startup` | 9 | 5.0 to 6.7 min | about 56 min | 16 |
-| `tdc`, corners | 3 | 3.8 (typical), 4.0 (slow), 4.1 (fast) min, of which ngspice 3.4, 3.5 and 3.6 | 11.9 min | 8 |
-| `tdc`, mismatch samples | 8 | 2.2 to 2.3 min | 17.7 min | 8 |
-| `loop`, two runs at each corner | 3 | 10.5 (typical), 10.6 (slow), 14.6 (fast) min, of which the ten transistor cycles took 6.3, 6.6 and 9.9 min at 1.50, 1.57 and 2.35 s a simulated ns | 35.8 min | 26 |
-| the `spec` group of `signoff run` | 37 | | about 178 CPU-minutes, 25 minutes of wall time | |
-| the TDC fault, `tdc` at three corners | 3 | | 3.3 minutes of wall time | 8 |
+| `dco`, temperature runs | 6 | 2.4 to 2.8 min | 15.4 min | 12 |
+| `dco`, mismatch samples | 8 | 3.5 to 3.7 min | 28.8 min | 12 |
+| `startup` | 9 | 5.4 (slow) to 6.4 (fast) min | 53.6 min | 16 |
+| `tdc`, corners | 3 | 3.3 (typical), 3.5 (slow), 3.6 (fast) min | 10.3 min | 8 |
+| `tdc`, mismatch samples | 8 | 1.8 to 2.0 min | 15.2 min | 8 |
+| `loop`, two runs at each corner | 3 | 9.8 (typical), 10.0 (slow), 13.3 (fast) min, of which the ten transistor cycles took 6.4, 6.4 and 9.4 min at 1.52, 1.53 and 2.25 s a simulated ns | 33.1 min | 26 |
+| `logic` | 1 | 0.6 min (about 30 s of it the Verilator compile) | 0.6 min | 4 |
+| the `spec` group of `signoff run` | 38 | | about 157 CPU-minutes, 21.6 minutes of wall time | |
+| the faults: `tdc` at three corners and `logic` once | 4 | | 3.1 minutes of wall time | |
 
 The EBERING design note (section Simulation budgets) counts each bench as its runs
 times its measured CPU a run, about 310 CPU-minutes for the whole specification. These
-four benches have 182.5 of it and took about 178: `dco` 56.5 (budget 56), `startup`
-about 56 (22.5), `tdc` 29.6 (44) and `loop` 35.8 (60). The `startup` runs are over
-their 2.5 minutes, and the fast `loop` bench (14.6 minutes) is over the 12.5 that would
-let its limit be twice its time within the 25 minutes that any run may take; both are
-listed in `signoff/pending` (`cpu-budget`, `loop-cpu`). The same `dco` runs took 36.3
-CPU-minutes in an earlier CI run on a quieter machine. The limits add up to 14 x 12 +
-9 x 16 + 11 x 8 + 3 x 26 = 478 CPU-minutes, plus 3 x 8 for the TDC fault. The whole
-lock at typical (`make loop`) took 32.0 CPU-minutes for the closed loop and 37.2 for
-the bench, and `make dco-sweep` (all 128 windows at one corner) about 10 to 13; the
-three sweeps at typical behind the model's tables took 12.3, 9.7 and 11.2 CPU-minutes at
--40, 27 and 125 C, run three at a time. The `logic` bench took 0.55 CPU-minutes in
-`signoff sim` (29 s of it the Verilator compile), against its `minutes` of 4.
+five benches have 184.5 of it and took about 157: `dco` 44.1 (budget 56), `startup`
+53.6 (22.5), `tdc` 25.5 (44), `loop` 33.1 (60) and `logic` 0.6 (2). The `startup` runs
+are over their 2.5 minutes, and the fast `loop` bench (13.3 minutes) is over the 12.5
+that would let its limit be twice its time within the 25 minutes that any run may take;
+both are listed in `signoff/pending` (`cpu-budget`, `loop-cpu`). The limits add up to
+14 x 12 + 9 x 16 + 11 x 8 + 3 x 26 + 4 = 482 CPU-minutes, plus 3 x 8 + 4 for the two
+faults. The whole lock at typical (`make loop`, before the sequencer) took 32.0
+CPU-minutes for the closed loop and 37.2 for the bench, and `make dco-sweep` (all 128
+windows at one corner) about 10 to 13; the three sweeps at typical behind the model's
+tables took 12.3, 9.7 and 11.2 CPU-minutes at -40, 27 and 125 C, run three at a time.
+The whole CI run took 27 minutes of wall time, `make test` about 3 of them.
 
 ## Open items
 
