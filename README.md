@@ -61,7 +61,7 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | Settling run around behavioural blocks fitted at each corner (`loop.settle_locked`) | 1 | 1 at every corner: lock flag from cycle 40 after the restart at every corner, held 16 cycles, phase 0.006, 0.011 and 0.015 cycle peak to peak after the flag, decode within 0.013 cycle of the oscillator's phase | the same runs |
 | Ten transistor cycles from a 0.25-cycle start (`loop.short_count_ok`, `short_move_ok`, `short_agree_ok`) | count FCW every cycle; phase move over four cycles within 20 % of the loop's equations; decode within 2 fine steps of the waveform | typical: move -0.092 cycle against -0.091 (ratio 1.01), decode gap 0.007 cycle against 0.030; slow: -0.090 against -0.097 (0.93), gap 0.009 against 0.039; fast: -0.094 against -0.103 (0.91), gap 0.008 against 0.023; the count was FCW at every cycle at every corner | the same runs, logic in Icarus through `d_cosim` |
 | Closed loop on transistors at every corner (`loop.locked`) | 1 | 1 at typical, slow and fast | the same runs |
-| Whole lock on transistors at typical | 1 | 1: lock flag from cycle 40 after the restart, held 17 cycles, `clk_out` against `ref_in` within 0.006 cycle peak to peak after the flag, decode within 0.010 cycle of the waveform (limit 0.030), preset 0.008 MHz off; 32.0 CPU-minutes for the closed loop at 1.64 s a simulated ns, 37.2 for the bench (`doc/lock_transient.png`) | `make loop` on commit 48ddd99 |
+| Whole lock on transistors at typical | 1 | 1: lock flag from cycle 40 after the restart, held 17 cycles, `clk_out` against `ref_in` within 0.006 cycle peak to peak after the flag, decode within 0.011 cycle of the waveform (limit 0.030), preset 0.008 MHz off; 23.5 CPU-minutes for the closed loop at 1.21 s a simulated ns on an idle machine, 26.0 for the bench (`doc/lock_transient.png`) | `make loop` on commit c14eef2 |
 | Logic bench around the model (`logic.failures`, `cases_passed`, `reset_unknowns`) | 0, at least 6, 0 | 0 failed checks, 15 of 15 cases, 0 unknown output bits after reset (Icarus) | `signoff sim signoff/ebering.toml logic` (model, typical table) |
 | Lock time from enable, band search included (`lock_time_us` of the `logic` bench) | 15 us | 10.9 us at FCW 8, 10 and 12 (model) | the same run |
 | 0.5 % tracking step in lock | no loss of lock | peaks 0.24, 0.31 and 0.37 cycle at FCW 8, 10 and 12, no loss of lock (model) | the same run |
@@ -474,8 +474,8 @@ are over their 2.5 minutes, and the fast `loop` bench (13.3 minutes) is over the
 that would let its limit be twice its time within the 25 minutes that any run may take;
 both are listed in `signoff/pending` (`cpu-budget`, `loop-cpu`). The limits add up to
 14 x 12 + 9 x 16 + 11 x 8 + 3 x 26 + 4 = 482 CPU-minutes, plus 3 x 8 + 4 for the two
-faults. The whole lock at typical (`make loop`, before the sequencer) took 32.0
-CPU-minutes for the closed loop and 37.2 for the bench, and `make dco-sweep` (all 128
+faults. The whole lock at typical (`make loop` on c14eef2, run alone) took 23.5
+CPU-minutes for the closed loop and 26.0 for the bench, and `make dco-sweep` (all 128
 windows at one corner) about 10 to 13; the three sweeps at typical behind the model's
 tables took 12.3, 9.7 and 11.2 CPU-minutes at -40, 27 and 125 C, run three at a time.
 The whole CI run took 27 minutes of wall time, `make test` about 3 of them.
