@@ -93,7 +93,7 @@ On a fresh machine these two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics, runs the whole lock on transistors at the typical corner (prints `locked = 1` when it locks) and writes `build/lock_transient.png`, in about 40 minutes of CPU |
+| `make loop` | installs the Python packages, netlists the schematics, runs the whole lock on transistors at the typical corner (prints `locked = 1` when it locks) and writes `build/lock_transient.png`, in about 30 minutes of CPU |
 | `make test` | installs the Python packages, netlists the schematics and runs the measurement and RTL tests |
 
 `make sta` synthesises `ebering_ctrl` onto `sg13g2_stdcell` with Yosys and times it
