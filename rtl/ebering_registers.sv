@@ -140,8 +140,9 @@ module ebering_registers #(
     end
 
     // Flag an accepted change of FCW, with the value it replaced
-    // An FCW_INT value above 15 cannot reach the shadow, so it is refused at
-    // the commit like any other integer outside 8 to 12.
+    // Only bits [3:0] of FCW_INT reach the shadow. A value above 15 is flagged
+    // when it is written, and the next FCW_FRAC write commits its low bits if
+    // they lie within 8 to 12.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fcw_change   <= 1'b0;

@@ -214,7 +214,7 @@ widths) and uses the reset table when you leave it out.
 | Addr | Name | Reset | Contents |
 |---|---|---|---|
 | 0 | CTRL | 0x0000 | bit 0 enable, bit 1 manual codes, bit 2 open loop, bit 3 restart, bit 4 recalibrate (bits 3 and 4 self-clearing) |
-| 1 | FCW_INT | 10 | integer FCW, held in a shadow until the next FCW_FRAC write |
+| 1 | FCW_INT | 10 | integer FCW, bits [3:0], held in a shadow until the next FCW_FRAC write |
 | 2 | FCW_FRAC | 0 | FCW fraction, LSB 2^-16; a write commits the shadow integer and the fraction as one change |
 | 3 | ALPHA | 9830 | proportional gain in reference frequencies per cycle of error, Q0.16 (0.15) |
 | 4 | BETA | 197 | integral gain, Q0.16 (0.003) |
@@ -325,12 +325,14 @@ first estimate carries that bias and only the change is used.
 
 ### FCW
 
-FCW_INT fills a shadow register and FCW_FRAC commits both halves as one change, so
-10.9 to 11.1 passes through no other value whichever half you write first. The pair
-must lie within 8 to 12 with the fraction included (12 plus any fraction is refused):
-a refused write leaves FCW as it was and sets STATUS bit 5. An accepted change clears
-lock. While the loop tracks, a change of up to 2 MHz goes through acquire and a larger
-one through band search.
+FCW_INT fills a shadow register and FCW_FRAC commits both halves as one change, so 10.9
+to 11.1 passes through no other value whichever half you write first. The pair must lie
+within 8 to 12 with the fraction included (12 plus any fraction is refused): a refused
+write leaves FCW as it was and sets STATUS bit 5. The shadow keeps only bits [3:0] of
+FCW_INT, so a value above 15 sets STATUS bit 5 when it is written, and the next
+FCW_FRAC write commits its low four bits if they lie within 8 to 12 (24 commits 8). An
+accepted change clears lock. While the loop tracks, a change of up to 2 MHz goes
+through acquire and a larger one through band search.
 
 ### Power-up values
 
