@@ -385,9 +385,11 @@ Short E pulses shrink in the slow line at slow (open)
    stage 5, 7 or 10 to 12 from run to run. The bins of those transitions then differ by
    2.4 to 6.8 LSB, their mean gave a DNL of 0.29 to 0.76 LSB in three runs, and the
    words formed from the measured delays differed from the TDC's own in 3 to 5 bits at
-   the real edge. The decode error there was 1.07 to 1.08 LSB. The DNL row is judged in the
-   typical samples, where it reads 0.14 to 0.29 LSB. Not fixed: a more even XOR tree
-   would lift the shortest interval, or a faster slow line would carry shorter pulses.
+   the real edge. The decode error there was 1.07 to 1.08 LSB. The mismatch DNL row is
+   judged in the typical samples, where it reads 0.14 to 0.29 LSB, and the corner DNL row
+   at each corner with nominal devices, so a slow run of 0.76 LSB fails it. Not fixed: a
+   more even XOR tree would lift the shortest interval, or a faster slow line would
+   carry shorter pulses.
 
 DCO and bias
 ------------

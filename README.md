@@ -50,7 +50,8 @@ spur and power of the EBERING design note (`doc/design.rst`).
 | DCO and tap buffers, 500 MHz | 22 mW for the IP (design budget DCO 2) | DCO 0.98 mW (about 450 uA of it in the `vpre` follower and its bias diode), tap buffers 0.29 mW | static run by hand, acquisition 14, tracking 71 (500.3 MHz), 27 C, before the bias filter |
 | Fine TDC step (`tdc.step_ps`) | 15 to 45 ps | 24.1 ps at typical, 34.5 at slow, 17.2 at fast at 600 MHz, and within 1 ps of those at 400 MHz | `tdc` bench in the clean-clone CI run, 4 ps step |
 | Vernier span (`tdc.span_ps`) | at least 312.5 ps | 457 ps at typical, 655 at slow, 325 at fast | the same runs |
-| Fine TDC DNL (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.10 to 0.24 LSB in the 8 samples at typical; 0.01 nominal at typical and fast, 0.29 at slow (600 MHz) | the same runs |
+| Fine TDC DNL under mismatch (`tdc.dnl_lsb`) | at most 0.6 LSB in 8 mismatch samples | 0.10 to 0.24 LSB in the 8 samples at typical | the same runs |
+| Fine TDC DNL at every corner, nominal devices (`tdc.dnl_lsb`) | at most 0.6 LSB | 0.01 at typical and fast, 0.29 at slow (600 MHz) | the same runs |
 | Decode error over two DCO periods at 400 and 600 MHz (`tdc.decode_error_lsb`) | at most 1.5 LSB | 0.58 / 0.57 LSB at typical, 1.04 / 0.61 at slow, 0.55 / 0.60 at fast (600 / 400 MHz) | the same runs, through the RTL decoder with the measured interval table |
 | E intervals at 600 MHz (`tdc.interval_0_ps` to `interval_7_ps`) | | 197 to 216 ps at typical, 146 to 241 at slow, 196 to 208 at fast | the same runs |
 | Coarse lead over E, least (`tdc.coarse_lead_min_600_tap`, `_400_`) | above 0, under one interval | 0.49 / 0.32 tap at typical, 0.51 / 0.43 at slow, 0.36 / 0.23 at fast (600 / 400 MHz); at least 0.42 in the samples | the same runs |
