@@ -80,12 +80,79 @@ current to the tail or, while its bit is clear, into ``vpre``.
      - settled before BIAS_WAIT ends (64 reference cycles, 1.28 us, by default),
        and the step when the filter's bypass is released within 0.1 %
    * - Supply sensitivity
-     - no budget in this release. The datasheet states the sensitivity and the
-       decoupling that ``vdda`` needs.
+     - no budget in this release. The EBERING datasheet (section Supply) states the
+       sensitivity and what it asks of ``vdda``.
 
 Note that the banks' own gate lines stay on their diodes. A code change's charge
 on a line behind the filter's 0.5 Mohm would decay over about 10 us, which the loop
 would see as a slow drift.
+
+Every bank unit has its own two-inverter bit driver, so every bit switches with the
+same delay. The tracking units (0.8u/14u, moderate inversion) sit on their own diode,
+fed from ``vbias_trk`` through a 1:4 mirror, with a charge dummy on the tail, and a
+follower holds ``vpre`` about 0.1 V above the filtered tail. The bias reaches the
+banks' diodes through an RC low-pass of about 0.5 Mohm of rhigh and 20 pF of MIM
+(pole near 16 kHz at typical), and an 8-times copy of the core precharges the filter
+while ``bypass`` is high. The logic releases ``bypass`` at the end of BIAS_WAIT.
+
+The ``dco`` bench runs short settled windows. At -40 and 125 C at every corner it
+measures both range ends and the steps and spans from acquisition codes 0, 15, 31 and
+55. In 8 mismatch samples at typical it measures every acquisition carry, the steps 0
+to 1, 1 to 2 and 3 to 4, and codes full. Every run follows the tracking 127 to 128
+step and the worst carry in time, measures the tail current of the stopped ring at
+both codes of every tracking segment step and binary carry at acquisition 14, and
+runs ``.noise`` on the bias, its mirrors and the banks at acquisition 14, tracking 71
+(about 500 MHz at typical), referred to a current at the tail. The ring's own cells
+are left out of ``tail_noise_pa``, and ``track_step_error_lsb`` is the worst step
+against the mean LSB, the span over 255.
+
+The ``startup`` bench ramps both supplies and the enable from zero over 100 ns with
+the bias, the DCO at its power-up codes and the tap buffers, holds the filter's
+bypass high through a kit buffer, releases it 1.28 us (BIAS_WAIT) after the supply
+and runs 90 ns past the release. Two operating points, bypass held and released, then
+give the drift to the filter's own level. ``bias_wait_margin`` is the smallest of
+BIAS_WAIT over the settling time, 0.1 % over the release step and 0.1 % over the
+drift.
+
+The logic decodes each code into segments and binary bits, so the drawn DCO holds no
+decoder. Its ports, in the order of its subcircuit, are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 54
+
+   * - Signal
+     - Direction
+     - Domain
+     - Description
+   * - ``acq_seg[6:0]``
+     - in
+     - vddd
+     - acquisition segments of 8 units, segment i on when code[5:3] > i
+   * - ``acq_bin[2:0]``
+     - in
+     - vddd
+     - acquisition binary bits, code[2:0]
+   * - ``trk_seg[6:0]``
+     - in
+     - vddd
+     - tracking segments of 32 units, segment i on when code[7:5] > i
+   * - ``trk_bin[4:0]``
+     - in
+     - vddd
+     - tracking binary bits, code[4:0]
+   * - ``vbias_acq``, ``vbias_trk``
+     - in
+     - vdda
+     - bias lines from the ``bias`` cell
+   * - ``s[0:3]``, ``s_b[0:3]``
+     - out
+     - vdda
+     - the ring's eight phases, T/8 apart
+   * - ``vdda``, ``vss``
+     - supply
+     -
+     -
 
 TDC
 ---
@@ -120,14 +187,80 @@ fraction of a cycle is the last tap index plus that position, over 8.
        which matches NORM's reset value of 7340. The decoder places interval k at the
        sum of the widths before it.
    * - Parity choice
-     - the position is compared with half the width of the interval before the
-       coarse tap, not with a fixed half tap
+     - when the parities of the coarse word and ``fine[0]`` differ, the interval
+       before the coarse tap, without looking at the fine position
 
 E's eight intervals are not equal, because the XOR arcs differ. The logic learns the
 table during gain calibration, while the phase sweeps either side of the chosen code,
 from the spans where E changed twice in the fine word, and in lock it only rescales
 NORM by the drift of the interval that it can see. The ``tdc`` bench decodes with the
 table of the intervals that it measures.
+
+The decoder turns the coarse and fine words, registered on clk_sys, into the phase
+of the DCO at the reference edge (theta, in 2^-16 cycle). The coarse word is the
+Johnson state of the four tap samplers, and with the parity check below it gives the
+interval k that the last transition of E opened. The fine word gives n, the number of
+fine steps since that transition, as the index of the first bit that differs from
+``fine[0]``. Interval k starts at the sum S(k) of the widths before it, and
+
+.. code-block:: text
+
+   theta = (S(k) + n) / S(8) cycle
+
+where S(8) is the sum of all eight widths. NORM (the fine step over the mean tap
+interval) is 2^22 over S(8) in Q5.3 units when the table is learnt or written, and
+follows FCW and the drift in lock after that. When the two disagree, NORM sets the
+size of every distance in fine steps, since the loop gains are set against it, and
+S(8) only sets the mean interval. The starts then still average k/8 cycle and close
+the cycle at exactly one. With equal widths the decoder gives k/8 + n NORM/2^19
+cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Case
+     - Coarse word and ``fine[0]``
+     - Interval k
+   * - normal
+     - parities agree
+     - the coarse tap
+   * - coarse ahead
+     - parities differ
+     - the coarse tap less one
+   * - bubble
+     - coarse word not a Johnson state
+     - as above, from the tap between its two legal neighbours (STATUS bit 8)
+   * - saturated
+     - no change in the 20 fine bits
+     - as above, with n = 20 (STATUS bit 8)
+
+The coarse samplers see every tap transition one slow vernier step before E does,
+so they are never behind. When the parities differ they have seen one transition
+that E has not, and the decoder takes the interval before without looking at n. This
+holds while the coarse lead is more than zero and less than the shortest interval. A
+test of n against half an interval would be wrong here. With a 6-step interval and a
+lead of 4.4 steps, a reference edge 1.6 to 6 steps into the interval shows differing
+parities, and below 3 steps such a test would pick the tap two intervals away.
+
+The per-cycle path is the first change, a look-up of the start and an add. The eight
+starts are recomputed from the table and NORM one a clk_sys cycle by a single
+multiplier, so a new table or NORM is in use within eight cycles.
+
+The ``tdc`` bench first finds the sampling flop's transition point for each data edge
+on copies of the flop, and searches acquisition codes near 600 and 400 MHz. At each
+frequency one run of the bias, the DCO at fixed codes, the tap buffers, the reference
+buffer and the TDC (the counter replaced by its input load) times every E edge through
+every slow stage while the flops precharge, the reference edge through every fast
+stage, and the lanes and E over two DCO periods. Bins, step, span and DNL follow from
+those delays and the transition point. The words of a reference swept over two
+periods in 1 ps steps are formed from them, checked against the TDC's own at the real
+edge, and decoded by the RTL decoder in Icarus with the measured interval table. A
+mismatch sample runs 600 MHz only.
+
+The ``tdc`` bench decodes its words through ``benches/tdc_decode_tb.sv``, which takes
+the table as ``+widths=`` and 16 hex digits (interval 7 first, the register's Q5.3
+widths) and uses the reset table when you leave it out.
 
 You must measure the vernier on a fine time step. A 40 ps maximum step biases the
 fine step by about 7 % and scatters its edges by several picoseconds, which read as
@@ -222,6 +355,56 @@ while the tracking gain is measured.
 Through the temperature ramp, each recentring leaves at most 1.5 MHz of error with
 its glitch at 3 sigma. At 0.119 cycle per MHz that is 0.18 cycle, inside the 0.2-cycle
 row.
+
+Sequencer
+---------
+
+Band search measures the frequency error at each trial code over four reference
+cycles, once the code has reached the DCO and settled. The meter sums each cycle's
+phase advance less FCW, wrapped to a fraction of a cycle, and takes the whole cycles
+from the edge count. A steady frequency gives advances that stay together, so the
+count settles their whole number even where its sample is one edge off.
+
+Gain calibration measures the two codes around the target and keeps the nearer,
+sweeps the phase for 96 cycles one acquisition step above and below it, measures the
+tracking gain between tracking codes 64 and 192 over 8 cycles each, and measures the
+acquisition step from the two codes around the target and at every segment carry (7
+to 8, 15 to 16 and so on, 4 cycles each side). GAIN is 2^31 over the phase advance
+between the two tracking codes. A transition whose step was not measured takes the
+step of the two codes around the target.
+
+The sweep learns E's interval widths. Where E changed twice within the fine word, the
+distance between the two changes is the width of the interval before the last tap, a
+whole number of steps that falls either side of the width as the phase sweeps, so its
+mean over the sweep is the width (about 12 such spans an interval). NORM is 2^22 over
+the sum of the widths, rescaled by the ratio of FCWs when FCW changes.
+
+Acquire measures the remaining error over 8 cycles, moves the tracking code by it
+through GAIN, waits for the code to reach the DCO, and restarts the phase detector
+with the measured phase plus PHASE_OFFSET, with the integrator preloaded at that
+code. A start 5 MHz off therefore locks without a cycle slip.
+
+In lock the gains follow the equivalent total code Ceq, which is the zero-code
+intercept plus the acquisition code times its step plus the tracking code, all in
+tracking LSBs. At a fixed frequency the gain per tracking LSB goes as 1/Ceq, so
+GAIN = 32 Ceq / FCW. GAIN holds its calibrated or written value, and acquire and
+tracking add 32 / FCW for every tracking LSB by which Ceq has moved since then.
+
+When the integrator passes 128 plus half the ratio R of the next transition plus 16,
+the acquisition code rises by one and the tracking code and integrator fall by R, and
+the mirror image downward. The move lands 32 LSB inside the other threshold, so a
+tracking span down to 1.2 acquisition steps does not recentre back and forth. 128
+cycles later the transition's step is read from the integrator's change and stored.
+
+The windowed loss-of-lock rule catches a loop beyond its pull-in, which slips over
+and over and passes 3/8 cycle for about a quarter of each slip. Without it a 6 MHz
+step slipped for ever with ``lock`` held.
+
+In lock the decoder also watches the interval before the last tap, whose width shows
+where E changed twice in the fine word. Each estimate of the fine step averages 255
+such spans, and NORM follows the change from the first estimate of the lock once it
+exceeds 3/16. A fixed lock phase can read every span one step short or long, so the
+first estimate carries that bias and only the change is used.
 
 Real-number model
 -----------------
@@ -365,6 +548,77 @@ the first clk_sys edge after reset is asserted.
 A carry 50 % long cannot be recentred at the typical span: the ratio would be about
 240 LSB, and its threshold of 128 + R/2 + 16 lies beyond 255, so ``carry_ramp`` makes
 the carries short.
+
+Loop bench
+----------
+
+The ``loop`` bench first searches preset codes on the oscillator and then runs the
+whole analog top at those codes for 40 ns, the calibration point. It gives the
+frequency in place, the vernier step and the widths of E's eight intervals, averaged
+over the DCO periods of its second half. The bench refuses a tracking gain outside 35
+to 250 kHz per LSB with its figure, as gain calibration will. Every run builds the
+logic with E's eight widths (from which the logic takes NORM), GAIN from the measured
+tracking gain and the 0.25-cycle PHASE_OFFSET as its power-up values
+(``RESET_WIDTHS``, ``RESET_GAIN``, ``RESET_PHASE_OFFSET``), and its first register
+write is CTRL with enable and restart, on the first clk_sys cycle after the logic's
+reset synchroniser lets go. Writing the table through CAL_INDEX and CAL_DATA instead
+would cost sixteen more transistor cycles, and the RTL tests exercise those register
+paths.
+
+The reference's first rising edge comes 1 ns into the run, the restart takes its
+phase from the third, 41 ns in, and the ten-cycle run ends 252 ns in, just after the
+log row of its tenth cycle. The harness writes each log row 1 ps after the clk_sys
+edge, so the row holds the registers' new values. It shows the phase detector's
+output, the error of the reference edge half a period before the row, which the phase
+error register takes on the next edge.
+
+A lock is judged from the lock flag and the waveforms together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Criterion
+     - Bound
+   * - Lock flag
+     - set after the restart and held to the end, at least 16 cycles
+   * - Phase of ``clk_out`` against ``ref_in``, cycles after the flag
+     - within 1/16 cycle peak to peak, the flag's own bound
+   * - Decoded phase against the waveform's, each less its mean over those cycles
+     - within 2 fine steps
+   * - Length of the run
+     - until the flag has been held 16 cycles, at most 100 cycles after the restart
+
+The 2-step limit is the 1.5 steps that the decode row allows about a fixed offset,
+plus half a step because the mean offset of a short window stands in for that fixed
+one. Nothing before the flag is judged against a tighter bound than the flag's. The
+bench prints ``lock_cycle``, ``held_cycles``, ``wave_pp_cycles``,
+``wave_frequency_ppm``, ``decode_gap_cycles`` and ``decode_limit_cycles`` beside
+``locked``. The frequency figure is not judged on its own, since the phase bound holds
+it within about 390 ppm over 16 cycles at FCW 10.
+
+The whole lock takes 47 to 87 cycles, longer than a CI run may (Simulation budgets),
+so in ``signoff`` two runs serve at every corner, typical included. The settling run
+closes the same logic, with the same register writes, around a behavioural
+oscillator, TDC and counter in Icarus. The oscillator is fitted to the frequency at
+the preset codes and the tracking gain that the bench measured at the corner, and the
+TDC to the vernier step and E's intervals measured in place. Its coarse samplers lead
+E by half a tap, so coarse is one tap ahead where the two disagree. It is judged as
+the whole lock is, with the oscillator's own phase in place of the waveform
+(``settle_locked`` and the ``settle_`` figures).
+
+The second run starts the transistors at the preset codes with the same 0.25-cycle
+error and runs ten reference cycles. Every counter sample must add FCW within one edge
+(``short_count_ok``). The waveform's phase change over the first four cycles after
+the restart must be within 20 % of what the loop's equations give
+(``short_move_ok``), which fails a loop gain off by a factor of two. The equations
+take the measured DCO gain and fine step, the GAIN register, the preset's frequency
+error measured on the waveform from 30 ns to one cycle after the restart's reference
+edge (the first new code reaches the ring half a cycle later) and the 1.5-cycle
+latency, and give about 0.094 cycle for a 0.25-cycle start at typical. The decoded
+phase must follow the waveform's over the ten cycles as in the whole lock
+(``short_agree_ok``). ``loop.locked`` is 1 when the settling run and the ten cycles
+pass.
 
 Noise, spur and power
 ---------------------

@@ -32,11 +32,10 @@ of the EBERING design note.
      - The coarse samplers see taps 0 to 3 through a replica of E's path, and E is a
        balanced XOR from both tap polarities. Row ``tdc_decode``.
      - The replica is in the ``tdc`` schematic and in the closed loop. The ``tdc``
-       bench decodes its sweep with the RTL decoder, but in CI it sweeps one period at
-       600 MHz (``decode_600_one_period_lsb`` in the README's results), since the
-       two-period sweep at both frequencies does not fit a run's time.
-       ``tdc_decode`` is open. The loop's ten-cycle runs decode within their 1/16-cycle
-       bound of the waveform at slow and fast (README).
+       bench decodes a sweep over two periods at 400 and 600 MHz, formed from the
+       timed stages, with the RTL decoder, and ``tdc_decode`` is met at every corner.
+       The loop's ten-cycle runs decode within their bound of the waveform at every
+       corner (README).
    * - 2
      - E's eight intervals are unequal, and an integer-FCW lock only ever sees one,
        so a running normalisation gives a TDC gain of 0.7 to 1.9.
@@ -384,8 +383,9 @@ of the EBERING design note.
        step of about 15 mV takes the loop past 3/8 cycle.
      - medium
      - No circuit in this release, since no row covers supply noise. The datasheet
-       will state the sensitivity and the decoupling that ``vdda`` needs.
-     - None in this release.
+       states the sensitivity and what it asks of ``vdda``.
+     - The EBERING datasheet, section Supply, from the runs by hand in the failing
+       case. No decoupling value has been simulated.
    * - 35
      - FCW 10, locked, then a 6 MHz DCO step: the loop slips 500 times in 4,000
        cycles and ``lock`` stays 1.
